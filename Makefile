@@ -1,0 +1,27 @@
+# fathom-leak: thin steps; the work is in fathom_leak/ and decks/.
+#   make            build the libraries of config/asap7.toml (stacks, fits, capacitances, Liberty)
+#   make test       the tests
+#   make signoff    signoff run signoff/fathom-leak.toml
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CONFIG ?= config/asap7.toml
+
+.PHONY: all build lib sample test signoff clean
+all: lib
+
+build:
+	$(PYTHON) -m fathom_leak.cli build --config $(CONFIG)
+
+lib: build
+	$(PYTHON) -m fathom_leak.cli lib --config $(CONFIG)
+
+sample: lib
+	$(PYTHON) -m fathom_leak.cli sample --config $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: lib
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/fathom-leak.toml
+
+clean:
+	rm -rf build

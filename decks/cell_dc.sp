@@ -1,0 +1,24 @@
+* fathom-leak: DC operating points of one cell in one input state ($title)
+* Leakage is read from each device's own operating point, not from the supply: a current read
+* through a source is quantised near 0.1 pA by the devices' 1 mOhm internal resistances.
+* Written by fathom_leak.cells from the template decks/cell_dc.sp.
+$header
+.include "$cell_netlist"
+.options itl1=$itl1 gmin=$gmin
+
+* supplies and input drivers; each point alters them to its own VDD
+Vvdd vdd 0 dc $vdd_v
+Vvss vss 0 dc 0
+$input_sources
+
+Xdut $dut_nodes $cell
+
+* initial guesses: nodes that logic fixes at a rail, and floating stack nodes from the stack's own run
+$nodesets
+
+.control
+set num_threads=1
+set numdgt=12
+$points
+.endc
+.end

@@ -1,0 +1,159 @@
+"""The main job: from the kit's netlists to Liberty fragments, through stacks, their runs and fits
+(architecture section 2). `make` calls `python -m fathom_leak.cli build` and then `lib`.
+"""
+
+from __future__ import annotations
+
+import json
+import tomllib
+from pathlib import Path
+
+from . import cells, kit as kit_module, liberty, logic, netlist as netlist_module, spice
+from .fit import Box, training_points
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_config(path) -> dict:
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def grid(config: dict, nominal_v: float) -> list:
+    """[(temp_c, vdd_v)] of the Liberty grid; VDD as multiples of the kit's nominal."""
+    vdds = [round(scale * nominal_v, 4) for scale in config["vdd_scales"]]
+    return [(float(temp), vdd) for temp in config["temps_c"] for vdd in vdds]
+
+
+def box_of(points: list) -> Box:
+    temps, vdds = zip(*points)
+    return Box((min(temps), max(temps)), (min(vdds), max(vdds)))
+
+
+class Project:
+    """What every step needs: the configuration, the kit, the runner and the build folder."""
+
+    def __init__(self, config_path, build: Path):
+        self.config = load_config(config_path)
+        self.kit = kit_module.load_kit(self.config["kit"])
+        self.build = Path(build)
+        self.runner = spice.Runner(self.build, self.kit.osdi_path())
+        flavours = self.config["flavours"]
+        for flavour in flavours:
+            self.kit.device_model("n", flavour)  # an unknown flavour fails here, before any run
+        self.headers = {flavour: kit_module.read_liberty_header(self.kit.nldm_header_path(flavour, self.config["corner"]))
+                        for flavour in flavours}
+        self.nominal_v = self.headers[flavours[0]].nom_voltage_v
+        self.grid = grid(self.config, self.nominal_v)
+        self.box = box_of(self.grid)
+        fit_cfg = self.config["fit"]
+        self.training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.box, flavours)
+        self.model_card = self.kit.model_card(self.config["corner"])
+        self.header_text = cells.model_header(self.model_card)
+        self.settings = cells.spice_settings(self.config)
+
+    def cell_names(self, flavour: str) -> list:
+        return [self.kit.cell_name(base, flavour) for base in self.config["cells"]]
+
+    def copied_netlist(self, flavour: str, cell: str):
+        """The kit's cell written to build/netlists/, and read back: stacks see the copy."""
+        from_kit = netlist_module.read_cell(self.kit.netlist_path(flavour), cell)
+        path = netlist_module.write_copy(from_kit, self.build / "netlists" / flavour)
+        return netlist_module.read_cell(path, cell), path
+
+
+def check_function(project: Project, net, flavour: str) -> dict:
+    """Liberty functions from the truth table, which must equal the platform's Verilog model."""
+    table = logic.truth_table(net)
+    base = net.cell.rsplit("_", 1)[0] + "_R"
+    inputs, outputs = net.input_pins(), net.output_pins()
+    verilog = logic.verilog_truth_table(project.kit.verilog_paths(), base, inputs, outputs)
+    if verilog != table:
+        raise cells.CellError(f"{net.cell}: the switch-level truth table differs from the Verilog model {base}")
+    return {output: logic.liberty_function(net, output) for output in outputs}
+
+
+def characterise(project: Project) -> dict:
+    """Stacks run at the training points, fitted; every cell's state leakage and pin capacitance at
+    every grid point, as Liberty fragments under build/fragments/."""
+    from . import caps
+    fit_cfg = project.config["fit"]
+    summary = {"grid": project.grid, "cells": {}}
+    for flavour in project.config["flavours"]:
+        models, files = [], {}
+        for cell in project.cell_names(flavour):
+            net, path = project.copied_netlist(flavour, cell)
+            model = cells.cell_model(net, flavour)
+            model.functions = check_function(project, net, flavour)
+            models.append(model)
+            files[cell] = path
+        wanted = {}
+        for model in models:
+            for key, stack in model.stacks().items():
+                if cells.stack_flavour(stack) != flavour:
+                    raise cells.CellError(f"{model.cell}: stack {key} is not of flavour {flavour}")
+                wanted[key] = (stack, project.training[flavour])
+        runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings)
+        fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
+                                {key: stack for key, (stack, _) in wanted.items()}, fit_cfg["spline_knots"], fit_cfg["ridge_alpha"])
+        header = project.headers[flavour]
+        for model in models:
+            pin_caps = caps.measure_pin_caps(project.runner, files[model.cell], model.netlist, project.grid,
+                                             project.model_card, project.config["capacitance"])
+            area = kit_module.read_lef_area_um2(project.kit.lef_path(flavour), model.cell)
+            summary["cells"][model.cell] = write_fragments(project, model, fits, pin_caps, area, header)
+            summary["cells"][model.cell]["stack_fit_worst_share"] = max(
+                (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
+    (project.build / "characterised.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return summary
+
+
+def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: float, header) -> dict:
+    from . import caps
+    scale_w = header.leakage_power_w
+    cap_scale_f = header.capacitance_f
+    record = {"flavour": model.flavour, "states": [logic.state_when(state) for state in model.states], "points": {}}
+    for index, (temp_c, vdd_v) in enumerate(project.grid):
+        leak_w = cells.state_leakage_w(model, fits, temp_c, vdd_v)
+        pins = []
+        for pin in model.netlist.input_pins():
+            rise_f, fall_f = pin_caps[pin][index]
+            total, rise, fall = caps.liberty_caps_ff(rise_f, fall_f)
+            # liberty_caps_ff gives fF; the library's unit comes from the kit's header.
+            to_unit = 1e-15 / cap_scale_f
+            pins.append(liberty.Pin(pin, "input", capacitance=(total * to_unit, rise * to_unit, fall * to_unit)))
+        for output in model.netlist.output_pins():
+            pins.append(liberty.Pin(output, "output", function=model.functions[output]))
+        cell = liberty.Cell(model.cell, area, tuple(pins),
+                            tuple((logic.state_when(state), power / scale_w) for state, power in zip(model.states, leak_w)),
+                            cells.mean_w(leak_w) / scale_w)
+        tag = liberty.corner_tag(temp_c, vdd_v)
+        folder = project.build / "fragments" / model.flavour / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{model.cell}.lib").write_text(liberty.cell_fragment(cell))
+        record["points"][tag] = [power for power in leak_w]
+    return record
+
+
+def merge(project: Project) -> list:
+    """build/lib/fathom_leak_asap7_{flavour}_tt_{T}C_{V}V.lib from the fragments."""
+    written = []
+    out = project.build / "lib"
+    out.mkdir(parents=True, exist_ok=True)
+    for flavour in project.config["flavours"]:
+        for temp_c, vdd_v in project.grid:
+            tag = liberty.corner_tag(temp_c, vdd_v)
+            fragments = []
+            for cell in project.cell_names(flavour):
+                path = project.build / "fragments" / flavour / tag / f"{cell}.lib"
+                if not path.is_file():
+                    raise cells.CellError(f"{path} is missing: run the build step first")
+                fragments.append(path.read_text())
+            name = liberty.library_name(project.config["kit"], flavour, project.config["corner"], temp_c, vdd_v)
+            comment = (f"Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and "
+                       f"{project.model_card.name}; leakage_power is the power of all sources, VDD and the input drivers.")
+            text = liberty.library(name, project.headers[flavour], temp_c, vdd_v, fragments, comment)
+            path = out / f"{name}.lib"
+            path.write_text(text)
+            written.append(path)
+    return written

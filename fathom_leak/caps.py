@@ -1,0 +1,267 @@
+"""Input pin capacitance by charge over swing (architecture section 6).
+
+Each input pin is ramped from 0 to VDD and, once the cell has settled, back to 0, with the other
+inputs at a side state in which the pin switches an output. The charge the pin's source delivers
+on the rise, and takes back on the fall, is the integral of its current over a window around each
+edge; C = Q / VDD for each edge. Liberty's `capacitance` is the mean of the two, and
+`rise_capacitance` and `fall_capacitance` are written beside it.
+
+Outputs are left unloaded: the charge is the pin's own, gates and wiring, with the Miller charge
+of the gates whose output switches. A charge that is missing, not above zero, or still growing at
+the end of its window is an error naming the deck; it is never cached and never given a default.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+from pathlib import Path
+
+from . import logic, spice
+
+# The rise starts after this hold, so the transient begins from the side state's operating point.
+RISE_START_PS = 10.0
+# Each charge window opens this long before its edge, where the current is only leakage: ngspice's
+# `meas integ` loses the first interval of a window that opens exactly on the edge's breakpoint
+# (0.1% of the charge of a plain capacitor).
+LEAD_PS = 5.0
+# The share of a window, at its end, whose charge shows whether the cell has settled.
+TAIL_SHARE = 0.10
+# The most charge the tail may add; more means the window closes before the cell settles. A cell
+# that has settled adds about 1e-7 of its charge there. Where a pin's fall leaves a stack node
+# charging through a device in weak inversion (NAND3xp33 B and C, MAJIxp5 B and C), the node creeps
+# up with the logarithm of time and adds 3e-4 to 8e-4 in every tail, however long the window: the
+# limit sits above that creep and below what a window that closes during the switching adds
+# (BUFx8 with settle_ps = 30 to 60: 3e-3 to 4e-2).
+SETTLED_SHARE = 2e-3
+# DC iteration counts for the transient's initial operating point, as config/asap7.toml [spice]
+# gives them to the leakage decks; a settings mapping that holds them overrides these.
+OP_LIMITS = {"itl1": 1000, "gminsteps": 100, "srcsteps": 100}
+# What each point prints: the integral of i(vpin) over each window and over the window's tail.
+VECTORS = ("q_rise", "q_fall", "q_rise_tail", "q_fall_tail")
+PIN_SOURCE = "vpin"
+
+
+class CapError(Exception):
+    """A pin with no side state, a bad timing, or a charge that can't be used; names the pin or deck."""
+
+
+# ---- the side state ---------------------------------------------------------------------------
+
+def side_state(netlist, pin: str) -> tuple[dict, str]:
+    """The other inputs' values and the output that switches: the first state of the other inputs,
+    in binary order, in which toggling `pin` toggles an output."""
+    if pin not in netlist.input_pins():
+        raise CapError(f"{netlist.cell}: {pin} is not an input pin {list(netlist.input_pins())}")
+    for state in logic.states(netlist):
+        if state[pin] != 0:
+            continue
+        low = logic.evaluate(netlist, state)
+        high = logic.evaluate(netlist, {**state, pin: 1})
+        for output in netlist.output_pins():
+            net = netlist.net_of(output)
+            if low[net] in (0, 1) and high[net] in (0, 1) and low[net] != high[net]:
+                return {other: value for other, value in state.items() if other != pin}, output
+    raise CapError(f"{netlist.cell}: no state of the other inputs lets pin {pin} switch an output")
+
+
+# ---- the ramp and its windows -----------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """The pin's waveform: rise at RISE_START_PS over ramp_ps, hold, fall settle_ps after the rise
+    began, hold; each edge's charge window is settle_ps long and opens LEAD_PS before its edge."""
+
+    ramp_ps: float
+    settle_ps: float
+    step_ps: float
+
+    def __post_init__(self):
+        for name in ("ramp_ps", "settle_ps", "step_ps"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise CapError(f"{name} = {value!r} is not a positive time")
+        if self.step_ps > self.ramp_ps / 10:
+            raise CapError(f"step_ps = {self.step_ps} resolves the {self.ramp_ps} ps ramp in fewer than 10 steps")
+        if self.settle_ps < 2 * (self.ramp_ps + LEAD_PS):
+            raise CapError(f"settle_ps = {self.settle_ps} is under twice the {self.ramp_ps} ps ramp and the "
+                           f"{LEAD_PS} ps lead: the cell has no time to settle before the next edge")
+
+    @property
+    def fall_start_ps(self) -> float:
+        return RISE_START_PS + self.settle_ps
+
+    @property
+    def stop_ps(self) -> float:
+        return self.fall_start_ps + self.settle_ps
+
+    def window_ps(self, edge: str) -> tuple[float, float]:
+        start = {"rise": RISE_START_PS, "fall": self.fall_start_ps}[edge] - LEAD_PS
+        return start, start + self.settle_ps
+
+    def tail_ps(self, edge: str) -> tuple[float, float]:
+        start, stop = self.window_ps(edge)
+        return stop - TAIL_SHARE * (stop - start), stop
+
+    def pwl(self, vdd_v: float) -> str:
+        """Time-value pairs, times in seconds."""
+        corners = [(0.0, 0.0), (RISE_START_PS, 0.0), (RISE_START_PS + self.ramp_ps, vdd_v),
+                   (self.fall_start_ps, vdd_v), (self.fall_start_ps + self.ramp_ps, 0.0), (self.stop_ps, 0.0)]
+        return " ".join(f"{t_ps * 1e-12:.9g} {volts:.9g}" for t_ps, volts in corners)
+
+    def analysis(self) -> str:
+        lines = [f"tran {self.step_ps:.9g}p {self.stop_ps:.9g}p"]
+        for edge in ("rise", "fall"):
+            for vector, (start, stop) in ((f"q_{edge}", self.window_ps(edge)), (f"q_{edge}_tail", self.tail_ps(edge))):
+                lines.append(f"meas tran {vector} integ i({PIN_SOURCE}) from={start:.9g}p to={stop:.9g}p")
+        return "\n".join(lines)
+
+
+# ---- the deck ---------------------------------------------------------------------------------
+
+def ramp_deck(netlist_file, cell: str, ports, pin: str, side: dict, points: list, model_card,
+              timing: Timing, limits: dict, name: str, guesses: dict | None = None) -> tuple[spice.Deck, list]:
+    """The pin-capacitance deck of any subcircuit: `ports` in its order, `pin` ramped, `side` pins
+    held at 0 or 1; the other ports (outputs) are left unloaded. guesses: {spice node: 0 or 1},
+    the nodes' logic levels before the first edge, set as nodesets at the first point's VDD."""
+    if not points:
+        raise CapError(f"{name}: no points to measure")
+    # ngspice runs in the deck's own folder, so the files it includes are named in full.
+    netlist_file, model_card = Path(netlist_file).resolve(), Path(model_card).resolve()
+    if pin not in ports or any(other not in ports for other in side):
+        raise CapError(f"{name}: pin {pin} or side pins {sorted(side)} are not ports of {cell} {list(ports)}")
+    vdd0 = points[0][1]
+    side_sources = "\n".join(f"Vside_{other.lower()} {other.lower()} 0 dc {vdd0 * level:.9g}"
+                             for other, level in side.items())
+    nodesets = " ".join(f"v({node})={vdd0 * level:.9g}" for node, level in sorted((guesses or {}).items()))
+    blocks = []
+    for index, (temp_c, vdd_v) in enumerate(points):
+        setup = [f"option temp = {temp_c}", f"alter vvdd dc = {vdd_v}"]
+        setup += [f"alter vside_{other.lower()} dc = {vdd_v * level:.9g}" for other, level in side.items()]
+        setup.append(f"alter @{PIN_SOURCE}[pwl] = [ {timing.pwl(vdd_v)} ]")
+        blocks.append(spice.point_block(index, setup, timing.analysis(), list(VECTORS)))
+    side_text = ", ".join(f"{other}={level}" for other, level in side.items()) or "no other inputs"
+    text = spice.render("pin_cap.sp", title=f"{cell} pin {pin}, {side_text}", header=f'.include "{model_card}"',
+                        cell_netlist=netlist_file, itl1=limits["itl1"], gminsteps=limits["gminsteps"],
+                        srcsteps=limits["srcsteps"], vdd_v=vdd0, side_sources=side_sources,
+                        pin_node=pin.lower(), pin_pwl=timing.pwl(vdd0),
+                        dut_nodes=" ".join(port.lower() for port in ports), cell=cell,
+                        nodesets=f".nodeset {nodesets}" if nodesets else "", points="\n".join(blocks))
+    return spice.Deck(name, text, (netlist_file, model_card)), list(VECTORS)
+
+
+def cap_deck(netlist_file, netlist, pin: str, points: list, model_card, ramp_ps: float, settle_ps: float,
+             step_ps: float, limits: dict | None = None) -> tuple[spice.Deck, list]:
+    """The deck that measures one input pin of a cell over points [(temp_c, vdd_v)]."""
+    side, _ = side_state(netlist, pin)
+    return ramp_deck(netlist_file, netlist.cell, netlist.ports, pin, side, points, model_card,
+                     Timing(ramp_ps, settle_ps, step_ps), limits or OP_LIMITS, f"pincap-{netlist.cell}-{pin}",
+                     initial_levels(netlist, {**side, pin: 0}))
+
+
+def initial_levels(netlist, state: dict) -> dict:
+    """{spice node: 0 or 1} of every device terminal whose net logic fixes at a rail in `state`,
+    in a deck that instantiates the cell as Xdut; the ports the deck drives are left out."""
+    values = logic.evaluate(netlist, state)
+    ports = {port.upper(): port.lower() for port in netlist.ports}
+    driven = {port.upper() for port in ("VDD", "VSS", *netlist.input_pins())}
+    found = {}
+    for device in netlist.devices:
+        for raw in (device.drain, device.gate, device.source, device.bulk):
+            if raw.upper() in driven or values.get(netlist.net_of(raw)) not in (0, 1):
+                continue
+            found[ports.get(raw.upper(), f"xdut.{raw.lower()}")] = values[netlist.net_of(raw)]
+    return found
+
+
+# ---- reading the charges ----------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class PinCharge:
+    """One pin at one point: capacitance per edge, and the share of each edge's charge that its
+    window's last 10% added (near zero when the cell settled)."""
+
+    rise_f: float
+    fall_f: float
+    rise_tail_share: float
+    fall_tail_share: float
+
+
+def read_charge(where: str, values: dict, vdd_v: float) -> PinCharge:
+    """Capacitance per edge from one point's printed integrals. i(vpin) flows into the source's
+    positive terminal, so the charge delivered to the pin on the rise is the negative of its
+    integral, and the charge returned on the fall is the integral itself."""
+    found = {}
+    for vector in VECTORS:
+        if vector not in values:
+            raise CapError(f"{where}: no value for {vector}; the deck's meas did not run")
+        if not math.isfinite(values[vector]):
+            raise CapError(f"{where}: {vector} = {values[vector]} is not finite")
+        found[vector] = values[vector]
+    charge_c = {"rise": -found["q_rise"], "fall": found["q_fall"]}
+    tails_c = {"rise": -found["q_rise_tail"], "fall": found["q_fall_tail"]}
+    for edge, charge in charge_c.items():
+        if not charge > 0:
+            raise CapError(f"{where}: the {edge} delivers {charge:.6g} C to the pin; a pin's charge must be above zero")
+        share = tails_c[edge] / charge
+        if abs(share) > SETTLED_SHARE:
+            raise CapError(f"{where}: the last {TAIL_SHARE:.0%} of the {edge} window adds {share:.3%} of its charge, "
+                           f"over {SETTLED_SHARE:.1%}; the cell has not settled (lengthen settle_ps)")
+    return PinCharge(charge_c["rise"] / vdd_v, charge_c["fall"] / vdd_v,
+                     tails_c["rise"] / charge_c["rise"], tails_c["fall"] / charge_c["fall"])
+
+
+def charge_check(vdds: dict):
+    """A runner check: every point of a deck gives usable charges, or the deck fails uncached."""
+    def check(deck, points, folder):
+        if len(points) != len(vdds[deck.name]):
+            raise CapError(f"{folder / 'deck.sp'}: {len(points)} points, expected {len(vdds[deck.name])}")
+        for point in points:
+            read_charge(f"{folder / 'deck.sp'}: point {point.index}", point.values, vdds[deck.name][point.index])
+    return check
+
+
+def run_charges(runner: spice.Runner, decks: list, points: list) -> list:
+    """[[PinCharge per point] per deck]. A run that fails is a CapError naming its deck."""
+    vdds = {deck.name: [vdd_v for _, vdd_v in points] for deck in decks}
+    try:
+        results = runner.run_all(decks, charge_check(vdds))
+    except spice.SpiceError as error:
+        raise CapError(str(error)) from error
+    return [[read_charge(f"{deck.name}: point {point.index}", point.values, vdd_v)
+             for point, vdd_v in zip(run_points, vdds[deck.name])]
+            for deck, run_points in zip(decks, results)]
+
+
+def timing_of(settings: dict) -> Timing:
+    try:
+        return Timing(float(settings["ramp_ps"]), float(settings["settle_ps"]), float(settings["step_ps"]))
+    except KeyError as error:
+        raise CapError(f"capacitance settings give no {error}") from None
+
+
+def measure_pin_charges(runner: spice.Runner, netlist_file, netlist, points: list, model_card,
+                        settings: dict) -> dict:
+    """{pin: [PinCharge per point]} for every input pin; settings hold ramp_ps, settle_ps and
+    step_ps (config [capacitance]) and may hold the DC counts of OP_LIMITS."""
+    timing = timing_of(settings)
+    limits = {key: settings.get(key, value) for key, value in OP_LIMITS.items()}
+    pins = netlist.input_pins()
+    decks = [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, timing.settle_ps,
+                      timing.step_ps, limits)[0] for pin in pins]
+    return dict(zip(pins, run_charges(runner, decks, points)))
+
+
+def measure_pin_caps(runner: spice.Runner, netlist_file, netlist, points: list, model_card, settings: dict) -> dict:
+    """{pin: [(rise_f, fall_f) per point]}: each input's capacitance on the rise and the fall, in farads."""
+    found = measure_pin_charges(runner, netlist_file, netlist, points, model_card, settings)
+    return {pin: [(charge.rise_f, charge.fall_f) for charge in charges] for pin, charges in found.items()}
+
+
+def liberty_caps_ff(rise_f: float, fall_f: float) -> tuple[float, float, float]:
+    """(capacitance, rise_capacitance, fall_capacitance) in fF; capacitance is the mean."""
+    for name, cap_f in (("rise", rise_f), ("fall", fall_f)):
+        if not (math.isfinite(cap_f) and cap_f > 0):
+            raise CapError(f"{name} capacitance {cap_f!r} F is not above zero")
+    rise_ff, fall_ff = rise_f * 1e15, fall_f * 1e15
+    return (rise_ff + fall_ff) / 2, rise_ff, fall_ff

@@ -1,0 +1,290 @@
+"""Cell leakage: stacks run alone at the fit's training points, the fit per stack, state leakage as
+the sum of stack fits; and the direct whole-cell runs that judge it (architecture sections 4 and 6).
+"""
+
+from __future__ import annotations
+
+import dataclasses
+
+import numpy as np
+
+from . import logic, measure, spice, stacks
+from .fit import LeakageFit
+
+SUFFIX_FLAVOUR = {"rvt": "R", "lvt": "L", "slvt": "SL"}
+FLOAT_SHARE = 0.03   # a floating stack node's first guess, as a share of VDD from its bulk's rail
+WEAK_SHARE = 0.08    # a weakly passed node's first guess, as a share of VDD from its rail
+
+
+class CellError(Exception):
+    pass
+
+
+def model_header(model_card) -> str:
+    return f'.include "{model_card}"'
+
+
+def spice_settings(config: dict) -> dict:
+    return {"itl1": config["spice"]["itl1"], "gmin": config["spice"]["gmin"]}
+
+
+def stack_flavour(stack: stacks.Stack) -> str:
+    flavours = {SUFFIX_FLAVOUR[model.split("_", 1)[1]] for model in stack.flavour_models}
+    if len(flavours) != 1:
+        raise CellError(f"stack {stack.key} mixes flavours {sorted(flavours)}")
+    return flavours.pop()
+
+
+# ---- one stack alone ----------------------------------------------------------------------------
+
+def stack_circuit(stack: stacks.Stack) -> measure.Circuit:
+    terminals = []
+    for index, device in enumerate(stack.devices):
+        for current, node in zip(measure.TERMINAL_CURRENTS, (device.drain, device.gate, device.source, device.bulk)):
+            terminals.append(measure.Terminal(f"n{index}", current, node, node))
+    levels = stack.internal_levels()
+    return measure.Circuit(tuple(terminals), (("vvdd", "vdd"), ("vvss", "vss")), "vdd",
+                           fixed=tuple(sorted(levels.items())), floating=stack.internal_nodes)
+
+
+def stack_nodesets(stack: stacks.Stack, vdd_v: float) -> str:
+    """Initial guesses for a stack's internal nodes: a node that conducting devices join to an end
+    sits at that end's rail; a floating node between off devices sits a few percent of VDD from the
+    rail of its devices' bulk (NMOS stacks float low, PMOS stacks high)."""
+    fixed, weak = stack.internal_levels(), stack.weak_levels()
+    guesses = {}
+    for node in stack.internal_nodes:
+        if node in fixed:
+            guesses[node] = vdd_v * fixed[node]
+        elif node in weak:  # lifted by an NMOS or pulled down by a PMOS: a threshold short of the rail
+            guesses[node] = vdd_v * (1 - WEAK_SHARE) if weak[node] else vdd_v * WEAK_SHARE
+        else:
+            bulk = {d.bulk for d in stack.devices if node in (d.drain, d.source)}
+            guesses[node] = FLOAT_SHARE * vdd_v if bulk == {"vss"} else (1 - FLOAT_SHARE) * vdd_v
+    return ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(guesses.items())) if guesses else ""
+
+
+def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict) -> spice.Deck:
+    circuit = stack_circuit(stack)
+    devices = "\n".join(f"N{index} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} L={d.l_m:.6g} nfin={d.nfin}"
+                        for index, d in enumerate(stack.devices))
+    blocks = [spice.point_block(index, [f"option temp = {temp_c}", f"alter vvdd dc = {vdd_v}"], "op", circuit.vectors())
+              for index, (temp_c, vdd_v) in enumerate(points)]
+    text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=points[0][1],
+                        devices=devices, nodesets=stack_nodesets(stack, points[0][1]), points="\n".join(blocks), **settings)
+    return spice.Deck(f"stack-{stack.key}", text)
+
+
+def solution_check(circuits: dict, conditions: dict):
+    """A runner check: every point passes the solution checks, or the deck fails (and is not cached).
+    conditions: {deck name: [(temp_c, vdd_v) per point]}."""
+    def check(deck, points, folder):
+        circuit, point_conditions = circuits[deck.name], conditions[deck.name]
+        for point in points:
+            temp_c, vdd_v = point_conditions[point.index]
+            try:
+                measure.check_solution(circuit, point.values, vdd_v, temp_c)
+            except measure.MeasureError as error:
+                raise spice.SpiceError(f"{folder / 'deck.sp'}: point {point.index}"
+                                       f"{' (reached by stepping)' if point.stepped else ''}: {error}") from None
+    return check
+
+
+@dataclasses.dataclass
+class StackRun:
+    powers_w: list        # per point
+    node_v: list          # per point: {stack node: volts}
+
+
+def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict) -> dict:
+    """{stack key: StackRun} for {stack key: (stack, points)}. A stack that dissipates nothing by
+    construction (every terminal at one rail) is not run: its power is zero at every point."""
+    decks, circuits, vdds, order = [], {}, {}, []
+    found = {}
+    for key, (stack, points) in wanted.items():
+        if stack.unbiased():
+            found[key] = StackRun([0.0] * len(points), [{} for _ in points])
+            continue
+        deck = stack_deck(stack, points, header, settings)
+        decks.append(deck)
+        circuits[deck.name] = stack_circuit(stack)
+        vdds[deck.name] = list(points)
+        order.append(key)
+    results = runner.run_all(decks, solution_check(circuits, vdds))
+    for key, deck, points in zip(order, decks, results):
+        circuit = circuits[deck.name]
+        powers = [measure.device_power_w(circuit, point.values) for point in points]
+        for index, power in enumerate(powers):
+            if not power > 0:
+                raise CellError(f"{deck.name}: point {index} dissipates {power:.4g} W; a stack's power must be above zero")
+        node_v = [{node: measure.voltage_v(point.values, node) for node in wanted[key][0].internal_nodes} for point in points]
+        found[key] = StackRun(powers, node_v)
+    return found
+
+
+# ---- the cell model: states, stacks, fits ------------------------------------------------------
+
+@dataclasses.dataclass
+class CellModel:
+    cell: str
+    flavour: str
+    netlist: object
+    states: list          # input dicts, binary order
+    uses: list            # per state: [StackUse]
+
+    def stacks(self) -> dict:
+        return {use.stack.key: use.stack for uses in self.uses for use in uses}
+
+
+def cell_model(netlist, flavour: str) -> CellModel:
+    states = logic.states(netlist)
+    uses = [stacks.stacks_of_state(netlist, logic.evaluate(netlist, state)) for state in states]
+    return CellModel(netlist.cell, flavour, netlist, states, uses)
+
+
+def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, knots: int, alpha: float) -> dict:
+    """{stack key: LeakageFit or None for a stack that dissipates nothing}."""
+    fits = {}
+    for key, run in runs.items():
+        if stacks_by_key[key].unbiased():
+            fits[key] = None
+            continue
+        temps, vdds = zip(*points[key])
+        fits[key] = LeakageFit(knots, alpha).fit(temps, vdds, run.powers_w)
+    return fits
+
+
+def state_leakage_w(model: CellModel, fits: dict, temp_c: float, vdd_v: float) -> list:
+    """Per state: the sum of its stacks' fits at this point. Every term is >= 0."""
+    found = []
+    for uses in model.uses:
+        total = 0.0
+        for use in uses:
+            fit = fits[use.stack.key]
+            term = 0.0 if fit is None else float(fit.predict_w(temp_c, vdd_v)[0])
+            if term < 0:
+                raise CellError(f"{model.cell}: stack {use.stack.key} gives {term} W")
+            total += term
+        found.append(total)
+    return found
+
+
+# ---- the whole cell, run directly ---------------------------------------------------------------
+
+def _node(netlist, raw: str) -> str:
+    """The spice node of a device terminal in a deck that instantiates the cell as Xdut."""
+    ports = {port.upper(): port.lower() for port in netlist.ports}
+    return ports.get(raw.upper(), f"xdut.{raw.lower()}")
+
+
+def input_source(pin: str) -> str:
+    return f"vin_{pin.lower()}"
+
+
+def cell_circuit(netlist, values: dict) -> measure.Circuit:
+    terminals = []
+    for device in netlist.devices:
+        for current, raw in zip(measure.TERMINAL_CURRENTS, (device.drain, device.gate, device.source, device.bulk)):
+            terminals.append(measure.Terminal(f"n.xdut.{device.name.lower()}", current, _node(netlist, raw), netlist.net_of(raw)))
+    sources = [("vvdd", "vdd"), ("vvss", "vss")] + [(input_source(pin), pin.lower()) for pin in netlist.input_pins()]
+    driven = {netlist.net_of(port) for port in ("VDD", "VSS", *netlist.input_pins())}
+    strong = stacks.strong_nets(netlist, values)
+    fixed = tuple(sorted((net, level) for net, level in strong.items() if net not in driven))
+    # Floating nets, and nets that a device lifts only weakly (an NMOS passing a 1), are judged by
+    # their current balance.
+    floating = tuple(sorted(net for net in values if net not in strong))
+    return measure.Circuit(tuple(terminals), tuple(sources), netlist.net_of("VDD"), fixed, floating)
+
+
+def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, settings: dict,
+              floating_v: dict, name: str) -> spice.Deck:
+    """One cell in one input state over points [(temp_c, vdd_v)]; floating_v holds each floating
+    net's voltage from its stack's own run, for the nodesets."""
+    values = logic.evaluate(netlist, state)
+    circuit = cell_circuit(netlist, values)
+    vdd0 = points[0][1]
+    sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {vdd0 * state[pin]}" for pin in netlist.input_pins())
+    nodes = " ".join(port.lower() for port in netlist.ports)
+    guesses = {}
+    for t in circuit.terminals:
+        if t.node in ("0",) or t.node in {node for _, node in circuit.sources}:
+            continue
+        if values.get(t.net) in (0, 1):
+            guesses[t.node] = vdd0 * values[t.net]
+        elif t.net in floating_v:
+            guesses[t.node] = floating_v[t.net]
+    nodesets = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(guesses.items())) if guesses else ""
+    blocks = []
+    for index, (temp_c, vdd_v) in enumerate(points):
+        setup = [f"option temp = {temp_c}", f"alter vvdd dc = {vdd_v}"]
+        setup += [f"alter {input_source(pin)} dc = {vdd_v * state[pin]}" for pin in netlist.input_pins()]
+        blocks.append(spice.point_block(index, setup, "op", circuit.vectors()))
+    text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
+                        cell_netlist=netlist_file, itl1=settings["itl1"], gmin=settings["gmin"], vdd_v=vdd0, input_sources=sources, dut_nodes=nodes,
+                        cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks))
+    return spice.Deck(name, text, (netlist_file,))
+
+
+@dataclasses.dataclass
+class DirectPoint:
+    device_power_w: float
+    source_power_w: float
+    vdd_pin_current_a: float
+    device_powers_w: dict
+    second_measure_share: float | None
+
+
+def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points: list, header: str,
+               settings: dict, floating_v: list) -> list:
+    """[[DirectPoint per point] per state]. Each point passes the solution checks; where the leakage
+    current is above 1 nA the device sum must equal all sources' power within 1%."""
+    decks, circuits, vdds = [], {}, {}
+    for index, state in enumerate(states):
+        name = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
+        deck = cell_deck(netlist, netlist_file, state, points, header, settings, floating_v[index], name)
+        decks.append(deck)
+        circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
+        vdds[name] = list(points)
+
+    def check(deck, run_points, folder):
+        solution_check(circuits, vdds)(deck, run_points, folder)
+        for point in run_points:
+            try:
+                measure.check_second_measure(circuits[deck.name], point.values)
+            except measure.MeasureError as error:
+                raise spice.SpiceError(f"{folder / 'deck.sp'}: point {point.index}: {error}") from None
+
+    results = runner.run_all(decks, check)
+    found = []
+    for deck, run_points in zip(decks, results):
+        circuit = circuits[deck.name]
+        found.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
+                                  measure.vdd_pin_current_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
+                                  measure.check_second_measure(circuit, p.values)) for p in run_points])
+    return found
+
+
+def floating_guesses(model: CellModel, runs: dict, point_index: int) -> list:
+    """Per state: {cell net: volts} of floating nets, from the stack's own run at one point."""
+    found = []
+    for state, uses in zip(model.states, model.uses):
+        values = logic.evaluate(model.netlist, state)
+        guesses = {}
+        for use in uses:
+            run = runs.get(use.stack.key)
+            if run is None or not run.node_v[point_index]:
+                continue
+            for stack_node, net in use.internal_nets:
+                if values.get(net) is None:
+                    guesses[net] = run.node_v[point_index][stack_node]
+        found.append(guesses)
+    return found
+
+
+def stack_points_for(model: CellModel, points: list) -> dict:
+    """{stack key: (stack, points)} for running every stack of a cell model at the same points."""
+    return {key: (stack, list(points)) for key, stack in model.stacks().items()}
+
+
+def mean_w(values) -> float:
+    return float(np.mean(values))

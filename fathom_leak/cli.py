@@ -1,0 +1,32 @@
+"""Command line: `python -m fathom_leak.cli build|lib|sample` (the Makefile's steps)."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import build
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="fathom-leak")
+    parser.add_argument("step", choices=["build", "lib", "sample"])
+    parser.add_argument("--config", default="config/asap7.toml")
+    parser.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    project = build.Project(args.config, Path(args.build))
+    if args.step == "build":
+        summary = build.characterise(project)
+        print(f"characterised {len(summary['cells'])} cell-flavours at {len(project.grid)} grid points")
+    elif args.step == "lib":
+        for path in build.merge(project):
+            print(f"wrote {path}")
+    elif args.step == "sample":
+        from . import sample
+        print(f"wrote {sample.write(project)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+"""The fit: one model family for every leakage path (architecture section 5).
+
+log10 of a path's power over (1000/T in kelvin, VDD), per flavour: a scikit-learn pipeline of
+cubic splines (4 knots per axis), pairwise interaction terms and a Ridge with a tiny alpha.
+Training points: one fixed-seed Latin hypercube over (T, VDD, flavour) across the grid's bounding
+box, the flavour axis cut into equal bins, plus the box's four corners for each flavour. Held-out
+points come from a second hypercube with another seed, checked to share no point with the first.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+
+import numpy as np
+from scipy.stats import qmc
+from sklearn.linear_model import Ridge
+from sklearn.pipeline import make_pipeline
+from sklearn.preprocessing import PolynomialFeatures, SplineTransformer
+
+KELVIN = 273.15
+
+
+class FitError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Box:
+    temp_c: tuple   # (lowest, highest)
+    vdd_v: tuple
+
+
+def hypercube(points: int, seed: int, box: Box, flavours: list) -> dict:
+    """{flavour: [(temp_c, vdd_v), ...]} from one Latin hypercube over (T, VDD, flavour)."""
+    sample = qmc.LatinHypercube(d=3, seed=seed).random(points)
+    found = {flavour: [] for flavour in flavours}
+    for u_temp, u_vdd, u_flavour in sample:
+        flavour = flavours[min(int(u_flavour * len(flavours)), len(flavours) - 1)]
+        found[flavour].append((round(box.temp_c[0] + u_temp * (box.temp_c[1] - box.temp_c[0]), 4),
+                               round(box.vdd_v[0] + u_vdd * (box.vdd_v[1] - box.vdd_v[0]), 5)))
+    return found
+
+
+def box_corners(box: Box) -> list:
+    return [(t, v) for t in box.temp_c for v in box.vdd_v]
+
+
+def training_points(points: int, seed: int, box: Box, flavours: list) -> dict:
+    cube = hypercube(points, seed, box, flavours)
+    return {flavour: box_corners(box) + cube[flavour] for flavour in flavours}
+
+
+def heldout_points(points: int, seed: int, train_seed: int, box: Box, flavours: list, train_points: int) -> dict:
+    """A second hypercube; a point it shares with the training set is an error, not dropped."""
+    if seed == train_seed:
+        raise FitError("the held-out hypercube needs a seed of its own")
+    held = hypercube(points, seed, box, flavours)
+    train = training_points(train_points, train_seed, box, flavours)
+    for flavour in flavours:
+        shared = set(held[flavour]) & set(train[flavour])
+        if shared:
+            raise FitError(f"held-out points {sorted(shared)[:3]} of flavour {flavour} are training points")
+    return held
+
+
+def features(temps_c, vdds_v) -> np.ndarray:
+    temps_k = np.asarray(temps_c, dtype=float) + KELVIN
+    return np.column_stack([1000.0 / temps_k, np.asarray(vdds_v, dtype=float)])
+
+
+@dataclasses.dataclass
+class LeakageFit:
+    """log10(power in W) over (1000/T, VDD); refuses points outside the box it was fitted on."""
+
+    knots: int = 4
+    alpha: float = 1e-8
+
+    def fit(self, temps_c, vdds_v, powers_w) -> "LeakageFit":
+        powers = np.asarray(powers_w, dtype=float)
+        if len(powers) < 8:
+            raise FitError(f"{len(powers)} points are too few to fit")
+        if not np.all(np.isfinite(powers)) or np.any(powers <= 0):
+            raise FitError("a leakage power to fit is zero, negative or not finite")
+        x = features(temps_c, vdds_v)
+        self.low_, self.high_ = x.min(axis=0), x.max(axis=0)
+        self.model_ = make_pipeline(
+            SplineTransformer(n_knots=self.knots, degree=3, knots="uniform"),
+            PolynomialFeatures(degree=2, interaction_only=True, include_bias=False),
+            Ridge(alpha=self.alpha))
+        self.model_.fit(self._scaled(x), np.log10(powers))
+        fitted = 10 ** self.model_.predict(self._scaled(x))
+        self.train_worst_share_ = float(np.max(np.abs(fitted - powers) / powers))
+        return self
+
+    def _scaled(self, x):
+        span = np.where(self.high_ > self.low_, self.high_ - self.low_, 1.0)
+        return (x - self.low_) / span
+
+    def predict_w(self, temps_c, vdds_v) -> np.ndarray:
+        x = features(np.atleast_1d(temps_c), np.atleast_1d(vdds_v))
+        margin = 1e-9 * np.maximum(np.abs(self.high_), 1.0)
+        if np.any(x < self.low_ - margin) or np.any(x > self.high_ + margin):
+            raise FitError(f"a point {x.tolist()} lies outside the fitted box {self.low_.tolist()}..{self.high_.tolist()}")
+        return 10 ** self.model_.predict(self._scaled(x))

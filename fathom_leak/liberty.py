@@ -1,0 +1,189 @@
+"""Liberty: one fragment per cell, flavour and grid point, merged under a header (architecture
+section 6). The writer only formats numbers it is given; the reader reads back what it wrote, for
+the benches, and fails on anything it does not understand.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import re
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str                 # input or output
+    function: str = ""             # outputs
+    capacitance: tuple = ()        # inputs: (capacitance, rise_capacitance, fall_capacitance) in the library unit
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    area: float
+    pins: tuple
+    leakage: tuple                 # (when, value in leakage_power_unit)
+    cell_leakage_power: float
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def corner_tag(temp_c: float, vdd_v: float) -> str:
+    """tt_25C_0p70V, tt_m40C_0p63V: the specification's corner names."""
+    temp = f"m{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
+    return f"{temp}C_{vdd_v:.2f}".replace(".", "p") + "V"
+
+
+def library_name(kit: str, flavour: str, process: str, temp_c: float, vdd_v: float) -> str:
+    return f"fathom_leak_{kit}_{flavour}_{process}_{corner_tag(temp_c, vdd_v)}"
+
+
+def cell_fragment(cell: Cell) -> str:
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};",
+             f"    cell_leakage_power : {number(cell.cell_leakage_power)};",
+             "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+             "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    for when, value in cell.leakage:
+        if value < 0:
+            raise LibertyError(f"{cell.name}: leakage {value} for {when} is below zero")
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};",
+                  "      related_pg_pin : VDD;", "    }"]
+    for pin in cell.pins:
+        lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if pin.function:
+            lines.append(f'      function : "{pin.function}";')
+        if pin.capacitance:
+            total, rise, fall = pin.capacitance
+            lines += [f"      capacitance : {number(total)};", f"      rise_capacitance : {number(rise)};",
+                      f"      fall_capacitance : {number(fall)};"]
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def library(name: str, header, temp_c: float, vdd_v: float, fragments: list, comment: str) -> str:
+    """A whole library: the kit's units (header: kit.LibertyHeader), this grid point's conditions."""
+    conditions = f"PVT_{vdd_v:.2f}V_{temp_c:g}C".replace(".", "P").replace("-", "M")
+    load_value, load_unit = header.capacitive_load_unit
+    extrapolated = not -40 <= temp_c <= 125
+    text = [f"/* {comment} */"]
+    if extrapolated:
+        text.append(f"/* {temp_c:g} C lies outside -40..125 C: an extrapolation of the device models. */")
+    text += [f"library ({name}) {{",
+             f'  comment : "{comment}{" Extrapolated temperature." if extrapolated else ""}";',
+             "  delay_model : table_lookup;",
+             f"  capacitive_load_unit ({load_value:g},{load_unit});",
+             f'  current_unit : "{header.current_unit}";',
+             f'  leakage_power_unit : "{header.leakage_power_unit}";',
+             f'  pulling_resistance_unit : "{header.pulling_resistance_unit}";',
+             f'  time_unit : "{header.time_unit}";',
+             f'  voltage_unit : "{header.voltage_unit}";',
+             f"  voltage_map (VDD, {number(vdd_v)});",
+             "  voltage_map (VSS, 0);",
+             "  nom_process : 1;",
+             f"  nom_temperature : {number(temp_c)};",
+             f"  nom_voltage : {number(vdd_v)};",
+             f"  operating_conditions ({conditions}) {{",
+             "    process : 1;",
+             f"    temperature : {number(temp_c)};",
+             f"    voltage : {number(vdd_v)};",
+             "  }",
+             f"  default_operating_conditions : {conditions};",
+             "  default_cell_leakage_power : 0;",
+             "  input_threshold_pct_rise : 50;",
+             "  input_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             "  slew_lower_threshold_pct_rise : 10;",
+             "  slew_lower_threshold_pct_fall : 10;",
+             "  slew_upper_threshold_pct_rise : 90;",
+             "  slew_upper_threshold_pct_fall : 90;"]
+    return "\n".join(text) + "\n" + "".join(fragments) + "}\n"
+
+
+# ---- reading back ---------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class ReadCell:
+    name: str
+    cell_leakage_power: float
+    leakage: list            # (when, value)
+
+
+@dataclasses.dataclass
+class ReadLibrary:
+    name: str
+    leakage_power_unit: str
+    nom_temperature: float
+    nom_voltage: float
+    cells: dict
+
+
+_ATTR = r"\s*{name}\s*:\s*\"?([^;\"]+)\"?\s*;"
+
+
+def _attribute(text: str, name: str, where: str) -> str:
+    found = re.search(_ATTR.format(name=name), text)
+    if not found:
+        raise LibertyError(f"{where}: no {name}")
+    return found[1].strip()
+
+
+def _float(text: str, where: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise LibertyError(f"{where}: {text!r} is not a number") from None
+
+
+def read(text: str, where: str = "library") -> ReadLibrary:
+    """The leakage of a library this module wrote. Anything malformed is a LibertyError."""
+    head = re.match(r"\s*(?:/\*.*?\*/\s*)*library\s*\((\w+)\)\s*\{", text, re.S)
+    if not head or text.count("{") != text.count("}"):
+        raise LibertyError(f"{where}: not a whole library (unbalanced braces or no library group)")
+    library = ReadLibrary(head[1], _attribute(text, "leakage_power_unit", where),
+                          _float(_attribute(text, "nom_temperature", where), where),
+                          _float(_attribute(text, "nom_voltage", where), where), {})
+    for match in re.finditer(r"\n  cell \((\w+)\) \{\n(.*?)\n  \}\n", text, re.S):
+        name, body = match[1], match[2]
+        here = f"{where}: cell {name}"
+        entries = []
+        for group in re.finditer(r"leakage_power \(\) \{(.*?)\}", body, re.S):
+            entries.append((_attribute(group[1], "when", here), _float(_attribute(group[1], "value", here), here)))
+            if _attribute(group[1], "related_pg_pin", here) != "VDD":
+                raise LibertyError(f"{here}: a leakage_power group not related to VDD")
+        if not entries:
+            raise LibertyError(f"{here}: no leakage_power group")
+        library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries)
+    if not library.cells:
+        raise LibertyError(f"{where}: no cell")
+    return library
+
+
+def parse_when(when: str, pins: list) -> dict:
+    """'!A & B & C' -> {A: 0, B: 1, C: 1}; every pin exactly once, else an error."""
+    state = {}
+    for term in when.split("&"):
+        term = term.strip()
+        match = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", term)
+        if not match or match[2] in state:
+            raise LibertyError(f"when {when!r}: term {term!r} does not parse")
+        state[match[2]] = 0 if match[1] else 1
+    if sorted(state) != sorted(pins):
+        raise LibertyError(f"when {when!r} does not name each of the pins {pins} once")
+    return state
+
+
+def leakage_scale_w(unit: str) -> float:
+    """Watts per unit of leakage_power_unit."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*([fpnum]?)W", unit.strip())
+    if not match:
+        raise LibertyError(f"leakage_power_unit {unit!r} is not understood")
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}[match[2]]

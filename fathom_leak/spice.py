@@ -1,0 +1,220 @@
+"""The ngspice runner: render a deck template, hash it, look it up in the cache, run it in its own
+folder with one thread, and parse what the deck wrote (architecture section 4).
+
+The runner knows nothing of leakage. A deck is a list of operating points (or transients) that one
+ngspice session steps through; before each point it writes a marker line `@@point K` to its log
+and to its output file, and after it the vectors the caller asked for as `name = value` lines.
+A point whose log shows an error or a transient op, or whose values are missing or do not parse,
+is an error naming the deck's path. A caller's check runs before anything is cached, so a point
+that fails it is never cached.
+"""
+
+from __future__ import annotations
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import re
+import string
+import subprocess
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+MARKER = "@@point"
+
+# Lines of an ngspice log that make a point worthless. "gmin stepping" and "source stepping" are
+# not among them: such a point is kept only if the caller's solution checks pass.
+# ngspice's notes can land inside other lines, so none of these is anchored to a line's start.
+_ERROR = re.compile(r"(?i)\berror\b\s*:|\bfatal\b|simulation\(s\) aborted|no such vector|"
+                    r"timestep too small|singular matrix|no convergence|iteration limit reached|"
+                    r"cannot open|could not find|unknown (device|model|subckt)|unable to find definition")
+_TRANSIENT_OP = re.compile(r"(?i)transient op")
+_STEPPING = re.compile(r"(?i)(gmin|source) stepping")
+_VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(Exception):
+    """A run or a point that gives no usable value; the message names the deck's path."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    """One ngspice session: its text, the files it includes (hashed by content), a short name."""
+
+    name: str
+    text: str
+    includes: tuple = ()
+
+    def key(self, version: str, spiceinit: str) -> str:
+        digest = hashlib.sha256()
+        for part in (version, spiceinit, self.text):
+            digest.update(part.encode())
+            digest.update(b"\0")
+        for path in sorted(map(str, self.includes)):
+            digest.update(Path(path).read_bytes())
+            digest.update(b"\0")
+        return digest.hexdigest()
+
+
+@dataclasses.dataclass
+class Point:
+    """What ngspice wrote at one point: its values, whether it needed gmin or source stepping."""
+
+    index: int
+    values: dict
+    stepped: bool = False
+
+
+def render(template: str, **fields) -> str:
+    """A deck template from decks/ with its $fields filled; a field left unfilled is an error."""
+    path = DECKS / template
+    try:
+        return string.Template(path.read_text()).substitute(fields)
+    except KeyError as error:
+        raise SpiceError(f"{path}: field {error} was not given") from None
+
+
+def point_block(index: int, setup: list[str], analysis: str, vectors: list[str]) -> str:
+    """The .control lines of one point: marker, a reset so that the point starts from its nodesets
+    and not from the previous point's solution (a point's value must not depend on its neighbours),
+    conditions, analysis, print, and a clean plot list so that a failed analysis can't print the
+    previous point's values."""
+    lines = [f'echo "{MARKER} {index}"', f'echo "{MARKER} {index}" >> out.txt', "reset", *setup, analysis]
+    for start in range(0, len(vectors), 40):
+        lines.append("print " + " ".join(vectors[start:start + 40]) + " >> out.txt")
+    lines.append("destroy all")
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass(frozen=True)
+class Runner:
+    """Runs decks in build/runs/, caching by hash in build/cache/. jobs: how many at once."""
+
+    build: Path
+    osdi: Path
+    jobs: int = 0
+
+    def spiceinit(self) -> str:
+        return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12",
+                          f"osdi {self.osdi}"]) + "\n"
+
+    def workers(self) -> int:
+        return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or os.cpu_count() or 1
+
+    def run_all(self, decks: list[Deck], check=None) -> list[list[Point]]:
+        """Each deck's points, in order. check(deck, points) raises on a point that fails it."""
+        version = ngspice_version()
+        if self.workers() == 1 or len(decks) < 2:
+            return [self._one(deck, version, check) for deck in decks]
+        with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
+            return list(pool.map(lambda deck: self._one(deck, version, check), decks))
+
+    def run(self, deck: Deck, check=None) -> list[Point]:
+        return self.run_all([deck], check)[0]
+
+    def _one(self, deck: Deck, version: str, check) -> list[Point]:
+        init = self.spiceinit()
+        key = deck.key(version, init)
+        cached = self.build / "cache" / f"{key}.json"
+        if cached.is_file():
+            return [Point(**point) for point in json.loads(cached.read_text())]
+        safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
+        folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
+        points = run_in(folder, deck.text, init)
+        if check:
+            check(deck, points, folder)
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        temporary = cached.with_suffix(".tmp")
+        temporary.write_text(json.dumps([dataclasses.asdict(point) for point in points]))
+        temporary.replace(cached)
+        return points
+
+
+def ngspice_version() -> str:
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False)
+    found = re.search(r"ngspice-\S+", done.stdout)
+    if done.returncode != 0 or not found:
+        raise SpiceError("ngspice -v did not give a version; is ngspice on PATH?")
+    return found[0]
+
+
+def run_in(folder: Path, text: str, spiceinit: str) -> list[Point]:
+    """Run one deck in its folder and parse it. Raises SpiceError naming the deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in ("out.txt", "run.log"):
+        (folder / old).unlink(missing_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        # stdbuf keeps ngspice's notes (stderr) in order with the point markers (stdout).
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                              stdout=log, stderr=subprocess.STDOUT, check=False)
+    log_text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    out = folder / "out.txt"
+    return parse(deck, log_text, out.read_text(errors="replace") if out.is_file() else "")
+
+
+def _segments(text: str) -> dict[int, list[str]]:
+    """Lines after each marker, by point index; lines before the first marker under -1."""
+    found, current = {-1: []}, -1
+    for line in text.splitlines():
+        if line.startswith(MARKER):
+            current = int(line.split()[1])
+            found[current] = []
+        else:
+            found[current].append(line)
+    return found
+
+
+def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
+    """Points from a run's log and output file. Any doubt is an error naming the deck."""
+    logs, outs = _segments(log_text), _segments(out_text)
+    for line in logs[-1]:
+        if _ERROR.search(line):
+            raise SpiceError(f"{deck}: before the first point: {line.strip()}")
+    indices = sorted(index for index in logs if index >= 0)
+    if not indices:
+        raise SpiceError(f"{deck}: the log holds no point; the deck did not run its .control section")
+    if indices != list(range(len(indices))):
+        raise SpiceError(f"{deck}: points {indices} are not numbered 0..N-1")
+    points = []
+    for index in indices:
+        for line in logs[index]:
+            if _TRANSIENT_OP.search(line):
+                raise SpiceError(f"{deck}: point {index} was reached by a transient op, which is no DC solution: {line.strip()}")
+            if _ERROR.search(line):
+                raise SpiceError(f"{deck}: point {index}: {line.strip()}")
+        values = {}
+        for line in outs.get(index, []):
+            if not line.strip():
+                continue
+            match = _VALUE.match(line)
+            if not match:
+                raise SpiceError(f"{deck}: point {index}: line does not parse: {line.strip()!r}")
+            try:
+                number = float(match[2])
+            except ValueError:
+                raise SpiceError(f"{deck}: point {index}: {match[1]} = {match[2]!r} is not a number") from None
+            if not math.isfinite(number):
+                raise SpiceError(f"{deck}: point {index}: {match[1]} is {number}")
+            values[match[1].lower()] = number
+        if not values:
+            raise SpiceError(f"{deck}: point {index} wrote no values")
+        stepped = any(_STEPPING.search(line) for line in logs[index])
+        points.append(Point(index, values, stepped))
+    return points
+
+
+def need(point: Point, name: str, deck: str = "") -> float:
+    """A value that must be there; its absence is an error naming the deck."""
+    try:
+        return point.values[name.lower()]
+    except KeyError:
+        raise SpiceError(f"{deck}: point {point.index}: no value for {name}") from None

@@ -1,0 +1,176 @@
+"""Direct runs that judge the written libraries (architecture section 7). Used by benches/.
+
+Every number here comes from a fresh ngspice run of the kit's own netlist, read from $PDK_ROOT and
+not from the copy in build/, so a fault in the copy shows as a difference.
+"""
+
+from __future__ import annotations
+
+import csv
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+from . import build, cells, kit as kit_module, liberty, netlist as netlist_module, spice
+
+ABSOLUTE_FLOOR_W = 1e-12    # the bound is max(5% of direct, 1 pW)
+RELATIVE_SHARE = 0.05
+
+
+class ValidateError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp_c: float
+    vdd_v: float
+    header: Path
+    model_card: Path
+
+
+def read_header(path: Path) -> tuple:
+    """(model card, temp_c, vdd_v) from a signoff header; each must be there exactly once."""
+    if not path.is_file():
+        raise ValidateError(f"the header {path} does not exist")
+    text = path.read_text()
+    cards = re.findall(r'(?im)^\.include\s+"?([^"\s]+7nm_\w+\.pm)"?', text)
+    temps = re.findall(r"(?im)^\.temp\s+(\S+)", text)
+    vdds = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", text)
+    if len(cards) != 1 or len(temps) != 1 or len(vdds) != 1:
+        raise ValidateError(f"{path}: expected one model card, one .temp and one .param vdd; found "
+                            f"{len(cards)}, {len(temps)}, {len(vdds)}")
+    return Path(cards[0]), float(temps[0]), float(vdds[0])
+
+
+def corner_from_environment() -> Corner:
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise ValidateError("SIGNOFF_HEADER is not set: this bench runs under signoff, or with it set to a header")
+    card, temp_c, vdd_v = read_header(Path(header))
+    for name, value in (("SIGNOFF_TEMP", temp_c), ("SIGNOFF_VDD", vdd_v)):
+        if name in os.environ and abs(float(os.environ[name]) - value) > 1e-9:
+            raise ValidateError(f"{name}={os.environ[name]} disagrees with the header's {value}")
+    process = os.environ.get("SIGNOFF_PROCESS") or re.search(r"7nm_(\w+)\.pm", card.name)[1].lower()
+    name = os.environ.get("SIGNOFF_CORNER", f"{process}_{liberty.corner_tag(temp_c, vdd_v)}")
+    return Corner(name, process, temp_c, vdd_v, Path(header), card)
+
+
+def libraries_for(folder: Path, corner: Corner) -> list:
+    pattern = f"fathom_leak_*_{corner.process}_{liberty.corner_tag(corner.temp_c, corner.vdd_v)}.lib"
+    found = sorted(folder.glob(pattern))
+    if not found:
+        raise ValidateError(f"no library {pattern} in {folder} for corner {corner.name}")
+    return found
+
+
+def work_folder(root: Path, corner: Corner) -> Path:
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else root / "build" / "bench" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@dataclasses.dataclass
+class Row:
+    cell: str
+    flavour: str
+    entry: str            # the `when`, or cell_leakage_power
+    predicted_w: float
+    direct_w: float
+    iddq_a: float
+
+    @property
+    def error_w(self) -> float:
+        return abs(self.predicted_w - self.direct_w)
+
+    @property
+    def ratio(self) -> float:
+        return error_ratio(self.predicted_w, self.direct_w)
+
+    @property
+    def error_pct(self) -> float:
+        return 100 * self.error_w / self.direct_w
+
+    @property
+    def error_pw(self) -> float:
+        return self.error_w * 1e12
+
+    def describe(self) -> str:
+        return (f"{self.cell} [{self.entry}] predicted {self.predicted_w * 1e12:.4f} pW, direct {self.direct_w * 1e12:.4f} pW, "
+                f"error {self.error_pct:+.3f}% ({self.error_pw:.4f} pW), ratio {self.ratio:.4f}, IDDQ {self.iddq_a * 1e12:.4f} pA")
+
+
+def error_ratio(predicted_w: float, direct_w: float) -> float:
+    """|predicted - direct| / max(5% of direct, 1 pW): at most 1 passes."""
+    if not direct_w > 0:
+        raise ValidateError(f"a direct leakage of {direct_w} W is not above zero")
+    return abs(predicted_w - direct_w) / max(RELATIVE_SHARE * direct_w, ABSOLUTE_FLOOR_W)
+
+
+def flavour_of(library_name: str) -> str:
+    match = re.match(r"fathom_leak_[a-z0-9]+_([A-Z]+)_", library_name)
+    if not match:
+        raise ValidateError(f"library {library_name} names no flavour")
+    return match[1]
+
+
+def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path, settings: dict):
+    """(cell model, [DirectPoint per state]) at the corner, from the kit's netlist read afresh."""
+    net = netlist_module.read_cell(kit.netlist_path(flavour), cell)
+    path = work / "netlists" / flavour / f"{cell}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {cell}: read afresh from {kit.netlist_path(flavour)} by fathom_leak.validate\n{net.text}")
+    model = cells.cell_model(net, flavour)
+    header = f'.include "{corner.header}"'
+    point = [(corner.temp_c, corner.vdd_v)]
+    runs = cells.run_stacks(runner, cells.stack_points_for(model, point), header, settings)
+    guesses = cells.floating_guesses(model, runs, 0)
+    direct = cells.run_direct(runner, net, path, model.states, point, header, settings, guesses)
+    return model, [points[0] for points in direct]
+
+
+def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None) -> list:
+    config = build.load_config(config_path or Path(__file__).resolve().parent.parent / "config" / "asap7.toml")
+    kit = kit_module.load_kit(config["kit"])
+    runner = spice.Runner(work / "spice", kit.osdi_path())
+    settings = cells.spice_settings(config)
+    rows = []
+    for path in paths:
+        library = liberty.read(path.read_text(), str(path))
+        if abs(library.nom_temperature - corner.temp_c) > 1e-9 or abs(library.nom_voltage - corner.vdd_v) > 1e-9:
+            raise ValidateError(f"{path}: nom_temperature/nom_voltage {library.nom_temperature}/{library.nom_voltage} "
+                                f"are not the corner's {corner.temp_c}/{corner.vdd_v}")
+        scale_w = liberty.leakage_scale_w(library.leakage_power_unit)
+        flavour = flavour_of(library.name)
+        for cell in library.cells.values():
+            model, direct = direct_cell(kit, flavour, cell.name, corner, runner, work, settings)
+            pins = list(model.netlist.input_pins())
+            seen = set()
+            for when, value in cell.leakage:
+                state = liberty.parse_when(when, pins)
+                index = model.states.index(state)
+                if index in seen:
+                    raise ValidateError(f"{path}: {cell.name}: state {when} is written twice")
+                seen.add(index)
+                rows.append(Row(cell.name, flavour, when, value * scale_w, direct[index].device_power_w,
+                                direct[index].vdd_pin_current_a))
+            if len(seen) != len(model.states):
+                raise ValidateError(f"{path}: {cell.name}: {len(model.states) - len(seen)} states have no leakage_power")
+            mean_w = sum(point.device_power_w for point in direct) / len(direct)
+            mean_a = sum(point.vdd_pin_current_a for point in direct) / len(direct)
+            rows.append(Row(cell.name, flavour, "cell_leakage_power", cell.cell_leakage_power * scale_w, mean_w, mean_a))
+    if not rows:
+        raise ValidateError("no leakage entry was compared")
+    return rows
+
+
+def write_table(rows: list, path: Path) -> None:
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "flavour", "entry", "predicted_pw", "direct_pw", "error_pct", "ratio", "iddq_pa"])
+        for row in rows:
+            writer.writerow([row.cell, row.flavour, row.entry, f"{row.predicted_w * 1e12:.6g}", f"{row.direct_w * 1e12:.6g}",
+                             f"{row.error_pct:.4f}", f"{row.ratio:.5f}", f"{row.iddq_a * 1e12:.6g}"])

@@ -1,0 +1,80 @@
+"""Pin capacitance by charge over swing: side states, a plain capacitor measured through the same
+ramp and integration, a kit cell, and the errors that a missing or unusable charge must raise."""
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from fathom_leak import caps, spice
+from fathom_leak.kit import load_kit
+from fathom_leak.netlist import read_cell, write_copy
+
+CASES = Path(__file__).parent / "cases"
+POINT = [(25.0, 0.7)]
+SETTINGS = {"ramp_ps": 10.0, "settle_ps": 200.0, "step_ps": 0.1}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture
+def runner(kit, tmp_path):
+    return spice.Runner(tmp_path / "build", kit.osdi_path(), jobs=1)
+
+
+def _copied(kit, cell, folder):
+    path = write_copy(read_cell(kit.netlist_path("R"), cell), folder)
+    return read_cell(path, cell), path
+
+
+def _capacitor_deck(kit):
+    timing = caps.Timing(SETTINGS["ramp_ps"], SETTINGS["settle_ps"], SETTINGS["step_ps"])
+    return caps.ramp_deck(CASES / "cap_1ff.sp", "CAP1F", ("VSS", "VDD", "A"), "A", {}, POINT,
+                          kit.model_card("tt"), timing, caps.OP_LIMITS, "pincap-cap1f")[0]
+
+
+def test_side_state_switches_the_output(kit, tmp_path):
+    nand3, _ = _copied(kit, "NAND3xp33_ASAP7_75t_R", tmp_path)
+    buf, _ = _copied(kit, "BUFx8_ASAP7_75t_R", tmp_path)
+    assert caps.side_state(nand3, "A") == ({"B": 1, "C": 1}, "Y")
+    assert caps.side_state(buf, "A") == ({}, "Y")
+
+
+def test_plain_capacitor_measures_one_femtofarad(kit, runner):
+    # Both edges within 1%: a factor of 2 or a swapped edge (a negative charge) fails.
+    [[charge]] = caps.run_charges(runner, [_capacitor_deck(kit)], POINT)
+    assert charge.rise_f == pytest.approx(1e-15, rel=0.01)
+    assert charge.fall_f == pytest.approx(1e-15, rel=0.01)
+    assert abs(charge.rise_tail_share) < caps.SETTLED_SHARE and abs(charge.fall_tail_share) < caps.SETTLED_SHARE
+    assert caps.liberty_caps_ff(charge.rise_f, charge.fall_f) == pytest.approx((1.0, 1.0, 1.0), rel=0.01)
+
+
+def test_nand3_pin_a_at_25c_0p7v(kit, runner, tmp_path):
+    nand3, path = _copied(kit, "NAND3xp33_ASAP7_75t_R", tmp_path)
+    found = caps.measure_pin_caps(runner, path, nand3, POINT, kit.model_card("tt"), SETTINGS)
+    assert set(found) == {"A", "B", "C"}
+    [(rise_f, fall_f)] = found["A"]
+    capacitance, rise_ff, fall_ff = caps.liberty_caps_ff(rise_f, fall_f)
+    assert rise_ff > 0 and fall_ff > 0
+    assert 0.2 < capacitance < 2.0
+
+
+def test_missing_measure_fails_naming_the_deck(kit, runner):
+    deck = _capacitor_deck(kit)
+    without = "\n".join(line for line in deck.text.splitlines() if not line.startswith("meas tran q_fall "))
+    assert without != deck.text
+    with pytest.raises(caps.CapError, match="deck.sp"):
+        caps.run_charges(runner, [dataclasses.replace(deck, text=without)], POINT)
+
+
+def test_unusable_charges_fail():
+    good = {"q_rise": -7e-16, "q_fall": 7e-16, "q_rise_tail": -1e-22, "q_fall_tail": 1e-22}
+    assert caps.read_charge("deck", good, 0.7).rise_f == pytest.approx(1e-15)
+    for vector, value in (("q_rise", 7e-16), ("q_fall", 0.0), ("q_fall", float("nan")), ("q_rise_tail", -1e-17)):
+        with pytest.raises(caps.CapError, match="deck"):
+            caps.read_charge("deck", {**good, vector: value}, 0.7)
+    with pytest.raises(caps.CapError, match="q_fall"):
+        caps.read_charge("deck", {k: v for k, v in good.items() if k != "q_fall"}, 0.7)

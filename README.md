@@ -1,0 +1,67 @@
+# fathom-leak
+
+fathom-leak measures the off-state leakage of the ASAP7 FinFETs in ngspice, fits it, and carries
+the fit up to the state-dependent leakage of combinational cells, written as Liberty
+`leakage_power` groups (one `when` for every input state) that OpenSTA and Yosys read. It is for
+the reliability engineer who sets IDDQ budgets for high-temperature screens: every number in a
+written library comes from the project's own ngspice runs of the kit's models and netlists.
+
+## The two commands
+
+    make          # build the libraries of config/asap7.toml under build/lib/
+    make test     # the tests
+
+`make` reads the kit as installed ($PDK_ROOT/asap7: models, OSDI BSIM-CMG, cell netlists;
+$FLOW_HOME/platforms/asap7: the NLDM header for units and nominal VDD, the LEF for areas, the
+Verilog models), splits each cell into the stacks of each input state, runs each stack alone in
+ngspice at the fit's training points, fits log10 of its power over (1000/T, VDD), and writes each
+state's leakage as the sum of its stacks' fits at every grid point. Pin capacitances are charge
+over swing from ngspice transients. Runs are cached by the hash of the deck and every file it
+includes, so a second `make` with nothing changed runs no ngspice.
+
+## What comes out
+
+- `build/lib/fathom_leak_asap7_{R,L,SL}_tt_{T}C_{V}V.lib`: one library per flavour and grid point
+  (tt; -40, 25, 125 C; 0.63, 0.70, 0.77 V), with `pg_pin` VDD and VSS, `leakage_power` per
+  state (related to VDD; the value is the power of all sources, the supply and the input drivers,
+  which equals the power dissipated in the devices), `cell_leakage_power` (the mean over states),
+  `function`, `capacitance`, `rise_capacitance`, `fall_capacitance` and `area`.
+- `build/characterised.json`: every state's leakage at every grid point, and the stack fits'
+  worst training error.
+- `liberty/`: small committed samples, each saying which command wrote it.
+- `reports/`: short committed reports, each naming the run that made its figures.
+
+Cells of this release: NAND3xp33 and BUFx8 in R, L and SL. The rest of the specification's cells,
+the ff and ss corners, the device-level study and the adder stand in `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command (kind models, kit asap7):
+
+    signoff run signoff/fathom-leak.toml
+
+Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, the one list of figures not yet met and parts not yet built; no
+release while it holds a row. The bench `benches/leakage.py` gives signoff the accuracy row
+`leakage.state_error_ratio`: at each tt corner, every written leakage entry against a direct
+ngspice run of the whole cell, read afresh from the kit's netlist; worst |error| over
+max(5% of direct, 1 pW), at most 1. `.ci/run` is CI's only entry: it installs, runs `make test`,
+builds the libraries afresh, runs signoff and prints `signoff/pending`.
+
+## How leakage is measured
+
+From each device's own operating point (`ideff`, `igtot`, `iseff`, `isub`): the sum over devices
+and terminals of V * I. A current read through a source is quantised near 0.1 pA by the devices'
+1 mOhm internal resistances, so the supply reading is only the second measure: where the leakage
+current is above 1 nA, the device sum must equal the power of all sources within 1%. A point is
+used only if its log shows no transient op and no error, every node that logic holds at a rail lies
+within 10% of VDD of it, and every floating node closes its current balance (see
+fathom_leak/measure.py for the limit and why). A failed point is an error naming its deck; it is
+never cached and never given a default.
+
+## Limits
+
+- Process corner tt only; ff and ss are listed as not built.
+- The fit is per stack and flavour over -40..125 C and 0.63..0.77 V; it refuses points outside.
+- Pin capacitance is measured at each grid point with the outputs unloaded.
+- No timing arcs are written: these libraries carry leakage, functions and capacitances.
