@@ -4,10 +4,11 @@
 * Written by fathom_leak.cells from the template decks/cell_dc.sp.
 $header
 .include "$cell_netlist"
-.options itl1=$itl1 gmin=$gmin
+.options itl1=$itl1 gmin=$gmin pivtol=$pivtol
 
-* supplies and input drivers; each point alters them to its own VDD
-Vvdd vdd 0 dc $vdd_v
+* supplies and input drivers at the supply parameter, which each point sets to its own VDD
+.param supply_v=$vdd_v
+Vvdd vdd 0 dc {supply_v}
 Vvss vss 0 dc 0
 $input_sources
 

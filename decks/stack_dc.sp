@@ -3,9 +3,10 @@
 * end nodes at their rails, internal nodes free. Power is the devices' own sum of V*I.
 * Written by fathom_leak.stacks from the template decks/stack_dc.sp.
 $header
-.options itl1=$itl1 gmin=$gmin
+.options itl1=$itl1 gmin=$gmin pivtol=$pivtol
 
-Vvdd vdd 0 dc $vdd_v
+.param supply_v=$vdd_v
+Vvdd vdd 0 dc {supply_v}
 Vvss vss 0 dc 0
 
 $devices

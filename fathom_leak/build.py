@@ -51,6 +51,7 @@ class Project:
         self.model_card = self.kit.model_card(self.config["corner"])
         self.header_text = cells.model_header(self.model_card)
         self.settings = cells.spice_settings(self.config)
+        self.reltols = cells.attempts(self.config["spice"])
 
     def cell_names(self, flavour: str) -> list:
         return [self.kit.cell_name(base, flavour) for base in self.config["cells"]]
@@ -93,7 +94,7 @@ def characterise(project: Project) -> dict:
                 if cells.stack_flavour(stack) != flavour:
                     raise cells.CellError(f"{model.cell}: stack {key} is not of flavour {flavour}")
                 wanted[key] = (stack, project.training[flavour])
-        runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings)
+        runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
         fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
                                 {key: stack for key, (stack, _) in wanted.items()}, fit_cfg["spline_knots"], fit_cfg["ridge_alpha"])
         header = project.headers[flavour]

@@ -25,7 +25,25 @@ def model_header(model_card) -> str:
 
 
 def spice_settings(config: dict) -> dict:
-    return {"itl1": config["spice"]["itl1"], "gmin": config["spice"]["gmin"]}
+    return {name: config["spice"][name] for name in ("itl1", "gmin", "pivtol")}
+
+
+def attempts(spice_config: dict) -> list:
+    """The solver settings each point is solved under, in order of preference ([spice] attempts).
+    Each needs its reltol, which the solution check uses."""
+    found = [dict(entry) for entry in spice_config["attempts"]]
+    if not found or any("reltol" not in entry for entry in found):
+        raise CellError("[spice] attempts must list solver settings, each with its reltol")
+    return found
+
+
+def attempt_lines(reltols: list) -> list:
+    return [[f"option {name} = {value}" for name, value in entry.items()] for entry in reltols]
+
+
+def point_lines(temp_c: float, vdd_v: float, vectors: list, reltols: list, index: int) -> str:
+    return spice.point_block(index, [f"option temp = {temp_c}"], "op", vectors,
+                             params={"supply_v": vdd_v}, attempts=attempt_lines(reltols))
 
 
 def stack_flavour(stack: stacks.Stack) -> str:
@@ -47,46 +65,50 @@ def stack_circuit(stack: stacks.Stack) -> measure.Circuit:
                            fixed=tuple(sorted(levels.items())), floating=stack.internal_nodes)
 
 
-def stack_nodesets(stack: stacks.Stack, vdd_v: float) -> str:
-    """Initial guesses for a stack's internal nodes: a node that conducting devices join to an end
-    sits at that end's rail; a floating node between off devices sits a few percent of VDD from the
-    rail of its devices' bulk (NMOS stacks float low, PMOS stacks high)."""
+def stack_nodesets(stack: stacks.Stack) -> str:
+    """Initial guesses for a stack's internal nodes, as shares of the point's supply: a node that
+    conducting devices join strongly to an end sits at that end's rail; one that an NMOS lifts (or a
+    PMOS pulls down) sits a threshold short of it; a floating node between off devices sits a few
+    percent of VDD from the rail of its devices' bulk (NMOS stacks float low, PMOS stacks high)."""
     fixed, weak = stack.internal_levels(), stack.weak_levels()
-    guesses = {}
+    shares = {}
     for node in stack.internal_nodes:
         if node in fixed:
-            guesses[node] = vdd_v * fixed[node]
-        elif node in weak:  # lifted by an NMOS or pulled down by a PMOS: a threshold short of the rail
-            guesses[node] = vdd_v * (1 - WEAK_SHARE) if weak[node] else vdd_v * WEAK_SHARE
+            shares[node] = float(fixed[node])
+        elif node in weak:
+            shares[node] = 1 - WEAK_SHARE if weak[node] else WEAK_SHARE
         else:
             bulk = {d.bulk for d in stack.devices if node in (d.drain, d.source)}
-            guesses[node] = FLOAT_SHARE * vdd_v if bulk == {"vss"} else (1 - FLOAT_SHARE) * vdd_v
-    return ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(guesses.items())) if guesses else ""
+            shares[node] = FLOAT_SHARE if bulk == {"vss"} else 1 - FLOAT_SHARE
+    return nodeset_line(shares)
 
 
-def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict) -> spice.Deck:
+def nodeset_line(shares: dict) -> str:
+    """`.nodeset` with each node at its share of the supply parameter, so it follows each point's VDD."""
+    if not shares:
+        return ""
+    return ".nodeset " + " ".join(f"v({node})={{{share:.6g}*supply_v}}" for node, share in sorted(shares.items()))
+
+
+def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list) -> spice.Deck:
     circuit = stack_circuit(stack)
     devices = "\n".join(f"N{index} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} L={d.l_m:.6g} nfin={d.nfin}"
                         for index, d in enumerate(stack.devices))
-    blocks = [spice.point_block(index, [f"option temp = {temp_c}", f"alter vvdd dc = {vdd_v}"], "op", circuit.vectors())
-              for index, (temp_c, vdd_v) in enumerate(points)]
+    blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), reltols, index) for index, (temp_c, vdd_v) in enumerate(points)]
     text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=points[0][1],
-                        devices=devices, nodesets=stack_nodesets(stack, points[0][1]), points="\n".join(blocks), **settings)
+                        devices=devices, nodesets=stack_nodesets(stack), points="\n".join(blocks), **settings)
     return spice.Deck(f"stack-{stack.key}", text)
 
 
-def solution_check(circuits: dict, conditions: dict):
-    """A runner check: every point passes the solution checks, or the deck fails (and is not cached).
-    conditions: {deck name: [(temp_c, vdd_v) per point]}."""
-    def check(deck, points, folder):
-        circuit, point_conditions = circuits[deck.name], conditions[deck.name]
-        for point in points:
-            temp_c, vdd_v = point_conditions[point.index]
-            try:
-                measure.check_solution(circuit, point.values, vdd_v, temp_c)
-            except measure.MeasureError as error:
-                raise spice.SpiceError(f"{folder / 'deck.sp'}: point {point.index}"
-                                       f"{' (reached by stepping)' if point.stepped else ''}: {error}") from None
+def solution_check(circuits: dict, conditions: dict, reltols: list):
+    """A runner check on one point: it passes the solution checks under the reltol of the attempt
+    that gave it, or the runner tries the next attempt. conditions: {deck name: [(temp_c, vdd_v)]}."""
+    def check(deck, point, folder):
+        temp_c, vdd_v = conditions[deck.name][point.index]
+        try:
+            measure.check_solution(circuits[deck.name], point.values, vdd_v, temp_c, reltols[point.attempt]["reltol"])
+        except measure.MeasureError as error:
+            raise spice.SpiceError(str(error)) from None
     return check
 
 
@@ -96,7 +118,7 @@ class StackRun:
     node_v: list          # per point: {stack node: volts}
 
 
-def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict) -> dict:
+def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, reltols: list) -> dict:
     """{stack key: StackRun} for {stack key: (stack, points)}. A stack that dissipates nothing by
     construction (every terminal at one rail) is not run: its power is zero at every point."""
     decks, circuits, vdds, order = [], {}, {}, []
@@ -105,12 +127,12 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict) 
         if stack.unbiased():
             found[key] = StackRun([0.0] * len(points), [{} for _ in points])
             continue
-        deck = stack_deck(stack, points, header, settings)
+        deck = stack_deck(stack, points, header, settings, reltols)
         decks.append(deck)
         circuits[deck.name] = stack_circuit(stack)
         vdds[deck.name] = list(points)
         order.append(key)
-    results = runner.run_all(decks, solution_check(circuits, vdds))
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols))
     for key, deck, points in zip(order, decks, results):
         circuit = circuits[deck.name]
         powers = [measure.device_power_w(circuit, point.values) for point in points]
@@ -197,31 +219,31 @@ def cell_circuit(netlist, values: dict) -> measure.Circuit:
 
 
 def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, settings: dict,
-              floating_v: dict, name: str) -> spice.Deck:
+              floating_v: dict, name: str, reltols: list) -> spice.Deck:
     """One cell in one input state over points [(temp_c, vdd_v)]; floating_v holds each floating
     net's voltage from its stack's own run, for the nodesets."""
     values = logic.evaluate(netlist, state)
     circuit = cell_circuit(netlist, values)
     vdd0 = points[0][1]
-    sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {vdd0 * state[pin]}" for pin in netlist.input_pins())
+    sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {{{state[pin]}*supply_v}}"
+                        for pin in netlist.input_pins())
     nodes = " ".join(port.lower() for port in netlist.ports)
-    guesses = {}
+    driven = {node for _, node in circuit.sources}
+    shares, volts = {}, {}
     for t in circuit.terminals:
-        if t.node in ("0",) or t.node in {node for _, node in circuit.sources}:
+        if t.node == "0" or t.node in driven:
             continue
         if values.get(t.net) in (0, 1):
-            guesses[t.node] = vdd0 * values[t.net]
+            shares[t.node] = float(values[t.net])
         elif t.net in floating_v:
-            guesses[t.node] = floating_v[t.net]
-    nodesets = ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in sorted(guesses.items())) if guesses else ""
-    blocks = []
-    for index, (temp_c, vdd_v) in enumerate(points):
-        setup = [f"option temp = {temp_c}", f"alter vvdd dc = {vdd_v}"]
-        setup += [f"alter {input_source(pin)} dc = {vdd_v * state[pin]}" for pin in netlist.input_pins()]
-        blocks.append(spice.point_block(index, setup, "op", circuit.vectors()))
+            volts[t.node] = floating_v[t.net]
+    nodesets = nodeset_line(shares)
+    if volts:
+        nodesets += "\n.nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(volts.items()))
+    blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), reltols, index) for index, (temp_c, vdd_v) in enumerate(points)]
     text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
-                        cell_netlist=netlist_file, itl1=settings["itl1"], gmin=settings["gmin"], vdd_v=vdd0, input_sources=sources, dut_nodes=nodes,
-                        cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks))
+                        cell_netlist=netlist_file, vdd_v=vdd0, input_sources=sources, dut_nodes=nodes,
+                        cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks), **settings)
     return spice.Deck(name, text, (netlist_file,))
 
 
@@ -235,24 +257,23 @@ class DirectPoint:
 
 
 def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points: list, header: str,
-               settings: dict, floating_v: list) -> list:
+               settings: dict, floating_v: list, reltols: list) -> list:
     """[[DirectPoint per point] per state]. Each point passes the solution checks; where the leakage
     current is above 1 nA the device sum must equal all sources' power within 1%."""
     decks, circuits, vdds = [], {}, {}
     for index, state in enumerate(states):
         name = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
-        deck = cell_deck(netlist, netlist_file, state, points, header, settings, floating_v[index], name)
+        deck = cell_deck(netlist, netlist_file, state, points, header, settings, floating_v[index], name, reltols)
         decks.append(deck)
         circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
         vdds[name] = list(points)
 
-    def check(deck, run_points, folder):
-        solution_check(circuits, vdds)(deck, run_points, folder)
-        for point in run_points:
-            try:
-                measure.check_second_measure(circuits[deck.name], point.values)
-            except measure.MeasureError as error:
-                raise spice.SpiceError(f"{folder / 'deck.sp'}: point {point.index}: {error}") from None
+    def check(deck, point, folder):
+        solution_check(circuits, vdds, reltols)(deck, point, folder)
+        try:
+            measure.check_second_measure(circuits[deck.name], point.values)
+        except measure.MeasureError as error:
+            raise spice.SpiceError(str(error)) from None
 
     results = runner.run_all(decks, check)
     found = []

@@ -15,22 +15,24 @@ import math
 
 # Currents into the drain, gate, source and bulk terminal, as the BSIM-CMG operating point names them.
 TERMINAL_CURRENTS = ("ideff", "igtot", "iseff", "isub")
+# The channel's small-signal conductances, which say how far a settled node's currents can be off.
+CONDUCTANCES = ("gm", "gds")
 # The model card's internal source and drain resistances (rsgeo, rdgeo) in ohms. A current through
 # them is known only to ulp(V) / R, which sets the floor of the current balance at a floating node.
 R_INTERNAL_OHM = 1e-3
 RAIL_SHARE = 0.10          # a fixed node lies within 10% of VDD of its rail
 # A floating node's currents sum to under 0.1% of the sum of their sizes, or under what ngspice can
-# resolve there, whichever is larger. ngspice calls a point converged when each node voltage has
-# settled to RELTOL * |V| + VNTOL; at a node held only by subthreshold currents (a stack node between
-# off devices, or a node that an NMOS lifts towards VDD - VT) a voltage step dV moves the currents by
-# up to dV / (kT/q) of themselves, and each device current hangs on two such voltages. Measured: on NAND3xp33 SL stacks such nodes near 0.6 V closed
-# to 2.7% of their currents, on an all-off NMOS stack at 125 C to 0.16% of the largest; tighter
-# reltol made ngspice fail to converge. A transient-op leftover (30-45% out, design review B1) stays
-# far outside either limit.
+# resolve there, whichever is larger (design review L4; the second plan review, case 3):
+# - rounding: each source or drain current passes a 1 mOhm internal resistance (balance_floor_a);
+# - settling: ngspice stops Newton when each node voltage has settled to reltol * |V| + vntol, which
+#   leaves each device current off by (gm + gds) times that (settle_floor_a).
+# Measured over every stack of NAND3xp33, BUFx8, NOR2xp33, AOI22xp5, MAJIxp5 and XOR2xp5 in R, L and
+# SL at their 68 training points each (21012 node-points): at the default reltol (1e-3) an all-off
+# NMOS stack closed only to 0.16% at 125 C, and a node between conducting PMOS stopped 0.14 mV above
+# VDD with 51 nA circulating. A transient-op leftover (30-45% out, design review B1) is rejected by
+# its log in any case.
 KCL_SHARE = 1e-3
-SPICE_RELTOL = 1e-3        # ngspice's defaults, which the decks keep
-SPICE_VNTOL_V = 1e-6
-BOLTZMANN_OVER_Q = 8.617333262e-5   # V/K
+SPICE_VNTOL_V = 1e-6       # ngspice's default, which the decks keep
 SECOND_MEASURE_SHARE = 0.01  # device sum against all sources, at a point above 1 nA
 SECOND_MEASURE_MIN_A = 1e-9
 
@@ -59,6 +61,7 @@ class Circuit:
 
     def vectors(self) -> list[str]:
         names = dict.fromkeys(f"@{t.device}[{t.current}]" for t in self.terminals)
+        names |= dict.fromkeys(f"@{t.device}[{g}]" for t in self.terminals for g in CONDUCTANCES)
         names |= dict.fromkeys(f"v({t.node})" for t in self.terminals if t.node != "0")
         names |= dict.fromkeys(f"v({node})" for _, node in self.sources if node != "0")
         names |= dict.fromkeys(f"i({name})" for name, _ in self.sources)
@@ -105,20 +108,27 @@ def vdd_pin_current_a(circuit: Circuit, values: dict) -> float:
     return sum(current_a(values, t) for t in circuit.terminals if t.net == circuit.vdd_net)
 
 
-def balance_floor_a(currents_nodes: list) -> float:
-    """The least current imbalance the solver can resolve at a node: each source or drain current
-    passes a 1 mOhm resistance, so it is known to 2 ulp(V) / R (both ends rounded)."""
-    return sum(2 * math.ulp(abs(volts)) / R_INTERNAL_OHM for kind, volts in currents_nodes if kind in ("ideff", "iseff"))
+def balance_floor_a(currents: list, vdd_v: float) -> float:
+    """The least current imbalance the solver can resolve at a node. Each source or drain current
+    passes a 1 mOhm internal resistance, and ngspice solves that resistance's current to the rounding
+    of voltages of the circuit's size (VDD), so each is known only to 2 ulp(VDD) / R: 0.22 pA at
+    0.7 V. currents: (terminal current name, amperes) at the node."""
+    ends = sum(1 for kind, _ in currents if kind in ("ideff", "iseff"))
+    return ends * 2 * math.ulp(vdd_v) / R_INTERNAL_OHM
 
 
-def settle_floor_a(currents: list, volts: float, temp_c: float) -> float:
-    """The current imbalance that ngspice's convergence test leaves at a subthreshold-held node."""
-    # Each device current hangs on two settled voltages, its internal source and drain nodes.
-    thermal_v = BOLTZMANN_OVER_Q * (temp_c + 273.15)
-    return sum(map(abs, currents)) * 2 * (SPICE_RELTOL * abs(volts) + SPICE_VNTOL_V) / thermal_v
+def settle_floor_a(conductances_s: list, volts: float, reltol: float) -> float:
+    """The current imbalance that ngspice's stopping test leaves at a node: each device's current
+    moves by (gm + gds) times a settling error of its internal source or drain, each settled to
+    reltol * |V| + vntol."""
+    return sum(conductances_s) * 2 * (reltol * abs(volts) + SPICE_VNTOL_V)
 
 
-def check_solution(circuit: Circuit, values: dict, vdd_v: float, temp_c: float) -> None:
+def _conductance_s(values: dict, device: str) -> float:
+    return sum(abs(_value(values, f"@{device}[{name}]")) for name in CONDUCTANCES)
+
+
+def check_solution(circuit: Circuit, values: dict, vdd_v: float, temp_c: float, reltol: float) -> None:
     """A point is used only if every fixed node lies at its rail and every floating net closes KCL."""
     for net, level in circuit.fixed:
         rail_v = vdd_v * level
@@ -134,8 +144,9 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, temp_c: float) 
         residual = abs(sum(currents))
         node_v = max(abs(voltage_v(values, t.node)) for t in touching)
         limit = max(KCL_SHARE * sum(map(abs, currents)),
-                    balance_floor_a([(t.current, voltage_v(values, t.node)) for t in touching]),
-                    settle_floor_a(currents, node_v, temp_c))
+                    balance_floor_a([(t.current, current) for t, current in zip(touching, currents)], vdd_v),
+                    settle_floor_a([_conductance_s(values, t.device) for t in touching if t.current in ("ideff", "iseff")],
+                                   node_v, reltol))
         if residual > limit:
             raise MeasureError(f"floating net {net}: device currents sum to {residual:.4g} A, "
                                f"over the limit {limit:.4g} A (their sizes sum to {sum(map(abs, currents)):.4g} A)")

@@ -24,6 +24,7 @@ from pathlib import Path
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 MARKER = "@@point"
+ATTEMPT = "@@attempt"
 
 # Lines of an ngspice log that make a point worthless. "gmin stepping" and "source stepping" are
 # not among them: such a point is kept only if the caller's solution checks pass.
@@ -61,11 +62,17 @@ class Deck:
 
 @dataclasses.dataclass
 class Point:
-    """What ngspice wrote at one point: its values, whether it needed gmin or source stepping."""
+    """What ngspice wrote at one point: its values, whether it needed gmin or source stepping, and
+    which of the point's attempts (solver settings, tried in order) gave them."""
 
     index: int
     values: dict
     stepped: bool = False
+    attempt: int = 0
+    candidates: list = dataclasses.field(default_factory=list, repr=False)
+
+    def cached(self) -> dict:
+        return {"index": self.index, "values": self.values, "stepped": self.stepped, "attempt": self.attempt}
 
 
 def render(template: str, **fields) -> str:
@@ -77,15 +84,23 @@ def render(template: str, **fields) -> str:
         raise SpiceError(f"{path}: field {error} was not given") from None
 
 
-def point_block(index: int, setup: list[str], analysis: str, vectors: list[str]) -> str:
-    """The .control lines of one point: marker, a reset so that the point starts from its nodesets
-    and not from the previous point's solution (a point's value must not depend on its neighbours),
-    conditions, analysis, print, and a clean plot list so that a failed analysis can't print the
-    previous point's values."""
-    lines = [f'echo "{MARKER} {index}"', f'echo "{MARKER} {index}" >> out.txt', "reset", *setup, analysis]
-    for start in range(0, len(vectors), 40):
-        lines.append("print " + " ".join(vectors[start:start + 40]) + " >> out.txt")
-    lines.append("destroy all")
+def point_block(index: int, setup: list[str], analysis: str, vectors: list[str],
+                params: dict | None = None, attempts: list | None = None) -> str:
+    """The .control lines of one point. params are .param values set before a reset, so that the
+    netlist (sources, nodesets) is rebuilt at this point's values and the point starts from its own
+    nodesets, not from the previous point's solution; setup lines (temperature, options) follow the
+    reset. Each attempt is a list of option lines: the same analysis under other solver settings,
+    marked `@@attempt J`, tried in order by the runner. A clean plot list after each print means a
+    failed analysis can't print the previous point's values."""
+    lines = [f'echo "{MARKER} {index}"', f'echo "{MARKER} {index}" >> out.txt']
+    for number, options in enumerate(attempts or [[]]):
+        if attempts:
+            lines += [f'echo "{ATTEMPT} {number}"', f'echo "{ATTEMPT} {number}" >> out.txt']
+        lines += [f"alterparam {name} = {value}" for name, value in (params or {}).items()]
+        lines += ["reset", *setup, *options, analysis]
+        for start in range(0, len(vectors), 40):
+            lines.append("print " + " ".join(vectors[start:start + 40]) + " >> out.txt")
+        lines.append("destroy all")
     return "\n".join(lines)
 
 
@@ -124,13 +139,31 @@ class Runner:
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
         folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
         points = run_in(folder, deck.text, init)
-        if check:
-            check(deck, points, folder)
+        for point in points:
+            choose(point, deck, folder, check)
         cached.parent.mkdir(parents=True, exist_ok=True)
         temporary = cached.with_suffix(".tmp")
-        temporary.write_text(json.dumps([dataclasses.asdict(point) for point in points]))
+        temporary.write_text(json.dumps([point.cached() for point in points]))
         temporary.replace(cached)
         return points
+
+
+def choose(point: Point, deck: Deck, folder: Path, check) -> None:
+    """Keep the first clean attempt of a point that passes the caller's check(deck, point, folder);
+    none passing is an error naming the deck and every attempt's reason."""
+    reasons = []
+    for number, (values, stepped, fault) in enumerate(point.candidates):
+        if fault:
+            reasons.append(f"attempt {number}: {fault}")
+            continue
+        point.values, point.stepped, point.attempt = values, stepped, number
+        try:
+            if check:
+                check(deck, point, folder)
+            return
+        except SpiceError as error:
+            reasons.append(f"attempt {number}{' (reached by stepping)' if stepped else ''}: {error}")
+    raise SpiceError(f"{folder / 'deck.sp'}: point {point.index}: no attempt gives a usable solution: " + "; ".join(reasons))
 
 
 def ngspice_version() -> str:
@@ -161,11 +194,11 @@ def run_in(folder: Path, text: str, spiceinit: str) -> list[Point]:
     return parse(deck, log_text, out.read_text(errors="replace") if out.is_file() else "")
 
 
-def _segments(text: str) -> dict[int, list[str]]:
-    """Lines after each marker, by point index; lines before the first marker under -1."""
+def _segments(text: str, marker: str = MARKER) -> dict[int, list[str]]:
+    """Lines after each marker, by index; lines before the first marker under -1."""
     found, current = {-1: []}, -1
     for line in text.splitlines():
-        if line.startswith(MARKER):
+        if line.startswith(marker):
             current = int(line.split()[1])
             found[current] = []
         else:
@@ -173,8 +206,35 @@ def _segments(text: str) -> dict[int, list[str]]:
     return found
 
 
+def _attempt(deck, index: int, number: int, log_lines: list, out_lines: list) -> tuple:
+    """(values, stepped, fault): fault is "" for a clean attempt, else why it can't be used."""
+    for line in log_lines:
+        if _TRANSIENT_OP.search(line):
+            return {}, False, f"reached by a transient op, which is no DC solution: {line.strip()}"
+        if _ERROR.search(line):
+            return {}, False, line.strip()
+    values = {}
+    for line in out_lines:
+        if not line.strip():
+            continue
+        match = _VALUE.match(line)
+        if not match:
+            raise SpiceError(f"{deck}: point {index}: line does not parse: {line.strip()!r}")
+        try:
+            number_value = float(match[2])
+        except ValueError:
+            raise SpiceError(f"{deck}: point {index}: {match[1]} = {match[2]!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise SpiceError(f"{deck}: point {index}: {match[1]} is {number_value}")
+        values[match[1].lower()] = number_value
+    if not values:
+        return {}, False, "wrote no values"
+    return values, any(_STEPPING.search(line) for line in log_lines), ""
+
+
 def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
-    """Points from a run's log and output file. Any doubt is an error naming the deck."""
+    """Points from a run's log and output file. Any doubt is an error naming the deck. A point with
+    several attempts is kept if one of them is clean; the runner then picks among the clean ones."""
     logs, outs = _segments(log_text), _segments(out_text)
     for line in logs[-1]:
         if _ERROR.search(line):
@@ -186,29 +246,18 @@ def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
         raise SpiceError(f"{deck}: points {indices} are not numbered 0..N-1")
     points = []
     for index in indices:
-        for line in logs[index]:
-            if _TRANSIENT_OP.search(line):
-                raise SpiceError(f"{deck}: point {index} was reached by a transient op, which is no DC solution: {line.strip()}")
-            if _ERROR.search(line):
-                raise SpiceError(f"{deck}: point {index}: {line.strip()}")
-        values = {}
-        for line in outs.get(index, []):
-            if not line.strip():
-                continue
-            match = _VALUE.match(line)
-            if not match:
-                raise SpiceError(f"{deck}: point {index}: line does not parse: {line.strip()!r}")
-            try:
-                number = float(match[2])
-            except ValueError:
-                raise SpiceError(f"{deck}: point {index}: {match[1]} = {match[2]!r} is not a number") from None
-            if not math.isfinite(number):
-                raise SpiceError(f"{deck}: point {index}: {match[1]} is {number}")
-            values[match[1].lower()] = number
-        if not values:
-            raise SpiceError(f"{deck}: point {index} wrote no values")
-        stepped = any(_STEPPING.search(line) for line in logs[index])
-        points.append(Point(index, values, stepped))
+        log_parts = _segments("\n".join(logs[index]), ATTEMPT)
+        out_parts = _segments("\n".join(outs.get(index, [])), ATTEMPT)
+        numbers = sorted(number for number in log_parts if number >= 0) or [-1]
+        if numbers != [-1] and numbers != list(range(len(numbers))):
+            raise SpiceError(f"{deck}: point {index}: attempts {numbers} are not numbered 0..N-1")
+        candidates = [_attempt(deck, index, number, log_parts[number], out_parts.get(number, [])) for number in numbers]
+        clean = [candidate for candidate in candidates if not candidate[2]]
+        if not clean:
+            raise SpiceError(f"{deck}: point {index} " + "; ".join(
+                f"{'attempt %d ' % number if len(candidates) > 1 else ''}{fault}" for number, (_, _, fault) in enumerate(candidates)))
+        first = clean[0]
+        points.append(Point(index, first[0], first[1], candidates.index(first), candidates))
     return points
 
 

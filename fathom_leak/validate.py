@@ -117,7 +117,7 @@ def flavour_of(library_name: str) -> str:
     return match[1]
 
 
-def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path, settings: dict):
+def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path, settings: dict, reltols: list):
     """(cell model, [DirectPoint per state]) at the corner, from the kit's netlist read afresh."""
     net = netlist_module.read_cell(kit.netlist_path(flavour), cell)
     path = work / "netlists" / flavour / f"{cell}.sp"
@@ -126,9 +126,9 @@ def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path
     model = cells.cell_model(net, flavour)
     header = f'.include "{corner.header}"'
     point = [(corner.temp_c, corner.vdd_v)]
-    runs = cells.run_stacks(runner, cells.stack_points_for(model, point), header, settings)
+    runs = cells.run_stacks(runner, cells.stack_points_for(model, point), header, settings, reltols)
     guesses = cells.floating_guesses(model, runs, 0)
-    direct = cells.run_direct(runner, net, path, model.states, point, header, settings, guesses)
+    direct = cells.run_direct(runner, net, path, model.states, point, header, settings, guesses, reltols)
     return model, [points[0] for points in direct]
 
 
@@ -137,6 +137,7 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
     kit = kit_module.load_kit(config["kit"])
     runner = spice.Runner(work / "spice", kit.osdi_path())
     settings = cells.spice_settings(config)
+    reltols = cells.attempts(config["spice"])
     rows = []
     for path in paths:
         library = liberty.read(path.read_text(), str(path))
@@ -146,7 +147,7 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
         scale_w = liberty.leakage_scale_w(library.leakage_power_unit)
         flavour = flavour_of(library.name)
         for cell in library.cells.values():
-            model, direct = direct_cell(kit, flavour, cell.name, corner, runner, work, settings)
+            model, direct = direct_cell(kit, flavour, cell.name, corner, runner, work, settings, reltols)
             pins = list(model.netlist.input_pins())
             seen = set()
             for when, value in cell.leakage:
