@@ -36,7 +36,7 @@ class Project:
     def __init__(self, config_path, build: Path):
         self.config = load_config(config_path)
         self.kit = kit_module.load_kit(self.config["kit"])
-        self.build = Path(build)
+        self.build = Path(build).resolve()  # decks run in their own folders, so their includes are absolute
         self.runner = spice.Runner(self.build, self.kit.osdi_path())
         flavours = self.config["flavours"]
         for flavour in flavours:

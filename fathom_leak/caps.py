@@ -34,9 +34,12 @@ TAIL_SHARE = 0.10
 # limit sits above that creep and below what a window that closes during the switching adds
 # (BUFx8 with settle_ps = 30 to 60: 3e-3 to 4e-2).
 SETTLED_SHARE = 2e-3
-# DC iteration counts for the transient's initial operating point, as config/asap7.toml [spice]
-# gives them to the leakage decks; a settings mapping that holds them overrides these.
-OP_LIMITS = {"itl1": 1000, "gminsteps": 100, "srcsteps": 100}
+# Solver settings for the transient's initial operating point: the values config/asap7.toml [spice]
+# gives the leakage decks (off stacks at -40 C need the small gmin and pivot tolerances); a settings
+# mapping that holds them overrides these. Limits are counts, never seconds.
+OP_OPTIONS = {"itl1": 1000, "gmin": 1e-15, "pivtol": 1e-20, "pivrel": 1e-6}
+# The deck's supply parameter: each point sets it and resets, so sources, ramp and nodesets follow.
+SUPPLY = "supply_v"
 # What each point prints: the integral of i(vpin) over each window and over the window's tail.
 VECTORS = ("q_rise", "q_fall", "q_rise_tail", "q_fall_tail")
 PIN_SOURCE = "vpin"
@@ -103,11 +106,14 @@ class Timing:
         start, stop = self.window_ps(edge)
         return stop - TAIL_SHARE * (stop - start), stop
 
-    def pwl(self, vdd_v: float) -> str:
-        """Time-value pairs, times in seconds."""
-        corners = [(0.0, 0.0), (RISE_START_PS, 0.0), (RISE_START_PS + self.ramp_ps, vdd_v),
-                   (self.fall_start_ps, vdd_v), (self.fall_start_ps + self.ramp_ps, 0.0), (self.stop_ps, 0.0)]
-        return " ".join(f"{t_ps * 1e-12:.9g} {volts:.9g}" for t_ps, volts in corners)
+    def pwl(self) -> str:
+        """Time-value pairs of the ramp, times in seconds, the high level the supply parameter. The
+        source holds its last value to the end; a corner at the stop time would set a breakpoint
+        there, where ngspice has failed with a timestep of 1e-25 s (FAx1 SL pin B, 125 C, 0.63 V)."""
+        high = f"{{{SUPPLY}}}"
+        corners = [(0.0, "0"), (RISE_START_PS, "0"), (RISE_START_PS + self.ramp_ps, high),
+                   (self.fall_start_ps, high), (self.fall_start_ps + self.ramp_ps, "0")]
+        return " ".join(f"{t_ps * 1e-12:.9g} {level}" for t_ps, level in corners)
 
     def analysis(self) -> str:
         lines = [f"tran {self.step_ps:.9g}p {self.stop_ps:.9g}p"]
@@ -120,57 +126,61 @@ class Timing:
 # ---- the deck ---------------------------------------------------------------------------------
 
 def ramp_deck(netlist_file, cell: str, ports, pin: str, side: dict, points: list, model_card,
-              timing: Timing, limits: dict, name: str, guesses: dict | None = None) -> tuple[spice.Deck, list]:
+              timing: Timing, options: dict, name: str, guesses: dict | None = None) -> tuple[spice.Deck, list]:
     """The pin-capacitance deck of any subcircuit: `ports` in its order, `pin` ramped, `side` pins
     held at 0 or 1; the other ports (outputs) are left unloaded. guesses: {spice node: 0 or 1},
-    the nodes' logic levels before the first edge, set as nodesets at the first point's VDD."""
+    the nodes' logic levels before the first edge, set as nodesets at each point's VDD."""
     if not points:
         raise CapError(f"{name}: no points to measure")
-    # ngspice runs in the deck's own folder, so the files it includes are named in full.
-    netlist_file, model_card = Path(netlist_file).resolve(), Path(model_card).resolve()
     if pin not in ports or any(other not in ports for other in side):
         raise CapError(f"{name}: pin {pin} or side pins {sorted(side)} are not ports of {cell} {list(ports)}")
-    vdd0 = points[0][1]
-    side_sources = "\n".join(f"Vside_{other.lower()} {other.lower()} 0 dc {vdd0 * level:.9g}"
-                             for other, level in side.items())
-    nodesets = " ".join(f"v({node})={vdd0 * level:.9g}" for node, level in sorted((guesses or {}).items()))
-    blocks = []
-    for index, (temp_c, vdd_v) in enumerate(points):
-        setup = [f"option temp = {temp_c}", f"alter vvdd dc = {vdd_v}"]
-        setup += [f"alter vside_{other.lower()} dc = {vdd_v * level:.9g}" for other, level in side.items()]
-        setup.append(f"alter @{PIN_SOURCE}[pwl] = [ {timing.pwl(vdd_v)} ]")
-        blocks.append(spice.point_block(index, setup, timing.analysis(), list(VECTORS)))
+    # ngspice runs in the deck's own folder, so the files it includes are named in full.
+    netlist_file, model_card = Path(netlist_file).resolve(), Path(model_card).resolve()
+    side_sources = "\n".join(f"Vside_{other.lower()} {other.lower()} 0 dc {_level(level)}" for other, level in side.items())
+    nodesets = " ".join(f"v({node})={_level(level)}" for node, level in sorted((guesses or {}).items()))
+    blocks = [spice.point_block(index, [f"option temp = {temp_c}"], timing.analysis(), list(VECTORS),
+                                params={SUPPLY: vdd_v})
+              for index, (temp_c, vdd_v) in enumerate(points)]
     side_text = ", ".join(f"{other}={level}" for other, level in side.items()) or "no other inputs"
     text = spice.render("pin_cap.sp", title=f"{cell} pin {pin}, {side_text}", header=f'.include "{model_card}"',
-                        cell_netlist=netlist_file, itl1=limits["itl1"], gminsteps=limits["gminsteps"],
-                        srcsteps=limits["srcsteps"], vdd_v=vdd0, side_sources=side_sources,
-                        pin_node=pin.lower(), pin_pwl=timing.pwl(vdd0),
+                        cell_netlist=netlist_file, itl1=options["itl1"], gmin=options["gmin"],
+                        pivtol=options["pivtol"], pivrel=options["pivrel"], vdd_v=points[0][1],
+                        side_sources=side_sources, pin_node=pin.lower(), pin_pwl=timing.pwl(),
                         dut_nodes=" ".join(port.lower() for port in ports), cell=cell,
                         nodesets=f".nodeset {nodesets}" if nodesets else "", points="\n".join(blocks))
     return spice.Deck(name, text, (netlist_file, model_card)), list(VECTORS)
 
 
+def _level(level: int) -> str:
+    """A logic level as the deck writes it: 0, or the supply parameter."""
+    if level not in (0, 1):
+        raise CapError(f"logic level {level!r} is not 0 or 1")
+    return f"{{{SUPPLY}}}" if level else "0"
+
+
 def cap_deck(netlist_file, netlist, pin: str, points: list, model_card, ramp_ps: float, settle_ps: float,
-             step_ps: float, limits: dict | None = None) -> tuple[spice.Deck, list]:
+             step_ps: float, options: dict | None = None) -> tuple[spice.Deck, list]:
     """The deck that measures one input pin of a cell over points [(temp_c, vdd_v)]."""
     side, _ = side_state(netlist, pin)
     return ramp_deck(netlist_file, netlist.cell, netlist.ports, pin, side, points, model_card,
-                     Timing(ramp_ps, settle_ps, step_ps), limits or OP_LIMITS, f"pincap-{netlist.cell}-{pin}",
+                     Timing(ramp_ps, settle_ps, step_ps), options or OP_OPTIONS, f"pincap-{netlist.cell}-{pin}",
                      initial_levels(netlist, {**side, pin: 0}))
 
 
 def initial_levels(netlist, state: dict) -> dict:
-    """{spice node: 0 or 1} of every device terminal whose net logic fixes at a rail in `state`,
-    in a deck that instantiates the cell as Xdut; the ports the deck drives are left out."""
+    """{spice node: 0 or 1} of every output port and device terminal whose net logic fixes at a
+    rail in `state`, in a deck that instantiates the cell as Xdut; the ports the deck drives are
+    left out. Output ports are named apart: the kit's resistors stand between them and the devices."""
     values = logic.evaluate(netlist, state)
     ports = {port.upper(): port.lower() for port in netlist.ports}
     driven = {port.upper() for port in ("VDD", "VSS", *netlist.input_pins())}
+    raws = [*netlist.output_pins()]
+    raws += [raw for device in netlist.devices for raw in (device.drain, device.gate, device.source, device.bulk)]
     found = {}
-    for device in netlist.devices:
-        for raw in (device.drain, device.gate, device.source, device.bulk):
-            if raw.upper() in driven or values.get(netlist.net_of(raw)) not in (0, 1):
-                continue
-            found[ports.get(raw.upper(), f"xdut.{raw.lower()}")] = values[netlist.net_of(raw)]
+    for raw in raws:
+        if raw.upper() in driven or values.get(netlist.net_of(raw)) not in (0, 1):
+            continue
+        found[ports.get(raw.upper(), f"xdut.{raw.lower()}")] = values[netlist.net_of(raw)]
     return found
 
 
@@ -212,12 +222,12 @@ def read_charge(where: str, values: dict, vdd_v: float) -> PinCharge:
 
 
 def charge_check(vdds: dict):
-    """A runner check: every point of a deck gives usable charges, or the deck fails uncached."""
-    def check(deck, points, folder):
-        if len(points) != len(vdds[deck.name]):
-            raise CapError(f"{folder / 'deck.sp'}: {len(points)} points, expected {len(vdds[deck.name])}")
-        for point in points:
+    """A runner check on one point: its charges are usable, or the point fails and is not cached."""
+    def check(deck, point, folder):
+        try:
             read_charge(f"{folder / 'deck.sp'}: point {point.index}", point.values, vdds[deck.name][point.index])
+        except CapError as error:
+            raise spice.SpiceError(str(error)) from None
     return check
 
 
@@ -228,9 +238,13 @@ def run_charges(runner: spice.Runner, decks: list, points: list) -> list:
         results = runner.run_all(decks, charge_check(vdds))
     except spice.SpiceError as error:
         raise CapError(str(error)) from error
-    return [[read_charge(f"{deck.name}: point {point.index}", point.values, vdd_v)
-             for point, vdd_v in zip(run_points, vdds[deck.name])]
-            for deck, run_points in zip(decks, results)]
+    found = []
+    for deck, run_points in zip(decks, results):
+        if len(run_points) != len(points):
+            raise CapError(f"{deck.name}: {len(run_points)} points, expected {len(points)}")
+        found.append([read_charge(f"{deck.name}: point {point.index}", point.values, vdd_v)
+                      for point, vdd_v in zip(run_points, vdds[deck.name])])
+    return found
 
 
 def timing_of(settings: dict) -> Timing:
@@ -243,12 +257,12 @@ def timing_of(settings: dict) -> Timing:
 def measure_pin_charges(runner: spice.Runner, netlist_file, netlist, points: list, model_card,
                         settings: dict) -> dict:
     """{pin: [PinCharge per point]} for every input pin; settings hold ramp_ps, settle_ps and
-    step_ps (config [capacitance]) and may hold the DC counts of OP_LIMITS."""
+    step_ps (config [capacitance]) and may hold the solver settings of OP_OPTIONS."""
     timing = timing_of(settings)
-    limits = {key: settings.get(key, value) for key, value in OP_LIMITS.items()}
+    options = {key: settings.get(key, value) for key, value in OP_OPTIONS.items()}
     pins = netlist.input_pins()
     decks = [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, timing.settle_ps,
-                      timing.step_ps, limits)[0] for pin in pins]
+                      timing.step_ps, options)[0] for pin in pins]
     return dict(zip(pins, run_charges(runner, decks, points)))
 
 

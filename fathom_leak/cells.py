@@ -5,6 +5,7 @@ the sum of stack fits; and the direct whole-cell runs that judge it (architectur
 from __future__ import annotations
 
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 
@@ -242,9 +243,9 @@ def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, set
         nodesets += "\n.nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(volts.items()))
     blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), reltols, index) for index, (temp_c, vdd_v) in enumerate(points)]
     text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
-                        cell_netlist=netlist_file, vdd_v=vdd0, input_sources=sources, dut_nodes=nodes,
+                        cell_netlist=Path(netlist_file).resolve(), vdd_v=vdd0, input_sources=sources, dut_nodes=nodes,
                         cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks), **settings)
-    return spice.Deck(name, text, (netlist_file,))
+    return spice.Deck(name, text, (Path(netlist_file).resolve(),))
 
 
 @dataclasses.dataclass

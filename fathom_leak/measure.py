@@ -152,14 +152,22 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, temp_c: float, 
                                f"over the limit {limit:.4g} A (their sizes sum to {sum(map(abs, currents)):.4g} A)")
 
 
+def second_measure_share(circuit: Circuit, values: dict, leave_out: tuple = ()) -> float:
+    """|device sum - power of the sources| / device sum; leave_out names sources left out of the sum."""
+    devices = device_power_w(circuit, values)
+    if not devices > 0:
+        raise MeasureError(f"the devices' power {devices:.6g} W is not above zero")
+    return abs(devices - source_power_w(circuit, values, leave_out)) / devices
+
+
 def check_second_measure(circuit: Circuit, values: dict) -> float | None:
     """Where the leakage current is above 1 nA, the device sum equals the power of all sources within
-    1%. Returns their relative difference there, None below 1 nA."""
+    1%. Returns their relative difference there, None below 1 nA, where a current read through a
+    source is too coarse (0.1 pA steps) to judge by."""
     if abs(vdd_pin_current_a(circuit, values)) < SECOND_MEASURE_MIN_A:
         return None
-    devices, sources = device_power_w(circuit, values), source_power_w(circuit, values)
-    share = abs(devices - sources) / abs(devices)
+    share = second_measure_share(circuit, values)
     if share > SECOND_MEASURE_SHARE:
-        raise MeasureError(f"device power {devices:.6g} W and source power {sources:.6g} W differ by {share:.2%}, "
-                           f"over {SECOND_MEASURE_SHARE:.0%}")
+        raise MeasureError(f"device power {device_power_w(circuit, values):.6g} W and source power "
+                           f"{source_power_w(circuit, values):.6g} W differ by {share:.2%}, over {SECOND_MEASURE_SHARE:.0%}")
     return share

@@ -50,14 +50,32 @@ class Deck:
     includes: tuple = ()
 
     def key(self, version: str, spiceinit: str) -> str:
+        """The hash of the deck, the ngspice version and start-up file, and the contents of every
+        file the deck includes (model cards, netlists, headers, and what they include in turn)."""
         digest = hashlib.sha256()
         for part in (version, spiceinit, self.text):
             digest.update(part.encode())
             digest.update(b"\0")
-        for path in sorted(map(str, self.includes)):
-            digest.update(Path(path).read_bytes())
-            digest.update(b"\0")
+        for path in included_files(self.text, self.includes):
+            digest.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")
         return digest.hexdigest()
+
+
+_INCLUDE = re.compile(r'(?im)^\s*\.include\s+"?([^"\s]+)"?')
+
+
+def included_files(text: str, extra=()) -> list:
+    """Every file that a deck's .include lines reach, recursively; a missing one is an error."""
+    found, queue = [], [Path(path) for path in extra] + [Path(name) for name in _INCLUDE.findall(text)]
+    while queue:
+        path = queue.pop(0)
+        if path in found:
+            continue
+        if not path.is_file():
+            raise SpiceError(f"an included file does not exist: {path}")
+        found.append(path)
+        queue += [Path(name) for name in _INCLUDE.findall(path.read_text(errors="replace"))]
+    return sorted(found)
 
 
 @dataclasses.dataclass

@@ -70,7 +70,7 @@ def libraries_for(folder: Path, corner: Corner) -> list:
 def work_folder(root: Path, corner: Corner) -> Path:
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else root / "build" / "bench" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    return folder
+    return folder.resolve()
 
 
 @dataclasses.dataclass

@@ -1,0 +1,139 @@
+"""Whole-cell runs against the physics the method rests on (architecture sections 4 and 6; design
+review O3, O3b, L4 and B1). Each runs ngspice on the kit's own netlists."""
+
+from pathlib import Path
+
+import pytest
+
+from fathom_leak import build, cells, logic, measure, netlist, spice, stacks
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    return build.Project(ROOT / "config" / "asap7.toml", tmp_path_factory.mktemp("build"))
+
+
+def kit_cell(project, flavour, cell, folder):
+    """The cell read from the kit, written where decks can include it."""
+    net = netlist.read_cell(project.kit.netlist_path(flavour), cell)
+    path = Path(folder) / f"{cell}.sp"
+    path.write_text(net.text)
+    return net, path
+
+
+def direct(project, net, path, state, temp_c, vdd_v):
+    """One state at one point, with nodesets from the stacks' own runs, as the bench runs it."""
+    model = cells.cell_model(net, "R")
+    index = model.states.index(state)
+    point = [(temp_c, vdd_v)]
+    runs = cells.run_stacks(project.runner, {use.stack.key: (use.stack, point) for use in model.uses[index]},
+                            project.header_text, project.settings, project.reltols)
+    guesses = cells.floating_guesses(model, runs, 0)
+    found = cells.run_direct(project.runner, net, path, [state], point, project.header_text, project.settings,
+                             [guesses[index]], project.reltols)
+    return model, index, runs, found[0][0]
+
+
+def test_second_measure_agrees_at_125c_with_input_drivers(project, tmp_path):
+    """O3: NAND3xp33 R, 125 C, 0.77 V, A=0, B=C=1 (1.7 nA): the device sum equals the power of all
+    sources within 1%. There the input drivers B and C each deliver about 0.3% of it, so leaving one
+    out moves the comparison by exactly that driver's share (measured: the sources read 0.29% above
+    the devices with every source, 0.02% below without B: at 125 C one driver cannot fail a 1% bound)."""
+    net, path = kit_cell(project, "R", "NAND3xp33_ASAP7_75t_R", tmp_path)
+    state = {"A": 0, "B": 1, "C": 1}
+    circuit = cells.cell_circuit(net, logic.evaluate(net, state))
+    deck = cells.cell_deck(net, path, state, [(125.0, 0.77)], project.header_text, project.settings, {}, "o3",
+                           project.reltols)
+    point = project.runner.run(deck)[0]
+    assert measure.vdd_pin_current_a(circuit, point.values) > measure.SECOND_MEASURE_MIN_A
+    share = measure.check_second_measure(circuit, point.values)
+    assert share is not None and share < measure.SECOND_MEASURE_SHARE
+    driver_share = -0.77 * point.values["i(vin_b)"] / measure.device_power_w(circuit, point.values)
+    assert 0.001 < driver_share < 0.01
+    devices_w = measure.device_power_w(circuit, point.values)
+    signed = (measure.source_power_w(circuit, point.values) - devices_w) / devices_w
+    without_b = (measure.source_power_w(circuit, point.values, leave_out=("vin_b",)) - devices_w) / devices_w
+    assert without_b == pytest.approx(signed - driver_share, rel=1e-9)
+
+
+def test_second_measure_without_one_input_driver_fails_where_drivers_carry_the_power(project, tmp_path):
+    """O3: the VDD source alone is not the comparison. NAND3xp33 R, -40 C, 0.70 V, every input high:
+    the input drivers deliver most of the power (gate tunnelling), so the sum of all sources agrees
+    with the devices, and the sum without one input driver is off by far more than 1%."""
+    net, path = kit_cell(project, "R", "NAND3xp33_ASAP7_75t_R", tmp_path)
+    state = {"A": 1, "B": 1, "C": 1}
+    circuit = cells.cell_circuit(net, logic.evaluate(net, state))
+    deck = cells.cell_deck(net, path, state, [(-40.0, 0.7)], project.header_text, project.settings, {}, "o3cold",
+                           project.reltols)
+    point = project.runner.run(deck)[0]
+    # Below 1 nA the product does not judge the second measure (a source reads in 0.1 pA steps);
+    # here the whole comparison is printed for what it shows.
+    assert measure.check_second_measure(circuit, point.values) is None
+    assert measure.second_measure_share(circuit, point.values) < measure.SECOND_MEASURE_SHARE
+    assert measure.second_measure_share(circuit, point.values, leave_out=("vin_a",)) > 10 * measure.SECOND_MEASURE_SHARE
+
+
+@pytest.mark.parametrize("cell", ["NAND3xp33_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"])
+def test_device_power_grouped_by_stack_equals_each_stack_run(project, tmp_path, cell):
+    """O3b: in a whole-cell run, the power of each stack's devices equals that stack's own run,
+    within the accuracy bound (5% or 1 pW), for every state, at 25 C, 0.70 V."""
+    net, path = kit_cell(project, "R", cell, tmp_path)
+    for state in logic.states(net):
+        model, index, runs, point = direct(project, net, path, state, 25.0, 0.7)
+        for use in model.uses[index]:
+            grouped_w = sum(point.device_powers_w[f"n.xdut.{name.lower()}"] for name in use.device_names)
+            own_w = runs[use.stack.key].powers_w[0]
+            assert grouped_w >= 0 and own_w >= 0
+            assert abs(grouped_w - own_w) <= max(0.05 * own_w, 1e-12), (state, use.device_names, grouped_w, own_w)
+
+
+def test_cold_all_low_nand3_converges_to_dc_solution(project, tmp_path):
+    """L4, B1: NAND3xp33 R with A=B=C=0 at -40 C, 0.63 V reaches a DC solution that passes the
+    checks (the design phase measured 9.11 pW with itl1 = 1000), not a transient op's 211 nW."""
+    net, path = kit_cell(project, "R", "NAND3xp33_ASAP7_75t_R", tmp_path)
+    _, _, _, point = direct(project, net, path, {"A": 0, "B": 0, "C": 0}, -40.0, 0.63)
+    assert 9.0e-12 < point.device_power_w < 9.25e-12
+
+
+def test_extracted_and_schematic_forms_agree(project, tmp_path):
+    """NAND3xp33 R with B=C=1 at 25 C: the extracted netlist (which needed gmin stepping in the
+    design phase) and the schematic netlist give the same leakage."""
+    state = {"A": 0, "B": 1, "C": 1}
+    net, path = kit_cell(project, "R", "NAND3xp33_ASAP7_75t_R", tmp_path)
+    _, _, _, extracted = direct(project, net, path, state, 25.0, 0.7)
+    cdl = project.kit.netlist_path("R").with_suffix(".cdl")
+    schematic = netlist.read_cell(cdl, "NAND3xp33_ASAP7_75t_R")
+    spath = tmp_path / "schematic.sp"
+    spath.write_text(schematic.text)
+    _, _, _, plain = direct(project, schematic, spath, state, 25.0, 0.7)
+    assert abs(extracted.device_power_w - plain.device_power_w) <= 1e-3 * plain.device_power_w
+    assert 37.0e-12 < extracted.device_power_w < 38.2e-12
+
+
+def test_single_device_power_is_vd_times_ideff(project):
+    """The device-power sum at one point against a hand calculation: one nmos_rvt, nfin = 1,
+    VG = 0, VD = VDD: only the drain sits above ground, so the power is VD * ideff."""
+    device = stacks.StackDevice("nmos_rvt", 2e-08, 1, "vdd", "vss", "vss", "vss")
+    stack = stacks.Stack((device,))
+    deck = cells.stack_deck(stack, [(25.0, 0.7)], project.header_text, project.settings, project.reltols)
+    point = project.runner.run(deck)[0]
+    ideff_a = point.values["@n0[ideff]"]
+    assert ideff_a > 0
+    assert measure.device_power_w(cells.stack_circuit(stack), point.values) == pytest.approx(0.7 * ideff_a, rel=1e-9)
+
+
+def test_failed_point_is_not_cached(project, tmp_path, monkeypatch):
+    """A point that fails its checks is an error naming the deck, and nothing is cached."""
+    device = stacks.StackDevice("nmos_rvt", 2e-08, 1, "vdd", "vss", "vss", "vss")
+    stack = stacks.Stack((device,))
+    runner = spice.Runner(tmp_path, project.kit.osdi_path(), 1)
+    deck = cells.stack_deck(stack, [(25.0, 0.7)], project.header_text, project.settings, project.reltols)
+
+    def refuse(deck, point, folder):
+        raise spice.SpiceError("planted: every attempt fails its check")
+
+    with pytest.raises(spice.SpiceError, match="deck.sp"):
+        runner.run(deck, refuse)
+    assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True
