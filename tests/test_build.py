@@ -1,0 +1,88 @@
+"""Bad input stops the main job with its message before any run, and writes nothing to the cache or
+to build/lib (issue: first cells through signoff, 'Bad input')."""
+
+import gzip
+import os
+from pathlib import Path
+
+import pytest
+
+from fathom_leak import build, kit, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def config_with(tmp_path, old, new):
+    text = (ROOT / "config" / "asap7.toml").read_text()
+    assert old in text
+    path = tmp_path / "config.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def nothing_written(folder: Path):
+    return not (folder / "cache").exists() and not (folder / "lib").exists() and not (folder / "runs").exists()
+
+
+def run_main_job(config, folder):
+    project = build.Project(config, folder)
+    build.characterise(project)
+    build.merge(project)
+
+
+def test_unknown_kit_fails_and_writes_nothing(tmp_path):
+    config = config_with(tmp_path, 'kit = "asap7"', 'kit = "nokit"')
+    with pytest.raises(kit.KitError, match="nokit"):
+        run_main_job(config, tmp_path / "build")
+    assert nothing_written(tmp_path / "build")
+
+
+def test_unknown_flavour_fails_and_writes_nothing(tmp_path):
+    config = config_with(tmp_path, 'flavours = ["R", "L", "SL"]', 'flavours = ["R", "XL"]')
+    with pytest.raises(kit.KitError, match="XL"):
+        run_main_job(config, tmp_path / "build")
+    assert nothing_written(tmp_path / "build")
+
+
+def test_missing_header_fails_and_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    with pytest.raises(kit.KitError, match="NLDM|header|lib"):
+        run_main_job(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    assert nothing_written(tmp_path / "build")
+
+
+def test_header_without_leakage_power_unit_fails_and_writes_nothing(tmp_path, monkeypatch):
+    nldm = tmp_path / "flow" / "platforms" / "asap7" / "lib" / "NLDM"
+    nldm.mkdir(parents=True)
+    text = (CASES / "header_no_leakage_unit.lib").read_bytes()
+    for tag in ("RVT", "LVT", "SLVT"):
+        with gzip.open(nldm / f"asap7sc7p5t_SIMPLE_{tag}_TT_nldm_211120.lib.gz", "wb") as handle:
+            handle.write(text)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    with pytest.raises(kit.KitError, match="leakage_power_unit"):
+        run_main_job(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    assert nothing_written(tmp_path / "build")
+
+
+def test_truncated_netlist_fails_and_writes_nothing(tmp_path, monkeypatch):
+    """A kit whose R netlist is cut short: the cell's .subckt has no .ends."""
+    pdk = tmp_path / "pdk" / "asap7"
+    (pdk / "netlist").mkdir(parents=True)
+    real = Path(os.environ["PDK_ROOT"]) / "asap7"
+    (pdk / "models").symlink_to(real / "models")
+    source = (real / "netlist" / "asap7sc7p5t_28_R.sp").read_text().split("\n")
+    start = next(i for i, line in enumerate(source) if line.startswith(".subckt NAND3xp33_ASAP7_75t_R "))
+    (pdk / "netlist" / "asap7sc7p5t_28_R.sp").write_text("\n".join(source[:start + 12]) + "\n")
+    for flavour in ("L", "SL"):
+        (pdk / "netlist" / f"asap7sc7p5t_28_{flavour}.sp").symlink_to(real / "netlist" / f"asap7sc7p5t_28_{flavour}.sp")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(netlist.NetlistError, match="NAND3xp33_ASAP7_75t_R"):
+        run_main_job(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    assert nothing_written(tmp_path / "build")
+
+
+def test_grid_holds_the_specification_corners():
+    """The grid is -40, 25, 125 C by 0.9, 1.0, 1.1 times the kit's nominal 0.7 V."""
+    config = build.load_config(ROOT / "config" / "asap7.toml")
+    assert build.grid(config, 0.7) == [(t, v) for t in (-40.0, 25.0, 125.0) for v in (0.63, 0.7, 0.77)]
