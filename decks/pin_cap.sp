@@ -7,21 +7,25 @@
 * Written by fathom_leak.caps from the template decks/pin_cap.sp.
 $header
 .include "$cell_netlist"
-.options itl1=$itl1 gminsteps=$gminsteps srcsteps=$srcsteps
+* off stacks at -40 C conduct 1e-13 S beside the devices' 1 mOhm internal resistances: the initial
+* operating point needs a gmin below theirs and pivots that tolerate the spread
+.options itl1=$itl1 gmin=$gmin pivtol=$pivtol pivrel=$pivrel
 
-* supplies and the other inputs' drivers; each point alters them to its own VDD
-Vvdd vdd 0 dc $vdd_v
+* supplies, the other inputs' drivers and the ramp's high level follow the supply parameter,
+* which each point sets to its own VDD
+.param supply_v=$vdd_v
+Vvdd vdd 0 dc {supply_v}
 Vvss vss 0 dc 0
 $side_sources
 
-* the measured pin: the PWL is rebuilt for each point's VDD
+* the measured pin: rise, hold, fall, hold
 Vpin $pin_node 0 pwl($pin_pwl)
 
 Xdut $dut_nodes $cell
 
-* initial guesses: the nodes that logic fixes at a rail before the first edge; without them the
-* first operating point can fail (NAND3xp33 R with B=C=1 at 25 C does, in Newton, gmin and source
-* stepping alike)
+* initial guesses for the first operating point: the nodes that logic fixes at a rail before the
+* first edge, at each point's VDD (with gmin stepping left to its count of 100 and no guesses,
+* NAND3xp33 R with B=C=1 at 25 C failed Newton, gmin and source stepping)
 $nodesets
 
 .control

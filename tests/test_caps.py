@@ -33,7 +33,7 @@ def _copied(kit, cell, folder):
 def _capacitor_deck(kit):
     timing = caps.Timing(SETTINGS["ramp_ps"], SETTINGS["settle_ps"], SETTINGS["step_ps"])
     return caps.ramp_deck(CASES / "cap_1ff.sp", "CAP1F", ("VSS", "VDD", "A"), "A", {}, POINT,
-                          kit.model_card("tt"), timing, caps.OP_LIMITS, "pincap-cap1f")[0]
+                          kit.model_card("tt"), timing, caps.OP_OPTIONS, "pincap-cap1f")[0]
 
 
 def test_side_state_switches_the_output(kit, tmp_path):
