@@ -105,9 +105,9 @@ def solution_check(circuits: dict, conditions: dict, reltols: list):
     """A runner check on one point: it passes the solution checks under the reltol of the attempt
     that gave it, or the runner tries the next attempt. conditions: {deck name: [(temp_c, vdd_v)]}."""
     def check(deck, point, folder):
-        temp_c, vdd_v = conditions[deck.name][point.index]
+        _, vdd_v = conditions[deck.name][point.index]
         try:
-            measure.check_solution(circuits[deck.name], point.values, vdd_v, temp_c, reltols[point.attempt]["reltol"])
+            measure.check_solution(circuits[deck.name], point.values, vdd_v, reltols[point.attempt]["reltol"])
         except measure.MeasureError as error:
             raise spice.SpiceError(str(error)) from None
     return check

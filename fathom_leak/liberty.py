@@ -164,6 +164,9 @@ def read(text: str, where: str = "library") -> ReadLibrary:
         library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries)
     if not library.cells:
         raise LibertyError(f"{where}: no cell")
+    groups = len(re.findall(r"\bcell\s*\(", text))
+    if groups != len(library.cells):
+        raise LibertyError(f"{where}: {groups} cell groups, of which {len(library.cells)} read")
     return library
 
 

@@ -128,10 +128,12 @@ def _conductance_s(values: dict, device: str) -> float:
     return sum(abs(_value(values, f"@{device}[{name}]")) for name in CONDUCTANCES)
 
 
-def check_solution(circuit: Circuit, values: dict, vdd_v: float, temp_c: float, reltol: float) -> None:
+def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float) -> None:
     """A point is used only if every fixed node lies at its rail and every floating net closes KCL."""
     for net, level in circuit.fixed:
         rail_v = vdd_v * level
+        if not any(t.net == net for t in circuit.terminals):
+            raise MeasureError(f"fixed net {net} touches no device terminal")
         for t in circuit.terminals:
             if t.net == net and abs(voltage_v(values, t.node) - rail_v) > RAIL_SHARE * vdd_v:
                 raise MeasureError(f"fixed node {t.node} (net {net}) is at {voltage_v(values, t.node):.6g} V, "

@@ -50,23 +50,29 @@ class Deck:
     includes: tuple = ()
 
     def key(self, version: str, spiceinit: str) -> str:
-        """The hash of the deck, the ngspice version and start-up file, and the contents of every
-        file the deck includes (model cards, netlists, headers, and what they include in turn)."""
+        """The hash of the deck, the ngspice version and start-up file, the contents of the files the
+        start-up file loads (the OSDI model), and of every file the deck includes (model cards,
+        netlists, headers, and what they include in turn)."""
         digest = hashlib.sha256()
         for part in (version, spiceinit, self.text):
             digest.update(part.encode())
             digest.update(b"\0")
-        for path in included_files(self.text, self.includes):
+        loaded = [Path(name) for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
+        for path in loaded + included_files(self.text, self.includes):
             digest.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")
         return digest.hexdigest()
 
 
-_INCLUDE = re.compile(r'(?im)^\s*\.include\s+"?([^"\s]+)"?')
+_INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc|lib)\s+["\']?([^"\'\s]+)["\']?')
 
 
-def included_files(text: str, extra=()) -> list:
-    """Every file that a deck's .include lines reach, recursively; a missing one is an error."""
-    found, queue = [], [Path(path) for path in extra] + [Path(name) for name in _INCLUDE.findall(text)]
+def included_files(text: str, extra=(), folder: Path | None = None) -> list:
+    """Every file that a deck's .include, .inc and .lib lines reach, recursively, a relative name
+    taken from the including file's folder; a missing one is an error."""
+    def named(body: str, base: Path | None) -> list:
+        return [(base / name if base and not Path(name).is_absolute() else Path(name)) for name in _INCLUDE.findall(body)]
+
+    found, queue = [], [Path(path) for path in extra] + named(text, folder)
     while queue:
         path = queue.pop(0)
         if path in found:
@@ -74,7 +80,7 @@ def included_files(text: str, extra=()) -> list:
         if not path.is_file():
             raise SpiceError(f"an included file does not exist: {path}")
         found.append(path)
-        queue += [Path(name) for name in _INCLUDE.findall(path.read_text(errors="replace"))]
+        queue += named(path.read_text(errors="replace"), path.parent)
     return sorted(found)
 
 
@@ -90,7 +96,13 @@ class Point:
     candidates: list = dataclasses.field(default_factory=list, repr=False)
 
     def cached(self) -> dict:
-        return {"index": self.index, "values": self.values, "stepped": self.stepped, "attempt": self.attempt}
+        """What the cache keeps: every attempt, so that a cached point is judged by today's check."""
+        return {"index": self.index, "candidates": [list(candidate) for candidate in self.candidates]}
+
+    @classmethod
+    def from_cache(cls, stored: dict) -> "Point":
+        candidates = [tuple(candidate) for candidate in stored["candidates"]]
+        return cls(stored["index"], {}, False, 0, candidates)
 
 
 def render(template: str, **fields) -> str:
@@ -153,7 +165,10 @@ class Runner:
         key = deck.key(version, init)
         cached = self.build / "cache" / f"{key}.json"
         if cached.is_file():
-            return [Point(**point) for point in json.loads(cached.read_text())]
+            points = [Point.from_cache(point) for point in json.loads(cached.read_text())]
+            for point in points:
+                choose(point, deck, cached, check)
+            return points
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
         folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
         points = run_in(folder, deck.text, init)
@@ -212,12 +227,18 @@ def run_in(folder: Path, text: str, spiceinit: str) -> list[Point]:
     return parse(deck, log_text, out.read_text(errors="replace") if out.is_file() else "")
 
 
-def _segments(text: str, marker: str = MARKER) -> dict[int, list[str]]:
-    """Lines after each marker, by index; lines before the first marker under -1."""
+def _segments(deck, text: str, marker: str = MARKER) -> dict[int, list[str]]:
+    """Lines after each marker, by index; lines before the first marker under -1. A marker that
+    repeats or does not parse is an error naming the deck."""
     found, current = {-1: []}, -1
     for line in text.splitlines():
         if line.startswith(marker):
-            current = int(line.split()[1])
+            match = re.fullmatch(rf"{marker} (\d+)\s*", line)
+            if not match:
+                raise SpiceError(f"{deck}: marker line does not parse: {line.strip()!r}")
+            current = int(match[1])
+            if current in found:
+                raise SpiceError(f"{deck}: {marker} {current} appears twice")
             found[current] = []
         else:
             found[current].append(line)
@@ -253,7 +274,7 @@ def _attempt(deck, index: int, number: int, log_lines: list, out_lines: list) ->
 def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
     """Points from a run's log and output file. Any doubt is an error naming the deck. A point with
     several attempts is kept if one of them is clean; the runner then picks among the clean ones."""
-    logs, outs = _segments(log_text), _segments(out_text)
+    logs, outs = _segments(deck, log_text), _segments(deck, out_text)
     for line in logs[-1]:
         if _ERROR.search(line):
             raise SpiceError(f"{deck}: before the first point: {line.strip()}")
@@ -262,13 +283,18 @@ def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
         raise SpiceError(f"{deck}: the log holds no point; the deck did not run its .control section")
     if indices != list(range(len(indices))):
         raise SpiceError(f"{deck}: points {indices} are not numbered 0..N-1")
+    written = sorted(index for index in outs if index >= 0)
+    if written != indices:
+        raise SpiceError(f"{deck}: the output file holds points {written}, the log {indices}")
     points = []
     for index in indices:
-        log_parts = _segments("\n".join(logs[index]), ATTEMPT)
-        out_parts = _segments("\n".join(outs.get(index, [])), ATTEMPT)
+        log_parts = _segments(deck, "\n".join(logs[index]), ATTEMPT)
+        out_parts = _segments(deck, "\n".join(outs.get(index, [])), ATTEMPT)
         numbers = sorted(number for number in log_parts if number >= 0) or [-1]
         if numbers != [-1] and numbers != list(range(len(numbers))):
             raise SpiceError(f"{deck}: point {index}: attempts {numbers} are not numbered 0..N-1")
+        if sorted(number for number in out_parts if number >= 0) != [n for n in numbers if n >= 0]:
+            raise SpiceError(f"{deck}: point {index}: the output file and the log hold other attempts")
         candidates = [_attempt(deck, index, number, log_parts[number], out_parts.get(number, [])) for number in numbers]
         clean = [candidate for candidate in candidates if not candidate[2]]
         if not clean:

@@ -43,7 +43,10 @@ def read_header(path: Path) -> tuple:
     if len(cards) != 1 or len(temps) != 1 or len(vdds) != 1:
         raise ValidateError(f"{path}: expected one model card, one .temp and one .param vdd; found "
                             f"{len(cards)}, {len(temps)}, {len(vdds)}")
-    return Path(cards[0]), float(temps[0]), float(vdds[0])
+    try:
+        return Path(cards[0]), float(temps[0]), float(vdds[0])
+    except ValueError:
+        raise ValidateError(f"{path}: .temp {temps[0]!r} or vdd {vdds[0]!r} is not a number") from None
 
 
 def corner_from_environment() -> Corner:

@@ -1,0 +1,108 @@
+"""The fit: its training and held-out points, and LeakageFit on a smooth surface."""
+
+import numpy as np
+import pytest
+
+from fathom_leak import fit
+from fathom_leak.fit import Box, FitError, LeakageFit
+
+BOX = Box((-40.0, 125.0), (0.63, 0.77))
+FLAVOURS = ["R", "L", "SL"]
+SEED, HELD_SEED = 20261219, 20261220
+
+
+def surface_w(temps_c, vdds_v):
+    """log10 P = a + b/T + c*VDD + d*VDD/T, T in kelvin: smooth, every box corner different."""
+    temps_k = np.asarray(temps_c, dtype=float) + 273.15
+    vdds = np.asarray(vdds_v, dtype=float)
+    return 10 ** (-9.0 - 1500.0 / temps_k + 2.0 * vdds + 600.0 * vdds / temps_k)
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    temps, vdds = zip(*fit.training_points(192, SEED, BOX, FLAVOURS)["R"])
+    return LeakageFit(4, 1e-8).fit(temps, vdds, surface_w(temps, vdds))
+
+
+def test_hypercube_is_fixed_by_its_seed():
+    assert fit.hypercube(192, SEED, BOX, FLAVOURS) == fit.hypercube(192, SEED, BOX, FLAVOURS)
+    assert fit.hypercube(192, SEED, BOX, FLAVOURS) != fit.hypercube(192, SEED + 1, BOX, FLAVOURS)
+
+
+def test_hypercube_fills_the_box_in_equal_flavour_bins():
+    cube = fit.hypercube(192, SEED, BOX, FLAVOURS)
+    assert {flavour: len(points) for flavour, points in cube.items()} == {"R": 64, "L": 64, "SL": 64}
+    for points in cube.values():
+        temps, vdds = zip(*points)
+        assert -40 <= min(temps) and max(temps) <= 125
+        assert 0.63 <= min(vdds) and max(vdds) <= 0.77
+
+
+def test_training_set_holds_the_four_corners_per_flavour():
+    training = fit.training_points(192, SEED, BOX, FLAVOURS)
+    corners = {(-40.0, 0.63), (-40.0, 0.77), (125.0, 0.63), (125.0, 0.77)}
+    for flavour in FLAVOURS:
+        assert corners <= set(training[flavour])
+        assert len(training[flavour]) == 64 + 4
+
+
+def test_heldout_points_share_nothing_with_training():
+    held = fit.heldout_points(96, HELD_SEED, SEED, BOX, FLAVOURS, 192)
+    training = fit.training_points(192, SEED, BOX, FLAVOURS)
+    assert sum(len(points) for points in held.values()) == 96
+    for flavour in FLAVOURS:
+        assert not set(held[flavour]) & set(training[flavour])
+
+
+def test_heldout_points_with_the_training_seed_fail():
+    with pytest.raises(FitError, match="seed of its own"):
+        fit.heldout_points(96, SEED, SEED, BOX, FLAVOURS, 192)
+
+
+def test_surface_corners_all_differ():
+    values = surface_w(*zip(*fit.box_corners(BOX)))
+    assert len(set(np.round(np.log10(values), 6))) == 4
+
+
+# Off the Liberty grid (-40, 25, 125 C; 0.63, 0.70, 0.77 V) in both axes; the last ones lie in the
+# last interval of the temperature axis (25..125 C), of the VDD axis (0.70..0.77 V), or of both.
+OFF_GRID = [(-10.0, 0.66), (3.3, 0.675), (60.0, 0.74), (100.0, 0.65), (0.0, 0.76), (110.0, 0.755), (124.5, 0.768)]
+
+
+@pytest.mark.parametrize("temp_c, vdd_v", OFF_GRID)
+def test_fit_reproduces_the_surface_off_the_grid(fitted, temp_c, vdd_v):
+    assert fitted.predict_w(temp_c, vdd_v)[0] == pytest.approx(surface_w(temp_c, vdd_v), rel=1e-3)
+
+
+def test_fit_is_not_transposed(fitted):
+    # the axes differ: swapping the roles of T and VDD would move the value by decades
+    hot_low, cold_high = fitted.predict_w([110.0, -30.0], [0.65, 0.76])
+    assert hot_low == pytest.approx(surface_w(110.0, 0.65), rel=1e-3)
+    assert cold_high == pytest.approx(surface_w(-30.0, 0.76), rel=1e-3)
+    assert hot_low / cold_high > 10
+
+
+@pytest.mark.parametrize("temp_c, vdd_v", [(125.0, 0.77), (-40.0, 0.63), (-40.0, 0.77), (125.0, 0.63)])
+def test_box_edges_are_inside(fitted, temp_c, vdd_v):
+    assert fitted.predict_w(temp_c, vdd_v)[0] == pytest.approx(surface_w(temp_c, vdd_v), rel=1e-3)
+
+
+@pytest.mark.parametrize("temp_c, vdd_v", [(125.01, 0.7), (-40.01, 0.7), (25.0, 0.7701), (25.0, 0.6299)])
+def test_predict_outside_the_box_fails(fitted, temp_c, vdd_v):
+    with pytest.raises(FitError, match="outside the fitted box"):
+        fitted.predict_w(temp_c, vdd_v)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12, float("nan")])
+def test_zero_negative_or_nan_power_fails(bad):
+    temps, vdds = zip(*fit.training_points(192, SEED, BOX, FLAVOURS)["R"])
+    powers = surface_w(temps, vdds)
+    powers[5] = bad
+    with pytest.raises(FitError, match="zero, negative or not finite"):
+        LeakageFit().fit(temps, vdds, powers)
+
+
+def test_too_few_points_fail():
+    temps, vdds = zip(*fit.box_corners(BOX))
+    with pytest.raises(FitError, match="too few"):
+        LeakageFit().fit(temps, vdds, surface_w(temps, vdds))
