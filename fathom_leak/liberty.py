@@ -151,7 +151,7 @@ def read(text: str, where: str = "library") -> ReadLibrary:
     library = ReadLibrary(head[1], _attribute(text, "leakage_power_unit", where),
                           _float(_attribute(text, "nom_temperature", where), where),
                           _float(_attribute(text, "nom_voltage", where), where), {})
-    for match in re.finditer(r"\n  cell \((\w+)\) \{\n(.*?)\n  \}\n", text, re.S):
+    for match in re.finditer(r"\n  cell \((\w+)\) \{\n(.*?)\n  \}(?=\n)", text, re.S):
         name, body = match[1], match[2]
         here = f"{where}: cell {name}"
         entries = []

@@ -102,8 +102,10 @@ class Row:
         return self.error_w * 1e12
 
     def describe(self) -> str:
+        signed_w = self.predicted_w - self.direct_w
         return (f"{self.cell} [{self.entry}] predicted {self.predicted_w * 1e12:.4f} pW, direct {self.direct_w * 1e12:.4f} pW, "
-                f"error {self.error_pct:+.3f}% ({self.error_pw:.4f} pW), ratio {self.ratio:.4f}, IDDQ {self.iddq_a * 1e12:.4f} pA")
+                f"error {100 * signed_w / self.direct_w:+.3f}% ({signed_w * 1e12:+.4f} pW), ratio {self.ratio:.4f}, "
+                f"IDDQ {self.iddq_a * 1e12:.4f} pA")
 
 
 def error_ratio(predicted_w: float, direct_w: float) -> float:

@@ -31,7 +31,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   slew_upper_threshold_pct_fall : 90;
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3309;
+    cell_leakage_power : 33.3283;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -42,17 +42,17 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 19.083;
+      value : 19.0885;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 22.9348;
+      value : 22.9272;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 22.1179;
+      value : 22.1038;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -62,17 +62,17 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 20.3331;
+      value : 20.3351;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 33.9753;
+      value : 33.9744;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.8813;
+      value : 31.8757;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -85,23 +85,23 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.50842;
-      rise_capacitance : 0.508392;
+      rise_capacitance : 0.508391;
       fall_capacitance : 0.508449;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.458106;
-      rise_capacitance : 0.463211;
+      capacitance : 0.458102;
+      rise_capacitance : 0.463204;
       fall_capacitance : 0.453001;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.470992;
-      rise_capacitance : 0.476733;
+      capacitance : 0.470987;
+      rise_capacitance : 0.476723;
       fall_capacitance : 0.465251;
     }
     pin (Y) {

@@ -116,3 +116,13 @@ def test_leakage_scale(unit, scale):
 def test_leakage_scale_refuses_garbage(unit):
     with pytest.raises(LibertyError, match="not understood"):
         liberty.leakage_scale_w(unit)
+
+
+def test_every_cell_of_a_library_is_read(header):
+    """Two cells back to back: the reader once matched the first cell's closing line so that the
+    next cell went unread, and the state bench compared only the first cell of each library."""
+    second = liberty.Cell("NAND2xp5_ASAP7_75t_L", 0.08748, _cell().pins, LEAKAGE[::-1], 27.734375)
+    text = liberty.library("two", header, 25, 0.7, [liberty.cell_fragment(_cell()), liberty.cell_fragment(second)], "c")
+    library = liberty.read(text)
+    assert list(library.cells) == [CELL, "NAND2xp5_ASAP7_75t_L"]
+    assert library.cells["NAND2xp5_ASAP7_75t_L"].leakage == list(LEAKAGE[::-1])
