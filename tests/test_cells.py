@@ -137,3 +137,31 @@ def test_failed_point_is_not_cached(project, tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="deck.sp"):
         runner.run(deck, refuse)
     assert not list((tmp_path / "cache").glob("*.json")) if (tmp_path / "cache").exists() else True
+
+
+class _ConstantFit:
+    """A stand-in fit with one value everywhere, so the sum can be followed term by term."""
+
+    def __init__(self, power_w):
+        self.power_w = power_w
+
+    def predict_w(self, temp_c, vdd_v):
+        return [self.power_w]
+
+
+def test_state_leakage_is_the_sum_of_its_stack_fits(project):
+    """O1: the written leakage of a state is the sum of its stacks' fits at the grid point, so a fit
+    that moves moves exactly the states that hold its stack."""
+    net = netlist.read_cell(project.kit.netlist_path("R"), "NAND3xp33_ASAP7_75t_R")
+    model = cells.cell_model(net, "R")
+    keys = sorted(model.stacks())
+    fits = {key: _ConstantFit(10.0 ** -(12 + position)) for position, key in enumerate(keys)}
+    before = cells.state_leakage_w(model, fits, 25.0, 0.7)
+    for uses, total in zip(model.uses, before):
+        assert total == pytest.approx(sum(fits[use.stack.key].power_w for use in uses), rel=1e-12)
+    moved = keys[0]
+    fits[moved] = _ConstantFit(fits[moved].power_w * 3)
+    after = cells.state_leakage_w(model, fits, 25.0, 0.7)
+    for uses, old, new in zip(model.uses, before, after):
+        holds = sum(use.stack.key == moved for use in uses)
+        assert new - old == pytest.approx(holds * 2 * 1e-12, rel=1e-9, abs=1e-30)
