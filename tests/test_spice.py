@@ -11,7 +11,7 @@ from fathom_leak import build, cells, spice, stacks
 from fathom_leak.kit import load_kit
 
 CASES = Path(__file__).parent / "cases"
-DECK = Path("/build/runs/stack-x/deck.sp")
+DECK = Path("build/runs/stack-x/deck.sp")
 CONFIG = build.load_config(build.ROOT / "config" / "asap7.toml")
 
 
@@ -113,7 +113,7 @@ def test_error_inside_a_line_skips_that_attempt(clean):
 
 def test_error_before_the_first_point_is_rejected(clean):
     log, out = clean
-    log = "Error: Could not find include file /opt/pdk/none.pm\n" + log
+    log = "Error: Could not find include file none.pm\n" + log
     with pytest.raises(spice.SpiceError, match=rf"{DECK}: before the first point"):
         spice.parse(DECK, log, out)
 
@@ -218,17 +218,17 @@ def _refuse_below(least):
 
 def test_choose_keeps_the_first_attempt_that_passes():
     point = spice.Point(4, {}, candidates=_candidates())
-    spice.choose(point, spice.Deck("d", ""), Path("/run"), _refuse_below(0))
+    spice.choose(point, spice.Deck("d", ""), Path("run"), _refuse_below(0))
     assert (point.attempt, point.values, point.stepped) == (1, {"x": 2.0}, True)
-    spice.choose(point, spice.Deck("d", ""), Path("/run"), _refuse_below(2.5))
+    spice.choose(point, spice.Deck("d", ""), Path("run"), _refuse_below(2.5))
     assert (point.attempt, point.values, point.stepped) == (2, {"x": 3.0}, False)
 
 
 def test_choose_fails_when_no_attempt_passes():
     point = spice.Point(4, {}, candidates=_candidates())
-    with pytest.raises(spice.SpiceError, match=r"/run/deck.sp: point 4: no attempt .*attempt 0: reached by a transient "
+    with pytest.raises(spice.SpiceError, match=r"run/deck.sp: point 4: no attempt .*attempt 0: reached by a transient "
                                                r"op; attempt 1 \(reached by stepping\): x = 2.0 .*attempt 2: x = 3.0"):
-        spice.choose(point, spice.Deck("d", ""), Path("/run"), _refuse_below(5))
+        spice.choose(point, spice.Deck("d", ""), Path("run"), _refuse_below(5))
 
 
 # ---- the runner and its cache, on a real one-device deck --------------------------------------------

@@ -43,7 +43,8 @@ def test_row_figures():
 
 def test_read_header():
     card, temp_c, vdd_v = validate.read_header(CASES / "signoff_header_tt_25C_0p70V.sp")
-    assert card == Path("/opt/pdk/asap7/models/ngspice/7nm_TT.pm")
+    # the case names the card relatively; signoff's own headers name it under $PDK_ROOT
+    assert card == Path("models/ngspice/7nm_TT.pm")
     assert (temp_c, vdd_v) == (25.0, 0.7)
 
 
@@ -56,8 +57,7 @@ def test_header_without_or_with_two_temps_fails(case):
 def test_header_with_a_garbled_temperature_fails(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text((CASES / "signoff_header_tt_25C_0p70V.sp").read_text().replace(".temp 25", ".temp 2S"))
-    # a bare ValueError today, which does not name the header; any error is a failed bench
-    with pytest.raises((ValidateError, ValueError)):
+    with pytest.raises(ValidateError, match="not a number"):
         validate.read_header(header)
 
 

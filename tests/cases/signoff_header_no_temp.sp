@@ -1,4 +1,4 @@
 * A signoff corner header without its .temp line: read_header must refuse it.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include models/ngspice/7nm_TT.pm
 .option seed=1 itl1=1000
 .param vdd=0.7
