@@ -86,3 +86,19 @@ def test_grid_holds_the_specification_corners():
     """The grid is -40, 25, 125 C by 0.9, 1.0, 1.1 times the kit's nominal 0.7 V."""
     config = build.load_config(ROOT / "config" / "asap7.toml")
     assert build.grid(config, 0.7) == [(t, v) for t in (-40.0, 25.0, 125.0) for v in (0.63, 0.7, 0.77)]
+
+
+def test_second_build_runs_no_ngspice(tmp_path, monkeypatch):
+    """A second build with nothing changed comes wholly from the cache: no ngspice process starts.
+    One cell in one flavour keeps the test short."""
+    config = config_with(tmp_path, 'cells = ["NAND3xp33", "BUFx8"]', 'cells = ["NAND3xp33"]')
+    config.write_text(config.read_text().replace('flavours = ["R", "L", "SL"]', 'flavours = ["R"]'))
+    run_main_job(config, tmp_path / "build")
+    first = (tmp_path / "build" / "lib" / "fathom_leak_asap7_R_tt_25C_0p70V.lib").read_text()
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice was started on a build with nothing changed")
+
+    monkeypatch.setattr("fathom_leak.spice.run_in", no_run)
+    run_main_job(config, tmp_path / "build")
+    assert (tmp_path / "build" / "lib" / "fathom_leak_asap7_R_tt_25C_0p70V.lib").read_text() == first
