@@ -1,11 +1,12 @@
 # fathom-leak: thin steps; the work is in fathom_leak/ and decks/.
 #   make            build the libraries of config/asap7.toml (stacks, fits, capacitances, Liberty)
 #   make test       the tests
+#   make report     reports/devices.md and its plots (device sweeps, extraction, predictor, regression)
 #   make signoff    signoff run signoff/fathom-leak.toml
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG ?= config/asap7.toml
 
-.PHONY: all build lib sample test signoff clean
+.PHONY: all build lib sample report test signoff clean
 all: lib
 
 build:
@@ -16,6 +17,9 @@ lib: build
 
 sample: lib
 	$(PYTHON) -m fathom_leak.cli sample --config $(CONFIG)
+
+report:
+	$(PYTHON) -m fathom_leak.cli report --config $(CONFIG)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ from . import build
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
@@ -22,6 +22,9 @@ def main(argv=None) -> int:
     elif args.step == "lib":
         for path in build.merge(project):
             print(f"wrote {path}")
+    elif args.step == "report":
+        from . import report
+        print(f"wrote {report.write(project, Path.cwd())}")
     elif args.step == "sample":
         from . import sample
         print(f"wrote {sample.write(project)}")

@@ -1,0 +1,224 @@
+"""reports/devices.md: the paper's method on the ASAP7 devices themselves (architecture section 5).
+
+`make report` runs the sweeps (cached), extracts VT, S, Ioff, DIBL and dVT/dT, applies the paper's
+predictor from 25 C to temperatures the sweeps never held, fits the device regression of log Ioff on
+the training hypercube and judges it on the held-out one, and writes the Markdown and its plots.
+Every figure in it comes from this run; the report names the command and the commit.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import statistics
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import device, extract, predict
+from .fit import LeakageFit, heldout_points
+
+POLARITIES = ("n", "p")
+REPORT_TEMPS_C = (-40.0, 25.0, 125.0)
+# Temperatures between the sweep's 5 C points, where only a direct run knows the answer.
+UNSEEN_TEMPS_C = tuple(float(t) for t in np.arange(-37.5, 125.0, 10.0))
+REFERENCE_TEMP_C = 25.0
+
+
+def device_name(polarity: str, flavour: str) -> str:
+    return f"{'nmos' if polarity == 'n' else 'pmos'}_{ {'R': 'rvt', 'L': 'lvt', 'SL': 'slvt'}[flavour]}"
+
+
+@dataclasses.dataclass
+class DeviceFigures:
+    name: str
+    vt_v: float
+    s_mv_dec: float
+    ioff_a: float
+    dibl_dec_v: float
+    dvtdt_mv_k: float
+    split: dict            # temp_c -> {mechanism: share}
+    predicted: list        # (temp_c, predicted_a, channel_a, total_a)
+    regression: dict       # median_pct, worst_pct, points
+
+
+def _nominal_vd(sweep, nominal_v: float) -> float:
+    return min(sweep.vds_v, key=lambda vd: abs(vd - nominal_v))
+
+
+def vt_over_temps(sweep, vd_v: float, icc: float) -> list:
+    return [extract.vt_cc_v(sweep.vgs_v, sweep.data[(vd_v, temp)]["id"], icc) for temp in sweep.temps_c]
+
+
+def figures_of(project, flavour: str, polarity: str, fit_cfg: dict) -> DeviceFigures:
+    sweep = device.run_sweep(project, flavour, polarity)
+    device.write_csv(sweep, project.build / "devices" / f"{device_name(polarity, flavour)}_{project.config['corner']}.csv")
+    vd_sat = _nominal_vd(sweep, project.nominal_v)
+    vd_lin = min(sweep.vds_v)
+    icc = extract.icc_a(sweep.weff_m, sweep.leff_m)
+    at_ref = sweep.data[(vd_sat, REFERENCE_TEMP_C)]
+    lin_ref = sweep.data[(vd_lin, REFERENCE_TEMP_C)]
+    vt_v = extract.vt_cc_v(sweep.vgs_v, at_ref["id"], icc)
+    s_mv = extract.s_mv_per_dec(sweep.vgs_v, at_ref["id"], vt_v)
+    ioff = extract.ioff_a(sweep.vgs_v, at_ref["id"])
+    dibl = extract.dibl_dec_per_v(sweep.vgs_v, lin_ref["id"], at_ref["id"], vt_v, vd_lin, vd_sat)
+    dvtdt = extract.dvt_dt_mv_per_k(sweep.temps_c, vt_over_temps(sweep, vd_sat, icc))
+    split = {temp: extract.mechanism_split(sweep.vgs_v, sweep.data[(vd_sat, temp)]) for temp in REPORT_TEMPS_C}
+    # The predictor from 25 C to temperatures the sweep never held, against direct runs there.
+    direct = device.ioff_points(project, flavour, polarity, [(temp, vd_sat) for temp in UNSEEN_TEMPS_C])
+    predicted = []
+    for temp, point in zip(UNSEEN_TEMPS_C, direct):
+        guess = predict.predict(predict.DeviceParams(icc, vt_v, s_mv, dvtdt, REFERENCE_TEMP_C), temp)
+        predicted.append((temp, guess.ioff_a, point["ids"], point["id"]))
+    return DeviceFigures(device_name(polarity, flavour), vt_v, s_mv, ioff, dibl, dvtdt, split, predicted,
+                         regression_of(project, flavour, polarity, fit_cfg))
+
+
+def regression_of(project, flavour: str, polarity: str, fit_cfg: dict) -> dict:
+    """The device regression of log10(Ioff * VDD) on the training hypercube's points of this flavour,
+    judged at the held-out hypercube's points (never fitted)."""
+    train = project.training[flavour]
+    held = heldout_points(fit_cfg["heldout_points"], fit_cfg["heldout_seed"], fit_cfg["train_seed"], project.box,
+                          project.config["flavours"], fit_cfg["train_points"])[flavour]
+    train_runs = device.ioff_points(project, flavour, polarity, train)
+    held_runs = device.ioff_points(project, flavour, polarity, held)
+    temps, vdds = zip(*train)
+    model = LeakageFit(fit_cfg["spline_knots"], fit_cfg["ridge_alpha"]).fit(
+        temps, vdds, [run["id"] * vdd for run, vdd in zip(train_runs, vdds)])
+    errors = []
+    for (temp, vdd), run in zip(held, held_runs):
+        errors.append(100 * abs(model.predict_w(temp, vdd)[0] / vdd - run["id"]) / run["id"])
+    return {"median_pct": statistics.median(errors), "worst_pct": max(errors), "points": len(errors),
+            "train_points": len(train)}
+
+
+def extremes(values: dict) -> tuple:
+    """(name of the least, name of the greatest) of {name: value}; a tie keeps the first name."""
+    if not values:
+        raise ValueError("no values to pick from")
+    least = min(values, key=lambda name: values[name])
+    greatest = max(values, key=lambda name: values[name])
+    return least, greatest
+
+
+def _error_pct(predicted_a: float, direct_a: float) -> float:
+    return 100 * (predicted_a - direct_a) / direct_a
+
+
+def plots(project, figures: list, folder: Path) -> list:
+    """Small PNGs: log ID-VG at 25 C (the paper's Fig. 1), Ioff against temperature, and the
+    predictor's error histograms against channel and total current."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for flavour in project.config["flavours"]:
+        for polarity, axis in zip(POLARITIES, axes):
+            sweep = device.run_sweep(project, flavour, polarity)
+            vd = _nominal_vd(sweep, project.nominal_v)
+            axis.semilogy(sweep.vgs_v, sweep.data[(vd, REFERENCE_TEMP_C)]["id"], label=device_name(polarity, flavour))
+    for axis, polarity in zip(axes, POLARITIES):
+        axis.set_xlabel("|VG| (V)")
+        axis.set_ylabel("|ID| (A)")
+        axis.set_title(f"{'NMOS' if polarity == 'n' else 'PMOS'}, 25 C, |VD| = {project.nominal_v:g} V, nfin = 1")
+        axis.legend(fontsize=7)
+        axis.grid(True, which="both", linewidth=0.3)
+    fig.tight_layout()
+    written.append(folder / "devices_id_vg.png")
+    fig.savefig(written[-1])
+    plt.close(fig)
+
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for flavour in project.config["flavours"]:
+        for polarity in POLARITIES:
+            sweep = device.run_sweep(project, flavour, polarity)
+            vd = _nominal_vd(sweep, project.nominal_v)
+            ioff = [extract.ioff_a(sweep.vgs_v, sweep.data[(vd, temp)]["id"]) for temp in sweep.temps_c]
+            axis.semilogy(sweep.temps_c, ioff, label=device_name(polarity, flavour))
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("Ioff (A), VG = 0")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    fig.tight_layout()
+    written.append(folder / "devices_ioff_t.png")
+    fig.savefig(written[-1])
+    plt.close(fig)
+
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    channel = [_error_pct(p, c) for f in figures for _, p, c, _ in f.predicted]
+    total = [_error_pct(p, t) for f in figures for _, p, _, t in f.predicted]
+    for axis, errors, what in ((axes[0], channel, "channel current (ids)"), (axes[1], total, "total Ioff")):
+        axis.hist(errors, bins=24)
+        axis.set_xlabel("predicted - direct (%)")
+        axis.set_title(f"predictor against {what}", fontsize=9)
+    fig.tight_layout()
+    written.append(folder / "devices_predictor_errors.png")
+    fig.savefig(written[-1])
+    plt.close(fig)
+    return written
+
+
+def commit_of(root: Path) -> str:
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False)
+    return done.stdout.strip() or "uncommitted"
+
+
+def markdown(project, figures: list, images: list, root: Path) -> str:
+    lines = ["# Devices: the paper's method on the ASAP7 FinFETs", "",
+             f"Written by `make report` (python -m fathom_leak.cli report) at commit {commit_of(root)}, from this",
+             f"project's own ngspice runs: {project.model_card.name} with the OSDI BSIM-CMG, one device of L = 20 nm",
+             "and nfin = 1 per flavour and polarity, corner tt. The method is that of \"Intrinsic Leakage in Low Power",
+             "Deep Submicron CMOS ICs\" (International Test Conference 1997), sections III and IV.", "",
+             f"## Parameters at 25 C, VD = {project.nominal_v:g} V", "",
+             "VT at constant current (100 nA x Weff/Leff per fin); S from the steepest weak-inversion slope below VT;",
+             "Ioff at VG = 0; DIBL at VG = VT - 0.1 V between VD = 50 mV and VDD; dVT/dT the least-squares slope of VT",
+             "over the sweep's temperatures (-40 to 125 C every 5 C).", "",
+             "| device | VT (V) | S (mV/dec) | Ioff (pA) | DIBL (dec/V) | dVT/dT (mV/K) |", "|---|---|---|---|---|---|"]
+    for f in figures:
+        lines.append(f"| {f.name} | {f.vt_v:.4f} | {f.s_mv_dec:.2f} | {f.ioff_a * 1e12:.3f} | {f.dibl_dec_v:.3f} | {f.dvtdt_mv_k:.4f} |")
+    least, greatest = extremes({f.name: f.ioff_a for f in figures})
+    lines += ["", f"Lowest Ioff at 25 C: {least}; highest: {greatest}.", "",
+              f"## Ioff by mechanism (VG = 0, VD = {project.nominal_v:g} V), share of the drain current", "",
+              "| device | T (C) | channel | GIDL/GISL | gate | junction |", "|---|---|---|---|---|---|"]
+    for f in figures:
+        for temp, shares in f.split.items():
+            lines.append(f"| {f.name} | {temp:g} | {shares['channel']:.1%} | {shares['gidl_gisl']:.1%} | {shares['gate']:.1%} | "
+                         f"{shares['junction']:.1%} |")
+    lines += ["", "## The predictor from 25 C", "",
+              "Ioff(T2) = Icc 10^(-VT(T2)/S(T2)), S scaling with kelvin, VT moving by dVT/dT, applied from 25 C to",
+              f"{len(UNSEEN_TEMPS_C)} temperatures the sweep never held ({UNSEEN_TEMPS_C[0]:g} to {UNSEEN_TEMPS_C[-1]:g} C in "
+              "10 C steps) and compared with direct ngspice runs there: against the channel current `ids`, which is what",
+              "it models, and against the total Ioff, which is what a screen sees. The specification sets no bound on it;",
+              "its misses are printed here, not hidden.", "",
+              "| device | median vs channel (%) | worst vs channel (%) | median vs total (%) | worst vs total (%) |",
+              "|---|---|---|---|---|"]
+    for f in figures:
+        channel = [abs(_error_pct(p, c)) for _, p, c, _ in f.predicted]
+        total = [abs(_error_pct(p, t)) for _, p, _, t in f.predicted]
+        lines.append(f"| {f.name} | {statistics.median(channel):.2f} | {max(channel):.2f} | {statistics.median(total):.2f} | "
+                     f"{max(total):.2f} |")
+    lines += ["", "## The device regression of log Ioff", "",
+              "The project's fit (splines over 1000/T and VDD, pairwise interactions, Ridge) of log10(Ioff x VDD) per",
+              "device, on the training hypercube's points of its flavour plus the box's four corners, judged at the",
+              "held-out hypercube's points, which the fit never saw.", "",
+              "| device | training points | held-out points | median error (%) | worst error (%) |", "|---|---|---|---|---|"]
+    for f in figures:
+        r = f.regression
+        lines.append(f"| {f.name} | {r['train_points']} | {r['points']} | {r['median_pct']:.3f} | {r['worst_pct']:.3f} |")
+    lines += ["", "## Plots", ""] + [f"![{image.stem}]({image.name})" for image in images] + [""]
+    return "\n".join(lines)
+
+
+def write(project, root: Path) -> Path:
+    fit_cfg = project.config["fit"]
+    figures = [figures_of(project, flavour, polarity, fit_cfg)
+               for flavour in project.config["flavours"] for polarity in POLARITIES]
+    folder = root / "reports"
+    images = plots(project, figures, folder)
+    path = folder / "devices.md"
+    path.write_text(markdown(project, figures, images, root))
+    return path
+
