@@ -1,6 +1,6 @@
 # Design review: the project's table
 
-Written for the issue "First cells through signoff". One row per finding of the design review of
+Written for the issue "First cells through signoff"; rows B2 and B4 filled by the device-level issue. One row per finding of the design review of
 the architecture (its table, findings O1-O5, L1-L5, B1-B4), naming the test or the run that shows
 it, or "not built yet" with the part that will. Runs named here: `make test` (pytest) and
 `signoff run signoff/fathom-leak.toml` on this commit's libraries, both run by `.ci/run`.
@@ -16,8 +16,8 @@ it, or "not built yet" with the part that will. Runs named here: `make test` (py
 | L4 | a non-converged point passes as data | tests/test_spice.py::test_transient_op_point_is_rejected_naming_the_deck, ::test_single_attempt_transient_op_is_rejected, ::test_gmin_stepping_point_is_kept_and_marked, ::test_point_that_fails_its_check_is_not_cached; tests/test_measure.py::test_fixed_node_just_past_ten_percent_fails, ::test_floating_net_just_past_its_limit_fails, ::test_transient_op_leftover_fails |
 | L5 | a basis cell that misses crashes the adder | not built yet: the adder, listed in signoff/pending |
 | B1 | cold operating points on floating stack nodes | tests/test_cells.py::test_cold_all_low_nand3_converges_to_dc_solution (NAND3xp33 R, A=B=C=0, -40 C, 0.63 V: 9.0-9.25 pW, the design phase's 9.11 pW) and ::test_extracted_and_schematic_forms_agree (B=C=1 at 25 C, extracted against schematic within 0.1%) |
-| B2 | device tables held only the grid's temperatures | not built yet: the device-level issue, listed in signoff/pending |
-| B4 | the predictor judged against a current it does not model | not built yet: the device-level issue, listed in signoff/pending |
+| B2 | device tables held only the grid's temperatures | the sweeps hold every 5 C from -40 to 125 C (fathom_leak/device.py); tests/test_device.py::test_midpoints_against_direct_runs (nmos_rvt, VD = 0.7 V, midpoints in VG and at 2.5 C offsets: worst 0.0015%); tests/test_table.py (interpolation off the grid and in the last interval, corners all different, refusal outside). Listed miss: pmos_rvt at VD = 50 mV, 0.82% below the model's kink near 3 fA (tests/test_report.py, signoff/pending) |
+| B4 | the predictor judged against a current it does not model | reports/devices.md (`make report`) gives the predictor's errors against the channel current and against total Ioff, with the mechanism split beside them; tests/test_report.py::test_report_shows_the_predictor_against_channel_and_total |
 
 Found while building, beyond the table (each now in the code with its measured case):
 
