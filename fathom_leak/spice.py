@@ -143,8 +143,11 @@ class Runner:
     jobs: int = 0
 
     def spiceinit(self) -> str:
+        # optran with a zero step deselects the transient op, ngspice's last fallback after Newton,
+        # gmin and source stepping (kept on: 1 1 1). Its result is no DC solution and is rejected
+        # anyway; on a cold FAx1 stack it ran for over 15 minutes before it was stopped.
         return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12",
-                          f"osdi {self.osdi}"]) + "\n"
+                          "optran 1 1 1 0 10u 0", f"osdi {self.osdi}"]) + "\n"
 
     def workers(self) -> int:
         return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or os.cpu_count() or 1
