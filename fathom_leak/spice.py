@@ -224,7 +224,10 @@ def run_in(folder: Path, text: str, spiceinit: str) -> list[Point]:
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                               stdout=log, stderr=subprocess.STDOUT, check=False)
     log_text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0:
+    # ngspice in batch mode exits 1 when an analysis failed, as one attempt of a point may: the log
+    # then says which, and parse keeps a point only if one of its attempts is clean. Any other
+    # status (a crash, a signal) is an error.
+    if done.returncode not in (0, 1):
         raise SpiceError(f"{deck}: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     out = folder / "out.txt"
     return parse(deck, log_text, out.read_text(errors="replace") if out.is_file() else "")
