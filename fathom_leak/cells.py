@@ -234,10 +234,10 @@ def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, set
     for t in circuit.terminals:
         if t.node == "0" or t.node in driven:
             continue
-        if values.get(t.net) in (0, 1):
-            shares[t.node] = float(values[t.net])
-        elif t.net in floating_v:
+        if t.net in floating_v:
             volts[t.node] = floating_v[t.net]
+        elif values.get(t.net) in (0, 1):
+            shares[t.node] = float(values[t.net])
     nodesets = nodeset_line(shares)
     if volts:
         nodesets += "\n.nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(volts.items()))
@@ -287,17 +287,19 @@ def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points
 
 
 def floating_guesses(model: CellModel, runs: dict, point_index: int) -> list:
-    """Per state: {cell net: volts} of floating nets, from the stack's own run at one point."""
+    """Per state: {cell net: volts} of the nets no rail holds strongly (floating, or passed weakly
+    by an NMOS lifting or a PMOS pulling down), from the stack's own run at one point."""
     found = []
     for state, uses in zip(model.states, model.uses):
         values = logic.evaluate(model.netlist, state)
+        strong = stacks.strong_nets(model.netlist, values)
         guesses = {}
         for use in uses:
             run = runs.get(use.stack.key)
             if run is None or not run.node_v[point_index]:
                 continue
             for stack_node, net in use.internal_nets:
-                if values.get(net) is None:
+                if net not in strong:
                     guesses[net] = run.node_v[point_index][stack_node]
         found.append(guesses)
     return found
