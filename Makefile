@@ -2,11 +2,12 @@
 #   make            build the libraries of config/asap7.toml (stacks, fits, capacitances, Liberty)
 #   make test       the tests
 #   make report     reports/devices.md and its plots (device sweeps, extraction, predictor, regression)
+#   make kit-report reports/kit.md: the built tt 25 C 0.7 V libraries against the kit's NLDM tables
 #   make signoff    signoff run signoff/fathom-leak.toml
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG ?= config/asap7.toml
 
-.PHONY: all build lib sample report test signoff clean
+.PHONY: all build lib sample report kit-report test signoff clean
 all: lib
 
 build:
@@ -20,6 +21,9 @@ sample: lib
 
 report:
 	$(PYTHON) -m fathom_leak.cli report --config $(CONFIG)
+
+kit-report:
+	$(PYTHON) -m fathom_leak.cli kit-report --config $(CONFIG)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,8 @@ The cell is read afresh from the kit's netlist under $PDK_ROOT (not the copy in 
 model card, temperature and VDD of $SIGNOFF_HEADER, and measured as the characteriser measures:
 the power dissipated in the devices. No whole-cell state is ever fitted; the libraries come from
 the stack fits alone. Prints `state_error_ratio = R`: the worst |predicted - direct| over
-max(5% of direct, 1 pW), over every `when` entry and every `cell_leakage_power`.
+max(5% of direct, 1 pW), over every `when` entry and every `cell_leakage_power`, each against the
+state its `when` names; and `state_gaps = N`, the states a cell writes other than exactly once.
 Exits non-zero when a run fails, an entry does not parse, or no library exists for the corner.
 """
 
@@ -26,14 +27,18 @@ def main() -> int:
     corner = validate.corner_from_environment()
     libraries = validate.libraries_for(ROOT / "build" / "lib", corner)
     work = validate.work_folder(ROOT, corner)
-    rows = validate.compare_libraries(libraries, corner, work)
+    gaps = []
+    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps)
     worst = max(rows, key=lambda row: row.ratio)
     validate.write_table(rows, work / "leakage_states.csv")
     print(f"corner {corner.name}: {len(rows)} entries in {len(libraries)} libraries, from {corner.header}")
     for row in sorted(rows, key=lambda row: -row.ratio)[:5]:
         print(f"  {row.describe()}")
     print(f"worst entry: {worst.describe()}")
+    for gap in gaps:
+        print(f"  state gap: {gap}")
     print(f"state_entries = {len(rows)}")
+    print(f"state_gaps = {len(gaps)}")
     print(f"state_worst_error_pct = {worst.error_pct:.4f}")
     print(f"state_worst_error_pw = {worst.error_pw:.4f}")
     print(f"state_error_ratio = {worst.ratio:.6f}")

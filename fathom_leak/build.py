@@ -96,7 +96,7 @@ def characterise(project: Project) -> dict:
                 wanted[key] = (stack, project.training[flavour])
         runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
         fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
-                                {key: stack for key, (stack, _) in wanted.items()}, fit_cfg["spline_knots"], fit_cfg["ridge_alpha"])
+                                {key: stack for key, (stack, _) in wanted.items()}, fit_cfg)
         header = project.headers[flavour]
         for model in models:
             pin_caps = caps.measure_pin_caps(project.runner, files[model.cell], model.netlist, project.grid,

@@ -165,16 +165,20 @@ def cell_model(netlist, flavour: str) -> CellModel:
     return CellModel(netlist.cell, flavour, netlist, states, uses)
 
 
-def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, knots: int, alpha: float) -> dict:
-    """{stack key: LeakageFit or None for a stack that dissipates nothing}."""
+def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict) -> dict:
+    """{stack key: LeakageFit or None for a stack that dissipates nothing}. fit_cfg: config [fit]."""
     fits = {}
     for key, run in runs.items():
         if stacks_by_key[key].unbiased():
             fits[key] = None
             continue
         temps, vdds = zip(*points[key])
-        fits[key] = LeakageFit(knots, alpha).fit(temps, vdds, run.powers_w)
+        fits[key] = new_fit(fit_cfg).fit(temps, vdds, run.powers_w)
     return fits
+
+
+def new_fit(fit_cfg: dict) -> LeakageFit:
+    return LeakageFit(fit_cfg["spline_knots"], fit_cfg["ridge_alpha"], fit_cfg["weight_share"], fit_cfg["weight_floor_w"])
 
 
 def state_leakage_w(model: CellModel, fits: dict, temp_c: float, vdd_v: float) -> list:

@@ -74,6 +74,18 @@ class LeakageFit:
 
     knots: int = 4
     alpha: float = 1e-8
+    # Each point weighs by the accuracy bound it will be judged by: its squared log error counts in
+    # units of max(share, floor / P), so the fit spends its freedom where an error would show, and
+    # does not chase the sub-picowatt scatter of cold off stacks (measured while adding the
+    # first-release cells: a PMOS off stack of NOR2xp33 R scatters 20-50% around 0.1 pW at -40 C,
+    # and the unweighted fit missed its own run by 39% at 25 C, 0.77 V). None: all points alike.
+    weight_share: float | None = None
+    weight_floor_w: float | None = None
+
+    def weights(self, powers: np.ndarray):
+        if self.weight_share is None or self.weight_floor_w is None:
+            return None
+        return 1.0 / np.maximum(self.weight_share, self.weight_floor_w / powers) ** 2
 
     def fit(self, temps_c, vdds_v, powers_w) -> "LeakageFit":
         powers = np.asarray(powers_w, dtype=float)
@@ -87,7 +99,9 @@ class LeakageFit:
             SplineTransformer(n_knots=self.knots, degree=3, knots="uniform"),
             PolynomialFeatures(degree=2, interaction_only=True, include_bias=False),
             Ridge(alpha=self.alpha))
-        self.model_.fit(self._scaled(x), np.log10(powers))
+        weights = self.weights(powers)
+        self.model_.fit(self._scaled(x), np.log10(powers),
+                        **({"ridge__sample_weight": weights} if weights is not None else {}))
         fitted = 10 ** self.model_.predict(self._scaled(x))
         self.train_worst_share_ = float(np.max(np.abs(fitted - powers) / powers))
         return self

@@ -16,7 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from . import device, extract, predict
-from .fit import LeakageFit, heldout_points
+from .cells import new_fit
+from .fit import heldout_points
 
 POLARITIES = ("n", "p")
 REPORT_TEMPS_C = (-40.0, 25.0, 125.0)
@@ -83,7 +84,7 @@ def regression_of(project, flavour: str, polarity: str, fit_cfg: dict) -> dict:
     train_runs = device.ioff_points(project, flavour, polarity, train)
     held_runs = device.ioff_points(project, flavour, polarity, held)
     temps, vdds = zip(*train)
-    model = LeakageFit(fit_cfg["spline_knots"], fit_cfg["ridge_alpha"]).fit(
+    model = new_fit(fit_cfg).fit(
         temps, vdds, [run["id"] * vdd for run, vdd in zip(train_runs, vdds)])
     errors = []
     for (temp, vdd), run in zip(held, held_runs):

@@ -12,7 +12,7 @@ import os
 import re
 from pathlib import Path
 
-from . import build, cells, kit as kit_module, liberty, netlist as netlist_module, spice
+from . import build, cells, kit as kit_module, liberty, logic, netlist as netlist_module, spice
 
 ABSOLUTE_FLOOR_W = 1e-12    # the bound is max(5% of direct, 1 pW)
 RELATIVE_SHARE = 0.05
@@ -137,7 +137,11 @@ def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path
     return model, [points[0] for points in direct]
 
 
-def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None) -> list:
+def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None,
+                      gaps: list | None = None) -> list:
+    """Rows of every written entry against its direct run; gaps (if given) collects every state that
+    a cell writes other than exactly once."""
+    gaps = [] if gaps is None else gaps
     config = build.load_config(config_path or Path(__file__).resolve().parent.parent / "config" / "asap7.toml")
     kit = kit_module.load_kit(config["kit"])
     runner = spice.Runner(work / "spice", kit.osdi_path())
@@ -154,17 +158,17 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
         for cell in library.cells.values():
             model, direct = direct_cell(kit, flavour, cell.name, corner, runner, work, settings, reltols)
             pins = list(model.netlist.input_pins())
-            seen = set()
+            counts = [0] * len(model.states)
             for when, value in cell.leakage:
-                state = liberty.parse_when(when, pins)
-                index = model.states.index(state)
-                if index in seen:
-                    raise ValidateError(f"{path}: {cell.name}: state {when} is written twice")
-                seen.add(index)
+                # Each entry is judged against the state its `when` names, so a wrong `when` fails
+                # on a value; a state written twice or never is counted apart (state_gaps).
+                index = model.states.index(liberty.parse_when(when, pins))
+                counts[index] += 1
                 rows.append(Row(cell.name, flavour, when, value * scale_w, direct[index].device_power_w,
                                 direct[index].vdd_pin_current_a))
-            if len(seen) != len(model.states):
-                raise ValidateError(f"{path}: {cell.name}: {len(model.states) - len(seen)} states have no leakage_power")
+            for state, count in zip(model.states, counts):
+                if count != 1:
+                    gaps.append(f"{path.name}: {cell.name}: state {logic.state_when(state)} has {count} leakage_power groups")
             mean_w = sum(point.device_power_w for point in direct) / len(direct)
             mean_a = sum(point.vdd_pin_current_a for point in direct) / len(direct)
             rows.append(Row(cell.name, flavour, "cell_leakage_power", cell.cell_leakage_power * scale_w, mean_w, mean_a))

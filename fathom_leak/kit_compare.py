@@ -1,0 +1,525 @@
+"""Our leakage against the kit's shipped NLDM tables (architecture section 7, "Kit").
+
+The kit's Liberty is read as a reference only: its values are used to form error figures, and
+nothing else from it is written anywhere. For each written entry of our library (each `when`, and
+`cell_leakage_power`), error_pct = (ours - kit) / kit * 100, signed. Per flavour: the median of
+|error_pct| over the entries of that flavour's library, and the signed median.
+
+The kit writes, per state, one leakage_power group related to VDD and one related to VSS (the VSS
+ones hold 0); the VDD ones are taken. Its `when` is a product of literals over input and output
+pins, "(A * !B * C * !Y)": the input literals are the state, and each output literal must agree
+with our library's `function` for that output in that state. The kit writes no
+`cell_leakage_power` attribute; its leakage_power group related to VDD without a `when` is its
+figure for the cell as a whole, and our `cell_leakage_power` is compared against it (or against a
+`cell_leakage_power` attribute, where a kit file gives one instead).
+
+Anything not understood is a KitCompareError: a cell in no kit file or in two, a kit table that
+does not parse, a state missing from the kit's table, two kit entries for one state.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import gzip
+import math
+import re
+import statistics
+import subprocess
+from pathlib import Path
+
+from . import kit as kit_module, liberty, logic
+
+KIT_GROUPS = ("SIMPLE", "INVBUF", "AO", "OA", "SEQ")
+MEDIAN_BOUND_PCT = 40.0          # the spec row kit.median_error_pct: at most 40 in every flavour
+CORNER = ("tt", 25.0, 0.7)       # process, temperature (C), VDD (V): the only corner the kit is compared at
+CELL_ENTRY = "cell_leakage_power"
+
+
+class KitCompareError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class OurCell:
+    """What the comparison needs of one of our cells: its input pins and its outputs' functions."""
+    name: str
+    inputs: tuple
+    functions: dict                  # output pin -> Liberty function
+
+
+@dataclasses.dataclass(frozen=True)
+class KitCell:
+    name: str
+    source: Path
+    leakage_pw: dict                 # state (sorted tuple of (pin, 0|1)) -> pW
+    cell_leakage_pw: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Entry:
+    cell: str
+    flavour: str
+    entry: str                       # our `when`, or cell_leakage_power
+    ours_pw: float
+    kit_pw: float
+
+    @property
+    def error_pct(self) -> float:
+        return error_pct(self.ours_pw, self.kit_pw)
+
+    def describe(self) -> str:
+        return (f"{self.cell} [{self.entry}] ours {self.ours_pw:.4f} pW, kit {self.kit_pw:.4f} pW, "
+                f"error {self.error_pct:+.2f}%")
+
+
+def error_pct(ours_pw: float, kit_pw: float) -> float:
+    """(ours - kit) / kit * 100, signed."""
+    if not kit_pw > 0 or not math.isfinite(kit_pw):
+        raise KitCompareError(f"a kit leakage of {kit_pw} pW is not above zero")
+    return (ours_pw - kit_pw) / kit_pw * 100
+
+
+def state_key(state: dict) -> tuple:
+    return tuple(sorted(state.items()))
+
+
+# ---- Liberty groups -------------------------------------------------------------------------------
+
+_GROUP_RE = re.compile(r"(\w+)\s*\(([^)]*)\)\s*\{")
+_ATTRIBUTE_RE = re.compile(r"(\w+)\s*:\s*(\"[^\"]*\"|[^;]*?)\s*;")
+_BRACE_RE = re.compile(r"[{}]")
+
+
+def _without_comments(text: str) -> str:
+    return re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+
+
+def _group_end(text: str, start: int, where: str) -> int:
+    """The index of the brace that closes the group whose body starts at `start`."""
+    depth = 1
+    for brace in _BRACE_RE.finditer(text, start):
+        depth += 1 if brace[0] == "{" else -1
+        if depth == 0:
+            return brace.start()
+    raise KitCompareError(f"{where}: a group is not closed")
+
+
+def top_groups(body: str, where: str) -> tuple:
+    """(groups, attributes) at the top level of a group's body: groups as (kind, argument, body),
+    attributes as (name, value) with quotes removed; nested groups are left out of the attributes."""
+    groups, rest, position = [], [], 0
+    while True:
+        found = _GROUP_RE.search(body, position)
+        if not found:
+            rest.append(body[position:])
+            break
+        rest.append(body[position:found.start()])
+        end = _group_end(body, found.end(), where)
+        groups.append((found[1], found[2].strip().strip('"'), body[found.end():end]))
+        position = end + 1
+    flat = "".join(rest)
+    if "}" in flat:
+        raise KitCompareError(f"{where}: a closing brace without its group")
+    attributes = [(name, value.strip('"').strip()) for name, value in _ATTRIBUTE_RE.findall(flat)]
+    return groups, attributes
+
+
+def _one(attributes: list, name: str, where: str, required: bool = True):
+    values = [value for key, value in attributes if key == name]
+    if len(values) > 1:
+        raise KitCompareError(f"{where}: {name} is given {len(values)} times")
+    if not values:
+        if required:
+            raise KitCompareError(f"{where}: no {name}")
+        return None
+    return values[0]
+
+
+def _pins(body: str, where: str) -> tuple:
+    """(inputs, outputs, functions) of a cell's pin groups."""
+    groups, _ = top_groups(body, where)
+    inputs, outputs, functions = [], [], {}
+    for kind, name, pin_body in groups:
+        if kind != "pin":
+            continue
+        _, attributes = top_groups(pin_body, f"{where}: pin {name}")
+        direction = _one(attributes, "direction", f"{where}: pin {name}")
+        if direction == "input":
+            inputs.append(name)
+        elif direction == "output":
+            outputs.append(name)
+            function = _one(attributes, "function", f"{where}: pin {name}", required=False)
+            if function:
+                functions[name] = function
+        else:
+            raise KitCompareError(f"{where}: pin {name} has direction {direction!r}")
+    return tuple(inputs), tuple(outputs), functions
+
+
+# ---- our library ----------------------------------------------------------------------------------
+
+def our_cells(text: str, where: str) -> dict:
+    """Each cell of our library: its input pins and its outputs' functions."""
+    groups, _ = top_groups(_without_comments(text), where)
+    if len(groups) != 1 or groups[0][0] != "library":
+        raise KitCompareError(f"{where}: not one library group")
+    cells = {}
+    for kind, name, body in top_groups(groups[0][2], where)[0]:
+        if kind == "cell":
+            inputs, _, functions = _pins(body, f"{where}: cell {name}")
+            cells[name] = OurCell(name, inputs, functions)
+    return cells
+
+
+# ---- the kit's files ------------------------------------------------------------------------------
+
+def kit_library_paths(flow_home: Path, flavour: str, process: str) -> list:
+    """The kit's NLDM files of a flavour and process, one per group (SIMPLE, INVBUF, AO, OA, SEQ).
+    Names that resolve to one file count as one; a group without a file is an error."""
+    folder = Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
+    tag = kit_module.liberty_tag(flavour)
+    paths = []
+    for group in KIT_GROUPS:
+        pattern = f"asap7sc7p5t_{group}_{tag}_{process.upper()}_*.lib"
+        found = sorted(folder.glob(pattern)) + sorted(folder.glob(pattern + ".gz"))
+        if not found:
+            raise KitCompareError(f"no kit library {folder / pattern}(.gz)")
+        seen = set()
+        for path in found:
+            if path.resolve() not in seen:
+                seen.add(path.resolve())
+                paths.append(path)
+    return paths
+
+
+_CELL_LINE_RE = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{")
+
+
+def _open_text(path: Path):
+    opener = gzip.open if path.name.endswith(".gz") else open
+    return opener(path, "rt", encoding="utf-8")
+
+
+def kit_cell_texts(paths: list, names: set) -> dict:
+    """name -> (path, header text, cell body) for each wanted cell; each must be in exactly one cell
+    group of the files. The header is the file's text before its first cell group."""
+    found = {name: [] for name in names}
+    headers = {}
+    for path in map(Path, paths):
+        if not path.is_file():
+            raise KitCompareError(f"kit library not found: {path}")
+        header, body, name, depth = [], None, None, 0
+        with _open_text(path) as stream:
+            for line in stream:
+                if body is not None:
+                    body.append(line)
+                    depth += line.count("{") - line.count("}")
+                else:
+                    match = _CELL_LINE_RE.match(line)
+                    if not match:
+                        if path not in headers:
+                            header.append(line)
+                        continue
+                    headers.setdefault(path, "".join(header))
+                    if match[1] not in names:
+                        continue
+                    rest = line[match.end():]
+                    name, body, depth = match[1], [rest], 1 + rest.count("{") - rest.count("}")
+                if body is not None and depth <= 0:
+                    text = "".join(body)
+                    found[name].append((path, text[:text.rfind("}")]))
+                    body = None
+        if body is not None:
+            raise KitCompareError(f"{path}: cell {name} is not closed")
+        headers.setdefault(path, "".join(header))
+    texts = {}
+    for name, places in sorted(found.items()):
+        if len(places) != 1:
+            where = ", ".join(str(path) for path, _ in places) or "none of " + ", ".join(map(str, paths))
+            raise KitCompareError(f"cell {name} is in {len(places)} kit cell groups ({where}); exactly one is needed")
+        path, text = places[0]
+        texts[name] = (path, headers[path], text)
+    return texts
+
+
+def kit_header(path: Path, header_text: str) -> tuple:
+    """(pW per unit of the file's leakage_power_unit, nom_temperature, nom_voltage)."""
+    try:
+        header = kit_module.read_liberty_header(path)
+    except kit_module.KitError as error:
+        raise KitCompareError(str(error)) from None
+    try:
+        scale_pw = liberty.leakage_scale_w(header.leakage_power_unit) / 1e-12
+    except liberty.LibertyError as error:
+        raise KitCompareError(f"{path}: {error}") from None
+    temps = re.findall(r"^\s*nom_temperature\s*:\s*([^;]+);", _without_comments(header_text), flags=re.M)
+    if len(temps) != 1:
+        raise KitCompareError(f"{path}: {len(temps)} nom_temperature attributes in the header, not one")
+    return scale_pw, _number(temps[0].strip(), f"{path}: nom_temperature"), header.nom_voltage_v
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitCompareError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise KitCompareError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def kit_state(when: str, ours: OurCell, outputs: tuple, where: str) -> dict:
+    """The input state of a kit `when` such as "(A * !B * !Y)"; each output literal is checked
+    against our function for that output."""
+    product = when.strip()
+    if product.startswith("(") and product.endswith(")"):
+        product = product[1:-1]
+    literals = {}
+    for term in product.split("*"):
+        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", term)
+        if not match or match[2] in literals:
+            raise KitCompareError(f"{where}: when {when!r} does not parse at {term.strip()!r}")
+        literals[match[2]] = 0 if match[1] else 1
+    state = {pin: value for pin, value in literals.items() if pin in ours.inputs}
+    if sorted(state) != sorted(ours.inputs):
+        raise KitCompareError(f"{where}: when {when!r} does not name each input pin {list(ours.inputs)} once")
+    for pin, value in literals.items():
+        if pin in ours.inputs:
+            continue
+        if pin not in outputs:
+            raise KitCompareError(f"{where}: when {when!r} names {pin}, which is no pin of the cell")
+        if pin not in ours.functions:
+            raise KitCompareError(f"{where}: when {when!r} names output {pin}, for which our library has no function")
+        try:
+            expected = logic.evaluate_expression(ours.functions[pin], state)
+        except logic.LogicError as error:
+            raise KitCompareError(f"{where}: our function of {pin}: {error}") from None
+        if expected != value:
+            raise KitCompareError(f"{where}: when {when!r} has {pin}={value}, where our function "
+                                  f"{ours.functions[pin]!r} gives {expected}")
+    return state
+
+
+def kit_cell(name: str, source: Path, body: str, scale_pw: float, ours: OurCell) -> KitCell:
+    """The kit's leakage table of one cell, in pW, keyed by input state."""
+    where = f"{source}: cell {name}"
+    body = _without_comments(body)
+    inputs, outputs, _ = _pins(body, where)
+    if sorted(inputs) != sorted(ours.inputs):
+        raise KitCompareError(f"{where}: the kit's input pins {list(inputs)} are not ours {list(ours.inputs)}")
+    groups, attributes = top_groups(body, where)
+    leakage_pw, cell_values_pw = {}, []
+    attribute = _one(attributes, CELL_ENTRY, where, required=False)
+    if attribute is not None:
+        cell_values_pw.append(_kit_value_pw(attribute, scale_pw, f"{where}: {CELL_ENTRY}"))
+    for kind, _, group_body in groups:
+        if kind != "leakage_power":
+            continue
+        _, group = top_groups(group_body, where)
+        related = _one(group, "related_pg_pin", f"{where}: leakage_power")
+        when = _one(group, "when", f"{where}: leakage_power", required=False)
+        here = f"{where}: leakage_power {when or '(no when)'}"
+        value = _one(group, "value", here)
+        if related == "VSS":
+            continue
+        if related != "VDD":
+            raise KitCompareError(f"{here}: related_pg_pin {related!r} is neither VDD nor VSS")
+        value_pw = _kit_value_pw(value, scale_pw, here)
+        if when is None:
+            cell_values_pw.append(value_pw)
+            continue
+        key = state_key(kit_state(when, ours, outputs, where))
+        if key in leakage_pw:
+            raise KitCompareError(f"{where}: two kit entries for the state of {when!r}")
+        leakage_pw[key] = value_pw
+    if not leakage_pw:
+        raise KitCompareError(f"{where}: no leakage_power group with a when related to VDD")
+    if len(cell_values_pw) != 1:
+        raise KitCompareError(f"{where}: {len(cell_values_pw)} cell-level leakage figures (a {CELL_ENTRY} "
+                              "attribute or a leakage_power group without when, related to VDD); one is needed")
+    return KitCell(name, source, leakage_pw, cell_values_pw[0])
+
+
+def _kit_value_pw(text: str, scale_pw: float, where: str) -> float:
+    value_pw = _number(text, where) * scale_pw
+    if not value_pw > 0:
+        raise KitCompareError(f"{where}: value {text} is not above zero; no error can be taken against it")
+    return value_pw
+
+
+def read_kit_cells(kit_paths: list, ours: dict, temp_c: float, vdd_v: float) -> dict:
+    """name -> KitCell for each of our cells, from whichever kit file holds it; the file's
+    nom_temperature and nom_voltage must be the given ones."""
+    cells = {}
+    for name, (path, header_text, body) in kit_cell_texts(kit_paths, set(ours)).items():
+        scale_pw, kit_temp_c, kit_vdd_v = kit_header(path, header_text)
+        if abs(kit_temp_c - temp_c) > 1e-9 or abs(kit_vdd_v - vdd_v) > 1e-9:
+            raise KitCompareError(f"{path}: nom_temperature/nom_voltage {kit_temp_c:g}/{kit_vdd_v:g} are not "
+                                  f"our library's {temp_c:g}/{vdd_v:g}")
+        cells[name] = kit_cell(name, path, body, scale_pw, ours[name])
+    return cells
+
+
+# ---- the comparison -------------------------------------------------------------------------------
+
+_NAME_RE = re.compile(r"fathom_leak_[a-z0-9]+_([A-Z]+)_([a-z]+)_")
+
+
+def compare_library(path: Path, kit_paths: list) -> list:
+    """One Entry per written leakage entry of our library (each `when`, then cell_leakage_power)."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitCompareError(f"library not found: {path}")
+    text = path.read_text()
+    try:
+        library = liberty.read(text, str(path))
+    except liberty.LibertyError as error:
+        raise KitCompareError(str(error)) from None
+    match = _NAME_RE.match(library.name)
+    if not match:
+        raise KitCompareError(f"{path}: library {library.name} names no flavour and process")
+    flavour = match[1]
+    scale_pw = liberty.leakage_scale_w(library.leakage_power_unit) / 1e-12
+    ours = our_cells(text, str(path))
+    if sorted(ours) != sorted(library.cells):
+        raise KitCompareError(f"{path}: cells {sorted(ours)} are not those with leakage {sorted(library.cells)}")
+    kit_cells = read_kit_cells(kit_paths, ours, library.nom_temperature, library.nom_voltage)
+    entries = []
+    for cell in library.cells.values():
+        kit, seen = kit_cells[cell.name], set()
+        for when, value in cell.leakage:
+            try:
+                key = state_key(liberty.parse_when(when, list(ours[cell.name].inputs)))
+            except liberty.LibertyError as error:
+                raise KitCompareError(f"{path}: cell {cell.name}: {error}") from None
+            if key in seen:
+                raise KitCompareError(f"{path}: cell {cell.name}: state {when!r} is written twice in our library")
+            seen.add(key)
+            if key not in kit.leakage_pw:
+                raise KitCompareError(f"{path}: cell {cell.name}: state {when!r} is missing from the kit's table "
+                                      f"in {kit.source}")
+            entries.append(Entry(cell.name, flavour, when, value * scale_pw, kit.leakage_pw[key]))
+        entries.append(Entry(cell.name, flavour, CELL_ENTRY, cell.cell_leakage_power * scale_pw, kit.cell_leakage_pw))
+    return entries
+
+
+def library_paths(lib_folder: Path) -> list:
+    """Our libraries at tt 25 C 0.7 V, one per flavour; a missing one is an error."""
+    process, temp_c, vdd_v = CORNER
+    paths = [Path(lib_folder) / f"{liberty.library_name('asap7', flavour, process, temp_c, vdd_v)}.lib"
+             for flavour in kit_module.FLAVOURS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise KitCompareError(f"no library {', '.join(missing)}")
+    return paths
+
+
+def compare(paths: list, flow_home: Path | None = None) -> list:
+    """Entries of every library, each against the kit files of its flavour and process."""
+    flow_home = Path(flow_home) if flow_home else kit_module.load_kit().flow_home
+    entries = []
+    for path in paths:
+        if not Path(path).is_file():
+            raise KitCompareError(f"library not found: {path}")
+        head = re.search(r"^library\s*\((\w+)\)", Path(path).read_text(), flags=re.M)
+        match = _NAME_RE.match(head[1]) if head else None
+        if not match:
+            raise KitCompareError(f"{path}: the library's name names no flavour and process")
+        entries += compare_library(path, kit_library_paths(flow_home, match[1], match[2]))
+    if not entries:
+        raise KitCompareError("no leakage entry was compared")
+    return entries
+
+
+# ---- figures --------------------------------------------------------------------------------------
+
+def median(values: list) -> float:
+    if not values:
+        raise KitCompareError("the median of no values")
+    return statistics.median(values)
+
+
+def flavour_medians_pct(entries: list) -> dict:
+    """flavour -> (median of |error_pct|, median of error_pct), in the kit's flavour order."""
+    flavours = [f for f in kit_module.FLAVOURS if any(e.flavour == f for e in entries)]
+    flavours += sorted({e.flavour for e in entries} - set(flavours))
+    figures = {}
+    for flavour in flavours:
+        errors = [e.error_pct for e in entries if e.flavour == flavour]
+        figures[flavour] = (median([abs(error) for error in errors]), median(errors))
+    return figures
+
+
+def median_error_pct(entries: list) -> float:
+    """The spec row's figure: the worst flavour's median |error_pct|."""
+    return max(abs_pct for abs_pct, _ in flavour_medians_pct(entries).values())
+
+
+def within_bound(entries: list) -> bool:
+    return median_error_pct(entries) <= MEDIAN_BOUND_PCT
+
+
+def worst_entries(entries: list, count: int = 5) -> list:
+    """The entries of largest |error_pct|, largest first; ties keep the order they are given in."""
+    return sorted(entries, key=lambda entry: -abs(entry.error_pct))[:count]
+
+
+# ---- reports/kit.md -------------------------------------------------------------------------------
+
+def _git(root: Path, *arguments: str) -> str:
+    done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise KitCompareError(f"git {' '.join(arguments)} failed in {root}: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def commit_of(root: Path) -> str:
+    """The short commit, and whether the tracked files differ from it."""
+    commit = _git(root, "rev-parse", "--short", "HEAD")
+    if not commit:
+        raise KitCompareError(f"git rev-parse --short HEAD gave nothing in {root}")
+    changed = _git(root, "status", "--porcelain", "--untracked-files=no")
+    return f"{commit} (with uncommitted changes)" if changed else commit
+
+
+def _shown(path: Path, root: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(root.resolve()))
+    except ValueError:
+        return str(path)
+
+
+def markdown(entries: list, paths: list, root: Path, command: str) -> str:
+    lines = ["# Kit: our leakage against the kit's NLDM tables", "",
+             f"Written by `{command}` at commit {commit_of(root)}, from",
+             ", ".join(f"`{_shown(path, root)}`" for path in paths) + ".",
+             "The kit's NLDM tables (tt, 25 C, 0.7 V) are read as a reference only; only the errors below are",
+             "taken from them. Error = (ours - kit) / kit, signed, per written entry (each `when` and",
+             f"`cell_leakage_power`); the bound is a median \\|error\\| of at most {MEDIAN_BOUND_PCT:g}% per flavour.", "",
+             "| flavour | entries | median \\|error\\| (%) | signed median (%) | worst (%) | within the bound |",
+             "|---|---|---|---|---|---|"]
+    for flavour, (abs_pct, signed_pct) in flavour_medians_pct(entries).items():
+        mine = [e for e in entries if e.flavour == flavour]
+        lines.append(f"| {flavour} | {len(mine)} | {abs_pct:.1f} | {signed_pct:+.1f} | "
+                     f"{worst_entries(mine, 1)[0].error_pct:+.1f} | {'yes' if abs_pct <= MEDIAN_BOUND_PCT else 'no'} |")
+    lines += ["", "| cell | entries | median \\|error\\| (%) | signed median (%) | worst (%) | worst entry |",
+              "|---|---|---|---|---|---|"]
+    for cell in dict.fromkeys(e.cell for e in entries):
+        mine = [e for e in entries if e.cell == cell]
+        worst = worst_entries(mine, 1)[0]
+        lines.append(f"| {cell} | {len(mine)} | {median([abs(e.error_pct) for e in mine]):.1f} | "
+                     f"{median([e.error_pct for e in mine]):+.1f} | {worst.error_pct:+.1f} | `{worst.entry}` |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def write_report(paths: list, out_path: Path, flow_home: Path | None = None,
+                 command: str = "make kit-report (python -m fathom_leak.cli kit-report)") -> Path:
+    """reports/kit.md: per flavour and cell, the median and worst error against the kit, signed."""
+    out_path = Path(out_path)
+    root = Path(__file__).resolve().parent.parent
+    entries = compare(paths, flow_home)
+    text = markdown(entries, paths, root, command)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path
