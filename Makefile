@@ -2,12 +2,13 @@
 #   make            build the libraries of config/asap7.toml (stacks, fits, capacitances, Liberty)
 #   make test       the tests
 #   make report     reports/devices.md and its plots (device sweeps, extraction, predictor, regression)
+#   make cells-report reports/cells.md: extreme states per cell and corner, stack shares, IDDQ
 #   make kit-report reports/kit.md: the built tt 25 C 0.7 V libraries against the kit's NLDM tables
 #   make signoff    signoff run signoff/fathom-leak.toml
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG ?= config/asap7.toml
 
-.PHONY: all build lib sample report kit-report test signoff clean
+.PHONY: all build lib sample report kit-report cells-report test signoff clean
 all: lib
 
 build:
@@ -21,6 +22,9 @@ sample: lib
 
 report:
 	$(PYTHON) -m fathom_leak.cli report --config $(CONFIG)
+
+cells-report: lib
+	$(PYTHON) -m fathom_leak.cli cells-report --config $(CONFIG)
 
 kit-report:
 	$(PYTHON) -m fathom_leak.cli kit-report --config $(CONFIG)

@@ -11,7 +11,7 @@ from . import build
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
@@ -28,6 +28,9 @@ def main(argv=None) -> int:
     elif args.step == "sample":
         from . import sample
         print(f"wrote {sample.write(project)}")
+    elif args.step == "cells-report":
+        from . import cell_report
+        print(f"wrote {cell_report.write(project, Path.cwd())}")
     elif args.step == "kit-report":
         from . import kit_compare
         paths = kit_compare.library_paths(project.build / "lib")

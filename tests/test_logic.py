@@ -11,7 +11,7 @@ from fathom_leak.logic import (LogicError, evaluate, evaluate_expression, libert
 from fathom_leak.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
-CELLS = ("NAND3xp33", "BUFx8", "XOR2xp5", "FAx1")
+CELLS = ("NAND3xp33", "BUFx8", "XOR2xp5", "FAx1", "AOI22xp5", "MAJIxp5", "INVx1", "NAND2xp5", "NOR2xp33")
 
 
 @pytest.fixture(scope="module")

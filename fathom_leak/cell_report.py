@@ -1,0 +1,91 @@
+"""reports/cells.md: each cell's highest- and lowest-leakage state at each grid corner, the stacks
+that make it up with their shares, and the IDDQ (the VDD-pin current) beside the leakage power.
+
+Leakage and shares come from the stack fits at the grid point, as written into the libraries; the
+IDDQ comes from a direct ngspice run of the whole cell (the kit's netlist, read afresh) at that
+corner, since no library carries it. `make cells-report` writes it.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import cells, liberty, logic, report, validate
+
+
+def state_extremes(leakage_w: dict) -> tuple:
+    """(lowest state, highest state) of {state when: watts}; a tie keeps the first written."""
+    return report.extremes(leakage_w)
+
+
+def stack_shares(model, fits: dict, index: int, temp_c: float, vdd_v: float) -> list:
+    """[(role, devices, share)] of one state's stacks at one point, largest first."""
+    terms = []
+    for use in model.uses[index]:
+        fit = fits[use.stack.key]
+        terms.append((use.role, use.device_names, 0.0 if fit is None else float(fit.predict_w(temp_c, vdd_v)[0])))
+    total = sum(power for _, _, power in terms)
+    return sorted(((role, names, power / total) for role, names, power in terms), key=lambda term: -term[2])
+
+
+def corner_rows(project, model, kit_model, fits, temp_c: float, vdd_v: float, work: Path) -> list:
+    """Lines of the table for one cell at one corner."""
+    leak_w = cells.state_leakage_w(model, fits, temp_c, vdd_v)
+    by_when = {logic.state_when(state): power for state, power in zip(model.states, leak_w)}
+    corner = validate.Corner(f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}", project.config["corner"],
+                             temp_c, vdd_v, project.model_card, project.model_card)
+    direct = direct_points(project, kit_model, corner, work)
+    lows, highs = state_extremes(by_when)
+    rows = []
+    for label, when in (("lowest", lows), ("highest", highs)):
+        index = [logic.state_when(state) for state in model.states].index(when)
+        shares = ", ".join(f"{role} {'+'.join(names)} {share:.0%}" for role, names, share in
+                           stack_shares(model, fits, index, temp_c, vdd_v) if share >= 0.005)
+        rows.append(f"| {model.cell} | {temp_c:g} C, {vdd_v:g} V | {label} | {when} | {by_when[when] * 1e12:.4g} | "
+                    f"{direct[index].vdd_pin_current_a * 1e12:.4g} | {shares} |")
+    return rows
+
+
+def direct_points(project, model, corner, work: Path) -> list:
+    header = project.header_text
+    path = work / "netlists" / model.flavour / f"{model.cell}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {model.cell}: read afresh from the kit by fathom_leak.cell_report\n{model.netlist.text}")
+    point = [(corner.temp_c, corner.vdd_v)]
+    runs = cells.run_stacks(project.runner, cells.stack_points_for(model, point), header, project.settings, project.reltols)
+    guesses = cells.floating_guesses(model, runs, 0)
+    found = cells.run_direct(project.runner, model.netlist, path, model.states, point, header, project.settings,
+                             guesses, project.reltols)
+    return [points[0] for points in found]
+
+
+def write(project, root: Path) -> Path:
+    from . import netlist as netlist_module
+
+    lines = ["# Cells: extreme states, their stacks, and IDDQ", "",
+             f"Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit {report.commit_of(root)},",
+             "from this project's own ngspice runs. Leakage is the libraries' figure (the sum of the state's stack fits at",
+             "the grid point), with each stack's share; IDDQ is the current into the VDD pin in a direct run of the whole",
+             "cell from the kit's netlist at that corner. Leakage power counts all sources (VDD and the input drivers), so",
+             "IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current.", "",
+             "| cell | corner | state | when | leakage (pW) | IDDQ (pA) | stacks (role, devices, share) |",
+             "|---|---|---|---|---|---|---|"]
+    fit_cfg = project.config["fit"]
+    work = project.build / "cells-report"
+    for flavour in project.config["flavours"]:
+        for cell in project.cell_names(flavour):
+            net, _ = project.copied_netlist(flavour, cell)
+            model = cells.cell_model(net, flavour)
+            wanted = {key: (stack, project.training[flavour]) for key, stack in model.stacks().items()}
+            runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
+            fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
+                                    {key: stack for key, (stack, _) in wanted.items()}, fit_cfg)
+            kit_model = cells.cell_model(netlist_module.read_cell(project.kit.netlist_path(flavour), cell), flavour)
+            # The IDDQ column comes from the kit's netlist, whose states must be the copy's.
+            if [logic.state_when(s) for s in kit_model.states] != [logic.state_when(s) for s in model.states]:
+                raise cells.CellError(f"{cell}: the copied netlist's states differ from the kit's")
+            for temp_c, vdd_v in project.grid:
+                lines += corner_rows(project, model, kit_model, fits, temp_c, vdd_v, work)
+    path = root / "reports" / "cells.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
