@@ -31,8 +31,16 @@ includes, so a second `make` with nothing changed runs no ngspice.
 - `liberty/`: small committed samples, each saying which command wrote it.
 - `reports/`: short committed reports, each naming the run that made its figures.
 
-Cells of this release: NAND3xp33 and BUFx8 in R, L and SL. The rest of the specification's cells,
-the ff and ss corners, the device-level study and the adder stand in `signoff/pending`.
+Cells of this release, each in R, L and SL: NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5, and INVx1,
+NAND2xp5 and NOR2xp33 (the adder's basis). FAx1 is left out: it has no DC solution that passes the
+solution checks at some points, and stands in `signoff/pending` with the figures. The ff and ss
+corners, the held-out bench and the adder stand there too.
+
+Other commands: `make report` (reports/devices.md: the paper's method on the devices: VT, S,
+Ioff, DIBL, dVT/dT, the predictor and the device regression), `make kit-report` (reports/kit.md:
+the libraries against the kit's own tables, read as a reference only), `make cells-report`
+(reports/cells.md: each cell's extreme states with their stacks and IDDQ), `make sample` (the
+committed Liberty sample).
 
 ## Sign-off
 
@@ -42,10 +50,13 @@ The project needs the machine's `signoff` command (kind models, kit asap7):
 
 Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, the one list of figures not yet met and parts not yet built; no
-release while it holds a row. The bench `benches/leakage.py` gives signoff the accuracy row
-`leakage.state_error_ratio`: at each tt corner, every written leakage entry against a direct
-ngspice run of the whole cell, read afresh from the kit's netlist; worst |error| over
-max(5% of direct, 1 pW), at most 1. `.ci/run` is CI's only entry: it installs, runs `make test`,
+release while it holds a row. The project's benches give signoff these rows:
+`leakage.state_error_ratio` (at each tt corner, every written leakage entry against a direct ngspice
+run of the whole cell, read afresh from the kit's netlist; worst |error| over max(5% of direct,
+1 pW), at most 1), `leakage.state_gaps` (states written other than once, 0), `kit.median_error_pct`
+(at tt 25 C 0.7 V, the worst flavour's median |error| against the kit's tables, at most 40%) and
+`predictor.example_ioff_error_pct` (the paper's worked example through extraction and the
+predictor, at most 1%). `.ci/run` is CI's only entry: it installs, runs `make test`,
 builds the libraries afresh, runs signoff and prints `signoff/pending`.
 
 ## How leakage is measured
