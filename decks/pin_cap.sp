@@ -13,9 +13,12 @@ $header
 
 * supplies, the other inputs' drivers and the ramp's high level follow the supply parameter,
 * which each point sets to its own VDD
+* the ground is the reference node: datum_v = 0 puts it at vss, datum_v = VDD at vdd (the same
+* circuit; a solver setting of the project's that the first operating point may need)
+.param datum_v=0
 .param supply_v=$vdd_v
-Vvdd vdd 0 dc {supply_v}
-Vvss vss 0 dc 0
+Vvdd vdd 0 dc {supply_v-datum_v}
+Vvss vss 0 dc {-datum_v}
 $side_sources
 
 * the measured pin: rise, hold, fall, hold

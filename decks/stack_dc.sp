@@ -5,9 +5,12 @@
 $header
 .options itl1=$itl1 gmin=$gmin pivtol=$pivtol
 
+* the ground is the reference node: datum_v = 0 puts it at vss, datum_v = VDD at vdd (the same
+* circuit; nodes near VDD become small numbers, whose rounding is finer)
+.param datum_v=0
 .param supply_v=$vdd_v
-Vvdd vdd 0 dc {supply_v}
-Vvss vss 0 dc 0
+Vvdd vdd 0 dc {supply_v-datum_v}
+Vvss vss 0 dc {-datum_v}
 
 $devices
 

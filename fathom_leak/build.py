@@ -100,7 +100,8 @@ def characterise(project: Project) -> dict:
         header = project.headers[flavour]
         for model in models:
             pin_caps = caps.measure_pin_caps(project.runner, files[model.cell], model.netlist, project.grid,
-                                             project.model_card, project.config["capacitance"] | project.settings)
+                                             project.model_card, project.config["capacitance"] | project.settings
+                                             | {"attempts": project.config["spice"]["attempts"]})
             area = kit_module.read_lef_area_um2(project.kit.lef_path(flavour), model.cell)
             summary["cells"][model.cell] = write_fragments(project, model, fits, pin_caps, area, header)
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(

@@ -17,7 +17,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import logic, spice
+from . import cells, logic, spice
 
 # The rise starts after this hold, so the transient begins from the side state's operating point.
 RISE_START_PS = 10.0
@@ -110,9 +110,9 @@ class Timing:
         """Time-value pairs of the ramp, times in seconds, the high level the supply parameter. The
         source holds its last value to the end; a corner at the stop time would set a breakpoint
         there, where ngspice has failed with a timestep of 1e-25 s (FAx1 SL pin B, 125 C, 0.63 V)."""
-        high = f"{{{SUPPLY}}}"
-        corners = [(0.0, "0"), (RISE_START_PS, "0"), (RISE_START_PS + self.ramp_ps, high),
-                   (self.fall_start_ps, high), (self.fall_start_ps + self.ramp_ps, "0")]
+        high, low = f"{{{SUPPLY}-datum_v}}", "{-datum_v}"
+        corners = [(0.0, low), (RISE_START_PS, low), (RISE_START_PS + self.ramp_ps, high),
+                   (self.fall_start_ps, high), (self.fall_start_ps + self.ramp_ps, low)]
         return " ".join(f"{t_ps * 1e-12:.9g} {level}" for t_ps, level in corners)
 
     def analysis(self) -> str:
@@ -126,7 +126,8 @@ class Timing:
 # ---- the deck ---------------------------------------------------------------------------------
 
 def ramp_deck(netlist_file, cell: str, ports, pin: str, side: dict, points: list, model_card,
-              timing: Timing, options: dict, name: str, guesses: dict | None = None) -> tuple[spice.Deck, list]:
+              timing: Timing, options: dict, name: str, guesses: dict | None = None,
+              attempts: list | None = None) -> tuple[spice.Deck, list]:
     """The pin-capacitance deck of any subcircuit: `ports` in its order, `pin` ramped, `side` pins
     held at 0 or 1; the other ports (outputs) are left unloaded. guesses: {spice node: 0 or 1},
     the nodes' logic levels before the first edge, set as nodesets at each point's VDD."""
@@ -138,33 +139,48 @@ def ramp_deck(netlist_file, cell: str, ports, pin: str, side: dict, points: list
     netlist_file, model_card = Path(netlist_file).resolve(), Path(model_card).resolve()
     side_sources = "\n".join(f"Vside_{other.lower()} {other.lower()} 0 dc {_level(level)}" for other, level in side.items())
     nodesets = " ".join(f"v({node})={_level(level)}" for node, level in sorted((guesses or {}).items()))
-    blocks = [spice.point_block(index, [f"option temp = {temp_c}"], timing.analysis(), list(VECTORS),
-                                params={SUPPLY: vdd_v})
-              for index, (temp_c, vdd_v) in enumerate(points)]
     side_text = ", ".join(f"{other}={level}" for other, level in side.items()) or "no other inputs"
-    text = spice.render("pin_cap.sp", title=f"{cell} pin {pin}, {side_text}", header=f'.include "{model_card}"',
-                        cell_netlist=netlist_file, itl1=options["itl1"], gmin=options["gmin"],
-                        pivtol=options["pivtol"], pivrel=options["pivrel"], vdd_v=points[0][1],
-                        side_sources=side_sources, pin_node=pin.lower(), pin_pwl=timing.pwl(),
-                        dut_nodes=" ".join(port.lower() for port in ports), cell=cell,
-                        nodesets=f".nodeset {nodesets}" if nodesets else "", points="\n".join(blocks))
-    return spice.Deck(name, text, (netlist_file, model_card)), list(VECTORS)
+
+    def build(chosen, tried):
+        """The deck at some points under some solver settings (the project's [spice] attempts):
+        the transient's first operating point is what fails at cold corners (FAx1)."""
+        blocks = []
+        for index, (temp_c, vdd_v) in enumerate(chosen):
+            if tried is None:
+                blocks.append(spice.point_block(index, [f"option temp = {temp_c}"], timing.analysis(), list(VECTORS),
+                                                params={SUPPLY: vdd_v}))
+            else:
+                blocks.append(spice.point_block(index, [f"option temp = {temp_c}"], timing.analysis(), list(VECTORS),
+                                                params={SUPPLY: vdd_v}, attempts=cells.attempt_lines(tried),
+                                                attempt_params=cells.attempt_params(tried, vdd_v)))
+        text = spice.render("pin_cap.sp", title=f"{cell} pin {pin}, {side_text}", header=f'.include "{model_card}"',
+                            cell_netlist=netlist_file, itl1=options["itl1"], gmin=options["gmin"],
+                            pivtol=options["pivtol"], pivrel=options["pivrel"], vdd_v=chosen[0][1],
+                            side_sources=side_sources, pin_node=pin.lower(), pin_pwl=timing.pwl(),
+                            dut_nodes=" ".join(port.lower() for port in ports), cell=cell,
+                            nodesets=f".nodeset {nodesets}" if nodesets else "", points="\n".join(blocks))
+        return spice.Deck(name, text, (netlist_file, model_card))
+    if attempts is None:
+        return build(points, None), list(VECTORS)
+    # The pin's charge is a current integrated over time, the same whichever node is ground.
+    return cells.staged(build, points, attempts), list(VECTORS)
 
 
 def _level(level: int) -> str:
-    """A logic level as the deck writes it: 0, or the supply parameter."""
+    """A logic level as the deck writes it against the ground node: vss or vdd, each less the datum
+    (the node that is ground in this attempt, 0 or VDD against vss)."""
     if level not in (0, 1):
         raise CapError(f"logic level {level!r} is not 0 or 1")
-    return f"{{{SUPPLY}}}" if level else "0"
+    return f"{{{SUPPLY}-datum_v}}" if level else "{-datum_v}"
 
 
 def cap_deck(netlist_file, netlist, pin: str, points: list, model_card, ramp_ps: float, settle_ps: float,
-             step_ps: float, options: dict | None = None) -> tuple[spice.Deck, list]:
+             step_ps: float, options: dict | None = None, attempts: list | None = None) -> tuple[spice.Deck, list]:
     """The deck that measures one input pin of a cell over points [(temp_c, vdd_v)]."""
     side, _ = side_state(netlist, pin)
     return ramp_deck(netlist_file, netlist.cell, netlist.ports, pin, side, points, model_card,
                      Timing(ramp_ps, settle_ps, step_ps), options or OP_OPTIONS, f"pincap-{netlist.cell}-{pin}",
-                     initial_levels(netlist, {**side, pin: 0}))
+                     initial_levels(netlist, {**side, pin: 0}), attempts)
 
 
 def initial_levels(netlist, state: dict) -> dict:
@@ -261,8 +277,9 @@ def measure_pin_charges(runner: spice.Runner, netlist_file, netlist, points: lis
     timing = timing_of(settings)
     options = {key: settings.get(key, value) for key, value in OP_OPTIONS.items()}
     pins = netlist.input_pins()
+    attempts = cells.attempts(settings) if "attempts" in settings else None
     decks = [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, timing.settle_ps,
-                      timing.step_ps, options)[0] for pin in pins]
+                      timing.step_ps, options, attempts)[0] for pin in pins]
     return dict(zip(pins, run_charges(runner, decks, points)))
 
 

@@ -30,21 +30,53 @@ def spice_settings(config: dict) -> dict:
 
 
 def attempts(spice_config: dict) -> list:
-    """The solver settings each point is solved under, in order of preference ([spice] attempts).
-    Each needs its reltol, which the solution check uses."""
+    """The solver settings each point is solved under, in order of preference ([spice] attempts)."""
     found = [dict(entry) for entry in spice_config["attempts"]]
-    if not found or any("reltol" not in entry for entry in found):
-        raise CellError("[spice] attempts must list solver settings, each with its reltol")
+    for entry in found:
+        if set(entry) != {"reference", "reltol", "pivrel", "vntol", "solver"} or entry["reference"] not in ("vss", "vdd") \
+                or entry["solver"] not in ("sparse", "klu"):
+            raise CellError(f"[spice] attempts: {entry} needs reference (vss or vdd), reltol, pivrel, vntol and solver "
+                            "(sparse or klu), and nothing else")
+    if not found:
+        raise CellError("[spice] attempts lists no solver setting")
     return found
 
 
-def attempt_lines(reltols: list) -> list:
-    return [[f"option {name} = {value}" for name, value in entry.items()] for entry in reltols]
+def attempt_lines(settings: list) -> list:
+    """Each attempt's option lines; every attempt sets every option, so none inherits another's."""
+    return [[f"option reltol = {entry['reltol']}", f"option pivrel = {entry['pivrel']}",
+             f"option vntol = {entry['vntol']}", f"option {entry['solver']}"] for entry in settings]
 
 
-def point_lines(temp_c: float, vdd_v: float, vectors: list, reltols: list, index: int) -> str:
-    return spice.point_block(index, [f"option temp = {temp_c}"], "op", vectors,
-                             params={"supply_v": vdd_v}, attempts=attempt_lines(reltols))
+def attempt_params(settings: list, vdd_v: float) -> list:
+    """Each attempt's reference node: the ground at vss (datum_v = 0) or at vdd (datum_v = VDD)."""
+    return [{"datum_v": vdd_v if entry["reference"] == "vdd" else 0} for entry in settings]
+
+
+def point_lines(temp_c: float, vdd_v: float, vectors: list, settings: list, index: int) -> str:
+    return spice.point_block(index, [f"option temp = {temp_c}"], "op", vectors, params={"supply_v": vdd_v},
+                             attempts=attempt_lines(settings), attempt_params=attempt_params(settings, vdd_v))
+
+
+def to_vss_reference(conditions: dict, settings: list):
+    """A runner adjust: an attempt solved with the ground at vdd printed node voltages VDD lower;
+    move them back, so that every check and sum sees voltages against vss. (The devices' power is
+    the same in either frame, since each device's terminal currents sum to zero.)"""
+    def adjust(deck, index, attempt, values):
+        if settings[attempt]["reference"] != "vdd":
+            return values
+        vdd_v = conditions[deck.name][index][1]
+        return {name: value + vdd_v if name.startswith("v(") else value for name, value in values.items()}
+    return adjust
+
+
+def staged(build, points: list, settings: list, first: int = 0) -> spice.Deck:
+    """A deck that runs its points under one solver setting, and those it leaves unsolved again under
+    the next, in order: build(points, [setting]) -> Deck. Most points cost one operating point."""
+    deck = dataclasses.replace(build(points, settings[first:first + 1]), first_attempt=first)
+    if first + 1 >= len(settings):
+        return deck
+    return dataclasses.replace(deck, retry=lambda indices: staged(build, [points[i] for i in indices], settings, first + 1))
 
 
 def stack_flavour(stack: stacks.Stack) -> str:
@@ -88,17 +120,21 @@ def nodeset_line(shares: dict) -> str:
     """`.nodeset` with each node at its share of the supply parameter, so it follows each point's VDD."""
     if not shares:
         return ""
-    return ".nodeset " + " ".join(f"v({node})={{{share:.6g}*supply_v}}" for node, share in sorted(shares.items()))
+    return ".nodeset " + " ".join(f"v({node})={{{share:.6g}*supply_v-datum_v}}" for node, share in sorted(shares.items()))
 
 
 def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list) -> spice.Deck:
+    """The stack over points [(temp_c, vdd_v)], staged over the solver settings (reltols)."""
     circuit = stack_circuit(stack)
     devices = "\n".join(f"N{index} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} L={d.l_m:.6g} nfin={d.nfin}"
                         for index, d in enumerate(stack.devices))
-    blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), reltols, index) for index, (temp_c, vdd_v) in enumerate(points)]
-    text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=points[0][1],
-                        devices=devices, nodesets=stack_nodesets(stack), points="\n".join(blocks), **settings)
-    return spice.Deck(f"stack-{stack.key}", text)
+
+    def build(chosen, tried):
+        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index) for index, (temp_c, vdd_v) in enumerate(chosen)]
+        text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=chosen[0][1],
+                            devices=devices, nodesets=stack_nodesets(stack), points="\n".join(blocks), **settings)
+        return spice.Deck(f"stack-{stack.key}", text)
+    return staged(build, points, reltols)
 
 
 def solution_check(circuits: dict, conditions: dict, reltols: list):
@@ -107,7 +143,9 @@ def solution_check(circuits: dict, conditions: dict, reltols: list):
     def check(deck, point, folder):
         _, vdd_v = conditions[deck.name][point.index]
         try:
-            measure.check_solution(circuits[deck.name], point.values, vdd_v, reltols[point.attempt]["reltol"])
+            setting = reltols[point.attempt]
+            measure.check_solution(circuits[deck.name], point.values, vdd_v, setting["reltol"],
+                                   vdd_v if setting["reference"] == "vdd" else 0.0)
         except measure.MeasureError as error:
             raise spice.SpiceError(str(error)) from None
     return check
@@ -133,7 +171,7 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         circuits[deck.name] = stack_circuit(stack)
         vdds[deck.name] = list(points)
         order.append(key)
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols))
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols), to_vss_reference(vdds, reltols))
     for key, deck, points in zip(order, decks, results):
         circuit = circuits[deck.name]
         powers = [measure.device_power_w(circuit, point.values) for point in points]
@@ -225,12 +263,12 @@ def cell_circuit(netlist, values: dict) -> measure.Circuit:
 
 def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, settings: dict,
               floating_v: dict, name: str, reltols: list) -> spice.Deck:
-    """One cell in one input state over points [(temp_c, vdd_v)]; floating_v holds each floating
-    net's voltage from its stack's own run, for the nodesets."""
+    """One cell in one input state over points [(temp_c, vdd_v)], staged over the solver settings;
+    floating_v holds the voltage of each net no rail holds strongly, from its stack's own run, for
+    the nodesets."""
     values = logic.evaluate(netlist, state)
     circuit = cell_circuit(netlist, values)
-    vdd0 = points[0][1]
-    sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {{{state[pin]}*supply_v}}"
+    sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {{{state[pin]}*supply_v-datum_v}}"
                         for pin in netlist.input_pins())
     nodes = " ".join(port.lower() for port in netlist.ports)
     driven = {node for _, node in circuit.sources}
@@ -244,12 +282,15 @@ def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, set
             shares[t.node] = float(values[t.net])
     nodesets = nodeset_line(shares)
     if volts:
-        nodesets += "\n.nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(volts.items()))
-    blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), reltols, index) for index, (temp_c, vdd_v) in enumerate(points)]
-    text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
-                        cell_netlist=Path(netlist_file).resolve(), vdd_v=vdd0, input_sources=sources, dut_nodes=nodes,
-                        cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks), **settings)
-    return spice.Deck(name, text, (Path(netlist_file).resolve(),))
+        nodesets += "\n.nodeset " + " ".join(f"v({node})={{{value:.6g}-datum_v}}" for node, value in sorted(volts.items()))
+
+    def build(chosen, tried):
+        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index) for index, (temp_c, vdd_v) in enumerate(chosen)]
+        text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
+                            cell_netlist=Path(netlist_file).resolve(), vdd_v=chosen[0][1], input_sources=sources,
+                            dut_nodes=nodes, cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks), **settings)
+        return spice.Deck(name, text, (Path(netlist_file).resolve(),))
+    return staged(build, points, reltols)
 
 
 @dataclasses.dataclass
@@ -280,7 +321,7 @@ def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points
         except measure.MeasureError as error:
             raise spice.SpiceError(str(error)) from None
 
-    results = runner.run_all(decks, check)
+    results = runner.run_all(decks, check, to_vss_reference(vdds, reltols))
     found = []
     for deck, run_points in zip(decks, results):
         circuit = circuits[deck.name]

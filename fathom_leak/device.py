@@ -349,7 +349,8 @@ def op_points(project, flavour: str, polarity: str, biases: list) -> list:
     vectors = [op_vector(OP_NAMES[column]) for column in COLUMNS]
     blocks = [spice.point_block(index, [f"option temp = {temp_c:.6g}", f"alter vgate dc = {sign * vg_v:.6g}",
                                         f"alter vdrain dc = {sign * vd_v:.6g}"],
-                                "op", vectors, attempts=cells.attempt_lines(project.reltols))
+                                "op", vectors,
+                                attempts=cells.attempt_lines([a for a in project.reltols if a["reference"] == "vss"]))
               for index, (vg_v, vd_v, temp_c) in enumerate(biases)]
     model = project.kit.device_model(polarity, flavour)
     text = device_text(project, flavour, polarity, f"{model} {project.config['corner']}, operating points", "\n".join(blocks))

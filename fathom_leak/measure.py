@@ -128,8 +128,10 @@ def _conductance_s(values: dict, device: str) -> float:
     return sum(abs(_value(values, f"@{device}[{name}]")) for name in CONDUCTANCES)
 
 
-def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float) -> None:
-    """A point is used only if every fixed node lies at its rail and every floating net closes KCL."""
+def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float, datum_v: float = 0.0) -> None:
+    """A point is used only if every fixed node lies at its rail and every floating net closes KCL.
+    datum_v: the voltage (against vss) of the node that was ground when ngspice solved the point;
+    its stopping test worked on voltages against that node."""
     for net, level in circuit.fixed:
         rail_v = vdd_v * level
         if not any(t.net == net for t in circuit.terminals):
@@ -144,7 +146,7 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float) 
             raise MeasureError(f"floating net {net} touches no device terminal")
         currents = [current_a(values, t) for t in touching]
         residual = abs(sum(currents))
-        node_v = max(abs(voltage_v(values, t.node)) for t in touching)
+        node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
         limit = max(KCL_SHARE * sum(map(abs, currents)),
                     balance_floor_a([(t.current, current) for t, current in zip(touching, currents)], vdd_v),
                     settle_floor_a([_conductance_s(values, t.device) for t in touching if t.current in ("ideff", "iseff")],

@@ -48,18 +48,27 @@ class Deck:
     name: str
     text: str
     includes: tuple = ()
+    # The same circuit at some of its points under every solver setting: retry([indices]) -> Deck.
+    # A deck is first run under its first setting alone; the points none of whose attempts passes
+    # are run again through retry, so most points cost one operating point.
+    retry: object = dataclasses.field(default=None, compare=False, repr=False)
+    # The number, in the project's list of solver settings, of this deck's first attempt.
+    first_attempt: int = 0
 
-    def key(self, version: str, spiceinit: str) -> str:
+    def key(self, version: str, spiceinit: str, text: str | None = None, folder: Path | None = None) -> str:
         """The hash of the deck, the ngspice version and start-up file, the contents of the files the
         start-up file loads (the OSDI model), and of every file the deck includes (model cards,
-        netlists, headers, and what they include in turn)."""
+        netlists, headers, and what they include in turn). text and folder: the deck as it runs, and
+        the folder its relative includes start from. Files count by content, not by where they lie,
+        so a copy of the project (a planted fault's) finds what the original cached."""
+        text = self.text if text is None else text
         digest = hashlib.sha256()
-        for part in (version, spiceinit, self.text):
+        for part in (version, spiceinit, text):
             digest.update(part.encode())
             digest.update(b"\0")
         loaded = [Path(name) for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
-        for path in loaded + included_files(self.text, self.includes):
-            digest.update(str(path).encode() + b"\0" + path.read_bytes() + b"\0")
+        for path in loaded + included_files(text, (), folder):
+            digest.update(path.read_bytes() + b"\0")
         return digest.hexdigest()
 
 
@@ -70,7 +79,9 @@ def included_files(text: str, extra=(), folder: Path | None = None) -> list:
     """Every file that a deck's .include, .inc and .lib lines reach, recursively, a relative name
     taken from the including file's folder; a missing one is an error."""
     def named(body: str, base: Path | None) -> list:
-        return [(base / name if base and not Path(name).is_absolute() else Path(name)) for name in _INCLUDE.findall(body)]
+        # normpath: the base folder need not exist (a nominal run folder), so '..' is taken by name.
+        return [Path(os.path.normpath(base / name)) if base and not Path(name).is_absolute() else Path(name)
+                for name in _INCLUDE.findall(body)]
 
     found, queue = [], [Path(path) for path in extra] + named(text, folder)
     while queue:
@@ -115,18 +126,20 @@ def render(template: str, **fields) -> str:
 
 
 def point_block(index: int, setup: list[str], analysis: str, vectors: list[str],
-                params: dict | None = None, attempts: list | None = None) -> str:
+                params: dict | None = None, attempts: list | None = None, attempt_params: list | None = None) -> str:
     """The .control lines of one point. params are .param values set before a reset, so that the
     netlist (sources, nodesets) is rebuilt at this point's values and the point starts from its own
     nodesets, not from the previous point's solution; setup lines (temperature, options) follow the
     reset. Each attempt is a list of option lines: the same analysis under other solver settings,
-    marked `@@attempt J`, tried in order by the runner. A clean plot list after each print means a
-    failed analysis can't print the previous point's values."""
+    marked `@@attempt J`, tried in order by the runner; attempt_params (one dict per attempt) adds
+    .param values of its own. A clean plot list after each print means a failed analysis can't
+    print the previous point's values."""
     lines = [f'echo "{MARKER} {index}"', f'echo "{MARKER} {index}" >> out.txt']
     for number, options in enumerate(attempts or [[]]):
         if attempts:
             lines += [f'echo "{ATTEMPT} {number}"', f'echo "{ATTEMPT} {number}" >> out.txt']
-        lines += [f"alterparam {name} = {value}" for name, value in (params or {}).items()]
+        own = (attempt_params or [{}] * len(attempts or [[]]))[number]
+        lines += [f"alterparam {name} = {value}" for name, value in ((params or {}) | own).items()]
         lines += ["reset", *setup, *options, analysis]
         for start in range(0, len(vectors), 40):
             lines.append("print " + " ".join(vectors[start:start + 40]) + " >> out.txt")
@@ -152,46 +165,90 @@ class Runner:
     def workers(self) -> int:
         return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or os.cpu_count() or 1
 
-    def run_all(self, decks: list[Deck], check=None) -> list[list[Point]]:
-        """Each deck's points, in order. check(deck, points) raises on a point that fails it."""
+    def run_all(self, decks: list[Deck], check=None, adjust=None) -> list[list[Point]]:
+        """Each deck's points, in order. check(deck, point, folder) raises on a point that fails it;
+        adjust(deck, point index, attempt, values) -> values turns an attempt's raw values into the
+        ones checked and used (e.g. node voltages back to the vss reference)."""
         version = ngspice_version()
         if self.workers() == 1 or len(decks) < 2:
-            return [self._one(deck, version, check) for deck in decks]
+            return [self._one(deck, version, check, adjust) for deck in decks]
         with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
-            return list(pool.map(lambda deck: self._one(deck, version, check), decks))
+            return list(pool.map(lambda deck: self._one(deck, version, check, adjust), decks))
 
-    def run(self, deck: Deck, check=None) -> list[Point]:
-        return self.run_all([deck], check)[0]
+    def run(self, deck: Deck, check=None, adjust=None) -> list[Point]:
+        return self.run_all([deck], check, adjust)[0]
 
-    def _one(self, deck: Deck, version: str, check) -> list[Point]:
-        init = self.spiceinit()
-        key = deck.key(version, init)
-        cached = self.build / "cache" / f"{key}.json"
-        if cached.is_file():
-            points = [Point.from_cache(point) for point in json.loads(cached.read_text())]
-            for point in points:
-                choose(point, deck, cached, check)
-            return points
-        safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
-        folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
-        points = run_in(folder, deck.text, init)
-        for point in points:
-            choose(point, deck, folder, check)
-        cached.parent.mkdir(parents=True, exist_ok=True)
-        temporary = cached.with_suffix(".tmp")
-        temporary.write_text(json.dumps([point.cached() for point in points]))
-        temporary.replace(cached)
+    def _one(self, deck: Deck, version: str, check, adjust) -> list[Point]:
+        """A deck's points; those none of whose attempts passes go to the deck's retry (the next
+        solver setting), and so on until every point has passed or no setting is left. All the
+        runs are cached only once every point has passed."""
+        points, where, store = self._raw(deck, version)
+        stores, history = [store], {}
+        current, pending = deck, list(range(len(points)))
+        local = {place: place for place in pending}      # each point's number within the current deck
+        while True:
+            failed = []
+            for place in pending:
+                try:
+                    choose(points[place], current, where, check, adjust)
+                except SpiceError as error:
+                    failed.append((place, error))
+                    history.setdefault(place, []).append(str(error))
+            if not failed:
+                break
+            if current.retry is None:
+                raise SpiceError(" | then ".join(history[failed[0][0]]))
+            # The retry takes the points' numbers in the current deck; the check knows them by their
+            # place in the first.
+            current = current.retry([local[place] for place, _ in failed])
+            local = {place: number for number, (place, _) in enumerate(failed)}
+            redone, where, store = self._raw(current, version)
+            if len(redone) != len(failed):
+                raise SpiceError(f"{where}: the retry deck gave {len(redone)} points for {len(failed)}")
+            for (place, _), new in zip(failed, redone):
+                new.index = points[place].index
+                points[place] = new
+            stores.append(store)
+            pending = [place for place, _ in failed]
+        for store in stores:
+            store()
         return points
 
+    def _raw(self, deck: Deck, version: str):
+        """(points with their attempts, where they came from, a function that caches them). Points
+        are cached only once every one of them has passed its check."""
+        init = self.spiceinit()
+        # Paths inside the build folder are written relative to the run folders (build/runs/NAME/),
+        # so that a deck reads the same wherever the project lies.
+        text = deck.text.replace(f"{self.build.resolve()}/", "../../")
+        key = deck.key(version, init, text, self.build.resolve() / "runs" / "deck")
+        cached = self.build / "cache" / f"{key}.json"
+        if cached.is_file():
+            return [Point.from_cache(point) for point in json.loads(cached.read_text())], cached, lambda: None
+        safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
+        folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
+        points = run_in(folder, text, init)
+        record = json.dumps([point.cached() for point in points])   # what ngspice wrote, before any choice
 
-def choose(point: Point, deck: Deck, folder: Path, check) -> None:
+        def store():
+            cached.parent.mkdir(parents=True, exist_ok=True)
+            temporary = cached.with_suffix(".tmp")
+            temporary.write_text(record)
+            temporary.replace(cached)
+        return points, folder, store
+
+
+def choose(point: Point, deck: Deck, folder: Path, check, adjust=None) -> None:
     """Keep the first clean attempt of a point that passes the caller's check(deck, point, folder);
     none passing is an error naming the deck and every attempt's reason."""
     reasons = []
     for number, (values, stepped, fault) in enumerate(point.candidates):
+        number += deck.first_attempt
         if fault:
             reasons.append(f"attempt {number}: {fault}")
             continue
+        if adjust:
+            values = adjust(deck, point.index, number, values)
         point.values, point.stepped, point.attempt = values, stepped, number
         try:
             if check:
@@ -230,7 +287,7 @@ def run_in(folder: Path, text: str, spiceinit: str) -> list[Point]:
     if done.returncode not in (0, 1):
         raise SpiceError(f"{deck}: ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     out = folder / "out.txt"
-    return parse(deck, log_text, out.read_text(errors="replace") if out.is_file() else "")
+    return parse(deck, log_text, out.read_text(errors="replace") if out.is_file() else "", unsolved_ok=True)
 
 
 def _segments(deck, text: str, marker: str = MARKER) -> dict[int, list[str]]:
@@ -277,9 +334,11 @@ def _attempt(deck, index: int, number: int, log_lines: list, out_lines: list) ->
     return values, any(_STEPPING.search(line) for line in log_lines), ""
 
 
-def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
+def parse(deck: Path, log_text: str, out_text: str, unsolved_ok: bool = False) -> list[Point]:
     """Points from a run's log and output file. Any doubt is an error naming the deck. A point with
-    several attempts is kept if one of them is clean; the runner then picks among the clean ones."""
+    several attempts is kept if one of them is clean; the runner then picks among the clean ones.
+    unsolved_ok keeps a point with no clean attempt too (its reasons in its candidates), for a
+    runner that will run it again under other settings."""
     logs, outs = _segments(deck, log_text), _segments(deck, out_text)
     for line in logs[-1]:
         if _ERROR.search(line):
@@ -303,6 +362,9 @@ def parse(deck: Path, log_text: str, out_text: str) -> list[Point]:
             raise SpiceError(f"{deck}: point {index}: the output file and the log hold other attempts")
         candidates = [_attempt(deck, index, number, log_parts[number], out_parts.get(number, [])) for number in numbers]
         clean = [candidate for candidate in candidates if not candidate[2]]
+        if not clean and unsolved_ok:
+            points.append(Point(index, {}, False, 0, candidates))
+            continue
         if not clean:
             raise SpiceError(f"{deck}: point {index} " + "; ".join(
                 f"{'attempt %d ' % number if len(candidates) > 1 else ''}{fault}" for number, (_, _, fault) in enumerate(candidates)))

@@ -31,7 +31,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   slew_upper_threshold_pct_fall : 90;
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3283;
+    cell_leakage_power : 33.3527;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -42,67 +42,67 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 19.0885;
+      value : 19.1037;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 22.9272;
+      value : 22.9472;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 22.1038;
+      value : 22.1287;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 37.5683;
+      value : 37.5982;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 20.3351;
+      value : 20.3522;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 33.9744;
+      value : 34.0042;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.8757;
+      value : 31.9094;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 78.7536;
+      value : 78.7782;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.50842;
-      rise_capacitance : 0.508391;
-      fall_capacitance : 0.508449;
+      capacitance : 0.508438;
+      rise_capacitance : 0.508433;
+      fall_capacitance : 0.508443;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.458102;
-      rise_capacitance : 0.463204;
-      fall_capacitance : 0.453001;
+      capacitance : 0.458125;
+      rise_capacitance : 0.463234;
+      fall_capacitance : 0.453015;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.470987;
-      rise_capacitance : 0.476723;
-      fall_capacitance : 0.465251;
+      capacitance : 0.471038;
+      rise_capacitance : 0.47677;
+      fall_capacitance : 0.465306;
     }
     pin (Y) {
       direction : output;

@@ -165,3 +165,23 @@ def test_state_leakage_is_the_sum_of_its_stack_fits(project):
     for uses, old, new in zip(model.uses, before, after):
         holds = sum(use.stack.key == moved for use in uses)
         assert new - old == pytest.approx(holds * 2 * 1e-12, rel=1e-9, abs=1e-30)
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_fax1_all_inputs_high_converges_at_every_corner(project, tmp_path, flavour):
+    """FAx1 with A = B = CI = 1 (architecture section 4: it needs nodesets of its outputs) reaches a
+    DC solution that passes the solution checks at each of the nine tt corners, with the project's
+    nodesets and solver settings, from the kit's netlist."""
+    cell = f"FAx1_ASAP7_75t_{flavour}"
+    net, path = kit_cell(project, flavour, cell, tmp_path)
+    state = {pin: 1 for pin in net.input_pins()}
+    model = cells.cell_model(net, flavour)
+    index = model.states.index(state)
+    for temp_c, vdd_v in project.grid:
+        point = [(temp_c, vdd_v)]
+        runs = cells.run_stacks(project.runner, {use.stack.key: (use.stack, point) for use in model.uses[index]},
+                                project.header_text, project.settings, project.reltols)
+        guesses = cells.floating_guesses(model, runs, 0)
+        found = cells.run_direct(project.runner, net, path, [state], point, project.header_text, project.settings,
+                                 [guesses[index]], project.reltols)[0][0]
+        assert found.device_power_w > 0, (cell, temp_c, vdd_v)

@@ -314,8 +314,11 @@ def test_point_that_fails_its_check_is_not_cached(kit, tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match=r"deck.sp: point 0: no attempt gives a usable solution: attempt 0: refused"):
         runner.run(_deck(kit), refuse)
     assert not list(tmp_path.glob("cache/*.json"))
+    # the refused point ran once under each solver setting in turn
+    settings = len(cells.attempts(CONFIG["spice"]))
+    assert len(calls) == settings
     runner.run(_deck(kit))
-    assert len(calls) == 2
+    assert len(calls) == settings + 1
 
 
 def test_cached_points_still_meet_the_check(kit, tmp_path):
@@ -338,3 +341,23 @@ def test_key_follows_the_osdi_model(kit, tmp_path):
     with open(osdi, "ab") as handle:
         handle.write(b"\0")
     assert _deck(kit).key(version, runner.spiceinit()) != before
+
+
+def test_a_point_solved_at_a_later_setting_keeps_its_number_and_its_cache(kit, tmp_path, monkeypatch):
+    """Staged runs: a point refused under the first setting is run again under the next; it keeps the
+    number of the setting that solved it, both runs are cached, and a second run starts no ngspice
+    and gives the same point."""
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+    calls = _counting(monkeypatch)
+
+    def refuse_the_first(deck, point, folder):
+        if point.attempt == 0:
+            raise spice.SpiceError("refused under the first setting")
+
+    first = runner.run(_deck(kit, points=((25.0, 0.7), (125.0, 0.77))), refuse_the_first)
+    assert [point.attempt for point in first] == [1, 1]
+    assert [point.index for point in first] == [0, 1]
+    assert len(calls) == 2
+    again = runner.run(_deck(kit, points=((25.0, 0.7), (125.0, 0.77))), refuse_the_first)
+    assert len(calls) == 2
+    assert [(point.attempt, point.values) for point in again] == [(point.attempt, point.values) for point in first]
