@@ -37,10 +37,18 @@ AOI22xp5, MAJIxp5 and XOR2xp5 in R, L and SL at their 68 training points:
   default reltol (fixed in the solver settings, not in the limit: see config/asap7.toml).
 
 The limit is fixed now (fathom_leak/measure.py) as the largest of 0.1% of the sum of the currents'
-sizes, a rounding floor (2 ulp(VDD) per 1 mOhm internal resistance at the node) and a settling
-floor ((gm + gds) of the node's devices times twice reltol * |V| + vntol). Over all 21012
-node-points above, the worst residual is 0.60 of its limit. On the cold PMOS stack the imbalance
-times the node voltage is 0.05 pW, inside the accuracy bound's 1 pW floor.
+sizes, a rounding floor (2 ulp(VDD) per 1 mOhm internal resistance at the node: each source or drain
+current passes one, and ngspice solves voltages of the circuit's size) and a settling floor ((gm +
+gds) of the node's devices times twice reltol * |V| + vntol, the voltage ngspice's stopping test
+leaves). Over every stack of the nine cells of this release in R, L and SL at their 68 training
+points (38148 node-points, on the build of the commit that added FAx1), every solution kept passes,
+the worst at 0.88 of its limit. On the cold PMOS stack the imbalance times the node voltage is
+0.05 pW, inside the accuracy bound's 1 pW floor.
+
+Found while fixing it: at such nodes the imbalance is set by the solver, not by the physics. The
+project's decks solve each point under a list of solver settings, one at a time, keeping the first
+solution that passes (config/asap7.toml, [spice] attempts), among them one with the ground at the
+vdd rail, which makes nodes near VDD small numbers and rounds them about 30 times finer.
 
 4. No sign-off row can catch the two planted predictor faults
 --------------------------------------------------------------

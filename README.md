@@ -31,10 +31,9 @@ includes, so a second `make` with nothing changed runs no ngspice.
 - `liberty/`: small committed samples, each saying which command wrote it.
 - `reports/`: short committed reports, each naming the run that made its figures.
 
-Cells of this release, each in R, L and SL: NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5, and INVx1,
-NAND2xp5 and NOR2xp33 (the adder's basis). FAx1 is left out: it has no DC solution that passes the
-solution checks at some points, and stands in `signoff/pending` with the figures. The ff and ss
-corners, the held-out bench and the adder stand there too.
+Cells of this release, each in R, L and SL: NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5, FAx1,
+and INVx1, NAND2xp5 and NOR2xp33 (the adder's basis). The ff and ss corners, the held-out bench and
+the adder stand in `signoff/pending`.
 
 Other commands: `make report` (reports/devices.md: the paper's method on the devices: VT, S,
 Ioff, DIBL, dVT/dT, the predictor and the device regression), `make kit-report` (reports/kit.md:
