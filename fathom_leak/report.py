@@ -115,6 +115,9 @@ def plots(project, figures: list, folder: Path) -> list:
 
     folder.mkdir(parents=True, exist_ok=True)
     written = []
+    # Each PNG says in its own text chunk which command wrote it.
+    made_by = {"Description": "Written by make report (python -m fathom_leak.cli report) from fathom-leak's own "
+                              "ngspice runs; see reports/devices.md"}
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     for flavour in project.config["flavours"]:
         for polarity, axis in zip(POLARITIES, axes):
@@ -129,7 +132,7 @@ def plots(project, figures: list, folder: Path) -> list:
         axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
     written.append(folder / "devices_id_vg.png")
-    fig.savefig(written[-1])
+    fig.savefig(written[-1], metadata=made_by)
     plt.close(fig)
 
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=90)
@@ -145,7 +148,7 @@ def plots(project, figures: list, folder: Path) -> list:
     axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
     written.append(folder / "devices_ioff_t.png")
-    fig.savefig(written[-1])
+    fig.savefig(written[-1], metadata=made_by)
     plt.close(fig)
 
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
@@ -157,7 +160,7 @@ def plots(project, figures: list, folder: Path) -> list:
         axis.set_title(f"predictor against {what}", fontsize=9)
     fig.tight_layout()
     written.append(folder / "devices_predictor_errors.png")
-    fig.savefig(written[-1])
+    fig.savefig(written[-1], metadata=made_by)
     plt.close(fig)
     return written
 

@@ -1,6 +1,6 @@
 # Devices: the paper's method on the ASAP7 FinFETs
 
-Written by `make report` (python -m fathom_leak.cli report) at commit 55d0eb9, from this
+Written by `make report` (python -m fathom_leak.cli report) at commit f9daed2, from this
 project's own ngspice runs: 7nm_TT.pm with the OSDI BSIM-CMG, one device of L = 20 nm
 and nfin = 1 per flavour and polarity, corner tt. The method is that of "Intrinsic Leakage in Low Power
 Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
@@ -69,12 +69,12 @@ held-out hypercube's points, which the fit never saw.
 
 | device | training points | held-out points | median error (%) | worst error (%) |
 |---|---|---|---|---|
-| nmos_rvt | 68 | 32 | 0.033 | 0.301 |
-| pmos_rvt | 68 | 32 | 0.003 | 0.029 |
-| nmos_lvt | 68 | 32 | 0.004 | 0.251 |
-| pmos_lvt | 68 | 32 | 0.003 | 0.646 |
-| nmos_slvt | 68 | 32 | 0.006 | 0.440 |
-| pmos_slvt | 68 | 32 | 0.008 | 0.538 |
+| nmos_rvt | 68 | 32 | 0.077 | 0.338 |
+| pmos_rvt | 68 | 32 | 0.085 | 1.774 |
+| nmos_lvt | 68 | 32 | 0.031 | 1.313 |
+| pmos_lvt | 68 | 32 | 0.046 | 4.147 |
+| nmos_slvt | 68 | 32 | 0.032 | 0.816 |
+| pmos_slvt | 68 | 32 | 0.037 | 1.010 |
 
 ## Plots
 
