@@ -29,3 +29,13 @@ Found while building, beyond the table (each now in the code with its measured c
 - ngspice's default gmin (1e-12 S), pivoting (pivtol 1e-13, pivrel 1e-3) and reltol (1e-3) fail or
   mislead on cold stacks and on nodes between conducting devices; config/asap7.toml gives the
   settings and each one's failing case.
+- ngspice's last fallback, the transient op, gives no DC solution (design review L4) and on a cold
+  FAx1 stack ran for over 15 minutes; the runner deselects it (`optran 1 1 1 0 10u 0`), so a point
+  that Newton, gmin and source stepping cannot solve fails at once and goes to the next setting.
+- FAx1 at -40 C: its femtoampere stack nodes are rounded at about 0.1 pA by the devices' 1 mOhm
+  resistances. Each point is now solved under a list of solver settings one at a time (the points a
+  setting leaves unsolved go to the next), among them the ground moved to the vdd rail, which rounds
+  nodes near VDD about 30 times finer; tests/test_cells.py::test_fax1_all_inputs_high_converges_at_every_corner.
+  signoff's own runs of FAx1 R at -40 C still find no operating point; those items stand in
+  signoff/pending as tool rows, with the project's checks that stand in.
+
