@@ -1,6 +1,6 @@
 # Cells: extreme states, their stacks, and IDDQ
 
-Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit bfb16a8,
+Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit 7bbf7cb,
 from this project's own ngspice runs. Leakage is the libraries' figure (the sum of the state's stack fits at
 the grid point), with each stack's share; IDDQ is the current into the VDD pin in a direct run of the whole
 cell from the kit's netlist at that corner. Leakage power counts all sources (VDD and the input drivers), so
@@ -14,17 +14,17 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | NAND3xp33_ASAP7_75t_R | -40 C, 0.7 V | highest | !A & B & C | 14.66 | 23.39 | off NM1+NM0+NM2 99%, on NM4+NM5+NM3 1% |
 | NAND3xp33_ASAP7_75t_R | -40 C, 0.77 V | lowest | A & B & C | 4.143 | 1.052 | on NM1+NM0+NM2 79%, off NM3+NM5+NM4 21% |
 | NAND3xp33_ASAP7_75t_R | -40 C, 0.77 V | highest | !A & B & C | 21.13 | 22.98 | off NM1+NM0+NM2 99%, on NM4+NM5+NM3 1% |
-| NAND3xp33_ASAP7_75t_R | 25 C, 0.63 V | lowest | !A & !B & !C | 14.02 | 27.07 | off NM1+NM0+NM2 92%, on NM3+NM4+NM5 8% |
+| NAND3xp33_ASAP7_75t_R | 25 C, 0.63 V | lowest | !A & !B & !C | 14.02 | 27.38 | off NM1+NM0+NM2 92%, on NM3+NM4+NM5 8% |
 | NAND3xp33_ASAP7_75t_R | 25 C, 0.63 V | highest | A & B & C | 63.87 | 98.5 | off NM3+NM5+NM4 97%, on NM1+NM0+NM2 3% |
 | NAND3xp33_ASAP7_75t_R | 25 C, 0.7 V | lowest | !A & !B & !C | 19.1 | 25.38 | off NM1+NM0+NM2 95%, on NM3+NM4+NM5 5% |
 | NAND3xp33_ASAP7_75t_R | 25 C, 0.7 V | highest | A & B & C | 78.78 | 107.5 | off NM3+NM5+NM4 96%, on NM1+NM0+NM2 4% |
-| NAND3xp33_ASAP7_75t_R | 25 C, 0.77 V | lowest | !A & !B & !C | 25.34 | 35.18 | off NM1+NM0+NM2 97%, on NM3+NM4+NM5 3% |
+| NAND3xp33_ASAP7_75t_R | 25 C, 0.77 V | lowest | !A & !B & !C | 25.34 | 34.96 | off NM1+NM0+NM2 97%, on NM3+NM4+NM5 3% |
 | NAND3xp33_ASAP7_75t_R | 25 C, 0.77 V | highest | A & B & C | 96.36 | 117.2 | off NM3+NM5+NM4 94%, on NM1+NM0+NM2 6% |
 | NAND3xp33_ASAP7_75t_R | 125 C, 0.63 V | lowest | !A & !B & !C | 252.2 | 401.4 | off NM1+NM0+NM2 99%, on NM3+NM4+NM5 1% |
 | NAND3xp33_ASAP7_75t_R | 125 C, 0.63 V | highest | A & B & C | 5372 | 8524 | off NM3+NM5+NM4 100% |
 | NAND3xp33_ASAP7_75t_R | 125 C, 0.7 V | lowest | !A & !B & !C | 287 | 412.9 | off NM1+NM0+NM2 99%, on NM3+NM4+NM5 1% |
 | NAND3xp33_ASAP7_75t_R | 125 C, 0.7 V | highest | A & B & C | 6345 | 9102 | off NM3+NM5+NM4 100% |
-| NAND3xp33_ASAP7_75t_R | 125 C, 0.77 V | lowest | !A & !B & !C | 323.5 | 426.3 | off NM1+NM0+NM2 100% |
+| NAND3xp33_ASAP7_75t_R | 125 C, 0.77 V | lowest | !A & !B & !C | 323.5 | 426.1 | off NM1+NM0+NM2 100% |
 | NAND3xp33_ASAP7_75t_R | 125 C, 0.77 V | highest | A & B & C | 7490 | 9715 | off NM3+NM5+NM4 100% |
 | BUFx8_ASAP7_75t_R | -40 C, 0.63 V | lowest | !A | 16.98 | 26.57 | off NM0+NM1 68%, on NM2+NM3+NM4+NM5+NM6+NM7+NM8+NM9 16%, off NM12+NM13+NM14+NM15+NM16+NM17+NM18+NM19 13%, on NM10+NM11 3% |
 | BUFx8_ASAP7_75t_R | -40 C, 0.63 V | highest | A | 72.75 | 114.2 | off NM2+NM3+NM4+NM5+NM6+NM7+NM8+NM9 95%, on NM12+NM13+NM14+NM15+NM16+NM17+NM18+NM19 4%, on NM0+NM1 1%, off NM10+NM11 1% |
@@ -44,9 +44,9 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | BUFx8_ASAP7_75t_R | 125 C, 0.7 V | highest | !A | 2.688e+04 | 3.86e+04 | off NM12+NM13+NM14+NM15+NM16+NM17+NM18+NM19 94%, off NM0+NM1 6% |
 | BUFx8_ASAP7_75t_R | 125 C, 0.77 V | lowest | A | 1.545e+04 | 2.006e+04 | off NM2+NM3+NM4+NM5+NM6+NM7+NM8+NM9 68%, off NM10+NM11 32% |
 | BUFx8_ASAP7_75t_R | 125 C, 0.77 V | highest | !A | 3.169e+04 | 4.117e+04 | off NM12+NM13+NM14+NM15+NM16+NM17+NM18+NM19 94%, off NM0+NM1 5% |
-| AOI22xp5_ASAP7_75t_R | -40 C, 0.63 V | lowest | A1 & A2 & !B2 & !B1 | 1.248 | 0.8114 | on NM0+NM2+NM1+NM3 56%, off NM5+NM7+NM4+NM6 44% |
+| AOI22xp5_ASAP7_75t_R | -40 C, 0.63 V | lowest | A1 & A2 & !B2 & !B1 | 1.248 | 0.8113 | on NM0+NM2+NM1+NM3 56%, off NM5+NM7+NM4+NM6 44% |
 | AOI22xp5_ASAP7_75t_R | -40 C, 0.63 V | highest | A1 & !A2 & !B2 & B1 | 18.67 | 28.62 | off NM0+NM2+NM1+NM3 96%, on NM7+NM5+NM4+NM6 4% |
-| AOI22xp5_ASAP7_75t_R | -40 C, 0.7 V | lowest | A1 & A2 & !B2 & !B1 | 1.969 | 0.904 | on NM0+NM2+NM1+NM3 65%, off NM5+NM7+NM4+NM6 35% |
+| AOI22xp5_ASAP7_75t_R | -40 C, 0.7 V | lowest | A1 & A2 & !B2 & !B1 | 1.969 | 0.9038 | on NM0+NM2+NM1+NM3 65%, off NM5+NM7+NM4+NM6 35% |
 | AOI22xp5_ASAP7_75t_R | -40 C, 0.7 V | highest | A1 & !A2 & !B2 & B1 | 28.25 | 38.94 | off NM0+NM2+NM1+NM3 98%, on NM7+NM5+NM4+NM6 2% |
 | AOI22xp5_ASAP7_75t_R | -40 C, 0.77 V | lowest | A1 & A2 & !B2 & !B1 | 3.012 | 1.007 | on NM0+NM2+NM1+NM3 73%, off NM5+NM7+NM4+NM6 27% |
 | AOI22xp5_ASAP7_75t_R | -40 C, 0.77 V | highest | A1 & !A2 & !B2 & B1 | 40.22 | 49.65 | off NM0+NM2+NM1+NM3 99%, on NM7+NM5+NM4+NM6 1% |
@@ -63,11 +63,11 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | AOI22xp5_ASAP7_75t_R | 125 C, 0.77 V | lowest | !A1 & !A2 & !B2 & !B1 | 1020 | 1325 | off NM2+NM0+NM1+NM3 100% |
 | AOI22xp5_ASAP7_75t_R | 125 C, 0.77 V | highest | A1 & !A2 & B2 & B1 | 7485 | 9708 | off NM7+NM5+NM4+NM6 100% |
 | XOR2xp5_ASAP7_75t_R | -40 C, 0.63 V | lowest | A & B | 1.877 | 0.8549 | on NM2+NM3+NM4 37%, off NM8+NM7+NM9 29%, on NM0+NM1 25%, off NM5+NM6 9% |
-| XOR2xp5_ASAP7_75t_R | -40 C, 0.63 V | highest | A & !B | 18.85 | 28.61 | off NM2+NM4+NM3 94%, on NM8+NM7+NM9 4%, off NM5+NM6 2%, on NM0+NM1 1% |
+| XOR2xp5_ASAP7_75t_R | -40 C, 0.63 V | highest | A & !B | 18.85 | 28.71 | off NM2+NM4+NM3 94%, on NM8+NM7+NM9 4%, off NM5+NM6 2%, on NM0+NM1 1% |
 | XOR2xp5_ASAP7_75t_R | -40 C, 0.7 V | lowest | A & B | 2.948 | 0.973 | on NM2+NM3+NM4 43%, on NM0+NM1 29%, off NM8+NM7+NM9 23%, off NM5+NM6 5% |
 | XOR2xp5_ASAP7_75t_R | -40 C, 0.7 V | highest | A & !B | 28.42 | 38.53 | off NM2+NM4+NM3 95%, on NM8+NM7+NM9 2%, on NM0+NM1 2%, off NM5+NM6 1% |
 | XOR2xp5_ASAP7_75t_R | -40 C, 0.77 V | lowest | A & B | 4.626 | 1.07 | on NM2+NM3+NM4 47%, on NM0+NM1 32%, off NM8+NM7+NM9 18%, off NM5+NM6 4% |
-| XOR2xp5_ASAP7_75t_R | -40 C, 0.77 V | highest | A & !B | 40.29 | 50.09 | off NM2+NM4+NM3 96%, on NM0+NM1 2%, on NM8+NM7+NM9 1%, off NM5+NM6 1% |
+| XOR2xp5_ASAP7_75t_R | -40 C, 0.77 V | highest | A & !B | 40.29 | 49.97 | off NM2+NM4+NM3 96%, on NM0+NM1 2%, on NM8+NM7+NM9 1%, off NM5+NM6 1% |
 | XOR2xp5_ASAP7_75t_R | 25 C, 0.63 V | lowest | !A & !B | 70.03 | 110.9 | off NM0+NM1 52%, off NM8+NM7+NM9 46%, on NM5+NM6 2%, on NM2+NM4+NM3 1% |
 | XOR2xp5_ASAP7_75t_R | 25 C, 0.63 V | highest | A & !B | 86.29 | 135.2 | off NM2+NM4+NM3 64%, off NM5+NM6 35%, on NM8+NM7+NM9 1%, on NM0+NM1 1% |
 | XOR2xp5_ASAP7_75t_R | 25 C, 0.7 V | lowest | A & B | 87.18 | 118.8 | off NM8+NM7+NM9 82%, off NM5+NM6 14%, on NM2+NM3+NM4 3%, on NM0+NM1 2% |
@@ -98,6 +98,24 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | MAJIxp5_ASAP7_75t_R | 125 C, 0.7 V | highest | B & C & !A | 7188 | 1.031e+04 | off NM5+NM9+NM7+NM6+NM8 100% |
 | MAJIxp5_ASAP7_75t_R | 125 C, 0.77 V | lowest | !B & !C & !A | 1240 | 1611 | off NM4+NM0+NM2+NM3+NM1 100% |
 | MAJIxp5_ASAP7_75t_R | 125 C, 0.77 V | highest | B & C & !A | 8423 | 1.092e+04 | off NM5+NM9+NM7+NM6+NM8 100% |
+| FAx1_ASAP7_75t_R | -40 C, 0.63 V | lowest | A & B & CI | 4.95 | 1.517 | on NM6+NM5+NM10+NM8+NM7+NM9+NM11 42%, on NM3+NM1+NM0+NM4+NM2 35%, off NM18+NM17+NM22+NM20+NM21+NM23+NM19 17%, off NM13+NM15+NM12+NM16+NM14 5% |
+| FAx1_ASAP7_75t_R | -40 C, 0.63 V | highest | !A & !B & !CI | 44.49 | 66.21 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 54%, off NM3+NM1+NM2+NM0+NM4 38%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 5%, on NM15+NM13+NM12+NM16+NM14 4% |
+| FAx1_ASAP7_75t_R | -40 C, 0.7 V | lowest | A & B & CI | 8.338 | 1.713 | on NM6+NM5+NM10+NM8+NM7+NM9+NM11 46%, on NM3+NM1+NM0+NM4+NM2 38%, off NM18+NM17+NM22+NM20+NM21+NM23+NM19 13%, off NM13+NM15+NM12+NM16+NM14 4% |
+| FAx1_ASAP7_75t_R | -40 C, 0.7 V | highest | !A & !B & !CI | 66.59 | 93.63 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 56%, off NM3+NM1+NM2+NM0+NM4 39%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 3%, on NM15+NM13+NM12+NM16+NM14 2% |
+| FAx1_ASAP7_75t_R | -40 C, 0.77 V | lowest | A & B & CI | 13.66 | 1.868 | on NM6+NM5+NM10+NM8+NM7+NM9+NM11 48%, on NM3+NM1+NM0+NM4+NM2 40%, off NM18+NM17+NM22+NM20+NM21+NM23+NM19 9%, off NM13+NM15+NM12+NM16+NM14 3% |
+| FAx1_ASAP7_75t_R | -40 C, 0.77 V | highest | !A & !B & !CI | 94.84 | 116.7 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 58%, off NM3+NM1+NM2+NM0+NM4 39%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 2%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.63 V | lowest | A & !B & CI | 118.1 | 175.4 | off NM13+NM15+NM12+NM16+NM14 52%, off NM6+NM5+NM10+NM8+NM7+NM9+NM11 45%, on NM3+NM1+NM0+NM4+NM2 2%, on NM18+NM17+NM22+NM20+NM19+NM21+NM23 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.63 V | highest | !A & !B & CI | 133.2 | 216.7 | off NM3+NM1+NM2+NM0+NM4 49%, off NM20+NM22+NM18+NM17+NM21+NM23+NM19 48%, on NM15+NM13+NM12+NM16+NM14 2%, on NM8+NM10+NM6+NM5+NM9+NM7+NM11 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.7 V | lowest | !A & B & !CI | 147.9 | 199.3 | off NM17+NM20+NM22+NM18+NM23+NM21+NM19 50%, off NM3+NM1+NM2+NM4+NM0 46%, on NM8+NM10+NM5+NM6+NM11+NM9+NM7 2%, on NM15+NM13+NM16+NM14+NM12 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.7 V | highest | !A & !B & CI | 167 | 247.2 | off NM3+NM1+NM2+NM0+NM4 50%, off NM20+NM22+NM18+NM17+NM21+NM23+NM19 46%, on NM8+NM10+NM6+NM5+NM9+NM7+NM11 2%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.77 V | lowest | !A & B & !CI | 183.3 | 230.1 | off NM17+NM20+NM22+NM18+NM23+NM21+NM19 48%, off NM3+NM1+NM2+NM4+NM0 48%, on NM8+NM10+NM5+NM6+NM11+NM9+NM7 3%, on NM15+NM13+NM16+NM14+NM12 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.77 V | highest | !A & !B & CI | 207.3 | 270.9 | off NM3+NM1+NM2+NM0+NM4 52%, off NM20+NM22+NM18+NM17+NM21+NM23+NM19 44%, on NM8+NM10+NM6+NM5+NM9+NM7+NM11 3%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_R | 125 C, 0.63 V | lowest | !A & !B & !CI | 4016 | 6383 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
+| FAx1_ASAP7_75t_R | 125 C, 0.63 V | highest | A & B & CI | 1.072e+04 | 1.7e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
+| FAx1_ASAP7_75t_R | 125 C, 0.7 V | lowest | !A & !B & !CI | 4629 | 6648 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
+| FAx1_ASAP7_75t_R | 125 C, 0.7 V | highest | A & B & CI | 1.251e+04 | 1.793e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 22% |
+| FAx1_ASAP7_75t_R | 125 C, 0.77 V | lowest | !A & !B & !CI | 5326 | 6924 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_R | 125 C, 0.77 V | highest | A & B & CI | 1.461e+04 | 1.892e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 22% |
 | INVx1_ASAP7_75t_R | -40 C, 0.63 V | lowest | A | 0.6572 | 0.4218 | on NM0 54%, off NM1 46% |
 | INVx1_ASAP7_75t_R | -40 C, 0.63 V | highest | !A | 8.988 | 14.17 | off NM0 96%, on NM1 4% |
 | INVx1_ASAP7_75t_R | -40 C, 0.7 V | lowest | A | 1.02 | 0.4711 | on NM0 63%, off NM1 37% |
@@ -140,9 +158,9 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | NOR2xp33_ASAP7_75t_R | -40 C, 0.7 V | highest | !A & !B | 9.21 | 13.62 | off NM0+NM1 96%, on NM2+NM3 4% |
 | NOR2xp33_ASAP7_75t_R | -40 C, 0.77 V | lowest | A & !B | 0.6719 | 0.3355 | on NM0+NM1 55%, off NM2+NM3 45% |
 | NOR2xp33_ASAP7_75t_R | -40 C, 0.77 V | highest | !A & !B | 12.84 | 16.63 | off NM0+NM1 97%, on NM2+NM3 3% |
-| NOR2xp33_ASAP7_75t_R | 25 C, 0.63 V | lowest | A & B | 7.256 | 10.97 | off NM2+NM3 94%, on NM0+NM1 6% |
+| NOR2xp33_ASAP7_75t_R | 25 C, 0.63 V | lowest | A & B | 7.256 | 10.99 | off NM2+NM3 94%, on NM0+NM1 6% |
 | NOR2xp33_ASAP7_75t_R | 25 C, 0.63 V | highest | !A & B | 21.24 | 33.48 | off NM2+NM3 99%, on NM1+NM0 1% |
-| NOR2xp33_ASAP7_75t_R | 25 C, 0.7 V | lowest | A & B | 8.685 | 11.23 | off NM2+NM3 91%, on NM0+NM1 9% |
+| NOR2xp33_ASAP7_75t_R | 25 C, 0.7 V | lowest | A & B | 8.685 | 11.25 | off NM2+NM3 91%, on NM0+NM1 9% |
 | NOR2xp33_ASAP7_75t_R | 25 C, 0.7 V | highest | !A & B | 25.8 | 36.49 | off NM2+NM3 99%, on NM1+NM0 1% |
 | NOR2xp33_ASAP7_75t_R | 25 C, 0.77 V | lowest | A & B | 10.17 | 11.54 | off NM2+NM3 87%, on NM0+NM1 13% |
 | NOR2xp33_ASAP7_75t_R | 25 C, 0.77 V | highest | !A & B | 31.04 | 39.41 | off NM2+NM3 98%, on NM1+NM0 2% |
@@ -190,7 +208,7 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | BUFx8_ASAP7_75t_L | 125 C, 0.77 V | highest | !A | 1.812e+05 | 2.355e+05 | off NM12+NM13+NM14+NM15+NM16+NM17+NM18+NM19 93%, off NM0+NM1 7% |
 | AOI22xp5_ASAP7_75t_L | -40 C, 0.63 V | lowest | A1 & A2 & B2 & B1 | 5.042 | 4.528 | off NM5+NM7+NM4+NM6 60%, on NM2+NM0+NM3+NM1 40% |
 | AOI22xp5_ASAP7_75t_L | -40 C, 0.63 V | highest | A1 & !A2 & !B2 & B1 | 30.37 | 46.67 | off NM0+NM2+NM1+NM3 97%, on NM7+NM5+NM4+NM6 3% |
-| AOI22xp5_ASAP7_75t_L | -40 C, 0.7 V | lowest | A1 & A2 & B2 & B1 | 7.389 | 4.801 | off NM5+NM7+NM4+NM6 52%, on NM2+NM0+NM3+NM1 48% |
+| AOI22xp5_ASAP7_75t_L | -40 C, 0.7 V | lowest | A1 & A2 & B2 & B1 | 7.389 | 4.754 | off NM5+NM7+NM4+NM6 52%, on NM2+NM0+NM3+NM1 48% |
 | AOI22xp5_ASAP7_75t_L | -40 C, 0.7 V | highest | A1 & !A2 & !B2 & B1 | 42.38 | 57.46 | off NM0+NM2+NM1+NM3 98%, on NM7+NM5+NM4+NM6 2% |
 | AOI22xp5_ASAP7_75t_L | -40 C, 0.77 V | lowest | A1 & A2 & B2 & B1 | 9.838 | 4.912 | on NM2+NM0+NM3+NM1 62%, off NM5+NM7+NM4+NM6 38% |
 | AOI22xp5_ASAP7_75t_L | -40 C, 0.77 V | highest | A1 & !A2 & !B2 & B1 | 56.06 | 68.35 | off NM0+NM2+NM1+NM3 99%, on NM7+NM5+NM4+NM6 1% |
@@ -208,8 +226,8 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | AOI22xp5_ASAP7_75t_L | 125 C, 0.77 V | highest | !A1 & !A2 & B2 & B1 | 4.223e+04 | 5.482e+04 | off NM7+NM5+NM4+NM6 100% |
 | XOR2xp5_ASAP7_75t_L | -40 C, 0.63 V | lowest | A & B | 12.78 | 17.47 | off NM8+NM7+NM9 75%, off NM5+NM6 12%, on NM2+NM3+NM4 8%, on NM0+NM1 5% |
 | XOR2xp5_ASAP7_75t_L | -40 C, 0.63 V | highest | A & !B | 35.12 | 53.98 | off NM2+NM4+NM3 83%, off NM5+NM6 14%, on NM8+NM7+NM9 3%, on NM0+NM1 1% |
-| XOR2xp5_ASAP7_75t_L | -40 C, 0.7 V | lowest | A & B | 17.18 | 19.3 | off NM8+NM7+NM9 72%, off NM5+NM6 11%, on NM2+NM3+NM4 10%, on NM0+NM1 7% |
-| XOR2xp5_ASAP7_75t_L | -40 C, 0.7 V | highest | A & !B | 48.44 | 65.47 | off NM2+NM4+NM3 84%, off NM5+NM6 13%, on NM8+NM7+NM9 2%, on NM0+NM1 1% |
+| XOR2xp5_ASAP7_75t_L | -40 C, 0.7 V | lowest | A & B | 17.18 | 19.34 | off NM8+NM7+NM9 72%, off NM5+NM6 11%, on NM2+NM3+NM4 10%, on NM0+NM1 7% |
+| XOR2xp5_ASAP7_75t_L | -40 C, 0.7 V | highest | A & !B | 48.44 | 65.54 | off NM2+NM4+NM3 84%, off NM5+NM6 13%, on NM8+NM7+NM9 2%, on NM0+NM1 1% |
 | XOR2xp5_ASAP7_75t_L | -40 C, 0.77 V | lowest | A & B | 21.56 | 21.37 | off NM8+NM7+NM9 68%, on NM2+NM3+NM4 14%, on NM0+NM1 9%, off NM5+NM6 9% |
 | XOR2xp5_ASAP7_75t_L | -40 C, 0.77 V | highest | A & !B | 63.01 | 78.31 | off NM2+NM4+NM3 86%, off NM5+NM6 12%, on NM0+NM1 2%, on NM8+NM7+NM9 1% |
 | XOR2xp5_ASAP7_75t_L | 25 C, 0.63 V | lowest | !A & !B | 644 | 1026 | off NM0+NM1 50%, off NM8+NM7+NM9 49% |
@@ -224,10 +242,10 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | XOR2xp5_ASAP7_75t_L | 125 C, 0.7 V | highest | A & B | 4.077e+04 | 5.83e+04 | off NM8+NM7+NM9 84%, off NM5+NM6 16% |
 | XOR2xp5_ASAP7_75t_L | 125 C, 0.77 V | lowest | !A & !B | 3.306e+04 | 4.299e+04 | off NM8+NM7+NM9 64%, off NM0+NM1 36% |
 | XOR2xp5_ASAP7_75t_L | 125 C, 0.77 V | highest | A & B | 4.756e+04 | 6.175e+04 | off NM8+NM7+NM9 85%, off NM5+NM6 15% |
-| MAJIxp5_ASAP7_75t_L | -40 C, 0.63 V | lowest | B & C & A | 6.353 | 5.89 | off NM5+NM9+NM7+NM6+NM8 61%, on NM0+NM4+NM2+NM1+NM3 39% |
+| MAJIxp5_ASAP7_75t_L | -40 C, 0.63 V | lowest | B & C & A | 6.353 | 5.869 | off NM5+NM9+NM7+NM6+NM8 61%, on NM0+NM4+NM2+NM1+NM3 39% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.63 V | highest | !B & !C & A | 36.43 | 57.79 | off NM4+NM0+NM2+NM3+NM1 95%, on NM9+NM5+NM7+NM6+NM8 5% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | lowest | B & C & A | 9.142 | 6.001 | off NM5+NM9+NM7+NM6+NM8 51%, on NM0+NM4+NM2+NM1+NM3 49% |
-| MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | highest | !B & !C & A | 50.64 | 71.34 | off NM4+NM0+NM2+NM3+NM1 97%, on NM9+NM5+NM7+NM6+NM8 3% |
+| MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | highest | !B & !C & A | 50.64 | 71.51 | off NM4+NM0+NM2+NM3+NM1 97%, on NM9+NM5+NM7+NM6+NM8 3% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.77 V | lowest | B & C & A | 12.51 | 6.493 | on NM0+NM4+NM2+NM1+NM3 61%, off NM5+NM9+NM7+NM6+NM8 39% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.77 V | highest | !B & !C & A | 66.65 | 86.77 | off NM4+NM0+NM2+NM3+NM1 98%, on NM9+NM5+NM7+NM6+NM8 2% |
 | MAJIxp5_ASAP7_75t_L | 25 C, 0.63 V | lowest | !B & !C & !A | 237.1 | 378.2 | off NM4+NM0+NM2+NM3+NM1 98%, on NM5+NM9+NM7+NM6+NM8 2% |
@@ -242,6 +260,24 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | MAJIxp5_ASAP7_75t_L | 125 C, 0.7 V | highest | B & C & !A | 4.077e+04 | 5.83e+04 | off NM5+NM9+NM7+NM6+NM8 100% |
 | MAJIxp5_ASAP7_75t_L | 125 C, 0.77 V | lowest | !B & !C & !A | 8417 | 1.093e+04 | off NM4+NM0+NM2+NM3+NM1 100% |
 | MAJIxp5_ASAP7_75t_L | 125 C, 0.77 V | highest | B & C & !A | 4.756e+04 | 6.174e+04 | off NM5+NM9+NM7+NM6+NM8 100% |
+| FAx1_ASAP7_75t_L | -40 C, 0.63 V | lowest | A & B & CI | 24.54 | 29.89 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 62%, off NM13+NM15+NM12+NM16+NM14 16%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 12%, on NM3+NM1+NM0+NM4+NM2 10% |
+| FAx1_ASAP7_75t_L | -40 C, 0.63 V | highest | !A & !B & !CI | 70.89 | 122.7 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 64%, off NM3+NM1+NM2+NM0+NM4 29%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 4%, on NM15+NM13+NM12+NM16+NM14 3% |
+| FAx1_ASAP7_75t_L | -40 C, 0.7 V | lowest | A & B & CI | 34.03 | 32.75 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 56%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 16%, off NM13+NM15+NM12+NM16+NM14 15%, on NM3+NM1+NM0+NM4+NM2 13% |
+| FAx1_ASAP7_75t_L | -40 C, 0.7 V | highest | !A & !B & !CI | 98.56 | 135.7 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 65%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 2%, on NM15+NM13+NM12+NM16+NM14 2% |
+| FAx1_ASAP7_75t_L | -40 C, 0.77 V | lowest | A & B & CI | 44.68 | 35.88 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 51%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 20%, on NM3+NM1+NM0+NM4+NM2 17%, off NM13+NM15+NM12+NM16+NM14 12% |
+| FAx1_ASAP7_75t_L | -40 C, 0.77 V | highest | !A & !B & !CI | 130 | 170.4 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 66%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_L | 25 C, 0.63 V | lowest | !A & !B & !CI | 1004 | 1608 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_L | 25 C, 0.63 V | highest | A & B & CI | 1226 | 1925 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 22% |
+| FAx1_ASAP7_75t_L | 25 C, 0.7 V | lowest | !A & !B & !CI | 1189 | 1705 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_L | 25 C, 0.7 V | highest | A & B & CI | 1469 | 2070 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 21%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
+| FAx1_ASAP7_75t_L | 25 C, 0.77 V | lowest | !A & !B & !CI | 1387 | 1806 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_L | 25 C, 0.77 V | highest | A & B & CI | 1747 | 2224 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 20%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
+| FAx1_ASAP7_75t_L | 125 C, 0.63 V | lowest | !A & !B & !CI | 2.77e+04 | 4.397e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
+| FAx1_ASAP7_75t_L | 125 C, 0.63 V | highest | A & B & CI | 6.056e+04 | 9.61e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
+| FAx1_ASAP7_75t_L | 125 C, 0.7 V | lowest | !A & !B & !CI | 3.189e+04 | 4.56e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_L | 125 C, 0.7 V | highest | A & B & CI | 7.093e+04 | 1.014e+05 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
+| FAx1_ASAP7_75t_L | 125 C, 0.77 V | lowest | !A & !B & !CI | 3.639e+04 | 4.728e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_L | 125 C, 0.77 V | highest | A & B & CI | 8.242e+04 | 1.07e+05 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 22% |
 | INVx1_ASAP7_75t_L | -40 C, 0.63 V | lowest | A | 5.606 | 8.049 | off NM1 91%, on NM0 9% |
 | INVx1_ASAP7_75t_L | -40 C, 0.63 V | highest | !A | 14.69 | 23.37 | off NM0 97%, on NM1 3% |
 | INVx1_ASAP7_75t_L | -40 C, 0.7 V | lowest | A | 7.511 | 9.01 | off NM1 88%, on NM0 12% |
@@ -286,7 +322,7 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | NOR2xp33_ASAP7_75t_L | -40 C, 0.77 V | highest | !A & !B | 17.89 | 23.28 | off NM0+NM1 98%, on NM2+NM3 2% |
 | NOR2xp33_ASAP7_75t_L | 25 C, 0.63 V | lowest | A & B | 70.19 | 110.3 | off NM2+NM3 99%, on NM0+NM1 1% |
 | NOR2xp33_ASAP7_75t_L | 25 C, 0.63 V | highest | !A & B | 211.2 | 335.1 | off NM2+NM3 100% |
-| NOR2xp33_ASAP7_75t_L | 25 C, 0.7 V | lowest | A & B | 80.67 | 113.5 | off NM2+NM3 99%, on NM0+NM1 1% |
+| NOR2xp33_ASAP7_75t_L | 25 C, 0.7 V | lowest | A & B | 80.67 | 113.6 | off NM2+NM3 99%, on NM0+NM1 1% |
 | NOR2xp33_ASAP7_75t_L | 25 C, 0.7 V | highest | !A & B | 256.8 | 365.9 | off NM2+NM3 100% |
 | NOR2xp33_ASAP7_75t_L | 25 C, 0.77 V | lowest | A & B | 91.7 | 116.6 | off NM2+NM3 98%, on NM0+NM1 2% |
 | NOR2xp33_ASAP7_75t_L | 25 C, 0.77 V | highest | !A & B | 308.9 | 399.7 | off NM2+NM3 100% |
@@ -371,9 +407,9 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | MAJIxp5_ASAP7_75t_SL | -40 C, 0.63 V | lowest | B & C & A | 78.86 | 119.6 | off NM5+NM9+NM7+NM6+NM8 96%, on NM0+NM4+NM2+NM1+NM3 4% |
 | MAJIxp5_ASAP7_75t_SL | -40 C, 0.63 V | highest | !B & !C & A | 327 | 518.8 | off NM4+NM0+NM2+NM3+NM1 99%, on NM9+NM5+NM7+NM6+NM8 1% |
 | MAJIxp5_ASAP7_75t_SL | -40 C, 0.7 V | lowest | B & C & A | 94.81 | 124.6 | off NM5+NM9+NM7+NM6+NM8 94%, on NM0+NM4+NM2+NM1+NM3 6% |
-| MAJIxp5_ASAP7_75t_SL | -40 C, 0.7 V | highest | !B & !C & A | 395.6 | 558.7 | off NM4+NM0+NM2+NM3+NM1 99%, on NM9+NM5+NM7+NM6+NM8 1% |
+| MAJIxp5_ASAP7_75t_SL | -40 C, 0.7 V | highest | !B & !C & A | 395.6 | 559.2 | off NM4+NM0+NM2+NM3+NM1 99%, on NM9+NM5+NM7+NM6+NM8 1% |
 | MAJIxp5_ASAP7_75t_SL | -40 C, 0.77 V | lowest | B & C & A | 110.1 | 129.6 | off NM5+NM9+NM7+NM6+NM8 91%, on NM0+NM4+NM2+NM1+NM3 9% |
-| MAJIxp5_ASAP7_75t_SL | -40 C, 0.77 V | highest | !B & !C & A | 463.7 | 602.7 | off NM4+NM0+NM2+NM3+NM1 100% |
+| MAJIxp5_ASAP7_75t_SL | -40 C, 0.77 V | highest | !B & !C & A | 463.7 | 602.3 | off NM4+NM0+NM2+NM3+NM1 100% |
 | MAJIxp5_ASAP7_75t_SL | 25 C, 0.63 V | lowest | !B & !C & !A | 2315 | 3676 | off NM4+NM0+NM2+NM3+NM1 100% |
 | MAJIxp5_ASAP7_75t_SL | 25 C, 0.63 V | highest | B & C & !A | 7402 | 1.175e+04 | off NM5+NM9+NM7+NM6+NM8 100% |
 | MAJIxp5_ASAP7_75t_SL | 25 C, 0.7 V | lowest | !B & !C & !A | 2644 | 3777 | off NM4+NM0+NM2+NM3+NM1 100% |
@@ -386,6 +422,24 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | MAJIxp5_ASAP7_75t_SL | 125 C, 0.7 V | highest | B & C & !A | 2.238e+05 | 3.206e+05 | off NM5+NM9+NM7+NM6+NM8 100% |
 | MAJIxp5_ASAP7_75t_SL | 125 C, 0.77 V | lowest | !B & !C & !A | 4.901e+04 | 6.365e+04 | off NM4+NM0+NM2+NM3+NM1 100% |
 | MAJIxp5_ASAP7_75t_SL | 125 C, 0.77 V | highest | B & C & !A | 2.606e+05 | 3.383e+05 | off NM5+NM9+NM7+NM6+NM8 100% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.63 V | lowest | A & B & CI | 388 | 602.9 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 19%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.63 V | highest | !A & !B & !CI | 575.6 | 911 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.7 V | lowest | A & B & CI | 483.6 | 662.3 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 18%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.7 V | highest | !A & !B & !CI | 695 | 981.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.77 V | lowest | A & B & CI | 582.6 | 726.7 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 17%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 2%, on NM3+NM1+NM0+NM4+NM2 2% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.77 V | highest | !A & !B & !CI | 813.4 | 1055 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 22% |
+| FAx1_ASAP7_75t_SL | 25 C, 0.63 V | lowest | !A & !B & !CI | 1.004e+04 | 1.595e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_SL | 25 C, 0.63 V | highest | A & B & CI | 1.278e+04 | 2.027e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 22% |
+| FAx1_ASAP7_75t_SL | 25 C, 0.7 V | lowest | !A & !B & !CI | 1.167e+04 | 1.666e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_SL | 25 C, 0.7 V | highest | A & B & CI | 1.528e+04 | 2.179e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 21% |
+| FAx1_ASAP7_75t_SL | 25 C, 0.77 V | lowest | !A & !B & !CI | 1.343e+04 | 1.742e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 78%, off NM3+NM1+NM2+NM0+NM4 22% |
+| FAx1_ASAP7_75t_SL | 25 C, 0.77 V | highest | A & B & CI | 1.812e+04 | 2.342e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 80%, off NM13+NM15+NM12+NM16+NM14 20% |
+| FAx1_ASAP7_75t_SL | 125 C, 0.63 V | lowest | !A & !B & !CI | 1.61e+05 | 2.555e+05 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
+| FAx1_ASAP7_75t_SL | 125 C, 0.63 V | highest | A & B & CI | 3.349e+05 | 5.313e+05 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
+| FAx1_ASAP7_75t_SL | 125 C, 0.7 V | lowest | !A & !B & !CI | 1.846e+05 | 2.644e+05 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
+| FAx1_ASAP7_75t_SL | 125 C, 0.7 V | highest | A & B & CI | 3.901e+05 | 5.588e+05 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
+| FAx1_ASAP7_75t_SL | 125 C, 0.77 V | lowest | !A & !B & !CI | 2.106e+05 | 2.734e+05 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
+| FAx1_ASAP7_75t_SL | 125 C, 0.77 V | highest | A & B & CI | 4.527e+05 | 5.876e+05 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
 | INVx1_ASAP7_75t_SL | -40 C, 0.63 V | lowest | A | 103.4 | 163 | off NM1 99%, on NM0 1% |
 | INVx1_ASAP7_75t_SL | -40 C, 0.63 V | highest | !A | 140.8 | 223.4 | off NM0 100% |
 | INVx1_ASAP7_75t_SL | -40 C, 0.7 V | lowest | A | 130.8 | 182.5 | off NM1 99%, on NM0 1% |
@@ -422,11 +476,11 @@ IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current
 | NAND2xp5_ASAP7_75t_SL | 125 C, 0.7 V | highest | A & B | 1.31e+05 | 1.877e+05 | off NM3+NM2 100% |
 | NAND2xp5_ASAP7_75t_SL | 125 C, 0.77 V | lowest | !A & !B | 2.01e+04 | 2.61e+04 | off NM0+NM1 100% |
 | NAND2xp5_ASAP7_75t_SL | 125 C, 0.77 V | highest | A & B | 1.537e+05 | 1.994e+05 | off NM3+NM2 100% |
-| NOR2xp33_ASAP7_75t_SL | -40 C, 0.63 V | lowest | A & B | 20.14 | 31.18 | off NM2+NM3 98%, on NM0+NM1 2% |
+| NOR2xp33_ASAP7_75t_SL | -40 C, 0.63 V | lowest | A & B | 20.14 | 31.16 | off NM2+NM3 98%, on NM0+NM1 2% |
 | NOR2xp33_ASAP7_75t_SL | -40 C, 0.63 V | highest | !A & !B | 94.26 | 149.8 | off NM0+NM1 99%, on NM2+NM3 1% |
 | NOR2xp33_ASAP7_75t_SL | -40 C, 0.7 V | lowest | A & B | 23.67 | 32.12 | off NM2+NM3 97%, on NM0+NM1 3% |
 | NOR2xp33_ASAP7_75t_SL | -40 C, 0.7 V | highest | !A & !B | 114.3 | 161.9 | off NM0+NM1 99%, on NM2+NM3 1% |
-| NOR2xp33_ASAP7_75t_SL | -40 C, 0.77 V | lowest | A & B | 26.86 | 33.02 | off NM2+NM3 95%, on NM0+NM1 5% |
+| NOR2xp33_ASAP7_75t_SL | -40 C, 0.77 V | lowest | A & B | 26.86 | 33.03 | off NM2+NM3 95%, on NM0+NM1 5% |
 | NOR2xp33_ASAP7_75t_SL | -40 C, 0.77 V | highest | !A & !B | 134.3 | 174.3 | off NM0+NM1 100% |
 | NOR2xp33_ASAP7_75t_SL | 25 C, 0.63 V | lowest | A & B | 733.5 | 1164 | off NM2+NM3 100% |
 | NOR2xp33_ASAP7_75t_SL | 25 C, 0.63 V | highest | !A & B | 2213 | 3513 | off NM2+NM3 100% |
