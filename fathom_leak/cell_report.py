@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import cells, liberty, logic, report, validate
+from . import cells, liberty, logic, provenance, report, validate
 
 
 def state_extremes(leakage_w: dict) -> tuple:
@@ -28,17 +28,21 @@ def stack_shares(model, fits: dict, index: int, temp_c: float, vdd_v: float) -> 
     return sorted(((role, names, power / total) for role, names, power in terms), key=lambda term: -term[2])
 
 
-def corner_rows(project, model, kit_model, fits, temp_c: float, vdd_v: float, work: Path) -> list:
-    """Lines of the table for one cell at one corner."""
+def corner_rows(project, model, fits, temp_c: float, vdd_v: float, work: Path) -> list:
+    """Lines of the table for one cell at one corner. IDDQ comes from the state bench's own direct
+    run of the kit's netlist (validate.direct_cell), whose states must be the copy's."""
     leak_w = cells.state_leakage_w(model, fits, temp_c, vdd_v)
     by_when = {logic.state_when(state): power for state, power in zip(model.states, leak_w)}
     corner = validate.Corner(f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}", project.config["corner"],
                              temp_c, vdd_v, project.model_card, project.model_card)
-    direct = direct_points(project, kit_model, corner, work)
+    kit_model, direct = validate.direct_cell(project.kit, model.flavour, model.cell, corner, project.runner, work,
+                                             project.settings, project.reltols)
+    if [logic.state_when(s) for s in kit_model.states] != list(by_when):
+        raise cells.CellError(f"{model.cell}: the copied netlist's states differ from the kit's")
     lows, highs = state_extremes(by_when)
     rows = []
     for label, when in (("lowest", lows), ("highest", highs)):
-        index = [logic.state_when(state) for state in model.states].index(when)
+        index = list(by_when).index(when)
         shares = ", ".join(f"{role} {'+'.join(names)} {share:.0%}" for role, names, share in
                            stack_shares(model, fits, index, temp_c, vdd_v) if share >= 0.005)
         rows.append(f"| {model.cell} | {temp_c:g} C, {vdd_v:g} V | {label} | {when} | {by_when[when] * 1e12:.4g} | "
@@ -46,24 +50,9 @@ def corner_rows(project, model, kit_model, fits, temp_c: float, vdd_v: float, wo
     return rows
 
 
-def direct_points(project, model, corner, work: Path) -> list:
-    header = project.header_text
-    path = work / "netlists" / model.flavour / f"{model.cell}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {model.cell}: read afresh from the kit by fathom_leak.cell_report\n{model.netlist.text}")
-    point = [(corner.temp_c, corner.vdd_v)]
-    runs = cells.run_stacks(project.runner, cells.stack_points_for(model, point), header, project.settings, project.reltols)
-    guesses = cells.floating_guesses(model, runs, 0)
-    found = cells.run_direct(project.runner, model.netlist, path, model.states, point, header, project.settings,
-                             guesses, project.reltols)
-    return [points[0] for points in found]
-
-
 def write(project, root: Path) -> Path:
-    from . import netlist as netlist_module
-
     lines = ["# Cells: extreme states, their stacks, and IDDQ", "",
-             f"Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit {report.commit_of(root)},",
+             f"Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit {provenance.commit_of(root)},",
              "from this project's own ngspice runs. Leakage is the libraries' figure (the sum of the state's stack fits at",
              "the grid point), with each stack's share; IDDQ is the current into the VDD pin in a direct run of the whole",
              "cell from the kit's netlist at that corner. Leakage power counts all sources (VDD and the input drivers), so",
@@ -80,12 +69,8 @@ def write(project, root: Path) -> Path:
             runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
             fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
                                     {key: stack for key, (stack, _) in wanted.items()}, fit_cfg)
-            kit_model = cells.cell_model(netlist_module.read_cell(project.kit.netlist_path(flavour), cell), flavour)
-            # The IDDQ column comes from the kit's netlist, whose states must be the copy's.
-            if [logic.state_when(s) for s in kit_model.states] != [logic.state_when(s) for s in model.states]:
-                raise cells.CellError(f"{cell}: the copied netlist's states differ from the kit's")
             for temp_c, vdd_v in project.grid:
-                lines += corner_rows(project, model, kit_model, fits, temp_c, vdd_v, work)
+                lines += corner_rows(project, model, fits, temp_c, vdd_v, work)
     path = root / "reports" / "cells.md"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -24,10 +24,9 @@ import gzip
 import math
 import re
 import statistics
-import subprocess
 from pathlib import Path
 
-from . import kit as kit_module, liberty, logic
+from . import kit as kit_module, liberty, logic, provenance
 
 KIT_GROUPS = ("SIMPLE", "INVBUF", "AO", "OA", "SEQ")
 MEDIAN_BOUND_PCT = 40.0          # the spec row kit.median_error_pct: at most 40 in every flavour
@@ -466,21 +465,6 @@ def worst_entries(entries: list, count: int = 5) -> list:
 
 # ---- reports/kit.md -------------------------------------------------------------------------------
 
-def _git(root: Path, *arguments: str) -> str:
-    done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise KitCompareError(f"git {' '.join(arguments)} failed in {root}: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
-def commit_of(root: Path) -> str:
-    """The short commit, and whether the tracked files differ from it."""
-    commit = _git(root, "rev-parse", "--short", "HEAD")
-    if not commit:
-        raise KitCompareError(f"git rev-parse --short HEAD gave nothing in {root}")
-    changed = _git(root, "status", "--porcelain", "--untracked-files=no")
-    return f"{commit} (with uncommitted changes)" if changed else commit
-
 
 def _shown(path: Path, root: Path) -> str:
     try:
@@ -491,7 +475,7 @@ def _shown(path: Path, root: Path) -> str:
 
 def markdown(entries: list, paths: list, root: Path, command: str) -> str:
     lines = ["# Kit: our leakage against the kit's NLDM tables", "",
-             f"Written by `{command}` at commit {commit_of(root)}, from",
+             f"Written by `{command}` at commit {provenance.commit_of(root)}, from",
              ", ".join(f"`{_shown(path, root)}`" for path in paths) + ".",
              "The kit's NLDM tables (tt, 25 C, 0.7 V) are read as a reference only; only the errors below are",
              "taken from them. Error = (ours - kit) / kit, signed, per written entry (each `when` and",

@@ -10,12 +10,11 @@ from __future__ import annotations
 
 import dataclasses
 import statistics
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import device, extract, predict
+from . import device, extract, predict, provenance
 from .cells import new_fit
 from .fit import heldout_points
 
@@ -165,14 +164,10 @@ def plots(project, figures: list, folder: Path) -> list:
     return written
 
 
-def commit_of(root: Path) -> str:
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=False)
-    return done.stdout.strip() or "uncommitted"
-
 
 def markdown(project, figures: list, images: list, root: Path) -> str:
     lines = ["# Devices: the paper's method on the ASAP7 FinFETs", "",
-             f"Written by `make report` (python -m fathom_leak.cli report) at commit {commit_of(root)}, from this",
+             f"Written by `make report` (python -m fathom_leak.cli report) at commit {provenance.commit_of(root)}, from this",
              f"project's own ngspice runs: {project.model_card.name} with the OSDI BSIM-CMG, one device of L = 20 nm",
              "and nfin = 1 per flavour and polarity, corner tt. The method is that of \"Intrinsic Leakage in Low Power",
              "Deep Submicron CMOS ICs\" (International Test Conference 1997), sections III and IV.", "",

@@ -67,7 +67,7 @@ class Deck:
             digest.update(part.encode())
             digest.update(b"\0")
         loaded = [Path(name) for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
-        for path in loaded + included_files(text, (), folder):
+        for path in loaded + included_files(text, self.includes, folder):
             digest.update(path.read_bytes() + b"\0")
         return digest.hexdigest()
 
