@@ -1,17 +1,18 @@
-# fathom-leak: thin steps; the work is in fathom_leak/ and decks/.
-#   make            build the libraries of config/asap7.toml (stacks, fits, capacitances, Liberty)
-#   make test       the tests
-#   make report     reports/devices.md and its plots (device sweeps, extraction, predictor, regression)
-#   make cells-report reports/cells.md: extreme states per cell and corner, stack shares, IDDQ
-#   make kit-report reports/kit.md: the built tt 25 C 0.7 V libraries against the kit's NLDM tables
-#   make signoff    signoff run signoff/fathom-leak.toml
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON := .venv/bin/python
 CONFIG ?= config/asap7.toml
+VENV := .venv/installed
 
-.PHONY: all build lib sample report kit-report cells-report test signoff clean
+.PHONY: all build lib sample report kit-report cells-report heldout-report test signoff bench-runner clean
 all: lib
 
-build:
+# the project's venv, from the pinned pyproject.toml
+$(VENV): pyproject.toml
+	rm -rf .venv
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build: $(VENV)
 	$(PYTHON) -m fathom_leak.cli build --config $(CONFIG)
 
 lib: build
@@ -20,20 +21,26 @@ lib: build
 sample: lib
 	$(PYTHON) -m fathom_leak.cli sample --config $(CONFIG)
 
-report:
+report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli report --config $(CONFIG)
 
 cells-report: lib
 	$(PYTHON) -m fathom_leak.cli cells-report --config $(CONFIG)
 
-kit-report:
+heldout-report: lib
+	$(PYTHON) -m fathom_leak.cli heldout-report --config $(CONFIG)
+
+kit-report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli kit-report --config $(CONFIG)
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 signoff: lib
-	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/fathom-leak.toml
+	signoff run signoff/fathom-leak.toml
+
+bench-runner: $(VENV)
+	$(PYTHON) -m fathom_leak.cli bench-runner --config $(CONFIG)
 
 clean:
 	rm -rf build

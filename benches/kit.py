@@ -1,12 +1,8 @@
-"""Bench kit: our leakage against the kit's shipped NLDM tables at tt, 25 C, 0.7 V (architecture
-section 7, "Kit").
+"""Bench kit: our leakage against the kit's shipped NLDM tables at tt, 25 C, 0.7 V.
 
-Reads build/lib/fathom_leak_asap7_{R,L,SL}_tt_25C_0p70V.lib and, for each written entry (each
-`when` and `cell_leakage_power`), the kit's entry for the same cell and state from the NLDM files
-under $FLOW_HOME, read as a reference only. Prints per flavour `median_error_pct_F` (median of
-|ours - kit| / kit) and `signed_median_pct_F`, then `median_error_pct`: the worst flavour's median,
-the spec row's figure. Runs no simulation; whatever corner it is started in, it compares tt 25 C 0.7 V.
-Exits non-zero when a library is missing, a kit table does not parse, or a state is missing from it.
+`median_error_pct` is the worst flavour's median of |ours - kit| / kit. The bench runs no
+simulation; whatever corner it is started in, it compares tt 25 C 0.7 V, the one point of the kit's
+tt tables.
 """
 
 from __future__ import annotations
@@ -32,7 +28,14 @@ def main() -> int:
     for entry in kit_compare.worst_entries(entries, 5):
         print(f"  {entry.describe()}")
     print(f"kit_entries = {len(entries)}")
-    return 0
+    problems, listed = kit_compare.listed_entries(ROOT, ROOT / "build" / "lib", ROOT / "build" / "fragments")
+    for cell in dict.fromkeys(entry.cell for entry in listed):
+        mine = [entry for entry in listed if entry.cell == cell]
+        print(f"  left out at tt_25C_0p70V: {cell}, fresh median |error| against the kit "
+              f"{kit_compare.median([abs(entry.error_pct) for entry in mine]):.2f}%")
+    for problem in problems:
+        print(f"left-out list: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

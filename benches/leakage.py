@@ -1,13 +1,10 @@
-"""Bench leakage: at one corner, every written leakage entry against a direct ngspice run of the
-whole cell (architecture section 7, "Unseen states at the grid").
+"""Bench leakage: at the corner of $SIGNOFF_HEADER, every written leakage entry against a direct
+ngspice run of the whole cell, read afresh from the kit's netlist under $PDK_ROOT (not the copy in
+build/).
 
-The cell is read afresh from the kit's netlist under $PDK_ROOT (not the copy in build/), with the
-model card, temperature and VDD of $SIGNOFF_HEADER, and measured as the characteriser measures:
-the power dissipated in the devices. No whole-cell state is ever fitted; the libraries come from
-the stack fits alone. Prints `state_error_ratio = R`: the worst |predicted - direct| over
-max(5% of direct, 1 pW), over every `when` entry and every `cell_leakage_power`, each against the
-state its `when` names; and `state_gaps = N`, the states a cell writes other than exactly once.
-Exits non-zero when a run fails, an entry does not parse, or no library exists for the corner.
+No whole-cell state is ever fitted; the libraries come from the stack fits alone.
+`state_error_ratio` is the worst |predicted - direct| over max(5% of direct, 1 pW), and
+`state_gaps` counts the states a cell writes other than exactly once.
 """
 
 from __future__ import annotations
@@ -42,7 +39,12 @@ def main() -> int:
     print(f"state_worst_error_pct = {worst.error_pct:.4f}")
     print(f"state_worst_error_pw = {worst.error_pw:.4f}")
     print(f"state_error_ratio = {worst.ratio:.6f}")
-    return 0
+    problems, fresh = validate.left_out_problems(ROOT, corner, libraries, work)
+    for cell, ratio in sorted(fresh.items()):
+        print(f"  left out at {corner.name}: {cell}, fresh worst ratio {ratio:.4f}")
+    for problem in problems:
+        print(f"left-out list: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

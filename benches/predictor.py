@@ -1,14 +1,11 @@
 """Bench predictor: the extraction and the predictor on a synthetic ID-VG family built from the
 worked example of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (Keshavarzi, Roy,
-Hawkins; ITC 1997), section IV (architecture section 5).
+Hawkins; ITC 1997), section IV.
 
-VT at 1 uA, S and dVT/dT are extracted from the synthetic curves (15..35 C), and Ioff is predicted
-from 25 C to 0 C. The paper prints 8.9 pA; the reference here is the unrounded value of its own
-inputs, Icc * 10^(-0.37 V / (80 mV/dec * 273.15 K / 298.15 K)) = 8.947 pA, computed below without
-the project's code, so that a fault in the predictor cannot move it. Prints, one per line,
-`example_ioff_pa`, `example_ioff_error_pct` (|X - reference| / reference * 100), `example_s_mv_dec`,
-`example_vt_v`, `example_ratio` and the extracted parameters. No corner bears on it: it runs no
-simulation and reads no $SIGNOFF_HEADER. Exits non-zero on any exception.
+The paper prints 8.9 pA at 0 C; the reference here is the unrounded value of its own inputs,
+Icc * 10^(-0.37 V / (80 mV/dec * 273.15 K / 298.15 K)) = 8.947 pA, computed below without the
+project's code, so that a fault in the predictor cannot move it. No corner bears on it: it runs no
+simulation and reads no $SIGNOFF_HEADER.
 """
 
 from __future__ import annotations

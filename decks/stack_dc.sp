@@ -1,7 +1,7 @@
 * fathom-leak: DC operating points of one stack alone ($title)
 * The stack's devices exactly as in the cell (model, L, nfin, source and drain order); gates and
 * end nodes at their rails, internal nodes free. Power is the devices' own sum of V*I.
-* Written by fathom_leak.stacks from the template decks/stack_dc.sp.
+* Written by fathom_leak.cells from the template decks/stack_dc.sp.
 $header
 .options itl1=$itl1 gmin=$gmin pivtol=$pivtol
 

@@ -1,59 +1,224 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-Cases read from the plan and the specification, each checked against this project with the
-shortest run that shows it. Entered here: the cases that held for the plan.
+This table gives one row per finding of "Design review of the architecture": rows O1 to B4 are its
+first review, rows C1 to C5 its section "Review of the plan's changes", and rows R1 to R4 are cases
+1 to 4 of the project's own second review of the plan. The last column names tests of ``make test``
+(pytest) and items of ``signoff run signoff/fathom-leak.toml``, both run by ``.ci/run``, or says
+"not built yet" with the part that will cover the finding.
 
-1. The whole-netlist IDDQ gate compares total power, not the VDD-pin current
------------------------------------------------------------------------------
+Severity is high where the failing case writes a wrong number or lets a gate pass wrongly, and
+medium where it stops a run or fails a gate on good data.
 
-Holds. Section 4 defines IDDQ as the VDD-pin current, yet the adder row compares total power (VDD
-and the primary-input drivers). A run on NAND3xp33 R at -40 C, 0.70 V with every input high shows
-the size of it: the input drivers deliver 74% of the cell's power (gate tunnelling), the VDD pin
-25%, so an IDDQ budget taken from total power would be four times the pin current there. The
-adder is not built yet; its description in signoff/pending carries the rule: predict the VDD-pin
-current as well as the power and bound both.
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 30 25
 
-2. Leaving out a cell or corner that misses still fails gates that may not be listed
--------------------------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - O1
+     - AOI22xp5 L at 125 C, 0.77 V: the written values came from stack tables filled by direct
+       runs, so a fit ten times off changed nothing written.
+     - high
+     - One fit family serves device Ioff and every stack. Each written value is the sum of its
+       stacks' fits at the grid point (``cells.state_leakage_w``).
+     - ``tests/test_cells.py::test_state_leakage_is_the_sum_of_its_stack_fits``
+   * - O2
+     - ``related_pg_pin : VDD`` with no ``pg_pin (VDD)`` gives OpenSTA warning 1290 per group,
+       and the kit's nominal 0.7 V written into the 0.63 V and 0.77 V libraries disagrees with
+       their corners.
+     - high
+     - Every cell has ``pg_pin`` VDD and VSS. Each library states its own ``nom_voltage``,
+       ``nom_temperature``, ``operating_conditions`` and ``voltage_map``.
+     - ``signoff run``: the liberty items of every written cell at the nine tt corners.
+   * - O3, L3, B3
+     - NAND3xp33 R at 125 C, 0.77 V, B=C=1: the input drivers deliver 0.63% of the power (gate
+       tunnelling), so a 0.1% check against the VDD reading fails on good data.
+     - medium
+     - The second measure is the sum of V times I over all sources (VDD and every input driver),
+       within 1% at a point above 1 nA, and the VDD-pin IDDQ is reported as its own figure. Every
+       direct run above 1 nA is checked (``cells.run_direct``). At 125 C no single driver
+       delivers more than 1%, so the case without a driver runs at -40 C, 0.70 V, where the
+       drivers carry 74% of the power.
+     - ``tests/test_cells.py::test_second_measure_agrees_at_125c_with_input_drivers`` and
+       ``::test_second_measure_without_one_input_driver_fails_where_drivers_carry_the_power``;
+       ``tests/test_measure.py::test_leaving_out_one_input_driver_breaks_the_second_measure``
+   * - O3b
+     - A test of "state = sum of stacks" against ``cells.py``'s own sum cannot fail.
+     - high
+     - The sum is tested against physics: in a whole-cell direct run, the device power grouped
+       by stack equals each stack's own run, within 5% or 1 pW.
+     - ``tests/test_cells.py::test_device_power_grouped_by_stack_equals_each_stack_run``
+   * - O4, L1
+     - The per-corner benches at ff_0C_0p77V find no library, and an accuracy row may not stand
+       in pending, so CI is red on every landing.
+     - medium
+     - The per-corner rows list the nine tt corners with the reason. The ff and ss corners stand
+       in signoff/pending under the project's own key, because signoff notes a corner with no
+       library and fails no item. A bench that finds no library fails.
+     - ``signoff run``: the corner lists of the leakage rows;
+       ``tests/test_validate.py::test_no_library_for_the_corner_fails``
+   * - O5, L2
+     - A held-out point at 87 C, 0.71 V is compared with a run at the header's -40 C, 0.63 V.
+     - high
+     - The held-out bench runs with no_corners, includes the tt card itself and sets each
+       point's temperature and VDD. The per-corner bench keeps the header.
+     - Not built yet: the held-out bench, listed in signoff/pending.
+   * - L4
+     - A transient-op fallback "finished successfully" with a node at 1e9 V and exit 0, and the
+       point was parsed and cached.
+     - high
+     - A point whose log shows a transient op is rejected. A point reached by gmin or source
+       stepping is kept only if it passes the solution checks on fixed nodes and on the current
+       balance of floating nodes.
+     - ``tests/test_spice.py::test_transient_op_point_is_rejected_naming_the_deck``,
+       ``::test_single_attempt_transient_op_is_rejected``,
+       ``::test_gmin_stepping_point_is_kept_and_marked``,
+       ``::test_point_that_fails_its_check_is_not_cached``;
+       ``tests/test_measure.py::test_fixed_node_just_past_ten_percent_fails``,
+       ``::test_floating_net_just_past_its_limit_fails``,
+       ``::test_transient_op_leftover_fails``
+   * - L5
+     - INVx1 SL left out at one corner: ABC segfaults (exit 139) on a library with no inverter,
+       and the adder gate fails by a crash.
+     - medium
+     - The adder is mapped once per flavour on the cells present at every corner. The basis is
+       checked first, and a missing cell stops the run with its name.
+     - Not built yet: the adder, listed in signoff/pending.
+   * - B1
+     - NAND3xp33 R, A=B=C=0, -40 C, 0.63 V: Newton, gmin and source stepping fail, and the
+       fallback gives 211 nW instead of 9.11 pW.
+     - high
+     - itl1 is raised, logic-fixed nodes get nodesets, and floating stack nodes get nodesets
+       from the stack's own run. Each point is solved under a list of solver settings
+       (config/asap7.toml), and a solution is kept only when its checks pass.
+     - ``tests/test_cells.py::test_cold_all_low_nand3_converges_to_dc_solution`` (9.0 to
+       9.25 pW) and ``::test_extracted_and_schematic_forms_agree`` (within 0.1%)
+   * - B2
+     - Device tables at the grid's three temperatures interpolate Ioff 27% wrong at 75 C.
+     - high
+     - The device sweeps hold every 5 C from -40 to 125 C whatever the Liberty grid holds. One
+       miss is listed in signoff/pending: pmos_rvt at VD = 50 mV reads 0.82% off a direct run
+       (bound 0.5%) near the model's kink at about 3 fA.
+     - ``tests/test_device.py::test_midpoints_against_direct_runs`` (nmos_rvt, worst
+       0.0015%); ``tests/test_table.py``; ``tests/test_report.py`` (the listed miss)
+   * - B4
+     - nmos_rvt at -40 C: channel 0.15 pA, GIDL 5.9 pA, so the S-and-VT predictor is 97% low on
+       total Ioff.
+     - medium
+     - reports/devices.md (``make report``) gives the predictor's errors against the channel
+       current it models and against total Ioff, with the mechanism split beside them. The
+       specification sets no bound on the predictor.
+     - ``tests/test_report.py::test_report_shows_the_predictor_against_channel_and_total``
+   * - C1
+     - NAND3xp33 R, tt_m40C_0p63V, A=B=C=1: power 1.80 pW, VDD pin 0.71 pA, each input pin
+       0.70 pA. A 1.4% error across seven current fits breaks a power identity check of 1% or
+       0.01 pW, although every entry meets its bound, and the build stops.
+     - medium
+     - Stack currents are fitted, stack power is VDD times the currents entering at nets held at
+       VDD, and ``leakage_power`` is derived from the written currents. The identity is checked
+       on direct runs as a physical law.
+     - Not built yet: the per-state ``leakage_current`` groups (IDDQ per state).
+   * - C2
+     - NAND3xp33 R, A=0, B=C=1: the on PMOS B and C have every terminal at VDD, so their gate
+       net's current is 0 or round-off of either sign. log10 fails or the sign rule trips in
+       eight of the nine cells.
+     - medium
+     - Logic marks the currents of nets whose devices sit wholly on one rail as structural
+       zeros. They are not fitted and not sign-checked, and they are written as 0.
+     - Not built yet: the per-state ``leakage_current`` groups (IDDQ per state).
+   * - C3
+     - Same state: any ``pg_current (VDD)`` from 0 to 2.3 pA passes the cell bench (truth
+       0.71 pA), and the fit weighs it 1/2000. The adder's IDDQ at -40 C sums such terms, judged
+       at 10% with no floor.
+     - high
+     - Fit weights are relative wherever the run resolves the current (above the stack's
+       rounding and settling floors), and the floor applies only below. Floors are acceptance
+       limits, not weights. The adder report gives each corner's share of IDDQ from entries
+       below their floor.
+     - Not built yet: the per-state ``leakage_current`` groups (IDDQ per state) and the adder.
+   * - C4
+     - In BSIM-CMG, isub = -III - IGIDL - IGISL - IJSB - IJDB - gate-to-body, so "isub less
+       GIDL" is -11.8 pA for nmos_rvt at -40 C. The sky130 cards have igcmod = 0, so a gate term
+       would fit log10(0). A gate term linear in T misses the card's (T/Tnom)^igt law by 7% in
+       the box and 12% at 150 C.
+     - high
+     - The junction term comes from ijsb + ijdb, and the mechanism currents must sum to the
+       terminal currents within 0.1%. Only the mechanisms a card turns on are fitted, and the
+       rest are reported as zero. The gate term takes log10 T.
+     - Not built yet: the mechanism terms (next release, parts 1 and 2).
+   * - C5
+     - FAx1 SL at tt_m40C_0p63V is listed at 6%. A later change moves it to 3% or 15% and
+       nothing notices, and the pending row never clears.
+     - high
+     - Every accuracy bench evaluates the listed items from their fits against direct runs in
+       the same run, prints that fresh error, and fails when a listed item now meets its bound.
+     - Not built yet: the left-out list (unseen points).
+   * - R1
+     - The adder's IDDQ gate compares total power, not the VDD-pin current. NAND3xp33 R at
+       -40 C, 0.70 V, every input high: the input drivers deliver 74% of the power and the VDD
+       pin 25%, so a budget taken from total power is four times the pin current.
+     - high
+     - The adder predicts the VDD-pin current as well as the power and bounds both. Its row in
+       signoff/pending carries the rule.
+     - Not built yet: the adder, listed in signoff/pending.
+   * - R2
+     - A cell or corner left out for missing its bound still fails gates that may not list it,
+       unless the writers and the benches share one list.
+     - medium
+     - One committed list of the cells and corners left out, matched by name to the pending
+       rows, and every accuracy bench gates exactly what is written and prints the listed
+       items' errors. No cell or corner misses its bound yet, so nothing is left out.
+     - Not built yet: the left-out list, listed in signoff/pending.
+   * - R3
+     - The 0.1% current-balance check is finer than ngspice resolves. The node between the two
+       off PMOS of NOR2xp33 R (A=B=1, -40 C, 0.70 V) closes only to 51% of its largest current,
+       and an all-off three-high NMOS stack at 125 C, 0.77 V only to 0.16%.
+     - medium
+     - The limit (``fathom_leak/measure.py``) is the largest of 0.1% of the sum of the currents'
+       sizes, a rounding floor (2 ulp(VDD) per 1 mOhm internal resistance at the node) and a
+       settling floor ((gm + gds) times twice reltol times abs(V), plus vntol). Over 38148
+       node-points of the nine cells in R, L and SL, every kept solution passes, the worst at
+       0.88 of its limit.
+     - ``tests/test_measure.py::test_floating_net_just_inside_its_limit_passes``,
+       ``::test_floating_net_just_past_its_limit_fails``,
+       ``::test_each_regime_binds_its_term``,
+       ``::test_floors_against_a_hand_calculation``,
+       ``::test_the_attempts_reltol_sets_the_settle_floor``
+   * - R4
+     - Celsius in S(T) and a flipped dVT/dT change only the predictor, which no accuracy row
+       reads, so both planted faults pass sign-off.
+     - high
+     - A bench runs extraction and the predictor on a synthetic ID-VG family from the worked
+       example of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (section IV), with
+       a row of 1% on its Ioff at 0 C (8.947 pA). Both faults are pointed at it.
+     - ``signoff run``: the predictor row and the faults s_celsius and dvtdt_sign;
+       ``tests/test_predict.py::test_paper_example_prediction_on_the_synthetic_family``
 
-Holds as a gap in the plan: the writers and the benches must agree on one list of what is left
-out. In this project the state bench judges only the entries a library holds, and a missing
-library for a corner fails the bench. No cell or corner misses its bound yet, so no leave-out list
-exists; signoff/pending carries the rule (one committed list, matched by name to pending rows,
-every accuracy bench gating exactly what is written and printing the listed items' errors).
+Found while building
+--------------------
 
-3. The 0.1% current-balance check is finer than the solver can resolve
------------------------------------------------------------------------
+Each of these is now in the code with its measured case.
 
-Holds, and more widely than the case says. Measured on the stacks of NAND3xp33, BUFx8, NOR2xp33,
-AOI22xp5, MAJIxp5 and XOR2xp5 in R, L and SL at their 68 training points:
-
-- NOR2xp33 R pull-up, A=B=1, -40 C, 0.70 V: the node between the two off PMOS closes to 6.9e-14 A
-  against a largest current of 1.35e-13 A (51%), as the case predicts; the stack dissipates 0.10 pW.
-- An all-off three-high NMOS stack at 125 C, 0.77 V closes only to 0.16% of its largest current
-  at ngspice's default reltol.
-- A node between two conducting PMOS stopped 0.14 mV above VDD with 51 nA circulating at the
-  default reltol (fixed in the solver settings, not in the limit: see config/asap7.toml).
-
-The limit is fixed now (fathom_leak/measure.py) as the largest of 0.1% of the sum of the currents'
-sizes, a rounding floor (2 ulp(VDD) per 1 mOhm internal resistance at the node: each source or drain
-current passes one, and ngspice solves voltages of the circuit's size) and a settling floor ((gm +
-gds) of the node's devices times twice reltol * |V| + vntol, the voltage ngspice's stopping test
-leaves). Over every stack of the nine cells of this release in R, L and SL at their 68 training
-points (38148 node-points, on the build of the commit that added FAx1), every solution kept passes,
-the worst at 0.88 of its limit. On the cold PMOS stack the imbalance times the node voltage is
-0.05 pW, inside the accuracy bound's 1 pW floor.
-
-Found while fixing it: at such nodes the imbalance is set by the solver, not by the physics. The
-project's decks solve each point under a list of solver settings, one at a time, keeping the first
-solution that passes (config/asap7.toml, [spice] attempts), among them one with the ground at the
-vdd rail, which makes nodes near VDD small numbers and rounds them about 30 times finer.
-
-4. No sign-off row can catch the two planted predictor faults
---------------------------------------------------------------
-
-Holds: Celsius in S(T) and a flipped dVT/dT change only the predictor, which no accuracy row
-reads. The device level is not built yet; its entry in signoff/pending carries the rule: a bench
-on a synthetic ID-VG set from the paper's worked example with a tight row, at which both faults
-are pointed.
+- The solution checks as first written rejected good points. The 0.1% current balance is finer
+  than ngspice resolves (row R3), and a node that an NMOS lifts towards VDD sits a threshold
+  below the rail, outside 10% of VDD (NAND3xp33 R, A=1, B=C=0: 0.554 V at 0.63 V). Fixed nodes
+  are now those held strongly (NMOS passing 0, PMOS passing 1), and weakly held nodes are judged
+  by their current balance.
+- ngspice's default gmin (1e-12 S), pivoting (pivtol 1e-13, pivrel 1e-3) and reltol (1e-3) fail
+  or mislead on cold stacks and on nodes between conducting devices. config/asap7.toml gives the
+  settings and the failing case of each.
+- ngspice's last fallback, the transient op, gives no DC solution (row L4), and on a cold FAx1
+  stack it ran for over 15 minutes. The runner deselects it (``optran 1 1 1 0 10u 0``), so a
+  point that Newton, gmin and source stepping cannot solve fails at once and goes to the next
+  setting.
+- At -40 C the femtoampere stack nodes of FAx1 are rounded at about 0.1 pA by the devices'
+  1 mOhm resistances. Each point is now solved under a list of solver settings one at a time,
+  and the points a setting leaves unsolved go to the next. One setting moves the ground to the
+  vdd rail, which rounds nodes near VDD about 30 times finer
+  (``tests/test_cells.py::test_fax1_all_inputs_high_converges_at_every_corner``). signoff's own
+  runs of FAx1 R at -40 C still find no operating point, so those items stand in
+  signoff/pending as tool rows, with the project's checks that stand in for them.

@@ -1,6 +1,4 @@
-"""The main job: from the kit's netlists to Liberty fragments, through stacks, their runs and fits
-(architecture section 2). `make` calls `python -m fathom_leak.cli build` and then `lib`.
-"""
+"""The main job: from the kit's netlists to Liberty fragments, through stacks, their runs and fits."""
 
 from __future__ import annotations
 
@@ -8,8 +6,9 @@ import json
 import tomllib
 from pathlib import Path
 
-from . import cells, kit as kit_module, liberty, logic, netlist as netlist_module, spice
+from . import cells, kit as kit_module, leftout, liberty, logic, netlist as netlist_module, provenance, spice
 from .fit import Box, training_points
+from .progress import Progress
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -74,36 +73,54 @@ def check_function(project: Project, net, flavour: str) -> dict:
     return {output: logic.liberty_function(net, output) for output in outputs}
 
 
+def flavour_models(project: Project, flavour: str) -> tuple:
+    """([CellModel], {cell: copied netlist path}) of every configured cell in one flavour, each
+    with its Liberty functions."""
+    models, files = [], {}
+    for cell in project.cell_names(flavour):
+        net, path = project.copied_netlist(flavour, cell)
+        model = cells.cell_model(net, flavour)
+        model.functions = check_function(project, net, flavour)
+        models.append(model)
+        files[cell] = path
+    return models, files
+
+
+def flavour_fits(project: Project, flavour: str, models: list) -> dict:
+    """{stack key: fit} of every stack of the models, each run at the flavour's training points.
+    The libraries and the benches that judge the fits between the corners both come through here;
+    after `make` every run is a cache hit, so a bench refits from the same runs."""
+    wanted = {}
+    for model in models:
+        for key, stack in model.stacks().items():
+            if cells.stack_flavour(stack) != flavour:
+                raise cells.CellError(f"{model.cell}: stack {key} is not of flavour {flavour}")
+            wanted[key] = (stack, project.training[flavour])
+    run_total = sum(len(points) for stack, points in wanted.values() if not stack.unbiased())
+    runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols,
+                            Progress(f"stacks {flavour}", run_total))
+    return cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
+                            {key: stack for key, (stack, _) in wanted.items()}, project.config["fit"],
+                            Progress(f"fits {flavour}", len(runs), "stacks"))
+
+
 def characterise(project: Project) -> dict:
     """Stacks run at the training points, fitted; every cell's state leakage and pin capacitance at
     every grid point, as Liberty fragments under build/fragments/."""
     from . import caps
-    fit_cfg = project.config["fit"]
-    summary = {"grid": project.grid, "cells": {}}
+    summary = {"commit": provenance.commit_of(ROOT), "versions": provenance.versions(), "grid": project.grid, "cells": {}}
     for flavour in project.config["flavours"]:
-        models, files = [], {}
-        for cell in project.cell_names(flavour):
-            net, path = project.copied_netlist(flavour, cell)
-            model = cells.cell_model(net, flavour)
-            model.functions = check_function(project, net, flavour)
-            models.append(model)
-            files[cell] = path
-        wanted = {}
-        for model in models:
-            for key, stack in model.stacks().items():
-                if cells.stack_flavour(stack) != flavour:
-                    raise cells.CellError(f"{model.cell}: stack {key} is not of flavour {flavour}")
-                wanted[key] = (stack, project.training[flavour])
-        runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
-        fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
-                                {key: stack for key, (stack, _) in wanted.items()}, fit_cfg)
+        models, files = flavour_models(project, flavour)
+        fits = flavour_fits(project, flavour, models)
         header = project.headers[flavour]
-        for model in models:
-            pin_caps = caps.measure_pin_caps(project.runner, files[model.cell], model.netlist, project.grid,
-                                             project.model_card, project.config["capacitance"] | project.settings
-                                             | {"attempts": project.config["spice"]["attempts"]})
+        cap_settings = project.config["capacitance"] | project.settings | {"attempts": project.config["spice"]["attempts"]}
+        pins_total = sum(len(model.netlist.input_pins()) for model in models) * len(project.grid)
+        all_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
+                                                 project.grid, project.model_card, cap_settings,
+                                                 Progress(f"capacitances {flavour}", pins_total))
+        for model, charges in zip(models, all_caps):
             area = kit_module.read_lef_area_um2(project.kit.lef_path(flavour), model.cell)
-            summary["cells"][model.cell] = write_fragments(project, model, fits, pin_caps, area, header)
+            summary["cells"][model.cell] = write_fragments(project, model, fits, caps.as_caps_f(charges), area, header)
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(
                 (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
     (project.build / "characterised.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -137,25 +154,33 @@ def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: f
     return record
 
 
-def merge(project: Project) -> list:
-    """build/lib/fathom_leak_asap7_{flavour}_tt_{T}C_{V}V.lib from the fragments."""
+def merge(project: Project, left_out_path: Path | None = None) -> list:
+    """build/lib/fathom_leak_asap7_{flavour}_tt_{T}C_{V}V.lib from the fragments, less every cell
+    that the left-out list (signoff/left-out) names at that corner."""
     written = []
     out = project.build / "lib"
     out.mkdir(parents=True, exist_ok=True)
+    left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
+    stamp = f"commit {provenance.commit_of(ROOT)}; {provenance.versions_text()}"
+    progress = Progress("libraries", len(project.config["flavours"]) * len(project.grid), "libraries")
     for flavour in project.config["flavours"]:
         for temp_c, vdd_v in project.grid:
             tag = liberty.corner_tag(temp_c, vdd_v)
             fragments = []
             for cell in project.cell_names(flavour):
+                if leftout.listed(left_out, cell, f"{project.config['corner']}_{tag}"):
+                    continue
                 path = project.build / "fragments" / flavour / tag / f"{cell}.lib"
                 if not path.is_file():
                     raise cells.CellError(f"{path} is missing: run the build step first")
                 fragments.append(path.read_text())
             name = liberty.library_name(project.config["kit"], flavour, project.config["corner"], temp_c, vdd_v)
             comment = (f"Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and "
-                       f"{project.model_card.name}; leakage_power is the power of all sources, VDD and the input drivers.")
+                       f"{project.model_card.name}; leakage_power is the power of all sources, VDD and the input drivers. "
+                       f"{stamp}.")
             text = liberty.library(name, project.headers[flavour], temp_c, vdd_v, fragments, comment)
             path = out / f"{name}.lib"
             path.write_text(text)
             written.append(path)
+            progress.advance()
     return written

@@ -1,10 +1,4 @@
-"""Input pin capacitance by charge over swing (architecture section 6).
-
-Each input pin is ramped from 0 to VDD and, once the cell has settled, back to 0, with the other
-inputs at a side state in which the pin switches an output. The charge the pin's source delivers
-on the rise, and takes back on the fall, is the integral of its current over a window around each
-edge; C = Q / VDD for each edge. Liberty's `capacitance` is the mean of the two, and
-`rise_capacitance` and `fall_capacitance` are written beside it.
+"""Input pin capacitance by charge over swing, C = Q / VDD on the rise and on the fall of a ramp.
 
 Outputs are left unloaded: the charge is the pin's own, gates and wiring, with the Miller charge
 of the gates whose output switches. A charge that is missing, not above zero, or still growing at
@@ -49,8 +43,6 @@ class CapError(Exception):
     """A pin with no side state, a bad timing, or a charge that can't be used; names the pin or deck."""
 
 
-# ---- the side state ---------------------------------------------------------------------------
-
 def side_state(netlist, pin: str) -> tuple[dict, str]:
     """The other inputs' values and the output that switches: the first state of the other inputs,
     in binary order, in which toggling `pin` toggles an output."""
@@ -67,8 +59,6 @@ def side_state(netlist, pin: str) -> tuple[dict, str]:
                 return {other: value for other, value in state.items() if other != pin}, output
     raise CapError(f"{netlist.cell}: no state of the other inputs lets pin {pin} switch an output")
 
-
-# ---- the ramp and its windows -----------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
 class Timing:
@@ -122,8 +112,6 @@ class Timing:
                 lines.append(f"meas tran {vector} integ i({PIN_SOURCE}) from={start:.9g}p to={stop:.9g}p")
         return "\n".join(lines)
 
-
-# ---- the deck ---------------------------------------------------------------------------------
 
 def ramp_deck(netlist_file, cell: str, ports, pin: str, side: dict, points: list, model_card,
               timing: Timing, options: dict, name: str, guesses: dict | None = None,
@@ -200,8 +188,6 @@ def initial_levels(netlist, state: dict) -> dict:
     return found
 
 
-# ---- reading the charges ----------------------------------------------------------------------
-
 @dataclasses.dataclass(frozen=True)
 class PinCharge:
     """One pin at one point: capacitance per edge, and the share of each edge's charge that its
@@ -247,11 +233,11 @@ def charge_check(vdds: dict):
     return check
 
 
-def run_charges(runner: spice.Runner, decks: list, points: list) -> list:
+def run_charges(runner: spice.Runner, decks: list, points: list, progress=None) -> list:
     """[[PinCharge per point] per deck]. A run that fails is a CapError naming its deck."""
     vdds = {deck.name: [vdd_v for _, vdd_v in points] for deck in decks}
     try:
-        results = runner.run_all(decks, charge_check(vdds))
+        results = runner.run_all(decks, charge_check(vdds), progress=progress)
     except spice.SpiceError as error:
         raise CapError(str(error)) from error
     found = []
@@ -270,23 +256,43 @@ def timing_of(settings: dict) -> Timing:
         raise CapError(f"capacitance settings give no {error}") from None
 
 
-def measure_pin_charges(runner: spice.Runner, netlist_file, netlist, points: list, model_card,
-                        settings: dict) -> dict:
-    """{pin: [PinCharge per point]} for every input pin; settings hold ramp_ps, settle_ps and
-    step_ps (config [capacitance]) and may hold the solver settings of OP_OPTIONS."""
+def pin_decks(netlist_file, netlist, points: list, model_card, settings: dict) -> list:
+    """One deck per input pin; settings hold ramp_ps, settle_ps and step_ps (config [capacitance])
+    and may hold the solver settings of OP_OPTIONS."""
     timing = timing_of(settings)
     options = {key: settings.get(key, value) for key, value in OP_OPTIONS.items()}
-    pins = netlist.input_pins()
     attempts = cells.attempts(settings) if "attempts" in settings else None
-    decks = [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, timing.settle_ps,
-                      timing.step_ps, options, attempts)[0] for pin in pins]
-    return dict(zip(pins, run_charges(runner, decks, points)))
+    return [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, timing.settle_ps,
+                     timing.step_ps, options, attempts)[0] for pin in netlist.input_pins()]
+
+
+def measure_many_pin_charges(runner: spice.Runner, cells_to_run: list, points: list, model_card,
+                             settings: dict, progress=None) -> list:
+    """Per (netlist_file, netlist) of cells_to_run: {pin: [PinCharge per point]}. The decks of all
+    the cells run in one pool, so that a cell with few pins does not leave cores idle."""
+    decks = [pin_decks(netlist_file, netlist, points, model_card, settings) for netlist_file, netlist in cells_to_run]
+    charges = run_charges(runner, [deck for cell_decks in decks for deck in cell_decks], points, progress)
+    found, start = [], 0
+    for (_, netlist), cell_decks in zip(cells_to_run, decks):
+        found.append(dict(zip(netlist.input_pins(), charges[start:start + len(cell_decks)])))
+        start += len(cell_decks)
+    return found
+
+
+def measure_pin_charges(runner: spice.Runner, netlist_file, netlist, points: list, model_card,
+                        settings: dict) -> dict:
+    """{pin: [PinCharge per point]} for every input pin of one cell."""
+    return measure_many_pin_charges(runner, [(netlist_file, netlist)], points, model_card, settings)[0]
+
+
+def as_caps_f(charges: dict) -> dict:
+    """{pin: [(rise_f, fall_f) per point]} from {pin: [PinCharge per point]}."""
+    return {pin: [(charge.rise_f, charge.fall_f) for charge in found] for pin, found in charges.items()}
 
 
 def measure_pin_caps(runner: spice.Runner, netlist_file, netlist, points: list, model_card, settings: dict) -> dict:
     """{pin: [(rise_f, fall_f) per point]}: each input's capacitance on the rise and the fall, in farads."""
-    found = measure_pin_charges(runner, netlist_file, netlist, points, model_card, settings)
-    return {pin: [(charge.rise_f, charge.fall_f) for charge in charges] for pin, charges in found.items()}
+    return as_caps_f(measure_pin_charges(runner, netlist_file, netlist, points, model_card, settings))
 
 
 def liberty_caps_ff(rise_f: float, fall_f: float) -> tuple[float, float, float]:

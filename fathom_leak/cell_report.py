@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import cells, liberty, logic, provenance, report, validate
+from . import build, cells, liberty, logic, provenance, report, validate
 
 
 def state_extremes(leakage_w: dict) -> tuple:
@@ -59,16 +59,11 @@ def write(project, root: Path) -> Path:
              "IDDQ x VDD differs from it where the input drivers carry gate-tunnelling current.", "",
              "| cell | corner | state | when | leakage (pW) | IDDQ (pA) | stacks (role, devices, share) |",
              "|---|---|---|---|---|---|---|"]
-    fit_cfg = project.config["fit"]
     work = project.build / "cells-report"
     for flavour in project.config["flavours"]:
-        for cell in project.cell_names(flavour):
-            net, _ = project.copied_netlist(flavour, cell)
-            model = cells.cell_model(net, flavour)
-            wanted = {key: (stack, project.training[flavour]) for key, stack in model.stacks().items()}
-            runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
-            fits = cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
-                                    {key: stack for key, (stack, _) in wanted.items()}, fit_cfg)
+        models, _ = build.flavour_models(project, flavour)
+        fits = build.flavour_fits(project, flavour, models)
+        for model in models:
             for temp_c, vdd_v in project.grid:
                 lines += corner_rows(project, model, fits, temp_c, vdd_v, work)
     path = root / "reports" / "cells.md"

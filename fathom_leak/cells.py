@@ -1,6 +1,4 @@
-"""Cell leakage: stacks run alone at the fit's training points, the fit per stack, state leakage as
-the sum of stack fits; and the direct whole-cell runs that judge it (architecture sections 4 and 6).
-"""
+"""Cell leakage as the sum of its stacks' fits, and the direct whole-cell runs that judge it."""
 
 from __future__ import annotations
 
@@ -53,8 +51,8 @@ def attempt_params(settings: list, vdd_v: float) -> list:
     return [{"datum_v": vdd_v if entry["reference"] == "vdd" else 0} for entry in settings]
 
 
-def point_lines(temp_c: float, vdd_v: float, vectors: list, settings: list, index: int) -> str:
-    return spice.point_block(index, [f"option temp = {temp_c}"], "op", vectors, params={"supply_v": vdd_v},
+def point_lines(temp_c: float, vdd_v: float, vectors: list, settings: list, index: int, params: dict | None = None) -> str:
+    return spice.point_block(index, [f"option temp = {temp_c}"], "op", vectors, params={"supply_v": vdd_v} | (params or {}),
                              attempts=attempt_lines(settings), attempt_params=attempt_params(settings, vdd_v))
 
 
@@ -85,8 +83,6 @@ def stack_flavour(stack: stacks.Stack) -> str:
         raise CellError(f"stack {stack.key} mixes flavours {sorted(flavours)}")
     return flavours.pop()
 
-
-# ---- one stack alone ----------------------------------------------------------------------------
 
 def stack_circuit(stack: stacks.Stack) -> measure.Circuit:
     terminals = []
@@ -157,7 +153,8 @@ class StackRun:
     node_v: list          # per point: {stack node: volts}
 
 
-def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, reltols: list) -> dict:
+def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, reltols: list,
+               progress=None) -> dict:
     """{stack key: StackRun} for {stack key: (stack, points)}. A stack that dissipates nothing by
     construction (every terminal at one rail) is not run: its power is zero at every point."""
     decks, circuits, vdds, order = [], {}, {}, []
@@ -171,7 +168,7 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         circuits[deck.name] = stack_circuit(stack)
         vdds[deck.name] = list(points)
         order.append(key)
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols), to_vss_reference(vdds, reltols))
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols), to_vss_reference(vdds, reltols), progress)
     for key, deck, points in zip(order, decks, results):
         circuit = circuits[deck.name]
         powers = [measure.device_power_w(circuit, point.values) for point in points]
@@ -182,8 +179,6 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         found[key] = StackRun(powers, node_v)
     return found
 
-
-# ---- the cell model: states, stacks, fits ------------------------------------------------------
 
 @dataclasses.dataclass
 class CellModel:
@@ -203,15 +198,17 @@ def cell_model(netlist, flavour: str) -> CellModel:
     return CellModel(netlist.cell, flavour, netlist, states, uses)
 
 
-def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict) -> dict:
+def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, progress=None) -> dict:
     """{stack key: LeakageFit or None for a stack that dissipates nothing}. fit_cfg: config [fit]."""
     fits = {}
     for key, run in runs.items():
         if stacks_by_key[key].unbiased():
             fits[key] = None
-            continue
-        temps, vdds = zip(*points[key])
-        fits[key] = new_fit(fit_cfg).fit(temps, vdds, run.powers_w)
+        else:
+            temps, vdds = zip(*points[key])
+            fits[key] = new_fit(fit_cfg).fit(temps, vdds, run.powers_w)
+        if progress is not None:
+            progress.advance()
     return fits
 
 
@@ -233,8 +230,6 @@ def state_leakage_w(model: CellModel, fits: dict, temp_c: float, vdd_v: float) -
         found.append(total)
     return found
 
-
-# ---- the whole cell, run directly ---------------------------------------------------------------
 
 def _node(netlist, raw: str) -> str:
     """The spice node of a device terminal in a deck that instantiates the cell as Xdut."""
@@ -262,35 +257,54 @@ def cell_circuit(netlist, values: dict) -> measure.Circuit:
 
 
 def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, settings: dict,
-              floating_v: dict, name: str, reltols: list) -> spice.Deck:
-    """One cell in one input state over points [(temp_c, vdd_v)], staged over the solver settings;
+              floating_v, name: str, reltols: list, every_attempt: bool = False) -> spice.Deck:
+    """One cell in one input state over points [(temp_c, vdd_v)], staged over the solver settings.
     floating_v holds the voltage of each net no rail holds strongly, from its stack's own run, for
-    the nodesets."""
+    the nodesets: one {net: volts} for every point, or a list of them, one per point, which each
+    point sets as .param values before its reset. every_attempt: each point is solved under every
+    setting in one deck, for a study of all the solutions that pass the checks."""
     values = logic.evaluate(netlist, state)
     circuit = cell_circuit(netlist, values)
     sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {{{state[pin]}*supply_v-datum_v}}"
                         for pin in netlist.input_pins())
     nodes = " ".join(port.lower() for port in netlist.ports)
     driven = {node for _, node in circuit.sources}
+    per_point = isinstance(floating_v, list)
+    if per_point and len(floating_v) != len(points):
+        raise CellError(f"{name}: {len(floating_v)} sets of floating guesses for {len(points)} points")
+    nets = sorted(set().union(*floating_v)) if per_point else floating_v
     shares, volts = {}, {}
     for t in circuit.terminals:
         if t.node == "0" or t.node in driven:
             continue
-        if t.net in floating_v:
-            volts[t.node] = floating_v[t.net]
+        if t.net in nets:
+            volts[t.node] = t.net
         elif values.get(t.net) in (0, 1):
             shares[t.node] = float(values[t.net])
     nodesets = nodeset_line(shares)
-    if volts:
-        nodesets += "\n.nodeset " + " ".join(f"v({node})={{{value:.6g}-datum_v}}" for node, value in sorted(volts.items()))
+    guesses = [{} for _ in points]
+    if volts and per_point:
+        # one parameter per floating net, set at each point from that point's stack runs
+        names = {net: f"float_{number}_v" for number, net in enumerate(sorted(set(volts.values())))}
+        for guess, found in zip(guesses, floating_v):
+            for net, param in names.items():
+                if net not in found:
+                    raise CellError(f"{name}: no floating guess for net {net} at every point")
+                guess[param] = f"{found[net]:.6g}"
+        nodesets += "\n" + "\n".join(f".param {param}={guesses[0][param]}" for param in names.values())
+        nodesets += "\n.nodeset " + " ".join(f"v({node})={{{names[net]}-datum_v}}" for node, net in sorted(volts.items()))
+    elif volts:
+        nodesets += "\n.nodeset " + " ".join(f"v({node})={{{floating_v[net]:.6g}-datum_v}}" for node, net in sorted(volts.items()))
 
     def build(chosen, tried):
-        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index) for index, (temp_c, vdd_v) in enumerate(chosen)]
+        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index, guess)
+                  for index, (temp_c, vdd_v, guess) in enumerate(chosen)]
         text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
                             cell_netlist=Path(netlist_file).resolve(), vdd_v=chosen[0][1], input_sources=sources,
                             dut_nodes=nodes, cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks), **settings)
         return spice.Deck(name, text, (Path(netlist_file).resolve(),))
-    return staged(build, points, reltols)
+    chosen = [(temp_c, vdd_v, guess) for (temp_c, vdd_v), guess in zip(points, guesses)]
+    return build(chosen, reltols) if every_attempt else staged(build, chosen, reltols)
 
 
 @dataclasses.dataclass
@@ -306,13 +320,23 @@ def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points
                settings: dict, floating_v: list, reltols: list) -> list:
     """[[DirectPoint per point] per state]. Each point passes the solution checks; where the leakage
     current is above 1 nA the device sum must equal all sources' power within 1%."""
-    decks, circuits, vdds = [], {}, {}
-    for index, state in enumerate(states):
-        name = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
-        deck = cell_deck(netlist, netlist_file, state, points, header, settings, floating_v[index], name, reltols)
-        decks.append(deck)
-        circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
-        vdds[name] = list(points)
+    return run_direct_many(runner, [(netlist, netlist_file, states, floating_v)], points, header, settings, reltols)[0]
+
+
+def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str, settings: dict, reltols: list,
+                    progress=None) -> list:
+    """run_direct for many cells in one pool: jobs [(netlist, netlist_file, states, floating_v)],
+    where floating_v holds per state one {net: volts} or a list of them, one per point. Returns per
+    job [[DirectPoint per point] per state]."""
+    decks, circuits, vdds, sizes = [], {}, {}, []
+    for netlist, netlist_file, states, floating_v in jobs:
+        for index, state in enumerate(states):
+            name = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
+            deck = cell_deck(netlist, netlist_file, state, points, header, settings, floating_v[index], name, reltols)
+            decks.append(deck)
+            circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
+            vdds[name] = list(points)
+        sizes.append(len(states))
 
     def check(deck, point, folder):
         solution_check(circuits, vdds, reltols)(deck, point, folder)
@@ -321,13 +345,17 @@ def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points
         except measure.MeasureError as error:
             raise spice.SpiceError(str(error)) from None
 
-    results = runner.run_all(decks, check, to_vss_reference(vdds, reltols))
-    found = []
+    results = runner.run_all(decks, check, to_vss_reference(vdds, reltols), progress)
+    flat = []
     for deck, run_points in zip(decks, results):
         circuit = circuits[deck.name]
-        found.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
-                                  measure.vdd_pin_current_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
-                                  measure.check_second_measure(circuit, p.values)) for p in run_points])
+        flat.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
+                                 measure.vdd_pin_current_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
+                                 measure.check_second_measure(circuit, p.values)) for p in run_points])
+    found, start = [], 0
+    for size in sizes:
+        found.append(flat[start:start + size])
+        start += size
     return found
 
 
@@ -348,6 +376,12 @@ def floating_guesses(model: CellModel, runs: dict, point_index: int) -> list:
                     guesses[net] = run.node_v[point_index][stack_node]
         found.append(guesses)
     return found
+
+
+def floating_guesses_per_point(model: CellModel, runs: dict, count: int) -> list:
+    """Per state: [{cell net: volts} per point], for a direct deck over count points."""
+    by_point = [floating_guesses(model, runs, index) for index in range(count)]
+    return [[guesses[state] for guesses in by_point] for state in range(len(model.states))]
 
 
 def stack_points_for(model: CellModel, points: list) -> dict:

@@ -1,4 +1,4 @@
-"""Command line: `python -m fathom_leak.cli build|lib|sample` (the Makefile's steps)."""
+"""Command line of the Makefile's steps: `python -m fathom_leak.cli STEP`."""
 
 from __future__ import annotations
 
@@ -11,9 +11,10 @@ from . import build
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
     args = parser.parse_args(argv)
     project = build.Project(args.config, Path(args.build))
     if args.step == "build":
@@ -31,10 +32,16 @@ def main(argv=None) -> int:
     elif args.step == "cells-report":
         from . import cell_report
         print(f"wrote {cell_report.write(project, Path.cwd())}")
+    elif args.step == "heldout-report":
+        from . import heldout_report
+        print(f"wrote {heldout_report.write(project, Path.cwd())}")
     elif args.step == "kit-report":
         from . import kit_compare
         paths = kit_compare.library_paths(project.build / "lib")
         print(f"wrote {kit_compare.write_report(paths, Path.cwd() / 'reports' / 'kit.md', project.kit.flow_home)}")
+    elif args.step == "bench-runner":
+        from . import runner_bench
+        return runner_bench.main(args.config, args.jobs)
     return 0
 
 

@@ -1,13 +1,9 @@
-"""Single devices: ID against VG at a linear and at each saturated VD, every 5 C across the grid's
-span, with the model's own leakage split (architecture section 5); and direct operating points of
-one device, for Ioff at points the sweep never held.
+"""Single devices: ID against VG at a linear and at each saturated VD, with the model's own leakage
+split, and direct operating points of one device for Ioff at points the sweep never held.
 
-One deck per (flavour, polarity, corner) loads the models once and steps through every
-(temperature, VD) pair in one ngspice session; at each pair a `dc` sweep of the gate source writes
-the device's operating-point values as vectors over VG (`wrdata`, to a file the deck names). A PMOS
-is driven mirrored, so both polarities give magnitudes against the same VG axis. A failed run, a
-missing column, a VG axis that is not the one asked for, or a value that is not finite is an error
-naming the deck; nothing is given a default.
+The sweep holds every 5 C across the grid's span, whatever the Liberty grid holds: interpolated
+from three temperatures, Ioff came out 27% wrong at 75 C, from eight within 0.25%. A PMOS is driven
+mirrored, so both polarities give magnitudes against the same VG axis.
 """
 
 from __future__ import annotations
@@ -68,8 +64,6 @@ def key_v(value: float) -> float:
     return round(float(value), DECIMALS)
 
 
-# ---- the axes ------------------------------------------------------------------------------------
-
 def temps_c_across(low_c: float, high_c: float) -> np.ndarray:
     """Every 5 C from the step at or below low_c to the step at or above high_c."""
     first = math.floor(low_c / TEMP_STEP_C + 1e-9)
@@ -94,8 +88,6 @@ def sweep_axes(project) -> tuple:
     temps_c = temps_c_across(*project.box.temp_c)
     return temps_c, (VD_LINEAR_V, *vdds), vgs_v_up_to(max(vdds))
 
-
-# ---- the deck ------------------------------------------------------------------------------------
 
 def mirror(polarity: str) -> float:
     """+1 for an NMOS, -1 for a PMOS, whose gate and drain are driven at -VG and -VD."""
@@ -150,8 +142,6 @@ def sweep_deck(project, flavour: str, polarity: str, temps_c, vds_v, vgs_v) -> t
     text = device_text(project, flavour, polarity, f"{model} {project.config['corner']}, ID-VG sweeps", "\n".join(blocks))
     return spice.Deck(f"device-{model}-{project.config['corner']}", text), pairs
 
-
-# ---- reading a run -------------------------------------------------------------------------------
 
 def read_wrdata(path: Path, sign: float, vgs_v: np.ndarray, deck) -> dict:
     """{column: magnitudes over vgs_v} from one block's wrdata file. The file's first line names its
@@ -252,8 +242,6 @@ def device_csv_path(project, flavour: str, polarity: str) -> Path:
     return project.build / "devices" / f"{model}_{project.config['corner']}.csv"
 
 
-# ---- the CSV -------------------------------------------------------------------------------------
-
 def write_csv(sweep: Sweep, path) -> None:
     """Long format: `# name = value` lines for the device, a header, then one row per
     (vd_v, temp_c, vg_v), VG rising within each (VD, T) block."""
@@ -339,8 +327,6 @@ def read_csv(path) -> Sweep:
     check_sweep(sweep, path)
     return sweep
 
-
-# ---- direct operating points ---------------------------------------------------------------------
 
 def op_points(project, flavour: str, polarity: str, biases: list) -> list:
     """At each (vg_v, vd_v, temp_c): the device's DC operating point as {column: amperes}, magnitudes

@@ -1,6 +1,6 @@
 """A synthetic ID-VG family built from the worked example of "Intrinsic Leakage in Low Power Deep
 Submicron CMOS ICs" (Keshavarzi, Roy, Hawkins; ITC 1997), section IV (Fig. 6 and equation 2), and
-the extraction and prediction run on it (architecture section 5).
+the extraction and prediction run on it.
 
 The example: VT = 0.35 V at ID = 1 uA, S = 80 mV/dec and Ioff = 42 pA at room temperature (25 C),
 dVT/dT = -0.8 mV/K; at 0 C the paper finds S = 73.3 mV/dec, VT = 0.37 V, 5.05 decades, Ioff = 8.9 pA
@@ -26,8 +26,8 @@ T2_C = 0.0
 IOFF_T1_A = 42e-12      # the paper's Ioff at T1, as printed
 KELVIN = 273.15
 
-# Bias of the synthetic sweep: the sweep of architecture section 5 (VG -0.2 V up in 10 mV steps,
-# VD at 50 mV and at VDD), with ASAP7's nominal VDD and a range up to 1 V.
+# Bias of the synthetic sweep: that of the device sweeps (VG from -0.2 V up in 10 mV steps, VD at
+# 50 mV and at VDD), with ASAP7's nominal VDD and VG up to 1 V.
 VG_LOW_V, VG_HIGH_V, VG_STEP_V = -0.2, 1.0, 0.01
 VD_LIN_V, VDD_V = 0.05, 0.7
 # DIBL as a VT shift per volt of VD (32 mV/V, a short-channel figure): 0.4 decades per volt at

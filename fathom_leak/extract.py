@@ -1,14 +1,9 @@
-"""Device parameters from ID-VG curves (architecture section 5).
+"""Device parameters from ID-VG curves, as defined in "Intrinsic Leakage in Low Power Deep
+Submicron CMOS ICs" (Keshavarzi, Roy, Hawkins; ITC 1997), sections III and IV.
 
-The quantities are those of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (Keshavarzi,
-Roy, Hawkins; ITC 1997), sections III and IV: VT by a constant current, the weak-inversion slope S,
-Ioff at VG = 0, DIBL as a shift of log10 ID with VD at a fixed VG in weak inversion, and dVT/dT.
-
-Every function takes one curve as arrays: `vg_v` (strictly increasing, volts) and `id_a` (the drain
-current's magnitude, > 0, amperes, same length), so that a sweep table's rows at one temperature
-and VD plug in as they are. Interpolation is in log10 ID against VG: a cubic through the four
-sweep points around the wanted VG where the sweep holds them, a straight line between the two
-points around it at either end of the sweep; each reading says which it used.
+Interpolation is in log10 ID against VG: a cubic through the four sweep points around the wanted
+VG where the sweep holds them, a straight line between the two points around it at either end of
+the sweep; each reading says which it used.
 """
 
 from __future__ import annotations

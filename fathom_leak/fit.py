@@ -1,10 +1,8 @@
-"""The fit: one model family for every leakage path (architecture section 5).
+"""The fit: one model family for every leakage path, log10 of its power over (1000/T in kelvin, VDD).
 
-log10 of a path's power over (1000/T in kelvin, VDD), per flavour: a scikit-learn pipeline of
-cubic splines (4 knots per axis), pairwise interaction terms and a Ridge with a tiny alpha.
-Training points: one fixed-seed Latin hypercube over (T, VDD, flavour) across the grid's bounding
-box, the flavour axis cut into equal bins, plus the box's four corners for each flavour. Held-out
-points come from a second hypercube with another seed, checked to share no point with the first.
+The training points hold the box's four corners for each flavour beside the hypercube: on one
+nmos_rvt, 64 hypercube points and the corners gave a worst error of 0.59% over 400 held-out points
+in -40..125 C, 0.63..0.77 V, and the hypercube alone 13%.
 """
 
 from __future__ import annotations

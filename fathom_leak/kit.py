@@ -141,9 +141,6 @@ def load_kit(name: str = "asap7") -> Kit:
     return Kit(pdk_root=_env_path("PDK_ROOT"), flow_home=_env_path("FLOW_HOME"))
 
 
-# ---------------------------------------------------------------- Liberty header
-
-
 @dataclass(frozen=True)
 class LibertyHeader:
     time_unit: str
@@ -242,9 +239,6 @@ def read_liberty_header(path: Path | str) -> LibertyHeader:
     if header.leakage_power_w <= 0 or header.capacitance_f <= 0:
         raise KitError(f"a unit of zero in {path}: {header.leakage_power_unit}, {header.capacitive_load_unit}")
     return header
-
-
-# ---------------------------------------------------------------- LEF
 
 
 def read_lef_area_um2(path: Path | str, cell: str) -> float:

@@ -1,4 +1,4 @@
-"""Our leakage against the kit's shipped NLDM tables (architecture section 7, "Kit").
+"""Our leakage against the kit's shipped NLDM tables.
 
 The kit's Liberty is read as a reference only: its values are used to form error figures, and
 nothing else from it is written anywhere. For each written entry of our library (each `when`, and
@@ -24,6 +24,7 @@ import gzip
 import math
 import re
 import statistics
+import tomllib
 from pathlib import Path
 
 from . import kit as kit_module, liberty, logic, provenance
@@ -81,8 +82,6 @@ def error_pct(ours_pw: float, kit_pw: float) -> float:
 def state_key(state: dict) -> tuple:
     return tuple(sorted(state.items()))
 
-
-# ---- Liberty groups -------------------------------------------------------------------------------
 
 _GROUP_RE = re.compile(r"(\w+)\s*\(([^)]*)\)\s*\{")
 _ATTRIBUTE_RE = re.compile(r"(\w+)\s*:\s*(\"[^\"]*\"|[^;]*?)\s*;")
@@ -155,8 +154,6 @@ def _pins(body: str, where: str) -> tuple:
     return tuple(inputs), tuple(outputs), functions
 
 
-# ---- our library ----------------------------------------------------------------------------------
-
 def our_cells(text: str, where: str) -> dict:
     """Each cell of our library: its input pins and its outputs' functions."""
     groups, _ = top_groups(_without_comments(text), where)
@@ -169,8 +166,6 @@ def our_cells(text: str, where: str) -> dict:
             cells[name] = OurCell(name, inputs, functions)
     return cells
 
-
-# ---- the kit's files ------------------------------------------------------------------------------
 
 def kit_library_paths(flow_home: Path, flavour: str, process: str) -> list:
     """The kit's NLDM files of a flavour and process, one per group (SIMPLE, INVBUF, AO, OA, SEQ).
@@ -359,8 +354,6 @@ def read_kit_cells(kit_paths: list, ours: dict, temp_c: float, vdd_v: float) -> 
     return cells
 
 
-# ---- the comparison -------------------------------------------------------------------------------
-
 _NAME_RE = re.compile(r"fathom_leak_[a-z0-9]+_([A-Z]+)_([a-z]+)_")
 
 
@@ -430,8 +423,6 @@ def compare(paths: list, flow_home: Path | None = None) -> list:
     return entries
 
 
-# ---- figures --------------------------------------------------------------------------------------
-
 def median(values: list) -> float:
     if not values:
         raise KitCompareError("the median of no values")
@@ -461,9 +452,6 @@ def within_bound(entries: list) -> bool:
 def worst_entries(entries: list, count: int = 5) -> list:
     """The entries of largest |error_pct|, largest first; ties keep the order they are given in."""
     return sorted(entries, key=lambda entry: -abs(entry.error_pct))[:count]
-
-
-# ---- reports/kit.md -------------------------------------------------------------------------------
 
 
 def _shown(path: Path, root: Path) -> str:
@@ -507,3 +495,39 @@ def write_report(paths: list, out_path: Path, flow_home: Path | None = None,
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
+
+
+def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_home: Path | None = None) -> tuple:
+    """(problems, entries of the listed cells) of the left-out list at tt 25 C 0.7 V. Each cell the
+    list leaves out there is compared as if it were written, from the fragment that `make` wrote from
+    its fits; the state bench, not this one, decides whether such a cell now meets its bound."""
+    from . import leftout
+    process, temp_c, vdd_v = CORNER
+    corner = f"{process}_{liberty.corner_tag(temp_c, vdd_v)}"
+    entries = leftout.read(root / "signoff" / "left-out")
+    problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text())
+    kit = kit_module.load_kit()
+    config = tomllib.loads((root / "config" / "asap7.toml").read_text())
+    expected, present, found = set(), set(), []
+    for flavour in config["flavours"]:
+        path = Path(lib_folder) / f"{liberty.library_name('asap7', flavour, process, temp_c, vdd_v)}.lib"
+        if not path.is_file():
+            raise KitCompareError(f"library not found: {path}")
+        present |= set(liberty.read(path.read_text(), str(path)).cells)
+        names = [kit.cell_name(base, flavour) for base in config["cells"]]
+        expected |= set(names)
+        fragments = [Path(fragment_folder) / flavour / liberty.corner_tag(temp_c, vdd_v) / f"{cell}.lib"
+                     for cell in names if leftout.listed(entries, cell, corner)]
+        if not fragments:
+            continue
+        for fragment in fragments:
+            if not fragment.is_file():
+                raise KitCompareError(f"the fragment {fragment} of a listed cell does not exist: run make first")
+        header = kit_module.read_liberty_header(kit.nldm_header_path(flavour, process))
+        name = liberty.library_name("asap7", flavour, process, temp_c, vdd_v)
+        listed_path = Path(fragment_folder) / f"{name}.listed.lib"
+        listed_path.write_text(liberty.library(name, header, temp_c, vdd_v, [f.read_text() for f in fragments],
+                                               "listed cells, as if written"))
+        found += compare([listed_path], flow_home)
+    problems += leftout.check_written({corner: expected}, {corner: present}, entries)
+    return problems, found

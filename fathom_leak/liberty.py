@@ -1,6 +1,6 @@
-"""Liberty: one fragment per cell, flavour and grid point, merged under a header (architecture
-section 6). The writer only formats numbers it is given; the reader reads back what it wrote, for
-the benches, and fails on anything it does not understand.
+"""Liberty: one fragment per cell, flavour and grid point, merged under a header. The writer only
+formats numbers it is given; the reader reads back what it wrote, for the benches, and fails on
+anything it does not understand.
 """
 
 from __future__ import annotations
@@ -35,7 +35,7 @@ def number(value: float) -> str:
 
 
 def corner_tag(temp_c: float, vdd_v: float) -> str:
-    """tt_25C_0p70V, tt_m40C_0p63V: the specification's corner names."""
+    """25C_0p70V, m40C_0p63V: a signoff corner's name after its process (tt_25C_0p70V)."""
     temp = f"m{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
     return f"{temp}C_{vdd_v:.2f}".replace(".", "p") + "V"
 
@@ -107,8 +107,6 @@ def library(name: str, header, temp_c: float, vdd_v: float, fragments: list, com
              "  slew_upper_threshold_pct_fall : 90;"]
     return "\n".join(text) + "\n" + "".join(fragments) + "}\n"
 
-
-# ---- reading back ---------------------------------------------------------------------------------
 
 @dataclasses.dataclass
 class ReadCell:

@@ -20,9 +20,6 @@ class LogicError(Exception):
     """The cell's logic cannot be evaluated or does not match its reference."""
 
 
-# ---------------------------------------------------------------- switch-level evaluation
-
-
 def evaluate(netlist: CellNetlist, inputs: Mapping[str, int]) -> dict[str, int | None]:
     """The value of every collapsed net of the cell in one input state."""
     fixed = _fixed_nets(netlist, inputs)
@@ -129,9 +126,6 @@ def state_when(inputs: Mapping[str, int]) -> str:
     return " & ".join(pin if value else f"!{pin}" for pin, value in inputs.items())
 
 
-# ---------------------------------------------------------------- Liberty function
-
-
 def liberty_function(netlist: CellNetlist, output: str) -> str:
     """A minimal sum of products of `output` in Liberty syntax."""
     if output not in netlist.output_pins():
@@ -206,8 +200,6 @@ def _cube_order(cube: tuple) -> tuple:
 def _term_text(pins: tuple[str, ...], cube: tuple) -> str:
     return " & ".join(pin if c else f"!{pin}" for pin, c in zip(pins, cube) if c is not None)
 
-
-# ---------------------------------------------------------------- Boolean expressions
 
 # Liberty: ! and postfix ' invert, ^ xor, & * or a space and, | + or. Verilog: ~ or ! invert,
 # & and, ^ xor, | or, with & binding tighter than ^ (Liberty binds ^ tighter than &).
@@ -291,8 +283,6 @@ def _parse_unary(tokens, position, values, dialect, text):
         value, position = 1 - value, position + 1
     return value, position
 
-
-# ---------------------------------------------------------------- the kit's Verilog
 
 _GATES = {
     "and": lambda xs: int(all(xs)), "or": lambda xs: int(any(xs)),

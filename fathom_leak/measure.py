@@ -1,5 +1,4 @@
-"""Leakage from one DC operating point, and the checks a point must pass before it is used
-(architecture section 4).
+"""Leakage from one DC operating point, and the checks a point must pass before it is used.
 
 Leakage power is the power dissipated in the devices: the sum over devices and terminals of
 V * I, with each terminal current read from the device's own operating point (`ideff`, `igtot`,
@@ -22,15 +21,15 @@ CONDUCTANCES = ("gm", "gds")
 R_INTERNAL_OHM = 1e-3
 RAIL_SHARE = 0.10          # a fixed node lies within 10% of VDD of its rail
 # A floating node's currents sum to under 0.1% of the sum of their sizes, or under what ngspice can
-# resolve there, whichever is larger (design review L4; the second plan review, case 3):
+# resolve there, whichever is larger:
 # - rounding: each source or drain current passes a 1 mOhm internal resistance (balance_floor_a);
 # - settling: ngspice stops Newton when each node voltage has settled to reltol * |V| + vntol, which
 #   leaves each device current off by (gm + gds) times that (settle_floor_a).
 # Measured over every stack of NAND3xp33, BUFx8, NOR2xp33, AOI22xp5, MAJIxp5 and XOR2xp5 in R, L and
 # SL at their 68 training points each (21012 node-points): at the default reltol (1e-3) an all-off
 # NMOS stack closed only to 0.16% at 125 C, and a node between conducting PMOS stopped 0.14 mV above
-# VDD with 51 nA circulating. A transient-op leftover (30-45% out, design review B1) is rejected by
-# its log in any case.
+# VDD with 51 nA circulating. A transient-op leftover (30-45% out) is rejected by its log in any
+# case.
 KCL_SHARE = 1e-3
 SPICE_VNTOL_V = 1e-6       # ngspice's default, which the decks keep
 SECOND_MEASURE_SHARE = 0.01  # device sum against all sources, at a point above 1 nA

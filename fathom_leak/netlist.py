@@ -101,9 +101,6 @@ def _net_roles(cell: CellNetlist) -> dict[str, set[str]]:
     return roles
 
 
-# ---------------------------------------------------------------- the file index
-
-
 @dataclass(frozen=True)
 class _Span:
     name: str
@@ -163,9 +160,6 @@ def _scan_spans(path: Path, lines: tuple[str, ...]) -> dict[str, _Span]:
     return spans
 
 
-# ---------------------------------------------------------------- logical lines
-
-
 @dataclass(frozen=True)
 class _Line:
     number: int  # 1-based, of the first physical line
@@ -213,9 +207,6 @@ def _spice_number(text: str) -> float | None:
     if letters[0] in _SCALE:
         return value * _SCALE[letters[0]]
     return None
-
-
-# ---------------------------------------------------------------- parsing one subcircuit
 
 
 @dataclass
@@ -319,9 +310,6 @@ def _device_nfin(where: str, name: str, parameters: dict[str, str]) -> int:
     return int(value)
 
 
-# ---------------------------------------------------------------- flattening and collapsing
-
-
 class _Union:
     def __init__(self) -> None:
         self.parent: dict[str, str] = {}
@@ -396,9 +384,6 @@ def _net_names(path: Path, cell: str, ports: tuple[str, ...], body: _Body,
     return names
 
 
-# ---------------------------------------------------------------- the text for ngspice
-
-
 def _device_text(line: _Line, device: Device) -> str:
     kept = [w for w in line.words[6:] if w.partition("=")[0].lower() != "w"]
     words = [device.name, *line.words[1:6], *kept]
@@ -420,9 +405,6 @@ def _span_text(index: _Index, span: _Span, devices: list[tuple[_Line, Device]]) 
             out.append(index.lines[i])
             i += 1
     return out
-
-
-# ---------------------------------------------------------------- public
 
 
 def read_cell(path: Path | str, cell: str) -> CellNetlist:

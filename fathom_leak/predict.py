@@ -1,4 +1,4 @@
-"""Ioff at another temperature from S and VT (architecture section 5).
+"""Ioff at another temperature from S and VT.
 
 Equation 2 of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (Keshavarzi, Roy, Hawkins;
 ITC 1997), section IV and its worked example: S scales with absolute temperature, VT moves by

@@ -1,9 +1,6 @@
-"""reports/devices.md: the paper's method on the ASAP7 devices themselves (architecture section 5).
+"""reports/devices.md: the paper's method on the ASAP7 devices themselves.
 
-`make report` runs the sweeps (cached), extracts VT, S, Ioff, DIBL and dVT/dT, applies the paper's
-predictor from 25 C to temperatures the sweeps never held, fits the device regression of log Ioff on
-the training hypercube and judges it on the held-out one, and writes the Markdown and its plots.
-Every figure in it comes from this run; the report names the command and the commit.
+Every figure in it comes from one `make report` run, and the report names the command and the commit.
 """
 
 from __future__ import annotations

@@ -1,5 +1,4 @@
-"""The ngspice runner: render a deck template, hash it, look it up in the cache, run it in its own
-folder with one thread, and parse what the deck wrote (architecture section 4).
+"""The ngspice runner: each deck in its own folder and ngspice session, cached by its hash.
 
 The runner knows nothing of leakage. A deck is a list of operating points (or transients) that one
 ngspice session steps through; before each point it writes a marker line `@@point K` to its log
@@ -165,15 +164,21 @@ class Runner:
     def workers(self) -> int:
         return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or os.cpu_count() or 1
 
-    def run_all(self, decks: list[Deck], check=None, adjust=None) -> list[list[Point]]:
+    def run_all(self, decks: list[Deck], check=None, adjust=None, progress=None) -> list[list[Point]]:
         """Each deck's points, in order. check(deck, point, folder) raises on a point that fails it;
         adjust(deck, point index, attempt, values) -> values turns an attempt's raw values into the
         ones checked and used (e.g. node voltages back to the vss reference)."""
         version = ngspice_version()
+
+        def one(deck):
+            points = self._one(deck, version, check, adjust)
+            if progress is not None:
+                progress.advance(len(points))
+            return points
         if self.workers() == 1 or len(decks) < 2:
-            return [self._one(deck, version, check, adjust) for deck in decks]
+            return [one(deck) for deck in decks]
         with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
-            return list(pool.map(lambda deck: self._one(deck, version, check, adjust), decks))
+            return list(pool.map(one, decks))
 
     def run(self, deck: Deck, check=None, adjust=None) -> list[Point]:
         return self.run_all([deck], check, adjust)[0]
@@ -281,8 +286,9 @@ def run_in(folder: Path, text: str, spiceinit: str) -> list[Point]:
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                               stdout=log, stderr=subprocess.STDOUT, check=False)
     log_text = (folder / "run.log").read_text(errors="replace")
-    # ngspice in batch mode exits 1 when an analysis failed, as one attempt of a point may: the log
-    # then says which, and parse keeps a point only if one of its attempts is clean. Any other
+    # ngspice in batch mode exits 1 when its last analysis failed, as one attempt of a point may, and
+    # 0 when a failed analysis is followed by a clean one: the status can't tell, so the log says
+    # which attempts failed, and parse keeps a point only if one of its attempts is clean. Any other
     # status (a crash, a signal) is an error.
     if done.returncode not in (0, 1):
         raise SpiceError(f"{deck}: ngspice exited with {done.returncode}; see {folder / 'run.log'}")

@@ -1,4 +1,4 @@
-"""Channel-connected components, and the stacks of each input state (architecture section 6).
+"""Channel-connected components, and the stacks of each input state.
 
 Devices joined through source and drain, with the rails as boundaries, form channel-connected
 components (CCCs). In a state, each CCC output sits at a rail. Cut at the rails and at the CCC's
@@ -7,6 +7,9 @@ between an output and the other rail an off stack. A stack is simulated alone: i
 as in the netlist (model, L, nfin, source and drain order), gates and end nodes at their rails,
 internal nodes free. Stacks are keyed by a canonical form, so one that recurs across states or
 cells is simulated once.
+
+An on stack leaks too: its conducting devices carry gate tunnelling (the kit's cards set
+igcmod = 1), which the direct whole-cell runs include.
 """
 
 from __future__ import annotations

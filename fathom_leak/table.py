@@ -1,4 +1,4 @@
-"""Look-up tables of log10 |ID| over (VG, T) at one VD (architecture section 5).
+"""Look-up tables of log10 |ID| over (VG, T) at one VD.
 
 Interpolation is cubic in log10 ID in both axes (a bicubic spline through every table value): ID
 spans ten decades over the VG axis, and its logarithm is smooth where ID itself is not. A point

@@ -1,4 +1,4 @@
-"""Direct runs that judge the written libraries (architecture section 7). Used by benches/.
+"""Direct runs that judge the written libraries, for benches/.
 
 Every number here comes from a fresh ngspice run of the kit's own netlist, read from $PDK_ROOT and
 not from the copy in build/, so a fault in the copy shows as a difference.
@@ -122,12 +122,19 @@ def flavour_of(library_name: str) -> str:
     return match[1]
 
 
-def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path, settings: dict, reltols: list):
-    """(cell model, [DirectPoint per state]) at the corner, from the kit's netlist read afresh."""
+def fresh_netlist(kit, flavour: str, cell: str, work: Path) -> tuple:
+    """(netlist, path): the cell read afresh from the kit's netlist, not from the copy in build/, and
+    written alone under the work folder for the direct decks to include."""
     net = netlist_module.read_cell(kit.netlist_path(flavour), cell)
     path = work / "netlists" / flavour / f"{cell}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"* {cell}: read afresh from {kit.netlist_path(flavour)} by fathom_leak.validate\n{net.text}")
+    return net, path
+
+
+def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path, settings: dict, reltols: list):
+    """(cell model, [DirectPoint per state]) at the corner, from the kit's netlist read afresh."""
+    net, path = fresh_netlist(kit, flavour, cell, work)
     model = cells.cell_model(net, flavour)
     header = f'.include "{corner.header}"'
     point = [(corner.temp_c, corner.vdd_v)]
@@ -184,3 +191,42 @@ def write_table(rows: list, path: Path) -> None:
         for row in rows:
             writer.writerow([row.cell, row.flavour, row.entry, f"{row.predicted_w * 1e12:.6g}", f"{row.direct_w * 1e12:.6g}",
                              f"{row.error_pct:.4f}", f"{row.ratio:.5f}", f"{row.iddq_a * 1e12:.6g}"])
+
+
+def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, config_path: Path | None = None) -> tuple:
+    """(problems, {cell: fresh worst ratio}) of the left-out list at one corner: every configured
+    cell is written or listed and never both, each listed item has its pending row, and each item
+    listed at this corner is judged afresh from its fits against direct runs, as if it were written."""
+    from . import leftout
+    config_path = config_path or root / "config" / "asap7.toml"
+    entries = leftout.read(root / "signoff" / "left-out")
+    problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text())
+    config = build.load_config(config_path)
+    kit = kit_module.load_kit(config["kit"])
+    expected = {kit.cell_name(base, flavour) for base in config["cells"] for flavour in config["flavours"]}
+    present = set()
+    for path in libraries:
+        present |= set(liberty.read(path.read_text(), str(path)).cells)
+    problems += leftout.check_written({corner.name: expected}, {corner.name: present}, entries)
+    fresh = {}
+    here = [entry for entry in entries if entry.covers(entry.cell, corner.name) and entry.cell in expected]
+    if here:
+        project = build.Project(config_path, root / "build")
+        runner = spice.Runner(work / "spice", kit.osdi_path())
+        for flavour in config["flavours"]:
+            wanted = [entry.cell for entry in here if entry.cell in project.cell_names(flavour)]
+            if not wanted:
+                continue
+            models, _ = build.flavour_models(project, flavour)
+            fits = build.flavour_fits(project, flavour, models)
+            for model in models:
+                if model.cell not in wanted:
+                    continue
+                predicted = cells.state_leakage_w(model, fits, corner.temp_c, corner.vdd_v)
+                _, direct = direct_cell(kit, flavour, model.cell, corner, runner, work, project.settings, project.reltols)
+                measured = [point.device_power_w for point in direct]
+                ratios = [error_ratio(p, d) for p, d in zip(predicted, measured)]
+                ratios.append(error_ratio(cells.mean_w(predicted), cells.mean_w(measured)))
+                fresh[model.cell] = max(ratios)
+    problems += leftout.check_fresh(entries, fresh, corner.name)
+    return problems, fresh

@@ -1,5 +1,5 @@
 """Bad input stops the main job with its message before any run, and writes nothing to the cache or
-to build/lib (issue: first cells through signoff, 'Bad input')."""
+to build/lib."""
 
 import gzip
 import os

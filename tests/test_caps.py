@@ -1,5 +1,4 @@
-"""Pin capacitance by charge over swing: side states, a plain capacitor measured through the same
-ramp and integration, a kit cell, and the errors that a missing or unusable charge must raise."""
+"""Pin capacitance by charge over swing, on a plain capacitor and on a kit cell."""
 
 import dataclasses
 from pathlib import Path

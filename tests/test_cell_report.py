@@ -1,4 +1,4 @@
-"""The picker of each cell's highest- and lowest-leakage state (issue: all the first-release cells)."""
+"""The picker of each cell's highest- and lowest-leakage state."""
 
 import json
 from pathlib import Path

@@ -1,5 +1,5 @@
-"""Whole-cell runs against the physics the method rests on (architecture sections 4 and 6; design
-review O3, O3b, L4 and B1). Each runs ngspice on the kit's own netlists."""
+"""Whole-cell runs against the physics the method rests on. Each runs ngspice on the kit's own
+netlists."""
 
 from pathlib import Path
 
@@ -169,7 +169,7 @@ def test_state_leakage_is_the_sum_of_its_stack_fits(project):
 
 @pytest.mark.parametrize("flavour", ["R", "L", "SL"])
 def test_fax1_all_inputs_high_converges_at_every_corner(project, tmp_path, flavour):
-    """FAx1 with A = B = CI = 1 (architecture section 4: it needs nodesets of its outputs) reaches a
+    """FAx1 with A = B = CI = 1 (it converges only with nodesets of its outputs) reaches a
     DC solution that passes the solution checks at each of the nine tt corners, with the project's
     nodesets and solver settings, from the kit's netlist."""
     cell = f"FAx1_ASAP7_75t_{flavour}"

@@ -1,5 +1,5 @@
 """Device sweeps: the CSV and wrdata readers on bad input, a real ASAP7 sweep's invariants, and its
-tables against direct ngspice operating points halfway between the grid's points (design review B2)."""
+tables against direct ngspice operating points halfway between the grid's points."""
 
 from pathlib import Path
 
@@ -10,7 +10,7 @@ from fathom_leak import build, device, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-MIDPOINT_SHARE = 0.005   # architecture section 5: tables against direct runs within 0.5%
+MIDPOINT_SHARE = 0.005   # tables against direct runs at interval midpoints, within 0.5%
 
 
 @pytest.fixture(scope="module")
@@ -22,8 +22,6 @@ def project(tmp_path_factory):
 def nmos_rvt(project):
     return device.run_sweep(project, "R", "n")
 
-
-# ---- files -------------------------------------------------------------------------------------
 
 def test_small_sweep_reads_and_writes_back(tmp_path):
     sweep = device.read_csv(CASES / "device_sweep_small.csv")
@@ -83,7 +81,7 @@ def test_a_deck_that_fails_is_an_error_naming_it(project):
         device.run_sweep_deck(project, broken, asked, pairs)
 
 
-# ---- a real sweep ------------------------------------------------------------------------------
+# a real sweep
 
 def test_sweep_axes_span_the_grid(project, nmos_rvt):
     assert nmos_rvt.temps_c.tolist() == list(np.arange(-40.0, 126.0, 5.0))

@@ -1,5 +1,4 @@
-"""Our leakage against the kit's NLDM tables: the error, the medians, the five worst, the kit-like
-cases that must fail, and one cell of the real kit read as a reference."""
+"""Our leakage against the kit's NLDM tables."""
 
 import shutil
 from pathlib import Path

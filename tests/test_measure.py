@@ -43,7 +43,7 @@ def test_missing_value_fails():
         measure.device_power_w(ONE, values)
 
 
-# ---- a real run: one nmos_rvt, nfin = 1, L = 20 nm, VG = 0, VD = 0.7 V --------------------------------
+# a real nmos_rvt run
 
 ONE_NMOS = stacks.Stack((stacks.StackDevice("nmos_rvt", 2e-8, 1, "vdd", "vss", "vss", "vss"),))
 
@@ -72,13 +72,12 @@ def test_real_device_power_equals_vd_times_ideff(nmos_points):
 
 
 def test_real_nmos_leakage_at_minus_40c_is_mostly_gidl(nmos_points):
-    # Architecture section 4: 6.2 pA at -40 C, of which 5.9 pA GIDL (the bulk current).
+    # 6.2 pA at -40 C, of which 5.9 pA is GIDL (the bulk current): below room temperature weak
+    # inversion is not the main leakage.
     values = nmos_points[1].values
     assert values["@n0[ideff]"] == pytest.approx(6.2e-12, rel=0.03)
     assert -values["@n0[isub]"] == pytest.approx(5.9e-12, rel=0.03)
 
-
-# ---- check_solution: fixed nodes ----------------------------------------------------------------------
 
 def _fixed(level):
     terminals = _device("n0", "x", "vss", "vss", "vss")
@@ -117,8 +116,6 @@ def test_fixed_net_that_touches_no_terminal_fails():
     with pytest.raises(MeasureError, match="y"):
         measure.check_solution(circuit, _fixed_values(0.0), VDD, 1e-3)
 
-
-# ---- check_solution: a floating net between two off devices ---------------------------------------------
 
 def _floating():
     # m0 from x down to vss, m1 from vdd down to x: x is the stack node, free
@@ -196,7 +193,7 @@ def test_the_attempts_reltol_sets_the_settle_floor():
 
 
 def test_transient_op_leftover_fails():
-    # Design review B1: nodes left 30% out of balance by a transient op, at -40 C (conductances of a
+    # Nodes left 30% out of balance by a transient op, at -40 C (conductances of a
     # subthreshold stack: about I / (n kT/q))
     values = _floating_values(0.05, 1e-11, 0.3e-11, 1e-11 / 0.03)
     with pytest.raises(MeasureError, match="floating net x"):
@@ -225,8 +222,6 @@ def test_floating_net_without_a_value_fails(missing):
         measure.check_solution(_floating(), values, VDD, 1e-3)
 
 
-# ---- the second measure ----------------------------------------------------------------------------------
-
 def _second(ideff, share):
     """Values whose source power is `share` away from the device power (VDD carries it all)."""
     device_w = VDD * ideff
@@ -251,7 +246,7 @@ def test_second_measure_is_not_taken_below_one_nanoampere():
 
 
 def test_leaving_out_one_input_driver_breaks_the_second_measure():
-    # Design review O3: the input drivers deliver part of the power (gate tunnelling). Here input a
+    # The input drivers deliver part of the power (gate tunnelling). Here input a
     # delivers 2% of it: all sources agree with the devices, VDD alone does not.
     ideff, igtot = 2e-9, 0.02 / 0.98 * 2e-9
     values = _values(ideff, igtot, i_vdd=-ideff, i_a=-igtot)

@@ -1,5 +1,6 @@
 """The device level on built data: invariants of the sweeps, the picker of extremes, the report's
-two predictor comparisons (design review B4), and the listed table miss of pmos_rvt at 50 mV."""
+predictor against the channel current and against total Ioff, and the listed table miss of
+pmos_rvt at 50 mV."""
 
 from pathlib import Path
 
@@ -65,7 +66,8 @@ def test_report_shows_the_predictor_against_channel_and_total(project):
 def test_pmos_rvt_table_at_50mv_below_its_kink(project, sweeps):
     """A listed miss (signoff/pending): pmos_rvt at VD = 50 mV, VG = -0.115 V, -37.5 C, where the
     model's channel current stops falling and turns (about 3 fA), the cubic table reads 0.82% off
-    a direct run, past the 0.5% of design review B2. Every other midpoint checked stays within it."""
+    a direct run, past the 0.5% bound on tables at interval midpoints. Every other midpoint checked
+    stays within it."""
     lut = table.tables(sweeps[("R", "p")])[0.05]
     direct = device.op_points(project, "R", "p", [(-0.115, 0.05, -37.5)])[0]["id"]
     error = abs(lut.id_a(-0.115, -37.5) - direct) / direct

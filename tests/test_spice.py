@@ -1,5 +1,4 @@
-"""The ngspice runner: parsing a run's log and output, choosing an attempt, rendering templates, and
-the cache."""
+"""The ngspice runner."""
 
 from pathlib import Path
 
@@ -203,8 +202,6 @@ def test_render_refuses_an_unfilled_field():
         spice.render("stack_dc.sp", **fields)
 
 
-# ---- choosing an attempt ------------------------------------------------------------------------------
-
 def _candidates():
     return [({"x": 1.0}, False, "reached by a transient op"), ({"x": 2.0}, True, ""), ({"x": 3.0}, False, "")]
 
@@ -231,7 +228,7 @@ def test_choose_fails_when_no_attempt_passes():
         spice.choose(point, spice.Deck("d", ""), Path("run"), _refuse_below(5))
 
 
-# ---- the runner and its cache, on a real one-device deck --------------------------------------------
+# a real one-device deck
 
 ONE_NMOS = stacks.Stack((stacks.StackDevice("nmos_rvt", 2e-8, 1, "vdd", "vss", "vss", "vss"),))
 

@@ -68,8 +68,6 @@ def test_internal_levels_are_strong_and_weak_levels_are_not():
     assert held.internal_levels() == {"n1": 0}
 
 
-# ---- the kit's cells ---------------------------------------------------------------------------------
-
 NETLIST = Path(os.environ["PDK_ROOT"]) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 
 

@@ -1,5 +1,4 @@
-"""Look-up tables of log10 ID over (VG, T): interpolation off the grid and in the last interval of
-each axis, refusal outside the table, and tables built from a sweep."""
+"""Look-up tables of log10 ID over (VG, T)."""
 
 import numpy as np
 import pytest

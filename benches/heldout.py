@@ -1,0 +1,57 @@
+"""Bench heldout: every state of every written cell at each point of the held-out hypercube, predicted
+from the stack fits as the libraries are written, against a direct ngspice run of the whole cell read
+afresh from the kit's netlist under $PDK_ROOT.
+
+Each point sets its own temperature, VDD and the configuration's model card, so no corner bears on
+it. `state_error_ratio` is the worst |predicted - direct| over max(5% of direct, 1 pW).
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fathom_leak import build, heldout, leftout  # noqa: E402
+
+
+def main() -> int:
+    project = build.Project(ROOT / "config" / "asap7.toml", ROOT / "build")
+    entries = leftout.read(ROOT / "signoff" / "left-out")
+    problems = leftout.check_pending(entries, (ROOT / "signoff" / "pending").read_text())
+    problems += heldout.library_check(project, entries)
+    work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "bench" / "heldout"
+    work.mkdir(parents=True, exist_ok=True)
+
+    rows, listed = heldout.compare(project, work.resolve(), entries)
+    heldout.write_table(rows, work / "heldout_states.csv")
+    heldout.write_table(rows, ROOT / "build" / "heldout" / "heldout_states.csv")
+    fresh = {cell: heldout.worst(cell_rows).ratio for cell, cell_rows in listed.items()}
+    problems += leftout.check_fresh(entries, fresh, "*")
+
+    worst = heldout.worst(rows)
+    points = sorted({(row.flavour, row.temp_c, row.vdd_v) for row in rows})
+    print(f"{len(rows)} entries of {len({(row.cell) for row in rows})} cells at {len(points)} held-out points")
+    for row in sorted(rows, key=lambda row: -row.ratio)[:5]:
+        print(f"  {row.describe()}")
+    for cell, ratio in sorted(fresh.items()):
+        print(f"  left out at every corner: {cell}, fresh worst ratio {ratio:.4f} ({heldout.worst(listed[cell]).describe()})")
+    print(f"worst entry: {worst.describe()}")
+    print(f"state_entries = {len(rows)}")
+    print(f"state_median_ratio = {heldout.median_ratio(rows):.6f}")
+    print(f"state_worst_error_pct = {abs(worst.error_pct):.4f}")
+    print(f"state_error_ratio = {worst.ratio:.6f}")
+    for problem in problems:
+        print(f"left-out list: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # every failure is a failed bench, never a figure
+        print(f"bench heldout failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -11,13 +11,21 @@ written library comes from the project's own ngspice runs of the kit's models an
     make          # build the libraries of config/asap7.toml under build/lib/
     make test     # the tests
 
+Each of them first creates the project's venv (.venv) from pyproject.toml when it is missing or
+older than pyproject.toml, so a fresh clone needs nothing else. The Python packages are pinned to
+the versions that made the committed figures (numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1,
+matplotlib 3.11.2, pytest 9.2.0), because the fits depend on them. build/characterised.json and
+each library's comment record the commit, the ngspice version and these versions.
+
 `make` reads the kit as installed ($PDK_ROOT/asap7: models, OSDI BSIM-CMG, cell netlists;
 $FLOW_HOME/platforms/asap7: the NLDM header for units and nominal VDD, the LEF for areas, the
 Verilog models), splits each cell into the stacks of each input state, runs each stack alone in
 ngspice at the fit's training points, fits log10 of its power over (1000/T, VDD), and writes each
 state's leakage as the sum of its stacks' fits at every grid point. Pin capacitances are charge
 over swing from ngspice transients. Runs are cached by the hash of the deck and every file it
-includes, so a second `make` with nothing changed runs no ngspice.
+includes, so a second `make` with nothing changed runs no ngspice. While it runs, each stage (the
+stacks, the fits and the pin capacitances of each flavour, then the libraries) prints on stderr how
+many of its points are done of the total and its elapsed time, one line at each tenth.
 
 ## What comes out
 
@@ -43,20 +51,29 @@ committed Liberty sample).
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (kind models, kit asap7):
+The project needs the machine's `signoff` command (kind models, kit asap7). After `make`:
 
     signoff run signoff/fathom-leak.toml
 
 Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, the one list of figures not yet met and parts not yet built; no
-release while it holds a row. The project's benches give signoff these rows:
-`leakage.state_error_ratio` (at each tt corner, every written leakage entry against a direct ngspice
-run of the whole cell, read afresh from the kit's netlist; worst |error| over max(5% of direct,
-1 pW), at most 1), `leakage.state_gaps` (states written other than once, 0), `kit.median_error_pct`
-(at tt 25 C 0.7 V, the worst flavour's median |error| against the kit's tables, at most 40%) and
-`predictor.example_ioff_error_pct` (the paper's worked example through extraction and the
-predictor, at most 1%). `.ci/run` is CI's only entry: it installs, runs `make test`,
-builds the libraries afresh, runs signoff and prints `signoff/pending`.
+stands in `signoff/pending`, the one list of figures not yet met and parts not yet built. No
+release is made while it holds a row. signoff/fathom-leak.limits.toml is the locked specification
+(kind, kit, corners, cells and the accuracy rows), and signoff/fathom-leak.toml adds the libraries
+of each corner, the benches, the adder's basis cells and the planted faults. The benches run the
+project's own interpreter, .venv/bin/python. They give signoff these rows:
+
+| row | what the bench compares | bound |
+|---|---|---|
+| `leakage.state_error_ratio` | at each tt corner, every written leakage entry against a direct ngspice run of the whole cell, read afresh from the kit's netlist: worst \|error\| over max(5% of direct, 1 pW) | at most 1 |
+| `leakage.state_gaps` | states a cell writes other than exactly once | 0 |
+| `kit.median_error_pct` | at tt 25 C 0.7 V, the worst flavour's median \|error\| against the kit's tables | at most 40% |
+| `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
+
+`.ci/run` is CI's only entry: it runs `make test` and `make` (which create the venv), builds the
+libraries afresh, runs signoff and prints `signoff/pending`.
+
+The design review of the plan and the project's own review cases stand in one table,
+doc/design_review.rst, each finding with the test or run that covers it.
 
 ## How leakage is measured
 
