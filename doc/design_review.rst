@@ -66,7 +66,9 @@ medium where it stops a run or fails a gate on good data.
      - high
      - The held-out bench runs with no_corners, includes the tt card itself and sets each
        point's temperature and VDD. The per-corner bench keeps the header.
-     - Not built yet: the held-out bench, listed in signoff/pending.
+     - ``signoff run``: the heldout row (``heldout.state_error_ratio``);
+       ``tests/test_heldout.py::test_a_held_out_point_that_was_seen_fails_naming_it`` and
+       ``::test_the_configured_hypercube_is_unseen``.
    * - L4
      - A transient-op fallback "finished successfully" with a node at 1e9 V and exit 0, and the
        point was parsed and cached.
@@ -156,7 +158,11 @@ medium where it stops a run or fails a gate on good data.
      - high
      - Every accuracy bench evaluates the listed items from their fits against direct runs in
        the same run, prints that fresh error, and fails when a listed item now meets its bound.
-     - Not built yet: the left-out list (unseen points).
+     - ``tests/test_leftout.py``: ``::test_a_listed_cell_not_written_that_still_misses_passes``,
+       ``::test_a_listed_cell_that_now_meets_its_bound_fails``,
+       ``::test_a_listed_cell_with_no_fresh_figure_fails``, ``::test_a_garbled_or_empty_reason_line_fails``;
+       the leakage bench judges items listed at its corner, the heldout bench items listed at
+       every corner.
    * - R1
      - The adder's IDDQ gate compares total power, not the VDD-pin current. NAND3xp33 R at
        -40 C, 0.70 V, every input high: the input drivers deliver 74% of the power and the VDD
@@ -171,8 +177,11 @@ medium where it stops a run or fails a gate on good data.
      - medium
      - One committed list of the cells and corners left out, matched by name to the pending
        rows, and every accuracy bench gates exactly what is written and prints the listed
-       items' errors. No cell or corner misses its bound yet, so nothing is left out.
-     - Not built yet: the left-out list, listed in signoff/pending.
+       items' errors. signoff/left-out holds that list; the library writer skips what it names.
+     - ``tests/test_leftout.py``: ``::test_an_absent_cell_that_is_not_listed_fails``,
+       ``::test_a_listed_cell_that_is_written_fails``, ``::test_each_listed_item_needs_its_pending_row``,
+       ``::test_the_writer_writes_nothing_the_list_names``; the leakage, heldout and kit benches of
+       ``signoff run`` check the built libraries against the list.
    * - R3
      - The 0.1% current-balance check is finer than ngspice resolves. The node between the two
        off PMOS of NOR2xp33 R (A=B=1, -40 C, 0.70 V) closes only to 51% of its largest current,
@@ -222,3 +231,14 @@ Each of these is now in the code with its measured case.
   (``tests/test_cells.py::test_fax1_all_inputs_high_converges_at_every_corner``). signoff's own
   runs of FAx1 R at -40 C still find no operating point, so those items stand in
   signoff/pending as tool rows, with the project's checks that stand in for them.
+- The current balance does not pin a cold answer down. At -40 C every state of FAx1, NOR2xp33
+  and AOI22xp5 in R, L and SL was solved under every solver setting, and 12 of the 252 points
+  had accepted solutions more than 1% and 0.05 pW apart: NOR2xp33 R with A=B=1 at 0.63 V gave
+  0.27 to 0.34 pW. Their floating nets sit just below VDD, and with the ground at vss a node
+  there is stored too coarsely for the femtoampere currents through it. A direct run now prefers
+  a solution whose floating nets, stored against the ground of its solve, leave the power
+  uncertain by at most 1% or 0.05 pW (``measure.check_resolved``), and keeps the first checked
+  solution only where no setting gives one. After the change every one of the 252 points lies
+  within the limit (``make heldout-report``, reports/heldout.md);
+  ``tests/test_measure.py::test_a_node_near_the_ground_of_its_solve_is_stored_finer`` and
+  ``tests/test_spice.py::test_a_point_no_setting_pins_down_keeps_its_first_checked_solution``.

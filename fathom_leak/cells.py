@@ -340,8 +340,13 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
 
     def check(deck, point, folder):
         solution_check(circuits, vdds, reltols)(deck, point, folder)
+        vdd_v = vdds[deck.name][point.index][1]
         try:
             measure.check_second_measure(circuits[deck.name], point.values)
+            measure.check_resolved(circuits[deck.name], point.values,
+                                   vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0)
+        except measure.Unresolved as error:
+            raise spice.Unresolved(str(error)) from None
         except measure.MeasureError as error:
             raise spice.SpiceError(str(error)) from None
 

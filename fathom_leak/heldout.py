@@ -191,6 +191,7 @@ class Spread:
     vdd_v: float
     deck: str
     accepted: list        # [(attempt, device power in W)]
+    resolved: bool = True # False: no setting pinned the power down, and these passed the checks
 
     @property
     def low_w(self) -> float:
@@ -214,23 +215,30 @@ class Spread:
                 f"({100 * self.spread_share:.3f}%)")
 
 
-def accepted_solutions(point, deck, circuit, vdd_v: float, reltols: list, adjust) -> list:
-    """[(attempt, device power in W)] of every attempt of a point that passes the solution checks
-    and the second measure, as the runner would judge each one."""
+def accepted_solutions(point, deck, circuit, vdd_v: float, reltols: list, adjust) -> tuple:
+    """([(attempt, device power in W)], resolved): the attempts of a point that the direct runs
+    would accept. Those that pass the solution checks and the second measure, and of them only those
+    that pin the power down (measure.check_resolved) where any does; resolved says which it was."""
     from . import measure
-    found = []
+    checked, pinned = [], []
     for number, (values, stepped, fault) in enumerate(point.candidates):
         if fault:
             continue
         values = adjust(deck, point.index, number, values)
         setting = reltols[number]
+        datum_v = vdd_v if setting["reference"] == "vdd" else 0.0
         try:
-            measure.check_solution(circuit, values, vdd_v, setting["reltol"], vdd_v if setting["reference"] == "vdd" else 0.0)
+            measure.check_solution(circuit, values, vdd_v, setting["reltol"], datum_v)
             measure.check_second_measure(circuit, values)
         except measure.MeasureError:
             continue
-        found.append((number, measure.device_power_w(circuit, values)))
-    return found
+        checked.append((number, measure.device_power_w(circuit, values)))
+        try:
+            measure.check_resolved(circuit, values, datum_v)
+            pinned.append(checked[-1])
+        except measure.Unresolved:
+            pass
+    return (pinned, True) if pinned else (checked, False)
 
 
 def cold_spread(project, work: Path, bases=COLD_CELLS) -> list:
@@ -263,11 +271,11 @@ def cold_spread(project, work: Path, bases=COLD_CELLS) -> list:
         results = runner.run_all(decks, progress=Progress(f"cold states {flavour}", len(decks) * len(corners)))
         for deck, (cell, state), points in zip(decks, labels, results):
             for point, (temp_c, vdd_v) in zip(points, corners):
-                accepted = accepted_solutions(point, deck, circuits[deck.name], vdd_v, project.reltols, adjust)
+                accepted, resolved = accepted_solutions(point, deck, circuits[deck.name], vdd_v, project.reltols, adjust)
                 if not accepted:
                     raise HeldoutError(f"{deck.name}: point {point.index} ({temp_c:g} C, {vdd_v:g} V): no setting "
                                        "gives a solution that passes the checks")
-                spreads.append(Spread(cell, flavour, state, temp_c, vdd_v, deck.name, accepted))
+                spreads.append(Spread(cell, flavour, state, temp_c, vdd_v, deck.name, accepted, resolved))
     return spreads
 
 

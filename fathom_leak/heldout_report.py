@@ -56,8 +56,10 @@ def markdown(rows: list, spreads: list, flavours: list, commit: str, plot: str) 
         lines.append("")
     lines += ["## The cold ground truth", "",
               "At the grid's coldest points, every state of " + ", ".join(heldout.COLD_CELLS) + " in every flavour is solved",
-              "under every solver setting of config/asap7.toml, and every solution that passes the solution checks and the",
-              "second measure is kept. The spread is (highest - lowest) / lowest of those accepted values. Two accepted",
+              "under every solver setting of config/asap7.toml. A solution is accepted as the direct runs accept one: it",
+              "passes the solution checks and the second measure, and of those only the solutions whose floating nets pin",
+              "the power down to 1% or 0.05 pW (a net stored near the ground of its solve rounds finer) count, wherever",
+              "any setting gives one. The spread is (highest - lowest) / lowest of the accepted values. Two accepted",
               f"values of one point may differ by at most {100 * heldout.SPREAD_SHARE:g}% or {heldout.SPREAD_FLOOR_W * 1e12:g} pW,",
               "whichever is larger; beyond that the checks would not pin the answer down, and the command fails.", "",
               "| cell | flavour | points | accepted solutions per point | worst spread (%) | worst spread (pW) | where |",
@@ -68,9 +70,18 @@ def markdown(rows: list, spreads: list, flavours: list, commit: str, plot: str) 
         counts = sorted(len(spread.accepted) for spread in mine)
         lines.append(f"| {key[0]} | {key[1]} | {len(mine)} | {counts[0]} to {counts[-1]} | {100 * widest.spread_share:.3f} | "
                      f"{(widest.high_w - widest.low_w) * 1e12:.4f} | `{widest.state}` at {widest.temp_c:g} C, {widest.vdd_v:g} V |")
+    example = [spread for spread in spreads if spread.cell.startswith("FAx1") and spread.flavour == "L"
+               and spread.state == "A & B & CI" and abs(spread.vdd_v - 0.7) < 1e-9]
+    lines += ["", "FAx1 L with A=B=CI=1 at -40 C, 0.70 V, the case where a run with the ground at vss and ngspice's "
+              "default gmin gave 35.6 pW: " + (example[0].describe() if example else "not among the points") + "."]
     beyond = heldout.spread_problems(spreads)
     lines += ["", f"Points beyond the limit: {len(beyond)} of {len(spreads)}.", ""]
     lines += [f"- {problem}" for problem in beyond]
+    open_points = [spread for spread in spreads if not spread.resolved]
+    lines += ["", f"Points where no setting pins the power down by the rounding estimate: {len(open_points)} of "
+              f"{len(spreads)}. Their floating nets sit near both rails, so no ground stores all of them finely; "
+              "the direct runs keep the first solution that passes the checks, and the accepted solutions of each are:", ""]
+    lines += [f"- {spread.describe()}" for spread in open_points]
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -31,6 +31,11 @@ RAIL_SHARE = 0.10          # a fixed node lies within 10% of VDD of its rail
 # VDD with 51 nA circulating. A transient-op leftover (30-45% out) is rejected by its log in any
 # case.
 KCL_SHARE = 1e-3
+# What a point's floating nets may leave uncertain in its power. Measured at -40 C on NOR2xp33 R
+# with A=B=1 (both PMOS off): fifteen solutions that passed the current balance with the ground at
+# vss or at vdd gave 0.27 to 0.34 pW, those with the ground at vdd 0.289 to 0.293 pW.
+RESOLVED_SHARE = 0.01
+RESOLVED_FLOOR_W = 0.05e-12
 SPICE_VNTOL_V = 1e-6       # ngspice's default, which the decks keep
 SECOND_MEASURE_SHARE = 0.01  # device sum against all sources, at a point above 1 nA
 SECOND_MEASURE_MIN_A = 1e-9
@@ -38,6 +43,10 @@ SECOND_MEASURE_MIN_A = 1e-9
 
 class MeasureError(Exception):
     """A point that fails a solution check, or a value that can't be used."""
+
+
+class Unresolved(MeasureError):
+    """A solution that passes every check but whose floating nets don't pin its power down."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -107,13 +116,12 @@ def vdd_pin_current_a(circuit: Circuit, values: dict) -> float:
     return sum(current_a(values, t) for t in circuit.terminals if t.net == circuit.vdd_net)
 
 
-def balance_floor_a(currents: list, vdd_v: float) -> float:
+def balance_floor_a(currents: list, volts: float) -> float:
     """The least current imbalance the solver can resolve at a node. Each source or drain current
-    passes a 1 mOhm internal resistance, and ngspice solves that resistance's current to the rounding
-    of voltages of the circuit's size (VDD), so each is known only to 2 ulp(VDD) / R: 0.22 pA at
-    0.7 V. currents: (terminal current name, amperes) at the node."""
+    passes a 1 mOhm internal resistance, whose current is known only to 2 ulp(V) / R for voltages
+    of size V: 0.22 pA at 0.7 V. currents: (terminal current name, amperes) at the node."""
     ends = sum(1 for kind, _ in currents if kind in ("ideff", "iseff"))
-    return ends * 2 * math.ulp(vdd_v) / R_INTERNAL_OHM
+    return ends * 2 * math.ulp(abs(volts)) / R_INTERNAL_OHM
 
 
 def settle_floor_a(conductances_s: list, volts: float, reltol: float) -> float:
@@ -140,9 +148,7 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float, 
                 raise MeasureError(f"fixed node {t.node} (net {net}) is at {voltage_v(values, t.node):.6g} V, "
                                    f"more than {RAIL_SHARE:.0%} of VDD from its rail {rail_v:.6g} V")
     for net in circuit.floating:
-        touching = [t for t in circuit.terminals if t.net == net]
-        if not touching:
-            raise MeasureError(f"floating net {net} touches no device terminal")
+        touching = _touching(circuit, net)
         currents = [current_a(values, t) for t in touching]
         residual = abs(sum(currents))
         node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
@@ -153,6 +159,64 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float, 
         if residual > limit:
             raise MeasureError(f"floating net {net}: device currents sum to {residual:.4g} A, "
                                f"over the limit {limit:.4g} A (their sizes sum to {sum(map(abs, currents)):.4g} A)")
+
+
+def _touching(circuit: Circuit, net: str) -> list:
+    touching = [t for t in circuit.terminals if t.net == net]
+    if not touching:
+        raise MeasureError(f"floating net {net} touches no device terminal")
+    return touching
+
+
+def unresolved_w(circuit: Circuit, values: dict, datum_v: float) -> float:
+    """How far the rounding of the floating nets leaves the power uncertain. Each net's balance is
+    known to its rounding floor at the voltage ngspice stored it, against the ground of the solve,
+    and an imbalance moves the power by the net's lever (lever_v). A net near the solve's ground is
+    stored finer: at -40 C the floating node of NOR2xp33 R with A=B=1 sits 25 mV below VDD, and its
+    solutions with the ground at vdd agreed within 0.004 pW where those with the ground at vss spread
+    over 0.07 pW of 0.29 pW."""
+    total_w = 0.0
+    for net in circuit.floating:
+        touching = _touching(circuit, net)
+        node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
+        floor_a = balance_floor_a([(t.current, current_a(values, t)) for t in touching], node_v)
+        total_w += floor_a * lever_v(circuit, values, net)
+    return total_w
+
+
+def lever_v(circuit: Circuit, values: dict, net: str) -> float:
+    """How much power an imbalance of one ampere at a floating net moves. The imbalance moves the
+    node by imbalance / (sum of g), and each channel at the node carries g times that across its own
+    voltage, so the power moves by the imbalance times the mean voltage across the channels at the
+    node, weighted by their conductance g = gm + gds. Where they conduct nothing, the largest voltage."""
+    ends = {}
+    for t in circuit.terminals:
+        if t.current in ("ideff", "iseff"):
+            ends.setdefault(t.device, {})[t.current] = t
+    weighted, total_s, largest_v = 0.0, 0.0, 0.0
+    for device, found in ends.items():
+        for kind, other in (("ideff", "iseff"), ("iseff", "ideff")):
+            if kind in found and other in found and found[kind].net == net and found[other].net != net:
+                across_v = abs(voltage_v(values, found[other].node) - voltage_v(values, found[kind].node))
+                conductance_s = _conductance_s(values, device)
+                weighted += conductance_s * across_v
+                total_s += conductance_s
+                largest_v = max(largest_v, across_v)
+    return weighted / total_s if total_s > 0 else largest_v
+
+
+def check_resolved(circuit: Circuit, values: dict, datum_v: float) -> float:
+    """A checked solution pins its power down when its floating nets leave it uncertain by at most
+    1% or 0.05 pW (unresolved_w). Returns the uncertainty; raises Unresolved when it is larger, so
+    that the runner tries the next solver setting, and keeps this solution only if none does better."""
+    power_w = device_power_w(circuit, values)
+    uncertain_w = unresolved_w(circuit, values, datum_v)
+    allowed_w = max(RESOLVED_SHARE * abs(power_w), RESOLVED_FLOOR_W)
+    if uncertain_w > allowed_w:
+        raise Unresolved(f"the floating nets' rounding leaves the power uncertain by {uncertain_w:.4g} W, "
+                         f"over {allowed_w:.4g} W ({RESOLVED_SHARE:.0%} of {power_w:.4g} W or "
+                         f"{RESOLVED_FLOOR_W * 1e12:g} pW)")
+    return uncertain_w
 
 
 def second_measure_share(circuit: Circuit, values: dict, leave_out: tuple = ()) -> float:

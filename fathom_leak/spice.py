@@ -37,7 +37,15 @@ _VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class SpiceError(Exception):
-    """A run or a point that gives no usable value; the message names the deck's path."""
+    """A run or a point that gives no usable value; the message names the deck's path. fallback:
+    the first solution of the point that passed every check but was Unresolved, if any."""
+
+    fallback = None
+
+
+class Unresolved(SpiceError):
+    """A point's solution that passes every check but does not pin its value down: the runner goes
+    on to the next solver setting, and keeps the first such solution only if no setting does better."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -188,7 +196,7 @@ class Runner:
         solver setting), and so on until every point has passed or no setting is left. All the
         runs are cached only once every point has passed."""
         points, where, store = self._raw(deck, version)
-        stores, history = [store], {}
+        stores, history, fallbacks = [store], {}, {}
         current, pending = deck, list(range(len(points)))
         local = {place: place for place in pending}      # each point's number within the current deck
         while True:
@@ -199,10 +207,18 @@ class Runner:
                 except SpiceError as error:
                     failed.append((place, error))
                     history.setdefault(place, []).append(str(error))
+                    if error.fallback is not None:
+                        fallbacks.setdefault(place, error.fallback)
             if not failed:
                 break
             if current.retry is None:
-                raise SpiceError(" | then ".join(history[failed[0][0]]))
+                # a point that no setting pins down keeps its first checked solution
+                unsolved = [place for place, _ in failed if place not in fallbacks]
+                if unsolved:
+                    raise SpiceError(" | then ".join(history[unsolved[0]]))
+                for place, _ in failed:
+                    points[place] = dataclasses.replace(fallbacks[place], index=points[place].index)
+                break
             # The retry takes the points' numbers in the current deck; the check knows them by their
             # place in the first.
             current = current.retry([local[place] for place, _ in failed])
@@ -245,8 +261,9 @@ class Runner:
 
 def choose(point: Point, deck: Deck, folder: Path, check, adjust=None) -> None:
     """Keep the first clean attempt of a point that passes the caller's check(deck, point, folder);
-    none passing is an error naming the deck and every attempt's reason."""
-    reasons = []
+    none passing is an error naming the deck and every attempt's reason, carrying the first
+    Unresolved solution as its fallback."""
+    reasons, fallback = [], None
     for number, (values, stepped, fault) in enumerate(point.candidates):
         number += deck.first_attempt
         if fault:
@@ -259,9 +276,14 @@ def choose(point: Point, deck: Deck, folder: Path, check, adjust=None) -> None:
             if check:
                 check(deck, point, folder)
             return
+        except Unresolved as error:
+            reasons.append(f"attempt {number}: {error}")
+            fallback = fallback or dataclasses.replace(point, values=values, stepped=stepped, attempt=number)
         except SpiceError as error:
             reasons.append(f"attempt {number}{' (reached by stepping)' if stepped else ''}: {error}")
-    raise SpiceError(f"{folder / 'deck.sp'}: point {point.index}: no attempt gives a usable solution: " + "; ".join(reasons))
+    error = SpiceError(f"{folder / 'deck.sp'}: point {point.index}: no attempt gives a usable solution: " + "; ".join(reasons))
+    error.fallback = fallback
+    raise error
 
 
 def ngspice_version() -> str:

@@ -267,3 +267,59 @@ def test_second_measure_needs_power_above_zero():
     values["v(vdd)"] = 0.0  # a supply left at 0 V: the devices dissipate nothing
     with pytest.raises(MeasureError, match="not above zero"):
         measure.check_second_measure(ONE, values)
+
+
+def _lever_values(volts, g_low_s, g_high_s, through=1e-14):
+    """x between m0 (to vss) and m1 (from vdd), balanced; m0's gm + gds is g_low_s, m1's g_high_s."""
+    values = _floating_values(volts, through, 0.0)
+    values.update({"@m0[gm]": g_low_s / 2, "@m0[gds]": g_low_s / 2, "@m1[gm]": g_high_s / 2, "@m1[gds]": g_high_s / 2})
+    return values
+
+
+def test_lever_against_a_hand_calculation():
+    # m0 carries 0.6 V, m1 0.1 V: (2 pS * 0.6 V + 6 pS * 0.1 V) / 8 pS = 0.225 V
+    assert measure.lever_v(_floating(), _lever_values(0.6, 2e-12, 6e-12), "x") == pytest.approx(0.225, rel=1e-12)
+    # the larger conductance weighs more, in either order
+    assert measure.lever_v(_floating(), _lever_values(0.6, 6e-12, 2e-12), "x") == pytest.approx(0.475, rel=1e-12)
+    # no conductance: the largest voltage across a channel at the node
+    assert measure.lever_v(_floating(), _lever_values(0.6, 0.0, 0.0), "x") == pytest.approx(0.6, rel=1e-12)
+
+
+def test_a_node_near_the_ground_of_its_solve_is_stored_finer():
+    values = _lever_values(0.675, 2e-12, 2e-12)
+    at_vss = measure.unresolved_w(_floating(), values, 0.0)
+    at_vdd = measure.unresolved_w(_floating(), values, VDD)
+    lever = measure.lever_v(_floating(), values, "x")
+    assert at_vss == pytest.approx(2 * 2 * math.ulp(0.675) / 1e-3 * lever, rel=1e-12)
+    assert at_vdd == pytest.approx(2 * 2 * math.ulp(0.025) / 1e-3 * lever, rel=1e-12)
+    assert at_vdd < at_vss / 16
+
+
+def _pinned_case(allowed_w, share, through):
+    """Values at x = 0.6 V, ground at vss, whose uncertainty is `share` of allowed_w."""
+    floor_a = 2 * 2 * math.ulp(0.6) / 1e-3
+    lever_v = share * allowed_w / floor_a
+    # (g0 * 0.6 + g1 * 0.1) / (g0 + g1) = lever_v
+    g_high_s = 1e-12
+    g_low_s = g_high_s * (lever_v - 0.1) / (0.6 - lever_v)
+    return _lever_values(0.6, g_low_s, g_high_s, through)
+
+
+@pytest.mark.parametrize("through, bound", [(1e-14, "floor"), (3e-11, "share")])
+def test_uncertainty_just_inside_passes_and_just_past_is_unresolved(through, bound):
+    power_w = measure.device_power_w(_floating(), _pinned_case(1.0, 0.5, through))
+    allowed_w = max(measure.RESOLVED_SHARE * power_w, measure.RESOLVED_FLOOR_W)
+    assert (allowed_w == measure.RESOLVED_FLOOR_W) == (bound == "floor")
+    inside = _pinned_case(allowed_w, 0.999, through)
+    assert measure.check_resolved(_floating(), inside, 0.0) == pytest.approx(0.999 * allowed_w, rel=1e-9)
+    with pytest.raises(measure.Unresolved, match="uncertain by"):
+        measure.check_resolved(_floating(), _pinned_case(allowed_w, 1.001, through), 0.0)
+    # an unresolved solution is still a MeasureError to any caller that does not tell them apart
+    assert issubclass(measure.Unresolved, MeasureError)
+
+
+def test_uncertainty_of_a_net_without_a_value_fails():
+    values = _lever_values(0.6, 2e-12, 2e-12)
+    del values["@m1[gm]"]
+    with pytest.raises(MeasureError, match=r"@m1\[gm\]"):
+        measure.unresolved_w(_floating(), values, 0.0)

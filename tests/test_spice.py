@@ -358,3 +358,55 @@ def test_a_point_solved_at_a_later_setting_keeps_its_number_and_its_cache(kit, t
     again = runner.run(_deck(kit, points=((25.0, 0.7), (125.0, 0.77))), refuse_the_first)
     assert len(calls) == 2
     assert [(point.attempt, point.values) for point in again] == [(point.attempt, point.values) for point in first]
+
+
+def _unresolved_below(least):
+    def check(deck, point, folder):
+        if point.values["x"] < least:
+            raise spice.Unresolved(f"x = {point.values['x']} leaves the value open")
+    return check
+
+
+def test_choose_carries_the_first_unresolved_solution_as_its_fallback():
+    point = spice.Point(4, {}, candidates=_candidates())
+    with pytest.raises(spice.SpiceError, match="leaves the value open") as raised:
+        spice.choose(point, spice.Deck("d", ""), Path("run"), _unresolved_below(5))
+    assert (raised.value.fallback.attempt, raised.value.fallback.values) == (1, {"x": 2.0})
+
+
+def test_choose_takes_a_resolved_solution_after_an_unresolved_one():
+    point = spice.Point(4, {}, candidates=_candidates())
+    spice.choose(point, spice.Deck("d", ""), Path("run"), _unresolved_below(2.5))
+    assert (point.attempt, point.values) == (2, {"x": 3.0})
+
+
+def test_a_failed_attempt_gives_no_fallback():
+    point = spice.Point(4, {}, candidates=_candidates())
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.choose(point, spice.Deck("d", ""), Path("run"), _refuse_below(5))
+    assert raised.value.fallback is None
+
+
+def test_a_point_no_setting_pins_down_keeps_its_first_checked_solution(kit, tmp_path):
+    """Every setting is tried; the first solution that passed the checks is kept, not the last."""
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+    seen = []
+
+    def never_pinned(deck, point, folder):
+        seen.append(point.attempt)
+        raise spice.Unresolved("open")
+
+    [point] = runner.run(_deck(kit), never_pinned)
+    assert seen == list(range(len(CONFIG["spice"]["attempts"])))
+    assert point.attempt == 0 and point.index == 0
+
+
+def test_a_point_pinned_down_at_a_later_setting_takes_that_one(kit, tmp_path):
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+
+    def pinned_from_the_third(deck, point, folder):
+        if point.attempt < 2:
+            raise spice.Unresolved("open")
+
+    [point] = runner.run(_deck(kit), pinned_from_the_third)
+    assert point.attempt == 2

@@ -40,14 +40,33 @@ many of its points are done of the total and its elapsed time, one line at each 
 - `reports/`: short committed reports, each naming the run that made its figures.
 
 Cells of this release, each in R, L and SL: NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5, FAx1,
-and INVx1, NAND2xp5 and NOR2xp33 (the adder's basis). The ff and ss corners, the held-out bench and
-the adder stand in `signoff/pending`.
+and INVx1, NAND2xp5 and NOR2xp33 (the adder's basis). The ff and ss corners and the adder stand in
+`signoff/pending`.
 
-Other commands: `make report` (reports/devices.md: the paper's method on the devices: VT, S,
-Ioff, DIBL, dVT/dT, the predictor and the device regression), `make kit-report` (reports/kit.md:
-the libraries against the kit's own tables, read as a reference only), `make cells-report`
-(reports/cells.md: each cell's extreme states with their stacks and IDDQ), `make sample` (the
-committed Liberty sample).
+Other commands:
+
+| command | what it writes |
+|---|---|
+| `make report` | reports/devices.md: the paper's method on the devices (VT, S, Ioff, DIBL, dVT/dT), the predictor and the device regression |
+| `make kit-report` | reports/kit.md: the libraries against the kit's own tables, read as a reference only |
+| `make cells-report` | reports/cells.md: each cell's extreme states with their stacks and IDDQ |
+| `make heldout-report` | reports/heldout.md: the held-out errors per flavour, and the spread of the cold solutions that pass the checks |
+| `make sample` | the committed Liberty sample |
+| `make bench-runner` | nothing: prints the runner's points per second against a bare ngspice loop and one process per point |
+
+## Cells left out
+
+signoff/left-out lists the cells that are left out of the written libraries for missing their
+accuracy bound, one a line as CELL/CORNER with the measured error and the command that measured
+it. CORNER is a corner's name, or `*` for a cell whose fits miss between the corners. `make`
+writes nothing the list names. Each item has its row in signoff/pending,
+`fathom-leak:liberty:CELL/CORNER/present`. Every accuracy bench judges exactly what is written,
+fails when a configured cell is absent and not listed or listed and written as well, and
+evaluates each listed item from its fits against direct runs as if it were written. It prints that
+fresh error and fails when the item now meets its bound, so that the item is restored. The state
+bench decides items listed at its corner and the held-out bench items listed at `*`. The kit
+bench prints the listed items' errors against the kit's tables but decides none, since its bound
+is a median over a flavour. The list holds no item in this release.
 
 ## Sign-off
 
@@ -68,6 +87,7 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | `leakage.state_gaps` | states a cell writes other than exactly once | 0 |
 | `kit.median_error_pct` | at tt 25 C 0.7 V, the worst flavour's median \|error\| against the kit's tables | at most 40% |
 | `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
+| `heldout.state_error_ratio` | every state and `cell_leakage_power` of every written cell at the 96 points of the held-out hypercube (32 per flavour, between the grid's points, none a training point), predicted from the stack fits as the libraries are, against a direct run of the kit's netlist | at most 1 |
 
 `.ci/run` is CI's only entry: it runs `make test` and `make` (which create the venv), builds the
 libraries afresh, runs signoff and prints `signoff/pending`.
@@ -85,6 +105,15 @@ used only if its log shows no transient op and no error, every node that logic h
 within 10% of VDD of it, and every floating node closes its current balance (see
 fathom_leak/measure.py for the limit and why). A failed point is an error naming its deck; it is
 never cached and never given a default.
+
+Each point is solved under a list of solver settings in order ([spice] attempts in
+config/asap7.toml), and the first solution that passes is kept. Some settings put the ground at
+the vdd rail: a node is stored finer the nearer it lies to the ground of its solve, and at -40 C
+the rounding of a node near the other rail can move a cell's power by more than 1%. So a direct
+run of a whole cell, which judges the libraries, also asks that its floating nets pin the power
+down to 1% or 0.05 pW, and goes on to the next setting until one does. Where no setting does
+(a state whose floating nets sit near both rails), it keeps the first solution that passed the
+checks. `make heldout-report` shows the spread of all accepted solutions at -40 C.
 
 ## Limits
 
