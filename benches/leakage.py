@@ -3,8 +3,9 @@ ngspice run of the whole cell, read afresh from the kit's netlist under $PDK_ROO
 build/).
 
 No whole-cell state is ever fitted; the libraries come from the stack fits alone.
-`state_error_ratio` is the worst |predicted - direct| over max(5% of direct, 1 pW), and
-`state_gaps` counts the states a cell writes other than exactly once.
+`state_error_ratio` is the worst |predicted - direct| over max(5% of direct, 1 pW) over the
+leakage_power entries, `current_error_ratio` the same over the leakage_current entries with the
+floor 1 pW / VDD, and `state_gaps` counts the states a cell writes other than exactly once.
 """
 
 from __future__ import annotations
@@ -24,10 +25,13 @@ def main() -> int:
     corner = validate.corner_from_environment()
     libraries = validate.libraries_for(ROOT / "build" / "lib", corner)
     work = validate.work_folder(ROOT, corner)
-    gaps = []
-    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps)
+    gaps, currents = [], []
+    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps, current_rows=currents)
     worst = max(rows, key=lambda row: row.ratio)
     validate.write_table(rows, work / "leakage_states.csv")
+    if not currents:
+        raise validate.ValidateError("no leakage_current entry was compared")
+    worst_current = max(currents, key=lambda row: row.ratio)
     print(f"corner {corner.name}: {len(rows)} entries in {len(libraries)} libraries, from {corner.header}")
     for row in sorted(rows, key=lambda row: -row.ratio)[:5]:
         print(f"  {row.describe()}")
@@ -39,6 +43,12 @@ def main() -> int:
     print(f"state_worst_error_pct = {worst.error_pct:.4f}")
     print(f"state_worst_error_pw = {worst.error_pw:.4f}")
     print(f"state_error_ratio = {worst.ratio:.6f}")
+    for row in sorted(currents, key=lambda row: -row.ratio)[:5]:
+        print(f"  {row.describe()}")
+    print(f"worst current entry: {worst_current.describe()}")
+    print(f"current_entries = {len(currents)}")
+    print(f"current_worst_error_pa = {abs(worst_current.predicted_a - worst_current.direct_a) * 1e12:.4f}")
+    print(f"current_error_ratio = {worst_current.ratio:.6f}")
     problems, fresh = validate.left_out_problems(ROOT, corner, libraries, work)
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at {corner.name}: {cell}, fresh worst ratio {ratio:.4f}")

@@ -123,15 +123,22 @@ medium where it stops a run or fails a gate on good data.
      - Stack currents are fitted, stack power is VDD times the currents entering at nets held at
        VDD, and ``leakage_power`` is derived from the written currents. The identity is checked
        on direct runs as a physical law.
-     - Not built yet: the per-state ``leakage_current`` groups (IDDQ per state).
+     - ``tests/test_currents.py::test_state_currents_against_a_hand_sum``,
+       ``::test_a_group_reads_back_and_sums_to_zero``,
+       ``::test_nand3_all_high_at_minus_40c_by_hand_against_the_written_values``; the direct
+       runs' identities (``measure.check_pin_currents``) in every state bench run of ``signoff run``.
    * - C2
      - NAND3xp33 R, A=0, B=C=1: the on PMOS B and C have every terminal at VDD, so their gate
        net's current is 0 or round-off of either sign. log10 fails or the sign rule trips in
        eight of the nine cells.
      - medium
      - Logic marks the currents of nets whose devices sit wholly on one rail as structural
-       zeros. They are not fitted and not sign-checked, and they are written as 0.
-     - Not built yet: the per-state ``leakage_current`` groups (IDDQ per state).
+       zeros. They are not fitted and not sign-checked, and they are written as 0. Logic marks a
+       device with drain, gate and source at one rail; a current that no training point resolves
+       is a zero of the same kind.
+     - ``tests/test_currents.py::test_quiet_devices_carry_structural_zeros``,
+       ``::test_a_current_that_no_point_resolves_is_not_fitted_and_adds_zero``,
+       ``::test_a_sign_that_flips_past_the_resolution_fails``
    * - C3
      - Same state: any ``pg_current (VDD)`` from 0 to 2.3 pA passes the cell bench (truth
        0.71 pA), and the fit weighs it 1/2000. The adder's IDDQ at -40 C sums such terms, judged
@@ -141,7 +148,10 @@ medium where it stops a run or fails a gate on good data.
        rounding and settling floors), and the floor applies only below. Floors are acceptance
        limits, not weights. The adder report gives each corner's share of IDDQ from entries
        below their floor.
-     - Not built yet: the per-state ``leakage_current`` groups (IDDQ per state) and the adder.
+     - Built for the cells: ``cells.fit_stacks`` weighs each current relative to itself above its
+       run's rounding floor (at the voltage ngspice stored the floating nets), and a stack's run
+       prefers a solution that pins its power down; ``signoff run``: the row
+       ``leakage_current`` at the nine tt corners. Not built yet: the adder's report of the share.
    * - C4
      - In BSIM-CMG, isub = -III - IGIDL - IGISL - IJSB - IJDB - gate-to-body, so "isub less
        GIDL" is -11.8 pA for nmos_rvt at -40 C. The sky130 cards have igcmod = 0, so a gate term
@@ -242,3 +252,10 @@ Each of these is now in the code with its measured case.
   within the limit (``make heldout-report``, reports/heldout.md);
   ``tests/test_measure.py::test_a_node_near_the_ground_of_its_solve_is_stored_finer`` and
   ``tests/test_spice.py::test_a_point_no_setting_pins_down_keeps_its_first_checked_solution``.
+- The VDD-pin current of a direct run can't be read from the VDD net. At -40 C Newton leaves a few
+  picoamperes of imbalance at nets that conducting devices hold at a rail, and both the terminals
+  on the VDD net and the VDD source carry it: NAND3xp33 L with A=B=1, C=0 at 0.70 V read 17.65 pA
+  and 17.85 pA, while its output net was 6.95 pA out of balance and the devices at VSS took
+  24.0 pA. The power weighs that imbalance by the microvolts across the conducting devices, so
+  the VDD-pin current is taken as (power - the inputs' V times I) / VDD, 24.7 pA there
+  (``measure.iddq_a``). A stack's current at VDD is taken from its power in the same way.

@@ -134,6 +134,7 @@ def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: f
     record = {"flavour": model.flavour, "states": [logic.state_when(state) for state in model.states], "points": {}}
     for index, (temp_c, vdd_v) in enumerate(project.grid):
         leak_w = cells.state_leakage_w(model, fits, temp_c, vdd_v)
+        states = cells.state_currents(model, fits, temp_c, vdd_v)
         pins = []
         for pin in model.netlist.input_pins():
             rise_f, fall_f = pin_caps[pin][index]
@@ -145,12 +146,17 @@ def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: f
             pins.append(liberty.Pin(output, "output", function=model.functions[output]))
         cell = liberty.Cell(model.cell, area, tuple(pins),
                             tuple((logic.state_when(state), power / scale_w) for state, power in zip(model.states, leak_w)),
-                            cells.mean_w(leak_w) / scale_w)
+                            cells.mean_w(leak_w) / scale_w,
+                            tuple(liberty.Current(logic.state_when(state), currents.vdd_a / header.current_a,
+                                                  tuple((pin, state[pin], currents.pins_a[pin] / header.current_a)
+                                                        for pin in model.netlist.input_pins()))
+                                  for state, currents in zip(model.states, states)))
         tag = liberty.corner_tag(temp_c, vdd_v)
         folder = project.build / "fragments" / model.flavour / tag
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{model.cell}.lib").write_text(liberty.cell_fragment(cell))
         record["points"][tag] = [power for power in leak_w]
+        record.setdefault("vdd_pin_a", {})[tag] = [currents.vdd_a for currents in states]
     return record
 
 

@@ -29,12 +29,13 @@ def spice_settings(config: dict) -> dict:
 
 def attempts(spice_config: dict) -> list:
     """The solver settings each point is solved under, in order of preference ([spice] attempts)."""
-    found = [dict(entry) for entry in spice_config["attempts"]]
+    found = [{"nodesets": "stacks"} | dict(entry) for entry in spice_config["attempts"]]
     for entry in found:
-        if set(entry) != {"reference", "reltol", "pivrel", "vntol", "solver"} or entry["reference"] not in ("vss", "vdd") \
-                or entry["solver"] not in ("sparse", "klu"):
+        if set(entry) != {"reference", "reltol", "pivrel", "vntol", "solver", "nodesets"} \
+                or entry["reference"] not in ("vss", "vdd") or entry["solver"] not in ("sparse", "klu") \
+                or entry["nodesets"] not in ("stacks", "ground"):
             raise CellError(f"[spice] attempts: {entry} needs reference (vss or vdd), reltol, pivrel, vntol and solver "
-                            "(sparse or klu), and nothing else")
+                            "(sparse or klu), may give nodesets (stacks or ground), and nothing else")
     if not found:
         raise CellError("[spice] attempts lists no solver setting")
     return found
@@ -51,9 +52,11 @@ def attempt_params(settings: list, vdd_v: float) -> list:
     return [{"datum_v": vdd_v if entry["reference"] == "vdd" else 0} for entry in settings]
 
 
-def point_lines(temp_c: float, vdd_v: float, vectors: list, settings: list, index: int, params: dict | None = None) -> str:
+def point_lines(temp_c: float, vdd_v: float, vectors: list, settings: list, index: int, params: dict | None = None,
+                own_params: list | None = None) -> str:
+    """One point's block; params: .param values of the point, own_params: of each attempt, which win."""
     return spice.point_block(index, [f"option temp = {temp_c}"], "op", vectors, params={"supply_v": vdd_v} | (params or {}),
-                             attempts=attempt_lines(settings), attempt_params=attempt_params(settings, vdd_v))
+                             attempts=attempt_lines(settings), attempt_params=own_params or attempt_params(settings, vdd_v))
 
 
 def to_vss_reference(conditions: dict, settings: list):
@@ -133,15 +136,23 @@ def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, r
     return staged(build, points, reltols)
 
 
-def solution_check(circuits: dict, conditions: dict, reltols: list):
+def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False):
     """A runner check on one point: it passes the solution checks under the reltol of the attempt
-    that gave it, or the runner tries the next attempt. conditions: {deck name: [(temp_c, vdd_v)]}."""
+    that gave it (and the second measure, where asked), or the runner tries the next attempt. A
+    solution that passes them but does not pin its power down is Unresolved: the runner goes on to
+    the next setting and keeps it only if none does better. conditions: {deck name: [(temp_c, vdd_v)]}."""
     def check(deck, point, folder):
         _, vdd_v = conditions[deck.name][point.index]
+        setting = reltols[point.attempt]
+        datum_v = vdd_v if setting["reference"] == "vdd" else 0.0
         try:
-            setting = reltols[point.attempt]
-            measure.check_solution(circuits[deck.name], point.values, vdd_v, setting["reltol"],
-                                   vdd_v if setting["reference"] == "vdd" else 0.0)
+            measure.check_solution(circuits[deck.name], point.values, vdd_v, setting["reltol"], datum_v)
+            if second_measure:
+                measure.check_second_measure(circuits[deck.name], point.values)
+                measure.check_pin_currents(circuits[deck.name], point.values)
+            measure.check_resolved(circuits[deck.name], point.values, datum_v)
+        except measure.Unresolved as error:
+            raise spice.Unresolved(str(error)) from None
         except measure.MeasureError as error:
             raise spice.SpiceError(str(error)) from None
     return check
@@ -151,6 +162,60 @@ def solution_check(circuits: dict, conditions: dict, reltols: list):
 class StackRun:
     powers_w: list        # per point
     node_v: list          # per point: {stack node: volts}
+    currents_a: list = dataclasses.field(default_factory=list)    # per point: {boundary current: amperes}
+    resolution_a: list = dataclasses.field(default_factory=list)  # per point: the least current it resolves
+
+
+VDD_CURRENT = "vdd"
+
+
+def gate_current(index: int) -> str:
+    return f"gate {index}"
+
+
+def quiet(device: stacks.StackDevice) -> bool:
+    """Drain, gate and source at one rail: the device carries no current. Its bulk may sit at the
+    other rail, since the kit's cards have no gate-to-bulk tunnelling (igbmod = 0) and their
+    junction currents read zero there (1e-24 A at 125 C)."""
+    return device.drain == device.gate == device.source
+
+
+def boundary_currents(stack: stacks.Stack) -> dict:
+    """{current: sign} of the currents a stack's run gives at its boundary: the one that enters at
+    its nets held at VDD through drains, sources and bulks ("vdd", at least 0), and each device's
+    gate current ("gate K": at least 0 for a gate held at VDD, at most 0 for one held at ground).
+    A current that logic says is zero (its devices quiet) is not among them: a structural zero.
+    The current at its nets held at ground is what the others leave, so it is not fitted."""
+    found = {}
+    if any(VDD_CURRENT in (device.drain, device.source, device.bulk) for device in stack.devices if not quiet(device)):
+        found[VDD_CURRENT] = 1
+    for index, device in enumerate(stack.devices):
+        if not quiet(device):
+            found[gate_current(index)] = 1 if device.gate == "vdd" else -1
+    return found
+
+
+def stack_currents_a(stack: stacks.Stack, values: dict, power_w: float, vdd_v: float) -> dict:
+    """{current: amperes} of the boundary currents. Each gate current is the device's own. The
+    current at the nets held at VDD is the stack's power over VDD less the gates' currents there:
+    read from the drains' and sources' own currents instead, it would carry the imbalance at the
+    nodes between conducting devices, which ngspice settles only to reltol (NOR2xp33 R with A=B=0
+    at -40 C, 0.63 V: the on PMOS pair's terminals at VDD read 0.33 pA where its gates draw 0.71 pA).
+    In the power those nodes weigh at the rail's voltage, so it keeps the balance."""
+    found = {name: values[f"@n{name.split()[1]}[igtot]"] for name in boundary_currents(stack) if name != VDD_CURRENT}
+    if VDD_CURRENT in boundary_currents(stack):
+        at_vdd = sum(current for name, current in found.items() if stack.devices[int(name.split()[1])].gate == "vdd")
+        found[VDD_CURRENT] = power_w / vdd_v - at_vdd
+    return found
+
+
+def check_signs(currents_a: dict, signs: dict, resolution_a: float, where: str) -> None:
+    """A net held at VDD only delivers current and a net held at ground only takes it, wherever the
+    run resolves the current; a current below its resolution may have either sign."""
+    for name, current in currents_a.items():
+        if abs(current) > resolution_a and current * signs[name] < 0:
+            raise CellError(f"{where}: the {name} current is {current:.4g} A, of the wrong sign for its rail "
+                            f"(the run resolves {resolution_a:.3g} A)")
 
 
 def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, reltols: list,
@@ -161,7 +226,7 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
     found = {}
     for key, (stack, points) in wanted.items():
         if stack.unbiased():
-            found[key] = StackRun([0.0] * len(points), [{} for _ in points])
+            found[key] = StackRun([0.0] * len(points), [{} for _ in points], [{} for _ in points], [0.0] * len(points))
             continue
         deck = stack_deck(stack, points, header, settings, reltols)
         decks.append(deck)
@@ -170,13 +235,19 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         order.append(key)
     results = runner.run_all(decks, solution_check(circuits, vdds, reltols), to_vss_reference(vdds, reltols), progress)
     for key, deck, points in zip(order, decks, results):
-        circuit = circuits[deck.name]
+        circuit, stack = circuits[deck.name], wanted[key][0]
         powers = [measure.device_power_w(circuit, point.values) for point in points]
         for index, power in enumerate(powers):
             if not power > 0:
                 raise CellError(f"{deck.name}: point {index} dissipates {power:.4g} W; a stack's power must be above zero")
-        node_v = [{node: measure.voltage_v(point.values, node) for node in wanted[key][0].internal_nodes} for point in points]
-        found[key] = StackRun(powers, node_v)
+        node_v = [{node: measure.voltage_v(point.values, node) for node in stack.internal_nodes} for point in points]
+        currents, floors = [], []
+        signs = boundary_currents(stack)
+        for point, (_, vdd_v) in zip(points, vdds[deck.name]):
+            floors.append(measure.resolution_a(circuit, point.values, vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0))
+            currents.append(stack_currents_a(stack, point.values, measure.device_power_w(circuit, point.values), vdd_v))
+            check_signs(currents[-1], signs, floors[-1], f"{deck.name}: point {point.index}")
+        found[key] = StackRun(powers, node_v, currents, floors)
     return found
 
 
@@ -198,15 +269,52 @@ def cell_model(netlist, flavour: str) -> CellModel:
     return CellModel(netlist.cell, flavour, netlist, states, uses)
 
 
+@dataclasses.dataclass
+class StackFits:
+    """A stack's boundary currents as fits of their size over (T, VDD), each with its sign. A
+    current that no training point resolves, or that logic makes zero, has no fit and adds 0."""
+
+    signs: dict           # {current: +1 or -1}
+    fits: dict            # {current: LeakageFit or None}
+
+    def current_a(self, name: str, temp_c: float, vdd_v: float) -> float:
+        fit = self.fits.get(name)
+        return 0.0 if fit is None else self.signs[name] * float(fit.predict_w(temp_c, vdd_v)[0])
+
+    def power_w(self, temp_c: float, vdd_v: float) -> float:
+        """VDD times the currents entering at its nets held at VDD: drains, sources, bulks and gates."""
+        entering = self.current_a(VDD_CURRENT, temp_c, vdd_v)
+        entering += sum(self.current_a(name, temp_c, vdd_v) for name, sign in self.signs.items()
+                        if name != VDD_CURRENT and sign > 0)
+        return vdd_v * entering
+
+    @property
+    def train_worst_share_(self) -> float:
+        return max((fit.train_worst_share_ for fit in self.fits.values() if fit is not None), default=0.0)
+
+
 def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, progress=None) -> dict:
-    """{stack key: LeakageFit or None for a stack that dissipates nothing}. fit_cfg: config [fit]."""
+    """{stack key: StackFits, or None for a stack that carries nothing}. Each boundary current is
+    fitted on its size with weights relative to it wherever the run resolves it; below the run's
+    resolution the bound's floor (1 pW over VDD) weighs instead. fit_cfg: config [fit]."""
     fits = {}
     for key, run in runs.items():
-        if stacks_by_key[key].unbiased():
+        stack = stacks_by_key[key]
+        if stack.unbiased():
             fits[key] = None
         else:
             temps, vdds = zip(*points[key])
-            fits[key] = new_fit(fit_cfg).fit(temps, vdds, run.powers_w)
+            signs = boundary_currents(stack)
+            found = {}
+            for name in signs:
+                sizes = [abs(currents[name]) for currents in run.currents_a]
+                if all(size <= floor for size, floor in zip(sizes, run.resolution_a)):
+                    found[name] = None
+                    continue
+                floors = [0.0 if size > floor else fit_cfg["weight_floor_w"] / vdd_v
+                          for size, floor, vdd_v in zip(sizes, run.resolution_a, vdds)]
+                found[name] = new_fit(fit_cfg).fit(temps, vdds, sizes, floors)
+            fits[key] = StackFits(signs, found)
         if progress is not None:
             progress.advance()
     return fits
@@ -216,18 +324,57 @@ def new_fit(fit_cfg: dict) -> LeakageFit:
     return LeakageFit(fit_cfg["spline_knots"], fit_cfg["ridge_alpha"], fit_cfg["weight_share"], fit_cfg["weight_floor_w"])
 
 
-def state_leakage_w(model: CellModel, fits: dict, temp_c: float, vdd_v: float) -> list:
-    """Per state: the sum of its stacks' fits at this point. Every term is >= 0."""
+@dataclasses.dataclass
+class StateCurrents:
+    """One state's currents at one point, as Liberty's leakage_current group holds them: into the
+    cell at the VDD pin, into each input pin (gate_leakage), and the power of all sources."""
+
+    vdd_a: float
+    pins_a: dict
+    power_w: float
+
+    @property
+    def vss_a(self) -> float:
+        return -(self.vdd_a + sum(self.pins_a.values()))
+
+
+def state_currents(model: CellModel, fits: dict, temp_c: float, vdd_v: float) -> list:
+    """Per state, the sum of its stacks' fitted currents. The VDD pin delivers every current that
+    enters at nets held at VDD, and the gate currents of devices driven by internal nets at 1,
+    whose driving stage's pull-up carries them from VDD. Each input pin delivers the gate currents
+    of the devices it drives. The power is VDD times the VDD pin's current and the currents of the
+    inputs at 1, so power and currents agree by construction."""
+    netlist = model.netlist
+    inputs = {netlist.net_of(pin): pin for pin in netlist.input_pins()}
     found = []
-    for uses in model.uses:
-        total = 0.0
+    for state, uses in zip(model.states, model.uses):
+        values = logic.evaluate(netlist, state)
+        devices = {device.name: device for device in netlist.devices}
+        vdd_a, pins_a = 0.0, {pin: 0.0 for pin in netlist.input_pins()}
         for use in uses:
-            fit = fits[use.stack.key]
-            term = 0.0 if fit is None else float(fit.predict_w(temp_c, vdd_v)[0])
-            if term < 0:
-                raise CellError(f"{model.cell}: stack {use.stack.key} gives {term} W")
-            total += term
-        found.append(total)
+            stack_fits = fits[use.stack.key]
+            if stack_fits is None:
+                continue
+            vdd_a += stack_fits.current_a(VDD_CURRENT, temp_c, vdd_v)
+            for index, name in enumerate(use.device_names):
+                current = stack_fits.current_a(gate_current(index), temp_c, vdd_v)
+                gate_net = netlist.net_of(devices[name].gate)
+                if gate_net in inputs:
+                    pins_a[inputs[gate_net]] += current
+                elif values[gate_net] == 1:
+                    vdd_a += current
+        power_w = vdd_v * (vdd_a + sum(current for pin, current in pins_a.items() if state[pin] == 1))
+        found.append(StateCurrents(vdd_a, pins_a, power_w))
+    return found
+
+
+def state_leakage_w(model: CellModel, fits: dict, temp_c: float, vdd_v: float) -> list:
+    """Per state: its power, derived from its fitted currents. Every one is >= 0."""
+    found = []
+    for currents in state_currents(model, fits, temp_c, vdd_v):
+        if currents.power_w < 0:
+            raise CellError(f"{model.cell}: a state's currents give {currents.power_w} W")
+        found.append(currents.power_w)
     return found
 
 
@@ -253,7 +400,8 @@ def cell_circuit(netlist, values: dict) -> measure.Circuit:
     # Floating nets, and nets that a device lifts only weakly (an NMOS passing a 1), are judged by
     # their current balance.
     floating = tuple(sorted(net for net in values if net not in strong))
-    return measure.Circuit(tuple(terminals), tuple(sources), netlist.net_of("VDD"), fixed, floating)
+    source_nets = tuple(netlist.net_of(port) for port in ("VDD", "VSS", *netlist.input_pins()))
+    return measure.Circuit(tuple(terminals), tuple(sources), netlist.net_of("VDD"), fixed, floating, source_nets)
 
 
 def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, settings: dict,
@@ -272,7 +420,7 @@ def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, set
     per_point = isinstance(floating_v, list)
     if per_point and len(floating_v) != len(points):
         raise CellError(f"{name}: {len(floating_v)} sets of floating guesses for {len(points)} points")
-    nets = sorted(set().union(*floating_v)) if per_point else floating_v
+    nets = sorted(set().union(*floating_v)) if per_point else sorted(floating_v)
     shares, volts = {}, {}
     for t in circuit.terminals:
         if t.node == "0" or t.node in driven:
@@ -282,22 +430,29 @@ def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, set
         elif values.get(t.net) in (0, 1):
             shares[t.node] = float(values[t.net])
     nodesets = nodeset_line(shares)
-    guesses = [{} for _ in points]
-    if volts and per_point:
-        # one parameter per floating net, set at each point from that point's stack runs
-        names = {net: f"float_{number}_v" for number, net in enumerate(sorted(set(volts.values())))}
-        for guess, found in zip(guesses, floating_v):
-            for net, param in names.items():
-                if net not in found:
-                    raise CellError(f"{name}: no floating guess for net {net} at every point")
-                guess[param] = f"{found[net]:.6g}"
+    # one parameter per floating net, so that each point and each attempt can set its own start
+    names = {net: f"float_{number}_v" for number, net in enumerate(sorted(set(volts.values())))}
+    guesses = []
+    for found in (floating_v if per_point else [floating_v] * len(points)):
+        missing = [net for net in names if net not in found]
+        if missing:
+            raise CellError(f"{name}: no floating guess for nets {missing} at every point")
+        guesses.append({param: f"{found[net]:.6g}" for net, param in names.items()})
+    if names:
         nodesets += "\n" + "\n".join(f".param {param}={guesses[0][param]}" for param in names.values())
         nodesets += "\n.nodeset " + " ".join(f"v({node})={{{names[net]}-datum_v}}" for node, net in sorted(volts.items()))
-    elif volts:
-        nodesets += "\n.nodeset " + " ".join(f"v({node})={{{floating_v[net]:.6g}-datum_v}}" for node, net in sorted(volts.items()))
+
+    def params_of(tried, vdd_v):
+        """Each attempt's own .param values: its ground, and for an attempt that starts the floating
+        nets at the ground of its solve (nodesets = ground), as a run without their nodesets would."""
+        found = attempt_params(tried, vdd_v)
+        for entry, own in zip(tried, found):
+            if entry["nodesets"] == "ground":
+                own.update({param: own["datum_v"] for param in names.values()})
+        return found
 
     def build(chosen, tried):
-        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index, guess)
+        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index, guess, params_of(tried, vdd_v))
                   for index, (temp_c, vdd_v, guess) in enumerate(chosen)]
         text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
                             cell_netlist=Path(netlist_file).resolve(), vdd_v=chosen[0][1], input_sources=sources,
@@ -314,6 +469,7 @@ class DirectPoint:
     vdd_pin_current_a: float
     device_powers_w: dict
     second_measure_share: float | None
+    pin_currents_a: dict = dataclasses.field(default_factory=dict)   # into the devices from each input pin
 
 
 def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points: list, header: str,
@@ -328,7 +484,7 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
     """run_direct for many cells in one pool: jobs [(netlist, netlist_file, states, floating_v)],
     where floating_v holds per state one {net: volts} or a list of them, one per point. Returns per
     job [[DirectPoint per point] per state]."""
-    decks, circuits, vdds, sizes = [], {}, {}, []
+    decks, circuits, vdds, sizes, pin_nets = [], {}, {}, [], {}
     for netlist, netlist_file, states, floating_v in jobs:
         for index, state in enumerate(states):
             name = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
@@ -336,27 +492,19 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
             decks.append(deck)
             circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
             vdds[name] = list(points)
+            pin_nets[name] = [(pin, netlist.net_of(pin)) for pin in netlist.input_pins()]
         sizes.append(len(states))
 
-    def check(deck, point, folder):
-        solution_check(circuits, vdds, reltols)(deck, point, folder)
-        vdd_v = vdds[deck.name][point.index][1]
-        try:
-            measure.check_second_measure(circuits[deck.name], point.values)
-            measure.check_resolved(circuits[deck.name], point.values,
-                                   vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0)
-        except measure.Unresolved as error:
-            raise spice.Unresolved(str(error)) from None
-        except measure.MeasureError as error:
-            raise spice.SpiceError(str(error)) from None
-
-    results = runner.run_all(decks, check, to_vss_reference(vdds, reltols), progress)
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, second_measure=True),
+                             to_vss_reference(vdds, reltols), progress)
     flat = []
     for deck, run_points in zip(decks, results):
         circuit = circuits[deck.name]
         flat.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
-                                 measure.vdd_pin_current_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
-                                 measure.check_second_measure(circuit, p.values)) for p in run_points])
+                                 measure.iddq_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
+                                 measure.check_second_measure(circuit, p.values),
+                                 {pin: measure.net_current_a(circuit, p.values, net) for pin, net in pin_nets[deck.name]})
+                     for p in run_points])
     found, start = [], 0
     for size in sizes:
         found.append(flat[start:start + size])

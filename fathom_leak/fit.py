@@ -80,12 +80,14 @@ class LeakageFit:
     weight_share: float | None = None
     weight_floor_w: float | None = None
 
-    def weights(self, powers: np.ndarray):
+    def weights(self, powers: np.ndarray, floors=None):
+        """floors: each point's own floor in place of weight_floor_w (0 where the run resolves it)."""
         if self.weight_share is None or self.weight_floor_w is None:
             return None
-        return 1.0 / np.maximum(self.weight_share, self.weight_floor_w / powers) ** 2
+        floor = self.weight_floor_w if floors is None else np.asarray(floors, dtype=float)
+        return 1.0 / np.maximum(self.weight_share, floor / powers) ** 2
 
-    def fit(self, temps_c, vdds_v, powers_w) -> "LeakageFit":
+    def fit(self, temps_c, vdds_v, powers_w, floors=None) -> "LeakageFit":
         powers = np.asarray(powers_w, dtype=float)
         if len(powers) < 8:
             raise FitError(f"{len(powers)} points are too few to fit")
@@ -97,7 +99,9 @@ class LeakageFit:
             SplineTransformer(n_knots=self.knots, degree=3, knots="uniform"),
             PolynomialFeatures(degree=2, interaction_only=True, include_bias=False),
             Ridge(alpha=self.alpha))
-        weights = self.weights(powers)
+        if floors is not None and len(floors) != len(powers):
+            raise FitError(f"{len(floors)} floors for {len(powers)} points")
+        weights = self.weights(powers, floors)
         self.model_.fit(self._scaled(x), np.log10(powers),
                         **({"ridge__sample_weight": weights} if weights is not None else {}))
         fitted = 10 ** self.model_.predict(self._scaled(x))

@@ -22,6 +22,7 @@ _POLARITIES = ("n", "p")
 
 _POWER_W = {"fw": 1e-15, "pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3, "w": 1.0}
 _CAPACITANCE_F = {"ff": 1e-15, "pf": 1e-12}
+_CURRENT_A = {"fa": 1e-15, "pa": 1e-12, "na": 1e-9, "ua": 1e-6, "ma": 1e-3, "a": 1.0}
 
 
 class KitError(Exception):
@@ -158,6 +159,14 @@ class LibertyHeader:
         if unit.lower() not in _POWER_W:
             raise KitError(f"leakage_power_unit {self.leakage_power_unit!r} has an unknown unit")
         return scale * _POWER_W[unit.lower()]
+
+    @property
+    def current_a(self) -> float:
+        """Amperes per current unit: 1mA -> 1e-3."""
+        scale, unit = _split_unit(self.current_unit)
+        if unit.lower() not in _CURRENT_A:
+            raise KitError(f"current_unit {self.current_unit!r} has an unknown unit")
+        return scale * _CURRENT_A[unit.lower()]
 
     @property
     def capacitance_f(self) -> float:

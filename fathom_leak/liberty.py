@@ -22,12 +22,27 @@ class Pin:
 
 
 @dataclasses.dataclass(frozen=True)
+class Current:
+    """One state's leakage_current group, in the library's current_unit: into the cell at the VDD
+    pin, and into each input pin at its level in the `when`. pg_current (VSS) is what they leave."""
+
+    when: str
+    vdd: float
+    pins: tuple                    # ((pin, level, value), ...) in the cell's pin order
+
+    @property
+    def vss(self) -> float:
+        return -(self.vdd + sum(value for _, _, value in self.pins))
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     area: float
     pins: tuple
     leakage: tuple                 # (when, value in leakage_power_unit)
     cell_leakage_power: float
+    currents: tuple = ()           # Current per state
 
 
 def number(value: float) -> str:
@@ -54,6 +69,8 @@ def cell_fragment(cell: Cell) -> str:
             raise LibertyError(f"{cell.name}: leakage {value} for {when} is below zero")
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};",
                   "      related_pg_pin : VDD;", "    }"]
+    for current in cell.currents:
+        lines += current_group(cell.name, current)
     for pin in cell.pins:
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
@@ -66,6 +83,23 @@ def cell_fragment(cell: Cell) -> str:
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"
+
+
+def current_group(cell: str, current: Current) -> list:
+    """Liberty's leakage_current group: currents into the cell are positive, so an input held high
+    delivers its gate current (input_high_value, at least 0) and one held low takes it
+    (input_low_value, at most 0)."""
+    if current.vdd < 0:
+        raise LibertyError(f"{cell}: pg_current (VDD) {current.vdd} for {current.when} is below zero")
+    lines = ["    leakage_current () {", f'      when : "{current.when}";',
+             "      pg_current (VDD) {", f"        value : {number(current.vdd)};", "      }",
+             "      pg_current (VSS) {", f"        value : {number(current.vss)};", "      }"]
+    for pin, level, value in current.pins:
+        if value * (1 if level else -1) < 0:
+            raise LibertyError(f"{cell}: gate_leakage ({pin}) {value} for {current.when} has the wrong sign for level {level}")
+        lines += [f"      gate_leakage ({pin}) {{",
+                  f"        {'input_high_value' if level else 'input_low_value'} : {number(value)};", "      }"]
+    return lines + ["    }"]
 
 
 def library(name: str, header, temp_c: float, vdd_v: float, fragments: list, comment: str) -> str:
@@ -113,12 +147,21 @@ class ReadCell:
     name: str
     cell_leakage_power: float
     leakage: list            # (when, value)
+    currents: list = dataclasses.field(default_factory=list)   # ReadCurrent per leakage_current group
+
+
+@dataclasses.dataclass
+class ReadCurrent:
+    when: str
+    pg: dict                 # {VDD: value, VSS: value}
+    gates: dict              # {pin: (input_high_value or input_low_value, value)}
 
 
 @dataclasses.dataclass
 class ReadLibrary:
     name: str
     leakage_power_unit: str
+    current_unit: str
     nom_temperature: float
     nom_voltage: float
     cells: dict
@@ -146,7 +189,7 @@ def read(text: str, where: str = "library") -> ReadLibrary:
     head = re.match(r"\s*(?:/\*.*?\*/\s*)*library\s*\((\w+)\)\s*\{", text, re.S)
     if not head or text.count("{") != text.count("}"):
         raise LibertyError(f"{where}: not a whole library (unbalanced braces or no library group)")
-    library = ReadLibrary(head[1], _attribute(text, "leakage_power_unit", where),
+    library = ReadLibrary(head[1], _attribute(text, "leakage_power_unit", where), _attribute(text, "current_unit", where),
                           _float(_attribute(text, "nom_temperature", where), where),
                           _float(_attribute(text, "nom_voltage", where), where), {})
     for match in re.finditer(r"\n  cell \((\w+)\) \{\n(.*?)\n  \}(?=\n)", text, re.S):
@@ -159,13 +202,59 @@ def read(text: str, where: str = "library") -> ReadLibrary:
                 raise LibertyError(f"{here}: a leakage_power group not related to VDD")
         if not entries:
             raise LibertyError(f"{here}: no leakage_power group")
-        library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries)
+        currents = [read_current(group, here) for group in _groups(body, "leakage_current", here)]
+        library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries, currents)
     if not library.cells:
         raise LibertyError(f"{where}: no cell")
     groups = len(re.findall(r"\bcell\s*\(", text))
     if groups != len(library.cells):
         raise LibertyError(f"{where}: {groups} cell groups, of which {len(library.cells)} read")
     return library
+
+
+def _groups(text: str, kind: str, where: str) -> list:
+    """The bodies of each `kind () { ... }` group in text, nested groups included."""
+    found = []
+    for match in re.finditer(rf"\b{kind}\s*\(\s*\)\s*\{{", text):
+        depth, at = 1, match.end()
+        while depth:
+            if at >= len(text):
+                raise LibertyError(f"{where}: a {kind} group does not close")
+            depth += {"{": 1, "}": -1}.get(text[at], 0)
+            at += 1
+        found.append(text[match.end():at - 1])
+    return found
+
+
+CURRENT_SUM_SHARE = 1e-5   # six written digits: a group sums to zero within this share of its largest current
+
+
+def read_current(body: str, where: str) -> ReadCurrent:
+    """One leakage_current group: its when, pg_current VDD and VSS, and gate_leakage per pin. A
+    missing or garbled value, or a group whose currents do not sum to zero, is an error."""
+    when = _attribute(body, "when", where)
+    here = f"{where}: leakage_current {when!r}"
+    pg = {}
+    for match in re.finditer(r"pg_current\s*\(\s*(\w+)\s*\)\s*\{([^{}]*)\}", body):
+        if match[1] in pg:
+            raise LibertyError(f"{here}: pg_current ({match[1]}) twice")
+        pg[match[1]] = _float(_attribute(match[2], "value", here), here)
+    if sorted(pg) != ["VDD", "VSS"]:
+        raise LibertyError(f"{here}: pg_current groups {sorted(pg)}, expected VDD and VSS")
+    gates = {}
+    for match in re.finditer(r"gate_leakage\s*\(\s*(\w+)\s*\)\s*\{([^{}]*)\}", body):
+        values = re.findall(r"(input_high_value|input_low_value)\s*:\s*([^;]+);", match[2])
+        if len(values) != 1 or match[1] in gates:
+            raise LibertyError(f"{here}: gate_leakage ({match[1]}) needs one input_high_value or input_low_value")
+        kind, value = values[0][0], _float(values[0][1].strip(), here)
+        if value * (1 if kind == "input_high_value" else -1) < 0:
+            raise LibertyError(f"{here}: gate_leakage ({match[1]}) {kind} {value} has the wrong sign")
+        gates[match[1]] = (kind, value)
+    total = pg["VDD"] + pg["VSS"] + sum(value for _, value in gates.values())
+    largest = max([abs(value) for value in pg.values()] + [abs(value) for _, value in gates.values()])
+    if abs(total) > CURRENT_SUM_SHARE * largest:
+        raise LibertyError(f"{here}: the currents sum to {total:.6g}, not zero")
+    return ReadCurrent(when, pg, gates)
 
 
 def parse_when(when: str, pins: list) -> dict:
@@ -187,4 +276,12 @@ def leakage_scale_w(unit: str) -> float:
     match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*([fpnum]?)W", unit.strip())
     if not match:
         raise LibertyError(f"leakage_power_unit {unit!r} is not understood")
+    return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}[match[2]]
+
+
+def current_scale_a(unit: str) -> float:
+    """Amperes per unit of current_unit."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*([fpnum]?)A", unit.strip())
+    if not match:
+        raise LibertyError(f"current_unit {unit!r} is not understood")
     return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}[match[2]]

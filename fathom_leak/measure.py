@@ -66,6 +66,10 @@ class Circuit:
     vdd_net: str              # the net of the cell's VDD pin
     fixed: tuple = ()         # (net, 0 or 1): nets that logic holds at a rail
     floating: tuple = ()      # nets that no rail holds: checked by their current balance
+    source_nets: tuple = ()   # the net each source drives, where it differs from its node's name
+
+    def source_net(self, index: int) -> str:
+        return self.source_nets[index] if self.source_nets else self.sources[index][1]
 
     def vectors(self) -> list[str]:
         names = dict.fromkeys(f"@{t.device}[{t.current}]" for t in self.terminals)
@@ -116,6 +120,26 @@ def vdd_pin_current_a(circuit: Circuit, values: dict) -> float:
     return sum(current_a(values, t) for t in circuit.terminals if t.net == circuit.vdd_net)
 
 
+def iddq_a(circuit: Circuit, values: dict) -> float:
+    """The VDD pin's current, from the devices' power: (power - the sum over the input pins of their
+    voltage times the current the devices take from them) / VDD. Read from the terminals on the VDD
+    net, or from the VDD source, it would carry the imbalance that Newton leaves at the nets that
+    conducting devices hold at a rail, which the power weighs by the few microvolts across those
+    devices (NAND3xp33 L with A=B=1, C=0 at -40 C, 0.70 V: the devices take 17.65 pA from VDD and
+    the source reads 17.85 pA, while the output net's own currents are 6.95 pA out of balance; the
+    devices at VSS take 24.0 pA, and the power gives 24.7 pA)."""
+    vdd_index = [index for index in range(len(circuit.sources)) if circuit.source_net(index) == circuit.vdd_net]
+    if len(vdd_index) != 1:
+        raise MeasureError(f"the VDD net {circuit.vdd_net} has {len(vdd_index)} sources, one is needed")
+    vdd_v = voltage_v(values, circuit.sources[vdd_index[0]][1])
+    if not vdd_v > 0:
+        raise MeasureError(f"the VDD net is at {vdd_v} V")
+    inputs_w = sum(voltage_v(values, node) * net_current_a(circuit, values, circuit.source_net(index))
+                   for index, (_, node) in enumerate(circuit.sources)
+                   if index != vdd_index[0] and node != "0" and circuit.source_net(index) != circuit.vdd_net)
+    return (device_power_w(circuit, values) - inputs_w) / vdd_v
+
+
 def balance_floor_a(currents: list, volts: float) -> float:
     """The least current imbalance the solver can resolve at a node. Each source or drain current
     passes a 1 mOhm internal resistance, whose current is known only to 2 ulp(V) / R for voltages
@@ -159,6 +183,25 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float, 
         if residual > limit:
             raise MeasureError(f"floating net {net}: device currents sum to {residual:.4g} A, "
                                f"over the limit {limit:.4g} A (their sizes sum to {sum(map(abs, currents)):.4g} A)")
+
+
+def resolution_a(circuit: Circuit, values: dict, datum_v: float) -> float:
+    """The least boundary current a run resolves: the largest rounding floor of its floating nets,
+    each at the voltage ngspice stored it against the ground of the solve (balance_floor_a). A
+    circuit with no floating net resolves every current. The settling floor of check_solution is
+    left out: it bounds a current circulating through conducting devices at a node, which reaches
+    no boundary."""
+    found = 0.0
+    for net in circuit.floating:
+        touching = _touching(circuit, net)
+        node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
+        found = max(found, balance_floor_a([(t.current, current_a(values, t)) for t in touching], node_v))
+    return found
+
+
+def net_current_a(circuit: Circuit, values: dict, net: str) -> float:
+    """The current that flows from a net into the devices' terminals on it."""
+    return sum(current_a(values, t) for t in circuit.terminals if t.net == net)
 
 
 def _touching(circuit: Circuit, net: str) -> list:
@@ -217,6 +260,36 @@ def check_resolved(circuit: Circuit, values: dict, datum_v: float) -> float:
                          f"over {allowed_w:.4g} W ({RESOLVED_SHARE:.0%} of {power_w:.4g} W or "
                          f"{RESOLVED_FLOOR_W * 1e12:g} pW)")
     return uncertain_w
+
+
+PIN_CURRENT_SHARE = 0.01    # the VDD pin's current from the devices against the VDD source's
+POWER_IDENTITY_SHARE = 1e-3  # the devices' power against VDD times the currents of the nets held high
+
+
+def check_pin_currents(circuit: Circuit, values: dict) -> tuple | None:
+    """Where the VDD pin's current is above 1 nA, where the source resolves it: the current that the
+    devices take from the VDD net equals the VDD source's within 1%, and the devices' power equals
+    the sum over the driven nets of their voltage times the current the devices take from them
+    (VDD and every input) within 0.1%. Returns the two shares there, None below 1 nA."""
+    vdd_a = vdd_pin_current_a(circuit, values)
+    if abs(vdd_a) < SECOND_MEASURE_MIN_A:
+        return None
+    names = [name for index, (name, _) in enumerate(circuit.sources) if circuit.source_net(index) == circuit.vdd_net]
+    if len(names) != 1:
+        raise MeasureError(f"the VDD net {circuit.vdd_net} has {len(names)} sources, one is needed")
+    source_a = -_value(values, f"i({names[0]})")
+    pin_share = abs(vdd_a - source_a) / abs(vdd_a)
+    if pin_share > PIN_CURRENT_SHARE:
+        raise MeasureError(f"the devices take {vdd_a:.6g} A from the VDD net and its source gives {source_a:.6g} A: "
+                           f"{pin_share:.2%} apart, over {PIN_CURRENT_SHARE:.0%}")
+    devices_w = device_power_w(circuit, values)
+    driven_w = sum(voltage_v(values, node) * net_current_a(circuit, values, circuit.source_net(index))
+                   for index, (_, node) in enumerate(circuit.sources) if node != "0")
+    power_share = abs(devices_w - driven_w) / devices_w
+    if power_share > POWER_IDENTITY_SHARE:
+        raise MeasureError(f"the devices' power {devices_w:.6g} W and the driven nets' voltage times current "
+                           f"{driven_w:.6g} W differ by {power_share:.3%}, over {POWER_IDENTITY_SHARE:.1%}")
+    return pin_share, power_share
 
 
 def second_measure_share(circuit: Circuit, values: dict, leave_out: tuple = ()) -> float:

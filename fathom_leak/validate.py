@@ -108,6 +108,36 @@ class Row:
                 f"IDDQ {self.iddq_a * 1e12:.4f} pA")
 
 
+@dataclasses.dataclass
+class CurrentRow:
+    cell: str
+    flavour: str
+    entry: str            # the `when`, then pg_current (VDD) or gate_leakage (PIN)
+    predicted_a: float
+    direct_a: float
+    vdd_v: float
+
+    @property
+    def ratio(self) -> float:
+        return current_error_ratio(self.predicted_a, self.direct_a, self.vdd_v)
+
+    @property
+    def error_pct(self) -> float:
+        return 100 * (self.predicted_a - self.direct_a) / abs(self.direct_a) if self.direct_a else float("inf")
+
+    def describe(self) -> str:
+        signed_a = self.predicted_a - self.direct_a
+        return (f"{self.cell} [{self.entry}] predicted {self.predicted_a * 1e12:.4f} pA, direct {self.direct_a * 1e12:.4f} pA, "
+                f"error {signed_a * 1e12:+.4f} pA, ratio {self.ratio:.4f}")
+
+
+def current_error_ratio(predicted_a: float, direct_a: float, vdd_v: float) -> float:
+    """|predicted - direct| / max(5% of |direct|, 1 pW / VDD): at most 1 passes."""
+    if not vdd_v > 0:
+        raise ValidateError(f"VDD {vdd_v} V is not above zero")
+    return abs(predicted_a - direct_a) / max(RELATIVE_SHARE * abs(direct_a), ABSOLUTE_FLOOR_W / vdd_v)
+
+
 def error_ratio(predicted_w: float, direct_w: float) -> float:
     """|predicted - direct| / max(5% of direct, 1 pW): at most 1 passes."""
     if not direct_w > 0:
@@ -145,10 +175,13 @@ def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path
 
 
 def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None,
-                      gaps: list | None = None) -> list:
-    """Rows of every written entry against its direct run; gaps (if given) collects every state that
-    a cell writes other than exactly once."""
+                      gaps: list | None = None, current_rows: list | None = None) -> list:
+    """Rows of every written leakage_power entry against its direct run; current_rows (if given)
+    collects a CurrentRow for every leakage_current entry, pg_current (VDD) against the direct run's
+    VDD-pin current and each gate_leakage against the current of that input's driver; gaps (if given)
+    collects every state that a cell writes other than exactly once, in either group."""
     gaps = [] if gaps is None else gaps
+    current_rows = [] if current_rows is None else current_rows
     config = build.load_config(config_path or Path(__file__).resolve().parent.parent / "config" / "asap7.toml")
     kit = kit_module.load_kit(config["kit"])
     runner = spice.Runner(work / "spice", kit.osdi_path())
@@ -161,6 +194,7 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
             raise ValidateError(f"{path}: nom_temperature/nom_voltage {library.nom_temperature}/{library.nom_voltage} "
                                 f"are not the corner's {corner.temp_c}/{corner.vdd_v}")
         scale_w = liberty.leakage_scale_w(library.leakage_power_unit)
+        current_scale_a = liberty.current_scale_a(library.current_unit)
         flavour = flavour_of(library.name)
         for cell in library.cells.values():
             model, direct = direct_cell(kit, flavour, cell.name, corner, runner, work, settings, reltols)
@@ -176,11 +210,35 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
             for state, count in zip(model.states, counts):
                 if count != 1:
                     gaps.append(f"{path.name}: {cell.name}: state {logic.state_when(state)} has {count} leakage_power groups")
+            current_counts = [0] * len(model.states)
+            for group in cell.currents:
+                state = liberty.parse_when(group.when, pins)
+                index = model.states.index(state)
+                current_counts[index] += 1
+                current_rows += current_rows_of(cell.name, flavour, group, state, direct[index], current_scale_a, corner.vdd_v,
+                                                f"{path.name}: {cell.name}")
+            for state, count in zip(model.states, current_counts):
+                if count != 1:
+                    gaps.append(f"{path.name}: {cell.name}: state {logic.state_when(state)} has {count} leakage_current groups")
             mean_w = sum(point.device_power_w for point in direct) / len(direct)
             mean_a = sum(point.vdd_pin_current_a for point in direct) / len(direct)
             rows.append(Row(cell.name, flavour, "cell_leakage_power", cell.cell_leakage_power * scale_w, mean_w, mean_a))
     if not rows:
         raise ValidateError("no leakage entry was compared")
+    return rows
+
+
+def current_rows_of(cell: str, flavour: str, group, state: dict, direct, scale_a: float, vdd_v: float, where: str) -> list:
+    """CurrentRows of one leakage_current group against its state's direct run. Every input pin has
+    its gate_leakage, of the kind its level in the `when` asks; anything else is an error."""
+    if sorted(group.gates) != sorted(state):
+        raise ValidateError(f"{where}: leakage_current {group.when!r} has gate_leakage for {sorted(group.gates)}, "
+                            f"not for each input {sorted(state)}")
+    rows = [CurrentRow(cell, flavour, f"{group.when}: pg_current (VDD)", group.pg["VDD"] * scale_a, direct.vdd_pin_current_a, vdd_v)]
+    for pin, (kind, value) in group.gates.items():
+        if kind != ("input_high_value" if state[pin] else "input_low_value"):
+            raise ValidateError(f"{where}: leakage_current {group.when!r}: gate_leakage ({pin}) gives {kind} for level {state[pin]}")
+        rows.append(CurrentRow(cell, flavour, f"{group.when}: gate_leakage ({pin})", value * scale_a, direct.pin_currents_a[pin], vdd_v))
     return rows
 
 

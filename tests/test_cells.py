@@ -142,29 +142,37 @@ def test_failed_point_is_not_cached(project, tmp_path, monkeypatch):
 class _ConstantFit:
     """A stand-in fit with one value everywhere, so the sum can be followed term by term."""
 
-    def __init__(self, power_w):
-        self.power_w = power_w
+    def __init__(self, value):
+        self.value = value
 
     def predict_w(self, temp_c, vdd_v):
-        return [self.power_w]
+        return [self.value]
+
+
+def _vdd_only(stack, current_a):
+    """StackFits that carry current_a at the stack's nets held at VDD, and no gate current."""
+    signs = cells.boundary_currents(stack)
+    return cells.StackFits(signs, {name: (_ConstantFit(current_a) if name == cells.VDD_CURRENT else None) for name in signs})
 
 
 def test_state_leakage_is_the_sum_of_its_stack_fits(project):
-    """O1: the written leakage of a state is the sum of its stacks' fits at the grid point, so a fit
-    that moves moves exactly the states that hold its stack."""
+    """O1: the written leakage of a state is VDD times the sum of its stacks' fitted currents at the
+    grid point, so a fit that moves moves exactly the states that hold its stack."""
     net = netlist.read_cell(project.kit.netlist_path("R"), "NAND3xp33_ASAP7_75t_R")
     model = cells.cell_model(net, "R")
-    keys = sorted(model.stacks())
-    fits = {key: _ConstantFit(10.0 ** -(12 + position)) for position, key in enumerate(keys)}
+    stacks_by_key = model.stacks()
+    keys = sorted(key for key, stack in stacks_by_key.items() if cells.VDD_CURRENT in cells.boundary_currents(stack))
+    currents = {key: 10.0 ** -(12 + position) for position, key in enumerate(keys)}
+    fits = {key: (_vdd_only(stack, currents[key]) if key in currents else None) for key, stack in stacks_by_key.items()}
     before = cells.state_leakage_w(model, fits, 25.0, 0.7)
     for uses, total in zip(model.uses, before):
-        assert total == pytest.approx(sum(fits[use.stack.key].power_w for use in uses), rel=1e-12)
+        assert total == pytest.approx(0.7 * sum(currents.get(use.stack.key, 0.0) for use in uses), rel=1e-12)
     moved = keys[0]
-    fits[moved] = _ConstantFit(fits[moved].power_w * 3)
+    fits[moved] = _vdd_only(stacks_by_key[moved], currents[moved] * 3)
     after = cells.state_leakage_w(model, fits, 25.0, 0.7)
     for uses, old, new in zip(model.uses, before, after):
         holds = sum(use.stack.key == moved for use in uses)
-        assert new - old == pytest.approx(holds * 2 * 1e-12, rel=1e-9, abs=1e-30)
+        assert new - old == pytest.approx(holds * 0.7 * 2 * 1e-12, rel=1e-9, abs=1e-30)
 
 
 @pytest.mark.parametrize("flavour", ["R", "L", "SL"])
@@ -185,3 +193,22 @@ def test_fax1_all_inputs_high_converges_at_every_corner(project, tmp_path, flavo
         found = cells.run_direct(project.runner, net, path, [state], point, project.header_text, project.settings,
                                  [guesses[index]], project.reltols)[0][0]
         assert found.device_power_w > 0, (cell, temp_c, vdd_v)
+
+
+def test_fax1_l_all_low_at_minus_35c_solves_from_its_own_stacks(project, tmp_path):
+    """FAx1 L with every input low at -35 C, 0.77 V, between the grid's points: from its stacks' own
+    guesses at that point every setting but the last two fails (Newton, gmin and source stepping, or
+    a node 15 mV above ground left 10 pA out of balance). A setting that starts the floating nets at
+    the ground of its solve, as a run without their nodesets does, reaches a solution that passes
+    the checks. Measured from other starts: 145.1 pW without those nodesets, 146.3 pW from the
+    -40 C stacks' guesses."""
+    net, path = kit_cell(project, "L", "FAx1_ASAP7_75t_L", tmp_path)
+    model = cells.cell_model(net, "L")
+    state = {"A": 0, "B": 0, "CI": 0}
+    index = model.states.index(state)
+    point = [(-35.0, 0.77)]
+    runs = cells.run_stacks(project.runner, cells.stack_points_for(model, point), project.header_text,
+                            project.settings, project.reltols)
+    found = cells.run_direct(project.runner, net, path, [state], point, project.header_text, project.settings,
+                             [cells.floating_guesses(model, runs, 0)[index]], project.reltols)[0][0]
+    assert found.device_power_w == pytest.approx(145.7e-12, rel=0.01)

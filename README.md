@@ -33,7 +33,8 @@ many of its points are done of the total and its elapsed time, one line at each 
   (tt; -40, 25, 125 C; 0.63, 0.70, 0.77 V), with `pg_pin` VDD and VSS, `leakage_power` per
   state (related to VDD; the value is the power of all sources, the supply and the input drivers,
   which equals the power dissipated in the devices), `cell_leakage_power` (the mean over states),
-  `function`, `capacitance`, `rise_capacitance`, `fall_capacitance` and `area`.
+  a `leakage_current` group per state (below), `function`, `capacitance`, `rise_capacitance`,
+  `fall_capacitance` and `area`.
 - `build/characterised.json`: every state's leakage at every grid point, and the stack fits'
   worst training error.
 - `liberty/`: small committed samples, each saying which command wrote it.
@@ -53,6 +54,47 @@ Other commands:
 | `make heldout-report` | reports/heldout.md: the held-out errors per flavour, and the spread of the cold solutions that pass the checks |
 | `make sample` | the committed Liberty sample |
 | `make bench-runner` | nothing: prints the runner's points per second against a bare ngspice loop and one process per point |
+
+## Currents by pin
+
+A reliability engineer's IDDQ budget is the current a tester reads at the VDD pin, which
+`leakage_power` is not: at -40 C with every input of NAND3xp33 R high, the input drivers deliver
+three quarters of the power through gate tunnelling. So every state also has Liberty's
+`leakage_current` group, with the same `when`, in the header's `current_unit` (currents into the
+cell are positive):
+
+    leakage_current () {
+      when : "A & !B";
+      pg_current (VDD) { value : ...; }          /* the VDD pin's current, IDDQ */
+      pg_current (VSS) { value : ...; }          /* minus the sum of the others */
+      gate_leakage (A) { input_high_value : ...; }   /* at least 0 */
+      gate_leakage (B) { input_low_value : ...; }    /* at most 0 */
+    }
+
+They come from the stacks' runs. Each stack run gives its boundary currents: each device's gate
+current, and the current entering at its nets held at VDD, taken as the stack's power over VDD less
+the gate currents there (the drains' and sources' own currents at VDD carry the imbalance that
+ngspice leaves at nodes between conducting devices). A net held at VDD only delivers current and one
+held at ground only takes it, wherever the run resolves the current; a run that shows otherwise is an
+error naming its deck. A current whose devices have drain, gate and source at one rail is a
+structural zero, as is one that no training point resolves: neither is fitted, and each adds 0.
+The others are fitted with the one fit family, weighted relative to the current wherever the run
+resolves it (above the rounding floor of its floating nets, at the voltage ngspice stored them) and
+by the 1 pW / VDD floor below it. A state's `pg_current (VDD)` is the sum of its stacks' currents at
+VDD and of the gate currents of devices driven by internal nets at 1, which the driving stage's
+pull-up carries from VDD. `gate_leakage` of a pin is the sum of the gate currents of the devices on
+it. `leakage_power` is VDD times `pg_current (VDD)` and the `gate_leakage` of the pins at 1, so power
+and currents agree by construction.
+
+The state bench judges each `pg_current (VDD)` against the direct run's VDD-pin current and each
+`gate_leakage` against the current of that input's driver, with the bound max(5%, 1 pW / VDD). The
+direct run's VDD-pin current is taken from the devices' power less the inputs' share, (power - sum
+of V times I over the inputs) / VDD: read from the terminals on the VDD net, or from the VDD source,
+it carries the imbalance that Newton leaves at nets that conducting devices hold at a rail (NAND3xp33
+L with A=B=1, C=0 at -40 C, 0.70 V: 17.65 pA at the terminals and 17.85 pA at the source against
+24.7 pA, with the output net 6.95 pA out of balance). Where that current is above 1 nA, the
+terminals on the VDD net must agree with the VDD source within 1%, and the power with the sum over
+the driven nets of V times I within 0.1%.
 
 ## Cells left out
 
@@ -84,7 +126,8 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | row | what the bench compares | bound |
 |---|---|---|
 | `leakage.state_error_ratio` | at each tt corner, every written leakage entry against a direct ngspice run of the whole cell, read afresh from the kit's netlist: worst \|error\| over max(5% of direct, 1 pW) | at most 1 |
-| `leakage.state_gaps` | states a cell writes other than exactly once | 0 |
+| `leakage.state_gaps` | states a cell writes other than exactly once, in `leakage_power` or `leakage_current` | 0 |
+| `leakage.current_error_ratio` | at each tt corner, every `leakage_current` entry against the direct run: worst \|error\| over max(5% of direct, 1 pW / VDD) | at most 1 |
 | `kit.median_error_pct` | at tt 25 C 0.7 V, the worst flavour's median \|error\| against the kit's tables | at most 40% |
 | `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
 | `heldout.state_error_ratio` | every state and `cell_leakage_power` of every written cell at the 96 points of the held-out hypercube (32 per flavour, between the grid's points, none a training point), predicted from the stack fits as the libraries are, against a direct run of the kit's netlist | at most 1 |
