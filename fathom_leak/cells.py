@@ -209,13 +209,29 @@ def stack_currents_a(stack: stacks.Stack, values: dict, power_w: float, vdd_v: f
     return found
 
 
-def check_signs(currents_a: dict, signs: dict, resolution_a: float, where: str) -> None:
+# A gate current is the model's own, as exact as the voltages across the gate. Where the channel
+# sits within microvolts of the gate's rail it falls to 1e-21 A, and where a floating node settles
+# a few microvolts past that rail it flows the other way (-8.3e-17 A at a gate held at VDD, in the
+# pull-up of FAx1 R with A=CI=1, B=0 at -40 C, 0.63 V). Below a thousandth of the bound's floor (1 pW over VDD) it can
+# move no entry, so there it may have either sign, and a current that never rises above it is zero.
+NEGLIGIBLE_SHARE = 1e-3
+
+
+def floor_a(name: str, resolution_a: float, vdd_v: float) -> float:
+    """The least size of a boundary current that a run resolves: the run's rounding floor for the
+    current at VDD, which the floating nets' imbalance reaches; a negligible share of the bound's
+    floor for a gate current."""
+    return resolution_a if name == VDD_CURRENT else NEGLIGIBLE_SHARE * 1e-12 / vdd_v
+
+
+def check_signs(currents_a: dict, signs: dict, resolution_a: float, vdd_v: float, where: str) -> None:
     """A net held at VDD only delivers current and a net held at ground only takes it, wherever the
-    run resolves the current; a current below its resolution may have either sign."""
+    run resolves the current; a current below its floor may have either sign."""
     for name, current in currents_a.items():
-        if abs(current) > resolution_a and current * signs[name] < 0:
+        least_a = floor_a(name, resolution_a, vdd_v)
+        if abs(current) > least_a and current * signs[name] < 0:
             raise CellError(f"{where}: the {name} current is {current:.4g} A, of the wrong sign for its rail "
-                            f"(the run resolves {resolution_a:.3g} A)")
+                            f"(the run resolves {least_a:.3g} A)")
 
 
 def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, reltols: list,
@@ -246,7 +262,7 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         for point, (_, vdd_v) in zip(points, vdds[deck.name]):
             floors.append(measure.resolution_a(circuit, point.values, vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0))
             currents.append(stack_currents_a(stack, point.values, measure.device_power_w(circuit, point.values), vdd_v))
-            check_signs(currents[-1], signs, floors[-1], f"{deck.name}: point {point.index}")
+            check_signs(currents[-1], signs, floors[-1], vdd_v, f"{deck.name}: point {point.index}")
         found[key] = StackRun(powers, node_v, currents, floors)
     return found
 
@@ -308,11 +324,12 @@ def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, pro
             found = {}
             for name in signs:
                 sizes = [abs(currents[name]) for currents in run.currents_a]
-                if all(size <= floor for size, floor in zip(sizes, run.resolution_a)):
+                least = [floor_a(name, resolution, vdd_v) for resolution, vdd_v in zip(run.resolution_a, vdds)]
+                if all(size <= floor for size, floor in zip(sizes, least)):
                     found[name] = None
                     continue
                 floors = [0.0 if size > floor else fit_cfg["weight_floor_w"] / vdd_v
-                          for size, floor, vdd_v in zip(sizes, run.resolution_a, vdds)]
+                          for size, floor, vdd_v in zip(sizes, least, vdds)]
                 found[name] = new_fit(fit_cfg).fit(temps, vdds, sizes, floors)
             fits[key] = StackFits(signs, found)
         if progress is not None:

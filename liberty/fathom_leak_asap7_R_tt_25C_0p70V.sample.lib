@@ -1,7 +1,7 @@
 /* Sample: written by `make sample` (python -m fathom_leak.cli sample), which keeps only NAND3xp33_ASAP7_75t_R of fathom_leak_asap7_R_tt_25C_0p70V.lib as `make lib` wrote it. */
-/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. */
+/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit aa5b782 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
 library (fathom_leak_asap7_R_tt_25C_0p70V) {
-  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers.";
+  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit aa5b782 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
@@ -31,7 +31,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   slew_upper_threshold_pct_fall : 90;
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3527;
+    cell_leakage_power : 33.3477;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -42,43 +42,187 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 19.1037;
+      value : 19.0963;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 22.9472;
+      value : 22.941;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 22.1287;
+      value : 22.1192;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 37.5982;
+      value : 37.5943;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 20.3522;
+      value : 20.3444;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 34.0042;
+      value : 33.9932;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.9094;
+      value : 31.8868;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 78.7782;
+      value : 78.8067;
       related_pg_pin : VDD;
+    }
+    leakage_current () {
+      when : "!A & !B & !C";
+      pg_current (VDD) {
+        value : 2.72804e-08;
+      }
+      pg_current (VSS) {
+        value : -2.48506e-08;
+      }
+      gate_leakage (A) {
+        input_low_value : -1.49011e-09;
+      }
+      gate_leakage (B) {
+        input_low_value : -4.7698e-10;
+      }
+      gate_leakage (C) {
+        input_low_value : -4.62717e-10;
+      }
+    }
+    leakage_current () {
+      when : "!A & !B & C";
+      pg_current (VDD) {
+        value : 3.11183e-08;
+      }
+      pg_current (VSS) {
+        value : -3.0823e-08;
+      }
+      gate_leakage (A) {
+        input_low_value : -1.48716e-09;
+      }
+      gate_leakage (B) {
+        input_low_value : -4.62717e-10;
+      }
+      gate_leakage (C) {
+        input_high_value : 1.65455e-09;
+      }
+    }
+    leakage_current () {
+      when : "!A & B & !C";
+      pg_current (VDD) {
+        value : 3.02458e-08;
+      }
+      pg_current (VSS) {
+        value : -2.96481e-08;
+      }
+      gate_leakage (A) {
+        input_low_value : -1.48799e-09;
+      }
+      gate_leakage (B) {
+        input_high_value : 1.35299e-09;
+      }
+      gate_leakage (C) {
+        input_low_value : -4.62717e-10;
+      }
+    }
+    leakage_current () {
+      when : "!A & B & C";
+      pg_current (VDD) {
+        value : 5.0397e-08;
+      }
+      pg_current (VSS) {
+        value : -5.22244e-08;
+      }
+      gate_leakage (A) {
+        input_low_value : -1.48166e-09;
+      }
+      gate_leakage (B) {
+        input_high_value : 1.65455e-09;
+      }
+      gate_leakage (C) {
+        input_high_value : 1.65455e-09;
+      }
+    }
+    leakage_current () {
+      when : "A & !B & !C";
+      pg_current (VDD) {
+        value : 2.90635e-08;
+      }
+      pg_current (VSS) {
+        value : -2.72322e-08;
+      }
+      gate_leakage (A) {
+        input_high_value : 0;
+      }
+      gate_leakage (B) {
+        input_low_value : -1.36854e-09;
+      }
+      gate_leakage (C) {
+        input_low_value : -4.62717e-10;
+      }
+    }
+    leakage_current () {
+      when : "A & !B & C";
+      pg_current (VDD) {
+        value : 4.69072e-08;
+      }
+      pg_current (VSS) {
+        value : -4.72368e-08;
+      }
+      gate_leakage (A) {
+        input_high_value : 0;
+      }
+      gate_leakage (B) {
+        input_low_value : -1.32499e-09;
+      }
+      gate_leakage (C) {
+        input_high_value : 1.65455e-09;
+      }
+    }
+    leakage_current () {
+      when : "A & B & !C";
+      pg_current (VDD) {
+        value : 4.55525e-08;
+      }
+      pg_current (VSS) {
+        value : -4.42835e-08;
+      }
+      gate_leakage (A) {
+        input_high_value : 0;
+      }
+      gate_leakage (B) {
+        input_high_value : 0;
+      }
+      gate_leakage (C) {
+        input_low_value : -1.26902e-09;
+      }
+    }
+    leakage_current () {
+      when : "A & B & C";
+      pg_current (VDD) {
+        value : 1.07555e-07;
+      }
+      pg_current (VSS) {
+        value : -1.12581e-07;
+      }
+      gate_leakage (A) {
+        input_high_value : 1.67525e-09;
+      }
+      gate_leakage (B) {
+        input_high_value : 1.67525e-09;
+      }
+      gate_leakage (C) {
+        input_high_value : 1.67525e-09;
+      }
     }
     pin (A) {
       direction : input;
