@@ -44,9 +44,7 @@ def main() -> int:
     print(f"state_median_ratio = {heldout.median_ratio(rows):.6f}")
     print(f"state_worst_error_pct = {abs(worst.error_pct):.4f}")
     print(f"state_error_ratio = {worst.ratio:.6f}")
-    for problem in problems:
-        print(f"left-out list: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return leftout.exit_status(problems)
 
 
 if __name__ == "__main__":

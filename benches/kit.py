@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import kit_compare  # noqa: E402
+from fathom_leak import kit_compare, leftout  # noqa: E402
 
 
 def main() -> int:
@@ -33,9 +33,7 @@ def main() -> int:
         mine = [entry for entry in listed if entry.cell == cell]
         print(f"  left out at tt_25C_0p70V: {cell}, fresh median |error| against the kit "
               f"{kit_compare.median([abs(entry.error_pct) for entry in mine]):.2f}%")
-    for problem in problems:
-        print(f"left-out list: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return leftout.exit_status(problems)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import validate as validate  # noqa: E402
+from fathom_leak import leftout, validate  # noqa: E402
 
 
 def main() -> int:
@@ -52,9 +52,7 @@ def main() -> int:
     problems, fresh = validate.left_out_problems(ROOT, corner, libraries, work)
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at {corner.name}: {cell}, fresh worst ratio {ratio:.4f}")
-    for problem in problems:
-        print(f"left-out list: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return leftout.exit_status(problems)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import dataclasses
 import re
+import sys
 from pathlib import Path
 
 _LINE = re.compile(r"^(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\*|[a-z]+_m?\d+C_\d+p\d+V)\s+(?P<reason>\S.*\S)\s*$")
@@ -104,3 +105,10 @@ def check_fresh(entries: list, fresh_ratios: dict, scope: str) -> list:
         elif ratio <= 1:
             problems.append(f"{entry.name} now meets its bound (ratio {ratio:.4f}): restore it")
     return problems
+
+
+def exit_status(problems: list) -> int:
+    """A bench's exit status: each problem with the list printed on stderr, and 1 if there is any."""
+    for problem in problems:
+        print(f"left-out list: {problem}", file=sys.stderr)
+    return 1 if problems else 0
