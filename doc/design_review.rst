@@ -138,7 +138,7 @@ medium where it stops a run or fails a gate on good data.
        is a zero of the same kind.
      - ``tests/test_currents.py::test_quiet_devices_carry_structural_zeros``,
        ``::test_a_current_that_no_point_resolves_is_not_fitted_and_adds_zero``,
-       ``::test_a_sign_that_flips_past_the_resolution_fails``
+       ``::test_a_sign_that_flips_past_the_floor_fails``
    * - C3
      - Same state: any ``pg_current (VDD)`` from 0 to 2.3 pA passes the cell bench (truth
        0.71 pA), and the fit weighs it 1/2000. The adder's IDDQ at -40 C sums such terms, judged

@@ -31,13 +31,17 @@ def test_quiet_devices_carry_structural_zeros():
 
 
 @pytest.mark.parametrize("name, sign", [(cells.VDD_CURRENT, 1), (cells.gate_current(0), -1)])
-def test_a_sign_that_flips_past_the_resolution_fails(name, sign):
+def test_a_sign_that_flips_past_the_floor_fails(name, sign):
+    """The current at VDD may flip within the run's rounding floor, a gate current within a
+    thousandth of the bound's floor (1 pW / VDD)."""
     signs = cells.boundary_currents(OFF_PAIR)
-    floor = 1e-13
-    cells.check_signs({name: -sign * floor * 0.999}, signs, floor, "deck")
-    cells.check_signs({name: sign * floor * 5}, signs, floor, "deck")
+    resolution, vdd_v = 1e-13, 0.7
+    floor = cells.floor_a(name, resolution, vdd_v)
+    assert floor == (resolution if name == cells.VDD_CURRENT else 1e-3 * 1e-12 / vdd_v)
+    cells.check_signs({name: -sign * floor * 0.999}, signs, resolution, vdd_v, "deck")
+    cells.check_signs({name: sign * floor * 5}, signs, resolution, vdd_v, "deck")
     with pytest.raises(cells.CellError, match="deck: the .* current is .* of the wrong sign"):
-        cells.check_signs({name: -sign * floor * 1.001}, signs, floor, "deck")
+        cells.check_signs({name: -sign * floor * 1.001}, signs, resolution, vdd_v, "deck")
 
 
 def _run(points, vdd_a, gate_a, resolution_a):
@@ -49,7 +53,7 @@ def _run(points, vdd_a, gate_a, resolution_a):
 def test_a_current_that_no_point_resolves_is_not_fitted_and_adds_zero():
     points = [(temp, vdd) for temp in (-40.0, 0.0, 40.0, 80.0, 125.0) for vdd in (0.63, 0.7, 0.77)]
     vdd_a = [1e-12 * (1 + index) for index in range(len(points))]
-    unresolved = [-1e-21] * len(points)
+    unresolved = [-1e-18] * len(points)
     fits = cells.fit_stacks({"k": _run(points, vdd_a, unresolved, 1e-13)}, {"k": points}, {"k": OFF_PAIR}, CONFIG["fit"])
     assert fits["k"].fits[cells.gate_current(0)] is None
     assert fits["k"].current_a(cells.gate_current(0), 25.0, 0.7) == 0.0
