@@ -98,7 +98,7 @@ def test_report_prints_each_rate_and_ratio():
 
 
 VECTORS = ["v(n0)", "i(vvdd)"]
-DECK = Path("/tmp/bench/stack-x/deck.sp")
+DECK = Path("runs/stack-x/deck.sp")
 GOOD = "v(n0) = 1.0e-02\ni(vvdd) = -3.9e-10\nv(n0) = 2.0e-02\ni(vvdd) = -4.1e-10\n"
 
 
