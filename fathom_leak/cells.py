@@ -136,11 +136,14 @@ def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, r
     return staged(build, points, reltols)
 
 
-def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False):
+def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False, pinned: bool = False):
     """A runner check on one point: it passes the solution checks under the reltol of the attempt
-    that gave it (and the second measure, where asked), or the runner tries the next attempt. A
-    solution that passes them but does not pin its power down is Unresolved: the runner goes on to
-    the next setting and keeps it only if none does better. conditions: {deck name: [(temp_c, vdd_v)]}."""
+    that gave it (and the second measure, where asked), or the runner tries the next attempt. Where
+    pinned is asked, a solution that passes them but does not pin its power down is Unresolved: the
+    runner goes on to the next setting and keeps it only if none does better. A direct run asks it;
+    a stack's run does not, since its fit weighs each point by what its run resolves (fit_stacks),
+    and the search through every setting for a stack whose floating nodes sit near both rails
+    cost more than the rest of its runs. conditions: {deck name: [(temp_c, vdd_v)]}."""
     def check(deck, point, folder):
         _, vdd_v = conditions[deck.name][point.index]
         setting = reltols[point.attempt]
@@ -150,7 +153,8 @@ def solution_check(circuits: dict, conditions: dict, reltols: list, second_measu
             if second_measure:
                 measure.check_second_measure(circuits[deck.name], point.values)
                 measure.check_pin_currents(circuits[deck.name], point.values)
-            measure.check_resolved(circuits[deck.name], point.values, datum_v)
+            if pinned:
+                measure.check_resolved(circuits[deck.name], point.values, datum_v, setting["reltol"])
         except measure.Unresolved as error:
             raise spice.Unresolved(str(error)) from None
         except measure.MeasureError as error:
@@ -512,7 +516,7 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
             pin_nets[name] = [(pin, netlist.net_of(pin)) for pin in netlist.input_pins()]
         sizes.append(len(states))
 
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, second_measure=True),
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, second_measure=True, pinned=True),
                              to_vss_reference(vdds, reltols), progress)
     flat = []
     for deck, run_points in zip(decks, results):

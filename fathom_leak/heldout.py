@@ -234,7 +234,7 @@ def accepted_solutions(point, deck, circuit, vdd_v: float, reltols: list, adjust
             continue
         checked.append((number, measure.device_power_w(circuit, values)))
         try:
-            measure.check_resolved(circuit, values, datum_v)
+            measure.check_resolved(circuit, values, datum_v, setting["reltol"])
             pinned.append(checked[-1])
         except measure.Unresolved:
             pass

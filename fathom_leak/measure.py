@@ -211,19 +211,23 @@ def _touching(circuit: Circuit, net: str) -> list:
     return touching
 
 
-def unresolved_w(circuit: Circuit, values: dict, datum_v: float) -> float:
-    """How far the rounding of the floating nets leaves the power uncertain. Each net's balance is
-    known to its rounding floor at the voltage ngspice stored it, against the ground of the solve,
-    and an imbalance moves the power by the net's lever (lever_v). A net near the solve's ground is
-    stored finer: at -40 C the floating node of NOR2xp33 R with A=B=1 sits 25 mV below VDD, and its
-    solutions with the ground at vdd agreed within 0.004 pW where those with the ground at vss spread
-    over 0.07 pW of 0.29 pW."""
+def unresolved_w(circuit: Circuit, values: dict, datum_v: float, reltol: float) -> float:
+    """How far the rounding and the settling of the floating nets leave the power uncertain. Each
+    net's balance is known to the larger of its rounding floor and its settling floor, both at the
+    voltage ngspice stored it against the ground of the solve, and an imbalance moves the power by
+    the net's lever (lever_v). A net near the solve's ground is stored and settled finer: at -40 C
+    the floating node of NOR2xp33 R with A=B=1 sits 25 mV below VDD, and its solutions with the
+    ground at vdd agreed within 0.004 pW where those with the ground at vss spread over 0.07 pW of
+    0.29 pW; the node of NOR2xp33 SL, settled to reltol 1e-3 against vss, was left 1.3 pA out of
+    32 pA and its power 2.7% high."""
     total_w = 0.0
     for net in circuit.floating:
         touching = _touching(circuit, net)
         node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
-        floor_a = balance_floor_a([(t.current, current_a(values, t)) for t in touching], node_v)
-        total_w += floor_a * lever_v(circuit, values, net)
+        rounding_a = balance_floor_a([(t.current, current_a(values, t)) for t in touching], node_v)
+        settling_a = settle_floor_a([_conductance_s(values, t.device) for t in touching if t.current in ("ideff", "iseff")],
+                                    node_v, reltol)
+        total_w += max(rounding_a, settling_a) * lever_v(circuit, values, net)
     return total_w
 
 
@@ -248,12 +252,12 @@ def lever_v(circuit: Circuit, values: dict, net: str) -> float:
     return weighted / total_s if total_s > 0 else largest_v
 
 
-def check_resolved(circuit: Circuit, values: dict, datum_v: float) -> float:
+def check_resolved(circuit: Circuit, values: dict, datum_v: float, reltol: float) -> float:
     """A checked solution pins its power down when its floating nets leave it uncertain by at most
     1% or 0.05 pW (unresolved_w). Returns the uncertainty; raises Unresolved when it is larger, so
     that the runner tries the next solver setting, and keeps this solution only if none does better."""
     power_w = device_power_w(circuit, values)
-    uncertain_w = unresolved_w(circuit, values, datum_v)
+    uncertain_w = unresolved_w(circuit, values, datum_v, reltol)
     allowed_w = max(RESOLVED_SHARE * abs(power_w), RESOLVED_FLOOR_W)
     if uncertain_w > allowed_w:
         raise Unresolved(f"the floating nets' rounding leaves the power uncertain by {uncertain_w:.4g} W, "

@@ -1,7 +1,7 @@
 /* Sample: written by `make sample` (python -m fathom_leak.cli sample), which keeps only NAND3xp33_ASAP7_75t_R of fathom_leak_asap7_R_tt_25C_0p70V.lib as `make lib` wrote it. */
-/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit aa5b782 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
+/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit e33a516; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
 library (fathom_leak_asap7_R_tt_25C_0p70V) {
-  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit aa5b782 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
+  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit e33a516; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
@@ -31,7 +31,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   slew_upper_threshold_pct_fall : 90;
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3477;
+    cell_leakage_power : 33.3503;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -62,17 +62,17 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 20.3444;
+      value : 20.3475;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 33.9932;
+      value : 33.9973;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.8868;
+      value : 31.9002;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -86,16 +86,16 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         value : 2.72804e-08;
       }
       pg_current (VSS) {
-        value : -2.48506e-08;
+        value : -2.48513e-08;
       }
       gate_leakage (A) {
         input_low_value : -1.49011e-09;
       }
       gate_leakage (B) {
-        input_low_value : -4.7698e-10;
+        input_low_value : -4.73716e-10;
       }
       gate_leakage (C) {
-        input_low_value : -4.62717e-10;
+        input_low_value : -4.65267e-10;
       }
     }
     leakage_current () {
@@ -104,13 +104,13 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         value : 3.11183e-08;
       }
       pg_current (VSS) {
-        value : -3.0823e-08;
+        value : -3.08174e-08;
       }
       gate_leakage (A) {
         input_low_value : -1.48716e-09;
       }
       gate_leakage (B) {
-        input_low_value : -4.62717e-10;
+        input_low_value : -4.68228e-10;
       }
       gate_leakage (C) {
         input_high_value : 1.65455e-09;
@@ -122,7 +122,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         value : 3.02458e-08;
       }
       pg_current (VSS) {
-        value : -2.96481e-08;
+        value : -2.9642e-08;
       }
       gate_leakage (A) {
         input_low_value : -1.48799e-09;
@@ -131,7 +131,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         input_high_value : 1.35299e-09;
       }
       gate_leakage (C) {
-        input_low_value : -4.62717e-10;
+        input_low_value : -4.68812e-10;
       }
     }
     leakage_current () {
@@ -158,16 +158,16 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         value : 2.90635e-08;
       }
       pg_current (VSS) {
-        value : -2.72322e-08;
+        value : -2.72312e-08;
       }
       gate_leakage (A) {
-        input_high_value : 0;
+        input_high_value : 4.42623e-12;
       }
       gate_leakage (B) {
-        input_low_value : -1.36854e-09;
+        input_low_value : -1.36859e-09;
       }
       gate_leakage (C) {
-        input_low_value : -4.62717e-10;
+        input_low_value : -4.68137e-10;
       }
     }
     leakage_current () {
@@ -176,13 +176,13 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         value : 4.69072e-08;
       }
       pg_current (VSS) {
-        value : -4.72368e-08;
+        value : -4.72426e-08;
       }
       gate_leakage (A) {
-        input_high_value : 0;
+        input_high_value : 5.80419e-12;
       }
       gate_leakage (B) {
-        input_low_value : -1.32499e-09;
+        input_low_value : -1.32497e-09;
       }
       gate_leakage (C) {
         input_high_value : 1.65455e-09;
@@ -194,16 +194,16 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
         value : 4.55525e-08;
       }
       pg_current (VSS) {
-        value : -4.42835e-08;
+        value : -4.43025e-08;
       }
       gate_leakage (A) {
-        input_high_value : 0;
+        input_high_value : 5.72216e-12;
       }
       gate_leakage (B) {
-        input_high_value : 0;
+        input_high_value : 1.34715e-11;
       }
       gate_leakage (C) {
-        input_low_value : -1.26902e-09;
+        input_low_value : -1.26919e-09;
       }
     }
     leakage_current () {

@@ -188,7 +188,7 @@ def test_nand3_all_high_at_minus_40c_by_hand_against_the_written_values(project,
     deck = cells.cell_deck(net, path, state, point, project.header_text, project.settings,
                            cells.floating_guesses(model, runs, 0)[index], "hand", project.reltols)
     circuit = cells.cell_circuit(net, logic.evaluate(net, state))
-    [solved] = project.runner.run(deck, cells.solution_check({"hand": circuit}, {"hand": point}, project.reltols, True),
+    [solved] = project.runner.run(deck, cells.solution_check({"hand": circuit}, {"hand": point}, project.reltols, True, True),
                                   cells.to_vss_reference({"hand": point}, project.reltols))
     values = solved.values
 

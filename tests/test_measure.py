@@ -287,8 +287,8 @@ def test_lever_against_a_hand_calculation():
 
 def test_a_node_near_the_ground_of_its_solve_is_stored_finer():
     values = _lever_values(0.675, 2e-12, 2e-12)
-    at_vss = measure.unresolved_w(_floating(), values, 0.0)
-    at_vdd = measure.unresolved_w(_floating(), values, VDD)
+    at_vss = measure.unresolved_w(_floating(), values, 0.0, 1e-6)
+    at_vdd = measure.unresolved_w(_floating(), values, VDD, 1e-6)
     lever = measure.lever_v(_floating(), values, "x")
     assert at_vss == pytest.approx(2 * 2 * math.ulp(0.675) / 1e-3 * lever, rel=1e-12)
     assert at_vdd == pytest.approx(2 * 2 * math.ulp(0.025) / 1e-3 * lever, rel=1e-12)
@@ -311,9 +311,9 @@ def test_uncertainty_just_inside_passes_and_just_past_is_unresolved(through, bou
     allowed_w = max(measure.RESOLVED_SHARE * power_w, measure.RESOLVED_FLOOR_W)
     assert (allowed_w == measure.RESOLVED_FLOOR_W) == (bound == "floor")
     inside = _pinned_case(allowed_w, 0.999, through)
-    assert measure.check_resolved(_floating(), inside, 0.0) == pytest.approx(0.999 * allowed_w, rel=1e-9)
+    assert measure.check_resolved(_floating(), inside, 0.0, 1e-6) == pytest.approx(0.999 * allowed_w, rel=1e-9)
     with pytest.raises(measure.Unresolved, match="uncertain by"):
-        measure.check_resolved(_floating(), _pinned_case(allowed_w, 1.001, through), 0.0)
+        measure.check_resolved(_floating(), _pinned_case(allowed_w, 1.001, through), 0.0, 1e-6)
     # an unresolved solution is still a MeasureError to any caller that does not tell them apart
     assert issubclass(measure.Unresolved, MeasureError)
 
@@ -322,4 +322,16 @@ def test_uncertainty_of_a_net_without_a_value_fails():
     values = _lever_values(0.6, 2e-12, 2e-12)
     del values["@m1[gm]"]
     with pytest.raises(MeasureError, match=r"@m1\[gm\]"):
-        measure.unresolved_w(_floating(), values, 0.0)
+        measure.unresolved_w(_floating(), values, 0.0, 1e-6)
+
+
+def test_a_node_settled_to_a_loose_reltol_is_unresolved_where_its_conductance_is_large():
+    """Where the channels at the node conduct 1 nS, a reltol of 1e-3 against a node stored at
+    0.6 V leaves 2 * 1 nS * (0.6 mV + 1 uV) = 1.2 pA unsettled, above the 0.44 pA of rounding; with
+    the ground at the node's rail the settling floor shrinks with the stored voltage."""
+    values = _lever_values(0.6, 1e-9, 1e-9)
+    lever = measure.lever_v(_floating(), values, "x")
+    settled = 2e-9 * 2 * (1e-3 * 0.6 + 1e-6)
+    assert measure.unresolved_w(_floating(), values, 0.0, 1e-3) == pytest.approx(settled * lever, rel=1e-12)
+    assert measure.unresolved_w(_floating(), values, 0.0, 1e-6) == pytest.approx(2 * 2 * math.ulp(0.6) / 1e-3 * lever, rel=1e-12)
+    assert measure.unresolved_w(_floating(), values, VDD, 1e-3) < settled * lever / 5

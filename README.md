@@ -96,6 +96,28 @@ L with A=B=1, C=0 at -40 C, 0.70 V: 17.65 pA at the terminals and 17.85 pA at th
 terminals on the VDD net must agree with the VDD source within 1%, and the power with the sum over
 the driven nets of V times I within 0.1%.
 
+## The runner's speed
+
+`make bench-runner` runs the stacks of NAND3xp33_ASAP7_75t_R at their 68 training points (816
+points) three ways on two workers: the project's runner with its checks, as `make` runs it, in a
+fresh folder with nothing cached; a bare ngspice loop of the same points in one session per
+stack; and one ngspice process per point. The last two solve each point under the solver setting
+the runner kept for it, since under the first setting alone 55 cold points find no solution. The
+goals are at least half the bare loop's rate and ten times that of a process per point. Run on
+this release's tree with `--jobs 2`, pinned to two cores while other runs used the other six:
+
+| way | seconds | points per second |
+|---|---|---|
+| the runner | 14.4 | 56.7 |
+| bare ngspice loop | 3.9 | 211.7 |
+| one process per point | 11.4 | 71.9 |
+
+Both goals are missed: 0.27 of the bare loop, and 0.79 of a process per point. Nearly all of the
+runner's time is ngspice's: the cold points that fail a setting pay for Newton's 1000 iterations and
+gmin and source stepping before the next setting solves them, and ngspice with the kit's models
+starts in a fraction of a second here, so a process per point costs little more than a loop. The
+benchmark gates nothing.
+
 ## Cells left out
 
 signoff/left-out lists the cells that are left out of the written libraries for missing their

@@ -1,6 +1,6 @@
 # Kit: our leakage against the kit's NLDM tables
 
-Written by `make kit-report (python -m fathom_leak.cli kit-report)` at commit aa5b782, from
+Written by `make kit-report (python -m fathom_leak.cli kit-report)` at commit e33a516 (with uncommitted changes), from
 `build/lib/fathom_leak_asap7_R_tt_25C_0p70V.lib`, `build/lib/fathom_leak_asap7_L_tt_25C_0p70V.lib`, `build/lib/fathom_leak_asap7_SL_tt_25C_0p70V.lib`.
 The kit's NLDM tables (tt, 25 C, 0.7 V) are read as a reference only; only the errors below are
 taken from them. Error = (ours - kit) / kit, signed, per written entry (each `when` and
@@ -16,13 +16,13 @@ taken from them. Error = (ours - kit) / kit, signed, per written entry (each `wh
 |---|---|---|---|---|---|
 | NAND3xp33_ASAP7_75t_R | 9 | 21.5 | -21.5 | -35.2 | `A & B & !C` |
 | BUFx8_ASAP7_75t_R | 3 | 27.4 | -27.4 | -31.8 | `A` |
-| AOI22xp5_ASAP7_75t_R | 17 | 26.3 | -26.3 | -34.6 | `!A1 & A2 & B2 & !B1` |
-| XOR2xp5_ASAP7_75t_R | 5 | 27.9 | -27.9 | -29.7 | `!A & B` |
+| AOI22xp5_ASAP7_75t_R | 17 | 26.2 | -26.2 | -34.6 | `!A1 & A2 & B2 & !B1` |
+| XOR2xp5_ASAP7_75t_R | 5 | 27.8 | -27.8 | -29.7 | `!A & B` |
 | MAJIxp5_ASAP7_75t_R | 9 | 21.7 | -21.7 | -33.7 | `B & !C & !A` |
 | FAx1_ASAP7_75t_R | 9 | 26.9 | -26.9 | -29.3 | `!A & !B & !CI` |
 | INVx1_ASAP7_75t_R | 3 | 27.4 | -27.4 | -33.5 | `!A` |
 | NAND2xp5_ASAP7_75t_R | 5 | 27.7 | -27.7 | -34.8 | `!A & B` |
-| NOR2xp33_ASAP7_75t_R | 5 | 20.4 | -20.4 | -33.1 | `!A & !B` |
+| NOR2xp33_ASAP7_75t_R | 5 | 20.3 | -20.3 | -33.1 | `!A & !B` |
 | NAND3xp33_ASAP7_75t_L | 9 | 39.5 | -39.5 | -43.9 | `A & B & !C` |
 | BUFx8_ASAP7_75t_L | 3 | 32.8 | -32.8 | -40.9 | `A` |
 | AOI22xp5_ASAP7_75t_L | 17 | 39.5 | -39.5 | -43.9 | `A1 & !A2 & !B2 & B1` |
