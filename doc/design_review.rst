@@ -149,9 +149,9 @@ medium where it stops a run or fails a gate on good data.
        limits, not weights. The adder report gives each corner's share of IDDQ from entries
        below their floor.
      - Built for the cells: ``cells.fit_stacks`` weighs each current relative to itself above its
-       run's rounding floor (at the voltage ngspice stored the floating nets), and a stack's run
-       prefers a solution that pins its power down; ``signoff run``: the row
-       ``leakage_current`` at the nine tt corners. Not built yet: the adder's report of the share.
+       run's rounding floor (at the voltage ngspice stored the floating nets), and by the bound's
+       floor below it; ``signoff run``: the row ``leakage_current`` at the nine tt corners. Not
+       built yet: the adder's report of the share.
    * - C4
      - In BSIM-CMG, isub = -III - IGIDL - IGISL - IJSB - IJDB - gate-to-body, so "isub less
        GIDL" is -11.8 pA for nmos_rvt at -40 C. The sky130 cards have igcmod = 0, so a gate term
@@ -246,10 +246,12 @@ Each of these is now in the code with its measured case.
   had accepted solutions more than 1% and 0.05 pW apart: NOR2xp33 R with A=B=1 at 0.63 V gave
   0.27 to 0.34 pW. Their floating nets sit just below VDD, and with the ground at vss a node
   there is stored too coarsely for the femtoampere currents through it. A direct run now prefers
-  a solution whose floating nets, stored against the ground of its solve, leave the power
-  uncertain by at most 1% or 0.05 pW (``measure.check_resolved``), and keeps the first checked
-  solution only where no setting gives one. After the change every one of the 252 points lies
-  within the limit (``make heldout-report``, reports/heldout.md);
+  a solution whose floating nets, rounded and settled at the voltage ngspice stored them against
+  the ground of its solve, leave the power uncertain by at most 1% or 0.05 pW
+  (``measure.check_resolved``), and keeps the first checked solution only where no setting gives
+  one. Counting the rounding alone still let NOR2xp33 SL with A=B=1 through at 2.7% high, settled
+  to reltol 1e-3 against vss, so the settling counts too. reports/heldout.md (``make
+  heldout-report``) gives the spread after the change;
   ``tests/test_measure.py::test_a_node_near_the_ground_of_its_solve_is_stored_finer`` and
   ``tests/test_spice.py::test_a_point_no_setting_pins_down_keeps_its_first_checked_solution``.
 - The VDD-pin current of a direct run can't be read from the VDD net. At -40 C Newton leaves a few

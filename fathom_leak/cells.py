@@ -102,6 +102,18 @@ def stack_nodesets(stack: stacks.Stack) -> str:
     conducting devices join strongly to an end sits at that end's rail; one that an NMOS lifts (or a
     PMOS pulls down) sits a threshold short of it; a floating node between off devices sits a few
     percent of VDD from the rail of its devices' bulk (NMOS stacks float low, PMOS stacks high)."""
+    return nodeset_line(stack_shares(stack))
+
+
+def one_sided(stack: stacks.Stack) -> bool:
+    """Whether every node that no rail holds strongly sits nearer one and the same rail, so that one
+    ground of the solve can store them all finely."""
+    fixed = stack.internal_levels()
+    sides = {share > 0.5 for node, share in stack_shares(stack).items() if node not in fixed}
+    return len(sides) <= 1
+
+
+def stack_shares(stack: stacks.Stack) -> dict:
     fixed, weak = stack.internal_levels(), stack.weak_levels()
     shares = {}
     for node in stack.internal_nodes:
@@ -112,7 +124,7 @@ def stack_nodesets(stack: stacks.Stack) -> str:
         else:
             bulk = {d.bulk for d in stack.devices if node in (d.drain, d.source)}
             shares[node] = FLOAT_SHARE if bulk == {"vss"} else 1 - FLOAT_SHARE
-    return nodeset_line(shares)
+    return shares
 
 
 def nodeset_line(shares: dict) -> str:
@@ -136,14 +148,12 @@ def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, r
     return staged(build, points, reltols)
 
 
-def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False, pinned: bool = False):
+def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False, pinned=False):
     """A runner check on one point: it passes the solution checks under the reltol of the attempt
     that gave it (and the second measure, where asked), or the runner tries the next attempt. Where
-    pinned is asked, a solution that passes them but does not pin its power down is Unresolved: the
-    runner goes on to the next setting and keeps it only if none does better. A direct run asks it;
-    a stack's run does not, since its fit weighs each point by what its run resolves (fit_stacks),
-    and the search through every setting for a stack whose floating nodes sit near both rails
-    cost more than the rest of its runs. conditions: {deck name: [(temp_c, vdd_v)]}."""
+    pinned is asked (True, or the names of the decks that ask it), a solution that passes them but
+    does not pin its power down is Unresolved: the runner goes on to the next setting and keeps it
+    only if none does better. conditions: {deck name: [(temp_c, vdd_v)]}."""
     def check(deck, point, folder):
         _, vdd_v = conditions[deck.name][point.index]
         setting = reltols[point.attempt]
@@ -153,7 +163,7 @@ def solution_check(circuits: dict, conditions: dict, reltols: list, second_measu
             if second_measure:
                 measure.check_second_measure(circuits[deck.name], point.values)
                 measure.check_pin_currents(circuits[deck.name], point.values)
-            if pinned:
+            if pinned is True or (pinned and deck.name in pinned):
                 measure.check_resolved(circuits[deck.name], point.values, datum_v, setting["reltol"])
         except measure.Unresolved as error:
             raise spice.Unresolved(str(error)) from None
@@ -253,7 +263,11 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         circuits[deck.name] = stack_circuit(stack)
         vdds[deck.name] = list(points)
         order.append(key)
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols), to_vss_reference(vdds, reltols), progress)
+    # A stack whose free nodes sit near both rails can't be pinned down by either ground, and a
+    # search through every setting for it cost more than all the other stacks' runs; its fit weighs
+    # each point by what the run resolves instead.
+    pinned = {deck.name for deck, key in zip(decks, order) if one_sided(wanted[key][0])}
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols), progress)
     for key, deck, points in zip(order, decks, results):
         circuit, stack = circuits[deck.name], wanted[key][0]
         powers = [measure.device_power_w(circuit, point.values) for point in points]

@@ -58,8 +58,8 @@ def markdown(rows: list, spreads: list, flavours: list, commit: str, plot: str) 
               "At the grid's coldest points, every state of " + ", ".join(heldout.COLD_CELLS) + " in every flavour is solved",
               "under every solver setting of config/asap7.toml. A solution is accepted as the direct runs accept one: it",
               "passes the solution checks and the second measure, and of those only the solutions whose floating nets pin",
-              "the power down to 1% or 0.05 pW (a net stored near the ground of its solve rounds finer) count, wherever",
-              "any setting gives one. The spread is (highest - lowest) / lowest of the accepted values. Two accepted",
+              "the power down to 1% or 0.05 pW (a net stored near the ground of its solve rounds and settles finer) count,",
+              "wherever any setting gives one. The spread is (highest - lowest) / lowest of the accepted values. Two accepted",
               f"values of one point may differ by at most {100 * heldout.SPREAD_SHARE:g}% or {heldout.SPREAD_FLOOR_W * 1e12:g} pW,",
               "whichever is larger; beyond that the checks would not pin the answer down, and the command fails.", "",
               "| cell | flavour | points | accepted solutions per point | worst spread (%) | worst spread (pW) | where |",
@@ -78,7 +78,7 @@ def markdown(rows: list, spreads: list, flavours: list, commit: str, plot: str) 
     lines += ["", f"Points beyond the limit: {len(beyond)} of {len(spreads)}.", ""]
     lines += [f"- {problem}" for problem in beyond]
     open_points = [spread for spread in spreads if not spread.resolved]
-    lines += ["", f"Points where no setting pins the power down by the rounding estimate: {len(open_points)} of "
+    lines += ["", f"Points where no setting pins the power down by the estimate of rounding and settling: {len(open_points)} of "
               f"{len(spreads)}. Their floating nets sit near both rails, so no ground stores all of them finely; "
               "the direct runs keep the first solution that passes the checks, and the accepted solutions of each are:", ""]
     lines += [f"- {spread.describe()}" for spread in open_points]

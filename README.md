@@ -173,12 +173,14 @@ never cached and never given a default.
 
 Each point is solved under a list of solver settings in order ([spice] attempts in
 config/asap7.toml), and the first solution that passes is kept. Some settings put the ground at
-the vdd rail: a node is stored finer the nearer it lies to the ground of its solve, and at -40 C
-the rounding of a node near the other rail can move a cell's power by more than 1%. So a direct
-run of a whole cell, which judges the libraries, also asks that its floating nets pin the power
-down to 1% or 0.05 pW, and goes on to the next setting until one does. Where no setting does
-(a state whose floating nets sit near both rails), it keeps the first solution that passed the
-checks. `make heldout-report` shows the spread of all accepted solutions at -40 C.
+the vdd rail: a node is stored and settled finer the nearer it lies to the ground of its solve,
+and at -40 C the rounding or the settling of a node near the other rail can move a cell's power by
+more than 1%. So a direct run of a whole cell, which judges the libraries, also asks that its
+floating nets pin the power down to 1% or 0.05 pW, and goes on to the next setting until one does.
+Where no setting does (a state whose floating nets sit near both rails), it keeps the first
+solution that passed the checks. `make heldout-report` shows the spread of all accepted solutions
+at -40 C. A stack's run keeps its first checked solution: its fit weighs each point relative to
+the current only where the run resolves it.
 
 ## Limits
 
