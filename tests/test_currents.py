@@ -217,3 +217,16 @@ def test_nand3_all_high_at_minus_40c_by_hand_against_the_written_values(project,
     for pin in state:
         assert written.pins_a[pin] == pytest.approx(pins_a[pin], rel=0.1)
     assert written.power_w == pytest.approx(power_w, rel=0.1)
+
+
+def test_a_stack_with_free_nodes_near_both_rails_is_not_one_sided():
+    # two off NMOS: the node between them floats low
+    assert cells.one_sided(OFF_PAIR)
+    # an off NMOS pair beside an off PMOS pair in one stack: one node floats low, the other high
+    both = stacks.Stack((device(N, "vdd", "vss", "n0", "vss"), device(N, "n0", "vss", "vss", "vss"),
+                         device(P, "vdd", "vdd", "n1", "vdd"), device(P, "n1", "vdd", "vss", "vdd")))
+    assert not cells.one_sided(both)
+    # a node that an on PMOS holds at VDD is no free node
+    held = stacks.Stack((device(P, "vdd", "vss", "n1", "vdd"), device(N, "n1", "vss", "n0", "vss"),
+                         device(N, "n0", "vss", "vss", "vss")))
+    assert cells.one_sided(held)
