@@ -1,6 +1,6 @@
 # Cells: extreme states, their stacks, and IDDQ
 
-Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit e33a516 (with uncommitted changes),
+Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit 1c0b21e,
 from this project's own ngspice runs. Leakage power and IDDQ are the libraries' figures (leakage_power and
 pg_current (VDD), from the state's stack fits at the grid point), with each stack's share of the power. The
 direct IDDQ is the current into the VDD pin in a direct run of the whole cell from the kit's netlist at that
@@ -159,23 +159,23 @@ the input drivers carry gate-tunnelling current, and the states of extreme power
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.63 V | highest IDDQ | !B & !C & A | 20.52 | 32.57 | 32.57 | off NM4+NM0+NM2+NM3+NM1 93%, on NM9+NM5+NM7+NM6+NM8 7% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.7 V | lowest power | !B & C & A | 2.872 | 1.357 | 1.335 | on NM4+NM0+NM2+NM1+NM3 66%, off NM7+NM9+NM5+NM6+NM8 34% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.7 V | highest power | !B & !C & A | 31.16 | 44.5 | 44.23 | off NM4+NM0+NM2+NM3+NM1 96%, on NM9+NM5+NM7+NM6+NM8 4% |
-| MAJIxp5_ASAP7_75t_R | -40 C, 0.7 V | lowest IDDQ | B & C & A | 3.427 | 0.3339 | 0.325 | on NM0+NM4+NM2+NM1+NM3 92%, off NM5+NM9+NM7+NM6+NM8 8% |
+| MAJIxp5_ASAP7_75t_R | -40 C, 0.7 V | lowest IDDQ | B & C & A | 3.427 | 0.3341 | 0.325 | on NM0+NM4+NM2+NM1+NM3 92%, off NM5+NM9+NM7+NM6+NM8 8% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.7 V | highest IDDQ | !B & !C & A | 31.16 | 44.5 | 44.23 | off NM4+NM0+NM2+NM3+NM1 96%, on NM9+NM5+NM7+NM6+NM8 4% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.77 V | lowest power | !B & C & A | 4.345 | 1.34 | 1.34 | on NM4+NM0+NM2+NM1+NM3 76%, off NM7+NM9+NM5+NM6+NM8 24% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.77 V | highest power | !B & !C & A | 44.7 | 58.05 | 58.04 | off NM4+NM0+NM2+NM3+NM1 98%, on NM9+NM5+NM7+NM6+NM8 2% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.77 V | lowest IDDQ | B & C & A | 5.766 | 0.3355 | 0.3328 | on NM0+NM4+NM2+NM1+NM3 95%, off NM5+NM9+NM7+NM6+NM8 5% |
 | MAJIxp5_ASAP7_75t_R | -40 C, 0.77 V | highest IDDQ | !B & !C & A | 44.7 | 58.05 | 58.04 | off NM4+NM0+NM2+NM3+NM1 98%, on NM9+NM5+NM7+NM6+NM8 2% |
-| MAJIxp5_ASAP7_75t_R | 25 C, 0.63 V | lowest power | B & C & A | 29.1 | 40.98 | 41.08 | off NM5+NM9+NM7+NM6+NM8 89%, on NM0+NM4+NM2+NM1+NM3 11% |
+| MAJIxp5_ASAP7_75t_R | 25 C, 0.63 V | lowest power | B & C & A | 29.09 | 40.96 | 41.08 | off NM5+NM9+NM7+NM6+NM8 89%, on NM0+NM4+NM2+NM1+NM3 11% |
 | MAJIxp5_ASAP7_75t_R | 25 C, 0.63 V | highest power | B & C & !A | 71.34 | 109 | 110 | off NM5+NM9+NM7+NM6+NM8 96%, on NM0+NM4+NM2+NM1+NM3 4% |
-| MAJIxp5_ASAP7_75t_R | 25 C, 0.63 V | lowest IDDQ | B & C & A | 29.1 | 40.98 | 41.08 | off NM5+NM9+NM7+NM6+NM8 89%, on NM0+NM4+NM2+NM1+NM3 11% |
+| MAJIxp5_ASAP7_75t_R | 25 C, 0.63 V | lowest IDDQ | B & C & A | 29.09 | 40.96 | 41.08 | off NM5+NM9+NM7+NM6+NM8 89%, on NM0+NM4+NM2+NM1+NM3 11% |
 | MAJIxp5_ASAP7_75t_R | 25 C, 0.63 V | highest IDDQ | B & C & !A | 71.34 | 109 | 110 | off NM5+NM9+NM7+NM6+NM8 96%, on NM0+NM4+NM2+NM1+NM3 4% |
-| MAJIxp5_ASAP7_75t_R | 25 C, 0.7 V | lowest power | B & C & A | 35.69 | 42.63 | 42.62 | off NM5+NM9+NM7+NM6+NM8 84%, on NM0+NM4+NM2+NM1+NM3 16% |
+| MAJIxp5_ASAP7_75t_R | 25 C, 0.7 V | lowest power | B & C & A | 35.69 | 42.64 | 42.61 | off NM5+NM9+NM7+NM6+NM8 84%, on NM0+NM4+NM2+NM1+NM3 16% |
 | MAJIxp5_ASAP7_75t_R | 25 C, 0.7 V | highest power | B & C & !A | 88.56 | 119.8 | 118.9 | off NM5+NM9+NM7+NM6+NM8 95%, on NM0+NM4+NM2+NM1+NM3 5% |
-| MAJIxp5_ASAP7_75t_R | 25 C, 0.7 V | lowest IDDQ | B & C & A | 35.69 | 42.63 | 42.62 | off NM5+NM9+NM7+NM6+NM8 84%, on NM0+NM4+NM2+NM1+NM3 16% |
+| MAJIxp5_ASAP7_75t_R | 25 C, 0.7 V | lowest IDDQ | B & C & A | 35.69 | 42.64 | 42.61 | off NM5+NM9+NM7+NM6+NM8 84%, on NM0+NM4+NM2+NM1+NM3 16% |
 | MAJIxp5_ASAP7_75t_R | 25 C, 0.7 V | highest IDDQ | !B & !C & A | 86.24 | 123.2 | 123.1 | off NM4+NM0+NM2+NM3+NM1 98%, on NM9+NM5+NM7+NM6+NM8 2% |
-| MAJIxp5_ASAP7_75t_R | 25 C, 0.77 V | lowest power | B & C & A | 44.27 | 44.5 | 44.21 | off NM5+NM9+NM7+NM6+NM8 78%, on NM0+NM4+NM2+NM1+NM3 22% |
+| MAJIxp5_ASAP7_75t_R | 25 C, 0.77 V | lowest power | B & C & A | 44.26 | 44.49 | 44.21 | off NM5+NM9+NM7+NM6+NM8 78%, on NM0+NM4+NM2+NM1+NM3 22% |
 | MAJIxp5_ASAP7_75t_R | 25 C, 0.77 V | highest power | !B & !C & A | 109.4 | 142.1 | 142.1 | off NM4+NM0+NM2+NM3+NM1 99%, on NM9+NM5+NM7+NM6+NM8 1% |
-| MAJIxp5_ASAP7_75t_R | 25 C, 0.77 V | lowest IDDQ | B & C & A | 44.27 | 44.5 | 44.21 | off NM5+NM9+NM7+NM6+NM8 78%, on NM0+NM4+NM2+NM1+NM3 22% |
+| MAJIxp5_ASAP7_75t_R | 25 C, 0.77 V | lowest IDDQ | B & C & A | 44.26 | 44.49 | 44.21 | off NM5+NM9+NM7+NM6+NM8 78%, on NM0+NM4+NM2+NM1+NM3 22% |
 | MAJIxp5_ASAP7_75t_R | 25 C, 0.77 V | highest IDDQ | !B & !C & A | 109.4 | 142.1 | 142.1 | off NM4+NM0+NM2+NM3+NM1 99%, on NM9+NM5+NM7+NM6+NM8 1% |
 | MAJIxp5_ASAP7_75t_R | 125 C, 0.63 V | lowest power | !B & !C & !A | 958.5 | 1521 | 1522 | off NM4+NM0+NM2+NM3+NM1 99%, on NM5+NM9+NM7+NM6+NM8 1% |
 | MAJIxp5_ASAP7_75t_R | 125 C, 0.63 V | highest power | B & C & !A | 6132 | 9724 | 9736 | off NM5+NM9+NM7+NM6+NM8 100% |
@@ -210,9 +210,9 @@ the input drivers carry gate-tunnelling current, and the states of extreme power
 | FAx1_ASAP7_75t_R | 25 C, 0.7 V | lowest IDDQ | A & !B & CI | 148.2 | 203.4 | 203.3 | off NM13+NM15+NM12+NM16+NM14 50%, off NM6+NM5+NM10+NM8+NM7+NM9+NM11 46%, on NM3+NM1+NM0+NM4+NM2 2%, on NM18+NM17+NM22+NM20+NM19+NM21+NM23 1% |
 | FAx1_ASAP7_75t_R | 25 C, 0.7 V | highest IDDQ | !A & !B & CI | 167 | 235.2 | 235.1 | off NM3+NM1+NM2+NM0+NM4 50%, off NM20+NM22+NM18+NM17+NM21+NM23+NM19 46%, on NM8+NM10+NM6+NM5+NM9+NM7+NM11 2%, on NM15+NM13+NM12+NM16+NM14 1% |
 | FAx1_ASAP7_75t_R | 25 C, 0.77 V | lowest power | !A & B & !CI | 183.4 | 230.4 | 230.3 | off NM17+NM20+NM22+NM18+NM23+NM21+NM19 48%, off NM3+NM1+NM2+NM4+NM0 48%, on NM8+NM10+NM5+NM6+NM11+NM9+NM7 3%, on NM15+NM13+NM16+NM14+NM12 1% |
-| FAx1_ASAP7_75t_R | 25 C, 0.77 V | highest power | !A & !B & CI | 207.4 | 264.2 | 264.3 | off NM3+NM1+NM2+NM0+NM4 52%, off NM20+NM22+NM18+NM17+NM21+NM23+NM19 44%, on NM8+NM10+NM6+NM5+NM9+NM7+NM11 3%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.77 V | highest power | !A & !B & CI | 207.4 | 264.2 | 264 | off NM3+NM1+NM2+NM0+NM4 52%, off NM20+NM22+NM18+NM17+NM21+NM23+NM19 44%, on NM8+NM10+NM6+NM5+NM9+NM7+NM11 3%, on NM15+NM13+NM12+NM16+NM14 1% |
 | FAx1_ASAP7_75t_R | 25 C, 0.77 V | lowest IDDQ | A & B & CI | 189 | 216.9 | 218.9 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 70%, off NM13+NM15+NM12+NM16+NM14 18%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 6%, on NM3+NM1+NM0+NM4+NM2 5% |
-| FAx1_ASAP7_75t_R | 25 C, 0.77 V | highest IDDQ | !A & !B & !CI | 206.7 | 268.5 | 268.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 69%, off NM3+NM1+NM2+NM0+NM4 29%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
+| FAx1_ASAP7_75t_R | 25 C, 0.77 V | highest IDDQ | !A & !B & !CI | 206.7 | 268.5 | 269.9 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 69%, off NM3+NM1+NM2+NM0+NM4 29%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
 | FAx1_ASAP7_75t_R | 125 C, 0.63 V | lowest power | !A & !B & !CI | 4015 | 6374 | 6376 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
 | FAx1_ASAP7_75t_R | 125 C, 0.63 V | highest power | A & B & CI | 1.072e+04 | 1.7e+04 | 1.7e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 77%, off NM13+NM15+NM12+NM16+NM14 23% |
 | FAx1_ASAP7_75t_R | 125 C, 0.63 V | lowest IDDQ | !A & !B & !CI | 4015 | 6374 | 6376 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 24% |
@@ -481,9 +481,9 @@ the input drivers carry gate-tunnelling current, and the states of extreme power
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.63 V | highest power | !B & !C & A | 36.43 | 57.82 | 57.79 | off NM4+NM0+NM2+NM3+NM1 95%, on NM9+NM5+NM7+NM6+NM8 5% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.63 V | lowest IDDQ | B & C & A | 6.254 | 5.907 | 5.902 | off NM5+NM9+NM7+NM6+NM8 60%, on NM0+NM4+NM2+NM1+NM3 40% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.63 V | highest IDDQ | !B & !C & A | 36.43 | 57.82 | 57.79 | off NM4+NM0+NM2+NM3+NM1 95%, on NM9+NM5+NM7+NM6+NM8 5% |
-| MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | lowest power | B & C & A | 8.942 | 6.385 | 6.153 | off NM5+NM9+NM7+NM6+NM8 51%, on NM0+NM4+NM2+NM1+NM3 49% |
+| MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | lowest power | B & C & A | 8.948 | 6.393 | 6.153 | off NM5+NM9+NM7+NM6+NM8 51%, on NM0+NM4+NM2+NM1+NM3 49% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | highest power | !B & !C & A | 50.65 | 72.35 | 71.11 | off NM4+NM0+NM2+NM3+NM1 97%, on NM9+NM5+NM7+NM6+NM8 3% |
-| MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | lowest IDDQ | B & C & A | 8.942 | 6.385 | 6.153 | off NM5+NM9+NM7+NM6+NM8 51%, on NM0+NM4+NM2+NM1+NM3 49% |
+| MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | lowest IDDQ | B & C & A | 8.948 | 6.393 | 6.153 | off NM5+NM9+NM7+NM6+NM8 51%, on NM0+NM4+NM2+NM1+NM3 49% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.7 V | highest IDDQ | !B & !C & A | 50.65 | 72.35 | 71.11 | off NM4+NM0+NM2+NM3+NM1 97%, on NM9+NM5+NM7+NM6+NM8 3% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.77 V | lowest power | B & C & A | 12.57 | 6.401 | 6.397 | on NM0+NM4+NM2+NM1+NM3 60%, off NM5+NM9+NM7+NM6+NM8 40% |
 | MAJIxp5_ASAP7_75t_L | -40 C, 0.77 V | highest power | !B & !C & A | 66.65 | 86.55 | 86.55 | off NM4+NM0+NM2+NM3+NM1 98%, on NM9+NM5+NM7+NM6+NM8 2% |
@@ -518,17 +518,17 @@ the input drivers carry gate-tunnelling current, and the states of extreme power
 | FAx1_ASAP7_75t_L | -40 C, 0.63 V | lowest IDDQ | A & B & CI | 24.4 | 29.86 | 29.71 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 62%, off NM13+NM15+NM12+NM16+NM14 15%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 12%, on NM3+NM1+NM0+NM4+NM2 10% |
 | FAx1_ASAP7_75t_L | -40 C, 0.63 V | highest IDDQ | !A & !B & !CI | 70.89 | 112.5 | 112.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 64%, off NM3+NM1+NM2+NM0+NM4 29%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 4%, on NM15+NM13+NM12+NM16+NM14 3% |
 | FAx1_ASAP7_75t_L | -40 C, 0.7 V | lowest power | A & B & CI | 33.25 | 33.41 | 32.66 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 57%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 16%, off NM13+NM15+NM12+NM16+NM14 14%, on NM3+NM1+NM0+NM4+NM2 13% |
-| FAx1_ASAP7_75t_L | -40 C, 0.7 V | highest power | !A & !B & !CI | 98.57 | 140.8 | 138.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 65%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 2%, on NM15+NM13+NM12+NM16+NM14 2% |
+| FAx1_ASAP7_75t_L | -40 C, 0.7 V | highest power | !A & !B & !CI | 98.57 | 140.8 | 138.9 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 65%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 2%, on NM15+NM13+NM12+NM16+NM14 2% |
 | FAx1_ASAP7_75t_L | -40 C, 0.7 V | lowest IDDQ | A & B & CI | 33.25 | 33.41 | 32.66 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 57%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 16%, off NM13+NM15+NM12+NM16+NM14 14%, on NM3+NM1+NM0+NM4+NM2 13% |
-| FAx1_ASAP7_75t_L | -40 C, 0.7 V | highest IDDQ | !A & !B & !CI | 98.57 | 140.8 | 138.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 65%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 2%, on NM15+NM13+NM12+NM16+NM14 2% |
+| FAx1_ASAP7_75t_L | -40 C, 0.7 V | highest IDDQ | !A & !B & !CI | 98.57 | 140.8 | 138.9 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 65%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 2%, on NM15+NM13+NM12+NM16+NM14 2% |
 | FAx1_ASAP7_75t_L | -40 C, 0.77 V | lowest power | A & B & CI | 44.5 | 35.93 | 35.87 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 51%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 20%, on NM3+NM1+NM0+NM4+NM2 17%, off NM13+NM15+NM12+NM16+NM14 11% |
 | FAx1_ASAP7_75t_L | -40 C, 0.77 V | highest power | !A & !B & !CI | 130 | 168.9 | 168.8 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 66%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
 | FAx1_ASAP7_75t_L | -40 C, 0.77 V | lowest IDDQ | A & B & CI | 44.5 | 35.93 | 35.87 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 51%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 20%, on NM3+NM1+NM0+NM4+NM2 17%, off NM13+NM15+NM12+NM16+NM14 11% |
 | FAx1_ASAP7_75t_L | -40 C, 0.77 V | highest IDDQ | !A & !B & !CI | 130 | 168.9 | 168.8 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 66%, off NM3+NM1+NM2+NM0+NM4 31%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
 | FAx1_ASAP7_75t_L | 25 C, 0.63 V | lowest power | !A & !B & !CI | 1004 | 1593 | 1604 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23% |
-| FAx1_ASAP7_75t_L | 25 C, 0.63 V | highest power | A & B & CI | 1221 | 1922 | 1927 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 21% |
+| FAx1_ASAP7_75t_L | 25 C, 0.63 V | highest power | A & B & CI | 1221 | 1923 | 1927 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 21% |
 | FAx1_ASAP7_75t_L | 25 C, 0.63 V | lowest IDDQ | !A & !B & !CI | 1004 | 1593 | 1604 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23% |
-| FAx1_ASAP7_75t_L | 25 C, 0.63 V | highest IDDQ | A & B & CI | 1221 | 1922 | 1927 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 21% |
+| FAx1_ASAP7_75t_L | 25 C, 0.63 V | highest IDDQ | A & B & CI | 1221 | 1923 | 1927 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 21% |
 | FAx1_ASAP7_75t_L | 25 C, 0.7 V | lowest power | !A & !B & !CI | 1189 | 1699 | 1697 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23% |
 | FAx1_ASAP7_75t_L | 25 C, 0.7 V | highest power | A & B & CI | 1469 | 2073 | 2072 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 21%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
 | FAx1_ASAP7_75t_L | 25 C, 0.7 V | lowest IDDQ | !A & !B & !CI | 1189 | 1699 | 1697 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23% |
@@ -841,13 +841,13 @@ the input drivers carry gate-tunnelling current, and the states of extreme power
 | FAx1_ASAP7_75t_SL | -40 C, 0.63 V | highest power | !A & !B & !CI | 575.6 | 913.6 | 913.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
 | FAx1_ASAP7_75t_SL | -40 C, 0.63 V | lowest IDDQ | A & B & CI | 388 | 603.6 | 604.6 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 19%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
 | FAx1_ASAP7_75t_SL | -40 C, 0.63 V | highest IDDQ | !A & !B & !CI | 575.6 | 913.6 | 913.5 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 76%, off NM3+NM1+NM2+NM0+NM4 23%, on NM20+NM22+NM18+NM17+NM21+NM23+NM19 1%, on NM15+NM13+NM12+NM16+NM14 1% |
-| FAx1_ASAP7_75t_SL | -40 C, 0.7 V | lowest power | A & B & CI | 483.3 | 671.3 | 662.6 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 18%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.7 V | lowest power | A & B & CI | 483.3 | 671.3 | 662.3 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 18%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
 | FAx1_ASAP7_75t_SL | -40 C, 0.7 V | highest power | !A & !B & !CI | 694.7 | 992.4 | 981.7 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
-| FAx1_ASAP7_75t_SL | -40 C, 0.7 V | lowest IDDQ | A & B & CI | 483.3 | 671.3 | 662.6 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 18%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.7 V | lowest IDDQ | A & B & CI | 483.3 | 671.3 | 662.3 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 18%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 1%, on NM3+NM1+NM0+NM4+NM2 1% |
 | FAx1_ASAP7_75t_SL | -40 C, 0.7 V | highest IDDQ | !A & !B & !CI | 694.7 | 992.4 | 981.7 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
-| FAx1_ASAP7_75t_SL | -40 C, 0.77 V | lowest power | A & B & CI | 582.6 | 727 | 727.3 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 17%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 2%, on NM3+NM1+NM0+NM4+NM2 2% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.77 V | lowest power | A & B & CI | 582.6 | 727 | 726.8 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 17%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 2%, on NM3+NM1+NM0+NM4+NM2 2% |
 | FAx1_ASAP7_75t_SL | -40 C, 0.77 V | highest power | !A & !B & !CI | 813.4 | 1056 | 1056 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 22% |
-| FAx1_ASAP7_75t_SL | -40 C, 0.77 V | lowest IDDQ | A & B & CI | 582.6 | 727 | 727.3 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 17%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 2%, on NM3+NM1+NM0+NM4+NM2 2% |
+| FAx1_ASAP7_75t_SL | -40 C, 0.77 V | lowest IDDQ | A & B & CI | 582.6 | 727 | 726.8 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 79%, off NM13+NM15+NM12+NM16+NM14 17%, on NM6+NM5+NM10+NM8+NM7+NM9+NM11 2%, on NM3+NM1+NM0+NM4+NM2 2% |
 | FAx1_ASAP7_75t_SL | -40 C, 0.77 V | highest IDDQ | !A & !B & !CI | 813.4 | 1056 | 1056 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 22% |
 | FAx1_ASAP7_75t_SL | 25 C, 0.63 V | lowest power | !A & !B & !CI | 1.004e+04 | 1.594e+04 | 1.594e+04 | off NM8+NM10+NM6+NM5+NM7+NM9+NM11 77%, off NM3+NM1+NM2+NM0+NM4 23% |
 | FAx1_ASAP7_75t_SL | 25 C, 0.63 V | highest power | A & B & CI | 1.277e+04 | 2.025e+04 | 2.027e+04 | off NM18+NM17+NM22+NM20+NM21+NM23+NM19 78%, off NM13+NM15+NM12+NM16+NM14 22% |
@@ -992,7 +992,7 @@ Every state at 0.7 V, as written:
 | NAND3xp33_ASAP7_75t_R | !A & B & C | 14.66 | 19.14 | 37.59 | 50.4 | 1132 | 1610 |
 | NAND3xp33_ASAP7_75t_R | A & !B & !C | 9.243 | 13.2 | 20.35 | 29.06 | 447.9 | 639.9 |
 | NAND3xp33_ASAP7_75t_R | A & !B & C | 9.906 | 13.24 | 34 | 46.91 | 1105 | 1575 |
-| NAND3xp33_ASAP7_75t_R | A & B & !C | 8.673 | 12.37 | 31.9 | 45.55 | 1091 | 1558 |
+| NAND3xp33_ASAP7_75t_R | A & B & !C | 8.687 | 12.39 | 31.9 | 45.56 | 1090 | 1557 |
 | NAND3xp33_ASAP7_75t_R | A & B & C | 2.596 | 0.9622 | 78.81 | 107.6 | 6349 | 9059 |
 | BUFx8_ASAP7_75t_R | !A | 25.84 | 36.92 | 357.8 | 511.2 | 2.689e+04 | 3.841e+04 |
 | BUFx8_ASAP7_75t_R | A | 109.3 | 154.9 | 335.3 | 476.7 | 1.325e+04 | 1.893e+04 |
@@ -1023,7 +1023,7 @@ Every state at 0.7 V, as written:
 | MAJIxp5_ASAP7_75t_R | B & !C & !A | 23.79 | 33.07 | 70.08 | 98.46 | 2234 | 3187 |
 | MAJIxp5_ASAP7_75t_R | B & !C & A | 3.18 | 1.797 | 79.75 | 108.9 | 6345 | 9053 |
 | MAJIxp5_ASAP7_75t_R | B & C & !A | 3.331 | 1.092 | 88.56 | 119.8 | 7097 | 1.012e+04 |
-| MAJIxp5_ASAP7_75t_R | B & C & A | 3.427 | 0.3339 | 35.69 | 42.63 | 2832 | 4028 |
+| MAJIxp5_ASAP7_75t_R | B & C & A | 3.427 | 0.3341 | 35.69 | 42.64 | 2831 | 4027 |
 | FAx1_ASAP7_75t_R | !A & !B & !CI | 66.58 | 95.12 | 162.4 | 232 | 4628 | 6612 |
 | FAx1_ASAP7_75t_R | !A & !B & CI | 34.93 | 48.06 | 167 | 235.2 | 8976 | 1.282e+04 |
 | FAx1_ASAP7_75t_R | !A & B & !CI | 26.94 | 35.76 | 147.9 | 206.3 | 8432 | 1.204e+04 |
@@ -1031,7 +1031,7 @@ Every state at 0.7 V, as written:
 | FAx1_ASAP7_75t_R | A & !B & !CI | 31.72 | 42.09 | 152.6 | 211.3 | 8505 | 1.214e+04 |
 | FAx1_ASAP7_75t_R | A & !B & CI | 26.73 | 33.61 | 148.2 | 203.4 | 8470 | 1.208e+04 |
 | FAx1_ASAP7_75t_R | A & B & !CI | 33.17 | 40.11 | 164 | 221 | 9450 | 1.347e+04 |
-| FAx1_ASAP7_75t_R | A & B & CI | 8.294 | 1.79 | 155.9 | 204.2 | 1.263e+04 | 1.8e+04 |
+| FAx1_ASAP7_75t_R | A & B & CI | 8.294 | 1.79 | 155.8 | 204.2 | 1.263e+04 | 1.8e+04 |
 | INVx1_ASAP7_75t_R | !A | 13.49 | 19.28 | 35.44 | 50.63 | 1128 | 1611 |
 | INVx1_ASAP7_75t_R | A | 0.9817 | 0.4811 | 38.82 | 53.78 | 3173 | 4530 |
 | NAND2xp5_ASAP7_75t_R | !A & !B | 13.31 | 19.01 | 21.78 | 31.12 | 450.9 | 644.2 |
@@ -1079,13 +1079,13 @@ Every state at 0.7 V, as written:
 | MAJIxp5_ASAP7_75t_L | B & !C & !A | 39.93 | 55.78 | 577.9 | 823.2 | 1.54e+04 | 2.2e+04 |
 | MAJIxp5_ASAP7_75t_L | B & !C & A | 16.51 | 19.74 | 773.4 | 1098 | 3.593e+04 | 5.131e+04 |
 | MAJIxp5_ASAP7_75t_L | B & C & !A | 17.29 | 19.55 | 852.4 | 1208 | 4.077e+04 | 5.823e+04 |
-| MAJIxp5_ASAP7_75t_L | B & C & A | 8.942 | 6.385 | 309.8 | 431 | 1.608e+04 | 2.294e+04 |
+| MAJIxp5_ASAP7_75t_L | B & C & A | 8.948 | 6.393 | 309.8 | 430.9 | 1.608e+04 | 2.295e+04 |
 | FAx1_ASAP7_75t_L | !A & !B & !CI | 98.57 | 140.8 | 1189 | 1699 | 3.189e+04 | 4.555e+04 |
 | FAx1_ASAP7_75t_L | !A & !B & CI | 67.92 | 94.47 | 1451 | 2068 | 5.408e+04 | 7.725e+04 |
 | FAx1_ASAP7_75t_L | !A & B & !CI | 56.06 | 76.27 | 1331 | 1895 | 5.053e+04 | 7.217e+04 |
 | FAx1_ASAP7_75t_L | !A & B & CI | 58.22 | 75.53 | 1354 | 1921 | 5.134e+04 | 7.331e+04 |
 | FAx1_ASAP7_75t_L | A & !B & !CI | 59.36 | 79.75 | 1347 | 1914 | 5.092e+04 | 7.273e+04 |
-| FAx1_ASAP7_75t_L | A & !B & CI | 56.04 | 73.67 | 1335 | 1895 | 5.071e+04 | 7.242e+04 |
+| FAx1_ASAP7_75t_L | A & !B & CI | 56.04 | 73.68 | 1335 | 1895 | 5.071e+04 | 7.242e+04 |
 | FAx1_ASAP7_75t_L | A & B & !CI | 62.03 | 78.42 | 1442 | 2042 | 5.633e+04 | 8.044e+04 |
 | FAx1_ASAP7_75t_L | A & B & CI | 33.25 | 33.41 | 1469 | 2073 | 7.093e+04 | 1.013e+05 |
 | INVx1_ASAP7_75t_L | !A | 20.3 | 29 | 291.4 | 416.2 | 7779 | 1.111e+04 |
