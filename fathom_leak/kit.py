@@ -155,18 +155,12 @@ class LibertyHeader:
     @property
     def leakage_power_w(self) -> float:
         """Watts per leakage_power unit: 1pW -> 1e-12."""
-        scale, unit = _split_unit(self.leakage_power_unit)
-        if unit.lower() not in _POWER_W:
-            raise KitError(f"leakage_power_unit {self.leakage_power_unit!r} has an unknown unit")
-        return scale * _POWER_W[unit.lower()]
+        return _in_si("leakage_power_unit", self.leakage_power_unit, _POWER_W)
 
     @property
     def current_a(self) -> float:
         """Amperes per current unit: 1mA -> 1e-3."""
-        scale, unit = _split_unit(self.current_unit)
-        if unit.lower() not in _CURRENT_A:
-            raise KitError(f"current_unit {self.current_unit!r} has an unknown unit")
-        return scale * _CURRENT_A[unit.lower()]
+        return _in_si("current_unit", self.current_unit, _CURRENT_A)
 
     @property
     def capacitance_f(self) -> float:
@@ -175,6 +169,13 @@ class LibertyHeader:
         if unit.lower() not in _CAPACITANCE_F:
             raise KitError(f"capacitive_load_unit {self.capacitive_load_unit!r} has an unknown unit")
         return scale * _CAPACITANCE_F[unit.lower()]
+
+
+def _in_si(name: str, text: str, units: dict) -> float:
+    scale, unit = _split_unit(text)
+    if unit.lower() not in units:
+        raise KitError(f"{name} {text!r} has an unknown unit")
+    return scale * units[unit.lower()]
 
 
 _UNIT_RE = re.compile(r"^\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([A-Za-z]+)\s*$")
