@@ -2,8 +2,8 @@ PYTHON := .venv/bin/python
 CONFIG ?= config/asap7.toml
 VENV := .venv/installed
 
-.PHONY: all build lib sample report kit-report cells-report heldout-report test signoff bench-runner clean
-all: lib
+.PHONY: all build lib adder sample report kit-report cells-report heldout-report adder-report test signoff bench-runner clean
+all: lib adder
 
 # the project's venv, from the pinned pyproject.toml
 $(VENV): pyproject.toml
@@ -18,6 +18,10 @@ build: $(VENV)
 lib: build
 	$(PYTHON) -m fathom_leak.cli lib --config $(CONFIG)
 
+# the adder mapped by Yosys onto each flavour's libraries, under build/adder/
+adder: lib
+	$(PYTHON) -m fathom_leak.cli adder --config $(CONFIG)
+
 sample: lib
 	$(PYTHON) -m fathom_leak.cli sample --config $(CONFIG)
 
@@ -30,13 +34,16 @@ cells-report: lib
 heldout-report: lib
 	$(PYTHON) -m fathom_leak.cli heldout-report --config $(CONFIG)
 
+adder-report: adder
+	$(PYTHON) -m fathom_leak.cli adder-report --config $(CONFIG)
+
 kit-report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli kit-report --config $(CONFIG)
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-signoff: lib
+signoff: lib adder
 	signoff run signoff/fathom-leak.toml
 
 bench-runner: $(VENV)

@@ -88,8 +88,12 @@ medium where it stops a run or fails a gate on good data.
        and the adder gate fails by a crash.
      - medium
      - The adder is mapped once per flavour on the cells present at every corner. The basis is
-       checked first, and a missing cell stops the run with its name.
-     - Not built yet: the adder, listed in signoff/pending.
+       checked first, and a missing cell stops the run with its name. Yosys 0.69's ABC also needs
+       a buffer: on a library of INVx1, NAND2xp5 and NOR2xp33 alone it stops with "ABC failed
+       with status B", so the basis holds BUFx8 as well.
+     - ``tests/test_adder.py::test_a_library_without_an_inverter_stops_the_mapping_with_its_name``,
+       ``::test_a_library_without_a_buffer_stops_the_mapping_with_its_name``,
+       ``::test_the_adder_maps_onto_the_basis_and_adds``
    * - B1
      - NAND3xp33 R, A=B=C=0, -40 C, 0.63 V: Newton, gmin and source stepping fail, and the
        fallback gives 211 nW instead of 9.11 pW.
@@ -150,8 +154,10 @@ medium where it stops a run or fails a gate on good data.
        below their floor.
      - Built for the cells: ``cells.fit_stacks`` weighs each current relative to itself above its
        run's rounding floor (at the voltage ngspice stored the floating nets), and by the bound's
-       floor below it; ``signoff run``: the row ``leakage_current`` at the nine tt corners. Not
-       built yet: the adder's report of the share.
+       floor below it; ``signoff run``: the row ``leakage_current`` at the nine tt corners. The
+       adder bench prints the largest share of a vector's IDDQ from entries below 1 pW / VDD
+       (``below_floor_share_pct``), and reports/adder.md (``make adder-report``) gives it per
+       corner.
    * - C4
      - In BSIM-CMG, isub = -III - IGIDL - IGISL - IJSB - IJDB - gate-to-body, so "isub less
        GIDL" is -11.8 pA for nmos_rvt at -40 C. The sky130 cards have igcmod = 0, so a gate term
@@ -178,9 +184,14 @@ medium where it stops a run or fails a gate on good data.
        -40 C, 0.70 V, every input high: the input drivers deliver 74% of the power and the VDD
        pin 25%, so a budget taken from total power is four times the pin current.
      - high
-     - The adder predicts the VDD-pin current as well as the power and bounds both. Its row in
-       signoff/pending carries the rule.
-     - Not built yet: the adder, listed in signoff/pending.
+     - The adder predicts the VDD-pin current as well as the power and bounds both: IDDQ as the
+       sum of each instance's ``pg_current (VDD)`` and the ``gate_leakage`` that the internal nets
+       at 1 feed, against the direct run's VDD-pin current; the power from OpenSTA's
+       ``report_power``, against the direct run's device power.
+     - ``signoff run``: the rows ``adder_iddq``, ``adder_power``, ``adder_second_iddq`` and
+       ``adder_net_gates`` at the nine tt corners; ``tests/test_adder.py::test_iddq_by_hand``,
+       ``::test_second_calculation_through_the_power_equals_the_first``,
+       ``::test_direct_run_of_a_chain_equals_its_cells_own_runs``
    * - R2
      - A cell or corner left out for missing its bound still fails gates that may not list it,
        unless the writers and the benches share one list.
@@ -261,3 +272,21 @@ Each of these is now in the code with its measured case.
   24.0 pA. The power weighs that imbalance by the microvolts across the conducting devices, so
   the VDD-pin current is taken as (power - the inputs' V times I) / VDD, 24.7 pA there
   (``measure.iddq_a``). A stack's current at VDD is taken from its power in the same way.
+- A whole-netlist run of the mapped adder took 0.5 to 1.5 s a vector. Two things cost it. ngspice's
+  ``print`` takes about a millisecond for each vector it names, 0.5 s a point for the adder's 2,700
+  device quantities and nodes; the adder's decks now ``.save`` them and ``print all`` once a point.
+  And a setting that fails went through gmin and source stepping, 2 to 8 s a vector; the adder's
+  decks run plain Newton from the instances' own stack solutions, which converges in 5 to 10
+  iterations or not at all, and go to the next setting after 100 iterations. A vector now costs
+  0.16 to 0.25 s of CPU time.
+- At -40 C the adder holds floating stack nodes near both rails at once, so no ground of the solve
+  stores all of them finely. With the ground at either rail the nodes near the other jitter by 10
+  to 30 mV between Newton steps, and Newton never meets the cells' vntol of 1e-6 V. The adder's
+  settings ([adder.spice] in config/asap7.toml) stop at vntol 1e-2 first: the solution must still
+  pass the current balance of every floating net and pin the power to 1%, which R with every input
+  low at -40 C, 0.63 V does to 0.55%.
+- The planted fault that drops the internal nets' gate currents from the adder's IDDQ is not
+  caught by ``adder_iddq``: those currents are at most 6.1% of the adder's IDDQ (R, -40 C, 0.77 V),
+  under the 10% bound. The same patch is caught by ``adder_second_iddq`` (IDDQ through OpenSTA's
+  power, bound 1%) and by ``adder_net_gates``, which judges those currents against the direct
+  run's, and the miss stands in signoff/pending.

@@ -153,18 +153,21 @@ def solution_check(circuits: dict, conditions: dict, reltols: list, second_measu
     that gave it (and the second measure, where asked), or the runner tries the next attempt. Where
     pinned is asked (True, or the names of the decks that ask it), a solution that passes them but
     does not pin its power down is Unresolved: the runner goes on to the next setting and keeps it
-    only if none does better. conditions: {deck name: [(temp_c, vdd_v)]}."""
+    only if none does better. conditions: {deck name: [(temp_c, vdd_v)]}; circuits: {deck name:
+    Circuit, or a list of them, one per point}."""
     def check(deck, point, folder):
         _, vdd_v = conditions[deck.name][point.index]
         setting = reltols[point.attempt]
         datum_v = vdd_v if setting["reference"] == "vdd" else 0.0
+        circuit = circuits[deck.name]
+        circuit = circuit[point.index] if isinstance(circuit, list) else circuit
         try:
-            measure.check_solution(circuits[deck.name], point.values, vdd_v, setting["reltol"], datum_v)
+            measure.check_solution(circuit, point.values, vdd_v, setting["reltol"], datum_v)
             if second_measure:
-                measure.check_second_measure(circuits[deck.name], point.values)
-                measure.check_pin_currents(circuits[deck.name], point.values)
+                measure.check_second_measure(circuit, point.values)
+                measure.check_pin_currents(circuit, point.values)
             if pinned is True or (pinned and deck.name in pinned):
-                measure.check_resolved(circuits[deck.name], point.values, datum_v, setting["reltol"])
+                measure.check_resolved(circuit, point.values, datum_v, setting["reltol"])
         except measure.Unresolved as error:
             raise spice.Unresolved(str(error)) from None
         except measure.MeasureError as error:

@@ -11,7 +11,7 @@ from . import build
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
@@ -39,6 +39,14 @@ def main(argv=None) -> int:
         from . import kit_compare
         paths = kit_compare.library_paths(project.build / "lib")
         print(f"wrote {kit_compare.write_report(paths, Path.cwd() / 'reports' / 'kit.md', project.kit.flow_home)}")
+    elif args.step == "adder":
+        from . import adder
+        for flavour, mapped in adder.map_flavours(project.config, project.kit, project.build / "lib", project.build).items():
+            counts = ", ".join(f"{count} {cell}" for cell, count in mapped.counts().items())
+            print(f"mapped {mapped.top} onto {flavour}: {counts}")
+    elif args.step == "adder-report":
+        from . import adder_report
+        print(f"wrote {adder_report.write(project, Path.cwd())}")
     elif args.step == "bench-runner":
         from . import runner_bench
         return runner_bench.main(args.config, args.jobs)

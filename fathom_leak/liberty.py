@@ -148,6 +148,13 @@ class ReadCell:
     cell_leakage_power: float
     leakage: list            # (when, value)
     currents: list = dataclasses.field(default_factory=list)   # ReadCurrent per leakage_current group
+    pins: dict = dataclasses.field(default_factory=dict)       # {pin: ReadPin}
+
+
+@dataclasses.dataclass(frozen=True)
+class ReadPin:
+    direction: str           # input or output
+    function: str = ""       # outputs
 
 
 @dataclasses.dataclass
@@ -203,7 +210,8 @@ def read(text: str, where: str = "library") -> ReadLibrary:
         if not entries:
             raise LibertyError(f"{here}: no leakage_power group")
         currents = [read_current(group, here) for group in _groups(body, "leakage_current", here)]
-        library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries, currents)
+        library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries, currents,
+                                       read_pins(body, here))
     if not library.cells:
         raise LibertyError(f"{where}: no cell")
     groups = len(re.findall(r"\bcell\s*\(", text))
@@ -224,6 +232,22 @@ def _groups(text: str, kind: str, where: str) -> list:
             at += 1
         found.append(text[match.end():at - 1])
     return found
+
+
+def read_pins(body: str, where: str) -> dict:
+    """{pin: ReadPin} of a cell's pin groups: each has a direction, input or output, and each output
+    a function."""
+    pins = {}
+    for match in re.finditer(r"\bpin\s*\(\s*(\w+)\s*\)\s*\{([^{}]*)\}", body):
+        here = f"{where}: pin {match[1]}"
+        direction = _attribute(match[2], "direction", here)
+        if direction not in ("input", "output") or match[1] in pins:
+            raise LibertyError(f"{here}: direction {direction!r}, or the pin given twice")
+        function = _attribute(match[2], "function", here) if direction == "output" else ""
+        pins[match[1]] = ReadPin(direction, function)
+    if len(pins) != len(re.findall(r"\bpin\s*\(", body)):
+        raise LibertyError(f"{where}: a pin group holds a group of its own, which this reader does not read")
+    return pins
 
 
 CURRENT_SUM_SHARE = 1e-5   # six written digits: a group sums to zero within this share of its largest current

@@ -163,16 +163,17 @@ def check_solution(circuit: Circuit, values: dict, vdd_v: float, reltol: float, 
     """A point is used only if every fixed node lies at its rail and every floating net closes KCL.
     datum_v: the voltage (against vss) of the node that was ground when ngspice solved the point;
     its stopping test worked on voltages against that node."""
+    by_net = _by_net(circuit)
     for net, level in circuit.fixed:
         rail_v = vdd_v * level
-        if not any(t.net == net for t in circuit.terminals):
+        if not by_net.get(net):
             raise MeasureError(f"fixed net {net} touches no device terminal")
-        for t in circuit.terminals:
-            if t.net == net and abs(voltage_v(values, t.node) - rail_v) > RAIL_SHARE * vdd_v:
+        for t in by_net[net]:
+            if abs(voltage_v(values, t.node) - rail_v) > RAIL_SHARE * vdd_v:
                 raise MeasureError(f"fixed node {t.node} (net {net}) is at {voltage_v(values, t.node):.6g} V, "
                                    f"more than {RAIL_SHARE:.0%} of VDD from its rail {rail_v:.6g} V")
     for net in circuit.floating:
-        touching = _touching(circuit, net)
+        touching = _touching(circuit, net, by_net)
         currents = [current_a(values, t) for t in touching]
         residual = abs(sum(currents))
         node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
@@ -192,8 +193,9 @@ def resolution_a(circuit: Circuit, values: dict, datum_v: float) -> float:
     left out: it bounds a current circulating through conducting devices at a node, which reaches
     no boundary."""
     found = 0.0
+    by_net = _by_net(circuit)
     for net in circuit.floating:
-        touching = _touching(circuit, net)
+        touching = _touching(circuit, net, by_net)
         node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
         found = max(found, balance_floor_a([(t.current, current_a(values, t)) for t in touching], node_v))
     return found
@@ -204,8 +206,15 @@ def net_current_a(circuit: Circuit, values: dict, net: str) -> float:
     return sum(current_a(values, t) for t in circuit.terminals if t.net == net)
 
 
-def _touching(circuit: Circuit, net: str) -> list:
-    touching = [t for t in circuit.terminals if t.net == net]
+def _by_net(circuit: Circuit) -> dict:
+    found = {}
+    for t in circuit.terminals:
+        found.setdefault(t.net, []).append(t)
+    return found
+
+
+def _touching(circuit: Circuit, net: str, by_net: dict | None = None) -> list:
+    touching = (by_net or _by_net(circuit)).get(net, [])
     if not touching:
         raise MeasureError(f"floating net {net} touches no device terminal")
     return touching
@@ -221,25 +230,32 @@ def unresolved_w(circuit: Circuit, values: dict, datum_v: float, reltol: float) 
     0.29 pW; the node of NOR2xp33 SL, settled to reltol 1e-3 against vss, was left 1.3 pA out of
     32 pA and its power 2.7% high."""
     total_w = 0.0
+    by_net, ends = _by_net(circuit), _channel_ends(circuit)
     for net in circuit.floating:
-        touching = _touching(circuit, net)
+        touching = _touching(circuit, net, by_net)
         node_v = max(abs(voltage_v(values, t.node) - datum_v) for t in touching)
         rounding_a = balance_floor_a([(t.current, current_a(values, t)) for t in touching], node_v)
         settling_a = settle_floor_a([_conductance_s(values, t.device) for t in touching if t.current in ("ideff", "iseff")],
                                     node_v, reltol)
-        total_w += max(rounding_a, settling_a) * lever_v(circuit, values, net)
+        total_w += max(rounding_a, settling_a) * lever_v(circuit, values, net, ends)
     return total_w
 
 
-def lever_v(circuit: Circuit, values: dict, net: str) -> float:
-    """How much power an imbalance of one ampere at a floating net moves. The imbalance moves the
-    node by imbalance / (sum of g), and each channel at the node carries g times that across its own
-    voltage, so the power moves by the imbalance times the mean voltage across the channels at the
-    node, weighted by their conductance g = gm + gds. Where they conduct nothing, the largest voltage."""
+def _channel_ends(circuit: Circuit) -> dict:
+    """{device: {ideff or iseff: its terminal}}."""
     ends = {}
     for t in circuit.terminals:
         if t.current in ("ideff", "iseff"):
             ends.setdefault(t.device, {})[t.current] = t
+    return ends
+
+
+def lever_v(circuit: Circuit, values: dict, net: str, ends: dict | None = None) -> float:
+    """How much power an imbalance of one ampere at a floating net moves. The imbalance moves the
+    node by imbalance / (sum of g), and each channel at the node carries g times that across its own
+    voltage, so the power moves by the imbalance times the mean voltage across the channels at the
+    node, weighted by their conductance g = gm + gds. Where they conduct nothing, the largest voltage."""
+    ends = ends if ends is not None else _channel_ends(circuit)
     weighted, total_s, largest_v = 0.0, 0.0, 0.0
     for device, found in ends.items():
         for kind, other in (("ideff", "iseff"), ("iseff", "ideff")):

@@ -132,9 +132,12 @@ def render(template: str, **fields) -> str:
         raise SpiceError(f"{path}: field {error} was not given") from None
 
 
-def point_block(index: int, setup: list[str], analysis: str, vectors: list[str],
+def point_block(index: int, setup: list[str], analysis: str, vectors: list[str] | None,
                 params: dict | None = None, attempts: list | None = None, attempt_params: list | None = None) -> str:
-    """The .control lines of one point. params are .param values set before a reset, so that the
+    """The .control lines of one point. vectors None prints every vector of the plot in one command,
+    for a deck that .saves what it needs: ngspice's print takes about a millisecond for each vector
+    it names, 0.5 s a point for the 2,700 vectors of the mapped adder, and `print all` a few
+    milliseconds in all. params are .param values set before a reset, so that the
     netlist (sources, nodesets) is rebuilt at this point's values and the point starts from its own
     nodesets, not from the previous point's solution; setup lines (temperature, options) follow the
     reset. Each attempt is a list of option lines: the same analysis under other solver settings,
@@ -148,7 +151,9 @@ def point_block(index: int, setup: list[str], analysis: str, vectors: list[str],
         own = (attempt_params or [{}] * len(attempts or [[]]))[number]
         lines += [f"alterparam {name} = {value}" for name, value in ((params or {}) | own).items()]
         lines += ["reset", *setup, *options, analysis]
-        for start in range(0, len(vectors), 40):
+        if vectors is None:
+            lines.append("print all >> out.txt")
+        for start in range(0, len(vectors or []), 40):
             lines.append("print " + " ".join(vectors[start:start + 40]) + " >> out.txt")
         lines.append("destroy all")
     return "\n".join(lines)

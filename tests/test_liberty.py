@@ -59,6 +59,23 @@ def test_extrapolated_temperature_is_flagged(header):
     assert "Extrapolated" not in liberty.library("x", header, 125, 0.7, [liberty.cell_fragment(_cell())], "c")
 
 
+def test_pins_read_back_with_direction_and_function(text):
+    pins = liberty.read(text).cells[CELL].pins
+    assert pins == {"A": liberty.ReadPin("input"), "B": liberty.ReadPin("input"),
+                    "Y": liberty.ReadPin("output", "(!A) | (!B)")}
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("      direction : input;\n", "", "pin A: no direction"),
+    ("direction : output;", "direction : inout;", "direction 'inout'"),
+    ('      function : "(!A) | (!B)";\n', "", "pin Y: no function"),
+])
+def test_a_pin_without_its_direction_or_function_fails(text, old, new, why):
+    assert old in text
+    with pytest.raises(LibertyError, match=why):
+        liberty.read(text.replace(old, new, 1))
+
+
 @pytest.mark.parametrize("old, new, why", [
     ("value : 22.25;", "value : abc;", "'abc' is not a number"),
     ('      when : "A & !B";\n', "", "no when"),

@@ -1,0 +1,792 @@
+"""The adder: a small design mapped by Yosys onto a flavour's libraries, its IDDQ per input vector
+predicted from the libraries' leakage_current groups, and the whole mapped netlist run in ngspice.
+
+The prediction and the direct run share nothing but the mapped netlist: the prediction reads the
+Liberty (states from the cells' functions), the direct run the kit's transistor netlists.
+"""
+
+from __future__ import annotations
+
+import csv
+import dataclasses
+import json
+import math
+import os
+import random
+import re
+import subprocess
+from pathlib import Path
+
+from . import cells, liberty, logic, measure, netlist as netlist_module, spice, stacks, sta_power
+
+ROOT = Path(__file__).resolve().parent.parent
+SYNTH = ROOT / "synth"
+YOSYS_TIMEOUT_S = 300
+
+
+class AdderError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str           # as Yosys named it
+    cell: str
+    pins: tuple         # ((pin, net), ...) in the netlist's order
+
+
+@dataclasses.dataclass(frozen=True)
+class Mapped:
+    top: str
+    inputs: tuple       # primary input bits, a[0] .. ci, in port order
+    outputs: tuple
+    instances: tuple
+
+    def net_of(self, instance: Instance, pin: str) -> str:
+        for name, net in instance.pins:
+            if name == pin:
+                return net
+        raise AdderError(f"{self.top}: instance {instance.name} ({instance.cell}) has no pin {pin}")
+
+    def counts(self) -> dict:
+        found = {}
+        for instance in self.instances:
+            found[instance.cell] = found.get(instance.cell, 0) + 1
+        return dict(sorted(found.items()))
+
+
+def present_cells(libraries: list) -> dict:
+    """{cell: ReadCell of the first library} for the cells that every library holds."""
+    if not libraries:
+        raise AdderError("no library to map onto")
+    read = [liberty.read(Path(path).read_text(), str(path)) for path in libraries]
+    common = set(read[0].cells).intersection(*(library.cells for library in read[1:]))
+    return {name: read[0].cells[name] for name in sorted(common)}
+
+
+def check_basis(libraries: list, inverter: str, two_input: list, buffers: list) -> None:
+    """ABC needs an inverter, a two-input NAND or NOR and a buffer in the library it maps onto;
+    without one it stops ("ABC failed with status B", or a crash). A cell that some library lacks
+    stops the run with its name."""
+    read = {Path(path).name: set(liberty.read(Path(path).read_text(), str(path)).cells) for path in libraries}
+    lacking = sorted(name for name, held in read.items() if inverter not in held)
+    if lacking:
+        raise AdderError(f"the adder's basis needs the inverter {inverter}, which {', '.join(lacking)} lacks")
+    for kind, choices in (("a two-input NAND or NOR", two_input), ("a buffer", buffers)):
+        if not any(all(cell in held for held in read.values()) for cell in choices):
+            raise AdderError(f"the adder's basis needs {kind} ({' or '.join(choices)}) in every library; " + "; ".join(
+                f"{cell} is lacking from {', '.join(sorted(name for name, held in read.items() if cell not in held))}"
+                for cell in choices))
+
+
+def map_design(rtl: Path, top: str, libraries: list, inverter: str, two_input: list, buffers: list, folder: Path) -> Mapped:
+    """Yosys abc -liberty onto the cells that every library holds, mapping with the first library.
+    Writes folder/TOP.v, TOP.json, cells.txt and yosys.log."""
+    check_basis(libraries, inverter, two_input, buffers)
+    present = present_cells(libraries)
+    first = liberty.read(Path(libraries[0]).read_text(), str(libraries[0]))
+    dont_use = sorted(set(first.cells) - set(present))
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, ADDER_RTL=str(rtl), ADDER_TOP=top, ADDER_LIBERTY=str(Path(libraries[0]).resolve()),
+                       ADDER_DONT_USE=" ".join(dont_use), ADDER_OUT=str(folder.resolve()))
+    try:
+        done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-c", str(SYNTH / "map.tcl")],
+                              env=environment, capture_output=True, text=True, timeout=YOSYS_TIMEOUT_S)
+    except FileNotFoundError:
+        raise AdderError("yosys is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise AdderError(f"yosys did not finish in {YOSYS_TIMEOUT_S} s") from None
+    if done.returncode != 0:
+        raise AdderError(f"yosys exited {done.returncode}: {(done.stderr or done.stdout).strip()[-2000:]}")
+    mapped = read_json(folder / f"{top}.json", top)
+    unknown = sorted({instance.cell for instance in mapped.instances} - set(present))
+    if unknown:
+        raise AdderError(f"yosys mapped onto {unknown}, which not every library holds")
+    lines = [f"{count} {cell}" for cell, count in mapped.counts().items()]
+    (folder / "cells.txt").write_text(f"# {top} mapped by synth/map.tcl onto {Path(libraries[0]).name}\n"
+                                      + "\n".join(lines) + f"\n{len(mapped.instances)} instances\n")
+    return mapped
+
+
+def read_json(path: Path, top: str) -> Mapped:
+    """The mapped netlist from Yosys write_json. Nets are named by their port bit (a[0]) where they
+    are one, else n<bit>. A constant or a bit no instance drives is an error."""
+    try:
+        module = json.loads(Path(path).read_text())["modules"][top]
+    except (OSError, ValueError, KeyError) as error:
+        raise AdderError(f"{path}: no module {top} ({type(error).__name__}: {error})") from None
+    names, inputs, outputs = {}, [], []
+    for port, entry in module["ports"].items():
+        bits = entry["bits"]
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int):
+                raise AdderError(f"{path}: port {port} bit {index} is the constant {bit!r}")
+            name = f"{port}[{index}]" if len(bits) > 1 else port
+            names.setdefault(bit, name)
+            (inputs if entry["direction"] == "input" else outputs).append(name)
+        if entry["direction"] not in ("input", "output"):
+            raise AdderError(f"{path}: port {port} is {entry['direction']}")
+    instances, driven = [], set()
+    for name, cell in sorted(module["cells"].items(), key=lambda item: _natural(item[0])):
+        pins = []
+        for pin, bits in cell["connections"].items():
+            if len(bits) != 1 or not isinstance(bits[0], int):
+                raise AdderError(f"{path}: {name} pin {pin} is tied to {bits}")
+            net = names.setdefault(bits[0], f"n{bits[0]}")
+            pins.append((pin, net))
+            if cell["port_directions"].get(pin) == "output":
+                driven.add(net)
+        instances.append(Instance(name, cell["type"], tuple(pins)))
+    for net in outputs:
+        if net not in driven and net not in inputs:
+            raise AdderError(f"{path}: output {net} is driven by no instance")
+    return Mapped(top, tuple(inputs), tuple(outputs), tuple(instances))
+
+
+def _natural(name: str) -> list:
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def vector(mapped: Mapped, index: int) -> dict:
+    """Input vector number index: bit k of it is the level of the k-th primary input bit."""
+    if not 0 <= index < 2 ** len(mapped.inputs):
+        raise AdderError(f"vector {index} is outside 0..{2 ** len(mapped.inputs) - 1}")
+    return {net: (index >> position) & 1 for position, net in enumerate(mapped.inputs)}
+
+
+def describe(levels: dict) -> str:
+    """a=5 b=9 ci=1: each bus as the number its bits make."""
+    buses = {}
+    for net, level in levels.items():
+        match = re.fullmatch(r"(\w+)\[(\d+)\]", net)
+        name, position = (match[1], int(match[2])) if match else (net, 0)
+        buses[name] = buses.get(name, 0) | (level << position)
+    return " ".join(f"{name}={value}" for name, value in buses.items())
+
+
+def cell_inputs(cell: liberty.ReadCell) -> list:
+    return [pin for pin, entry in cell.pins.items() if entry.direction == "input"]
+
+
+@dataclasses.dataclass
+class CellTable:
+    """A library cell's truth table and leakage_current groups, by input levels in pin order."""
+
+    inputs: list
+    outputs: dict           # {pin: {levels: 0 or 1}}
+    currents: dict          # {levels: ReadCurrent}
+
+
+_TABLES: dict = {}
+
+
+def cell_table(cell: liberty.ReadCell, where: str = "library") -> CellTable:
+    """The cell's table, built once per ReadCell read."""
+    cached = _TABLES.get(id(cell))
+    if cached is not None and cached[0] is cell:
+        return cached[1]
+    pins = cell_inputs(cell)
+    states = [dict(zip(pins, (number >> (len(pins) - 1 - position) & 1 for position in range(len(pins)))))
+              for number in range(2 ** len(pins))]
+    outputs = {pin: {tuple(state[name] for name in pins): logic.evaluate_expression(entry.function, state)
+                     for state in states}
+               for pin, entry in cell.pins.items() if entry.direction == "output"}
+    table = CellTable(pins, outputs, state_currents(cell, cell.name) if cell.currents else {})
+    _TABLES[id(cell)] = (cell, table)
+    return table
+
+
+def evaluate(mapped: Mapped, library_cells: dict, inputs: dict) -> dict:
+    """{net: level} of every net for one input vector, from the cells' Liberty functions."""
+    if set(inputs) != set(mapped.inputs):
+        raise AdderError(f"a vector gives {sorted(inputs)}, the inputs are {sorted(mapped.inputs)}")
+    levels = dict(inputs)
+    waiting = list(mapped.instances)
+    while waiting:
+        left = []
+        for instance in waiting:
+            cell = library_cells.get(instance.cell)
+            if cell is None:
+                raise AdderError(f"instance {instance.name}: the library has no cell {instance.cell}")
+            table = cell_table(cell)
+            nets = [mapped.net_of(instance, pin) for pin in table.inputs]
+            if any(net not in levels for net in nets):
+                left.append(instance)
+                continue
+            state = tuple(levels[net] for net in nets)
+            for pin, values in table.outputs.items():
+                levels[mapped.net_of(instance, pin)] = values[state]
+        if len(left) == len(waiting):
+            raise AdderError(f"instances {[instance.name for instance in left]} wait on nets nothing drives, or on a loop")
+        waiting = left
+    return levels
+
+
+@dataclasses.dataclass
+class Prediction:
+    """One vector's IDDQ from the libraries, in amperes, with its parts: each instance's pg_current
+    (VDD), the gate_leakage of pins on internal nets at 1 (the driver's pull-up carries it from VDD),
+    and, apart from IDDQ, the gate_leakage of pins on primary inputs at 1, which their sources feed."""
+
+    cells_a: float
+    nets_a: float
+    inputs_a: float
+    below_floor_a: float    # the part of IDDQ from entries below the bound's floor, 1 pW / VDD
+
+    @property
+    def iddq_a(self) -> float:
+        return self.cells_a + self.nets_a
+
+
+def state_currents(cell: liberty.ReadCell, where: str) -> dict:
+    """{input levels in pin order: ReadCurrent} of a cell's leakage_current groups; each state once."""
+    pins = cell_inputs(cell)
+    found = {}
+    for group in cell.currents:
+        state = liberty.parse_when(group.when, pins)
+        key = tuple(state[pin] for pin in pins)
+        if key in found:
+            raise AdderError(f"{where}: {cell.name} has two leakage_current groups for {group.when!r}")
+        found[key] = group
+    if len(found) != 2 ** len(pins):
+        raise AdderError(f"{where}: {cell.name} has leakage_current groups for {len(found)} of {2 ** len(pins)} states")
+    return found
+
+
+def predict(mapped: Mapped, library: liberty.ReadLibrary, inputs: dict, where: str = "library") -> Prediction:
+    """IDDQ for one input vector: the sum over instances of pg_current (VDD) in each instance's
+    state, plus, for every internal net at 1, the gate_leakage of the pins it drives."""
+    scale_a = liberty.current_scale_a(library.current_unit)
+    floor_a = validate_floor_a(library.nom_voltage)
+    levels = evaluate(mapped, library.cells, inputs)
+    primary = set(mapped.inputs)
+    cells_a = nets_a = inputs_a = below_a = 0.0
+    for instance in mapped.instances:
+        table = cell_table(library.cells[instance.cell], where)
+        pins = table.inputs
+        state = tuple(levels[mapped.net_of(instance, pin)] for pin in pins)
+        if state not in table.currents:
+            raise AdderError(f"{where}: {instance.cell} has no leakage_current group")
+        group = table.currents[state]
+        vdd_a = group.pg["VDD"] * scale_a
+        cells_a += vdd_a
+        below_a += vdd_a if abs(vdd_a) < floor_a else 0.0
+        for pin, level in zip(pins, state):
+            if level != 1:
+                continue
+            kind, value = group.gates[pin]
+            current_a = value * scale_a
+            if mapped.net_of(instance, pin) in primary:
+                inputs_a += current_a
+            else:
+                nets_a += current_a
+                below_a += current_a if abs(current_a) < floor_a else 0.0
+    return Prediction(cells_a, nets_a, inputs_a, below_a)
+
+
+def validate_floor_a(vdd_v: float) -> float:
+    """The bound's floor for a current entry, 1 pW / VDD."""
+    return 1e-12 / vdd_v
+
+
+def second_iddq_a(power_w: float, prediction: Prediction, vdd_v: float) -> float:
+    """IDDQ from OpenSTA's leakage power: (power - VDD x the gate currents the primary inputs at 1
+    feed) / VDD. Every leakage_power is VDD times the VDD pin's and the high inputs' currents, so
+    this equals the sum of the leakage_current groups."""
+    return (power_w - vdd_v * prediction.inputs_a) / vdd_v
+
+
+@dataclasses.dataclass
+class Flat:
+    """The mapped netlist as ngspice sees it: every instance of a kit subcircuit at the top level,
+    its devices' terminals on nets named across the whole design."""
+
+    mapped: Mapped
+    netlists: dict              # {cell: CellNetlist}, read afresh from the kit
+    terminals: tuple
+    spice_names: dict           # {instance name: x...}
+
+    def node(self, net: str) -> str:
+        return spice_node(net)
+
+
+def spice_node(net: str) -> str:
+    """a[0] -> a_0; n12 stays; vdd and vss are the rails."""
+    return re.sub(r"\W", "_", net).strip("_").lower()
+
+
+def flatten(mapped: Mapped, netlists: dict) -> Flat:
+    terminals, spice_names = [], {}
+    for instance in mapped.instances:
+        net = netlists[instance.cell]
+        xname = "x" + spice_node(instance.name)
+        if xname in spice_names.values():
+            raise AdderError(f"instances {instance.name} and another share the spice name {xname}")
+        spice_names[instance.name] = xname
+        outer = _outer_nets(mapped, instance, net)
+        for device in net.devices:
+            for current, raw in zip(measure.TERMINAL_CURRENTS, (device.drain, device.gate, device.source, device.bulk)):
+                cell_net = net.net_of(raw)
+                if cell_net in outer:
+                    node = design_net = outer[cell_net]
+                else:
+                    node = f"{xname}.{raw.lower()}"
+                    design_net = f"{instance.name}/{cell_net}"
+                terminals.append(measure.Terminal(f"n.{xname}.{device.name.lower()}", current, node, design_net))
+    return Flat(mapped, netlists, tuple(terminals), spice_names)
+
+
+def _outer_nets(mapped: Mapped, instance: Instance, net) -> dict:
+    """{cell net of each port: the design's net, by its spice node}, with the rails as vdd and vss. An
+    output that the design leaves open is a net of its own."""
+    outer = {net.net_of(net.rail_port("VDD")): "vdd", net.net_of(net.rail_port("VSS")): "vss"}
+    connected = dict(instance.pins)
+    for pin in net.signal_ports():
+        if pin in connected:
+            outer[net.net_of(pin)] = spice_node(connected[pin])
+        elif pin in net.output_pins():
+            outer[net.net_of(pin)] = spice_node(f"open_{instance.name}_{pin}")
+        else:
+            raise AdderError(f"instance {instance.name} ({instance.cell}): input {pin} is not connected")
+    return outer
+
+
+def input_source(net: str) -> str:
+    return f"vin_{spice_node(net)}"
+
+
+def vector_state(flat: Flat, inputs: dict, library_cells: dict) -> tuple:
+    """(circuit for the checks, {design net: level or None}) of one vector: each instance's nets by
+    switch-level logic of its kit netlist, whose outputs must agree with the Liberty functions."""
+    mapped = flat.mapped
+    levels = evaluate(mapped, library_cells, inputs)
+    fixed, floating, values = {}, set(), {}
+    for instance in mapped.instances:
+        net = flat.netlists[instance.cell]
+        pins = _cell_pins(net)
+        state = tuple(levels[mapped.net_of(instance, pin)] for pin in pins[0])
+        cell_values, strong, driven = _cell_state(net, state)
+        outer = _outer_nets(mapped, instance, net)
+        for pin in pins[1]:
+            if pin in dict(instance.pins) and cell_values[net.net_of(pin)] != levels[mapped.net_of(instance, pin)]:
+                raise AdderError(f"instance {instance.name} ({instance.cell}): output {pin} is {cell_values[net.net_of(pin)]} "
+                                 f"by its transistors and {levels[mapped.net_of(instance, pin)]} by its Liberty function")
+        for cell_net, level in cell_values.items():
+            design_net = outer.get(cell_net, f"{instance.name}/{cell_net}")
+            values[design_net] = level
+            if cell_net in driven:
+                continue
+            if cell_net in strong:
+                fixed[design_net] = strong[cell_net]
+            else:
+                floating.add(design_net)
+    sources = [("vvdd", "vdd"), ("vvss", "vss")] + [(input_source(net), spice_node(net)) for net in mapped.inputs]
+    source_nets = ["vdd", "vss"] + [spice_node(net) for net in mapped.inputs]
+    circuit = measure.Circuit(flat.terminals, tuple(sources), "vdd", tuple(sorted(fixed.items())), tuple(sorted(floating)),
+                              tuple(source_nets))
+    return circuit, values
+
+
+_CELL_STATES: dict = {}
+
+
+def _cell_pins(net) -> tuple:
+    """(input pins, output pins) of a kit netlist, found once."""
+    key = ("pins", id(net))
+    if key not in _CELL_STATES or _CELL_STATES[key][0] is not net:
+        _CELL_STATES[key] = (net, (net.input_pins(), net.output_pins()))
+    return _CELL_STATES[key][1]
+
+
+def _cell_state(net, state: tuple) -> tuple:
+    """(net values by switch-level logic, nets held strongly, nets the rails and inputs drive) of a
+    kit netlist in one input state, found once."""
+    key = (id(net), state)
+    if key not in _CELL_STATES or _CELL_STATES[key][0] is not net:
+        inputs = _cell_pins(net)[0]
+        cell_values = logic.evaluate(net, dict(zip(inputs, state)))
+        driven = {net.net_of(pin) for pin in ("VDD", "VSS", *inputs)}
+        _CELL_STATES[key] = (net, (cell_values, stacks.strong_nets(net, cell_values), driven))
+    return _CELL_STATES[key][1]
+
+
+def design_guesses(flat: Flat, inputs: dict, library_cells: dict, guesses: dict) -> dict:
+    """{design net: volts} of the nets no rail holds strongly in one vector, from each instance's
+    stacks run alone (guesses: {cell: [{cell net: volts} per state, binary order]})."""
+    mapped = flat.mapped
+    levels = evaluate(mapped, library_cells, inputs)
+    found = {}
+    for instance in mapped.instances:
+        net = flat.netlists[instance.cell]
+        pins = net.input_pins()
+        index = sum(levels[mapped.net_of(instance, pin)] << (len(pins) - 1 - position) for position, pin in enumerate(pins))
+        outer = _outer_nets(mapped, instance, net)
+        for cell_net, volts in guesses[instance.cell][index].items():
+            found[outer.get(cell_net, f"{instance.name}/{cell_net}")] = volts
+    return found
+
+
+def cells_file(flat: Flat, path: Path, source: Path) -> Path:
+    """The subcircuits of the cells the design uses, as read from the kit's netlist, for the deck."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    texts = [flat.netlists[cell].text for cell in sorted(flat.netlists)]
+    text = f"* the cells of {flat.mapped.top}, read afresh from {source} by fathom_leak.adder\n" + "\n".join(texts)
+    # benches of other corners may read the same file meanwhile, so it is replaced whole
+    if not path.is_file() or path.read_text() != text:
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text)
+        temporary.replace(path)
+    return path
+
+
+def instance_lines(flat: Flat) -> str:
+    lines = []
+    for instance in flat.mapped.instances:
+        net = flat.netlists[instance.cell]
+        outer = _outer_nets(flat.mapped, instance, net)
+        nodes = [outer[net.net_of(port)] for port in net.ports]
+        lines.append(f"{flat.spice_names[instance.name]} {' '.join(nodes)} {instance.cell}")
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass
+class Vectors:
+    """What a deck needs of each vector: its inputs, the circuit its checks read, and its guesses."""
+
+    inputs: list            # [{input net: level}]
+    circuits: list          # [measure.Circuit]
+    values: list            # [{design net: level or None}]
+    guesses: list           # [{design net: volts}]
+    internal: tuple = ()    # the design's nets between instances, by spice node
+
+
+def internal_nets(mapped: Mapped, library_cells: dict) -> tuple:
+    """The nets that an instance drives and another's input pin reads, by spice node."""
+    driven, read = set(), set()
+    for instance in mapped.instances:
+        table = cell_table(library_cells[instance.cell])
+        for pin, net in instance.pins:
+            (read if pin in table.inputs else driven).add(net)
+    return tuple(sorted(spice_node(net) for net in driven & read))
+
+
+def net_gate_current_a(circuit: measure.Circuit, values: dict, nets: list) -> float:
+    """The gate currents that flow from the given nets into the devices' gates."""
+    wanted = set(nets)
+    return sum(measure.current_a(values, t) for t in circuit.terminals if t.current == "igtot" and t.net in wanted)
+
+
+def prepare(flat: Flat, inputs: list, library_cells: dict, guesses: dict) -> Vectors:
+    found = Vectors([], [], [], [], internal_nets(flat.mapped, library_cells))
+    for levels in inputs:
+        circuit, values = vector_state(flat, levels, library_cells)
+        found.inputs.append(levels)
+        found.circuits.append(circuit)
+        found.values.append(values)
+        found.guesses.append(design_guesses(flat, levels, library_cells, guesses))
+    return found
+
+
+def guessed_nets(flat: Flat) -> dict:
+    """{design net: [spice nodes]} of every device terminal that no source drives: each gets a nodeset."""
+    driven = {"vdd", "vss", "0"} | {spice_node(net) for net in flat.mapped.inputs}
+    found = {}
+    for terminal in flat.terminals:
+        if terminal.node not in driven:
+            found.setdefault(terminal.net, set()).add(terminal.node)
+    return {net: sorted(nodes) for net, nodes in sorted(found.items())}
+
+
+def save_lines(circuit: measure.Circuit) -> str:
+    """.save of every node and source (all) and of each device quantity the checks read."""
+    wanted = [name for name in circuit.vectors() if name.startswith("@")]
+    return "\n".join([".save all"] + [".save " + " ".join(wanted[start:start + 20]) for start in range(0, len(wanted), 20)])
+
+
+def plot_names(values: dict) -> dict:
+    """`print all` names a node voltage by the node alone and a source current NAME#branch; the
+    checks read v(NODE) and i(NAME)."""
+    found = {}
+    for name, value in values.items():
+        if name.startswith("@"):
+            found[name] = value
+        elif name.endswith("#branch"):
+            found[f"i({name[:-len('#branch')]})"] = value
+        else:
+            found[f"v({name})"] = value
+    return found
+
+
+def design_deck(flat: Flat, prepared: Vectors, cells_path: Path, header: str, settings: dict, temp_c: float, vdd_v: float,
+                name: str, reltols: list) -> spice.Deck:
+    """The whole mapped design at one temperature and VDD over its vectors, staged over the solver
+    settings. Each point sets each input's level and each net's first guess: its rail where logic
+    holds it there, its stack's own voltage where it floats."""
+    nets = guessed_nets(flat)
+    params = {net: f"guess_{number}_v" for number, net in enumerate(nets)}
+    levels = {net: f"level_{spice_node(net)}" for net in flat.mapped.inputs}
+    sources = "\n".join(f"V{input_source(net)[1:]} {spice_node(net)} 0 dc {{{levels[net]}*supply_v-datum_v}}"
+                         for net in flat.mapped.inputs)
+    nodesets = "\n".join(".nodeset " + " ".join(f"v({node})={{{params[net]}-datum_v}}" for node in nodes)
+                         for net, nodes in nets.items())
+    per_point = []
+    for inputs, values, guesses in zip(prepared.inputs, prepared.values, prepared.guesses):
+        point = {levels[net]: inputs[net] for net in flat.mapped.inputs}
+        floating = {}
+        for net, param in params.items():
+            if net in guesses:
+                point[param] = f"{guesses[net]:.6g}"
+                floating[param] = True
+            elif values.get(net) in (0, 1):
+                point[param] = f"{values[net] * vdd_v:.6g}"
+            else:
+                raise AdderError(f"{name}: net {net} floats with no guess from its stack's run")
+        per_point.append((point, floating))
+
+    def own_params(tried, floating):
+        found = cells.attempt_params(tried, vdd_v)
+        for entry, own in zip(tried, found):
+            if entry["nodesets"] == "ground":
+                own.update({param: own["datum_v"] for param in floating})
+        return found
+
+    def build(chosen, tried):
+        blocks = [cells.point_lines(temp_c, vdd_v, None, tried, index, point, own_params(tried, floating))
+                  for index, (circuit, point, floating) in enumerate(chosen)]
+        text = spice.render("adder_dc.sp", title=f"{flat.mapped.top}", header=header, cells_netlist=cells_path.resolve(),
+                            vdd_v=vdd_v, input_params="\n".join(f".param {param}=0" for param in levels.values()),
+                            input_sources=sources, instances=instance_lines(flat),
+                            guess_params="\n".join(f".param {param}=0" for param in params.values()),
+                            nodesets=nodesets, saves=save_lines(prepared.circuits[0]), points="\n".join(blocks), **settings)
+        return spice.Deck(name, text, (cells_path.resolve(),))
+    chosen = [(circuit, point, floating) for circuit, (point, floating) in zip(prepared.circuits, per_point)]
+    return cells.staged(build, chosen, reltols)
+
+
+@dataclasses.dataclass
+class DesignPoint:
+    device_power_w: float       # the devices' own V x I, every terminal
+    source_power_w: float       # all sources, the supply and every input driver
+    iddq_a: float               # the VDD pin's current (measure.iddq_a)
+    vdd_terminals_a: float      # the device terminal currents on the vdd net
+    net_gates_a: float          # the gate currents that the internal nets at 1 feed
+    attempt: int
+
+
+def run_design(runner: spice.Runner, decks: list, prepared: list, temp_c: float, vdd_v: float, reltols: list,
+               progress=None) -> list:
+    """[[DesignPoint per vector] per deck]. Every point passes the cell decks' solution checks and pins
+    its power down; where the VDD pin's current is above 1 nA the device sum equals all sources' power
+    within 1% and the VDD source confirms the pin's current. A vector that no setting solves fails."""
+    circuits = {deck.name: vectors.circuits for deck, vectors in zip(decks, prepared)}
+    conditions = {deck.name: [(temp_c, vdd_v)] * len(vectors.circuits) for deck, vectors in zip(decks, prepared)}
+    to_vss = cells.to_vss_reference(conditions, reltols)
+    results = runner.run_all(decks, cells.solution_check(circuits, conditions, reltols, second_measure=True, pinned=True),
+                             lambda deck, index, attempt, values: to_vss(deck, index, attempt, plot_names(values)), progress)
+    found = []
+    for deck, points, vectors in zip(decks, results, prepared):
+        rows = []
+        for point in points:
+            circuit = circuits[deck.name][point.index]
+            high = [net for net in vectors.internal if vectors.values[point.index].get(net) == 1]
+            rows.append(DesignPoint(measure.device_power_w(circuit, point.values), measure.source_power_w(circuit, point.values),
+                                    measure.iddq_a(circuit, point.values), measure.vdd_pin_current_a(circuit, point.values),
+                                    net_gate_current_a(circuit, point.values, high), point.attempt))
+        found.append(rows)
+    return found
+
+
+def mapped_folder(build: Path, flavour: str) -> Path:
+    return Path(build) / "adder" / flavour
+
+
+def flavour_libraries(lib_folder: Path, kit: str, flavour: str, nominal: str, process: str = "tt") -> list:
+    """The flavour's libraries at every corner the build wrote, the nominal corner's first (the one
+    Yosys maps with, and whose predicted extremes every corner runs)."""
+    found = sorted(Path(lib_folder).glob(f"fathom_leak_{kit}_{flavour}_{process}_*.lib"))
+    found = [path for path in found if not path.name.endswith(".sample.lib")]
+    first = [path for path in found if path.name == f"fathom_leak_{kit}_{flavour}_{nominal}.lib"]
+    if not first:
+        raise AdderError(f"no library of flavour {flavour} at the nominal corner {nominal} in {lib_folder}")
+    return first + [path for path in found if path not in first]
+
+
+def map_flavours(config: dict, kit, lib_folder: Path, build: Path) -> dict:
+    """{flavour: Mapped}: the design mapped onto each flavour's libraries, under build/adder/FLAVOUR."""
+    adder_config = config["adder"]
+    found = {}
+    for flavour in config["flavours"]:
+        found[flavour] = map_design(ROOT / adder_config["rtl"], adder_config["top"],
+                                    flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0]),
+                                    kit.cell_name(adder_config["inverter"], flavour),
+                                    [kit.cell_name(cell, flavour) for cell in adder_config["two_input"]],
+                                    [kit.cell_name(cell, flavour) for cell in adder_config["buffer"]],
+                                    mapped_folder(build, flavour))
+    return found
+
+
+def read_mapped(build: Path, flavour: str, top: str) -> Mapped:
+    path = mapped_folder(build, flavour) / f"{top}.json"
+    if not path.is_file():
+        raise AdderError(f"{path} is missing: `make adder` maps the design")
+    return read_json(path, top)
+
+
+def corner_vectors(config: dict, corner_name: str, mapped: Mapped, nominal: liberty.ReadLibrary,
+                   here: liberty.ReadLibrary) -> list:
+    """The vector numbers a corner runs: all of them at the configured corners, else all-zero,
+    all-one, the highest and lowest predicted IDDQ at the nominal corner (the first of the configured
+    ones) and at this one, and a fixed-seed sample of the rest."""
+    count = 2 ** len(mapped.inputs)
+    adder_config = config["adder"]
+    if corner_name in adder_config["every_vector_corners"]:
+        return list(range(count))
+    chosen = {0, count - 1}
+    for library in (nominal, here):
+        iddq = [predict(mapped, library, vector(mapped, index)).iddq_a for index in range(count)]
+        chosen |= {max(range(count), key=iddq.__getitem__), min(range(count), key=iddq.__getitem__)}
+    rest = [number for number in range(count) if number not in chosen]
+    chosen |= set(random.Random(adder_config["sample_seed"]).sample(rest, adder_config["sample_vectors"]))
+    return sorted(chosen)
+
+
+@dataclasses.dataclass
+class VectorRow:
+    flavour: str
+    index: int
+    inputs: str                 # a=5 b=9 ci=1
+    predicted: Prediction
+    direct: DesignPoint
+    sta_power_w: float
+    vdd_v: float
+
+    @property
+    def iddq_error_pct(self) -> float:
+        return 100 * abs(self.predicted.iddq_a - self.direct.iddq_a) / self.direct.iddq_a
+
+    @property
+    def power_error_pct(self) -> float:
+        return 100 * abs(self.sta_power_w - self.direct.device_power_w) / self.direct.device_power_w
+
+    @property
+    def second_iddq_a(self) -> float:
+        return second_iddq_a(self.sta_power_w, self.predicted, self.vdd_v)
+
+    @property
+    def second_error_pct(self) -> float:
+        return 100 * abs(self.second_iddq_a - self.predicted.iddq_a) / self.predicted.iddq_a
+
+    def describe(self) -> str:
+        return _describe_row(self)
+
+    @property
+    def net_gate_ratio(self) -> float:
+        """|predicted - direct| / max(5% of direct, 1 pW / VDD) of the gate currents the internal nets
+        at 1 feed, the bound of the cells' current entries."""
+        direct_a = self.direct.net_gates_a
+        return abs(self.predicted.nets_a - direct_a) / max(0.05 * abs(direct_a), validate_floor_a(self.vdd_v))
+
+    @property
+    def below_floor_share(self) -> float:
+        return self.predicted.below_floor_a / self.predicted.iddq_a
+
+
+def check_row(row: VectorRow) -> None:
+    """Every current and power of a vector is a finite number above zero, so that no error hides
+    behind a sign or a nan."""
+    figures = {"direct IDDQ": row.direct.iddq_a, "direct power": row.direct.device_power_w,
+               "predicted IDDQ": row.predicted.iddq_a, "OpenSTA's power": row.sta_power_w}
+    for name, value in figures.items():
+        if not (math.isfinite(value) and value > 0):
+            raise AdderError(f"{row.flavour} {row.inputs}: the {name} is {value}")
+
+
+def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: str, temp_c: float, vdd_v: float,
+               model_card: Path, work: Path, progress=None) -> list:
+    """[VectorRow] of every flavour at one corner: the libraries' prediction, OpenSTA's power and a
+    direct run of the whole mapped netlist for each of the corner's vectors. The decks include the
+    model card and set the temperature and VDD themselves, and run in build/adder/spice, whose cache
+    is keyed by each deck's text, its included files and the ngspice version: a rerun with nothing
+    changed, or a fault's copy of the project, replays the runs."""
+    adder_config = config["adder"]
+    top = adder_config["top"]
+    settings = cells.spice_settings(config) | {"itl1": adder_config["spice"]["itl1"]}
+    design_attempts = cells.attempts(adder_config["spice"])
+    spice_folder = Path(build).resolve() / "adder" / "spice"
+    runner = spice.Runner(spice_folder, kit.osdi_path())
+    header = cells.model_header(model_card)
+    decks, prepared, plans = [], [], []
+    for flavour in config["flavours"]:
+        mapped = read_mapped(build, flavour, top)
+        tag = liberty.corner_tag(temp_c, vdd_v)
+        path = Path(lib_folder) / f"{liberty.library_name(config['kit'], flavour, 'tt', temp_c, vdd_v)}.lib"
+        nominal_path = flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0])[0]
+        here = liberty.read(path.read_text(), str(path))
+        nominal = liberty.read(nominal_path.read_text(), str(nominal_path))
+        numbers = corner_vectors(config, corner_name, mapped, nominal, here)
+        inputs = [vector(mapped, number) for number in numbers]
+
+        # the kit's subcircuits, read afresh, and each state's floating nodes from its stacks
+        nets = {cell: netlist_module.read_cell(kit.netlist_path(flavour), cell) for cell in mapped.counts()}
+        flat = flatten(mapped, nets)
+        guesses = {}
+        for cell, net in nets.items():
+            model = cells.cell_model(net, flavour)
+            runs = cells.run_stacks(runner, cells.stack_points_for(model, [(temp_c, vdd_v)]), header,
+                                    cells.spice_settings(config), cells.attempts(config["spice"]))
+            guesses[cell] = cells.floating_guesses(model, runs, 0)
+        vectors_here = prepare(flat, inputs, here.cells, guesses)
+        cells_path = cells_file(flat, spice_folder / "netlists" / flavour / f"{top}_cells.sp", kit.netlist_path(flavour))
+        decks.append(design_deck(flat, vectors_here, cells_path, header, settings, temp_c, vdd_v,
+                                 f"{top}-{flavour}-{tag}", design_attempts))
+        prepared.append(vectors_here)
+        powers = sta_power_w(path, mapped_folder(build, flavour) / f"{top}.v", top, inputs, Path(work) / "sta" / flavour)
+        plans.append((flavour, mapped, here, numbers, inputs, powers))
+    results = run_design(runner, decks, prepared, temp_c, vdd_v, design_attempts, progress)
+    rows = []
+    for (flavour, mapped, here, numbers, inputs, powers), points in zip(plans, results, strict=True):
+        for number, levels, power_w, point in zip(numbers, inputs, powers, points, strict=True):
+            row = VectorRow(flavour, number, describe(levels), predict(mapped, here, levels), point, power_w, vdd_v)
+            check_row(row)
+            rows.append(row)
+    return rows
+
+
+def sta_power_w(liberty_path: Path, verilog: Path, top: str, inputs: list, work: Path) -> list:
+    return sta_power.leakage_power_w(liberty_path, verilog, top, inputs, work)
+
+
+def worst(rows: list, key) -> VectorRow:
+    """The row where key is largest; the first of equals."""
+    if not rows:
+        raise AdderError("no vector was run")
+    return max(rows, key=key)
+
+
+def extremes(rows: list) -> tuple:
+    """(highest, lowest) direct IDDQ rows."""
+    if not rows:
+        raise AdderError("no vector was run")
+    return max(rows, key=lambda row: row.direct.iddq_a), min(rows, key=lambda row: row.direct.iddq_a)
+
+
+def _describe_row(row) -> str:
+    return (f"{row.flavour} {row.inputs}: IDDQ predicted {row.predicted.iddq_a * 1e12:.4f} pA, direct {row.direct.iddq_a * 1e12:.4f} pA "
+            f"({100 * (row.predicted.iddq_a - row.direct.iddq_a) / row.direct.iddq_a:+.3f}%); power OpenSTA "
+            f"{row.sta_power_w * 1e12:.4f} pW, direct {row.direct.device_power_w * 1e12:.4f} pW "
+            f"({100 * (row.sta_power_w - row.direct.device_power_w) / row.direct.device_power_w:+.3f}%)")
+
+
+
+def write_rows(rows: list, path: Path) -> None:
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["flavour", "vector", "inputs", "predicted_iddq_pa", "direct_iddq_pa", "iddq_error_pct",
+                         "sta_power_pw", "direct_power_pw", "power_error_pct", "predicted_net_gates_pa", "direct_net_gates_pa",
+                         "below_floor_share", "attempt"])
+        for row in rows:
+            writer.writerow([row.flavour, row.index, row.inputs, f"{row.predicted.iddq_a * 1e12:.6g}",
+                             f"{row.direct.iddq_a * 1e12:.6g}", f"{row.iddq_error_pct:.4f}", f"{row.sta_power_w * 1e12:.6g}",
+                             f"{row.direct.device_power_w * 1e12:.6g}", f"{row.power_error_pct:.4f}",
+                             f"{row.predicted.nets_a * 1e12:.6g}", f"{row.direct.net_gates_a * 1e12:.6g}",
+                             f"{row.below_floor_share:.4f}", row.direct.attempt])

@@ -40,8 +40,11 @@ many of its points are done of the total and its elapsed time, one line at each 
 - `liberty/`: small committed samples, each saying which command wrote it.
 - `reports/`: short committed reports, each naming the run that made its figures.
 
+- `build/adder/{R,L,SL}/`: the 4-bit adder (synth/adder4.v) mapped by Yosys onto each flavour,
+  as Verilog and JSON, with its cell counts (below).
+
 Cells of this release, each in R, L and SL: NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5, FAx1,
-and INVx1, NAND2xp5 and NOR2xp33 (the adder's basis). The ff and ss corners and the adder stand in
+and INVx1, NAND2xp5 and NOR2xp33 (with BUFx8, the adder's basis). The ff and ss corners stand in
 `signoff/pending`.
 
 Other commands:
@@ -52,6 +55,8 @@ Other commands:
 | `make kit-report` | reports/kit.md: the libraries against the kit's own tables, read as a reference only |
 | `make cells-report` | reports/cells.md: each cell's extreme states with their stacks and IDDQ |
 | `make heldout-report` | reports/heldout.md: the held-out errors per flavour, and the spread of the cold solutions that pass the checks |
+| `make adder` | build/adder/: the adder mapped onto each flavour (also part of `make`) |
+| `make adder-report` | reports/adder.md: the adder's IDDQ and power per input vector against whole-netlist runs at the nine tt corners, with the vectors of highest and lowest IDDQ |
 | `make sample` | the committed Liberty sample |
 | `make bench-runner` | nothing: prints the runner's points per second against a bare ngspice loop and one process per point |
 
@@ -95,6 +100,60 @@ L with A=B=1, C=0 at -40 C, 0.70 V: 17.65 pA at the terminals and 17.85 pA at th
 24.7 pA, with the output net 6.95 pA out of balance). Where that current is above 1 nA, the
 terminals on the VDD net must agree with the VDD source within 1%, and the power with the sum over
 the driven nets of V times I within 0.1%.
+
+## The adder: IDDQ per test vector
+
+The adder is the user's own case: an IDDQ budget for each test vector of a block. synth/adder4.v
+is a 4-bit ripple-carry adder (a[3:0], b[3:0], ci; s[3:0], co). `make adder` maps it with Yosys
+`abc -liberty` (synth/map.tcl) once per flavour, onto the cells that the flavour's library holds
+at every corner, mapping with the tt 25 C 0.70 V library. Before ABC runs, the basis is checked:
+INVx1, NAND2xp5 or NOR2xp33, and BUFx8, since Yosys 0.69's ABC stops with "ABC failed with status
+B" on a library without a buffer. A library that lacks one stops the run with the cell's name. In
+this release every flavour maps onto 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5.
+
+For each input vector, each instance's state comes from the mapped netlist evaluated by the cells'
+Liberty functions, and:
+
+- the predicted IDDQ is the sum over instances of `pg_current (VDD)` in that state, plus, for every
+  net between instances at 1, the `gate_leakage` of the pins it drives, which the driving cell's
+  pull-up carries from VDD;
+- the predicted power is OpenSTA's `report_power` leakage with the vector set by
+  `set_case_analysis` (sta/adder_power.tcl, one OpenSTA session per flavour and corner over the
+  vectors);
+- the direct run is one ngspice DC run of the whole mapped netlist, built of the kit's subcircuits
+  read afresh from $PDK_ROOT with an ideal source on each input, one session per flavour and corner
+  over the vectors. Its VDD-pin current and power are measured as a cell's are, and each vector
+  passes the same solution checks. A vector that no solver setting solves fails the bench.
+
+`benches/adder.py` prints, per corner, the worst error over every vector and flavour, and signoff
+bounds them:
+
+| row | figure | bound |
+|---|---|---|
+| `adder_iddq` | \|predicted - direct\| / direct of the VDD-pin current | at most 10% |
+| `adder_power` | \|OpenSTA - direct\| / direct of the leakage power | at most 10% |
+| `adder_second_iddq` | IDDQ again from OpenSTA's power, (power - VDD x the gate currents that the inputs at 1 feed) / VDD, against the first | at most 1% |
+| `adder_net_gates` | the gate currents that the nets between instances feed while at 1, against the direct run's: \|error\| / max(5% of direct, 1 pW / VDD) | at most 1 |
+
+The last row exists because the first can't see that part: those currents are at most 6.1% of the
+adder's IDDQ (R, -40 C, 0.77 V), so a library or a sum that dropped them would still pass 10%.
+
+A straightforward whole-netlist run took 0.5 to 1.5 s a vector. ngspice's `print` took 0.5 s of it
+(about a millisecond for each of the 2,700 vectors it named), so the adder's decks `.save` what the
+checks read and `print all` once a point; and a failed setting went through gmin and source
+stepping, so the adder's settings ([adder.spice] in config/asap7.toml) run plain Newton from the
+instances' own stack solutions and stop after 100 iterations. A vector now costs 0.16 to 0.25 s of
+CPU time: all 512 vectors of the three flavours at one corner took 338 s of CPU time (2 min 25 s on
+three ngspice processes at once) at tt 25 C 0.70 V. All 512 vectors at all nine corners would cost
+about 51 CPU minutes at that rate, more at -40 C, which CI on two cores can't hold beside the rest. So every vector runs at
+tt_25C_0p70V and tt_125C_0p77V, and the other seven corners run a fixed list: all-zero, all-one,
+the vectors of highest and lowest predicted IDDQ at tt 25 C 0.70 V and at the corner itself, and a
+fixed-seed sample of 24 of the rest (81 to 86 vectors a corner over the three flavours).
+
+The bench keeps its ngspice runs in build/adder/spice, cached by each deck's text, its included
+files and the ngspice version, as `make` does. A rerun with nothing changed replays them, and so does
+the copy of the project in which signoff plants a fault, when signoff's own run of the bench came
+first.
 
 ## The runner's speed
 
@@ -153,6 +212,7 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | `kit.median_error_pct` | at tt 25 C 0.7 V, the worst flavour's median \|error\| against the kit's tables | at most 40% |
 | `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
 | `heldout.state_error_ratio` | every state and `cell_leakage_power` of every written cell at the 96 points of the held-out hypercube (32 per flavour, between the grid's points, none a training point), predicted from the stack fits as the libraries are, against a direct run of the kit's netlist | at most 1 |
+| `adder.iddq_error_pct`, `adder.power_error_pct`, `adder.second_iddq_error_pct`, `adder.net_gate_error_ratio` | the mapped adder per input vector at each tt corner (above) | 10%, 10%, 1%, 1 |
 
 `.ci/run` is CI's only entry: it runs `make test` and `make` (which create the venv), builds the
 libraries afresh, runs signoff and prints `signoff/pending`.
