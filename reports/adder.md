@@ -1,6 +1,6 @@
 # Adder: IDDQ and leakage power of a mapped design per input vector
 
-Written by `make adder-report` (python -m fathom_leak.cli adder-report) at commit b5fc519 (with uncommitted changes), with ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2, from this project's own runs.
+Written by `make adder-report` (python -m fathom_leak.cli adder-report) at commit b3eadd2, with ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2, from this project's own runs.
 The design, adder4, is mapped by Yosys onto each flavour's cells. For each input vector, IDDQ is
 predicted from the libraries' leakage_current groups: the pg_current (VDD) of each instance in its state, plus
 the gate_leakage that the internal nets at 1 feed, which their drivers' pull-ups carry from VDD. It is compared
@@ -25,7 +25,7 @@ Each corner's worst errors are taken over its vectors of every flavour and given
 vector where they occur. The net-gate ratio is |predicted - direct| / max(5% of direct, 1 pW / VDD) of the
 gate currents that the internal nets at 1 feed, the part of IDDQ that no cell's own entry holds. The second
 calculation takes IDDQ from OpenSTA's power again, as (power - VDD x the gate currents that the primary inputs
-at 1 feed) / VDD, against the sum of the current groups. A difference above 1% stops the run.
+at 1 feed) / VDD, against the sum of the current groups; signoff bounds it at 1% (adder_second_iddq).
 The last two columns give the part of IDDQ that comes from entries below the bound's floor of 1 pW / VDD, as
 the largest share of any one vector and as the share of the IDDQ summed over all the corner's vectors.
 
