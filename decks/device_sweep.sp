@@ -1,9 +1,9 @@
 * fathom-leak: one device alone, ID against VG ($title)
 * Source and bulk at 0 V; the gate and drain sources set each point's bias. A PMOS is driven
 * mirrored (gate at -VG, drain at -VD), so both polarities are read against the same VG axis.
-* Currents are read from the device's own operating point (ideff and the split of ids, igidl,
-* igisl, igs, igd, igcs, igcd, isub), not through the sources, where a current is quantised near
-* 0.1 pA by the model's 1 mOhm internal resistances.
+* Currents are read from the device's own operating point (the terminal currents ideff, iseff,
+* igtot, isub and their split by mechanism), not through the sources, where a current is quantised
+* near 0.1 pA by the model's 1 mOhm internal resistances.
 * Written by fathom_leak.device from the template decks/device_sweep.sp.
 $header
 .options itl1=$itl1 gmin=$gmin pivtol=$pivtol

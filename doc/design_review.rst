@@ -167,7 +167,14 @@ medium where it stops a run or fails a gate on good data.
      - The junction term comes from ijsb + ijdb, and the mechanism currents must sum to the
        terminal currents within 0.1%. Only the mechanisms a card turns on are fitted, and the
        rest are reported as zero. The gate term takes log10 T.
-     - Not built yet: the mechanism terms (next release, parts 1 and 2).
+     - Built for the devices: ``mechanism.check_sum`` at every sweep point and operating point
+       (``tests/test_mechanism.py::test_the_drain_current_by_hand``,
+       ``::test_a_terminal_just_past_its_sum_fails``, ``::test_the_kit_cards_switches``;
+       ``tests/test_device.py``, the sweep cases off by 0.2% and 0.05%);
+       ``tests/test_device_terms.py::test_nmos_rvt_figures_from_its_operating_points``;
+       ``signoff run``: the row ``devices_mechanism``; reports/devices.md (``make report``).
+       Not built yet: the stacks' mechanism terms (next release, part 2), and the sky130 cards
+       (igcmod = 0), which come with the sky130 devices.
    * - C5
      - FAx1 SL at tt_m40C_0p63V is listed at 6%. A later change moves it to 3% or 15% and
        nothing notices, and the pending row never clears.

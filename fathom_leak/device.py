@@ -15,14 +15,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, spice
+from . import cells, mechanism, spice
 
 # The columns of a sweep: `id` is the drain terminal current (the model's ideff); the rest is the
 # model's split by mechanism: channel (ids), band-to-band tunnelling at drain and source (igidl,
 # igisl), gate tunnelling to source and drain overlaps and to the channel (igs, igd, igcs, igcd),
-# and the bulk terminal (isub). All are magnitudes in amperes.
-COLUMNS = ("id", "ids", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "isub")
+# the bulk terminal (isub) and the source and drain junctions (ijsb, ijdb). All are magnitudes in
+# amperes.
+COLUMNS = ("id", "ids", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "isub", "ijsb", "ijdb")
 OP_NAMES = {"id": "ideff"} | {column: column for column in COLUMNS[1:]}
+# Every run reads all of the model's terminal currents and mechanisms, signed, and checks that they
+# sum; the columns are taken from them.
+QUANTITIES = mechanism.QUANTITIES
 DEVICE = "n1"          # the device as the deck names it (BSIM-CMG instances start with N)
 L_M = 20e-9
 NFIN = 1
@@ -101,7 +105,22 @@ def op_vector(name: str) -> str:
 
 
 def saved_vectors() -> list:
-    return [op_vector(OP_NAMES[column]) for column in COLUMNS] + [op_vector("weff"), op_vector("leff")]
+    return [op_vector(name) for name in QUANTITIES] + [op_vector("weff"), op_vector("leff")]
+
+
+def checked(values: dict, where: str) -> dict:
+    """Signed values by QUANTITIES, after the check that every terminal current is the sum of its
+    mechanisms; a point where one is not is an error naming where."""
+    try:
+        mechanism.check_sum(values, where)
+    except mechanism.MechanismError as error:
+        raise DeviceError(str(error)) from None
+    return values
+
+
+def magnitudes(values: dict) -> dict:
+    """{column: amperes}, the sweep's columns of one point's signed values."""
+    return {column: abs(values[OP_NAMES[column]]) for column in COLUMNS}
 
 
 def solver_lines(project) -> list:
@@ -121,7 +140,7 @@ def sweep_block(index: int, temp_c: float, vd_v: float, vgs_v: np.ndarray, sign:
     lines = [f'echo "{spice.MARKER} {index}"', f'echo "{spice.MARKER} {index}" >> out.txt',
              *solver, f"option temp = {temp_c:g}", f"alter vdrain dc = {sign * vd_v:.6g}",
              f"dc vgate {sign * vgs_v[0]:.6g} {sign * vgs_v[-1]:.6g} {step_v:.6g}",
-             f"wrdata {data_file(index)} " + " ".join(op_vector(OP_NAMES[column]) for column in COLUMNS),
+             f"wrdata {data_file(index)} " + " ".join(op_vector(name) for name in QUANTITIES),
              f"let weff_m = {op_vector('weff')}[0]", f"let leff_m = {op_vector('leff')}[0]",
              "print weff_m leff_m >> out.txt", "destroy all"]
     return "\n".join(lines)
@@ -143,14 +162,15 @@ def sweep_deck(project, flavour: str, polarity: str, temps_c, vds_v, vgs_v) -> t
     return spice.Deck(f"device-{model}-{project.config['corner']}", text), pairs
 
 
-def read_wrdata(path: Path, sign: float, vgs_v: np.ndarray, deck) -> dict:
-    """{column: magnitudes over vgs_v} from one block's wrdata file. The file's first line names its
-    columns; its sweep column must be the VG axis asked for (mirrored for a PMOS)."""
+def read_wrdata(path: Path, sign: float, vgs_v: np.ndarray, deck, vd_v: float, temp_c: float) -> dict:
+    """{column: magnitudes over vgs_v} from the wrdata file of the block at (vd_v, temp_c). The
+    file's first line names its columns; its sweep column must be the VG axis asked for (mirrored
+    for a PMOS). At every VG the signed quantities, times sign, must pass the mechanism sums."""
     if not path.is_file():
         raise DeviceError(f"{deck}: the run wrote no {path.name}")
     lines = path.read_text().splitlines()
     names = lines[0].split() if lines else []
-    wanted = ["v-sweep"] + [op_vector(OP_NAMES[column]) for column in COLUMNS]
+    wanted = ["v-sweep"] + [op_vector(name) for name in QUANTITIES]
     if [name.lower() for name in names] != wanted:
         raise DeviceError(f"{deck}: {path.name} has columns {names}, expected {wanted}")
     try:
@@ -166,7 +186,13 @@ def read_wrdata(path: Path, sign: float, vgs_v: np.ndarray, deck) -> dict:
     # ngspice steps the sweep by adding the step, so its values carry rounding far below a microvolt.
     if np.max(np.abs(sign * table[:, 0] - vgs_v)) > 1e-9:
         raise DeviceError(f"{deck}: {path.name}: the swept VG is not the axis asked for")
-    return {column: np.abs(table[:, 1 + position]) for position, column in enumerate(COLUMNS)}
+
+    # mechanism sums, signed
+    signed = {name: sign * table[:, 1 + position] for position, name in enumerate(QUANTITIES)}
+    for row, vg_v in enumerate(vgs_v):
+        checked({name: float(values[row]) for name, values in signed.items()},
+                f"{deck}: {path.name}: VD = {vd_v:g} V, T = {temp_c:g} C, VG = {vg_v:g} V")
+    return {column: np.abs(signed[OP_NAMES[column]]) for column in COLUMNS}
 
 
 def _geometry(points: list, deck) -> tuple:
@@ -226,7 +252,8 @@ def run_sweep_deck(project, deck: spice.Deck, asked: Sweep, pairs: list) -> Swee
     if stepped:
         raise DeviceError(f"{path}: the sweeps at (VD, T) = {stepped[:3]} needed gmin or source stepping")
     sign = mirror(asked.polarity)
-    data = {pair: read_wrdata(folder / data_file(index), sign, asked.vgs_v, path) for index, pair in enumerate(pairs)}
+    data = {(vd_v, temp_c): read_wrdata(folder / data_file(index), sign, asked.vgs_v, path, vd_v, temp_c)
+            for index, (vd_v, temp_c) in enumerate(pairs)}
     weff_m, leff_m = _geometry(points, path)
     sweep = dataclasses.replace(asked, weff_m=weff_m, leff_m=leff_m, data=data)
     check_sweep(sweep, path)
@@ -328,11 +355,13 @@ def read_csv(path) -> Sweep:
     return sweep
 
 
-def op_points(project, flavour: str, polarity: str, biases: list) -> list:
-    """At each (vg_v, vd_v, temp_c): the device's DC operating point as {column: amperes}, magnitudes
-    as in the sweep. Each point is solved under the project's solver settings in order."""
+def signed_points(project, flavour: str, polarity: str, biases: list) -> list:
+    """At each (vg_v, vd_v, temp_c): the device's DC operating point as {quantity: amperes} over
+    QUANTITIES, signed and multiplied by mirror(polarity), so that the drain current reads positive.
+    Each point is solved under the project's solver settings in order, and is kept only if its
+    terminal currents are the sums of their mechanisms."""
     sign = mirror(polarity)
-    vectors = [op_vector(OP_NAMES[column]) for column in COLUMNS]
+    vectors = [op_vector(name) for name in QUANTITIES]
     blocks = [spice.point_block(index, [f"option temp = {temp_c:.6g}", f"alter vgate dc = {sign * vg_v:.6g}",
                                         f"alter vdrain dc = {sign * vd_v:.6g}"],
                                 "op", vectors,
@@ -342,19 +371,40 @@ def op_points(project, flavour: str, polarity: str, biases: list) -> list:
     text = device_text(project, flavour, polarity, f"{model} {project.config['corner']}, operating points", "\n".join(blocks))
     deck = spice.Deck(f"device-op-{model}-{project.config['corner']}", text)
 
+    def values_of(point) -> dict:
+        return {name: sign * point.values[op_vector(name)] for name in QUANTITIES}
+
     def check(deck_, point, folder):
         for vector in vectors:
             spice.need(point, vector, folder / "deck.sp")
         if point.values[op_vector("ideff")] == 0:
             raise spice.SpiceError("ID is zero")
+        vg_v, vd_v, temp_c = biases[point.index]
+        try:
+            checked(values_of(point), f"VG = {vg_v:g} V, VD = {vd_v:g} V, T = {temp_c:g} C")
+        except DeviceError as error:
+            raise spice.SpiceError(str(error)) from None
 
     try:
         points = project.runner.run(deck, check)
     except spice.SpiceError as error:
         raise DeviceError(str(error)) from None
-    return [{column: abs(point.values[op_vector(OP_NAMES[column])]) for column in COLUMNS} for point in points]
+    return [values_of(point) for point in points]
+
+
+def op_points(project, flavour: str, polarity: str, biases: list) -> list:
+    """At each (vg_v, vd_v, temp_c): the device's DC operating point as {column: amperes}, magnitudes
+    as in the sweep. Each point is solved under the project's solver settings in order."""
+    return [magnitudes(values) for values in signed_points(project, flavour, polarity, biases)]
 
 
 def ioff_points(project, flavour: str, polarity: str, points: list) -> list:
     """At each (temp_c, vdd_v): the device off (VG = 0) with VD = VDD, as {column: amperes}."""
     return op_points(project, flavour, polarity, [(0.0, vdd_v, temp_c) for temp_c, vdd_v in points])
+
+
+def mechanism_points(project, flavour: str, polarity: str, points: list) -> list[dict]:
+    """At each (temp_c, vdd_v): the device off (VG = 0) with VD = VDD, as {quantity: amperes} over
+    QUANTITIES, signed so that the drain current reads positive, each point's terminal currents
+    checked against the sums of their mechanisms."""
+    return signed_points(project, flavour, polarity, [(0.0, vdd_v, temp_c) for temp_c, vdd_v in points])

@@ -18,12 +18,7 @@ S_WINDOW_SHARE = 0.9
 # S needs a line, not a chord: fewer points than this in its window is an error.
 S_WINDOW_POINTS = 3
 # The operating-point columns mechanism_split reads.
-OP_COLUMNS = ("ids", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "isub")
-# The model's junction currents, used in place of the bulk current where a sweep holds them.
-JUNCTION_COLUMNS = ("ijsb", "ijdb")
-# Columns printed to a few digits lose the low bits of a difference: within this share of the
-# larger term, a bulk current a little under GIDL plus GISL counts as no junction current.
-BULK_ROUNDING_SHARE = 1e-4
+OP_COLUMNS = ("ids", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "ijsb", "ijdb")
 
 
 class ExtractError(Exception):
@@ -165,12 +160,8 @@ def mechanism_split(vg_v, op_columns: dict) -> dict:
     VG sweep (linear interpolation in each current: columns may change sign, logs would not do).
 
     channel: |ids|; gidl_gisl: |igidl| + |igisl|; gate: |igs| + |igd| + |igcs| + |igcd|; junction:
-    |ijsb| + |ijdb| where the columns hold them, else |isub| - |igidl| - |igisl|. BSIM-CMG's bulk
-    current is ISUB = -III - IGIDL - IGISL - IJSB - IJDB - (gate-to-bulk tunnelling), so it holds GIDL
-    and GISL again; the ASAP7 cards set iimod = 0 and igbmod = 0, and in an off device the GIDL,
-    GISL and junction currents all flow into the bulk the same way, so the bulk current less GIDL
-    and GISL is the junction current, from signed columns or from magnitudes alike. A bulk current
-    clearly smaller than GIDL plus GISL breaks that premise and is an error. The shares add up to 1.
+    |ijsb| + |ijdb|. The bulk current is not read: it holds GIDL, GISL and gate-to-bulk tunnelling
+    as well as the junctions. The shares add up to 1.
     """
     vg = np.asarray(vg_v, dtype=float)
     missing = [name for name in OP_COLUMNS if name not in op_columns]
@@ -179,25 +170,16 @@ def mechanism_split(vg_v, op_columns: dict) -> dict:
     if not vg[0] <= 0.0 <= vg[-1] or not np.all(np.diff(vg) > 0):
         raise ExtractError(f"the VG sweep {vg[0]}..{vg[-1]} V must rise strictly through 0 V")
     at = {}
-    for name in [name for name in OP_COLUMNS + JUNCTION_COLUMNS if name in op_columns]:
+    for name in OP_COLUMNS:
         column = np.asarray(op_columns[name], dtype=float)
         if column.shape != vg.shape or not np.all(np.isfinite(column)):
             raise ExtractError(f"column {name} must be finite and as long as VG")
         at[name] = abs(float(np.interp(0.0, vg, column)))
-    gidl_gisl = at["igidl"] + at["igisl"]
-    if all(name in at for name in JUNCTION_COLUMNS):
-        junction = at["ijsb"] + at["ijdb"]
-    else:
-        junction = at["isub"] - gidl_gisl
-        if junction < -BULK_ROUNDING_SHARE * max(at["isub"], gidl_gisl):
-            raise ExtractError(f"the bulk current ({at['isub']:.4g} A) is below GIDL plus GISL ({gidl_gisl:.4g} A) "
-                               f"at VG = 0: the junction share needs the ijsb and ijdb columns")
-        junction = max(junction, 0.0)
     parts = {
         "channel": at["ids"],
-        "gidl_gisl": gidl_gisl,
+        "gidl_gisl": at["igidl"] + at["igisl"],
         "gate": at["igs"] + at["igd"] + at["igcs"] + at["igcd"],
-        "junction": junction,
+        "junction": at["ijsb"] + at["ijdb"],
     }
     total = sum(parts.values())
     if not total > 0:

@@ -102,9 +102,10 @@ def _error_pct(predicted_a: float, direct_a: float) -> float:
     return 100 * (predicted_a - direct_a) / direct_a
 
 
-def plots(project, figures: list, folder: Path) -> list:
+def plots(project, figures: list, folder: Path, terms: list) -> list:
     """Small PNGs: log ID-VG at 25 C (the paper's Fig. 1), Ioff against temperature, and the
-    predictor's error histograms against channel and total current."""
+    predictors' error histograms: the paper's against channel and total current, the extended one
+    against total current."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -147,13 +148,16 @@ def plots(project, figures: list, folder: Path) -> list:
     fig.savefig(written[-1], metadata=made_by)
     plt.close(fig)
 
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    fig, axes = plt.subplots(1, 3, figsize=(11, 3.2), dpi=90)
     channel = [_error_pct(p, c) for f in figures for _, p, c, _ in f.predicted]
     total = [_error_pct(p, t) for f in figures for _, p, _, t in f.predicted]
-    for axis, errors, what in ((axes[0], channel, "channel current (ids)"), (axes[1], total, "total Ioff")):
+    extended = [row.extended_pct for entry in terms for row in entry.predicted]
+    for axis, errors, what in ((axes[0], channel, "the paper's, against the channel current"),
+                               (axes[1], total, "the paper's, against total Ioff"),
+                               (axes[2], extended, "extended, against total Ioff")):
         axis.hist(errors, bins=24)
         axis.set_xlabel("predicted - direct (%)")
-        axis.set_title(f"predictor against {what}", fontsize=9)
+        axis.set_title(what, fontsize=9)
     fig.tight_layout()
     written.append(folder / "devices_predictor_errors.png")
     fig.savefig(written[-1], metadata=made_by)
@@ -162,7 +166,7 @@ def plots(project, figures: list, folder: Path) -> list:
 
 
 
-def markdown(project, figures: list, images: list, root: Path) -> str:
+def markdown(project, figures: list, images: list, root: Path, terms: list) -> str:
     lines = ["# Devices: the paper's method on the ASAP7 FinFETs", "",
              f"Written by `make report` (python -m fathom_leak.cli report) at commit {provenance.commit_of(root)}, from this",
              f"project's own ngspice runs: {project.model_card.name} with the OSDI BSIM-CMG, one device of L = 20 nm",
@@ -176,45 +180,118 @@ def markdown(project, figures: list, images: list, root: Path) -> str:
     for f in figures:
         lines.append(f"| {f.name} | {f.vt_v:.4f} | {f.s_mv_dec:.2f} | {f.ioff_a * 1e12:.3f} | {f.dibl_dec_v:.3f} | {f.dvtdt_mv_k:.4f} |")
     least, greatest = extremes({f.name: f.ioff_a for f in figures})
-    lines += ["", f"Lowest Ioff at 25 C: {least}; highest: {greatest}.", "",
-              f"## Ioff by mechanism (VG = 0, VD = {project.nominal_v:g} V), share of the drain current", "",
-              "| device | T (C) | channel | GIDL/GISL | gate | junction |", "|---|---|---|---|---|---|"]
-    for f in figures:
-        for temp, shares in f.split.items():
-            lines.append(f"| {f.name} | {temp:g} | {shares['channel']:.1%} | {shares['gidl_gisl']:.1%} | {shares['gate']:.1%} | "
-                         f"{shares['junction']:.1%} |")
-    lines += ["", "## The predictor from 25 C", "",
-              "Ioff(T2) = Icc 10^(-VT(T2)/S(T2)), S scaling with kelvin, VT moving by dVT/dT, applied from 25 C to",
-              f"{len(UNSEEN_TEMPS_C)} temperatures the sweep never held ({UNSEEN_TEMPS_C[0]:g} to {UNSEEN_TEMPS_C[-1]:g} C in "
-              "10 C steps) and compared with direct ngspice runs there: against the channel current `ids`, which is what",
-              "it models, and against the total Ioff, which is what a screen sees. The specification sets no bound on it;",
-              "its misses are printed here, not hidden.", "",
-              "| device | median vs channel (%) | worst vs channel (%) | median vs total (%) | worst vs total (%) |",
-              "|---|---|---|---|---|"]
-    for f in figures:
+    lines += ["", f"Lowest Ioff at 25 C: {least}; highest: {greatest}.", ""]
+    lines += mechanism_lines(project, terms)
+    lines += ["", "## The predictors from 25 C", "",
+              "The paper's predictor, Ioff(T2) = Icc 10^(-VT(T2)/S(T2)) with S scaling with kelvin and VT moving by dVT/dT,",
+              "models the channel alone. The extended predictor adds the GIDL and gate currents of a direct run at 25 C, each",
+              "carried to T2 by its own mechanism term's temperature law (the ratio of the fitted term at T2 to it at 25 C).",
+              f"Both are applied from 25 C to {len(UNSEEN_TEMPS_C)} temperatures the sweep never held ({UNSEEN_TEMPS_C[0]:g} to "
+              f"{UNSEEN_TEMPS_C[-1]:g} C in 10 C steps) at VD = {project.nominal_v:g} V and compared with direct ngspice runs there.",
+              "The paper's is also compared with the channel current `ids`, which is what it models. The specification sets",
+              "no bound on either; their misses are printed here, not hidden.", "",
+              "| device | paper's, median vs channel (%) | paper's, worst vs channel (%) | paper's, median vs total (%) | "
+              "paper's, worst vs total (%) | extended, median vs total (%) | extended, worst vs total (%) |",
+              "|---|---|---|---|---|---|---|"]
+    for f, entry in zip(figures, terms):
         channel = [abs(_error_pct(p, c)) for _, p, c, _ in f.predicted]
         total = [abs(_error_pct(p, t)) for _, p, _, t in f.predicted]
+        extended = [abs(row.extended_pct) for row in entry.predicted]
         lines.append(f"| {f.name} | {statistics.median(channel):.2f} | {max(channel):.2f} | {statistics.median(total):.2f} | "
-                     f"{max(total):.2f} |")
-    lines += ["", "## The device regression of log Ioff", "",
-              "The project's fit (splines over 1000/T and VDD, pairwise interactions, Ridge) of log10(Ioff x VDD) per",
-              "device, on the training hypercube's points of its flavour plus the box's four corners, judged at the",
-              "held-out hypercube's points, which the fit never saw.", "",
-              "| device | training points | held-out points | median error (%) | worst error (%) |", "|---|---|---|---|---|"]
-    for f in figures:
-        r = f.regression
-        lines.append(f"| {f.name} | {r['train_points']} | {r['points']} | {r['median_pct']:.3f} | {r['worst_pct']:.3f} |")
+                     f"{max(total):.2f} | {statistics.median(extended):.2f} | {max(extended):.2f} |")
+    lines += ["", "The extended predictor misses the total about as far as the paper's misses the channel current: its GIDL and",
+              "gate terms carry those currents closely, so what remains is the channel predictor's own error, 30 to 40% for",
+              "the PMOS devices.", ""]
+    lines += fit_lines(figures, terms)
+    lines += extrapolation_lines(terms)
     lines += ["", "## Plots", ""] + [f"![{image.stem}]({image.name})" for image in images] + [""]
     return "\n".join(lines)
 
 
+MECHANISM_NAMES = {"channel": "channel", "gidl_gisl": "GIDL/GISL", "gate": "gate", "junction": "junction"}
+
+
+def mechanism_lines(project, terms: list) -> list:
+    """The drain current split by mechanism from the operating point, in amperes and shares."""
+    lines = [f"## Ioff by mechanism (VG = 0, VD = {project.nominal_v:g} V)", "",
+             "From each device's own operating point: the drain current IDEFF is the channel (ids + idsgen + iii), GIDL",
+             "(igidl), gate tunnelling at the drain (-igd - igcd) and the drain junction (ijdb), exactly as BSIM-CMG sums it.",
+             "The junction current is ijsb + ijdb, never isub less GIDL, since isub holds GIDL and GISL as well. At every",
+             "sweep point and every operating point of this report, each terminal current (ideff, iseff, igtot, isub) equals",
+             "the sum of its mechanisms within 0.1%, or the run fails; the largest mismatch of IDEFF against its parts below",
+             "is given per device.", "",
+             "| device | T (C) | channel (pA) | GIDL/GISL (pA) | gate (pA) | junction (pA) | sum (pA) | IDEFF (pA) | "
+             "channel | GIDL/GISL | gate | junction |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for entry in terms:
+        for temp, (parts, ideff) in entry.parts.items():
+            shares = entry.shares[temp]
+            # + 0.0 writes a current of -0.0 A (ijdb with no junction areas) as 0
+            lines.append(f"| {entry.name} | {temp:g} | " + " | ".join(f"{parts[name] * 1e12 + 0.0:.4f}" for name in MECHANISM_NAMES)
+                         + f" | {sum(parts.values()) * 1e12:.4f} | {ideff * 1e12:.4f} | "
+                         + " | ".join(f"{shares[name] + 0.0:.1%}" for name in MECHANISM_NAMES) + " |")
+    lines += ["", "| device | largest mismatch of IDEFF against its parts | mechanisms fitted | not fitted, and why |",
+              "|---|---|---|---|"]
+    for entry in terms:
+        why = "; ".join(f"{MECHANISM_NAMES[name]}: {reason}" for name, reason in entry.fitted.items() if reason)
+        lines.append(f"| {entry.name} | {entry.largest_mismatch:.1e} | "
+                     f"{', '.join(MECHANISM_NAMES[name] for name in entry.fit.mechanisms)} | {why} |")
+    lines += ["", "The cards set igcmod = 1 (gate-to-channel tunnelling on), iimod = 0 (no impact ionisation) and igbmod = 0",
+              "(no gate-to-bulk tunnelling); the device decks give L and nfin and no junction areas."]
+    return lines
+
+
+def fit_lines(figures: list, terms: list) -> list:
+    """The spline fit and the mechanism terms side by side at the held-out points."""
+    lines = ["## The device regression of log Ioff: two fits", "",
+             "Both fits see the training hypercube's points of the device's flavour plus the box's four corners, and both",
+             "are judged at the held-out hypercube's points, which neither saw. The spline fit is the project's fit",
+             "(splines over 1000/T and VDD, pairwise interactions, Ridge) of log10(Ioff x VDD). The mechanism terms are one",
+             "fitted current per mechanism that the card turns on, each on its own current from the operating points:",
+             "channel, log10 I linear in log10 T, 1/T and VDD/T (S proportional to T, VT linear in T, DIBL linear in VD);",
+             "GIDL and GISL, log10 I linear in VDD, 1/VDD and T; gate tunnelling, log10 I linear in VDD and log10 VDD, with",
+             "the card's (T/Tnom)^igt law as log10 T. Ioff is their sum. The ratio is |fit - direct| / max(5% of direct,",
+             "1 pW / VDD), at most 1 to pass (`devices.mechanism_heldout_ratio` in `signoff run` gates the mechanism terms).", "",
+             "| device | training points | held-out points | spline: median (%) | spline: worst (%) | spline: worst ratio | "
+             "terms: median (%) | terms: worst (%) | terms: worst ratio |", "|---|---|---|---|---|---|---|---|---|"]
+    for f, entry in zip(figures, terms):
+        r = f.regression
+        spline = [row.error_pct for row in entry.spline_heldout]
+        mine = [row.error_pct for row in entry.heldout]
+        lines.append(f"| {entry.name} | {r['train_points']} | {len(mine)} | {median_abs(spline):.3f} | "
+                     f"{max(map(abs, spline)):.3f} | {max(row.ratio for row in entry.spline_heldout):.3f} | {median_abs(mine):.3f} | "
+                     f"{max(map(abs, mine)):.3f} | {max(row.ratio for row in entry.heldout):.3f} |")
+    return lines + [""]
+
+
+def extrapolation_lines(terms: list) -> list:
+    temps = sorted({row.temp_c for entry in terms for row in entry.extrapolated})
+    lines = ["## Past the models' temperatures (extrapolation)", "",
+             f"At {' and '.join(f'{temp:g} C' for temp in temps)}, outside the models' -40 to 125 C, every figure below is an",
+             "extrapolation of the device models: the mechanism terms fitted inside the box against direct runs of the same",
+             "models there. The spline fit refuses these points (it raises for any point outside the box it was fitted on:",
+             f"\"{terms[0].spline_refused}\").", "",
+             "| device | T (C) | VDD (V) | terms (pA) | direct (pA) | error (%) |", "|---|---|---|---|---|---|"]
+    for entry in terms:
+        for row in entry.extrapolated:
+            lines.append(f"| {entry.name} | {row.temp_c:g} (extrapolated) | {row.vdd_v:g} | {row.predicted_a * 1e12:.4f} | "
+                         f"{row.direct_a * 1e12:.4f} | {row.error_pct:+.3f} |")
+    return lines + [""]
+
+
+def median_abs(values) -> float:
+    return statistics.median(abs(value) for value in values)
+
+
 def write(project, root: Path) -> Path:
+    from . import device_terms
     fit_cfg = project.config["fit"]
     figures = [figures_of(project, flavour, polarity, fit_cfg)
                for flavour in project.config["flavours"] for polarity in POLARITIES]
+    terms = [device_terms.device_terms(project, flavour, polarity)
+             for flavour in project.config["flavours"] for polarity in POLARITIES]
     folder = root / "reports"
-    images = plots(project, figures, folder)
+    images = plots(project, figures, folder, terms)
     path = folder / "devices.md"
-    path.write_text(markdown(project, figures, images, root))
+    path.write_text(markdown(project, figures, images, root, terms))
     return path
 

@@ -1,12 +1,13 @@
-"""Device sweeps: the CSV and wrdata readers on bad input, a real ASAP7 sweep's invariants, and its
-tables against direct ngspice operating points halfway between the grid's points."""
+"""Device sweeps: the CSV and wrdata readers on bad input, the mechanism sums at every point, a real
+ASAP7 sweep's invariants, and its tables against direct ngspice operating points halfway between
+the grid's points."""
 
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fathom_leak import build, device, table
+from fathom_leak import build, device, mechanism, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -53,22 +54,50 @@ VGS_3 = np.array([-0.2, -0.19, -0.18])
 
 
 def test_wrdata_gives_magnitudes_on_the_asked_axis():
-    found = device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, VGS_3, "deck.sp")
+    found = device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, VGS_3, "deck.sp", 0.05, -40.0)
     assert found["igs"][0] == 1.19939905723e-14   # written negative: a magnitude
+    assert found["ijdb"].tolist() == [0.0, 0.0, 0.0]
     with pytest.raises(device.DeviceError, match="deck.sp: device_wrdata_good.dat: the swept VG is not the axis"):
-        device.read_wrdata(CASES / "device_wrdata_good.dat", -1.0, VGS_3, "deck.sp")
-    with pytest.raises(device.DeviceError, match=r"deck.sp: device_wrdata_good.dat holds \(3, 10\) values, expected 4"):
-        device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, np.append(VGS_3, -0.17), "deck.sp")
+        device.read_wrdata(CASES / "device_wrdata_good.dat", -1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    with pytest.raises(device.DeviceError, match=r"deck.sp: device_wrdata_good.dat holds \(3, 18\) values, expected 4"):
+        device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, np.append(VGS_3, -0.17), "deck.sp", 0.05, -40.0)
+
+
+def test_mirrored_wrdata_gives_the_same_magnitudes(tmp_path):
+    """A PMOS block: every value negated, read with the mirror's sign, sums and reads as the NMOS."""
+    lines = (CASES / "device_wrdata_good.dat").read_text().splitlines()
+    negated = [" ".join(f"{-float(word):.12e}" for word in line.split()) for line in lines[1:]]
+    (tmp_path / "mirrored.dat").write_text("\n".join([lines[0], *negated]) + "\n")
+    mirrored = device.read_wrdata(tmp_path / "mirrored.dat", -1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    plain = device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    for column in device.COLUMNS:
+        assert mirrored[column].tolist() == plain[column].tolist()
 
 
 @pytest.mark.parametrize("case, message", [
     ("device_wrdata_missing_column.dat", r"deck.sp: device_wrdata_missing_column.dat has columns .*, expected"),
     ("device_wrdata_nan.dat", r"deck.sp: device_wrdata_nan.dat: a value is not finite at VG = -0.19 V"),
     ("device_wrdata_absent.dat", r"deck.sp: the run wrote no device_wrdata_absent.dat"),
+    ("device_wrdata_ideff_off_0p2pct.dat", r"deck.sp: device_wrdata_ideff_off_0p2pct.dat: VD = 0.05 V, T = -40 C, "
+                                           r"VG = -0.19 V: ideff is 1.77236e-14 A and its mechanisms sum to 1.76882e-14 A"),
 ])
 def test_bad_wrdata_fails_naming_the_deck(case, message):
     with pytest.raises(device.DeviceError, match=message):
-        device.read_wrdata(CASES / case, 1.0, VGS_3, "deck.sp")
+        device.read_wrdata(CASES / case, 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+
+
+def test_wrdata_within_the_mechanism_sum_share_passes():
+    """ideff 0.05% off the sum of its mechanisms, within the 0.1% that check_sum allows."""
+    found = device.read_wrdata(CASES / "device_wrdata_ideff_off_0p05pct.dat", 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    assert found["id"][1] == pytest.approx(1.768823625498e-14 * 1.0005, rel=1e-12)
+
+
+def test_sweep_csv_without_junction_columns_fails(tmp_path):
+    lines = (CASES / "device_sweep_small.csv").read_text().splitlines()
+    old = [line if line.startswith("#") else line.rsplit(",", 2)[0] for line in lines]
+    (tmp_path / "old.csv").write_text("\n".join(old) + "\n")
+    with pytest.raises(device.DeviceError, match=r"old\.csv:7: the header lacks column\(s\) ijsb, ijdb"):
+        device.read_csv(tmp_path / "old.csv")
 
 
 def test_a_deck_that_fails_is_an_error_naming_it(project):
@@ -117,6 +146,27 @@ def test_direct_ioff_equals_the_sweep_at_its_points(project, nmos_rvt, flavour, 
         for column in device.COLUMNS:
             assert direct[column] == pytest.approx(sweep.data[(vdd_v, temp_c)][column][at_zero], rel=1e-6, abs=1e-24)
         assert direct["id"] > 0
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_mechanism_points_sum_to_the_drain_current(project, polarity):
+    """nmos_rvt and pmos_rvt off at -40 C, 0.7 V: IDEFF = IDS + IGIDL - IGD - IGCD within 0.1%, the
+    drain current positive after the mirror, and no junction current (the netlist gives no areas)."""
+    found, = device.mechanism_points(project, "R", polarity, [(-40.0, 0.7)])
+    assert set(found) == set(mechanism.QUANTITIES)
+    assert found["ideff"] > 0
+    assert found["ideff"] == pytest.approx(found["ids"] + found["igidl"] - found["igd"] - found["igcd"], rel=1e-3)
+    assert (found["ijsb"], found["ijdb"], found["idsgen"], found["iii"]) == (0.0, 0.0, 0.0, 0.0)
+    assert sum(mechanism.drain_shares(found).values()) == pytest.approx(1.0)
+
+
+def test_mechanism_points_match_the_sweep_at_vg_zero(project, nmos_rvt):
+    """The signed operating point and the sweep's magnitudes read the same model values."""
+    at_zero = list(nmos_rvt.vgs_v).index(0.0)
+    found, = device.mechanism_points(project, "R", "n", [(25.0, 0.7)])
+    for column in device.COLUMNS:
+        assert abs(found[device.OP_NAMES[column]]) == pytest.approx(nmos_rvt.data[(0.7, 25.0)][column][at_zero],
+                                                                   rel=1e-6, abs=1e-24)
 
 
 def test_midpoints_against_direct_runs(project, nmos_rvt):

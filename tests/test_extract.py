@@ -112,36 +112,48 @@ def test_dvt_dt_sign_and_size_and_one_temperature_fails():
         extract.dvt_dt_mv_per_k(temps[:1], vts[:1])
 
 
-# At VG = 0: channel 2 pA, GIDL 5 pA + GISL 1 pA, gate 0.5 + 0.5 pA, junction 1 pA. The bulk
-# current holds GIDL and GISL again (BSIM-CMG: ISUB = -IGIDL - IGISL - IJSB - IJDB).
+# At VG = 0: channel 2 pA, GIDL 5 pA + GISL 1 pA, gate 0.5 + 0.5 pA, junction 1 pA (drain side). The
+# bulk current holds GIDL and GISL again (BSIM-CMG: ISUB = -IGIDL - IGISL - IJSB - IJDB).
 SIGNED_AT_ZERO = {"ids": 2e-12, "igidl": 5e-12, "igisl": 1e-12, "igs": 0.0, "igd": -5e-13,
-                  "igcs": 0.0, "igcd": 5e-13, "isub": -7e-12}
+                  "igcs": 0.0, "igcd": 5e-13, "ijsb": 0.0, "ijdb": -1e-12, "isub": -7e-12}
 SHARES = {"channel": 0.2, "gidl_gisl": 0.6, "gate": 0.1, "junction": 0.1}
+VG_3 = np.array([-0.01, 0.0, 0.01])
 
 
 def _columns(at_zero):
     return {name: np.array([9.9, value, -9.9]) for name, value in at_zero.items()}
 
 
-@pytest.mark.parametrize("form", ["signed", "magnitudes", "junction columns"])
+@pytest.mark.parametrize("form", ["signed", "magnitudes"])
 def test_mechanism_split_at_vg_zero(form):
     at_zero = dict(SIGNED_AT_ZERO)
     if form == "magnitudes":          # as the sweep tables store them
         at_zero = {name: abs(value) for name, value in at_zero.items()}
-    if form == "junction columns":    # the bulk current is then not read for the junction
-        at_zero |= {"ijsb": 0.0, "ijdb": -1e-12, "isub": 0.0}
-    split = extract.mechanism_split(np.array([-0.01, 0.0, 0.01]), _columns(at_zero))
-    assert split == pytest.approx(SHARES)
+    assert extract.mechanism_split(VG_3, _columns(at_zero)) == pytest.approx(SHARES)
 
 
-def test_mechanism_split_fails_without_a_column_or_with_bulk_below_gidl():
-    vg = np.array([-0.01, 0.0, 0.01])
+@pytest.mark.parametrize("junction", [{"ijsb": -1e-12, "ijdb": 0.0}, {"ijsb": 0.0, "ijdb": -1e-12}])
+def test_mechanism_split_takes_the_junction_from_either_side_and_never_from_the_bulk(junction):
+    """The same junction share from the source or the drain side, whatever the bulk current holds."""
+    for isub in (-7e-12, 0.0, -30e-12):
+        split = extract.mechanism_split(VG_3, _columns(SIGNED_AT_ZERO | junction | {"isub": isub}))
+        assert split == pytest.approx(SHARES)
+    without_bulk = _columns(SIGNED_AT_ZERO | junction)
+    del without_bulk["isub"]
+    assert extract.mechanism_split(VG_3, without_bulk) == pytest.approx(SHARES)
+
+
+@pytest.mark.parametrize("name", ["igcd", "ijsb", "ijdb"])
+def test_mechanism_split_fails_without_a_column(name):
     columns = _columns(SIGNED_AT_ZERO)
-    del columns["igcd"]
-    with pytest.raises(ExtractError, match="igcd"):
-        extract.mechanism_split(vg, columns)
-    with pytest.raises(ExtractError, match="below GIDL plus GISL"):
-        extract.mechanism_split(vg, _columns(SIGNED_AT_ZERO | {"isub": -5.9e-12}))
+    del columns[name]
+    with pytest.raises(ExtractError, match=f"operating-point columns missing: {name}$"):
+        extract.mechanism_split(VG_3, columns)
+
+
+def test_mechanism_split_fails_on_a_garbled_junction_column():
+    with pytest.raises(ExtractError, match="column ijdb must be finite"):
+        extract.mechanism_split(VG_3, _columns(SIGNED_AT_ZERO | {"ijdb": np.nan}))
 
 
 def test_bad_curves_fail():

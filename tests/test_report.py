@@ -57,10 +57,26 @@ def test_report_shows_the_predictor_against_channel_and_total(project):
                                     {25.0: {"channel": 0.6, "gidl_gisl": 0.38, "gate": 0.02, "junction": 0.0}},
                                     [(22.5, 1.0e-11, 1.1e-11, 2.0e-11)],
                                     {"median_pct": 0.1, "worst_pct": 0.3, "points": 32, "train_points": 68})]
-    text = report.markdown(project, figures, [], ROOT)
+    text = report.markdown(project, figures, [], ROOT, [_terms()])
     assert "median vs channel (%)" in text and "median vs total (%)" in text
-    # channel: |1.0 - 1.1| / 1.1 = 9.09%; total: |1.0 - 2.0| / 2.0 = 50.00%
-    assert "| nmos_rvt | 9.09 | 9.09 | 50.00 | 50.00 |" in text
+    # channel: |1.0 - 1.1| / 1.1 = 9.09%; total: |1.0 - 2.0| / 2.0 = 50.00%; extended: |1.9 - 2.0| / 2.0 = 5.00%
+    assert "| nmos_rvt | 9.09 | 9.09 | 50.00 | 50.00 | 5.00 | 5.00 |" in text
+    # the split sums: 1.1 + 0.8 + 0.1 + 0 = 2.0 pA, as the drain current
+    assert "| nmos_rvt | 25 | 1.1000 | 0.8000 | 0.1000 | 0.0000 | 2.0000 | 2.0000 | 55.0% | 40.0% | 5.0% | 0.0% |" in text
+    assert "| nmos_rvt | 150 (extrapolated) | 0.7 | 2.1000 | 2.0000 | +5.000 |" in text
+    assert "refuses these points" in text
+
+
+def _terms():
+    from fathom_leak import device_terms, mechanism
+    parts = {"channel": 1.1e-12, "gidl_gisl": 0.8e-12, "gate": 0.1e-12, "junction": -0.0}
+    judged = [device_terms.Judged(50.0, 0.7, 1.01e-12, 1e-12)]
+    return device_terms.DeviceTerms(
+        "nmos_rvt", {"channel": None, "gidl_gisl": None, "gate": None, "junction": "no areas"},
+        mechanism.MechanismFit(("channel", "gidl_gisl", "gate")), judged, judged,
+        [device_terms.Predicted(22.5, 1.0e-11, 1.9e-11, 1.1e-11, 2.0e-11)],
+        [device_terms.Judged(150.0, 0.7, 2.1e-12, 2.0e-12)],
+        {25.0: {name: value / 2e-12 for name, value in parts.items()}}, {25.0: (parts, 2.0e-12)}, 1e-12, "outside the box")
 
 
 def test_pmos_rvt_table_at_50mv_below_its_kink(project, sweeps):

@@ -1,0 +1,187 @@
+"""A device's off current by mechanism, from the model's own operating point, and the mechanism
+terms fitted on it.
+
+BSIM-CMG (bulkmod = 1, drain above source) writes each terminal current as a sum of mechanisms:
+
+    IDEFF = IDS + IDSGEN + III + IGIDL - IGD - IGCD + IJDB
+    ISEFF = -IDS - IDSGEN - IGS - IGCS + IGISL + IJSB
+    IGTOT = IGS + IGD + IGCS + IGCD + IGBACC + IGBINV
+    ISUB  = -III - IGIDL - IGISL - IJSB - IJDB - IGBINV - IGBACC
+
+so the junction current is IJSB + IJDB, never ISUB less GIDL (ISUB holds GIDL, GISL, impact
+ionisation and gate-to-bulk tunnelling as well). Ioff is the drain current IDEFF, and its parts are
+the channel (IDS + IDSGEN), GIDL (IGIDL), gate tunnelling (-IGD - IGCD) and the junction (IJDB).
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+# operating-point quantities, as ngspice names them on a BSIM-CMG instance
+TERMINALS = ("ideff", "iseff", "igtot", "isub")
+PARTS = ("ids", "idsgen", "iii", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "ijsb", "ijdb", "igbacc", "igbinv")
+QUANTITIES = TERMINALS + PARTS
+MECHANISMS = ("channel", "gidl_gisl", "gate", "junction")
+SUM_SHARE = 1e-3          # each terminal current against the sum of its mechanisms
+
+
+class MechanismError(Exception):
+    pass
+
+
+def terminal_sums(values: dict) -> dict:
+    """Each terminal current as BSIM-CMG sums it from its mechanisms (drain above source)."""
+    v = {name: values[name] for name in PARTS}
+    return {
+        "ideff": v["ids"] + v["idsgen"] + v["iii"] + v["igidl"] - v["igd"] - v["igcd"] + v["ijdb"],
+        "iseff": -v["ids"] - v["idsgen"] - v["igs"] - v["igcs"] + v["igisl"] + v["ijsb"],
+        "igtot": v["igs"] + v["igd"] + v["igcs"] + v["igcd"] + v["igbacc"] + v["igbinv"],
+        "isub": -v["iii"] - v["igidl"] - v["igisl"] - v["ijsb"] - v["ijdb"] - v["igbinv"] - v["igbacc"],
+    }
+
+
+def check_sum(values: dict, where: str) -> None:
+    """Every terminal current equals the sum of its mechanisms within 0.1% of the sum of their
+    sizes; a point where one does not is an error. values: signed, in amperes, by QUANTITIES."""
+    missing = [name for name in QUANTITIES if name not in values]
+    if missing:
+        raise MechanismError(f"{where}: no value for {', '.join(missing)}")
+    for name, value in values.items():
+        if name in QUANTITIES and not math.isfinite(value):
+            raise MechanismError(f"{where}: {name} is {value}")
+    sums = terminal_sums(values)
+    parts = {"ideff": ("ids", "idsgen", "iii", "igidl", "igd", "igcd", "ijdb"),
+             "iseff": ("ids", "idsgen", "igs", "igcs", "igisl", "ijsb"),
+             "igtot": ("igs", "igd", "igcs", "igcd", "igbacc", "igbinv"),
+             "isub": ("iii", "igidl", "igisl", "ijsb", "ijdb", "igbinv", "igbacc")}
+    for terminal, total in sums.items():
+        size = sum(abs(values[name]) for name in parts[terminal])
+        if abs(values[terminal] - total) > SUM_SHARE * size:
+            raise MechanismError(f"{where}: {terminal} is {values[terminal]:.6g} A and its mechanisms sum to {total:.6g} A, "
+                                 f"more than {SUM_SHARE:.1%} of their sizes ({size:.4g} A) apart")
+
+
+def drain_parts(values: dict) -> dict:
+    """{mechanism: amperes} of the drain current IDEFF, signed as they add to it. Impact ionisation
+    (III) is counted with the channel; the cards switch it off (iimod = 0), and it reads 0."""
+    v = values
+    return {"channel": v["ids"] + v["idsgen"] + v["iii"], "gidl_gisl": v["igidl"],
+            "gate": -v["igd"] - v["igcd"], "junction": v["ijdb"]}
+
+
+def drain_shares(values: dict) -> dict:
+    """{mechanism: share of IDEFF}; the shares add up to 1."""
+    parts = drain_parts(values)
+    total = sum(parts.values())
+    if not total > 0:
+        raise MechanismError(f"the drain current's mechanisms sum to {total:.4g} A, not above zero")
+    return {name: value / total for name, value in parts.items()}
+
+
+SWITCHES = ("igcmod", "iimod", "igbmod", "gidlmod", "bulkmod")
+
+
+def card_switches(card: Path, model: str) -> dict:
+    """{switch: value} of one model in a model card, for the switches that turn mechanisms on."""
+    text = Path(card).read_text().lower()
+    start = re.search(rf"^\.model\s+{re.escape(model.lower())}\s", text, re.M)
+    if not start:
+        raise MechanismError(f"{card}: no .model {model}")
+    end = re.search(r"^\.model\s", text[start.end():], re.M)
+    body = text[start.end(): start.end() + end.start() if end else len(text)]
+    found = {}
+    for switch in SWITCHES:
+        values = re.findall(rf"\b{switch}\s*=\s*([-+0-9.e]+)", body)
+        if len(values) != 1:
+            raise MechanismError(f"{card}: .model {model} gives {switch} {len(values)} times")
+        found[switch] = float(values[0])
+    return found
+
+
+def fitted_mechanisms(switches: dict, junction_areas: bool) -> dict:
+    """{mechanism: None if fitted, else why it is not}. GIDL and GISL (gidlmod) and the channel are
+    always on; gate tunnelling needs igcmod; the junction needs its areas from the netlist."""
+    found = {"channel": None, "gidl_gisl": None if switches["gidlmod"] != 0 else "the card sets gidlmod = 0"}
+    found["gate"] = None if switches["igcmod"] != 0 else "the card sets igcmod = 0, so the model has no gate-to-channel tunnelling"
+    found["junction"] = None if junction_areas else "the device decks give no junction areas (as, ad, ps, pd)"
+    return found
+
+
+NEGLIGIBLE_SHARE = 1e-6   # a mechanism never above this share of Ioff is not fitted
+
+
+def negligible(parts: dict, fitted: dict) -> dict:
+    """fitted, with each switched-on mechanism whose current stays at or below a millionth of Ioff
+    at every point marked as not fitted, with its largest share (pmos GIDL reads 0 or 1e-48 A)."""
+    totals = np.sum([np.asarray(values, dtype=float) for values in parts.values()], axis=0)
+    found = dict(fitted)
+    for name, values in parts.items():
+        if fitted.get(name) is None:
+            largest = float(np.max(np.abs(np.asarray(values, dtype=float)) / totals))
+            if largest <= NEGLIGIBLE_SHARE:
+                found[name] = f"at most {largest:.1e} of Ioff at every training point"
+    return found
+
+
+def kelvin(temp_c) -> np.ndarray:
+    return np.asarray(temp_c, dtype=float) + 273.15
+
+
+def term_features(mechanism: str, temps_c, vdds_v) -> np.ndarray:
+    """The columns of each mechanism's form, log10 I = features . coefficients:
+    channel (weak inversion): 1, log10 T, 1/T, VDD/T;
+    GIDL and GISL: 1, VDD, 1/VDD, T;
+    gate tunnelling: 1, VDD, log10 VDD, log10 T (the card's (T/Tnom)^igt law)."""
+    temps_k = kelvin(temps_c)
+    vdds = np.asarray(vdds_v, dtype=float)
+    ones = np.ones_like(temps_k)
+    if mechanism == "channel":
+        return np.column_stack([ones, np.log10(temps_k), 1.0 / temps_k, vdds / temps_k])
+    if mechanism == "gidl_gisl":
+        return np.column_stack([ones, vdds, 1.0 / vdds, temps_k])
+    if mechanism == "gate":
+        return np.column_stack([ones, vdds, np.log10(vdds), np.log10(temps_k)])
+    raise MechanismError(f"no fitted form for the mechanism {mechanism!r}")
+
+
+@dataclasses.dataclass
+class MechanismFit:
+    """Ioff as the sum of one fitted current per mechanism that the card turns on. Each term is a
+    least-squares line in log10 of its own mechanism's current, each point weighted by that
+    mechanism's share of the point's Ioff, so that a point where it is negligible does not set it."""
+
+    mechanisms: tuple
+    coefficients: dict = dataclasses.field(default_factory=dict)
+
+    def fit(self, temps_c, vdds_v, parts: dict) -> "MechanismFit":
+        """parts: {mechanism: [amperes per point]}, each above zero where it is fitted."""
+        totals = np.sum([np.asarray(parts[name], dtype=float) for name in parts], axis=0)
+        for name in self.mechanisms:
+            current = np.asarray(parts[name], dtype=float)
+            if np.any(current <= 0) or not np.all(np.isfinite(current)):
+                raise MechanismError(f"the {name} current is not above zero at every training point")
+            features = term_features(name, temps_c, vdds_v)
+            weights = np.sqrt(current / totals)
+            solution, *_ = np.linalg.lstsq(features * weights[:, None], np.log10(current) * weights, rcond=None)
+            self.coefficients[name] = solution
+        return self
+
+    def part_a(self, name: str, temps_c, vdds_v) -> np.ndarray:
+        if name not in self.coefficients:
+            raise MechanismError(f"the fit has no {name} term")
+        return 10 ** (term_features(name, np.atleast_1d(temps_c), np.atleast_1d(vdds_v)) @ self.coefficients[name])
+
+    def ioff_a(self, temps_c, vdds_v) -> np.ndarray:
+        return sum(self.part_a(name, temps_c, vdds_v) for name in self.mechanisms)
+
+
+def current_ratio(predicted_a: float, direct_a: float, vdd_v: float) -> float:
+    """|predicted - direct| / max(5% of direct, 1 pW / VDD): at most 1 passes."""
+    if not (direct_a > 0 and vdd_v > 0 and math.isfinite(predicted_a)):
+        raise MechanismError(f"a direct current of {direct_a} A at {vdd_v} V, or a prediction of {predicted_a} A, can't be judged")
+    return abs(predicted_a - direct_a) / max(0.05 * direct_a, 1e-12 / vdd_v)

@@ -51,7 +51,7 @@ Other commands:
 
 | command | what it writes |
 |---|---|
-| `make report` | reports/devices.md: the paper's method on the devices (VT, S, Ioff, DIBL, dVT/dT), the predictor and the device regression |
+| `make report` | reports/devices.md: the paper's method on the devices (VT, S, Ioff, DIBL, dVT/dT), Ioff by mechanism, the paper's and the extended predictor, the spline fit and the mechanism terms side by side, and the terms at -55 C and 150 C |
 | `make kit-report` | reports/kit.md: the libraries against the kit's own tables, read as a reference only |
 | `make cells-report` | reports/cells.md: each cell's extreme states with their stacks and IDDQ |
 | `make heldout-report` | reports/heldout.md: the held-out errors per flavour, and the spread of the cold solutions that pass the checks |
@@ -100,6 +100,28 @@ L with A=B=1, C=0 at -40 C, 0.70 V: 17.65 pA at the terminals and 17.85 pA at th
 24.7 pA, with the output net 6.95 pA out of balance). Where that current is above 1 nA, the
 terminals on the VDD net must agree with the VDD source within 1%, and the power with the sum over
 the driven nets of V times I within 0.1%.
+
+## Devices: the mechanism terms
+
+A device's off current is a sum of mechanisms, and BSIM-CMG's operating point gives each:
+the drain current IDEFF is the channel (ids), GIDL (igidl), gate tunnelling at the drain (-igd -
+igcd) and the drain junction (ijdb). Every sweep point and every operating point is checked: each
+terminal current (ideff, iseff, igtot, isub) must equal the sum of its mechanisms within 0.1%
+(fathom_leak/mechanism.py). The junction current is ijsb + ijdb, never isub less GIDL. The
+ASAP7 cards switch gate-to-channel tunnelling on (igcmod = 1) and impact ionisation and
+gate-to-bulk tunnelling off (iimod = igbmod = 0), and the device decks give no junction areas, so
+three terms are fitted on the NMOS devices (channel, GIDL, gate) and two on the PMOS, whose GIDL
+reads 0.
+
+Each term is a least-squares line in log10 of its own mechanism's current over the training
+hypercube: the channel in log10 T, 1/T and VDD/T (weak inversion), GIDL in VDD, 1/VDD and T, the
+gate current in VDD, log10 VDD and log10 T (the card's (T/Tnom)^igt law). Ioff is their sum.
+`benches/devices.py` judges it at the held-out hypercube (`devices.mechanism_heldout_ratio`,
+bounded at 1) and prints, with no bound, the paper's predictor extended by the GIDL and gate terms
+(`devices.extended_predictor_worst_pct`, against total Ioff at the 17 temperatures the sweep never
+held) and the terms at -55 C and 150 C (`devices.extrapolated_worst_pct`), where every figure is an
+extrapolation of the models and the spline fit refuses to answer. reports/devices.md (`make
+report`) gives the split, both fits side by side, both predictors and the extrapolated points.
 
 ## The adder: IDDQ per test vector
 
@@ -213,6 +235,7 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
 | `heldout.state_error_ratio` | every state and `cell_leakage_power` of every written cell at the 96 points of the held-out hypercube (32 per flavour, between the grid's points, none a training point), predicted from the stack fits as the libraries are, against a direct run of the kit's netlist | at most 1 |
 | `adder.iddq_error_pct`, `adder.power_error_pct`, `adder.second_iddq_error_pct`, `adder.net_gate_error_ratio` | the mapped adder per input vector at each tt corner (above) | 10%, 10%, 1%, 1 |
+| `devices.mechanism_heldout_ratio` | each device's Ioff as the sum of its mechanism terms, fitted on the training hypercube, against direct operating points at the held-out hypercube: worst \|error\| over max(5% of direct, 1 pW / VDD) over the six devices | at most 1 |
 
 `.ci/run` is CI's only entry: it runs `make test` and `make` (which create the venv), builds the
 libraries afresh, runs signoff and prints `signoff/pending`.
