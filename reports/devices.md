@@ -1,6 +1,6 @@
 # Devices: the paper's method on the ASAP7 FinFETs
 
-Written by `make report` (python -m fathom_leak.cli report) at commit 785f4d7 (with uncommitted changes), from this
+Written by `make report` (python -m fathom_leak.cli report) at commit b7970ae, from this
 project's own ngspice runs: 7nm_TT.pm with the OSDI BSIM-CMG, one device of L = 20 nm
 and nfin = 1 per flavour and polarity, corner tt. The method is that of "Intrinsic Leakage in Low Power
 Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
@@ -33,33 +33,33 @@ is given per device.
 
 | device | T (C) | channel (pA) | GIDL/GISL (pA) | gate (pA) | junction (pA) | sum (pA) | IDEFF (pA) | channel | GIDL/GISL | gate | junction |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nmos_rvt | -40 | 0.1503 | 5.9135 | 0.1836 | -0.0000 | 6.2474 | 6.2474 | 2.4% | 94.7% | 2.9% | -0.0% |
-| nmos_rvt | 25 | 10.2519 | 6.0369 | 0.3396 | -0.0000 | 16.6284 | 16.6284 | 61.7% | 36.3% | 2.0% | -0.0% |
-| nmos_rvt | 125 | 532.6201 | 6.2319 | 0.6998 | -0.0000 | 539.5518 | 539.5518 | 98.7% | 1.2% | 0.1% | -0.0% |
-| pmos_rvt | -40 | 0.1570 | 0.0000 | 0.0057 | -0.0000 | 0.1627 | 0.1627 | 96.5% | 0.0% | 3.5% | -0.0% |
-| pmos_rvt | 25 | 17.9124 | 0.0000 | 0.0103 | -0.0000 | 17.9227 | 17.9227 | 99.9% | 0.0% | 0.1% | -0.0% |
-| pmos_rvt | 125 | 1517.0060 | 0.0000 | 0.0208 | -0.0000 | 1517.0268 | 1517.0268 | 100.0% | 0.0% | 0.0% | -0.0% |
-| nmos_lvt | -40 | 3.8745 | 5.3038 | 0.1476 | -0.0000 | 9.3259 | 9.3259 | 41.5% | 56.9% | 1.6% | -0.0% |
-| nmos_lvt | 25 | 132.7425 | 5.4266 | 0.2729 | -0.0000 | 138.4420 | 138.4420 | 95.9% | 3.9% | 0.2% | -0.0% |
-| nmos_lvt | 125 | 3701.3471 | 5.6209 | 0.5623 | -0.0000 | 3707.5303 | 3707.5303 | 99.8% | 0.2% | 0.0% | -0.0% |
-| pmos_lvt | -40 | 3.0035 | 0.0000 | 0.0100 | -0.0000 | 3.0135 | 3.0135 | 99.7% | 0.0% | 0.3% | -0.0% |
-| pmos_lvt | 25 | 182.6494 | 0.0000 | 0.0184 | -0.0000 | 182.6678 | 182.6678 | 100.0% | 0.0% | 0.0% | -0.0% |
-| pmos_lvt | 125 | 8580.0426 | 0.0000 | 0.0376 | -0.0000 | 8580.0802 | 8580.0802 | 100.0% | 0.0% | 0.0% | -0.0% |
-| nmos_slvt | -40 | 75.4223 | 4.7376 | 0.1215 | -0.0000 | 80.2814 | 80.2814 | 93.9% | 5.9% | 0.2% | -0.0% |
-| nmos_slvt | 25 | 1367.7961 | 4.8595 | 0.2247 | -0.0000 | 1372.8802 | 1372.8802 | 99.6% | 0.4% | 0.0% | -0.0% |
-| nmos_slvt | 125 | 21390.7796 | 5.0532 | 0.4630 | -0.0000 | 21396.2957 | 21396.2957 | 100.0% | 0.0% | 0.0% | -0.0% |
-| pmos_slvt | -40 | 60.8450 | 0.0000 | 0.0182 | -0.0000 | 60.8632 | 60.8632 | 100.0% | 0.0% | 0.0% | -0.0% |
-| pmos_slvt | 25 | 1919.2809 | 0.0000 | 0.0336 | -0.0000 | 1919.3145 | 1919.3145 | 100.0% | 0.0% | 0.0% | -0.0% |
-| pmos_slvt | 125 | 46943.8794 | 0.0000 | 0.0714 | -0.0000 | 46943.9508 | 46943.9508 | 100.0% | 0.0% | 0.0% | -0.0% |
+| nmos_rvt | -40 | 0.1503 | 5.9135 | 0.1836 | 0.0000 | 6.2474 | 6.2474 | 2.4% | 94.7% | 2.9% | 0.0% |
+| nmos_rvt | 25 | 10.2519 | 6.0369 | 0.3396 | 0.0000 | 16.6284 | 16.6284 | 61.7% | 36.3% | 2.0% | 0.0% |
+| nmos_rvt | 125 | 532.6201 | 6.2319 | 0.6998 | 0.0000 | 539.5518 | 539.5518 | 98.7% | 1.2% | 0.1% | 0.0% |
+| pmos_rvt | -40 | 0.1570 | 0.0000 | 0.0057 | 0.0000 | 0.1627 | 0.1627 | 96.5% | 0.0% | 3.5% | 0.0% |
+| pmos_rvt | 25 | 17.9124 | 0.0000 | 0.0103 | 0.0000 | 17.9227 | 17.9227 | 99.9% | 0.0% | 0.1% | 0.0% |
+| pmos_rvt | 125 | 1517.0060 | 0.0000 | 0.0208 | 0.0000 | 1517.0268 | 1517.0268 | 100.0% | 0.0% | 0.0% | 0.0% |
+| nmos_lvt | -40 | 3.8745 | 5.3038 | 0.1476 | 0.0000 | 9.3259 | 9.3259 | 41.5% | 56.9% | 1.6% | 0.0% |
+| nmos_lvt | 25 | 132.7425 | 5.4266 | 0.2729 | 0.0000 | 138.4420 | 138.4420 | 95.9% | 3.9% | 0.2% | 0.0% |
+| nmos_lvt | 125 | 3701.3471 | 5.6209 | 0.5623 | 0.0000 | 3707.5303 | 3707.5303 | 99.8% | 0.2% | 0.0% | 0.0% |
+| pmos_lvt | -40 | 3.0035 | 0.0000 | 0.0100 | 0.0000 | 3.0135 | 3.0135 | 99.7% | 0.0% | 0.3% | 0.0% |
+| pmos_lvt | 25 | 182.6494 | 0.0000 | 0.0184 | 0.0000 | 182.6678 | 182.6678 | 100.0% | 0.0% | 0.0% | 0.0% |
+| pmos_lvt | 125 | 8580.0426 | 0.0000 | 0.0376 | 0.0000 | 8580.0802 | 8580.0802 | 100.0% | 0.0% | 0.0% | 0.0% |
+| nmos_slvt | -40 | 75.4223 | 4.7376 | 0.1215 | 0.0000 | 80.2814 | 80.2814 | 93.9% | 5.9% | 0.2% | 0.0% |
+| nmos_slvt | 25 | 1367.7961 | 4.8595 | 0.2247 | 0.0000 | 1372.8802 | 1372.8802 | 99.6% | 0.4% | 0.0% | 0.0% |
+| nmos_slvt | 125 | 21390.7796 | 5.0532 | 0.4630 | 0.0000 | 21396.2957 | 21396.2957 | 100.0% | 0.0% | 0.0% | 0.0% |
+| pmos_slvt | -40 | 60.8450 | 0.0000 | 0.0182 | 0.0000 | 60.8632 | 60.8632 | 100.0% | 0.0% | 0.0% | 0.0% |
+| pmos_slvt | 25 | 1919.2809 | 0.0000 | 0.0336 | 0.0000 | 1919.3145 | 1919.3145 | 100.0% | 0.0% | 0.0% | 0.0% |
+| pmos_slvt | 125 | 46943.8794 | 0.0000 | 0.0714 | 0.0000 | 46943.9508 | 46943.9508 | 100.0% | 0.0% | 0.0% | 0.0% |
 
 | device | largest mismatch of IDEFF against its parts | mechanisms fitted | not fitted, and why |
 |---|---|---|---|
-| nmos_rvt | 5.4e-13 | channel, GIDL/GISL, gate | junction: the netlist gives no junction areas (as, ad, ps, pd), so its current is the gate-edge term alone |
-| pmos_rvt | 6.0e-12 | channel, gate | GIDL/GISL: at most 1.7e-35 of Ioff at every training point; junction: the netlist gives no junction areas (as, ad, ps, pd), so its current is the gate-edge term alone |
-| nmos_lvt | 4.9e-13 | channel, GIDL/GISL, gate | junction: the netlist gives no junction areas (as, ad, ps, pd), so its current is the gate-edge term alone |
-| pmos_lvt | 7.6e-12 | channel, gate | GIDL/GISL: at most 0.0e+00 of Ioff at every training point; junction: the netlist gives no junction areas (as, ad, ps, pd), so its current is the gate-edge term alone |
-| nmos_slvt | 7.8e-13 | channel, GIDL/GISL, gate | junction: the netlist gives no junction areas (as, ad, ps, pd), so its current is the gate-edge term alone |
-| pmos_slvt | 7.2e-12 | channel, gate | GIDL/GISL: at most 0.0e+00 of Ioff at every training point; junction: the netlist gives no junction areas (as, ad, ps, pd), so its current is the gate-edge term alone |
+| nmos_rvt | 5.4e-13 | channel, GIDL/GISL, gate | junction: the device decks give no junction areas (as, ad, ps, pd), and the drain junction current reads at most 0.0e+00 A |
+| pmos_rvt | 6.0e-12 | channel, gate | GIDL/GISL: at most 1.7e-35 of Ioff at every training point; junction: the device decks give no junction areas (as, ad, ps, pd), and the drain junction current reads at most 0.0e+00 A |
+| nmos_lvt | 4.9e-13 | channel, GIDL/GISL, gate | junction: the device decks give no junction areas (as, ad, ps, pd), and the drain junction current reads at most 0.0e+00 A |
+| pmos_lvt | 7.6e-12 | channel, gate | GIDL/GISL: at most 0.0e+00 of Ioff at every training point; junction: the device decks give no junction areas (as, ad, ps, pd), and the drain junction current reads at most 0.0e+00 A |
+| nmos_slvt | 7.8e-13 | channel, GIDL/GISL, gate | junction: the device decks give no junction areas (as, ad, ps, pd), and the drain junction current reads at most 0.0e+00 A |
+| pmos_slvt | 7.2e-12 | channel, gate | GIDL/GISL: at most 0.0e+00 of Ioff at every training point; junction: the device decks give no junction areas (as, ad, ps, pd), and the drain junction current reads at most 0.0e+00 A |
 
 The cards set igcmod = 1 (gate-to-channel tunnelling on), iimod = 0 (no impact ionisation) and igbmod = 0
 (no gate-to-bulk tunnelling); the device decks give L and nfin and no junction areas.
@@ -82,8 +82,9 @@ no bound on either; their misses are printed here, not hidden.
 | nmos_slvt | 5.45 | 11.24 | 5.52 | 15.96 | 5.42 | 10.64 |
 | pmos_slvt | 28.40 | 39.50 | 28.40 | 39.51 | 28.40 | 39.49 |
 
-The extended predictor's error is the paper's channel error less its GIDL miss: where the channel
-predictor misses the channel current by 30 to 40% (the PMOS devices), the extended one misses the total by as much.
+The extended predictor misses the total about as far as the paper's misses the channel current: its GIDL and
+gate terms carry those currents closely, so what remains is the channel predictor's own error, 30 to 40% for
+the PMOS devices.
 
 ## The device regression of log Ioff: two fits
 
