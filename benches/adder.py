@@ -27,8 +27,11 @@ def main() -> int:
     kit = kit_module.load_kit(config["kit"])
     work = validate.work_folder(ROOT, corner)
     validate.libraries_for(ROOT / "build" / "lib", corner)
+    skipped = []
     rows = adder.run_corner(config, kit, ROOT / "build", ROOT / "build" / "lib", corner.name, corner.temp_c, corner.vdd_v,
-                            corner.model_card, work)
+                            corner.model_card, work, skipped=skipped)
+    for flavour, absent in skipped:
+        print(f"flavour {flavour} not run at {corner.name}: its library leaves out {', '.join(absent)} (signoff/left-out)")
     adder.write_rows(rows, work / "adder_vectors.csv")
     iddq, power = adder.worst(rows, lambda row: row.iddq_error_pct), adder.worst(rows, lambda row: row.power_error_pct)
     second = adder.worst(rows, lambda row: row.second_error_pct)

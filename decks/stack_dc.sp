@@ -17,6 +17,9 @@ $devices
 * initial guesses for the internal nodes; the solution checks judge where they end
 $nodesets
 
+* what each point prints (print all)
+$saves
+
 .control
 set num_threads=1
 set numdgt=12

@@ -173,8 +173,9 @@ medium where it stops a run or fails a gate on good data.
        ``tests/test_device.py``, the sweep cases off by 0.2% and 0.05%);
        ``tests/test_device_terms.py::test_nmos_rvt_figures_from_its_operating_points``;
        ``signoff run``: the row ``devices_mechanism``; reports/devices.md (``make report``).
-       Not built yet: the stacks' mechanism terms (next release, part 2), and the sky130 cards
-       (igcmod = 0), which come with the sky130 devices.
+       For the stacks: ``cells.stack_mechanism_parts`` with ``mechanism.orientation`` at every
+       stack point (``tests/test_stack_terms.py``). Not built yet: the sky130 cards (igcmod = 0),
+       which come with the sky130 devices.
    * - C5
      - FAx1 SL at tt_m40C_0p63V is listed at 6%. A later change moves it to 3% or 15% and
        nothing notices, and the pending row never clears.
@@ -297,3 +298,12 @@ Each of these is now in the code with its measured case.
   under the 10% bound. The same patch is caught by ``adder_second_iddq`` (IDDQ through OpenSTA's
   power, bound 1%) and by ``adder_net_gates``, which judges those currents against the direct
   run's, and the miss stands in signoff/pending.
+- In a stack a device can sit with its source above its drain, and BSIM-CMG then swaps its ends:
+  the drain takes -ids and the source-side gate currents igs and igcs. Where the outer drain-source
+  voltage is within nanovolts of zero, the model's own voltage inside its internal resistances can
+  have the other sign, so each device's orientation is the one under which its terminal currents
+  sum (``mechanism.orientation``); neither one is an error.
+- The device terms' forms do not carry a stack whose off devices hang from a node that a
+  conducting NMOS lifts towards VDD: that node sits a threshold below VDD, and the threshold moves
+  with temperature. NAND3xp33 R with A=1, B=C=0 is 42% high at 150 C from its terms, and six R
+  cells are left out of the 150 C library (signoff/left-out). L and SL cells stay within 4.4% there.

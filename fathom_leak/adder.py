@@ -17,7 +17,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import cells, liberty, logic, measure, netlist as netlist_module, spice, stacks, sta_power
+from . import cells, leftout, liberty, logic, measure, netlist as netlist_module, spice, stacks, sta_power
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNTH = ROOT / "synth"
@@ -497,26 +497,6 @@ def guessed_nets(flat: Flat) -> dict:
     return {net: sorted(nodes) for net, nodes in sorted(found.items())}
 
 
-def save_lines(circuit: measure.Circuit) -> str:
-    """.save of every node and source (all) and of each device quantity the checks read."""
-    wanted = [name for name in circuit.vectors() if name.startswith("@")]
-    return "\n".join([".save all"] + [".save " + " ".join(wanted[start:start + 20]) for start in range(0, len(wanted), 20)])
-
-
-def plot_names(values: dict) -> dict:
-    """`print all` names a node voltage by the node alone and a source current NAME#branch; the
-    checks read v(NODE) and i(NAME)."""
-    found = {}
-    for name, value in values.items():
-        if name.startswith("@"):
-            found[name] = value
-        elif name.endswith("#branch"):
-            found[f"i({name[:-len('#branch')]})"] = value
-        else:
-            found[f"v({name})"] = value
-    return found
-
-
 def design_deck(flat: Flat, prepared: Vectors, cells_path: Path, header: str, settings: dict, temp_c: float, vdd_v: float,
                 name: str, reltols: list) -> spice.Deck:
     """The whole mapped design at one temperature and VDD over its vectors, staged over the solver
@@ -557,8 +537,8 @@ def design_deck(flat: Flat, prepared: Vectors, cells_path: Path, header: str, se
                             vdd_v=vdd_v, input_params="\n".join(f".param {param}=0" for param in levels.values()),
                             input_sources=sources, instances=instance_lines(flat),
                             guess_params="\n".join(f".param {param}=0" for param in params.values()),
-                            nodesets=nodesets, saves=save_lines(prepared.circuits[0]), points="\n".join(blocks), **settings)
-        return spice.Deck(name, text, (cells_path.resolve(),))
+                            nodesets=nodesets, saves=cells.save_lines(prepared.circuits[0].vectors()), points="\n".join(blocks), **settings)
+        return spice.Deck(name, text, (cells_path.resolve(),), print_all=True)
     chosen = [(circuit, point, floating) for circuit, (point, floating) in zip(prepared.circuits, per_point)]
     return cells.staged(build, chosen, reltols)
 
@@ -580,9 +560,8 @@ def run_design(runner: spice.Runner, decks: list, prepared: list, temp_c: float,
     within 1% and the VDD source confirms the pin's current. A vector that no setting solves fails."""
     circuits = {deck.name: vectors.circuits for deck, vectors in zip(decks, prepared)}
     conditions = {deck.name: [(temp_c, vdd_v)] * len(vectors.circuits) for deck, vectors in zip(decks, prepared)}
-    to_vss = cells.to_vss_reference(conditions, reltols)
     results = runner.run_all(decks, cells.solution_check(circuits, conditions, reltols, second_measure=True, pinned=True),
-                             lambda deck, index, attempt, values: to_vss(deck, index, attempt, plot_names(values)), progress)
+                             cells.to_vss_reference(conditions, reltols), progress)
     found = []
     for deck, points, vectors in zip(decks, results, prepared):
         rows = []
@@ -600,24 +579,32 @@ def mapped_folder(build: Path, flavour: str) -> Path:
     return Path(build) / "adder" / flavour
 
 
-def flavour_libraries(lib_folder: Path, kit: str, flavour: str, nominal: str, process: str = "tt") -> list:
-    """The flavour's libraries at every corner the build wrote, the nominal corner's first (the one
-    Yosys maps with, and whose predicted extremes every corner runs)."""
-    found = sorted(Path(lib_folder).glob(f"fathom_leak_{kit}_{flavour}_{process}_*.lib"))
+def flavour_libraries(lib_folder: Path, kit: str, flavour: str, nominal: str, corners: list | None = None) -> list:
+    """The flavour's libraries at the given corners (names such as tt_25C_0p70V; None: every corner
+    the build wrote), the nominal corner's first (the one Yosys maps with, and whose predicted
+    extremes every corner runs)."""
+    found = sorted(Path(lib_folder).glob(f"fathom_leak_{kit}_{flavour}_*.lib"))
     found = [path for path in found if not path.name.endswith(".sample.lib")]
+    if corners is not None:
+        found = [path for path in found if any(path.name == f"fathom_leak_{kit}_{flavour}_{corner}.lib" for corner in corners)]
+        if len(found) != len(corners):
+            raise AdderError(f"{lib_folder} holds {len(found)} of the {len(corners)} libraries of flavour {flavour}")
     first = [path for path in found if path.name == f"fathom_leak_{kit}_{flavour}_{nominal}.lib"]
     if not first:
         raise AdderError(f"no library of flavour {flavour} at the nominal corner {nominal} in {lib_folder}")
     return first + [path for path in found if path not in first]
 
 
-def map_flavours(config: dict, kit, lib_folder: Path, build: Path) -> dict:
-    """{flavour: Mapped}: the design mapped onto each flavour's libraries, under build/adder/FLAVOUR."""
+def map_flavours(config: dict, kit, lib_folder: Path, build: Path, corners: list) -> dict:
+    """{flavour: Mapped}: the design mapped onto the cells that each flavour's libraries at the
+    given corners (the Liberty grid's) all hold, under build/adder/FLAVOUR. A screen point's library
+    does not narrow the mapping: the adder there runs where its cells are written."""
     adder_config = config["adder"]
     found = {}
     for flavour in config["flavours"]:
         found[flavour] = map_design(ROOT / adder_config["rtl"], adder_config["top"],
-                                    flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0]),
+                                    flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0],
+                                                      corners),
                                     kit.cell_name(adder_config["inverter"], flavour),
                                     [kit.cell_name(cell, flavour) for cell in adder_config["two_input"]],
                                     [kit.cell_name(cell, flavour) for cell in adder_config["buffer"]],
@@ -701,13 +688,25 @@ def check_row(row: VectorRow) -> None:
             raise AdderError(f"{row.flavour} {row.inputs}: the {name} is {value}")
 
 
+def absent_cells(mapped: Mapped, library: liberty.ReadLibrary, left_out: list, corner_name: str, where: str) -> list:
+    """The cells the design uses that the library lacks; each must be listed at this corner."""
+    absent = sorted(set(mapped.counts()) - set(library.cells))
+    unlisted = [cell for cell in absent if not leftout.listed(left_out, cell, corner_name)]
+    if unlisted:
+        raise AdderError(f"{where} lacks {', '.join(unlisted)}, which the adder uses and signoff/left-out does not "
+                         f"list at {corner_name}")
+    return absent
+
+
 def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: str, temp_c: float, vdd_v: float,
-               model_card: Path, work: Path, progress=None) -> list:
+               model_card: Path, work: Path, progress=None, skipped: list | None = None, left_out_path: Path | None = None) -> list:
     """[VectorRow] of every flavour at one corner: the libraries' prediction, OpenSTA's power and a
     direct run of the whole mapped netlist for each of the corner's vectors. The decks include the
     model card and set the temperature and VDD themselves, and run in build/adder/spice, whose cache
     is keyed by each deck's text, its included files and the ngspice version: a rerun with nothing
-    changed, or a fault's copy of the project, replays the runs."""
+    changed, or a fault's copy of the project, replays the runs. A flavour whose library here lacks a
+    cell the adder uses is not run, and goes to skipped as (flavour, cells), only where the left-out
+    list names every such cell at this corner; else it is an error."""
     adder_config = config["adder"]
     top = adder_config["top"]
     settings = cells.spice_settings(config) | {"itl1": adder_config["spice"]["itl1"]}
@@ -715,6 +714,9 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
     spice_folder = Path(build).resolve() / "adder" / "spice"
     runner = spice.Runner(spice_folder, kit.osdi_path())
     header = cells.model_header(model_card)
+    left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
+    if skipped is None:
+        skipped = []
     decks, prepared, plans = [], [], []
     for flavour in config["flavours"]:
         mapped = read_mapped(build, flavour, top)
@@ -722,6 +724,10 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
         path = Path(lib_folder) / f"{liberty.library_name(config['kit'], flavour, 'tt', temp_c, vdd_v)}.lib"
         nominal_path = flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0])[0]
         here = liberty.read(path.read_text(), str(path))
+        absent = absent_cells(mapped, here, left_out, corner_name, path.name)
+        if absent:
+            skipped.append((flavour, absent))
+            continue
         nominal = liberty.read(nominal_path.read_text(), str(nominal_path))
         numbers = corner_vectors(config, corner_name, mapped, nominal, here)
         inputs = [vector(mapped, number) for number in numbers]

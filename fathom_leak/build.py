@@ -24,6 +24,11 @@ def grid(config: dict, nominal_v: float) -> list:
     return [(float(temp), vdd) for temp in config["temps_c"] for vdd in vdds]
 
 
+def screen(config: dict, nominal_v: float) -> list:
+    """[(temp_c, vdd_v)] of the screen points, outside the models' temperatures."""
+    return [(float(temp), round(scale * nominal_v, 4)) for temp, scale in config.get("screen_points", [])]
+
+
 def box_of(points: list) -> Box:
     temps, vdds = zip(*points)
     return Box((min(temps), max(temps)), (min(vdds), max(vdds)))
@@ -44,6 +49,7 @@ class Project:
                         for flavour in flavours}
         self.nominal_v = self.headers[flavours[0]].nom_voltage_v
         self.grid = grid(self.config, self.nominal_v)
+        self.screen = screen(self.config, self.nominal_v)
         self.box = box_of(self.grid)
         fit_cfg = self.config["fit"]
         self.training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.box, flavours)
@@ -86,10 +92,8 @@ def flavour_models(project: Project, flavour: str) -> tuple:
     return models, files
 
 
-def flavour_fits(project: Project, flavour: str, models: list) -> dict:
-    """{stack key: fit} of every stack of the models, each run at the flavour's training points.
-    The libraries and the benches that judge the fits between the corners both come through here;
-    after `make` every run is a cache hit, so a bench refits from the same runs."""
+def flavour_runs(project: Project, flavour: str, models: list, progress_name: str | None = None) -> tuple:
+    """(runs, points, stacks): every stack of the models at the flavour's training points."""
     wanted = {}
     for model in models:
         for key, stack in model.stacks().items():
@@ -98,10 +102,35 @@ def flavour_fits(project: Project, flavour: str, models: list) -> dict:
             wanted[key] = (stack, project.training[flavour])
     run_total = sum(len(points) for stack, points in wanted.values() if not stack.unbiased())
     runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols,
-                            Progress(f"stacks {flavour}", run_total))
-    return cells.fit_stacks(runs, {key: points for key, (_, points) in wanted.items()},
-                            {key: stack for key, (stack, _) in wanted.items()}, project.config["fit"],
-                            Progress(f"fits {flavour}", len(runs), "stacks"))
+                            Progress(progress_name, run_total) if progress_name else None)
+    return runs, {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
+
+
+def flavour_terms(project: Project, flavour: str, models: list) -> dict:
+    """{stack key: StackTerms} of every stack of the models, from the same runs as the spline fits."""
+    return cells.fit_stack_terms(*flavour_runs(project, flavour, models))
+
+
+def inside(project: Project, temp_c: float, vdd_v: float) -> bool:
+    return (project.box.temp_c[0] <= temp_c <= project.box.temp_c[1]) and (project.box.vdd_v[0] <= vdd_v <= project.box.vdd_v[1])
+
+
+def corner_fits(project: Project, flavour: str, models: list, temp_c: float, vdd_v: float) -> dict:
+    """The fits that write a corner's library: the spline fits inside the box, the mechanism terms
+    at a screen point outside it."""
+    if inside(project, temp_c, vdd_v):
+        return flavour_fits(project, flavour, models)
+    if (temp_c, vdd_v) not in project.screen:
+        raise cells.CellError(f"{temp_c:g} C, {vdd_v:g} V is neither inside the fit's box nor a screen point")
+    return flavour_terms(project, flavour, models)
+
+
+def flavour_fits(project: Project, flavour: str, models: list) -> dict:
+    """{stack key: fit} of every stack of the models, each run at the flavour's training points.
+    The libraries and the benches that judge the fits between the corners both come through here;
+    after `make` every run is a cache hit, so a bench refits from the same runs."""
+    runs, points, stacks_by_key = flavour_runs(project, flavour, models, f"stacks {flavour}")
+    return cells.fit_stacks(runs, points, stacks_by_key, project.config["fit"], Progress(f"fits {flavour}", len(runs), "stacks"))
 
 
 def characterise(project: Project) -> dict:
@@ -118,21 +147,29 @@ def characterise(project: Project) -> dict:
         all_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
                                                  project.grid, project.model_card, cap_settings,
                                                  Progress(f"capacitances {flavour}", pins_total))
-        for model, charges in zip(models, all_caps):
+        # the screen points' own decks, so that the grid's transients stay cached as they are
+        screen_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
+                                                    project.screen, project.model_card, cap_settings) if project.screen else \
+            [{pin: [] for pin in model.netlist.input_pins()} for model in models]
+        terms = flavour_terms(project, flavour, models) if project.screen else {}
+        for model, charges, hot in zip(models, all_caps, screen_caps):
             area = kit_module.read_lef_area_um2(project.kit.lef_path(flavour), model.cell)
             summary["cells"][model.cell] = write_fragments(project, model, fits, caps.as_caps_f(charges), area, header)
+            summary["cells"][model.cell]["screen"] = write_fragments(project, model, terms, caps.as_caps_f(hot), area, header,
+                                                                      project.screen)
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(
                 (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
     (project.build / "characterised.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
 
 
-def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: float, header) -> dict:
+def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: float, header, points: list | None = None) -> dict:
+    """Fragments at the grid's points (or the given ones), from the fits given for them."""
     from . import caps
     scale_w = header.leakage_power_w
     cap_scale_f = header.capacitance_f
     record = {"flavour": model.flavour, "states": [logic.state_when(state) for state in model.states], "points": {}}
-    for index, (temp_c, vdd_v) in enumerate(project.grid):
+    for index, (temp_c, vdd_v) in enumerate(project.grid if points is None else points):
         leak_w = cells.state_leakage_w(model, fits, temp_c, vdd_v)
         states = cells.state_currents(model, fits, temp_c, vdd_v)
         pins = []
@@ -168,9 +205,9 @@ def merge(project: Project, left_out_path: Path | None = None) -> list:
     out.mkdir(parents=True, exist_ok=True)
     left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
     stamp = f"commit {provenance.commit_of(ROOT)}; {provenance.versions_text()}"
-    progress = Progress("libraries", len(project.config["flavours"]) * len(project.grid), "libraries")
+    progress = Progress("libraries", len(project.config["flavours"]) * len(project.grid + project.screen), "libraries")
     for flavour in project.config["flavours"]:
-        for temp_c, vdd_v in project.grid:
+        for temp_c, vdd_v in project.grid + project.screen:
             tag = liberty.corner_tag(temp_c, vdd_v)
             fragments = []
             for cell in project.cell_names(flavour):
@@ -184,6 +221,9 @@ def merge(project: Project, left_out_path: Path | None = None) -> list:
             comment = (f"Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and "
                        f"{project.model_card.name}; leakage_power is the power of all sources, VDD and the input drivers. "
                        f"{stamp}.")
+            if not inside(project, temp_c, vdd_v):
+                comment += (f" Leakage at {temp_c:g} C comes from the stacks' mechanism terms, fitted inside -40..125 C and "
+                            f"carried past the device models' range: an extrapolation.")
             text = liberty.library(name, project.headers[flavour], temp_c, vdd_v, fragments, comment)
             path = out / f"{name}.lib"
             path.write_text(text)

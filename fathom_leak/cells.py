@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logic, measure, spice, stacks
+from . import logic, measure, mechanism, spice, stacks
 from .fit import LeakageFit
 
 SUFFIX_FLAVOUR = {"rvt": "R", "lvt": "L", "slvt": "SL"}
@@ -134,17 +134,32 @@ def nodeset_line(shares: dict) -> str:
     return ".nodeset " + " ".join(f"v({node})={{{share:.6g}*supply_v-datum_v}}" for node, share in sorted(shares.items()))
 
 
+def save_lines(vectors: list) -> str:
+    """.save of every node and source (all) and of each device quantity a deck's checks read, for a
+    deck that prints them all with one `print all` a point."""
+    wanted = [name for name in vectors if name.startswith("@")]
+    return "\n".join([".save all"] + [".save " + " ".join(wanted[start:start + 20]) for start in range(0, len(wanted), 20)])
+
+
+def stack_vectors(stack: stacks.Stack) -> list:
+    """What a stack's deck saves: the checks' quantities and every device's mechanisms."""
+    return stack_circuit(stack).vectors() + [f"@n{index}[{name}]" for index in range(len(stack.devices))
+                                             for name in mechanism.QUANTITIES]
+
+
 def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list) -> spice.Deck:
-    """The stack over points [(temp_c, vdd_v)], staged over the solver settings (reltols)."""
-    circuit = stack_circuit(stack)
+    """The stack over points [(temp_c, vdd_v)], staged over the solver settings (reltols). Each point
+    prints every saved quantity at once (print all): ngspice's print costs about a millisecond for
+    each vector it names."""
     devices = "\n".join(f"N{index} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} L={d.l_m:.6g} nfin={d.nfin}"
                         for index, d in enumerate(stack.devices))
 
     def build(chosen, tried):
-        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index) for index, (temp_c, vdd_v) in enumerate(chosen)]
+        blocks = [point_lines(temp_c, vdd_v, None, tried, index) for index, (temp_c, vdd_v) in enumerate(chosen)]
         text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=chosen[0][1],
-                            devices=devices, nodesets=stack_nodesets(stack), points="\n".join(blocks), **settings)
-        return spice.Deck(f"stack-{stack.key}", text)
+                            devices=devices, nodesets=stack_nodesets(stack), saves=save_lines(stack_vectors(stack)),
+                            points="\n".join(blocks), **settings)
+        return spice.Deck(f"stack-{stack.key}", text, print_all=True)
     return staged(build, points, reltols)
 
 
@@ -181,6 +196,8 @@ class StackRun:
     node_v: list          # per point: {stack node: volts}
     currents_a: list = dataclasses.field(default_factory=list)    # per point: {boundary current: amperes}
     resolution_a: list = dataclasses.field(default_factory=list)  # per point: the least current it resolves
+    parts_a: list = dataclasses.field(default_factory=list)       # per point: {boundary current: {mechanism: amperes}}
+    parts_w: list = dataclasses.field(default_factory=list)       # per point: {mechanism: watts} of the devices
 
 
 VDD_CURRENT = "vdd"
@@ -226,6 +243,38 @@ def stack_currents_a(stack: stacks.Stack, values: dict, power_w: float, vdd_v: f
     return found
 
 
+def device_quantities(values: dict, index: int) -> dict:
+    return {name: values[f"@n{index}[{name}]"] for name in mechanism.QUANTITIES}
+
+
+def stack_mechanism_parts(stack: stacks.Stack, values: dict, vdd_v: float, where: str) -> tuple:
+    """({boundary current: {mechanism: amperes}}, {mechanism: watts}) of one stack point. Each device's terminal currents
+    must equal the sums of its mechanisms (mechanism.check_sum). The current at VDD is split by
+    each mechanism's power over VDD, less, for the gate mechanism, the gate currents the gates at
+    VDD take themselves (counted apart as their own boundary currents): its parts sum to the current
+    at VDD exactly, since stack_currents_a takes that from the power too. A gate current is gate
+    tunnelling alone."""
+    signs = boundary_currents(stack)
+    power_w = {name: 0.0 for name in mechanism.MECHANISMS}
+    gates = {}
+    for index, device in enumerate(stack.devices):
+        quantities = device_quantities(values, index)
+        volts = {terminal: measure.voltage_v(values, node) for terminal, node in
+                 zip(("d", "g", "s", "b"), (device.drain, device.gate, device.source, device.bulk))}
+        polarity = 1.0 if device.model.startswith("n") else -1.0
+        reversed_ = mechanism.orientation(quantities, f"{where}: device {index}", polarity * (volts["d"] - volts["s"]) < 0)
+        for name, watts in mechanism.device_power_w(quantities, volts, reversed_).items():
+            power_w[name] += watts
+        if gate_current(index) in signs:
+            gates[gate_current(index)] = {"gate": quantities["igtot"]}
+    found = dict(gates)
+    if VDD_CURRENT in signs:
+        at_vdd = sum(parts["gate"] for name, parts in gates.items() if stack.devices[int(name.split()[1])].gate == "vdd")
+        found[VDD_CURRENT] = {name: watts / vdd_v for name, watts in power_w.items()}
+        found[VDD_CURRENT]["gate"] -= at_vdd
+    return found, power_w
+
+
 # A gate current is the model's own, as exact as the voltages across the gate. Where the channel
 # sits within microvolts of the gate's rail it falls to 1e-21 A, and where a floating node settles
 # a few microvolts past that rail it flows the other way (-8.3e-17 A at a gate held at VDD, in the
@@ -259,7 +308,8 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
     found = {}
     for key, (stack, points) in wanted.items():
         if stack.unbiased():
-            found[key] = StackRun([0.0] * len(points), [{} for _ in points], [{} for _ in points], [0.0] * len(points))
+            found[key] = StackRun([0.0] * len(points), [{} for _ in points], [{} for _ in points], [0.0] * len(points),
+                                  [{} for _ in points], [{name: 0.0 for name in mechanism.MECHANISMS} for _ in points])
             continue
         deck = stack_deck(stack, points, header, settings, reltols)
         decks.append(deck)
@@ -278,13 +328,14 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
             if not power > 0:
                 raise CellError(f"{deck.name}: point {index} dissipates {power:.4g} W; a stack's power must be above zero")
         node_v = [{node: measure.voltage_v(point.values, node) for node in stack.internal_nodes} for point in points]
-        currents, floors = [], []
+        currents, floors, parts = [], [], []
         signs = boundary_currents(stack)
         for point, (_, vdd_v) in zip(points, vdds[deck.name]):
             floors.append(measure.resolution_a(circuit, point.values, vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0))
             currents.append(stack_currents_a(stack, point.values, measure.device_power_w(circuit, point.values), vdd_v))
             check_signs(currents[-1], signs, floors[-1], vdd_v, f"{deck.name}: point {point.index}")
-        found[key] = StackRun(powers, node_v, currents, floors)
+            parts.append(stack_mechanism_parts(stack, point.values, vdd_v, f"{deck.name}: point {point.index}"))
+        found[key] = StackRun(powers, node_v, currents, floors, [part for part, _ in parts], [watts for _, watts in parts])
     return found
 
 
@@ -356,6 +407,82 @@ def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, pro
         if progress is not None:
             progress.advance()
     return fits
+
+
+# A mechanism's part of a boundary current that never rises above a millionth of that current is
+# not fitted; one whose sign changes between training points can't be a log-linear term, and is left
+# out only if it never rises above a thousandth.
+TERM_NEGLIGIBLE_SHARE = 1e-6
+TERM_MIXED_SHARE = 1e-3
+
+
+@dataclasses.dataclass
+class StackTerms:
+    """A stack's boundary currents as sums of mechanism terms (mechanism.term_features), each term
+    signed as its part of the current is at every training point. A current that logic makes zero,
+    or that no training point resolves, has no terms and adds 0, as in StackFits."""
+
+    signs: dict           # {current: +1 or -1}
+    terms: dict           # {current: {mechanism: (sign, coefficients)}}
+    dropped: dict = dataclasses.field(default_factory=dict)   # {current: {mechanism: why}}
+
+    def part_a(self, name: str, mechanism_name: str, temp_c: float, vdd_v: float) -> float:
+        sign, coefficients = self.terms[name][mechanism_name]
+        features = mechanism.term_features(mechanism_name, np.atleast_1d(temp_c), np.atleast_1d(vdd_v))
+        return sign * float(10 ** (features @ coefficients)[0])
+
+    def current_a(self, name: str, temp_c: float, vdd_v: float) -> float:
+        return sum(self.part_a(name, part, temp_c, vdd_v) for part in self.terms.get(name, {}))
+
+    def power_w(self, temp_c: float, vdd_v: float) -> float:
+        entering = self.current_a(VDD_CURRENT, temp_c, vdd_v)
+        entering += sum(self.current_a(name, temp_c, vdd_v) for name, sign in self.signs.items()
+                        if name != VDD_CURRENT and sign > 0)
+        return vdd_v * entering
+
+
+def fit_stack_terms(runs: dict, points: dict, stacks_by_key: dict, progress=None) -> dict:
+    """{stack key: StackTerms, or None for a stack that carries nothing}. Each boundary current's
+    parts by mechanism (StackRun.parts_a) are fitted one term each, on log10 of the part's size, each
+    point weighted by the part's share of the current and, below the run's resolution, by the
+    current over its floor, as the spline fit weighs such points down."""
+    found = {}
+    for key, run in runs.items():
+        stack = stacks_by_key[key]
+        if stack.unbiased():
+            found[key] = None
+        else:
+            temps, vdds = zip(*points[key])
+            signs = boundary_currents(stack)
+            terms, dropped = {}, {}
+            for name in signs:
+                sizes = np.array([abs(currents[name]) for currents in run.currents_a])
+                floors = np.array([floor_a(name, resolution, vdd_v) for resolution, vdd_v in zip(run.resolution_a, vdds)])
+                if np.all(sizes <= floors):
+                    continue
+                terms[name], dropped[name] = {}, {}
+                resolved = np.minimum(1.0, sizes / np.maximum(floors, 1e-300))
+                for part in mechanism.MECHANISMS:
+                    values = np.array([parts[name].get(part, 0.0) for parts in run.parts_a])
+                    shares = np.abs(values) / np.maximum(sizes, 1e-300)
+                    if np.max(shares) <= TERM_NEGLIGIBLE_SHARE:
+                        dropped[name][part] = f"at most {np.max(shares):.1e} of the current"
+                        continue
+                    sign = 1.0 if np.all(values > 0) else -1.0 if np.all(values < 0) else 0.0
+                    if sign == 0.0:
+                        if np.max(shares) <= TERM_MIXED_SHARE:
+                            dropped[name][part] = f"changes sign, at most {np.max(shares):.1e} of the current"
+                            continue
+                        raise CellError(f"stack {key}: the {part} part of the {name} current changes sign between training "
+                                        f"points and reaches {np.max(shares):.3g} of it")
+                    features = mechanism.term_features(part, temps, vdds)
+                    weights = np.sqrt(shares * resolved)
+                    solution, *_ = np.linalg.lstsq(features * weights[:, None], np.log10(np.abs(values)) * weights, rcond=None)
+                    terms[name][part] = (sign, solution)
+            found[key] = StackTerms(signs, terms, dropped)
+        if progress is not None:
+            progress.advance()
+    return found
 
 
 def new_fit(fit_cfg: dict) -> LeakageFit:

@@ -40,8 +40,9 @@ def main(argv=None) -> int:
         paths = kit_compare.library_paths(project.build / "lib")
         print(f"wrote {kit_compare.write_report(paths, Path.cwd() / 'reports' / 'kit.md', project.kit.flow_home)}")
     elif args.step == "adder":
-        from . import adder
-        for flavour, mapped in adder.map_flavours(project.config, project.kit, project.build / "lib", project.build).items():
+        from . import adder, liberty
+        corners = [f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}" for temp_c, vdd_v in project.grid]
+        for flavour, mapped in adder.map_flavours(project.config, project.kit, project.build / "lib", project.build, corners).items():
             counts = ", ".join(f"{count} {cell}" for cell, count in mapped.counts().items())
             print(f"mapped {mapped.top} onto {flavour}: {counts}")
     elif args.step == "adder-report":

@@ -34,18 +34,33 @@ class MechanismError(Exception):
     pass
 
 
-def terminal_sums(values: dict) -> dict:
-    """Each terminal current as BSIM-CMG sums it from its mechanisms (drain above source)."""
+def contributions(values: dict, reversed_: bool = False) -> dict:
+    """{terminal: {mechanism: amperes}}: each terminal current (into the device) as BSIM-CMG sums it
+    from its mechanisms. With the source above the drain (reversed_; for a PMOS, the drain above the
+    source) the model swaps its ends: IGIDL and IGISL stay at the drain and source as named, the
+    overlap and channel gate currents IGS and IGCS move to the drain, IGD and IGCD to the source."""
     v = {name: values[name] for name in PARTS}
+    near_drain = ("igs", "igcs") if reversed_ else ("igd", "igcd")
+    near_source = ("igd", "igcd") if reversed_ else ("igs", "igcs")
+    channel = v["ids"] + v["idsgen"] if not reversed_ else -v["ids"] + v["idsgen"]
     return {
-        "ideff": v["ids"] + v["idsgen"] + v["iii"] + v["igidl"] - v["igd"] - v["igcd"] + v["ijdb"],
-        "iseff": -v["ids"] - v["idsgen"] - v["igs"] - v["igcs"] + v["igisl"] + v["ijsb"],
-        "igtot": v["igs"] + v["igd"] + v["igcs"] + v["igcd"] + v["igbacc"] + v["igbinv"],
-        "isub": -v["iii"] - v["igidl"] - v["igisl"] - v["ijsb"] - v["ijdb"] - v["igbinv"] - v["igbacc"],
+        "ideff": {"channel": channel + (0.0 if reversed_ else v["iii"]), "gidl_gisl": v["igidl"],
+                  "gate": -sum(v[name] for name in near_drain), "junction": v["ijdb"]},
+        "iseff": {"channel": -channel + (v["iii"] if reversed_ else 0.0), "gidl_gisl": v["igisl"],
+                  "gate": -sum(v[name] for name in near_source), "junction": v["ijsb"]},
+        "igtot": {"channel": 0.0, "gidl_gisl": 0.0, "junction": 0.0,
+                  "gate": v["igs"] + v["igd"] + v["igcs"] + v["igcd"] + v["igbacc"] + v["igbinv"]},
+        "isub": {"channel": -v["iii"], "gidl_gisl": -v["igidl"] - v["igisl"], "junction": -v["ijsb"] - v["ijdb"],
+                 "gate": -v["igbinv"] - v["igbacc"]},
     }
 
 
-def check_sum(values: dict, where: str) -> None:
+def terminal_sums(values: dict, reversed_: bool = False) -> dict:
+    """Each terminal current as BSIM-CMG sums it from its mechanisms."""
+    return {terminal: sum(parts.values()) for terminal, parts in contributions(values, reversed_).items()}
+
+
+def check_sum(values: dict, where: str, reversed_: bool = False) -> None:
     """Every terminal current equals the sum of its mechanisms within 0.1% of the sum of their
     sizes; a point where one does not is an error. values: signed, in amperes, by QUANTITIES."""
     missing = [name for name in QUANTITIES if name not in values]
@@ -54,16 +69,42 @@ def check_sum(values: dict, where: str) -> None:
     for name, value in values.items():
         if name in QUANTITIES and not math.isfinite(value):
             raise MechanismError(f"{where}: {name} is {value}")
-    sums = terminal_sums(values)
-    parts = {"ideff": ("ids", "idsgen", "iii", "igidl", "igd", "igcd", "ijdb"),
-             "iseff": ("ids", "idsgen", "igs", "igcs", "igisl", "ijsb"),
+    sizes = {"ideff": ("ids", "idsgen", "iii", "igidl", "igd", "igcd", "igs", "igcs", "ijdb"),
+             "iseff": ("ids", "idsgen", "iii", "igs", "igcs", "igd", "igcd", "igisl", "ijsb"),
              "igtot": ("igs", "igd", "igcs", "igcd", "igbacc", "igbinv"),
              "isub": ("iii", "igidl", "igisl", "ijsb", "ijdb", "igbinv", "igbacc")}
-    for terminal, total in sums.items():
-        size = sum(abs(values[name]) for name in parts[terminal])
+    for terminal, total in terminal_sums(values, reversed_).items():
+        size = sum(abs(values[name]) for name in sizes[terminal])
         if abs(values[terminal] - total) > SUM_SHARE * size:
             raise MechanismError(f"{where}: {terminal} is {values[terminal]:.6g} A and its mechanisms sum to {total:.6g} A, "
                                  f"more than {SUM_SHARE:.1%} of their sizes ({size:.4g} A) apart")
+
+
+def orientation(values: dict, where: str, reversed_: bool) -> bool:
+    """Which way round the model took the device: reversed_ as the terminal voltages say, unless only
+    the other way makes the terminal currents sum (the model's own drain-source voltage, inside its
+    internal resistances, can differ in sign where the outer one is within nanovolts of zero). Neither
+    way is an error."""
+    try:
+        check_sum(values, where, reversed_)
+        return reversed_
+    except MechanismError as first:
+        try:
+            check_sum(values, where, not reversed_)
+            return not reversed_
+        except MechanismError:
+            raise first from None
+
+
+def device_power_w(values: dict, volts: dict, reversed_: bool = False) -> dict:
+    """{mechanism: watts} of one device: each mechanism's terminal currents times the terminals'
+    voltages (volts: d, g, s, b). Each mechanism's currents sum to zero over the terminals, so its
+    power is the same whatever the ground, and the mechanisms' powers sum to the device's."""
+    found = {name: 0.0 for name in MECHANISMS}
+    for terminal, key in (("ideff", "d"), ("igtot", "g"), ("iseff", "s"), ("isub", "b")):
+        for name, current in contributions(values, reversed_)[terminal].items():
+            found[name] += current * volts[key]
+    return found
 
 
 def drain_parts(values: dict) -> dict:

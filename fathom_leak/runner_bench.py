@@ -88,8 +88,9 @@ def stack_text(stack, vdd_v: float, header: str, settings: dict, lines: list) ->
     """decks/stack_dc.sp with the runner's devices and nodesets and these .control lines."""
     devices = "\n".join(f"N{index} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} L={d.l_m:.6g} nfin={d.nfin}"
                         for index, d in enumerate(stack.devices))
+    # the bare decks print the checks' vectors by name, so they save nothing of their own
     return spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=vdd_v, devices=devices,
-                        nodesets=cells.stack_nodesets(stack), points="\n".join(lines), **settings)
+                        nodesets=cells.stack_nodesets(stack), saves="", points="\n".join(lines), **settings)
 
 
 def bare_loop_deck(stack, points: list, attempts: list, header: str, settings: dict, reltols: list) -> str:

@@ -61,6 +61,9 @@ class Deck:
     retry: object = dataclasses.field(default=None, compare=False, repr=False)
     # The number, in the project's list of solver settings, of this deck's first attempt.
     first_attempt: int = 0
+    # The deck prints every saved vector with `print all` (point_block with vectors None), which
+    # names a node voltage by the node alone and a source current NAME#branch.
+    print_all: bool = False
 
     def key(self, version: str, spiceinit: str, text: str | None = None, folder: Path | None = None) -> str:
         """The hash of the deck, the ngspice version and start-up file, the contents of the files the
@@ -250,11 +253,12 @@ class Runner:
         key = deck.key(version, init, text, self.build.resolve() / "runs" / "deck")
         cached = self.build / "cache" / f"{key}.json"
         if cached.is_file():
-            return [Point.from_cache(point) for point in json.loads(cached.read_text())], cached, lambda: None
+            return [named(Point.from_cache(point), deck) for point in json.loads(cached.read_text())], cached, lambda: None
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
         folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
         points = run_in(folder, text, init)
         record = json.dumps([point.cached() for point in points])   # what ngspice wrote, before any choice
+        points = [named(point, deck) for point in points]
 
         def store():
             cached.parent.mkdir(parents=True, exist_ok=True)
@@ -289,6 +293,29 @@ def choose(point: Point, deck: Deck, folder: Path, check, adjust=None) -> None:
     error = SpiceError(f"{folder / 'deck.sp'}: point {point.index}: no attempt gives a usable solution: " + "; ".join(reasons))
     error.fallback = fallback
     raise error
+
+
+def plot_names(values: dict) -> dict:
+    """A `print all` point's values under the names an explicit print gives them: v(NODE) for a
+    node, i(NAME) for a source's current; device quantities (@...) keep theirs."""
+    found = {}
+    for name, value in values.items():
+        if name.startswith("@"):
+            found[name] = value
+        elif name.endswith("#branch"):
+            found[f"i({name[:-len('#branch')]})"] = value
+        else:
+            found[f"v({name})"] = value
+    return found
+
+
+def named(point: Point, deck: Deck) -> Point:
+    """The point with its candidates' values renamed for a deck that prints all (plot_names)."""
+    if not deck.print_all:
+        return point
+    point.candidates = [(plot_names(values), stepped, fault) for values, stepped, fault in point.candidates]
+    point.values = plot_names(point.values) if point.values else point.values
+    return point
 
 
 def ngspice_version() -> str:

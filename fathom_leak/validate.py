@@ -276,7 +276,7 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
             if not wanted:
                 continue
             models, _ = build.flavour_models(project, flavour)
-            fits = build.flavour_fits(project, flavour, models)
+            fits = build.corner_fits(project, flavour, models, corner.temp_c, corner.vdd_v)
             for model in models:
                 if model.cell not in wanted:
                     continue

@@ -23,7 +23,9 @@ def off_stack(high: int) -> stacks.Stack:
 
 
 def netlist_part(text: str) -> str:
-    return text.split(".control")[0]
+    """The circuit before .control, less its .save lines: the runner saves what its one `print all` a
+    point writes, the bare decks print the checks' vectors by name."""
+    return "\n".join(line for line in text.split(".control")[0].splitlines() if line.strip() and not line.startswith(".save"))
 
 
 def point_values(text: str) -> list:

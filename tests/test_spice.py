@@ -194,7 +194,7 @@ def test_garbled_marker_fails_naming_the_deck(clean, old, new):
 
 
 def test_render_refuses_an_unfilled_field():
-    fields = dict(cells.spice_settings(CONFIG), title="t", header="", vdd_v=0.7, devices="", nodesets="", points="")
+    fields = dict(cells.spice_settings(CONFIG), title="t", header="", vdd_v=0.7, devices="", nodesets="", saves="", points="")
     assert "$gmin" in (spice.DECKS / "stack_dc.sp").read_text()
     spice.render("stack_dc.sp", **fields)
     del fields["gmin"]

@@ -123,6 +123,28 @@ held) and the terms at -55 C and 150 C (`devices.extrapolated_worst_pct`), where
 extrapolation of the models and the spline fit refuses to answer. reports/devices.md (`make
 report`) gives the split, both fits side by side, both predictors and the extrapolated points.
 
+## Stacks by mechanism, and the burn-in screen point
+
+Each stack's run saves every device's operating point, and each boundary current is split by
+mechanism, summed over the stack's devices: the current at VDD by each mechanism's power over VDD
+(less, for gate tunnelling, the currents the gates at VDD take themselves), each gate current as
+gate tunnelling. The parts sum to the boundary current exactly, and every device's terminal
+currents must equal the sums of its mechanisms within 0.1%. `make` fits each part with the
+device terms' forms (above), each term signed as its part is at every training point.
+
+Inside the box the spline fits write the libraries: judged against the stacks' own runs at the
+held-out points, the mechanism terms miss where the spline fits do not, most on stacks whose off
+devices hang from a node that a conducting NMOS lifts towards VDD (reports/cells.md, `make
+cells-report`, gives both figures per flavour). Outside the box only the terms can answer:
+`screen_points` in config/asap7.toml holds 150 C at 0.77 V, the highest VDD of the grid, where
+`make` writes `fathom_leak_asap7_{R,L,SL}_tt_150C_0p77V.lib` from the stacks' terms, with pin
+capacitances from transients at that point. Each says in its comment that it is an extrapolation
+of the device models. signoff judges them at the corner `tt_150C_0p77V` with the state bench's
+and the adder bench's rows of the project's own (`leakage_150C`, `leakage_states_150C`,
+`leakage_current_150C`, `adder_iddq_150C`, `adder_power_150C`), with the locked rows' bounds.
+Six R cells miss the state bound there and are left out of that library (signoff/left-out, each
+with its measured error); the adder of flavour R, which uses two of them, does not run at 150 C.
+
 ## The adder: IDDQ per test vector
 
 The adder is the user's own case: an IDDQ budget for each test vector of a block. synth/adder4.v
@@ -268,6 +290,7 @@ the current only where the run resolves it.
 ## Limits
 
 - Process corner tt only; ff and ss are listed as not built.
-- The fit is per stack and flavour over -40..125 C and 0.63..0.77 V; it refuses points outside.
+- The spline fit is per stack and flavour over -40..125 C and 0.63..0.77 V; it refuses points
+  outside. The burn-in libraries at 150 C come from the stacks' mechanism terms instead.
 - Pin capacitance is measured at each grid point with the outputs unloaded.
 - No timing arcs are written: these libraries carry leakage, functions and capacitances.

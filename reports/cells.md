@@ -1,6 +1,6 @@
 # Cells: extreme states, their stacks, and IDDQ
 
-Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit 1c0b21e,
+Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit 702f875 (with uncommitted changes),
 from this project's own ngspice runs. Leakage power and IDDQ are the libraries' figures (leakage_power and
 pg_current (VDD), from the state's stack fits at the grid point), with each stack's share of the power. The
 direct IDDQ is the current into the VDD pin in a direct run of the whole cell from the kit's netlist at that
@@ -1154,3 +1154,321 @@ Every state at 0.7 V, as written:
 | NOR2xp33_ASAP7_75t_SL | !A & B | 87.06 | 123.8 | 2688 | 3838 | 6.487e+04 | 9.267e+04 |
 | NOR2xp33_ASAP7_75t_SL | A & !B | 83.13 | 118.2 | 2589 | 3698 | 6.347e+04 | 9.067e+04 |
 | NOR2xp33_ASAP7_75t_SL | A & B | 23.64 | 32.59 | 839.6 | 1197 | 2.426e+04 | 3.466e+04 |
+
+## Leakage by mechanism
+
+Each state's leakage at 0.77 V split by mechanism: its stacks' device power by mechanism in their own
+runs at that point (channel, GIDL and GISL, gate tunnelling; the cards switch impact ionisation and
+gate-to-bulk tunnelling off and the decks give no junction areas, so the junction reads 0). 150 C lies outside
+the models' -40..125 C: its shares are an extrapolation of the models.
+
+| cell | when | -40 C ch / GIDL / gate | 25 C ch / GIDL / gate | 125 C ch / GIDL / gate | 150 C ch / GIDL / gate |
+|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | !A & !B & !C | 0% / 94% / 6% | 21% / 72% / 8% | 93% / 6% / 1% | 96% / 3% / 1% |
+| NAND3xp33_ASAP7_75t_R | !A & !B & C | 1% / 89% / 10% | 29% / 60% / 12% | 95% / 4% / 1% | 97% / 2% / 1% |
+| NAND3xp33_ASAP7_75t_R | !A & B & !C | 0% / 93% / 6% | 26% / 62% / 11% | 95% / 4% / 1% | 97% / 2% / 1% |
+| NAND3xp33_ASAP7_75t_R | !A & B & C | 2% / 84% / 14% | 52% / 37% / 11% | 98% / 1% / 1% | 99% / 1% / 0% |
+| NAND3xp33_ASAP7_75t_R | A & !B & !C | 12% / 83% / 5% | 35% / 60% / 6% | 96% / 3% / 1% | 98% / 2% / 0% |
+| NAND3xp33_ASAP7_75t_R | A & !B & C | 13% / 76% / 11% | 58% / 35% / 7% | 98% / 1% / 1% | 99% / 1% / 0% |
+| NAND3xp33_ASAP7_75t_R | A & B & !C | 15% / 81% / 4% | 62% / 35% / 3% | 99% / 1% / 0% | 99% / 1% / 0% |
+| NAND3xp33_ASAP7_75t_R | A & B & C | 20% / 0% / 80% | 94% / 0% / 6% | 100% / 0% / 0% | 100% / 0% / 0% |
+| BUFx8_ASAP7_75t_R | !A | 10% / 63% / 27% | 90% / 6% / 4% | 100% / 0% / 0% | 100% / 0% / 0% |
+| BUFx8_ASAP7_75t_R | A | 2% / 92% / 5% | 62% / 35% / 4% | 99% / 1% / 0% | 99% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & !A2 & !B2 & !B1 | 1% / 94% / 6% | 30% / 63% / 7% | 96% / 4% / 1% | 98% / 2% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & !A2 & !B2 & B1 | 1% / 91% / 8% | 45% / 48% / 7% | 97% / 2% / 1% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & !A2 & B2 & !B1 | 6% / 89% / 5% | 48% / 47% / 5% | 98% / 2% / 0% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & !A2 & B2 & B1 | 23% / 0% / 77% | 95% / 0% / 5% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & A2 & !B2 & !B1 | 6% / 89% / 5% | 48% / 47% / 5% | 98% / 2% / 0% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & A2 & !B2 & B1 | 7% / 86% / 7% | 57% / 38% / 5% | 98% / 1% / 0% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & A2 & B2 & !B1 | 14% / 82% / 4% | 61% / 36% / 3% | 99% / 1% / 0% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | !A1 & A2 & B2 & B1 | 19% / 0% / 81% | 93% / 0% / 7% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & !A2 & !B2 & !B1 | 1% / 91% / 8% | 45% / 48% / 7% | 97% / 2% / 1% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & !A2 & !B2 & B1 | 2% / 89% / 10% | 54% / 39% / 7% | 98% / 1% / 1% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & !A2 & B2 & !B1 | 7% / 86% / 7% | 57% / 38% / 5% | 98% / 1% / 0% | 99% / 1% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & !A2 & B2 & B1 | 19% / 0% / 81% | 93% / 0% / 7% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & A2 & !B2 & !B1 | 26% / 0% / 74% | 96% / 0% / 4% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & A2 & !B2 & B1 | 19% / 0% / 81% | 93% / 0% / 7% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & A2 & B2 & !B1 | 19% / 0% / 81% | 93% / 0% / 7% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_R | A1 & A2 & B2 & B1 | 4% / 0% / 96% | 77% / 0% / 23% | 99% / 0% / 1% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_R | !A & !B | 3% / 86% / 10% | 73% / 22% / 5% | 99% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_R | !A & B | 8% / 85% / 7% | 72% / 25% / 3% | 99% / 1% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_R | A & !B | 3% / 88% / 9% | 69% / 27% / 5% | 99% / 1% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_R | A & B | 19% / 0% / 81% | 94% / 0% / 6% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_R | !B & !C & !A | 1% / 93% / 6% | 35% / 58% / 7% | 96% / 3% / 1% | 98% / 1% / 0% |
+| MAJIxp5_ASAP7_75t_R | !B & !C & A | 9% / 86% / 5% | 54% / 42% / 4% | 98% / 2% / 0% | 99% / 1% / 0% |
+| MAJIxp5_ASAP7_75t_R | !B & C & !A | 2% / 88% / 10% | 53% / 39% / 8% | 98% / 1% / 1% | 99% / 1% / 0% |
+| MAJIxp5_ASAP7_75t_R | !B & C & A | 18% / 0% / 82% | 93% / 0% / 7% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_R | B & !C & !A | 7% / 85% / 8% | 57% / 38% / 6% | 98% / 1% / 0% | 99% / 1% / 0% |
+| MAJIxp5_ASAP7_75t_R | B & !C & A | 18% / 0% / 82% | 93% / 0% / 7% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_R | B & C & !A | 16% / 0% / 84% | 92% / 0% / 8% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_R | B & C & A | 5% / 0% / 95% | 77% / 0% / 23% | 99% / 0% / 1% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | !A & !B & !CI | 7% / 88% / 6% | 49% / 46% / 5% | 98% / 2% / 0% | 99% / 1% / 0% |
+| FAx1_ASAP7_75t_R | !A & !B & CI | 10% / 77% / 13% | 72% / 22% / 6% | 99% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | !A & B & !CI | 8% / 75% / 17% | 75% / 18% / 7% | 99% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | !A & B & CI | 8% / 71% / 21% | 74% / 18% / 8% | 99% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | A & !B & !CI | 4% / 80% / 17% | 73% / 19% / 8% | 99% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | A & !B & CI | 8% / 73% / 19% | 75% / 17% / 7% | 99% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | A & B & !CI | 3% / 74% / 22% | 73% / 18% / 9% | 99% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_R | A & B & CI | 11% / 0% / 89% | 88% / 0% / 12% | 100% / 0% / 0% | 100% / 0% / 0% |
+| INVx1_ASAP7_75t_R | !A | 2% / 94% / 4% | 56% / 41% / 3% | 98% / 1% / 0% | 99% / 1% / 0% |
+| INVx1_ASAP7_75t_R | A | 27% / 0% / 73% | 96% / 0% / 4% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_R | !A & !B | 1% / 95% / 5% | 30% / 64% / 6% | 96% / 4% / 1% | 98% / 2% / 0% |
+| NAND2xp5_ASAP7_75t_R | !A & B | 14% / 83% / 4% | 61% / 37% / 3% | 99% / 1% / 0% | 99% / 1% / 0% |
+| NAND2xp5_ASAP7_75t_R | A & !B | 2% / 89% / 9% | 54% / 39% / 7% | 98% / 1% / 1% | 99% / 1% / 0% |
+| NAND2xp5_ASAP7_75t_R | A & B | 20% / 0% / 80% | 94% / 0% / 6% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_R | !A & !B | 2% / 92% / 6% | 56% / 40% / 4% | 98% / 1% / 0% | 99% / 1% / 0% |
+| NOR2xp33_ASAP7_75t_R | !A & B | 34% / 0% / 66% | 97% / 0% / 3% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_R | A & !B | 41% / 0% / 59% | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_R | A & B | 8% / 0% / 92% | 87% / 0% / 13% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | !A & !B & !C | 10% / 85% / 6% | 79% / 19% / 2% | 99% / 1% / 0% | 99% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | !A & !B & C | 14% / 75% / 11% | 85% / 12% / 3% | 99% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | !A & B & !C | 11% / 79% / 10% | 85% / 12% / 3% | 99% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | !A & B & C | 33% / 55% / 13% | 93% / 5% / 2% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | A & !B & !C | 20% / 75% / 4% | 87% / 12% / 1% | 99% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | A & !B & C | 39% / 53% / 8% | 95% / 4% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | A & B & !C | 43% / 54% / 2% | 96% / 4% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_L | A & B & C | 77% / 0% / 23% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| BUFx8_ASAP7_75t_L | !A | 68% / 20% / 12% | 99% / 1% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| BUFx8_ASAP7_75t_L | A | 39% / 58% / 4% | 96% / 4% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & !A2 & !B2 & !B1 | 15% / 80% / 5% | 86% / 12% / 1% | 99% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & !A2 & !B2 & B1 | 26% / 67% / 7% | 92% / 7% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & !A2 & B2 & !B1 | 29% / 67% / 4% | 93% / 7% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & !A2 & B2 & B1 | 81% / 0% / 19% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & A2 & !B2 & !B1 | 29% / 67% / 4% | 93% / 7% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & A2 & !B2 & B1 | 38% / 57% / 6% | 95% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & A2 & B2 & !B1 | 42% / 56% / 3% | 95% / 4% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | !A1 & A2 & B2 & B1 | 76% / 0% / 24% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & !A2 & !B2 & !B1 | 26% / 67% / 7% | 92% / 7% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & !A2 & !B2 & B1 | 34% / 58% / 8% | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & !A2 & B2 & !B1 | 38% / 57% / 6% | 95% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & !A2 & B2 & B1 | 76% / 0% / 24% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & A2 & !B2 & !B1 | 83% / 0% / 17% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & A2 & !B2 & B1 | 76% / 0% / 24% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & A2 & B2 & !B1 | 76% / 0% / 24% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_L | A1 & A2 & B2 & B1 | 38% / 0% / 62% | 96% / 0% / 4% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_L | !A & !B | 45% / 47% / 8% | 97% / 2% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_L | !A & B | 46% / 49% / 5% | 97% / 3% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_L | A & !B | 42% / 51% / 7% | 96% / 3% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_L | A & B | 76% / 0% / 24% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | !B & !C & !A | 18% / 76% / 6% | 88% / 10% / 1% | 99% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | !B & !C & A | 35% / 62% / 4% | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | !B & C & !A | 34% / 57% / 9% | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | !B & C & A | 76% / 0% / 24% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | B & !C & !A | 37% / 56% / 6% | 95% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | B & !C & A | 75% / 0% / 25% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | B & C & !A | 73% / 0% / 27% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_L | B & C & A | 39% / 0% / 61% | 96% / 0% / 4% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | !A & !B & !CI | 30% / 65% / 5% | 93% / 6% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | !A & !B & CI | 44% / 47% / 9% | 97% / 3% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | !A & B & !CI | 48% / 41% / 12% | 97% / 2% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | !A & B & CI | 46% / 39% / 15% | 97% / 2% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | A & !B & !CI | 45% / 42% / 14% | 97% / 2% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | A & !B & CI | 48% / 39% / 13% | 97% / 2% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | A & B & !CI | 43% / 39% / 17% | 97% / 2% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_L | A & B & CI | 62% / 0% / 38% | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% |
+| INVx1_ASAP7_75t_L | !A | 36% / 61% / 3% | 95% / 5% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| INVx1_ASAP7_75t_L | A | 83% / 0% / 17% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_L | !A & !B | 15% / 80% / 4% | 86% / 13% / 1% | 99% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_L | !A & B | 42% / 56% / 2% | 95% / 4% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_L | A & !B | 34% / 58% / 8% | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_L | A & B | 77% / 0% / 23% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_L | !A & !B | 36% / 60% / 4% | 95% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_L | !A & B | 88% / 0% / 12% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_L | A & !B | 90% / 0% / 10% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_L | A & B | 55% / 0% / 45% | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | !A & !B & !C | 70% / 28% / 2% | 98% / 2% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | !A & !B & C | 78% / 19% / 4% | 98% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | !A & B & !C | 78% / 19% / 3% | 98% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | !A & B & C | 91% / 7% / 2% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | A & !B & !C | 81% / 18% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | A & !B & C | 92% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | A & B & !C | 93% / 6% / 0% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND3xp33_ASAP7_75t_SL | A & B & C | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| BUFx8_ASAP7_75t_SL | !A | 98% / 1% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| BUFx8_ASAP7_75t_SL | A | 93% / 6% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & !A2 & !B2 & !B1 | 79% / 19% / 2% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & !A2 & !B2 & B1 | 88% / 10% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & !A2 & B2 & !B1 | 89% / 10% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & !A2 & B2 & B1 | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & A2 & !B2 & !B1 | 89% / 10% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & A2 & !B2 & B1 | 92% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & A2 & B2 & !B1 | 93% / 7% / 0% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | !A1 & A2 & B2 & B1 | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & !A2 & !B2 & !B1 | 88% / 10% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & !A2 & !B2 & B1 | 91% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & !A2 & B2 & !B1 | 92% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & !A2 & B2 & B1 | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & A2 & !B2 & !B1 | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & A2 & !B2 & B1 | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & A2 & B2 & !B1 | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| AOI22xp5_ASAP7_75t_SL | A1 & A2 & B2 & B1 | 90% / 0% / 10% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_SL | !A & !B | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_SL | !A & B | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_SL | A & !B | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| XOR2xp5_ASAP7_75t_SL | A & B | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | !B & !C & !A | 83% / 16% / 2% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | !B & !C & A | 91% / 8% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | !B & C & !A | 91% / 7% / 2% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | !B & C & A | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | B & !C & !A | 92% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | B & !C & A | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | B & C & !A | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| MAJIxp5_ASAP7_75t_SL | B & C & A | 91% / 0% / 9% | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | !A & !B & !CI | 89% / 10% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | !A & !B & CI | 94% / 5% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | !A & B & !CI | 95% / 4% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | !A & B & CI | 94% / 4% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | A & !B & !CI | 94% / 4% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | A & !B & CI | 94% / 4% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | A & B & !CI | 94% / 4% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| FAx1_ASAP7_75t_SL | A & B & CI | 96% / 0% / 4% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| INVx1_ASAP7_75t_SL | !A | 92% / 7% / 0% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| INVx1_ASAP7_75t_SL | A | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_SL | !A & !B | 80% / 19% / 1% | 99% / 1% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_SL | !A & B | 93% / 7% / 0% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_SL | A & !B | 91% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NAND2xp5_ASAP7_75t_SL | A & B | 98% / 0% / 2% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_SL | !A & !B | 92% / 7% / 1% | 99% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_SL | !A & B | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_SL | A & !B | 99% / 0% / 1% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+| NOR2xp33_ASAP7_75t_SL | A & B | 95% / 0% / 5% | 100% / 0% / 0% | 100% / 0% / 0% | 100% / 0% / 0% |
+
+The state where each mechanism leads (its largest share of the state's leakage, over the four temperatures):
+
+| cell | mechanism | state | share | at |
+|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | channel | A & B & C | 99.9% | 150 C |
+| NAND3xp33_ASAP7_75t_R | gidl_gisl | !A & !B & !C | 93.9% | -40 C |
+| NAND3xp33_ASAP7_75t_R | gate | A & B & C | 80.4% | -40 C |
+| BUFx8_ASAP7_75t_R | channel | !A | 99.9% | 150 C |
+| BUFx8_ASAP7_75t_R | gidl_gisl | A | 92.4% | -40 C |
+| BUFx8_ASAP7_75t_R | gate | !A | 26.7% | -40 C |
+| AOI22xp5_ASAP7_75t_R | channel | A1 & A2 & !B2 & !B1 | 99.9% | 150 C |
+| AOI22xp5_ASAP7_75t_R | gidl_gisl | !A1 & !A2 & !B2 & !B1 | 93.7% | -40 C |
+| AOI22xp5_ASAP7_75t_R | gate | A1 & A2 & B2 & B1 | 95.5% | -40 C |
+| XOR2xp5_ASAP7_75t_R | channel | A & B | 99.9% | 150 C |
+| XOR2xp5_ASAP7_75t_R | gidl_gisl | A & !B | 88.5% | -40 C |
+| XOR2xp5_ASAP7_75t_R | gate | A & B | 81.0% | -40 C |
+| MAJIxp5_ASAP7_75t_R | channel | !B & C & A | 99.9% | 150 C |
+| MAJIxp5_ASAP7_75t_R | gidl_gisl | !B & !C & !A | 93.0% | -40 C |
+| MAJIxp5_ASAP7_75t_R | gate | B & C & A | 95.4% | -40 C |
+| FAx1_ASAP7_75t_R | channel | A & B & CI | 99.8% | 150 C |
+| FAx1_ASAP7_75t_R | gidl_gisl | !A & !B & !CI | 87.6% | -40 C |
+| FAx1_ASAP7_75t_R | gate | A & B & CI | 89.2% | -40 C |
+| INVx1_ASAP7_75t_R | channel | A | 99.9% | 150 C |
+| INVx1_ASAP7_75t_R | gidl_gisl | !A | 93.6% | -40 C |
+| INVx1_ASAP7_75t_R | gate | A | 73.3% | -40 C |
+| NAND2xp5_ASAP7_75t_R | channel | A & B | 99.9% | 150 C |
+| NAND2xp5_ASAP7_75t_R | gidl_gisl | !A & !B | 94.5% | -40 C |
+| NAND2xp5_ASAP7_75t_R | gate | A & B | 80.4% | -40 C |
+| NOR2xp33_ASAP7_75t_R | channel | A & !B | 100.0% | 150 C |
+| NOR2xp33_ASAP7_75t_R | gidl_gisl | !A & !B | 92.5% | -40 C |
+| NOR2xp33_ASAP7_75t_R | gate | A & B | 91.5% | -40 C |
+| NAND3xp33_ASAP7_75t_L | channel | A & B & C | 100.0% | 150 C |
+| NAND3xp33_ASAP7_75t_L | gidl_gisl | !A & !B & !C | 84.6% | -40 C |
+| NAND3xp33_ASAP7_75t_L | gate | A & B & C | 22.8% | -40 C |
+| BUFx8_ASAP7_75t_L | channel | !A | 100.0% | 150 C |
+| BUFx8_ASAP7_75t_L | gidl_gisl | A | 57.5% | -40 C |
+| BUFx8_ASAP7_75t_L | gate | !A | 12.2% | -40 C |
+| AOI22xp5_ASAP7_75t_L | channel | A1 & A2 & !B2 & !B1 | 100.0% | 150 C |
+| AOI22xp5_ASAP7_75t_L | gidl_gisl | !A1 & !A2 & !B2 & !B1 | 79.5% | -40 C |
+| AOI22xp5_ASAP7_75t_L | gate | A1 & A2 & B2 & B1 | 61.8% | -40 C |
+| XOR2xp5_ASAP7_75t_L | channel | A & B | 100.0% | 150 C |
+| XOR2xp5_ASAP7_75t_L | gidl_gisl | A & !B | 51.3% | -40 C |
+| XOR2xp5_ASAP7_75t_L | gate | A & B | 23.7% | -40 C |
+| MAJIxp5_ASAP7_75t_L | channel | !B & C & A | 100.0% | 150 C |
+| MAJIxp5_ASAP7_75t_L | gidl_gisl | !B & !C & !A | 76.0% | -40 C |
+| MAJIxp5_ASAP7_75t_L | gate | B & C & A | 60.7% | -40 C |
+| FAx1_ASAP7_75t_L | channel | A & B & CI | 100.0% | 150 C |
+| FAx1_ASAP7_75t_L | gidl_gisl | !A & !B & !CI | 64.9% | -40 C |
+| FAx1_ASAP7_75t_L | gate | A & B & CI | 37.8% | -40 C |
+| INVx1_ASAP7_75t_L | channel | A | 100.0% | 150 C |
+| INVx1_ASAP7_75t_L | gidl_gisl | !A | 60.9% | -40 C |
+| INVx1_ASAP7_75t_L | gate | A | 16.6% | -40 C |
+| NAND2xp5_ASAP7_75t_L | channel | A & B | 100.0% | 150 C |
+| NAND2xp5_ASAP7_75t_L | gidl_gisl | !A & !B | 80.4% | -40 C |
+| NAND2xp5_ASAP7_75t_L | gate | A & B | 22.8% | -40 C |
+| NOR2xp33_ASAP7_75t_L | channel | A & !B | 100.0% | 150 C |
+| NOR2xp33_ASAP7_75t_L | gidl_gisl | !A & !B | 60.2% | -40 C |
+| NOR2xp33_ASAP7_75t_L | gate | A & B | 44.9% | -40 C |
+| NAND3xp33_ASAP7_75t_SL | channel | A & B & C | 100.0% | 150 C |
+| NAND3xp33_ASAP7_75t_SL | gidl_gisl | !A & !B & !C | 28.0% | -40 C |
+| NAND3xp33_ASAP7_75t_SL | gate | !A & !B & C | 3.8% | -40 C |
+| BUFx8_ASAP7_75t_SL | channel | !A | 100.0% | 150 C |
+| BUFx8_ASAP7_75t_SL | gidl_gisl | A | 6.4% | -40 C |
+| BUFx8_ASAP7_75t_SL | gate | !A | 1.2% | -40 C |
+| AOI22xp5_ASAP7_75t_SL | channel | A1 & A2 & !B2 & !B1 | 100.0% | 150 C |
+| AOI22xp5_ASAP7_75t_SL | gidl_gisl | !A1 & !A2 & !B2 & !B1 | 19.1% | -40 C |
+| AOI22xp5_ASAP7_75t_SL | gate | A1 & A2 & B2 & B1 | 9.8% | -40 C |
+| XOR2xp5_ASAP7_75t_SL | channel | A & B | 100.0% | 150 C |
+| XOR2xp5_ASAP7_75t_SL | gidl_gisl | A & !B | 5.3% | -40 C |
+| XOR2xp5_ASAP7_75t_SL | gate | A & B | 2.0% | -40 C |
+| MAJIxp5_ASAP7_75t_SL | channel | !B & C & A | 100.0% | 150 C |
+| MAJIxp5_ASAP7_75t_SL | gidl_gisl | !B & !C & !A | 15.8% | -40 C |
+| MAJIxp5_ASAP7_75t_SL | gate | B & C & A | 9.4% | -40 C |
+| FAx1_ASAP7_75t_SL | channel | A & B & CI | 100.0% | 150 C |
+| FAx1_ASAP7_75t_SL | gidl_gisl | !A & !B & !CI | 9.7% | -40 C |
+| FAx1_ASAP7_75t_SL | gate | A & B & CI | 3.9% | -40 C |
+| INVx1_ASAP7_75t_SL | channel | A | 100.0% | 150 C |
+| INVx1_ASAP7_75t_SL | gidl_gisl | !A | 7.3% | -40 C |
+| INVx1_ASAP7_75t_SL | gate | A | 1.3% | -40 C |
+| NAND2xp5_ASAP7_75t_SL | channel | A & B | 100.0% | 150 C |
+| NAND2xp5_ASAP7_75t_SL | gidl_gisl | !A & !B | 19.1% | -40 C |
+| NAND2xp5_ASAP7_75t_SL | gate | A & B | 1.9% | -40 C |
+| NOR2xp33_ASAP7_75t_SL | channel | A & !B | 100.0% | 150 C |
+| NOR2xp33_ASAP7_75t_SL | gidl_gisl | !A & !B | 7.3% | -40 C |
+| NOR2xp33_ASAP7_75t_SL | gate | A & B | 5.2% | -40 C |
+
+## The stacks' mechanism terms beside the spline fits
+
+Every boundary current of every stack (the current at VDD and each gate current), fitted both ways on the
+training hypercube's runs, against the stack's own runs at the held-out hypercube's points of its flavour.
+The ratio is |fit - run| / max(5% of run, 1 pW / VDD), the current entries' bound.
+
+| flavour | currents | spline: worst ratio | spline: currents beyond 1 | terms: worst ratio | terms: currents beyond 1 | terms' worst |
+|---|---|---|---|---|---|---|
+| R | 610 | 0.205 | 0 | 2.472 | 10 | stack 088596e5c31924ac, vdd |
+| L | 610 | 0.660 | 0 | 0.378 | 0 | stack 3cbda2b321eb3e6c, vdd |
+| SL | 610 | 0.241 | 0 | 0.259 | 0 | stack 7bf7e554577ab42c, vdd |
+
+Inside the box the spline fits write the libraries. The mechanism terms miss their own stacks' runs at the
+held-out points where the spline fits do not (the table above), most of all on stacks whose off devices hang
+from a node that a conducting NMOS lifts towards VDD: that node's voltage, VDD less a threshold that moves with
+temperature, is not in the device terms' forms. So the terms can't meet the state, current and held-out rows
+as well as the spline fits, and were not run through them as writers.
+
+## The screen point
+
+At each screen point, outside the models' -40..125 C, only the mechanism terms are evaluated: every state of
+every cell from its stacks' terms against a direct run of the kit's netlist there, with the state bench's
+bound, max(5% of direct, 1 pW). A cell that misses is left out of that corner's library (signoff/left-out).
+
+| cell | corner | worst ratio | state | error (%) | written |
+|---|---|---|---|---|---|
+| NAND3xp33_ASAP7_75t_R | tt_150C_0p77V | 8.436 | A & !B & !C | +42.18 | no, left out |
+| BUFx8_ASAP7_75t_R | tt_150C_0p77V | 0.161 | !A | +0.81 | yes |
+| AOI22xp5_ASAP7_75t_R | tt_150C_0p77V | 5.098 | !A1 & A2 & B2 & !B1 | +25.49 | no, left out |
+| XOR2xp5_ASAP7_75t_R | tt_150C_0p77V | 1.130 | !A & B | +5.65 | no, left out |
+| MAJIxp5_ASAP7_75t_R | tt_150C_0p77V | 4.340 | !B & !C & A | +21.70 | no, left out |
+| FAx1_ASAP7_75t_R | tt_150C_0p77V | 3.781 | !A & !B & !CI | +18.91 | no, left out |
+| INVx1_ASAP7_75t_R | tt_150C_0p77V | 0.170 | A | +0.85 | yes |
+| NAND2xp5_ASAP7_75t_R | tt_150C_0p77V | 5.076 | !A & B | +25.38 | no, left out |
+| NOR2xp33_ASAP7_75t_R | tt_150C_0p77V | 0.178 | !A & B | +0.89 | yes |
+| NAND3xp33_ASAP7_75t_L | tt_150C_0p77V | 0.512 | A & !B & !C | +2.56 | yes |
+| BUFx8_ASAP7_75t_L | tt_150C_0p77V | 0.343 | !A | +1.72 | yes |
+| AOI22xp5_ASAP7_75t_L | tt_150C_0p77V | 0.455 | !A1 & A2 & B2 & B1 | +2.27 | yes |
+| XOR2xp5_ASAP7_75t_L | tt_150C_0p77V | 0.349 | A & B | +1.74 | yes |
+| MAJIxp5_ASAP7_75t_L | tt_150C_0p77V | 0.424 | B & !C & A | +2.12 | yes |
+| FAx1_ASAP7_75t_L | tt_150C_0p77V | 0.344 | !A & !B & CI | +1.72 | yes |
+| INVx1_ASAP7_75t_L | tt_150C_0p77V | 0.385 | A | +1.93 | yes |
+| NAND2xp5_ASAP7_75t_L | tt_150C_0p77V | 0.388 | A & B | +1.94 | yes |
+| NOR2xp33_ASAP7_75t_L | tt_150C_0p77V | 0.418 | !A & B | +2.09 | yes |
+| NAND3xp33_ASAP7_75t_SL | tt_150C_0p77V | 0.719 | A & B & C | +3.60 | yes |
+| BUFx8_ASAP7_75t_SL | tt_150C_0p77V | 0.527 | !A | +2.64 | yes |
+| AOI22xp5_ASAP7_75t_SL | tt_150C_0p77V | 0.878 | !A1 & A2 & B2 & B1 | +4.39 | yes |
+| XOR2xp5_ASAP7_75t_SL | tt_150C_0p77V | 0.618 | A & B | +3.09 | yes |
+| MAJIxp5_ASAP7_75t_SL | tt_150C_0p77V | 0.802 | B & !C & A | +4.01 | yes |
+| FAx1_ASAP7_75t_SL | tt_150C_0p77V | 0.613 | A & B & CI | +3.06 | yes |
+| INVx1_ASAP7_75t_SL | tt_150C_0p77V | 0.679 | A | +3.40 | yes |
+| NAND2xp5_ASAP7_75t_SL | tt_150C_0p77V | 0.693 | A & B | +3.46 | yes |
+| NOR2xp33_ASAP7_75t_SL | tt_150C_0p77V | 0.779 | !A & B | +3.89 | yes |
