@@ -1,6 +1,6 @@
 # Cells: extreme states, their stacks, and IDDQ
 
-Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit 702f875 (with uncommitted changes),
+Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit 7580def,
 from this project's own ngspice runs. Leakage power and IDDQ are the libraries' figures (leakage_power and
 pg_current (VDD), from the state's stack fits at the grid point), with each stack's share of the power. The
 direct IDDQ is the current into the VDD pin in a direct run of the whole cell from the kit's netlist at that
@@ -1431,11 +1431,10 @@ The ratio is |fit - run| / max(5% of run, 1 pW / VDD), the current entries' boun
 | L | 610 | 0.660 | 0 | 0.378 | 0 | stack 3cbda2b321eb3e6c, vdd |
 | SL | 610 | 0.241 | 0 | 0.259 | 0 | stack 7bf7e554577ab42c, vdd |
 
-Inside the box the spline fits write the libraries. The mechanism terms miss their own stacks' runs at the
-held-out points where the spline fits do not (the table above), most of all on stacks whose off devices hang
-from a node that a conducting NMOS lifts towards VDD: that node's voltage, VDD less a threshold that moves with
-temperature, is not in the device terms' forms. So the terms can't meet the state, current and held-out rows
-as well as the spline fits, and were not run through them as writers.
+Inside the box the spline fits write the libraries of every flavour.
+In R the mechanism terms miss their own stacks' runs at the held-out points on 10 of 610 currents (worst ratio 2.472, where the spline fits' worst is 0.205), most on stacks whose off devices hang from a node that a conducting NMOS lifts towards VDD: that node sits a threshold below VDD, and the threshold's move with temperature is not in the device terms' forms.
+In L and SL both meet the bound at every held-out point (L: terms 0.378, spline 0.660; SL: terms 0.259, spline 0.241).
+The terms were judged here against the stacks' own runs only, not run through the state, current and held-out benches as the libraries' writer, so nothing shows that they meet every accuracy row at least as well as the spline fits do.
 
 ## The screen point
 
