@@ -1,5 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG ?= config/asap7.toml
+# every process corner that `make` builds; the reports take CONFIG
+CONFIGS ?= config/asap7.toml config/asap7_ff.toml config/asap7_ss.toml
 VENV := .venv/installed
 
 .PHONY: all build lib adder sample report kit-report cells-report heldout-report adder-report test signoff bench-runner clean
@@ -13,10 +15,10 @@ $(VENV): pyproject.toml
 	touch $@
 
 build: $(VENV)
-	$(PYTHON) -m fathom_leak.cli build --config $(CONFIG)
+	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli build --config $$config || exit 1; done
 
 lib: build
-	$(PYTHON) -m fathom_leak.cli lib --config $(CONFIG)
+	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli lib --config $$config || exit 1; done
 
 # the adder mapped by Yosys onto each flavour's libraries, under build/adder/
 adder: lib

@@ -28,7 +28,7 @@ def main() -> int:
     for entry in kit_compare.worst_entries(entries, 5):
         print(f"  {entry.describe()}")
     print(f"kit_entries = {len(entries)}")
-    problems, listed = kit_compare.listed_entries(ROOT, ROOT / "build" / "lib", ROOT / "build" / "fragments")
+    problems, listed = kit_compare.listed_entries(ROOT, ROOT / "build" / "lib", ROOT / "build" / "fragments" / "tt")
     for cell in dict.fromkeys(entry.cell for entry in listed):
         mine = [entry for entry in listed if entry.cell == cell]
         print(f"  left out at tt_25C_0p70V: {cell}, fresh median |error| against the kit "

@@ -56,10 +56,12 @@ medium where it stops a run or fails a gate on good data.
      - The per-corner benches at ff_0C_0p77V find no library, and an accuracy row may not stand
        in pending, so CI is red on every landing.
      - medium
-     - The per-corner rows list the nine tt corners with the reason. The ff and ss corners stand
-       in signoff/pending under the project's own key, because signoff notes a corner with no
-       library and fails no item. A bench that finds no library fails.
-     - ``signoff run``: the corner lists of the leakage rows;
+     - The locked per-corner rows list the nine tt corners with the reason. The ff and ss corners
+       have libraries of their own (config/asap7_ff.toml, config/asap7_ss.toml), which signoff
+       judges, and the state bench's rows there are the project's own until the lock names them.
+       A bench that finds no library fails.
+     - ``signoff run``: the corner lists of the leakage rows, and the rows ``leakage_ff_ss``,
+       ``leakage_states_ff_ss`` and ``leakage_current_ff_ss``;
        ``tests/test_validate.py::test_no_library_for_the_corner_fails``
    * - O5, L2
      - A held-out point at 87 C, 0.71 V is compared with a run at the header's -40 C, 0.63 V.

@@ -14,8 +14,22 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_config(path) -> dict:
+    """A configuration; one that names a base (a file beside it) takes the base's keys and replaces
+    the ones it gives itself, whole."""
     with open(path, "rb") as handle:
-        return tomllib.load(handle)
+        config = tomllib.load(handle)
+    if "base" in config:
+        with open(Path(path).parent / config.pop("base"), "rb") as handle:
+            base = tomllib.load(handle)
+        if "base" in base:
+            raise cells.CellError(f"{path}: its base names a base of its own; one level is all")
+        config = base | config
+    return config
+
+
+def fragment_folder(project) -> Path:
+    """build/fragments/CORNER: each flavour's fragments, one folder a grid point."""
+    return project.build / "fragments" / project.config["corner"]
 
 
 def grid(config: dict, nominal_v: float) -> list:
@@ -50,7 +64,12 @@ class Project:
         self.nominal_v = self.headers[flavours[0]].nom_voltage_v
         self.grid = grid(self.config, self.nominal_v)
         self.screen = screen(self.config, self.nominal_v)
-        self.box = box_of(self.grid)
+        # the fit's box: the grid's, or one of its own around a grid of one point
+        box_points = [(float(temp), round(scale * self.nominal_v, 4)) for temp in self.config.get("box_temps_c", [])
+                      for scale in self.config.get("box_vdd_scales", [])]
+        self.box = box_of(box_points or self.grid)
+        if any(not inside_box(self.box, temp_c, vdd_v) for temp_c, vdd_v in self.grid):
+            raise cells.CellError(f"{config_path}: a grid point lies outside the fit's box {self.box}")
         fit_cfg = self.config["fit"]
         self.training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.box, flavours)
         self.model_card = self.kit.model_card(self.config["corner"])
@@ -111,8 +130,12 @@ def flavour_terms(project: Project, flavour: str, models: list) -> dict:
     return cells.fit_stack_terms(*flavour_runs(project, flavour, models))
 
 
+def inside_box(box: Box, temp_c: float, vdd_v: float) -> bool:
+    return box.temp_c[0] <= temp_c <= box.temp_c[1] and box.vdd_v[0] <= vdd_v <= box.vdd_v[1]
+
+
 def inside(project: Project, temp_c: float, vdd_v: float) -> bool:
-    return (project.box.temp_c[0] <= temp_c <= project.box.temp_c[1]) and (project.box.vdd_v[0] <= vdd_v <= project.box.vdd_v[1])
+    return inside_box(project.box, temp_c, vdd_v)
 
 
 def corner_fits(project: Project, flavour: str, models: list, temp_c: float, vdd_v: float) -> dict:
@@ -159,7 +182,7 @@ def characterise(project: Project) -> dict:
                                                                       project.screen)
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(
                 (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
-    (project.build / "characterised.json").write_text(json.dumps(summary, indent=1) + "\n")
+    (project.build / f"characterised_{project.config['corner']}.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
 
 
@@ -189,7 +212,7 @@ def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: f
                                                         for pin in model.netlist.input_pins()))
                                   for state, currents in zip(model.states, states)))
         tag = liberty.corner_tag(temp_c, vdd_v)
-        folder = project.build / "fragments" / model.flavour / tag
+        folder = fragment_folder(project) / model.flavour / tag
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{model.cell}.lib").write_text(liberty.cell_fragment(cell))
         record["points"][tag] = [power for power in leak_w]
@@ -213,7 +236,7 @@ def merge(project: Project, left_out_path: Path | None = None) -> list:
             for cell in project.cell_names(flavour):
                 if leftout.listed(left_out, cell, f"{project.config['corner']}_{tag}"):
                     continue
-                path = project.build / "fragments" / flavour / tag / f"{cell}.lib"
+                path = fragment_folder(project) / flavour / tag / f"{cell}.lib"
                 if not path.is_file():
                     raise cells.CellError(f"{path} is missing: run the build step first")
                 fragments.append(path.read_text())

@@ -251,12 +251,20 @@ def write_table(rows: list, path: Path) -> None:
                              f"{row.error_pct:.4f}", f"{row.ratio:.5f}", f"{row.iddq_a * 1e12:.6g}"])
 
 
+def config_path_for(root: Path, process: str) -> Path:
+    """The configuration that builds a process corner: config/asap7.toml for tt, config/asap7_PROCESS.toml else."""
+    path = root / "config" / ("asap7.toml" if process == "tt" else f"asap7_{process}.toml")
+    if not path.is_file():
+        raise ValidateError(f"no configuration {path} for the process corner {process}")
+    return path
+
+
 def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, config_path: Path | None = None) -> tuple:
     """(problems, {cell: fresh worst ratio}) of the left-out list at one corner: every configured
     cell is written or listed and never both, each listed item has its pending row, and each item
     listed at this corner is judged afresh from its fits against direct runs, as if it were written."""
     from . import leftout
-    config_path = config_path or root / "config" / "asap7.toml"
+    config_path = config_path or config_path_for(root, corner.process)
     entries = leftout.read(root / "signoff" / "left-out")
     problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text())
     config = build.load_config(config_path)

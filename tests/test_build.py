@@ -104,3 +104,27 @@ def test_second_build_runs_no_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr("fathom_leak.spice.run_in", no_run)
     run_main_job(config, tmp_path / "build")
     assert (tmp_path / "build" / "lib" / "fathom_leak_asap7_R_tt_25C_0p70V.lib").read_text() == first
+
+
+def test_a_corner_configuration_takes_its_base_and_its_own_box(tmp_path):
+    from fathom_leak import build as build_module
+    ff = build_module.Project(build_module.ROOT / "config" / "asap7_ff.toml", tmp_path)
+    assert ff.config["corner"] == "ff" and ff.config["cells"] == build_module.load_config(build_module.ROOT / "config" / "asap7.toml")["cells"]
+    assert ff.grid == [(0.0, 0.77)] and ff.model_card.name == "7nm_FF.pm"
+    assert ff.box.temp_c == (-15.0, 15.0) and ff.box.vdd_v == (0.7315, 0.8085)
+    (tmp_path / "base.toml").write_text((build_module.ROOT / "config" / "asap7.toml").read_text())
+    (tmp_path / "outside.toml").write_text('base = "base.toml"\ncorner = "ss"\ntemps_c = [100]\nvdd_scales = [1.0]\n'
+                                           'box_temps_c = [0, 50]\nbox_vdd_scales = [0.95, 1.05]\n')
+    with pytest.raises(build_module.cells.CellError, match="outside the fit's box"):
+        build_module.Project(tmp_path / "outside.toml", tmp_path)
+    (tmp_path / "twice.toml").write_text('base = "outside.toml"\n')
+    with pytest.raises(build_module.cells.CellError, match="one level is all"):
+        build_module.load_config(tmp_path / "twice.toml")
+
+
+def test_each_process_corner_has_its_configuration():
+    from fathom_leak import build as build_module, validate
+    assert validate.config_path_for(build_module.ROOT, "ss").name == "asap7_ss.toml"
+    assert validate.config_path_for(build_module.ROOT, "tt").name == "asap7.toml"
+    with pytest.raises(validate.ValidateError, match="no configuration"):
+        validate.config_path_for(build_module.ROOT, "nokit")

@@ -89,7 +89,7 @@ def test_the_writer_writes_nothing_the_list_names(tmp_path):
     header = kit_module.read_liberty_header(CASES / "header_minimal.lib")
     grid = [(-40.0, 0.63), (25.0, 0.7)]
     for temp_c, vdd_v in grid:
-        folder = tmp_path / "fragments" / "R" / build.liberty.corner_tag(temp_c, vdd_v)
+        folder = tmp_path / "fragments" / "tt" / "R" / build.liberty.corner_tag(temp_c, vdd_v)
         folder.mkdir(parents=True)
         for cell in (NAND3, INV):
             (folder / f"{cell}.lib").write_text(f"  cell ({cell}) {{\n    area : 1;\n  }}\n")

@@ -14,7 +14,7 @@ written library comes from the project's own ngspice runs of the kit's models an
 Each of them first creates the project's venv (.venv) from pyproject.toml when it is missing or
 older than pyproject.toml, so a fresh clone needs nothing else. The Python packages are pinned to
 the versions that made the committed figures (numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1,
-matplotlib 3.11.2, pytest 9.2.0), because the fits depend on them. build/characterised.json and
+matplotlib 3.11.2, pytest 9.2.0), because the fits depend on them. build/characterised_CORNER.json and
 each library's comment record the commit, the ngspice version and these versions.
 
 `make` reads the kit as installed ($PDK_ROOT/asap7: models, OSDI BSIM-CMG, cell netlists;
@@ -35,8 +35,10 @@ many of its points are done of the total and its elapsed time, one line at each 
   which equals the power dissipated in the devices), `cell_leakage_power` (the mean over states),
   a `leakage_current` group per state (below), `function`, `capacitance`, `rise_capacitance`,
   `fall_capacitance` and `area`.
-- `build/characterised.json`: every state's leakage at every grid point, and the stack fits'
-  worst training error.
+- `build/lib/fathom_leak_asap7_{R,L,SL}_ff_0C_0p77V.lib` and `..._ss_100C_0p63V.lib`: the ff and
+  ss corners, each built from its own configuration (below).
+- `build/characterised_{tt,ff,ss}.json`: every state's leakage at every grid point of a process
+  corner, and the stack fits' worst training error.
 - `liberty/`: small committed samples, each saying which command wrote it.
 - `reports/`: short committed reports, each naming the run that made its figures.
 
@@ -44,8 +46,17 @@ many of its points are done of the total and its elapsed time, one line at each 
   as Verilog and JSON, with its cell counts (below).
 
 Cells of this release, each in R, L and SL: NAND3xp33, BUFx8, AOI22xp5, XOR2xp5, MAJIxp5, FAx1,
-and INVx1, NAND2xp5 and NOR2xp33 (with BUFx8, the adder's basis). The ff and ss corners stand in
-`signoff/pending`.
+and INVx1, NAND2xp5 and NOR2xp33 (with BUFx8, the adder's basis).
+
+`make` builds every process corner of `CONFIGS` in the Makefile: config/asap7.toml (tt),
+config/asap7_ff.toml and config/asap7_ss.toml. The last two take every key they don't give from
+the first (`base`), and each reads its own corner's model card (7nm_FF.pm, 7nm_SS.pm) and NLDM
+header, whose nominal VDD and units it writes. Each grid is the one point the specification names
+(ff 0 C 0.77 V, ss 100 C 0.63 V), and each fit's box around it is as small as the spline fit
+needs: 30 C and 10% of VDD across (`box_temps_c`, `box_vdd_scales`). signoff judges both corners'
+libraries (liberty, logic, arcs), and the state bench runs there under rows of the project's own
+(`leakage_ff_ss`, `leakage_states_ff_ss`, `leakage_current_ff_ss`). The kit comparison, the
+held-out bench, the device sweeps and the adder at ff and ss are not built yet (signoff/pending).
 
 Other commands:
 
@@ -289,7 +300,7 @@ the current only where the run resolves it.
 
 ## Limits
 
-- Process corner tt only; ff and ss are listed as not built.
+- The ff and ss corners hold one grid point each, inside fit boxes of 30 C by 10% of VDD.
 - The spline fit is per stack and flavour over -40..125 C and 0.63..0.77 V; it refuses points
   outside. The burn-in libraries at 150 C come from the stacks' mechanism terms instead.
 - Pin capacitance is measured at each grid point with the outputs unloaded.
