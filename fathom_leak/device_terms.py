@@ -10,22 +10,15 @@ from __future__ import annotations
 import dataclasses
 import statistics
 
-import numpy as np
 
 from . import device, extract, mechanism, predict
+from .report import REFERENCE_TEMP_C, UNSEEN_TEMPS_C, device_name
 from .cells import new_fit
 from .fit import FitError, heldout_points
 
 POLARITIES = ("n", "p")
-REFERENCE_TEMP_C = 25.0
-# between the sweep's 5 C points, where only a direct run knows the answer
-UNSEEN_TEMPS_C = tuple(float(t) for t in np.arange(-37.5, 125.0, 10.0))
 # outside the models' -40..125 C: every figure there is an extrapolation
 EXTRAPOLATED_TEMPS_C = (-55.0, 150.0)
-
-
-def device_name(polarity: str, flavour: str) -> str:
-    return f"{'nmos' if polarity == 'n' else 'pmos'}_{ {'R': 'rvt', 'L': 'lvt', 'SL': 'slvt'}[flavour]}"
 
 
 @dataclasses.dataclass
