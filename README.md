@@ -217,16 +217,19 @@ points) three ways on two workers: the project's runner with its checks, as `mak
 fresh folder with nothing cached; a bare ngspice loop of the same points in one session per
 stack; and one ngspice process per point. The last two solve each point under the solver setting
 the runner kept for it, since under the first setting alone 55 cold points find no solution. The
-goals are at least half the bare loop's rate and ten times that of a process per point. Run on
-this release's tree with `--jobs 2`, pinned to two cores while other runs used the other six:
+goals are at least half the bare loop's rate and ten times that of a process per point. The
+runner's decks save every device's mechanism quantities besides the checks' and print them all
+with one `print all` a point; the bare decks print the checks' vectors by name. Run on this
+release's tree with `--jobs 2`, pinned to two cores while a CI run used the machine's other cores
+(a first run under the same load gave 20.0, 100.0 and 37.3 points per second):
 
 | way | seconds | points per second |
 |---|---|---|
-| the runner | 14.4 | 56.7 |
-| bare ngspice loop | 3.9 | 211.7 |
-| one process per point | 11.4 | 71.9 |
+| the runner | 14.33 | 56.9 |
+| bare ngspice loop | 3.90 | 209.3 |
+| one process per point | 10.13 | 80.6 |
 
-Both goals are missed: 0.27 of the bare loop, and 0.79 of a process per point. Nearly all of the
+Both goals are missed: 0.27 of the bare loop, and 0.71 of a process per point. Nearly all of the
 runner's time is ngspice's: the cold points that fail a setting pay for Newton's 1000 iterations and
 gmin and source stepping before the next setting solves them, and ngspice with the kit's models
 starts in a fraction of a second here, so a process per point costs little more than a loop. The
@@ -268,6 +271,8 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
 | `heldout.state_error_ratio` | every state and `cell_leakage_power` of every written cell at the 96 points of the held-out hypercube (32 per flavour, between the grid's points, none a training point), predicted from the stack fits as the libraries are, against a direct run of the kit's netlist | at most 1 |
 | `adder.iddq_error_pct`, `adder.power_error_pct`, `adder.second_iddq_error_pct`, `adder.net_gate_error_ratio` | the mapped adder per input vector at each tt corner (above) | 10%, 10%, 1%, 1 |
+| `leakage.state_error_ratio`, `leakage.state_gaps`, `leakage.current_error_ratio` at ff_0C_0p77V, ss_100C_0p63V and tt_150C_0p77V | the state bench at the ff and ss corners and at the burn-in screen point, under rows of the project's own | as at tt |
+| `adder.iddq_error_pct`, `adder.power_error_pct` at tt_150C_0p77V | the adder at the burn-in screen point, in the flavours whose cells are written there | 10%, 10% |
 | `devices.mechanism_heldout_ratio` | each device's Ioff as the sum of its mechanism terms, fitted on the training hypercube, against direct operating points at the held-out hypercube: worst \|error\| over max(5% of direct, 1 pW / VDD) over the six devices | at most 1 |
 
 `.ci/run` is CI's only entry: it runs `make test` and `make` (which create the venv), builds the
