@@ -1,8 +1,9 @@
-"""Bench kit: our leakage against the kit's shipped NLDM tables at tt, 25 C, 0.7 V.
+"""Bench kit: our leakage against the kit's shipped NLDM tables at tt 25 C 0.7 V, ff 0 C 0.77 V and
+ss 100 C 0.63 V, the one point of each of the kit's process corners.
 
-`median_error_pct` is the worst flavour's median of |ours - kit| / kit. The bench runs no
-simulation; whatever corner it is started in, it compares tt 25 C 0.7 V, the one point of the kit's
-tt tables.
+`median_error_pct` (tt), `median_error_pct_ff` and `median_error_pct_ss` are each the worst
+flavour's median of |ours - kit| / kit. The bench runs no simulation; whatever corner it is started
+in, it compares those three points.
 """
 
 from __future__ import annotations
@@ -28,6 +29,14 @@ def main() -> int:
     for entry in kit_compare.worst_entries(entries, 5):
         print(f"  {entry.describe()}")
     print(f"kit_entries = {len(entries)}")
+    for process in ("ff", "ss"):
+        corner = kit_compare.CORNERS[process]
+        found = kit_compare.compare(kit_compare.library_paths(ROOT / "build" / "lib", corner))
+        print(f"kit comparison at {kit_compare.corner_label(corner)}: {len(found)} entries")
+        for flavour, (abs_pct, signed_pct) in kit_compare.flavour_medians_pct(found).items():
+            print(f"median_error_pct_{process}_{flavour} = {abs_pct:.4f}")
+            print(f"signed_median_pct_{process}_{flavour} = {signed_pct:.4f}")
+        print(f"median_error_pct_{process} = {kit_compare.median_error_pct(found):.4f}")
     problems, listed = kit_compare.listed_entries(ROOT, ROOT / "build" / "lib", ROOT / "build" / "fragments" / "tt")
     for cell in dict.fromkeys(entry.cell for entry in listed):
         mine = [entry for entry in listed if entry.cell == cell]

@@ -38,7 +38,9 @@ def main(argv=None) -> int:
     elif args.step == "kit-report":
         from . import kit_compare
         paths = kit_compare.library_paths(project.build / "lib")
-        print(f"wrote {kit_compare.write_report(paths, Path.cwd() / 'reports' / 'kit.md', project.kit.flow_home)}")
+        others = [(kit_compare.CORNERS[process], kit_compare.library_paths(project.build / "lib", kit_compare.CORNERS[process]))
+                  for process in ("ff", "ss")]
+        print(f"wrote {kit_compare.write_report(paths, Path.cwd() / 'reports' / 'kit.md', project.kit.flow_home, others=others)}")
     elif args.step == "adder":
         from . import adder, liberty
         corners = [f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}" for temp_c, vdd_v in project.grid]

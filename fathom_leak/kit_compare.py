@@ -31,7 +31,9 @@ from . import kit as kit_module, liberty, logic, provenance
 
 KIT_GROUPS = ("SIMPLE", "INVBUF", "AO", "OA", "SEQ")
 MEDIAN_BOUND_PCT = 40.0          # the spec row kit.median_error_pct: at most 40 in every flavour
-CORNER = ("tt", 25.0, 0.7)       # process, temperature (C), VDD (V): the only corner the kit is compared at
+CORNER = ("tt", 25.0, 0.7)       # process, temperature (C), VDD (V): the kit's one tt point
+# the kit's tables at each process corner: tt 25 C 0.7 V, ff 0 C 0.77 V, ss 100 C 0.63 V
+CORNERS = {"tt": CORNER, "ff": ("ff", 0.0, 0.77), "ss": ("ss", 100.0, 0.63)}
 CELL_ENTRY = "cell_leakage_power"
 
 
@@ -328,9 +330,11 @@ def kit_cell(name: str, source: Path, body: str, scale_pw: float, ours: OurCell)
         leakage_pw[key] = value_pw
     if not leakage_pw:
         raise KitCompareError(f"{where}: no leakage_power group with a when related to VDD")
-    if len(cell_values_pw) != 1:
+    # The kit's FF tables give some cells both, with one value (FAx1_ASAP7_75t_R: 145.43 twice).
+    if not cell_values_pw or len(set(cell_values_pw)) != 1:
         raise KitCompareError(f"{where}: {len(cell_values_pw)} cell-level leakage figures (a {CELL_ENTRY} "
-                              "attribute or a leakage_power group without when, related to VDD); one is needed")
+                              "attribute or a leakage_power group without when, related to VDD), "
+                              f"{sorted(set(cell_values_pw))}; one value is needed")
     return KitCell(name, source, leakage_pw, cell_values_pw[0])
 
 
@@ -395,9 +399,10 @@ def compare_library(path: Path, kit_paths: list) -> list:
     return entries
 
 
-def library_paths(lib_folder: Path) -> list:
-    """Our libraries at tt 25 C 0.7 V, one per flavour; a missing one is an error."""
-    process, temp_c, vdd_v = CORNER
+def library_paths(lib_folder: Path, corner: tuple = CORNER) -> list:
+    """Our libraries at one of the kit's points (tt 25 C 0.7 V unless given), one per flavour; a
+    missing one is an error."""
+    process, temp_c, vdd_v = corner
     paths = [Path(lib_folder) / f"{liberty.library_name('asap7', flavour, process, temp_c, vdd_v)}.lib"
              for flavour in kit_module.FLAVOURS]
     missing = [str(path) for path in paths if not path.is_file()]
@@ -461,14 +466,41 @@ def _shown(path: Path, root: Path) -> str:
         return str(path)
 
 
-def markdown(entries: list, paths: list, root: Path, command: str) -> str:
+def corner_label(corner: tuple) -> str:
+    process, temp_c, vdd_v = corner
+    return f"{process}, {temp_c:g} C, {vdd_v:g} V"
+
+
+def markdown(entries: list, paths: list, root: Path, command: str, others: list = ()) -> str:
+    """The report: per flavour and cell at tt 25 C 0.7 V; others: [(corner, entries, paths)] at
+    the kit's other points, per flavour and cell as well."""
     lines = ["# Kit: our leakage against the kit's NLDM tables", "",
              f"Written by `{command}` at commit {provenance.commit_of(root)}, from",
-             ", ".join(f"`{_shown(path, root)}`" for path in paths) + ".",
-             "The kit's NLDM tables (tt, 25 C, 0.7 V) are read as a reference only; only the errors below are",
+             ", ".join(f"`{_shown(path, root)}`" for path in [*paths, *(p for _, _, found in others for p in found)]) + ".",
+             "The kit's NLDM tables (" + "; ".join(corner_label(corner) for corner in [CORNER, *(c for c, _, _ in others)])
+             + ") are read as a reference only; only the errors below are",
              "taken from them. Error = (ours - kit) / kit, signed, per written entry (each `when` and",
-             f"`cell_leakage_power`); the bound is a median \\|error\\| of at most {MEDIAN_BOUND_PCT:g}% per flavour.", "",
-             "| flavour | entries | median \\|error\\| (%) | signed median (%) | worst (%) | within the bound |",
+             f"`cell_leakage_power`); the bound is a median \\|error\\| of at most {MEDIAN_BOUND_PCT:g}% per flavour.", ""]
+    if others:
+        lines += ["| corner | flavour | entries | median \\|error\\| (%) | signed median (%) |", "|---|---|---|---|---|"]
+        for corner, found in [(CORNER, entries), *((c, e) for c, e, _ in others)]:
+            for flavour, (abs_pct, signed_pct) in flavour_medians_pct(found).items():
+                count = sum(1 for e in found if e.flavour == flavour)
+                lines.append(f"| {corner_label(corner)} | {flavour} | {count} | {abs_pct:.1f} | {signed_pct:+.1f} |")
+        lines += [""]
+        for corner, found in [(CORNER, entries), *((c, e) for c, e, _ in others)]:
+            below = sum(1 for e in found if e.error_pct < 0)
+            lines.append(f"At {corner_label(corner)}, {below} of {len(found)} entries read below the kit's.")
+        lines += ["", "The bias moves with the corner: the signed medians above differ by flavour and corner, and no one",
+                  "offset carries them from tt to ff and ss.", "", f"## {corner_label(CORNER)}", ""]
+    lines += _tables(entries)
+    for corner, found, _ in others:
+        lines += [f"## {corner_label(corner)}", ""] + _tables(found)
+    return "\n".join(lines)
+
+
+def _tables(entries: list) -> list:
+    lines = ["| flavour | entries | median \\|error\\| (%) | signed median (%) | worst (%) | within the bound |",
              "|---|---|---|---|---|---|"]
     for flavour, (abs_pct, signed_pct) in flavour_medians_pct(entries).items():
         mine = [e for e in entries if e.flavour == flavour]
@@ -482,16 +514,17 @@ def markdown(entries: list, paths: list, root: Path, command: str) -> str:
         lines.append(f"| {cell} | {len(mine)} | {median([abs(e.error_pct) for e in mine]):.1f} | "
                      f"{median([e.error_pct for e in mine]):+.1f} | {worst.error_pct:+.1f} | `{worst.entry}` |")
     lines.append("")
-    return "\n".join(lines)
+    return lines
 
 
 def write_report(paths: list, out_path: Path, flow_home: Path | None = None,
-                 command: str = "make kit-report (python -m fathom_leak.cli kit-report)") -> Path:
-    """reports/kit.md: per flavour and cell, the median and worst error against the kit, signed."""
+                 command: str = "make kit-report (python -m fathom_leak.cli kit-report)", others: list = ()) -> Path:
+    """reports/kit.md: per flavour and cell, the median and worst error against the kit, signed;
+    others: [(corner, paths)] at the kit's other points."""
     out_path = Path(out_path)
     root = Path(__file__).resolve().parent.parent
     entries = compare(paths, flow_home)
-    text = markdown(entries, paths, root, command)
+    text = markdown(entries, paths, root, command, [(corner, compare(found, flow_home), found) for corner, found in others])
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path

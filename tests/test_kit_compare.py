@@ -122,3 +122,19 @@ def test_report_names_its_command_libraries_and_commit(tmp_path):
     assert "`make kit-report" in head and "kit_ours_nand2_R.lib" in head
     assert "at commit " in head
     assert "| NAND2xp5_ASAP7_75t_R | 5 | 16.7 | -16.7 | -40.0 | `!A & !B` |" in out.read_text()
+
+
+@pytest.mark.parametrize("value, fails", [("67.5", False), ("67.6", True)])
+def test_a_cell_level_figure_given_twice_must_agree(tmp_path, value, fails):
+    """The kit's FF tables give FAx1_ASAP7_75t_R both a cell_leakage_power attribute and a
+    leakage_power group without when, each 145.43; two values that differ are refused."""
+    text = (CASES / "kit_like_nand2.lib").read_text()
+    text = text.replace("  cell (NAND2xp5_ASAP7_75t_R) {\n    area : 0.08748;",
+                        f"  cell (NAND2xp5_ASAP7_75t_R) {{\n    area : 0.08748;\n    cell_leakage_power : {value};", 1)
+    (tmp_path / "twice.lib").write_text(text)
+    if fails:
+        with pytest.raises(kit_compare.KitCompareError, match=r"2 cell-level leakage figures .*\[67.5, 67.6\]"):
+            kit_compare.compare_library(OURS, [tmp_path / "twice.lib"])
+    else:
+        entries = {e.entry: e for e in kit_compare.compare_library(OURS, [tmp_path / "twice.lib"])}
+        assert entries["cell_leakage_power"].kit_pw == 67.5

@@ -55,7 +55,10 @@ header, whose nominal VDD and units it writes. Each grid is the one point the sp
 (ff 0 C 0.77 V, ss 100 C 0.63 V), and each fit's box around it is as small as the spline fit
 needs: 30 C and 10% of VDD across (`box_temps_c`, `box_vdd_scales`). signoff judges both corners'
 libraries (liberty, logic, arcs), and the state bench runs there under rows of the project's own
-(`leakage_ff_ss`, `leakage_states_ff_ss`, `leakage_current_ff_ss`). The kit comparison, the
+(`leakage_ff_ss`, `leakage_states_ff_ss`, `leakage_current_ff_ss`). The kit bench compares both
+corners' libraries with the kit's FF and SS tables too (`kit_ff`, `kit_ss`, bounded at 40% like
+tt's). Run on this release's libraries (`make kit-report`, reports/kit.md), the worst flavours'
+medians are 33.0% at tt (L), 36.7% at ff (SL) and 25.7% at ss (L), every median signed negative. The
 held-out bench, the device sweeps and the adder at ff and ss are not built yet (signoff/pending).
 
 Other commands:
@@ -268,6 +271,7 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | `leakage.state_gaps` | states a cell writes other than exactly once, in `leakage_power` or `leakage_current` | 0 |
 | `leakage.current_error_ratio` | at each tt corner, every `leakage_current` entry against the direct run: worst \|error\| over max(5% of direct, 1 pW / VDD) | at most 1 |
 | `kit.median_error_pct` | at tt 25 C 0.7 V, the worst flavour's median \|error\| against the kit's tables | at most 40% |
+| `kit.median_error_pct_ff`, `kit.median_error_pct_ss` | the same at ff 0 C 0.77 V and ss 100 C 0.63 V, against the kit's FF and SS tables | at most 40% |
 | `predictor.example_ioff_error_pct` | the paper's worked example through extraction and the predictor | at most 1% |
 | `heldout.state_error_ratio` | every state and `cell_leakage_power` of every written cell at the 96 points of the held-out hypercube (32 per flavour, between the grid's points, none a training point), predicted from the stack fits as the libraries are, against a direct run of the kit's netlist | at most 1 |
 | `adder.iddq_error_pct`, `adder.power_error_pct`, `adder.second_iddq_error_pct`, `adder.net_gate_error_ratio` | the mapped adder per input vector at each tt corner (above) | 10%, 10%, 1%, 1 |
