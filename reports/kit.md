@@ -1,6 +1,6 @@
 # Kit: our leakage against the kit's NLDM tables
 
-Written by `make kit-report (python -m fathom_leak.cli kit-report)` at commit 4b9afac (with uncommitted changes), from
+Written by `make kit-report (python -m fathom_leak.cli kit-report)` at commit 965ae7e, from
 `build/lib/fathom_leak_asap7_R_tt_25C_0p70V.lib`, `build/lib/fathom_leak_asap7_L_tt_25C_0p70V.lib`, `build/lib/fathom_leak_asap7_SL_tt_25C_0p70V.lib`, `build/lib/fathom_leak_asap7_R_ff_0C_0p77V.lib`, `build/lib/fathom_leak_asap7_L_ff_0C_0p77V.lib`, `build/lib/fathom_leak_asap7_SL_ff_0C_0p77V.lib`, `build/lib/fathom_leak_asap7_R_ss_100C_0p63V.lib`, `build/lib/fathom_leak_asap7_L_ss_100C_0p63V.lib`, `build/lib/fathom_leak_asap7_SL_ss_100C_0p63V.lib`.
 The kit's NLDM tables (tt, 25 C, 0.7 V; ff, 0 C, 0.77 V; ss, 100 C, 0.63 V) are read as a reference only; only the errors below are
 taken from them. Error = (ours - kit) / kit, signed, per written entry (each `when` and
@@ -17,6 +17,13 @@ taken from them. Error = (ours - kit) / kit, signed, per written entry (each `wh
 | ss, 100 C, 0.63 V | R | 65 | 24.6 | -24.6 |
 | ss, 100 C, 0.63 V | L | 65 | 25.7 | -25.7 |
 | ss, 100 C, 0.63 V | SL | 65 | 25.6 | -25.6 |
+
+At tt, 25 C, 0.7 V, 195 of 195 entries read below the kit's.
+At ff, 0 C, 0.77 V, 195 of 195 entries read below the kit's.
+At ss, 100 C, 0.63 V, 195 of 195 entries read below the kit's.
+
+The bias moves with the corner: the signed medians above differ by flavour and corner, and no one
+offset carries them from tt to ff and ss.
 
 ## tt, 25 C, 0.7 V
 
