@@ -721,7 +721,7 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
     for flavour in config["flavours"]:
         mapped = read_mapped(build, flavour, top)
         tag = liberty.corner_tag(temp_c, vdd_v)
-        path = Path(lib_folder) / f"{liberty.library_name(config['kit'], flavour, 'tt', temp_c, vdd_v)}.lib"
+        path = Path(lib_folder) / f"{liberty.library_name(config['kit'], flavour, corner_name.split('_')[0], temp_c, vdd_v)}.lib"
         nominal_path = flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0])[0]
         here = liberty.read(path.read_text(), str(path))
         absent = absent_cells(mapped, here, left_out, corner_name, path.name)

@@ -71,6 +71,43 @@ def figures_of(project, flavour: str, polarity: str, fit_cfg: dict) -> DeviceFig
                          regression_of(project, flavour, polarity, fit_cfg))
 
 
+def parameters_at(project, flavour: str, polarity: str, temp_c: float) -> tuple:
+    """(VT, S, Ioff, DIBL, dVT/dT) of one device at temp_c and the project's nominal VD, from its
+    sweep over the project's fit box."""
+    sweep = device.run_sweep(project, flavour, polarity)
+    vd_sat = _nominal_vd(sweep, project.nominal_v)
+    vd_lin = min(sweep.vds_v)
+    icc = extract.icc_a(sweep.weff_m, sweep.leff_m)
+    at = sweep.data[(vd_sat, device.key_v(temp_c))]
+    vt_v = extract.vt_cc_v(sweep.vgs_v, at["id"], icc)
+    return (vt_v, extract.s_mv_per_dec(sweep.vgs_v, at["id"], vt_v), extract.ioff_a(sweep.vgs_v, at["id"]),
+            extract.dibl_dec_per_v(sweep.vgs_v, sweep.data[(vd_lin, device.key_v(temp_c))]["id"], at["id"], vt_v, vd_lin, vd_sat),
+            extract.dvt_dt_mv_per_k(sweep.temps_c, vt_over_temps(sweep, vd_sat, icc)))
+
+
+CORNER_CONFIGS = ("asap7.toml", "asap7_ff.toml", "asap7_ss.toml")
+
+
+def corner_lines(project, root: Path) -> list:
+    """VT, S, Ioff, DIBL and dVT/dT of every device at each process corner's nominal point: tt at
+    25 C, ff and ss at their one grid point, each on its own model card and nominal VDD."""
+    from .build import Project
+    lines = ["## Parameters at each process corner's nominal point", "",
+             "Each corner's own model card and NLDM header's nominal VDD; the sweep spans the corner's fit box every 5 C,",
+             "so dVT/dT is the slope over that span (tt: -40 to 125 C; ff: -15 to 15 C; ss: 85 to 115 C).", "",
+             "| corner | device | T (C) | VD (V) | VT (V) | S (mV/dec) | Ioff (pA) | DIBL (dec/V) | dVT/dT (mV/K) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name in CORNER_CONFIGS:
+        corner = project if name == "asap7.toml" else Project(root / "config" / name, project.build)
+        temp_c = REFERENCE_TEMP_C if corner.config["corner"] == "tt" else corner.grid[0][0]
+        for flavour in corner.config["flavours"]:
+            for polarity in POLARITIES:
+                vt_v, s_mv, ioff, dibl, dvtdt = parameters_at(corner, flavour, polarity, temp_c)
+                lines.append(f"| {corner.config['corner']} | {device_name(polarity, flavour)} | {temp_c:g} | {corner.nominal_v:g} | "
+                             f"{vt_v:.4f} | {s_mv:.2f} | {ioff * 1e12:.3f} | {dibl:.3f} | {dvtdt:.4f} |")
+    return lines + [""]
+
+
 def regression_of(project, flavour: str, polarity: str, fit_cfg: dict) -> dict:
     """The device regression of log10(Ioff * VDD) on the training hypercube's points of this flavour,
     judged at the held-out hypercube's points (never fitted)."""
@@ -166,7 +203,7 @@ def plots(project, figures: list, folder: Path, terms: list) -> list:
 
 
 
-def markdown(project, figures: list, images: list, root: Path, terms: list) -> str:
+def markdown(project, figures: list, images: list, root: Path, terms: list, corners: list = ()) -> str:
     lines = ["# Devices: the paper's method on the ASAP7 FinFETs", "",
              f"Written by `make report` (python -m fathom_leak.cli report) at commit {provenance.commit_of(root)}, from this",
              f"project's own ngspice runs: {project.model_card.name} with the OSDI BSIM-CMG, one device of L = 20 nm",
@@ -181,6 +218,7 @@ def markdown(project, figures: list, images: list, root: Path, terms: list) -> s
         lines.append(f"| {f.name} | {f.vt_v:.4f} | {f.s_mv_dec:.2f} | {f.ioff_a * 1e12:.3f} | {f.dibl_dec_v:.3f} | {f.dvtdt_mv_k:.4f} |")
     least, greatest = extremes({f.name: f.ioff_a for f in figures})
     lines += ["", f"Lowest Ioff at 25 C: {least}; highest: {greatest}.", ""]
+    lines += corners
     lines += mechanism_lines(project, terms)
     lines += ["", "## The predictors from 25 C", "",
               "The paper's predictor, Ioff(T2) = Icc 10^(-VT(T2)/S(T2)) with S scaling with kelvin and VT moving by dVT/dT,",
@@ -292,6 +330,6 @@ def write(project, root: Path) -> Path:
     folder = root / "reports"
     images = plots(project, figures, folder, terms)
     path = folder / "devices.md"
-    path.write_text(markdown(project, figures, images, root, terms))
+    path.write_text(markdown(project, figures, images, root, terms, corner_lines(project, root)))
     return path
 

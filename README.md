@@ -59,7 +59,9 @@ libraries (liberty, logic, arcs), and the state bench runs there under rows of t
 corners' libraries with the kit's FF and SS tables too (`kit_ff`, `kit_ss`, bounded at 40% like
 tt's). Run on this release's libraries (`make kit-report`, reports/kit.md), the worst flavours'
 medians are 33.0% at tt (L), 36.7% at ff (SL) and 25.7% at ss (L), every median signed negative. The
-held-out bench, the device sweeps and the adder at ff and ss are not built yet (signoff/pending).
+adder runs at both corners over its fixed list of vectors (`adder_iddq_ff_ss`, `adder_power_ff_ss`),
+and reports/devices.md gives each device's VT, S, Ioff, DIBL and dVT/dT at each corner's nominal
+point. The held-out bench at ff and ss is not built yet (signoff/pending).
 
 Other commands:
 

@@ -1,6 +1,6 @@
 # Devices: the paper's method on the ASAP7 FinFETs
 
-Written by `make report` (python -m fathom_leak.cli report) at commit b7970ae, from this
+Written by `make report` (python -m fathom_leak.cli report) at commit f015366 (with uncommitted changes), from this
 project's own ngspice runs: 7nm_TT.pm with the OSDI BSIM-CMG, one device of L = 20 nm
 and nfin = 1 per flavour and polarity, corner tt. The method is that of "Intrinsic Leakage in Low Power
 Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
@@ -21,6 +21,32 @@ over the sweep's temperatures (-40 to 125 C every 5 C).
 | pmos_slvt | 0.1409 | 61.18 | 1919.314 | 0.622 | -0.6827 |
 
 Lowest Ioff at 25 C: nmos_rvt; highest: pmos_slvt.
+
+## Parameters at each process corner's nominal point
+
+Each corner's own model card and NLDM header's nominal VDD; the sweep spans the corner's fit box every 5 C,
+so dVT/dT is the slope over that span (tt: -40 to 125 C; ff: -15 to 15 C; ss: 85 to 115 C).
+
+| corner | device | T (C) | VD (V) | VT (V) | S (mV/dec) | Ioff (pA) | DIBL (dec/V) | dVT/dT (mV/K) |
+|---|---|---|---|---|---|---|---|---|
+| tt | nmos_rvt | 25 | 0.7 | 0.2767 | 62.53 | 16.628 | 0.423 | -0.4753 |
+| tt | pmos_rvt | 25 | 0.7 | 0.2630 | 60.72 | 17.923 | 0.601 | -0.6683 |
+| tt | nmos_lvt | 25 | 0.7 | 0.2083 | 62.48 | 138.442 | 0.436 | -0.4838 |
+| tt | pmos_lvt | 25 | 0.7 | 0.2024 | 60.95 | 182.668 | 0.616 | -0.6772 |
+| tt | nmos_slvt | 25 | 0.7 | 0.1460 | 62.66 | 1372.880 | 0.442 | -0.4892 |
+| tt | pmos_slvt | 25 | 0.7 | 0.1409 | 61.18 | 1919.314 | 0.622 | -0.6827 |
+| ff | nmos_rvt | 0 | 0.77 | 0.2779 | 57.33 | 15.933 | 0.432 | -0.4616 |
+| ff | pmos_rvt | 0 | 0.77 | 0.2714 | 55.56 | 5.625 | 0.700 | -0.6462 |
+| ff | nmos_lvt | 0 | 0.77 | 0.2099 | 57.38 | 80.313 | 0.448 | -0.4695 |
+| ff | pmos_lvt | 0 | 0.77 | 0.2111 | 55.74 | 70.387 | 0.718 | -0.6545 |
+| ff | nmos_slvt | 0 | 0.77 | 0.1478 | 57.45 | 890.134 | 0.455 | -0.4744 |
+| ff | pmos_slvt | 0 | 0.77 | 0.1497 | 56.02 | 917.666 | 0.726 | -0.6596 |
+| ss | nmos_rvt | 100 | 0.63 | 0.2540 | 77.83 | 141.545 | 0.440 | -0.4948 |
+| ss | pmos_rvt | 100 | 0.63 | 0.2207 | 76.02 | 426.200 | 0.516 | -0.6965 |
+| ss | nmos_lvt | 100 | 0.63 | 0.1848 | 77.90 | 1098.694 | 0.449 | -0.5038 |
+| ss | pmos_lvt | 100 | 0.63 | 0.1593 | 76.40 | 2737.357 | 0.526 | -0.7060 |
+| ss | nmos_slvt | 100 | 0.63 | 0.1220 | 77.99 | 7182.952 | 0.454 | -0.5093 |
+| ss | pmos_slvt | 100 | 0.63 | 0.0972 | 77.04 | 17332.893 | 0.532 | -0.7118 |
 
 ## Ioff by mechanism (VG = 0, VD = 0.7 V)
 
