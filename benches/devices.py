@@ -4,7 +4,8 @@ and judged at the held-out hypercube, the paper's predictor extended by those te
 carried to -55 C and 150 C, outside the models' -40 to 125 C.
 
 `mechanism_heldout_ratio` is the worst |fit - direct| / max(5% of direct, 1 pW / VDD) over the six
-devices' held-out points. `extended_predictor_worst_pct` (against the total Ioff at the 17
+devices' held-out points. The same is run on the sky130 high-VT PMOS and its partner NMOS
+(config/sky130.toml), each on its own card and box, and `sky130_heldout_ratio` is their worst. `extended_predictor_worst_pct` (against the total Ioff at the 17
 temperatures the sweep never held) and `extrapolated_worst_pct` (at -55 C and 150 C, an
 extrapolation of the models) are printed with no bound, since the specification sets none.
 """
@@ -20,9 +21,7 @@ sys.path.insert(0, str(ROOT))
 from fathom_leak import build, device_terms  # noqa: E402
 
 
-def main() -> int:
-    project = build.Project(ROOT / "config" / "asap7.toml", ROOT / "build")
-    terms = device_terms.all_terms(project)
+def show(terms: list) -> None:
     for entry in terms:
         worst = entry.worst_heldout()
         spline = device_terms.worst(entry.spline_heldout, lambda row: row.ratio)
@@ -31,6 +30,13 @@ def main() -> int:
         for name, why in entry.fitted.items():
             if why:
                 print(f"  {name}: not fitted, {why}")
+
+
+def main() -> int:
+    terms = device_terms.all_terms(build.Project(ROOT / "config" / "asap7.toml", ROOT / "build"))
+    sky130 = device_terms.all_terms(build.Project(ROOT / "config" / "sky130.toml", ROOT / "build"))
+    show(terms)
+    show(sky130)
     held = device_terms.worst([entry.worst_heldout() for entry in terms], lambda row: row.ratio)
     extended = max(abs(row.extended_pct) for entry in terms for row in entry.predicted)
     channel_only = max(abs(row.channel_only_pct) for entry in terms for row in entry.predicted)
@@ -39,6 +45,9 @@ def main() -> int:
     print(f"extended_predictor_worst_pct = {extended:.4f}")
     print(f"channel_predictor_worst_pct = {channel_only:.4f}")
     print(f"extrapolated_worst_pct = {extrapolated:.4f}")
+    print(f"sky130_heldout_ratio = {device_terms.worst([entry.worst_heldout() for entry in sky130], lambda row: row.ratio).ratio:.6f}")
+    print(f"sky130_extended_predictor_worst_pct = {max(abs(row.extended_pct) for entry in sky130 for row in entry.predicted):.4f}")
+    print(f"sky130_extrapolated_worst_pct = {max(abs(row.error_pct) for entry in sky130 for row in entry.extrapolated):.4f}")
     return 0
 
 

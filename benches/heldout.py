@@ -3,7 +3,9 @@ from the stack fits as the libraries are written, against a direct ngspice run o
 afresh from the kit's netlist under $PDK_ROOT.
 
 Each point sets its own temperature, VDD and the configuration's model card, so no corner bears on
-it. `state_error_ratio` is the worst |predicted - direct| over max(5% of direct, 1 pW).
+it. The configuration is config/asap7.toml unless one is named (`benches/heldout.py config/asap7_ff.toml`),
+and the hypercube spans that configuration's own fit box. `state_error_ratio` is the worst
+|predicted - direct| over max(5% of direct, 1 pW).
 """
 
 from __future__ import annotations
@@ -18,8 +20,12 @@ sys.path.insert(0, str(ROOT))
 from fathom_leak import build, heldout, leftout  # noqa: E402
 
 
-def main() -> int:
-    project = build.Project(ROOT / "config" / "asap7.toml", ROOT / "build")
+def main(arguments: list) -> int:
+    if len(arguments) > 1:
+        raise SystemExit("usage: benches/heldout.py [CONFIG]")
+    config_path = ROOT / (arguments[0] if arguments else "config/asap7.toml")
+    project = build.Project(config_path, ROOT / "build")
+    corner = project.config["corner"]
     entries = leftout.read(ROOT / "signoff" / "left-out")
     problems = leftout.check_pending(entries, (ROOT / "signoff" / "pending").read_text())
     problems += heldout.library_check(project, entries)
@@ -28,13 +34,14 @@ def main() -> int:
 
     rows, listed = heldout.compare(project, work.resolve(), entries)
     heldout.write_table(rows, work / "heldout_states.csv")
-    heldout.write_table(rows, ROOT / "build" / "heldout" / "heldout_states.csv")
+    heldout.write_table(rows, ROOT / "build" / "heldout" / f"heldout_states_{corner}.csv")
     fresh = {cell: heldout.worst(cell_rows).ratio for cell, cell_rows in listed.items()}
     problems += leftout.check_fresh(entries, fresh, "*")
 
     worst = heldout.worst(rows)
     points = sorted({(row.flavour, row.temp_c, row.vdd_v) for row in rows})
-    print(f"{len(rows)} entries of {len({(row.cell) for row in rows})} cells at {len(points)} held-out points")
+    print(f"{config_path.name}, process corner {corner}: {len(rows)} entries of {len({row.cell for row in rows})} cells "
+          f"at {len(points)} held-out points in {project.box.temp_c} C and {project.box.vdd_v} V")
     for row in sorted(rows, key=lambda row: -row.ratio)[:5]:
         print(f"  {row.describe()}")
     for cell, ratio in sorted(fresh.items()):
@@ -49,7 +56,7 @@ def main() -> int:
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except Exception as error:  # every failure is a failed bench, never a figure
         print(f"bench heldout failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,9 +1,10 @@
 * fathom-leak: one device alone, ID against VG ($title)
 * Source and bulk at 0 V; the gate and drain sources set each point's bias. A PMOS is driven
 * mirrored (gate at -VG, drain at -VD), so both polarities are read against the same VG axis.
-* Currents are read from the device's own operating point (the terminal currents ideff, iseff,
-* igtot, isub and their split by mechanism), not through the sources, where a current is quantised
-* near 0.1 pA by the model's 1 mOhm internal resistances.
+* Currents are read from the device's own operating point: on BSIM-CMG the terminal currents ideff,
+* iseff, igtot, isub and their split by mechanism, not through the sources, where a current is
+* quantised near 0.1 pA by the model's 1 mOhm internal resistances. BSIM4 gives no terminal
+* currents: they are read through the sources that drive all four terminals.
 * Written by fathom_leak.device from the template decks/device_sweep.sp.
 $header
 .options itl1=$itl1 gmin=$gmin pivtol=$pivtol
@@ -11,9 +12,10 @@ $header
 * bias sources: each point sets their values (alter) before its analysis
 Vdrain drain 0 dc 0
 Vgate gate 0 dc 0
+$sources
 
-* the device under test: the kit's model, drawn length, one fin
-N1 drain gate 0 0 $model L=$length nfin=$nfin
+* the device under test: the kit's model at the configured geometry
+$device
 
 * only the operating-point values read back; the sweep's own scale is saved with them
 .save $saved

@@ -176,8 +176,11 @@ medium where it stops a run or fails a gate on good data.
        ``tests/test_device_terms.py::test_nmos_rvt_figures_from_its_operating_points``;
        ``signoff run``: the row ``devices_mechanism``; reports/devices.md (``make report``).
        For the stacks: ``cells.stack_mechanism_parts`` with ``mechanism.orientation`` at every
-       stack point (``tests/test_stack_terms.py``). Not built yet: the sky130 cards (igcmod = 0),
-       which come with the sky130 devices.
+       stack point (``tests/test_stack_terms.py``). For the sky130 cards (BSIM4, igcmod = igbmod
+       = 0 in every bin): ``mechanism.bsim4_switches`` reads every bin, the gate term is not fitted
+       and reported as zero with its reason, the terminal currents come through the deck's sources
+       and must sum to their mechanisms within 0.1% (``tests/test_sky130.py``); ``signoff run``: the
+       row ``devices_sky130``; reports/devices_sky130.md (``make report CONFIG=config/sky130.toml``).
    * - C5
      - FAx1 SL at tt_m40C_0p63V is listed at 6%. A later change moves it to 3% or 15% and
        nothing notices, and the pending row never clears.

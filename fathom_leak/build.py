@@ -53,9 +53,9 @@ class Project:
 
     def __init__(self, config_path, build: Path):
         self.config = load_config(config_path)
-        self.kit = kit_module.load_kit(self.config["kit"])
+        self.kit = kit_module.load_kit(self.config["kit"], self.config.get("devices"))
         self.build = Path(build).resolve()  # decks run in their own folders, so their includes are absolute
-        self.runner = spice.Runner(self.build, self.kit.osdi_path())
+        self.runner = spice.Runner(self.build, self.kit.osdi_path(), init_lines=self.kit.spiceinit_lines())
         flavours = self.config["flavours"]
         for flavour in flavours:
             self.kit.device_model("n", flavour)  # an unknown flavour fails here, before any run
@@ -73,7 +73,7 @@ class Project:
         fit_cfg = self.config["fit"]
         self.training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.box, flavours)
         self.model_card = self.kit.model_card(self.config["corner"])
-        self.header_text = cells.model_header(self.model_card)
+        self.header_text = self.kit.model_header(self.config["corner"])
         self.settings = cells.spice_settings(self.config)
         self.reltols = cells.attempts(self.config["spice"])
 

@@ -31,20 +31,27 @@ def attempts(spice_config: dict) -> list:
     """The solver settings each point is solved under, in order of preference ([spice] attempts)."""
     found = [{"nodesets": "stacks"} | dict(entry) for entry in spice_config["attempts"]]
     for entry in found:
-        if set(entry) != {"reference", "reltol", "pivrel", "vntol", "solver", "nodesets"} \
+        if set(entry) - {"abstol"} != {"reference", "reltol", "pivrel", "vntol", "solver", "nodesets"} \
                 or entry["reference"] not in ("vss", "vdd") or entry["solver"] not in ("sparse", "klu") \
                 or entry["nodesets"] not in ("stacks", "ground"):
             raise CellError(f"[spice] attempts: {entry} needs reference (vss or vdd), reltol, pivrel, vntol and solver "
-                            "(sparse or klu), may give nodesets (stacks or ground), and nothing else")
+                            "(sparse or klu), may give nodesets (stacks or ground) and abstol, and nothing else")
     if not found:
         raise CellError("[spice] attempts lists no solver setting")
     return found
 
 
+# ngspice's own abstol, which an attempt that gives none keeps
+DEFAULT_ABSTOL_A = 1e-12
+
+
 def attempt_lines(settings: list) -> list:
-    """Each attempt's option lines; every attempt sets every option, so none inherits another's."""
+    """Each attempt's option lines; every attempt sets every option, so none inherits another's.
+    abstol is written only where one of the settings gives it."""
+    with_abstol = any("abstol" in entry for entry in settings)
     return [[f"option reltol = {entry['reltol']}", f"option pivrel = {entry['pivrel']}",
-             f"option vntol = {entry['vntol']}", f"option {entry['solver']}"] for entry in settings]
+             f"option vntol = {entry['vntol']}", f"option {entry['solver']}"]
+            + ([f"option abstol = {entry.get('abstol', DEFAULT_ABSTOL_A)}"] if with_abstol else []) for entry in settings]
 
 
 def attempt_params(settings: list, vdd_v: float) -> list:
@@ -357,8 +364,24 @@ def cell_model(netlist, flavour: str) -> CellModel:
     return CellModel(netlist.cell, flavour, netlist, states, uses)
 
 
+class BoundaryCurrents:
+    """What StackFits and StackTerms share: a stack's power from its signed boundary currents."""
+
+    signs: dict
+
+    def current_a(self, name: str, temp_c: float, vdd_v: float) -> float:
+        raise NotImplementedError
+
+    def power_w(self, temp_c: float, vdd_v: float) -> float:
+        """VDD times the currents entering at its nets held at VDD: drains, sources, bulks and gates."""
+        entering = self.current_a(VDD_CURRENT, temp_c, vdd_v)
+        entering += sum(self.current_a(name, temp_c, vdd_v) for name, sign in self.signs.items()
+                        if name != VDD_CURRENT and sign > 0)
+        return vdd_v * entering
+
+
 @dataclasses.dataclass
-class StackFits:
+class StackFits(BoundaryCurrents):
     """A stack's boundary currents as fits of their size over (T, VDD), each with its sign. A
     current that no training point resolves, or that logic makes zero, has no fit and adds 0."""
 
@@ -368,13 +391,6 @@ class StackFits:
     def current_a(self, name: str, temp_c: float, vdd_v: float) -> float:
         fit = self.fits.get(name)
         return 0.0 if fit is None else self.signs[name] * float(fit.predict_w(temp_c, vdd_v)[0])
-
-    def power_w(self, temp_c: float, vdd_v: float) -> float:
-        """VDD times the currents entering at its nets held at VDD: drains, sources, bulks and gates."""
-        entering = self.current_a(VDD_CURRENT, temp_c, vdd_v)
-        entering += sum(self.current_a(name, temp_c, vdd_v) for name, sign in self.signs.items()
-                        if name != VDD_CURRENT and sign > 0)
-        return vdd_v * entering
 
     @property
     def train_worst_share_(self) -> float:
@@ -417,7 +433,7 @@ TERM_MIXED_SHARE = 1e-3
 
 
 @dataclasses.dataclass
-class StackTerms:
+class StackTerms(BoundaryCurrents):
     """A stack's boundary currents as sums of mechanism terms (mechanism.term_features), each term
     signed as its part of the current is at every training point. A current that logic makes zero,
     or that no training point resolves, has no terms and adds 0, as in StackFits."""
@@ -433,12 +449,6 @@ class StackTerms:
 
     def current_a(self, name: str, temp_c: float, vdd_v: float) -> float:
         return sum(self.part_a(name, part, temp_c, vdd_v) for part in self.terms.get(name, {}))
-
-    def power_w(self, temp_c: float, vdd_v: float) -> float:
-        entering = self.current_a(VDD_CURRENT, temp_c, vdd_v)
-        entering += sum(self.current_a(name, temp_c, vdd_v) for name, sign in self.signs.items()
-                        if name != VDD_CURRENT and sign > 0)
-        return vdd_v * entering
 
 
 def fit_stack_terms(runs: dict, points: dict, stacks_by_key: dict, progress=None) -> dict:
@@ -475,10 +485,7 @@ def fit_stack_terms(runs: dict, points: dict, stacks_by_key: dict, progress=None
                             continue
                         raise CellError(f"stack {key}: the {part} part of the {name} current changes sign between training "
                                         f"points and reaches {np.max(shares):.3g} of it")
-                    features = mechanism.term_features(part, temps, vdds)
-                    weights = np.sqrt(shares * resolved)
-                    solution, *_ = np.linalg.lstsq(features * weights[:, None], np.log10(np.abs(values)) * weights, rcond=None)
-                    terms[name][part] = (sign, solution)
+                    terms[name][part] = (sign, mechanism.fit_term(part, temps, vdds, np.abs(values), shares * resolved))
             found[key] = StackTerms(signs, terms, dropped)
         if progress is not None:
             progress.advance()

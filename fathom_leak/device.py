@@ -17,19 +17,13 @@ import numpy as np
 
 from . import cells, mechanism, spice
 
-# The columns of a sweep: `id` is the drain terminal current (the model's ideff); the rest is the
-# model's split by mechanism: channel (ids), band-to-band tunnelling at drain and source (igidl,
-# igisl), gate tunnelling to source and drain overlaps and to the channel (igs, igd, igcs, igcd),
-# the bulk terminal (isub) and the source and drain junctions (ijsb, ijdb). All are magnitudes in
-# amperes.
+# The columns of a sweep: `id` is the drain terminal current; the rest is the model's split by
+# mechanism: channel (ids), band-to-band tunnelling at drain and source (igidl, igisl), gate
+# tunnelling to source and drain overlaps and to the channel (igs, igd, igcs, igcd), the bulk
+# terminal (isub; on BSIM4 impact ionisation alone) and the source and drain junctions (ijsb,
+# ijdb). All are magnitudes in amperes. Every run reads all of the model's terminal currents and
+# mechanisms, signed, and checks that they sum; the columns are taken from them (Family.columns).
 COLUMNS = ("id", "ids", "igidl", "igisl", "igs", "igd", "igcs", "igcd", "isub", "ijsb", "ijdb")
-OP_NAMES = {"id": "ideff"} | {column: column for column in COLUMNS[1:]}
-# Every run reads all of the model's terminal currents and mechanisms, signed, and checks that they
-# sum; the columns are taken from them.
-QUANTITIES = mechanism.QUANTITIES
-DEVICE = "n1"          # the device as the deck names it (BSIM-CMG instances start with N)
-L_M = 20e-9
-NFIN = 1
 VG_START_V = -0.2
 VG_STEP_V = 0.01
 VD_LINEAR_V = 0.05
@@ -100,27 +94,61 @@ def mirror(polarity: str) -> float:
     return 1.0 if polarity == "n" else -1.0
 
 
-def op_vector(name: str) -> str:
-    return f"@{DEVICE}[{name}]"
+def family_of(project) -> mechanism.Family:
+    return mechanism.FAMILIES[project.kit.family]
 
 
-def saved_vectors() -> list:
-    return [op_vector(name) for name in QUANTITIES] + [op_vector("weff"), op_vector("leff")]
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    """How a device deck's vectors give one device's signed quantities: each terminal current into
+    the device and each part, multiplied by mirror(polarity) where the model reports them in the
+    device's own sense, so that the drain current reads positive for both polarities."""
+
+    family: mechanism.Family
+    instance: str           # the device's path as ngspice names it (n1, m.x1.m...)
+    sign: float
+
+    def vector(self, name: str) -> str:
+        if name in self.family.terminals and self.family.name == "BSIM4":
+            # no terminal currents on the instance: the current through the terminal's source
+            return f"i(v{name[1:]})"
+        return f"@{self.instance}[{name}]"
+
+    def vectors(self) -> list:
+        return [self.vector(name) for name in self.family.quantities]
+
+    def saved(self) -> list:
+        return self.vectors() + [self.vector("weff"), self.vector("leff")]
+
+    def signed(self, name: str, raw) -> float:
+        if name in self.family.terminals and self.family.name == "BSIM4":
+            return -self.sign * raw          # a source's current runs into its positive node
+        if name in self.family.parts and not self.family.parts_follow_polarity:
+            return raw
+        return self.sign * raw
+
+    def values(self, raw: dict) -> dict:
+        """{quantity: signed amperes} from {vector: value}."""
+        return {name: self.signed(name, raw[self.vector(name)]) for name in self.family.quantities}
 
 
-def checked(values: dict, where: str) -> dict:
-    """Signed values by QUANTITIES, after the check that every terminal current is the sum of its
-    mechanisms; a point where one is not is an error naming where."""
+def reading(project, flavour: str, polarity: str) -> Reading:
+    return Reading(family_of(project), project.kit.instance_path(polarity, flavour), mirror(polarity))
+
+
+def checked(values: dict, where: str, family: mechanism.Family = mechanism.BSIMCMG) -> dict:
+    """Signed values by the family's quantities, after the check that every terminal current is the
+    sum of its mechanisms; a point where one is not is an error naming where."""
     try:
-        mechanism.check_sum(values, where)
+        mechanism.check_sum(values, where, family=family)
     except mechanism.MechanismError as error:
         raise DeviceError(str(error)) from None
     return values
 
 
-def magnitudes(values: dict) -> dict:
+def magnitudes(values: dict, family: mechanism.Family = mechanism.BSIMCMG) -> dict:
     """{column: amperes}, the sweep's columns of one point's signed values."""
-    return {column: abs(values[OP_NAMES[column]]) for column in COLUMNS}
+    return {column: abs(values[family.columns[column]]) for column in COLUMNS}
 
 
 def solver_lines(project) -> list:
@@ -133,44 +161,46 @@ def data_file(index: int) -> str:
     return f"sweep_{index}.dat"
 
 
-def sweep_block(index: int, temp_c: float, vd_v: float, vgs_v: np.ndarray, sign: float, solver: list) -> str:
+def sweep_block(index: int, temp_c: float, vd_v: float, vgs_v: np.ndarray, read: Reading, solver: list) -> str:
     """One (temperature, VD) pair: the gate swept over vgs_v, every value written to sweep_K.dat, and
     the device's Weff and Leff printed to out.txt under the point's marker."""
+    sign = read.sign
     step_v = VG_STEP_V * sign
     lines = [f'echo "{spice.MARKER} {index}"', f'echo "{spice.MARKER} {index}" >> out.txt',
              *solver, f"option temp = {temp_c:g}", f"alter vdrain dc = {sign * vd_v:.6g}",
              f"dc vgate {sign * vgs_v[0]:.6g} {sign * vgs_v[-1]:.6g} {step_v:.6g}",
-             f"wrdata {data_file(index)} " + " ".join(op_vector(name) for name in QUANTITIES),
-             f"let weff_m = {op_vector('weff')}[0]", f"let leff_m = {op_vector('leff')}[0]",
+             f"wrdata {data_file(index)} " + " ".join(read.vectors()),
+             f"let weff_m = {read.vector('weff')}[0]", f"let leff_m = {read.vector('leff')}[0]",
              "print weff_m leff_m >> out.txt", "destroy all"]
     return "\n".join(lines)
 
 
 def device_text(project, flavour: str, polarity: str, title: str, points: str) -> str:
-    return spice.render("device_sweep.sp", title=title, header=project.header_text,
-                        model=project.kit.device_model(polarity, flavour), length=f"{L_M * 1e9:g}n", nfin=NFIN,
-                        saved=" ".join(saved_vectors()), points=points, **project.settings)
+    sources, instance = project.kit.device_lines(polarity, flavour)
+    return spice.render("device_sweep.sp", title=title, header=project.header_text, sources=sources, device=instance,
+                        saved=" ".join(reading(project, flavour, polarity).saved()), points=points, **project.settings)
 
 
 def sweep_deck(project, flavour: str, polarity: str, temps_c, vds_v, vgs_v) -> tuple:
     """(deck, [(vd_v, temp_c)] in block order)."""
-    sign, solver = mirror(polarity), solver_lines(project)
+    read, solver = reading(project, flavour, polarity), solver_lines(project)
     pairs = [(key_v(vd_v), key_v(temp_c)) for vd_v in vds_v for temp_c in temps_c]
-    blocks = [sweep_block(index, temp_c, vd_v, vgs_v, sign, solver) for index, (vd_v, temp_c) in enumerate(pairs)]
+    blocks = [sweep_block(index, temp_c, vd_v, vgs_v, read, solver) for index, (vd_v, temp_c) in enumerate(pairs)]
     model = project.kit.device_model(polarity, flavour)
     text = device_text(project, flavour, polarity, f"{model} {project.config['corner']}, ID-VG sweeps", "\n".join(blocks))
     return spice.Deck(f"device-{model}-{project.config['corner']}", text), pairs
 
 
-def read_wrdata(path: Path, sign: float, vgs_v: np.ndarray, deck, vd_v: float, temp_c: float) -> dict:
+def read_wrdata(path: Path, read: Reading, vgs_v: np.ndarray, deck, vd_v: float, temp_c: float) -> dict:
     """{column: magnitudes over vgs_v} from the wrdata file of the block at (vd_v, temp_c). The
     file's first line names its columns; its sweep column must be the VG axis asked for (mirrored
-    for a PMOS). At every VG the signed quantities, times sign, must pass the mechanism sums."""
+    for a PMOS). At every VG the signed quantities must pass the mechanism sums."""
     if not path.is_file():
         raise DeviceError(f"{deck}: the run wrote no {path.name}")
+    sign = read.sign
     lines = path.read_text().splitlines()
     names = lines[0].split() if lines else []
-    wanted = ["v-sweep"] + [op_vector(name) for name in QUANTITIES]
+    wanted = ["v-sweep"] + read.vectors()
     if [name.lower() for name in names] != wanted:
         raise DeviceError(f"{deck}: {path.name} has columns {names}, expected {wanted}")
     try:
@@ -188,11 +218,12 @@ def read_wrdata(path: Path, sign: float, vgs_v: np.ndarray, deck, vd_v: float, t
         raise DeviceError(f"{deck}: {path.name}: the swept VG is not the axis asked for")
 
     # mechanism sums, signed
-    signed = {name: sign * table[:, 1 + position] for position, name in enumerate(QUANTITIES)}
+    family = read.family
+    signed = {name: read.signed(name, table[:, 1 + position]) for position, name in enumerate(family.quantities)}
     for row, vg_v in enumerate(vgs_v):
         checked({name: float(values[row]) for name, values in signed.items()},
-                f"{deck}: {path.name}: VD = {vd_v:g} V, T = {temp_c:g} C, VG = {vg_v:g} V")
-    return {column: np.abs(signed[OP_NAMES[column]]) for column in COLUMNS}
+                f"{deck}: {path.name}: VD = {vd_v:g} V, T = {temp_c:g} C, VG = {vg_v:g} V", family)
+    return {column: np.abs(signed[family.columns[column]]) for column in COLUMNS}
 
 
 def _geometry(points: list, deck) -> tuple:
@@ -251,8 +282,8 @@ def run_sweep_deck(project, deck: spice.Deck, asked: Sweep, pairs: list) -> Swee
     stepped = [pairs[point.index] for point in points if point.stepped]
     if stepped:
         raise DeviceError(f"{path}: the sweeps at (VD, T) = {stepped[:3]} needed gmin or source stepping")
-    sign = mirror(asked.polarity)
-    data = {(vd_v, temp_c): read_wrdata(folder / data_file(index), sign, asked.vgs_v, path, vd_v, temp_c)
+    read = reading(project, asked.flavour, asked.polarity)
+    data = {(vd_v, temp_c): read_wrdata(folder / data_file(index), read, asked.vgs_v, path, vd_v, temp_c)
             for index, (vd_v, temp_c) in enumerate(pairs)}
     weff_m, leff_m = _geometry(points, path)
     sweep = dataclasses.replace(asked, weff_m=weff_m, leff_m=leff_m, data=data)
@@ -357,11 +388,11 @@ def read_csv(path) -> Sweep:
 
 def signed_points(project, flavour: str, polarity: str, biases: list) -> list:
     """At each (vg_v, vd_v, temp_c): the device's DC operating point as {quantity: amperes} over
-    QUANTITIES, signed and multiplied by mirror(polarity), so that the drain current reads positive.
+    the family's quantities, signed (Reading), so that the drain current reads positive.
     Each point is solved under the project's solver settings in order, and is kept only if its
     terminal currents are the sums of their mechanisms."""
-    sign = mirror(polarity)
-    vectors = [op_vector(name) for name in QUANTITIES]
+    read = reading(project, flavour, polarity)
+    sign, family, vectors = read.sign, read.family, read.vectors()
     blocks = [spice.point_block(index, [f"option temp = {temp_c:.6g}", f"alter vgate dc = {sign * vg_v:.6g}",
                                         f"alter vdrain dc = {sign * vd_v:.6g}"],
                                 "op", vectors,
@@ -372,16 +403,16 @@ def signed_points(project, flavour: str, polarity: str, biases: list) -> list:
     deck = spice.Deck(f"device-op-{model}-{project.config['corner']}", text)
 
     def values_of(point) -> dict:
-        return {name: sign * point.values[op_vector(name)] for name in QUANTITIES}
+        return read.values(point.values)
 
     def check(deck_, point, folder):
         for vector in vectors:
             spice.need(point, vector, folder / "deck.sp")
-        if point.values[op_vector("ideff")] == 0:
+        if point.values[read.vector(family.drain)] == 0:
             raise spice.SpiceError("ID is zero")
         vg_v, vd_v, temp_c = biases[point.index]
         try:
-            checked(values_of(point), f"VG = {vg_v:g} V, VD = {vd_v:g} V, T = {temp_c:g} C")
+            checked(values_of(point), f"VG = {vg_v:g} V, VD = {vd_v:g} V, T = {temp_c:g} C", family)
         except DeviceError as error:
             raise spice.SpiceError(str(error)) from None
 
@@ -395,7 +426,7 @@ def signed_points(project, flavour: str, polarity: str, biases: list) -> list:
 def op_points(project, flavour: str, polarity: str, biases: list) -> list:
     """At each (vg_v, vd_v, temp_c): the device's DC operating point as {column: amperes}, magnitudes
     as in the sweep. Each point is solved under the project's solver settings in order."""
-    return [magnitudes(values) for values in signed_points(project, flavour, polarity, biases)]
+    return [magnitudes(values, family_of(project)) for values in signed_points(project, flavour, polarity, biases)]
 
 
 def ioff_points(project, flavour: str, polarity: str, points: list) -> list:
@@ -405,6 +436,6 @@ def ioff_points(project, flavour: str, polarity: str, points: list) -> list:
 
 def mechanism_points(project, flavour: str, polarity: str, points: list) -> list[dict]:
     """At each (temp_c, vdd_v): the device off (VG = 0) with VD = VDD, as {quantity: amperes} over
-    QUANTITIES, signed so that the drain current reads positive, each point's terminal currents
+    the family's quantities, signed so that the drain current reads positive, each point's terminal currents
     checked against the sums of their mechanisms."""
     return signed_points(project, flavour, polarity, [(0.0, vdd_v, temp_c) for temp_c, vdd_v in points])

@@ -12,7 +12,7 @@ import statistics
 
 
 from . import device, extract, mechanism, predict
-from .report import REFERENCE_TEMP_C, UNSEEN_TEMPS_C, device_name
+from .report import REFERENCE_TEMP_C, UNSEEN_TEMPS_C
 from .cells import new_fit
 from .fit import FitError, heldout_points
 
@@ -67,6 +67,7 @@ class DeviceTerms:
     parts: dict                 # {temp_c: (drain parts in amperes, ideff)} at the nominal VDD
     largest_mismatch: float     # over every point here: |ideff - its parts' sum| / the parts' sizes
     spline_refused: str         # the spline fit's refusal of an extrapolated point
+    train_points: int           # training points the fits saw
 
     def worst_heldout(self) -> Judged:
         return worst(self.heldout, lambda row: row.ratio)
@@ -83,11 +84,11 @@ def median_abs(values) -> float:
     return statistics.median(abs(value) for value in values)
 
 
-def parts_of(points: list) -> dict:
+def parts_of(points: list, family: mechanism.Family = mechanism.BSIMCMG) -> dict:
     """{mechanism: [amperes per point]} of the drain current."""
     found = {name: [] for name in mechanism.MECHANISMS}
     for values in points:
-        for name, value in mechanism.drain_parts(values).items():
+        for name, value in mechanism.drain_parts(values, family).items():
             found[name].append(value)
     return found
 
@@ -117,37 +118,47 @@ def extended_ioff_a(params: predict.DeviceParams, fit: mechanism.MechanismFit, r
     return total
 
 
+def fitted_of(project, flavour: str, polarity: str) -> dict:
+    """{mechanism: None if fitted, else why not}, from the switches of the device's card."""
+    model = project.kit.card_model(polarity, flavour)
+    if device.family_of(project) is mechanism.BSIM4:
+        return mechanism.bsim4_fitted_mechanisms(mechanism.bsim4_switches(project.model_card, model), junction_areas=False)
+    return mechanism.fitted_mechanisms(mechanism.card_switches(project.model_card, model), junction_areas=False)
+
+
 def device_terms(project, flavour: str, polarity: str) -> DeviceTerms:
     fit_cfg = project.config["fit"]
+    family = device.family_of(project)
+    drain = family.drain
     model = project.kit.device_model(polarity, flavour)
-    fitted = mechanism.fitted_mechanisms(mechanism.card_switches(project.model_card, model), junction_areas=False)
+    fitted = fitted_of(project, flavour, polarity)
     train = project.training[flavour]
     held = heldout_points(fit_cfg["heldout_points"], fit_cfg["heldout_seed"], fit_cfg["train_seed"], project.box,
                           project.config["flavours"], fit_cfg["train_points"])[flavour]
     train_runs = device.mechanism_points(project, flavour, polarity, train)
     held_runs = device.mechanism_points(project, flavour, polarity, held)
     temps, vdds = zip(*train)
-    parts = parts_of(train_runs)
+    parts = parts_of(train_runs, family)
     fitted = mechanism.negligible(parts, fitted)
     names = tuple(name for name in mechanism.MECHANISMS if fitted[name] is None)
     fit = mechanism.MechanismFit(names).fit(temps, vdds, {name: parts[name] for name in names})
-    spline = new_fit(fit_cfg).fit(temps, vdds, [run["ideff"] * vdd for run, vdd in zip(train_runs, vdds)])
-    heldout = [Judged(temp, vdd, float(fit.ioff_a(temp, vdd)[0]), run["ideff"]) for (temp, vdd), run in zip(held, held_runs)]
-    spline_heldout = [Judged(temp, vdd, float(spline.predict_w(temp, vdd)[0]) / vdd, run["ideff"])
+    spline = new_fit(fit_cfg).fit(temps, vdds, [run[drain] * vdd for run, vdd in zip(train_runs, vdds)])
+    heldout = [Judged(temp, vdd, float(fit.ioff_a(temp, vdd)[0]), run[drain]) for (temp, vdd), run in zip(held, held_runs)]
+    spline_heldout = [Judged(temp, vdd, float(spline.predict_w(temp, vdd)[0]) / vdd, run[drain])
                       for (temp, vdd), run in zip(held, held_runs)]
 
     # the predictors at the nominal VDD, from 25 C
     vdd_v = project.nominal_v
     params = predictor_params(project, flavour, polarity)
-    reference = mechanism.drain_parts(device.mechanism_points(project, flavour, polarity, [(REFERENCE_TEMP_C, vdd_v)])[0])
+    reference = mechanism.drain_parts(device.mechanism_points(project, flavour, polarity, [(REFERENCE_TEMP_C, vdd_v)])[0], family)
     unseen = device.mechanism_points(project, flavour, polarity, [(temp, vdd_v) for temp in UNSEEN_TEMPS_C])
     predicted = [Predicted(temp, predict.predict(params, temp).ioff_a, extended_ioff_a(params, fit, reference, temp, vdd_v),
-                           mechanism.drain_parts(run)["channel"], run["ideff"]) for temp, run in zip(UNSEEN_TEMPS_C, unseen)]
+                           mechanism.drain_parts(run, family)["channel"], run[drain]) for temp, run in zip(UNSEEN_TEMPS_C, unseen)]
 
     # past the models' temperatures, at the grid's VDDs
     outside = [(temp, vdd) for temp in EXTRAPOLATED_TEMPS_C for vdd in sorted({vdd for _, vdd in project.grid})]
     outside_runs = device.mechanism_points(project, flavour, polarity, outside)
-    extrapolated = [Judged(temp, vdd, float(fit.ioff_a(temp, vdd)[0]), run["ideff"]) for (temp, vdd), run in zip(outside, outside_runs)]
+    extrapolated = [Judged(temp, vdd, float(fit.ioff_a(temp, vdd)[0]), run[drain]) for (temp, vdd), run in zip(outside, outside_runs)]
 
     try:
         spline.predict_w(EXTRAPOLATED_TEMPS_C[-1], vdd_v)
@@ -159,20 +170,20 @@ def device_terms(project, flavour: str, polarity: str) -> DeviceTerms:
 
     share_temps = (-40.0, REFERENCE_TEMP_C, 125.0)
     share_runs = device.mechanism_points(project, flavour, polarity, [(temp, vdd_v) for temp in share_temps])
-    shares = {temp: mechanism.drain_shares(run) for temp, run in zip(share_temps, share_runs)}
-    parts = {temp: (mechanism.drain_parts(run), run["ideff"]) for temp, run in zip(share_temps, share_runs)}
+    shares = {temp: mechanism.drain_shares(run, family) for temp, run in zip(share_temps, share_runs)}
+    parts = {temp: (mechanism.drain_parts(run, family), run[drain]) for temp, run in zip(share_temps, share_runs)}
     every = train_runs + held_runs + unseen + outside_runs + share_runs
     if fitted["junction"]:
-        largest = max(abs(mechanism.drain_parts(run)["junction"]) for run in every)
+        largest = max(abs(mechanism.drain_parts(run, family)["junction"]) for run in every)
         fitted["junction"] += f", and the drain junction current reads at most {largest:.1e} A"
-    return DeviceTerms(device_name(polarity, flavour), fitted, fit, heldout, spline_heldout, predicted, extrapolated, shares,
-                       parts, max(mismatch(run) for run in every), refused)
+    return DeviceTerms(model, fitted, fit, heldout, spline_heldout, predicted, extrapolated, shares,
+                       parts, max(mismatch(run, family) for run in every), refused, len(train))
 
 
-def mismatch(values: dict) -> float:
-    """|ideff - the sum of its drain parts| / the sum of their sizes."""
-    parts = mechanism.drain_parts(values)
-    return abs(values["ideff"] - sum(parts.values())) / sum(abs(value) for value in parts.values())
+def mismatch(values: dict, family: mechanism.Family = mechanism.BSIMCMG) -> float:
+    """|drain current - the sum of its parts| / the sum of their sizes."""
+    parts = mechanism.drain_parts(values, family)
+    return abs(values[family.drain] - sum(parts.values())) / sum(abs(value) for value in parts.values())
 
 
 def all_terms(project) -> list:

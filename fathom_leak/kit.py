@@ -12,7 +12,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-KITS = ("asap7",)
+KITS = ("asap7", "sky130")
 FLAVOURS = ("R", "L", "SL")
 CORNERS = ("tt", "ff", "ss")
 
@@ -135,10 +135,124 @@ class Kit:
             raise KitError(f"unknown polarity {polarity!r}; expected 'n' or 'p'")
         return f"{polarity}mos_{device_suffix(flavour)}"
 
+    # the device decks: one BSIM-CMG instance through OSDI, drawn length, one fin
+    family = "bsimcmg"
+    length_m = 20e-9
+    nfin = 1
 
-def load_kit(name: str = "asap7") -> Kit:
+    def spiceinit_lines(self) -> tuple:
+        return ()
+
+    def model_header(self, corner: str) -> str:
+        return f'.include "{self.model_card(corner)}"'
+
+    def card_model(self, polarity: str, flavour: str) -> str:
+        return self.device_model(polarity, flavour)
+
+    def instance_path(self, polarity: str, flavour: str) -> str:
+        return "n1"
+
+    def device_lines(self, polarity: str, flavour: str) -> tuple:
+        """(source lines beyond the drain and gate drivers, the instance line) of a device deck."""
+        return "", f"N1 drain gate 0 0 {self.device_model(polarity, flavour)} L={self.length_m * 1e9:g}n nfin={self.nfin}"
+
+    def geometry(self) -> str:
+        return f"L = {self.length_m * 1e9:g} nm, nfin = {self.nfin}"
+
+
+SKY130_FLAVOURS = ("hd",)
+SKY130_CORNERS = ("tt",)
+
+
+@dataclass(frozen=True)
+class Sky130Kit:
+    """sky130A at the device level: the high-VT PMOS and its partner NMOS as sky130_fd_sc_hd draws
+    them, BSIM4 through the kit's own .lib sections. devices: the configuration's [devices], one
+    {model, length_um, width_um} per polarity. Its one flavour, hd, is that pair."""
+
+    pdk_root: Path
+    devices: dict
+    family = "bsim4"
+
+    @property
+    def root(self) -> Path:
+        return self.pdk_root / "sky130A"
+
+    def _check(self, polarity: str, flavour: str) -> dict:
+        if flavour not in SKY130_FLAVOURS:
+            raise KitError(f"unknown flavour {flavour!r}; the sky130 kit has {', '.join(SKY130_FLAVOURS)}")
+        if polarity not in self.devices:
+            raise KitError(f"no sky130 device of polarity {polarity!r} in the configuration's [devices]")
+        return self.devices[polarity]
+
+    def osdi_path(self) -> None:
+        return None
+
+    def spiceinit_lines(self) -> tuple:
+        # the kit's own start-up file sets this: W is per finger, as the hd netlists draw it
+        return ("set ngbehavior=hsa",)
+
+    def model_library(self) -> Path:
+        return _existing(self.root / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
+
+    def model_card(self, corner: str) -> Path:
+        """The file whose .model cards the .lib sections load: the switches are read from it."""
+        if corner not in SKY130_CORNERS:
+            raise KitError(f"unknown corner {corner!r}; the sky130 configuration has {', '.join(SKY130_CORNERS)}")
+        return _existing(self.root / "libs.tech" / "combined" / "continuous" / "models_fet.spice", "model card")
+
+    def model_header(self, corner: str) -> str:
+        self.model_card(corner)
+        return f'.lib "{self.model_library()}" {corner}'
+
+    def nldm_header_path(self, flavour: str, corner: str) -> Path:
+        if flavour not in SKY130_FLAVOURS:
+            raise KitError(f"unknown flavour {flavour!r}; the sky130 kit has {', '.join(SKY130_FLAVOURS)}")
+        if corner not in SKY130_CORNERS:
+            raise KitError(f"unknown corner {corner!r}; the sky130 configuration has {', '.join(SKY130_CORNERS)}")
+        path = self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}_025C_1v80.lib"
+        return _existing(path, "NLDM header")
+
+    def device_model(self, polarity: str, flavour: str) -> str:
+        return self._check(polarity, flavour)["model"]
+
+    def card_model(self, polarity: str, flavour: str) -> str:
+        """The binned .model that the device's subcircuit instantiates (nshort_model, ...)."""
+        model = self.device_model(polarity, flavour)
+        text = self.model_card("tt").read_text()
+        body = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not body:
+            raise KitError(f"{self.model_card('tt')}: no subcircuit {model}")
+        instance = re.search(rf"^m{re.escape(model)}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body[0], re.M | re.I)
+        if not instance:
+            raise KitError(f"{self.model_card('tt')}: subcircuit {model} has no instance M{model}")
+        return instance[1]
+
+    def instance_path(self, polarity: str, flavour: str) -> str:
+        return f"m.x1.m{self.device_model(polarity, flavour)}"
+
+    def device_lines(self, polarity: str, flavour: str) -> tuple:
+        device = self._check(polarity, flavour)
+        # .option scale = 1u comes with the models: lengths are written in micrometres
+        sources = "Vsource source 0 dc 0\nVbulk bulk 0 dc 0"
+        return sources, (f"X1 drain gate source bulk {device['model']} l={device['length_um']:g} w={device['width_um']:g} nf=1")
+
+    def geometry(self) -> str:
+        return ", ".join(f"{device['model']} L = {device['length_um']:g} um, W = {device['width_um']:g} um"
+                         for device in self.devices.values())
+
+
+def load_kit(name: str = "asap7", devices: dict | None = None):
     if name not in KITS:
         raise KitError(f"unknown kit {name!r}; known kits: {', '.join(KITS)}")
+    if name == "sky130":
+        if not devices:
+            raise KitError("the sky130 kit needs the configuration's [devices]: model, length_um and width_um per polarity")
+        for polarity in _POLARITIES:
+            missing = [key for key in ("model", "length_um", "width_um") if key not in devices.get(polarity, {})]
+            if missing:
+                raise KitError(f"[devices] {polarity}: no {', '.join(missing)}")
+        return Sky130Kit(pdk_root=_env_path("PDK_ROOT"), devices=devices)
     return Kit(pdk_root=_env_path("PDK_ROOT"), flow_home=_env_path("FLOW_HOME"))
 
 

@@ -11,6 +11,19 @@ BSIM-CMG (bulkmod = 1, drain above source) writes each terminal current as a sum
 so the junction current is IJSB + IJDB, never ISUB less GIDL (ISUB holds GIDL, GISL, impact
 ionisation and gate-to-bulk tunnelling as well). Ioff is the drain current IDEFF, and its parts are
 the channel (IDS + IDSGEN), GIDL (IGIDL), gate tunnelling (-IGD - IGCD) and the junction (IJDB).
+
+BSIM4 in ngspice gives no terminal currents, so the device decks read them through the sources that
+drive each terminal (IDRAIN, IGATE, ISOURCE, IBULK, into the device), and its parts are ID (the
+channel), ISUB (impact ionisation), IGIDL, IGISL, the gate currents and the junction diodes IBD and
+IBS (bulk to drain and bulk to source):
+
+    IDRAIN  = ID + ISUB + IGIDL - IGD - IGCD - IBD
+    ISOURCE = -ID + IGISL - IGS - IGCS - IBS
+    IGATE   = IGS + IGD + IGCS + IGCD + IGB
+    IBULK   = -ISUB - IGIDL - IGISL - IGB + IBD + IBS
+
+ngspice reports a BSIM4 PMOS's parts in the NMOS sense (its off current reads positive), so only
+the terminal currents change sign with the polarity.
 """
 
 from __future__ import annotations
@@ -28,6 +41,10 @@ PARTS = ("ids", "idsgen", "iii", "igidl", "igisl", "igs", "igd", "igcs", "igcd",
 QUANTITIES = TERMINALS + PARTS
 MECHANISMS = ("channel", "gidl_gisl", "gate", "junction")
 SUM_SHARE = 1e-3          # each terminal current against the sum of its mechanisms
+
+# a BSIM4 instance: terminal currents through the driving sources, parts from the operating point
+BSIM4_TERMINALS = ("idrain", "isource", "igate", "ibulk")
+BSIM4_PARTS = ("id", "isub", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "ibd", "ibs")
 
 
 class MechanismError(Exception):
@@ -55,26 +72,81 @@ def contributions(values: dict, reversed_: bool = False) -> dict:
     }
 
 
-def terminal_sums(values: dict, reversed_: bool = False) -> dict:
-    """Each terminal current as BSIM-CMG sums it from its mechanisms."""
-    return {terminal: sum(parts.values()) for terminal, parts in contributions(values, reversed_).items()}
+def bsim4_contributions(values: dict, reversed_: bool = False) -> dict:
+    """{terminal: {mechanism: amperes}} of a BSIM4 instance with the drain above the source. The
+    device decks always bias it so; the cells are not simulated on BSIM4."""
+    if reversed_:
+        raise MechanismError("a BSIM4 device with its source above its drain is not split: the device decks never bias one so")
+    v = {name: values[name] for name in BSIM4_PARTS}
+    return {
+        "idrain": {"channel": v["id"] + v["isub"], "gidl_gisl": v["igidl"], "gate": -v["igd"] - v["igcd"], "junction": -v["ibd"]},
+        "isource": {"channel": -v["id"], "gidl_gisl": v["igisl"], "gate": -v["igs"] - v["igcs"], "junction": -v["ibs"]},
+        "igate": {"channel": 0.0, "gidl_gisl": 0.0, "junction": 0.0,
+                  "gate": v["igs"] + v["igd"] + v["igcs"] + v["igcd"] + v["igb"]},
+        "ibulk": {"channel": -v["isub"], "gidl_gisl": -v["igidl"] - v["igisl"], "gate": -v["igb"],
+                  "junction": v["ibd"] + v["ibs"]},
+    }
 
 
-def check_sum(values: dict, where: str, reversed_: bool = False) -> None:
+@dataclasses.dataclass(frozen=True)
+class Family:
+    """A compact model as the decks read it: its terminal currents, its parts by mechanism, how the
+    parts sum to the terminals, and which quantity fills each column of a device sweep."""
+
+    name: str
+    terminals: tuple
+    parts: tuple
+    drain: str                    # the drain terminal current, Ioff at VG = 0
+    contributions: object         # (values, reversed_) -> {terminal: {mechanism: amperes}}
+    sizes: dict                   # {terminal: the parts whose sizes scale its sum check}
+    columns: dict                 # {sweep column: quantity}
+    parts_follow_polarity: bool   # False where the model reports a PMOS's parts in the NMOS sense
+
+    @property
+    def quantities(self) -> tuple:
+        return self.terminals + self.parts
+
+
+BSIMCMG = Family(
+    "BSIM-CMG", TERMINALS, PARTS, "ideff", contributions,
+    {"ideff": ("ids", "idsgen", "iii", "igidl", "igd", "igcd", "igs", "igcs", "ijdb"),
+     "iseff": ("ids", "idsgen", "iii", "igs", "igcs", "igd", "igcd", "igisl", "ijsb"),
+     "igtot": ("igs", "igd", "igcs", "igcd", "igbacc", "igbinv"),
+     "isub": ("iii", "igidl", "igisl", "ijsb", "ijdb", "igbinv", "igbacc")},
+    {"id": "ideff", "ids": "ids", "igidl": "igidl", "igisl": "igisl", "igs": "igs", "igd": "igd", "igcs": "igcs",
+     "igcd": "igcd", "isub": "isub", "ijsb": "ijsb", "ijdb": "ijdb"},
+    True)
+
+BSIM4 = Family(
+    "BSIM4", BSIM4_TERMINALS, BSIM4_PARTS, "idrain", bsim4_contributions,
+    {"idrain": ("id", "isub", "igidl", "igd", "igcd", "ibd"),
+     "isource": ("id", "igisl", "igs", "igcs", "ibs"),
+     "igate": ("igs", "igd", "igcs", "igcd", "igb"),
+     "ibulk": ("isub", "igidl", "igisl", "igb", "ibd", "ibs")},
+    {"id": "idrain", "ids": "id", "igidl": "igidl", "igisl": "igisl", "igs": "igs", "igd": "igd", "igcs": "igcs",
+     "igcd": "igcd", "isub": "isub", "ijsb": "ibs", "ijdb": "ibd"},
+    False)
+
+FAMILIES = {"bsimcmg": BSIMCMG, "bsim4": BSIM4}
+
+
+def terminal_sums(values: dict, reversed_: bool = False, family: Family = BSIMCMG) -> dict:
+    """Each terminal current as the model sums it from its mechanisms."""
+    return {terminal: sum(parts.values()) for terminal, parts in family.contributions(values, reversed_).items()}
+
+
+def check_sum(values: dict, where: str, reversed_: bool = False, family: Family = BSIMCMG) -> None:
     """Every terminal current equals the sum of its mechanisms within 0.1% of the sum of their
-    sizes; a point where one does not is an error. values: signed, in amperes, by QUANTITIES."""
-    missing = [name for name in QUANTITIES if name not in values]
+    sizes; a point where one does not is an error. values: signed, in amperes, by the family's
+    quantities."""
+    missing = [name for name in family.quantities if name not in values]
     if missing:
         raise MechanismError(f"{where}: no value for {', '.join(missing)}")
     for name, value in values.items():
-        if name in QUANTITIES and not math.isfinite(value):
+        if name in family.quantities and not math.isfinite(value):
             raise MechanismError(f"{where}: {name} is {value}")
-    sizes = {"ideff": ("ids", "idsgen", "iii", "igidl", "igd", "igcd", "igs", "igcs", "ijdb"),
-             "iseff": ("ids", "idsgen", "iii", "igs", "igcs", "igd", "igcd", "igisl", "ijsb"),
-             "igtot": ("igs", "igd", "igcs", "igcd", "igbacc", "igbinv"),
-             "isub": ("iii", "igidl", "igisl", "ijsb", "ijdb", "igbinv", "igbacc")}
-    for terminal, total in terminal_sums(values, reversed_).items():
-        size = sum(abs(values[name]) for name in sizes[terminal])
+    for terminal, total in terminal_sums(values, reversed_, family).items():
+        size = sum(abs(values[name]) for name in family.sizes[terminal])
         if abs(values[terminal] - total) > SUM_SHARE * size:
             raise MechanismError(f"{where}: {terminal} is {values[terminal]:.6g} A and its mechanisms sum to {total:.6g} A, "
                                  f"more than {SUM_SHARE:.1%} of their sizes ({size:.4g} A) apart")
@@ -107,17 +179,16 @@ def device_power_w(values: dict, volts: dict, reversed_: bool = False) -> dict:
     return found
 
 
-def drain_parts(values: dict) -> dict:
-    """{mechanism: amperes} of the drain current IDEFF, signed as they add to it. Impact ionisation
-    (III) is counted with the channel; the cards switch it off (iimod = 0), and it reads 0."""
-    v = values
-    return {"channel": v["ids"] + v["idsgen"] + v["iii"], "gidl_gisl": v["igidl"],
-            "gate": -v["igd"] - v["igcd"], "junction": v["ijdb"]}
+def drain_parts(values: dict, family: Family = BSIMCMG) -> dict:
+    """{mechanism: amperes} of the drain current, signed as they add to it. Impact ionisation is
+    counted with the channel: ASAP7's cards switch it off (iimod = 0), and in sky130's it reads below
+    a femtoampere at VG = 0."""
+    return dict(family.contributions(values)[family.drain])
 
 
-def drain_shares(values: dict) -> dict:
-    """{mechanism: share of IDEFF}; the shares add up to 1."""
-    parts = drain_parts(values)
+def drain_shares(values: dict, family: Family = BSIMCMG) -> dict:
+    """{mechanism: share of the drain current}; the shares add up to 1."""
+    parts = drain_parts(values, family)
     total = sum(parts.values())
     if not total > 0:
         raise MechanismError(f"the drain current's mechanisms sum to {total:.4g} A, not above zero")
@@ -150,6 +221,40 @@ def fitted_mechanisms(switches: dict, junction_areas: bool) -> dict:
     found = {"channel": None, "gidl_gisl": None if switches["gidlmod"] != 0 else "the card sets gidlmod = 0"}
     found["gate"] = None if switches["igcmod"] != 0 else "the card sets igcmod = 0, so the model has no gate-to-channel tunnelling"
     found["junction"] = None if junction_areas else "the device decks give no junction areas (as, ad, ps, pd)"
+    return found
+
+
+def bsim4_switches(card: Path, model: str) -> dict:
+    """{switch: value} over every bin of a binned BSIM4 model (MODEL.1, MODEL.2, ...): igcmod and
+    igbmod, which every bin must give alike, and agidl as the largest |agidl| of any bin (BSIM4
+    4.5 has GIDL on wherever agidl is not zero)."""
+    text = Path(card).read_text().lower()
+    starts = list(re.finditer(rf"^\.model\s+{re.escape(model.lower())}\.\d+\s", text, re.M))
+    if not starts:
+        raise MechanismError(f"{card}: no .model {model}.N")
+    found = {"igcmod": set(), "igbmod": set(), "agidl": set()}
+    for start in starts:
+        end = re.search(r"^\.model\s", text[start.end():], re.M)
+        body = text[start.end(): start.end() + end.start() if end else len(text)]
+        for switch in found:
+            values = re.findall(rf"\b{switch}\s*=\s*([-+0-9.e]+)", body)
+            if len(values) != 1:
+                raise MechanismError(f"{card}: .model {start[0].split()[1]} gives {switch} {len(values)} times")
+            found[switch].add(float(values[0]))
+    for switch in ("igcmod", "igbmod"):
+        if len(found[switch]) != 1:
+            raise MechanismError(f"{card}: the bins of {model} give {switch} as {sorted(found[switch])}")
+    return {"igcmod": found["igcmod"].pop(), "igbmod": found["igbmod"].pop(), "agidl": max(map(abs, found["agidl"])),
+            "bins": len(starts)}
+
+
+def bsim4_fitted_mechanisms(switches: dict, junction_areas: bool) -> dict:
+    """{mechanism: None if fitted, else why it is not}, as fitted_mechanisms for a BSIM4 card."""
+    found = {"channel": None,
+             "gidl_gisl": None if switches["agidl"] != 0 else f"every one of the card's {switches['bins']} bins sets agidl = 0"}
+    found["gate"] = None if switches["igcmod"] != 0 or switches["igbmod"] != 0 else \
+        "the card sets igcmod = igbmod = 0, so the model has no gate tunnelling at all"
+    found["junction"] = None if junction_areas else "the device decks give no junction areas (as, ad, ps, pd), as the hd netlists give none"
     return found
 
 
@@ -190,6 +295,15 @@ def term_features(mechanism: str, temps_c, vdds_v) -> np.ndarray:
     raise MechanismError(f"no fitted form for the mechanism {mechanism!r}")
 
 
+def fit_term(name: str, temps_c, vdds_v, current_a, weights) -> np.ndarray:
+    """Coefficients of one mechanism's term: least squares in log10 of its current (above zero at
+    every point), each point's squared residual weighted by weights."""
+    root = np.sqrt(np.asarray(weights, dtype=float))
+    features = term_features(name, temps_c, vdds_v)
+    solution, *_ = np.linalg.lstsq(features * root[:, None], np.log10(current_a) * root, rcond=None)
+    return solution
+
+
 @dataclasses.dataclass
 class MechanismFit:
     """Ioff as the sum of one fitted current per mechanism that the card turns on. Each term is a
@@ -206,10 +320,7 @@ class MechanismFit:
             current = np.asarray(parts[name], dtype=float)
             if np.any(current <= 0) or not np.all(np.isfinite(current)):
                 raise MechanismError(f"the {name} current is not above zero at every training point")
-            features = term_features(name, temps_c, vdds_v)
-            weights = np.sqrt(current / totals)
-            solution, *_ = np.linalg.lstsq(features * weights[:, None], np.log10(current) * weights, rcond=None)
-            self.coefficients[name] = solution
+            self.coefficients[name] = fit_term(name, temps_c, vdds_v, current, current / totals)
         return self
 
     def part_a(self, name: str, temps_c, vdds_v) -> np.ndarray:

@@ -96,12 +96,13 @@ def stack_text(stack, vdd_v: float, header: str, settings: dict, lines: list) ->
 def bare_loop_deck(stack, points: list, attempts: list, header: str, settings: dict, reltols: list) -> str:
     """One session over every point: plain op under the setting the runner kept for it, no markers."""
     vectors = cells.stack_circuit(stack).vectors()
-    options = cells.attempt_lines(reltols)
+    # the lines of each point's own setting, as the runner's deck of that setting writes them
+    options = cells.attempt_lines([reltols[attempt] for attempt in attempts])
     lines = []
-    for (temp_c, vdd_v), attempt in zip(points, attempts, strict=True):
+    for (temp_c, vdd_v), attempt, own in zip(points, attempts, options, strict=True):
         datum_v = cells.attempt_params(reltols, vdd_v)[attempt]["datum_v"]
         lines += [f"alterparam supply_v = {vdd_v}", f"alterparam datum_v = {datum_v}", "reset",
-                  f"option temp = {temp_c}", *options[attempt], "op", *print_lines(vectors), "destroy all"]
+                  f"option temp = {temp_c}", *own, "op", *print_lines(vectors), "destroy all"]
     return stack_text(stack, points[0][1], header, settings, lines)
 
 
@@ -110,7 +111,7 @@ def point_deck(stack, point: tuple, attempt: int, header: str, settings: dict, r
     temp_c, vdd_v = point
     datum_v = cells.attempt_params(reltols, vdd_v)[attempt]["datum_v"]
     lines = [f"alterparam datum_v = {datum_v}", "reset"] if datum_v else []
-    lines += [f"option temp = {temp_c}", *cells.attempt_lines(reltols)[attempt], "op",
+    lines += [f"option temp = {temp_c}", *cells.attempt_lines([reltols[attempt]])[0], "op",
               *print_lines(cells.stack_circuit(stack).vectors())]
     return stack_text(stack, vdd_v, header, settings, lines)
 

@@ -82,7 +82,8 @@ class Deck:
         return digest.hexdigest()
 
 
-_INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc|lib)\s+["\']?([^"\'\s]+)["\']?')
+# `.lib FILE SECTION` reads a file; `.lib SECTION` alone opens a section inside a library file
+_INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc)\s+["\']?([^"\'\s]+)["\']?|^\s*\.lib\s+["\']?([^"\'\s]+)["\']?[ \t]+\S')
 
 
 def included_files(text: str, extra=(), folder: Path | None = None) -> list:
@@ -91,7 +92,7 @@ def included_files(text: str, extra=(), folder: Path | None = None) -> list:
     def named(body: str, base: Path | None) -> list:
         # normpath: the base folder need not exist (a nominal run folder), so '..' is taken by name.
         return [Path(os.path.normpath(base / name)) if base and not Path(name).is_absolute() else Path(name)
-                for name in _INCLUDE.findall(body)]
+                for name in (include or library for include, library in _INCLUDE.findall(body))]
 
     found, queue = [], [Path(path) for path in extra] + named(text, folder)
     while queue:
@@ -167,15 +168,17 @@ class Runner:
     """Runs decks in build/runs/, caching by hash in build/cache/. jobs: how many at once."""
 
     build: Path
-    osdi: Path
+    osdi: Path | None                 # None for a kit whose models are built into ngspice
     jobs: int = 0
+    init_lines: tuple = ()            # the kit's own start-up settings
 
     def spiceinit(self) -> str:
         # optran with a zero step deselects the transient op, ngspice's last fallback after Newton,
         # gmin and source stepping (kept on: 1 1 1). Its result is no DC solution and is rejected
         # anyway; on a cold FAx1 stack it ran for over 15 minutes before it was stopped.
-        return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12",
-                          "optran 1 1 1 0 10u 0", f"osdi {self.osdi}"]) + "\n"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=12", "optran 1 1 1 0 10u 0"]
+        lines += [f"osdi {self.osdi}"] if self.osdi is not None else []
+        return "\n".join(lines + list(self.init_lines)) + "\n"
 
     def workers(self) -> int:
         return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or os.cpu_count() or 1

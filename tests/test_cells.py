@@ -212,3 +212,22 @@ def test_fax1_l_all_low_at_minus_35c_solves_from_its_own_stacks(project, tmp_pat
     found = cells.run_direct(project.runner, net, path, [state], point, project.header_text, project.settings,
                              [cells.floating_guesses(model, runs, 0)[index]], project.reltols)[0][0]
     assert found.device_power_w == pytest.approx(145.7e-12, rel=0.01)
+
+
+def test_abstol_is_written_on_every_attempt_or_on_none():
+    """abstol, where one setting gives it, is set by every setting of the list, so that no point
+    inherits another's; a list without it writes none, so its decks read as before."""
+    plain = {"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse"}
+    wide = plain | {"reltol": 1e-4, "vntol": 1e-4, "abstol": 1e-10}
+    both = cells.attempt_lines(cells.attempts({"attempts": [plain, wide]}))
+    assert both[0][-1] == f"option abstol = {cells.DEFAULT_ABSTOL_A}" and both[1][-1] == "option abstol = 1e-10"
+    assert cells.attempt_lines(cells.attempts({"attempts": [wide, plain]}))[1][-1] == f"option abstol = {cells.DEFAULT_ABSTOL_A}"
+    assert not any("abstol" in line for line in cells.attempt_lines(cells.attempts({"attempts": [plain]}))[0])
+
+
+def test_an_attempt_with_an_unknown_key_fails():
+    entry = {"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse", "abstol": 1e-10}
+    with pytest.raises(cells.CellError, match="abstol, and nothing else"):
+        cells.attempts({"attempts": [entry | {"chgtol": 1e-14}]})
+    with pytest.raises(cells.CellError, match="needs reference"):
+        cells.attempts({"attempts": [{key: value for key, value in entry.items() if key != "vntol"}]})

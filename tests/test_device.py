@@ -51,16 +51,18 @@ def test_bad_sweep_csv_fails_naming_file_and_line(case, message):
 
 
 VGS_3 = np.array([-0.2, -0.19, -0.18])
+NMOS_READING = device.Reading(mechanism.BSIMCMG, "n1", 1.0)
+PMOS_READING = device.Reading(mechanism.BSIMCMG, "n1", -1.0)
 
 
 def test_wrdata_gives_magnitudes_on_the_asked_axis():
-    found = device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    found = device.read_wrdata(CASES / "device_wrdata_good.dat", NMOS_READING, VGS_3, "deck.sp", 0.05, -40.0)
     assert found["igs"][0] == 1.19939905723e-14   # written negative: a magnitude
     assert found["ijdb"].tolist() == [0.0, 0.0, 0.0]
     with pytest.raises(device.DeviceError, match="deck.sp: device_wrdata_good.dat: the swept VG is not the axis"):
-        device.read_wrdata(CASES / "device_wrdata_good.dat", -1.0, VGS_3, "deck.sp", 0.05, -40.0)
+        device.read_wrdata(CASES / "device_wrdata_good.dat", PMOS_READING, VGS_3, "deck.sp", 0.05, -40.0)
     with pytest.raises(device.DeviceError, match=r"deck.sp: device_wrdata_good.dat holds \(3, 18\) values, expected 4"):
-        device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, np.append(VGS_3, -0.17), "deck.sp", 0.05, -40.0)
+        device.read_wrdata(CASES / "device_wrdata_good.dat", NMOS_READING, np.append(VGS_3, -0.17), "deck.sp", 0.05, -40.0)
 
 
 def test_mirrored_wrdata_gives_the_same_magnitudes(tmp_path):
@@ -68,8 +70,8 @@ def test_mirrored_wrdata_gives_the_same_magnitudes(tmp_path):
     lines = (CASES / "device_wrdata_good.dat").read_text().splitlines()
     negated = [" ".join(f"{-float(word):.12e}" for word in line.split()) for line in lines[1:]]
     (tmp_path / "mirrored.dat").write_text("\n".join([lines[0], *negated]) + "\n")
-    mirrored = device.read_wrdata(tmp_path / "mirrored.dat", -1.0, VGS_3, "deck.sp", 0.05, -40.0)
-    plain = device.read_wrdata(CASES / "device_wrdata_good.dat", 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    mirrored = device.read_wrdata(tmp_path / "mirrored.dat", PMOS_READING, VGS_3, "deck.sp", 0.05, -40.0)
+    plain = device.read_wrdata(CASES / "device_wrdata_good.dat", NMOS_READING, VGS_3, "deck.sp", 0.05, -40.0)
     for column in device.COLUMNS:
         assert mirrored[column].tolist() == plain[column].tolist()
 
@@ -83,12 +85,12 @@ def test_mirrored_wrdata_gives_the_same_magnitudes(tmp_path):
 ])
 def test_bad_wrdata_fails_naming_the_deck(case, message):
     with pytest.raises(device.DeviceError, match=message):
-        device.read_wrdata(CASES / case, 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+        device.read_wrdata(CASES / case, NMOS_READING, VGS_3, "deck.sp", 0.05, -40.0)
 
 
 def test_wrdata_within_the_mechanism_sum_share_passes():
     """ideff 0.05% off the sum of its mechanisms, within the 0.1% that check_sum allows."""
-    found = device.read_wrdata(CASES / "device_wrdata_ideff_off_0p05pct.dat", 1.0, VGS_3, "deck.sp", 0.05, -40.0)
+    found = device.read_wrdata(CASES / "device_wrdata_ideff_off_0p05pct.dat", NMOS_READING, VGS_3, "deck.sp", 0.05, -40.0)
     assert found["id"][1] == pytest.approx(1.768823625498e-14 * 1.0005, rel=1e-12)
 
 
@@ -165,7 +167,7 @@ def test_mechanism_points_match_the_sweep_at_vg_zero(project, nmos_rvt):
     at_zero = list(nmos_rvt.vgs_v).index(0.0)
     found, = device.mechanism_points(project, "R", "n", [(25.0, 0.7)])
     for column in device.COLUMNS:
-        assert abs(found[device.OP_NAMES[column]]) == pytest.approx(nmos_rvt.data[(0.7, 25.0)][column][at_zero],
+        assert abs(found[mechanism.BSIMCMG.columns[column]]) == pytest.approx(nmos_rvt.data[(0.7, 25.0)][column][at_zero],
                                                                    rel=1e-6, abs=1e-24)
 
 

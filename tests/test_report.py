@@ -55,8 +55,7 @@ def test_report_shows_the_predictor_against_channel_and_total(project):
     """B4: the predictor is reported against the channel current it models and against total Ioff."""
     figures = [report.DeviceFigures("nmos_rvt", 0.28, 62.5, 1.6e-11, 0.42, -0.48,
                                     {25.0: {"channel": 0.6, "gidl_gisl": 0.38, "gate": 0.02, "junction": 0.0}},
-                                    [(22.5, 1.0e-11, 1.1e-11, 2.0e-11)],
-                                    {"median_pct": 0.1, "worst_pct": 0.3, "points": 32, "train_points": 68})]
+                                    [(22.5, 1.0e-11, 1.1e-11, 2.0e-11)])]
     text = report.markdown(project, figures, [], ROOT, [_terms()])
     assert "median vs channel (%)" in text and "median vs total (%)" in text
     # channel: |1.0 - 1.1| / 1.1 = 9.09%; total: |1.0 - 2.0| / 2.0 = 50.00%; extended: |1.9 - 2.0| / 2.0 = 5.00%
@@ -76,7 +75,7 @@ def _terms():
         mechanism.MechanismFit(("channel", "gidl_gisl", "gate")), judged, judged,
         [device_terms.Predicted(22.5, 1.0e-11, 1.9e-11, 1.1e-11, 2.0e-11)],
         [device_terms.Judged(150.0, 0.7, 2.1e-12, 2.0e-12)],
-        {25.0: {name: value / 2e-12 for name, value in parts.items()}}, {25.0: (parts, 2.0e-12)}, 1e-12, "outside the box")
+        {25.0: {name: value / 2e-12 for name, value in parts.items()}}, {25.0: (parts, 2.0e-12)}, 1e-12, "outside the box", 68)
 
 
 def test_pmos_rvt_table_at_50mv_below_its_kink(project, sweeps):

@@ -61,13 +61,18 @@ tt's). Run on this release's libraries (`make kit-report`, reports/kit.md), the 
 medians are 33.0% at tt (L), 36.7% at ff (SL) and 25.7% at ss (L), every median signed negative. The
 adder runs at both corners over its fixed list of vectors (`adder_iddq_ff_ss`, `adder_power_ff_ss`),
 and reports/devices.md gives each device's VT, S, Ioff, DIBL and dVT/dT at each corner's nominal
-point. The held-out bench at ff and ss is not built yet (signoff/pending).
+point. The held-out bench runs at both corners too (`benches/heldout.py config/asap7_ff.toml`, rows
+`heldout_ff` and `heldout_ss`, bounded at 1 like tt's), on each corner's own hypercube of 96 points
+across its own fit box. On this release's libraries it gave a worst ratio of 0.193 at ff (6240
+entries; NOR2xp33 L, A & B, -7.5 C, 0.800 V, +1.0%) and 0.095 at ss (6240 entries; XOR2xp5 SL,
+!A & !B, 114.8 C, 0.647 V, -0.47%).
 
 Other commands:
 
 | command | what it writes |
 |---|---|
 | `make report` | reports/devices.md: the paper's method on the devices (VT, S, Ioff, DIBL, dVT/dT), Ioff by mechanism, the paper's and the extended predictor, the spline fit and the mechanism terms side by side, and the terms at -55 C and 150 C |
+| `make report CONFIG=config/sky130.toml` | reports/devices_sky130.md: the same on the sky130 high-VT PMOS and its partner NMOS, and both kits side by side |
 | `make kit-report` | reports/kit.md: the libraries against the kit's own tables, read as a reference only |
 | `make cells-report` | reports/cells.md: each cell's extreme states with their stacks and IDDQ |
 | `make heldout-report` | reports/heldout.md: the held-out errors per flavour, and the spread of the cold solutions that pass the checks |
@@ -138,6 +143,40 @@ bounded at 1) and prints, with no bound, the paper's predictor extended by the G
 held) and the terms at -55 C and 150 C (`devices.extrapolated_worst_pct`), where every figure is an
 extrapolation of the models and the spline fit refuses to answer. reports/devices.md (`make
 report`) gives the split, both fits side by side, both predictors and the extrapolated points.
+
+## The sky130 devices
+
+config/sky130.toml runs the device level on sky130A's high-VT PMOS, sky130_fd_pr__pfet_01v8_hvt,
+and the NMOS that sky130_fd_sc_hd pairs with it, sky130_fd_pr__nfet_01v8 (the kit has no high-VT
+NMOS). Each is drawn at L = 0.15 um and the width it has most often in the hd netlists: 1.0 um for
+the PMOS (2757 of its 4160 instances) and 0.65 um for the NMOS (2618 of 3968). The models are the
+kit's BSIM4 cards, read through its own `.lib` section (`tt`) and built into ngspice, with the
+kit's start-up setting `ngbehavior=hsa`. The nominal VDD, 1.8 V, comes from the header of
+sky130_fd_sc_hd's tt 25 C 1.8 V Liberty. The sweeps span -40 to 125 C every 5 C at 0.9, 1.0 and 1.1
+times VDD. The device decks serve both kits from one template (decks/device_sweep.sp): the kit
+gives the instance and its terminal sources (fathom_leak/kit.py), and the model family gives the
+quantities read (fathom_leak/mechanism.py, `Family`).
+
+BSIM4 gives no terminal currents on the instance, so each sky130 deck drives all four terminals
+from their own sources and reads the terminal currents through them. Each must equal the sum of
+its mechanisms within 0.1%, as on ASAP7. Both cards set igcmod = igbmod = 0, so gate tunnelling is
+reported as zero, the NMOS card sets agidl = 0 in every bin (no GIDL), and the hd netlists give no
+junction areas, so BSIM4 takes its default 10 fA for each junction. The NMOS gets a channel term,
+the PMOS a channel and a GIDL term.
+
+`benches/devices.py` prints `devices.sky130_heldout_ratio`, the mechanism terms against direct
+operating points at the configuration's own held-out hypercube, bounded at 1 like the ASAP7 row.
+`make report CONFIG=config/sky130.toml` writes reports/devices_sky130.md, with both kits side by
+side at 25 C and nominal VDD. Figures from benches/devices.py on this release:
+
+| device | terms | held-out worst ratio | extended predictor, worst vs total (%) |
+|---|---|---|---|
+| sky130_fd_pr__nfet_01v8 | channel | 0.216 | 97.6 |
+| sky130_fd_pr__pfet_01v8_hvt | channel, GIDL | 0.038 | 71.6 |
+
+The NMOS's predictor misses at the cold end, where the junction's fixed 10 fA, which no term
+carries, is most of its Ioff. The PMOS's Ioff at 25 C is 99% GIDL, which these cards give no
+temperature dependence.
 
 ## Stacks by mechanism, and the burn-in screen point
 
@@ -308,6 +347,14 @@ Where no setting does (a state whose floating nets sit near both rails), it keep
 solution that passed the checks. `make heldout-report` shows the spread of all accepted solutions
 at -40 C. A stack's run keeps its first checked solution: its fit weighs each point relative to
 the current only where the run resolves it.
+
+The last setting also widens ngspice's convergence test on source currents (abstol 1e-10 A against
+its default 1e-12 A) and changes nothing else: node voltages still settle to reltol and vntol, and
+every check still applies. Two nets of FAx1 R join their pieces through 10 uOhm, not 1 mOhm, so a
+current through that resistor rounds to about 11 pA near 0.77 V from the ground. With the ground at
+vdd the net near vss can't close its balance; with it at vss the net held at VDD moves the VDD
+source's current by 9 pA between Newton steps, and Newton never stops. At ff, -0.74 C, 0.776 V
+(a held-out point) every earlier setting failed, and this one solves it in plain Newton.
 
 ## Limits
 
