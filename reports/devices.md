@@ -1,9 +1,8 @@
 # Devices: the paper's method on the ASAP7 FinFETs
 
-Written by `make report` (python -m fathom_leak.cli report) at commit 66a7511, from this
+Written by `make report` (python -m fathom_leak.cli report) at commit dfdcd1e (with uncommitted changes), from this
 project's own ngspice runs: 7nm_TT.pm with the OSDI BSIM-CMG, one device of L = 20 nm
-and nfin = 1 per flavour and polarity, corner tt. The method is that of "Intrinsic Leakage in Low Power
-Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
+and nfin = 1 per flavour and polarity, corner tt. The method is that of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
 
 ## Parameters at 25 C, VD = 0.7 V
 

@@ -1,7 +1,7 @@
 # Devices: the paper's method on the sky130 high-VT devices
 
 Written by `make report CONFIG=config/sky130.toml` (python -m fathom_leak.cli report) at commit
-7df44b2 (with uncommitted changes), from this project's own ngspice runs: the kit's BSIM4 cards through section tt of
+dfdcd1e (with uncommitted changes), from this project's own ngspice runs: the kit's BSIM4 cards through section tt of
 sky130.lib.spice (`.lib`), built into ngspice, one device each: sky130_fd_pr__nfet_01v8 L = 0.15 um, W = 0.65 um, sky130_fd_pr__pfet_01v8_hvt L = 0.15 um, W = 1 um. The NMOS
 is the partner that sky130_fd_sc_hd pairs with the high-VT PMOS; the kit has no high-VT NMOS. The nominal
 VDD, 1.8 V, is read from the header of sky130_fd_sc_hd's tt 25 C 1.8 V Liberty. The method is that of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
@@ -41,7 +41,7 @@ What differs, and why:
 - **S.** sky130's devices turn off more slowly: 89.7 and 82.0 mV/dec, against 60.7 to 62.7 for every ASAP7 device. In a planar bulk device the gate reaches the channel through the oxide in series with the depletion layer under it, so m = 1 + Cdep/Cox sets S above the ideal (m = 1.52 and 1.39); the FinFET's gate wraps three sides of a thin undoped fin, and its m stays within a few percent of 1.
 - **DIBL.** Per volt of drain the two kits are of one order in decades (0.525 and 0.485 dec/V against 0.42 to 0.62), but as a VT shift sky130's is larger (47 and 40 mV/V against 26 to 38), and it acts over a supply 2.6 times higher: from VD = 50 mV to VDD its NMOS gains 0.92 decades of off current, ASAP7's nmos_rvt 0.27. At L = 150 nm a planar drain still lowers the source barrier through the depletion region; the fin's gate screens the drain from it at a seventh of the length.
 - **dVT/dT.** sky130's VT falls faster with temperature (-0.82 and -2.29 mV/K against -0.48 to -0.68). A doped planar channel's VT holds the Fermi potential and the depletion charge, which both fall as the temperature rises, more steeply the heavier the doping; the high-VT PMOS, whose VT comes from a heavier implant, falls fastest. The undoped fin's VT is set by the gate's work function, and moves far less.
-- **Ioff and its mechanisms.** Per micrometre of width sky130 leaks over a hundred times less (0.206 and 1.544 pA/um): its VT is two to five times ASAP7's, divided by a larger S. With its channel that far off, the high-VT PMOS's Ioff at 25 C is GIDL (99%), from the 1.8 V drain-to-gate field over a gate overlap; at 125 C the channel leads (96%). The NMOS card has no GIDL term (agidl = 0 in every bin), so its Ioff is channel current and, at the cold end, the junction's fixed 10 fA. Neither card computes gate tunnelling (igcmod = igbmod = 0); through their 4.1 to 4.2 nm of oxide (toxe) it would be negligible anyway, where ASAP7's thin oxide gives a few percent at 25 C and more at -40 C. The paper's predictor models the channel alone, so on the PMOS it misses the total by nearly all of it wherever GIDL leads.
+- **Ioff and its mechanisms.** Per micrometre of width sky130 leaks over a hundred times less (0.206 and 1.544 pA/um): its VT is two to five times ASAP7's, divided by a larger S. With its channel that far off, the high-VT PMOS's Ioff at 25 C is GIDL (99%), from the 1.8 V drain-to-gate field over a gate overlap; at 125 C the channel leads (96%). GIDL in these cards (BSIM4 version 4.5) has no temperature dependence: the PMOS's reads 1.4991 pA at -40, 25 and 125 C alike, so a colder part does not leak less through it. The NMOS card has no GIDL term (agidl = 0 in every bin), so its Ioff is channel current and, at the cold end, the junction's fixed 10 fA. Neither card computes gate tunnelling (igcmod = igbmod = 0); through their 4.1 to 4.2 nm of oxide (toxe) it would be negligible anyway, where ASAP7's thin oxide gives a few percent at 25 C and more at -40 C. The paper's predictor models the channel alone, so on the PMOS it misses the total by nearly all of it wherever GIDL leads.
 
 ## Ioff by mechanism (VG = 0, VD = 1.8 V)
 
@@ -52,7 +52,7 @@ ionisation counted with the channel), GIDL (igidl), gate tunnelling (-igd - igcd
 current (drain, source, gate, bulk) equals the sum of its mechanisms within 0.1%, or the run fails; the
 largest mismatch of the drain current against its parts below is given per device.
 
-| device | T (C) | channel (pA) | GIDL/GISL (pA) | gate (pA) | junction (pA) | sum (pA) | ID (terminal) (pA) | channel | GIDL/GISL | gate | junction |
+| device | T (C) | channel (pA) | GIDL/GISL (pA) | gate (pA) | junction (pA) | sum (pA) | IDRAIN (pA) | channel | GIDL/GISL | gate | junction |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_pr__nfet_01v8 | -40 | 0.0003 | 0.0000 | 0.0000 | 0.0118 | 0.0121 | 0.0121 | 2.3% | 0.0% | 0.0% | 97.7% |
 | sky130_fd_pr__nfet_01v8 | 25 | 0.1132 | 0.0000 | 0.0000 | 0.0118 | 0.1250 | 0.1250 | 90.6% | 0.0% | 0.0% | 9.4% |
@@ -61,7 +61,7 @@ largest mismatch of the drain current against its parts below is given per devic
 | sky130_fd_pr__pfet_01v8_hvt | 25 | 0.0046 | 1.4991 | 0.0000 | 0.0118 | 1.5154 | 1.5154 | 0.3% | 98.9% | 0.0% | 0.8% |
 | sky130_fd_pr__pfet_01v8_hvt | 125 | 33.1367 | 1.4991 | 0.0000 | 0.0118 | 34.6476 | 34.6476 | 95.6% | 4.3% | 0.0% | 0.0% |
 
-| device | largest mismatch of ID (terminal) against its parts | mechanisms fitted | not fitted, and why |
+| device | largest mismatch of IDRAIN against its parts | mechanisms fitted | not fitted, and why |
 |---|---|---|---|
 | sky130_fd_pr__nfet_01v8 | 3.4e-04 | channel | GIDL/GISL: every one of the card's 48 bins sets agidl = 0; gate: the card sets igcmod = igbmod = 0, so the model has no gate tunnelling at all; junction: the device decks give no junction areas (as, ad, ps, pd), as the hd netlists give none, and the drain junction current reads at most 1.2e-14 A |
 | sky130_fd_pr__pfet_01v8_hvt | 2.9e-06 | channel, GIDL/GISL | gate: the card sets igcmod = igbmod = 0, so the model has no gate tunnelling at all; junction: the device decks give no junction areas (as, ad, ps, pd), as the hd netlists give none, and the drain junction current reads at most 1.2e-14 A |
