@@ -1,6 +1,6 @@
 # Devices: the paper's method on the ASAP7 FinFETs
 
-Written by `make report` (python -m fathom_leak.cli report) at commit dfdcd1e (with uncommitted changes), from this
+Written by `make report` (python -m fathom_leak.cli report) at commit 0b62564, from this
 project's own ngspice runs: 7nm_TT.pm with the OSDI BSIM-CMG, one device of L = 20 nm
 and nfin = 1 per flavour and polarity, corner tt. The method is that of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
 

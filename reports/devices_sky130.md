@@ -1,7 +1,7 @@
 # Devices: the paper's method on the sky130 high-VT devices
 
 Written by `make report CONFIG=config/sky130.toml` (python -m fathom_leak.cli report) at commit
-dfdcd1e (with uncommitted changes), from this project's own ngspice runs: the kit's BSIM4 cards through section tt of
+0b62564 (with uncommitted changes), from this project's own ngspice runs: the kit's BSIM4 cards through section tt of
 sky130.lib.spice (`.lib`), built into ngspice, one device each: sky130_fd_pr__nfet_01v8 L = 0.15 um, W = 0.65 um, sky130_fd_pr__pfet_01v8_hvt L = 0.15 um, W = 1 um. The NMOS
 is the partner that sky130_fd_sc_hd pairs with the high-VT PMOS; the kit has no high-VT NMOS. The nominal
 VDD, 1.8 V, is read from the header of sky130_fd_sc_hd's tt 25 C 1.8 V Liberty. The method is that of "Intrinsic Leakage in Low Power Deep Submicron CMOS ICs" (International Test Conference 1997), sections III and IV.
