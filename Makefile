@@ -4,7 +4,7 @@ CONFIG ?= config/asap7.toml
 CONFIGS ?= config/asap7.toml config/asap7_ff.toml config/asap7_ss.toml
 VENV := .venv/installed
 
-.PHONY: all build lib adder sample report kit-report cells-report heldout-report adder-report test signoff bench-runner clean
+.PHONY: all build lib adder sample report kit-report kit-bias-report cells-report heldout-report adder-report test signoff bench-runner clean
 all: lib adder
 
 # the project's venv, from the pinned pyproject.toml
@@ -15,7 +15,8 @@ $(VENV): pyproject.toml
 	touch $@
 
 build: $(VENV)
-	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli build --config $$config || exit 1; done
+	for config in $(CONFIGS); do start=$$(date +%s); $(PYTHON) -m fathom_leak.cli build --config $$config || exit 1; \
+	  echo "build $$config: $$(( $$(date +%s) - start )) s"; done
 
 lib: build
 	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli lib --config $$config || exit 1; done
@@ -41,6 +42,10 @@ adder-report: adder
 
 kit-report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli kit-report --config $(CONFIG)
+
+# the libraries of all three corners against the kit's tables, and the runs that test each candidate cause
+kit-bias-report: lib
+	$(PYTHON) -m fathom_leak.cli kit-bias-report --config $(CONFIG)
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,7 @@ from . import build
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report", "kit-bias-report"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
@@ -47,6 +47,9 @@ def main(argv=None) -> int:
         for flavour, mapped in adder.map_flavours(project.config, project.kit, project.build / "lib", project.build, corners).items():
             counts = ", ".join(f"{count} {cell}" for cell, count in mapped.counts().items())
             print(f"mapped {mapped.top} onto {flavour}: {counts}")
+    elif args.step == "kit-bias-report":
+        from .kit_bias import report as kit_bias_report
+        print(f"wrote {kit_bias_report.write(project, Path.cwd())}")
     elif args.step == "adder-report":
         from . import adder_report
         print(f"wrote {adder_report.write(project, Path.cwd())}")

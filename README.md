@@ -58,7 +58,11 @@ libraries (liberty, logic, arcs), and the state bench runs there under rows of t
 (`leakage_ff_ss`, `leakage_states_ff_ss`, `leakage_current_ff_ss`). The kit bench compares both
 corners' libraries with the kit's FF and SS tables too (`kit_ff`, `kit_ss`, bounded at 40% like
 tt's). Run on this release's libraries (`make kit-report`, reports/kit.md), the worst flavours'
-medians are 33.0% at tt (L), 36.7% at ff (SL) and 25.7% at ss (L), every median signed negative. The
+medians are 33.0% at tt (L), 36.7% at ff (SL) and 25.7% at ss (L), every median signed negative.
+reports/kit-bias.md (`make kit-bias-report`) tests five candidate causes of that gap with runs of
+their own. It rules out the conditions, the netlist, the definition of leakage and the GIDL and
+gate-tunnelling terms, and leaves the model release undecided: the cards ask for BSIM-CMG 107, and
+ngspice evaluates them with release 111.0.0, but no 107 model is on this machine to test it. The
 adder runs at both corners over its fixed list of vectors (`adder_iddq_ff_ss`, `adder_power_ff_ss`),
 and reports/devices.md gives each device's VT, S, Ioff, DIBL and dVT/dT at each corner's nominal
 point. The held-out bench runs at both corners too (`benches/heldout.py config/asap7_ff.toml`, rows
@@ -74,6 +78,7 @@ Other commands:
 | `make report` | reports/devices.md: the paper's method on the devices (VT, S, Ioff, DIBL, dVT/dT), Ioff by mechanism, the paper's and the extended predictor, the spline fit and the mechanism terms side by side, and the terms at -55 C and 150 C |
 | `make report CONFIG=config/sky130.toml` | reports/devices_sky130.md: the same on the sky130 high-VT PMOS and its partner NMOS, and both kits side by side |
 | `make kit-report` | reports/kit.md: the libraries against the kit's own tables, read as a reference only |
+| `make kit-bias-report` | reports/kit-bias.md: why the libraries read below the kit's tables, each candidate cause (conditions, netlist, model, definition, mechanism) with the runs that test it and its verdict |
 | `make cells-report` | reports/cells.md: each cell's extreme states with their stacks and IDDQ |
 | `make heldout-report` | reports/heldout.md: the held-out errors per flavour, and the spread of the cold solutions that pass the checks |
 | `make adder` | build/adder/: the adder mapped onto each flavour (also part of `make`) |
