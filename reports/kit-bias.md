@@ -1,6 +1,6 @@
 # Why the libraries read below the kit's tables
 
-Written by `make kit-bias-report (python -m fathom_leak.cli kit-bias-report)` at commit edd6894 (with uncommitted changes), from the libraries in build/lib and this
+Written by `make kit-bias-report (python -m fathom_leak.cli kit-bias-report)` at commit 4695bd1, from the libraries in build/lib and this
 project's own ngspice runs. The kit's Liberty is read as a reference only. Each candidate cause is
 tested by its own runs, and its verdict follows from its figures by the rule its section states.
 
