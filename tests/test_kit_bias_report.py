@@ -61,3 +61,12 @@ def test_the_reading_of_all_the_runs_stands_only_under_the_verdicts_it_rests_on(
 def test_a_bar_inside_a_cell_is_escaped():
     text = "\n".join(report.table_lines(Finding("x", "?", [], ["median |error| (%)"], [["|a|"]], "ruled out", "")))
     assert "median \\|error\\| (%)" in text and "| \\|a\\| |" in text
+
+
+def test_kit_paths_are_shown_under_their_variables(monkeypatch):
+    from fathom_leak.kit_bias import shown
+    monkeypatch.setenv("PDK_ROOT", "/kits/pdk/")
+    monkeypatch.setenv("FLOW_HOME", "/kits/flow")
+    assert shown(Path("/kits/pdk/asap7/netlist/a.sp")) == "$PDK_ROOT/asap7/netlist/a.sp"
+    assert shown("/kits/flow/platforms/asap7/lef/b.lef") == "$FLOW_HOME/platforms/asap7/lef/b.lef"
+    assert shown("/kits/pdkother/c.sp") == "/kits/pdkother/c.sp"

@@ -1,6 +1,6 @@
 """The sky130 high-VT pair at the device level: the sweeps' invariants, the tables against direct
 operating points, the mechanism sums and the cards' switches, the BSIM4 readers on made-up input,
-the kit's loading, and Ioff against a deck written by hand."""
+the kit's loading, and Ioff against a second deck that the test writes itself."""
 
 import concurrent.futures
 import math
@@ -23,7 +23,7 @@ NOMINAL_V = 1.8
 LINEAR_V = 0.05
 MIDPOINT_SHARE = 0.005   # the project's bound on tables against direct runs at interval midpoints
 SUM_SHARE = 1e-3         # the drain current against the sum of its parts
-HAND_SHARE = 1e-3        # the sweep's Ioff against the deck written by hand
+HAND_SHARE = 1e-3        # the sweep's Ioff against the test's own deck
 
 # midpoints of the sweep's 10 mV and 5 C intervals: the first, some inside, and the last of each
 # axis (1.97..1.98 V and 120..125 C).

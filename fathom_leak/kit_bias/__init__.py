@@ -4,6 +4,8 @@ that test it, and reports/kit-bias.md (`make kit-bias-report`) from their findin
 from __future__ import annotations
 
 import dataclasses
+import os
+from pathlib import Path
 
 
 class StudyError(Exception):
@@ -32,3 +34,13 @@ class Finding:
             raise StudyError(f"{self.candidate}: the table holds no row")
         if any(len(row) != len(self.header) for row in self.rows):
             raise StudyError(f"{self.candidate}: a row's length differs from the header's")
+
+
+def shown(path) -> str:
+    """A kit path as a report writes it: under $PDK_ROOT or $FLOW_HOME, never this machine's own."""
+    text = str(path)
+    for variable in ("PDK_ROOT", "FLOW_HOME"):
+        root = os.environ.get(variable)
+        if root and text.startswith(root.rstrip("/") + "/"):
+            return f"${variable}{text[len(root.rstrip('/')):]}"
+    return text

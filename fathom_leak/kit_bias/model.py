@@ -426,7 +426,7 @@ def study(root: Path, build: Path) -> Finding:
                      f"{values['Ioff (pA)']:.2f} pA, S {values['S (mV/dec)']:.2f} mV/dec (devices report)",
                      "no figure in any document" if not any(figures.values()) else
                      "; ".join(sorted({line for found in figures.values() for line in found}))[:160],
-                     "nothing to compare" if not any(figures.values()) else "compare by hand"])
+                     "nothing to compare" if not any(figures.values()) else "documented figure beside the card's"])
     card_rows, flavour_differing = _card_rows(cards["TT"], "7nm_TT.pm")
     rows += card_rows
     for index, state in enumerate(states):

@@ -11,7 +11,7 @@ import re
 import statistics
 from pathlib import Path
 
-from . import Finding, StudyError, documents
+from . import Finding, StudyError, documents, shown
 from .. import build as build_module, cells, kit_compare, logic, netlist as netlist_module, validate
 
 CANDIDATE = "netlist"
@@ -363,9 +363,9 @@ def study(root: Path, build: Path) -> Finding:
                                    "run, in which a bound of 1 point gave not decided on the schematic's move of 1.23 points; "
                                    "that move comes from the four FAx1 states next to the median, not from a general shift."])
     runs = [
-        f"Read {extracted_path} and {schematic_path}: for each of the nine R cells, devices, models, fins by "
+        f"Read {shown(extracted_path)} and {shown(schematic_path)}: for each of the nine R cells, devices, models, fins by "
         "polarity and L, and each device against the other netlist's after parallel fingers are merged.",
-        f"Read the LEF {lef} (each cell's macro), the design rule manual {drm} (rules GATE.W.1 and FIN.S.1) and the "
+        f"Read the LEF {shown(lef)} (each cell's macro), the design rule manual {shown(drm)} (rules GATE.W.1 and FIN.S.1) and the "
         "kit's README files for fin counts and gate length.",
         f"Ran decks/cell_dc.sp at {temp_c:g} C, {vdd_v:g} V with {project.model_card.name}, every state of the nine "
         "cells, three ways: (a) the extracted netlist as validate.fresh_netlist reads it, with its PM_ subcircuits; "
