@@ -1,6 +1,6 @@
 # Why the libraries read below the kit's tables
 
-Written by `make kit-bias-report (python -m fathom_leak.cli kit-bias-report)` at commit 4695bd1, from the libraries in build/lib and this
+Written by `make kit-bias-report (python -m fathom_leak.cli kit-bias-report)` at commit 7c17083, from the libraries in build/lib and this
 project's own ngspice runs. The kit's Liberty is read as a reference only. Each candidate cause is
 tested by its own runs, and its verdict follows from its figures by the rule its section states.
 
@@ -59,8 +59,8 @@ Does the netlist we simulate (the extracted .sp) differ from the schematic the k
 
 Run or read:
 
-- Read /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp and /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl: for each of the nine R cells, devices, models, fins by polarity and L, and each device against the other netlist's after parallel fingers are merged.
-- Read the LEF /opt/orfs/flow/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef (each cell's macro), the design rule manual /opt/pdk/asap7/docs/asap7_drm.pdf (rules GATE.W.1 and FIN.S.1) and the kit's README files for fin counts and gate length.
+- Read $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp and $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.cdl: for each of the nine R cells, devices, models, fins by polarity and L, and each device against the other netlist's after parallel fingers are merged.
+- Read the LEF $FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef (each cell's macro), the design rule manual $PDK_ROOT/asap7/docs/asap7_drm.pdf (rules GATE.W.1 and FIN.S.1) and the kit's README files for fin counts and gate length.
 - Ran decks/cell_dc.sp at 25 C, 0.7 V with 7nm_TT.pm, every state of the nine cells, three ways: (a) the extracted netlist as validate.fresh_netlist reads it, with its PM_ subcircuits; (b) the same devices with every net merged through the PM_ resistors and the capacitors left out; (c) the schematic, read by the project's netlist reader. Each as validate.direct_cell runs a cell: the stacks at the point for the floating nets' guesses, then the whole cell under the project's solver settings; leakage is the devices' power.
 - Read the kit's tt table (asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz, asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz, asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz) for each state.
 
