@@ -324,6 +324,8 @@ project's own interpreter, .venv/bin/python. They give signoff these rows:
 | `leakage.state_error_ratio`, `leakage.state_gaps`, `leakage.current_error_ratio` at ff_0C_0p77V, ss_100C_0p63V and tt_150C_0p77V | the state bench at the ff and ss corners and at the burn-in screen point, under rows of the project's own | as at tt |
 | `adder.iddq_error_pct`, `adder.power_error_pct` at tt_150C_0p77V | the adder at the burn-in screen point, in the flavours whose cells are written there | 10%, 10% |
 | `devices.mechanism_heldout_ratio` | each device's Ioff as the sum of its mechanism terms, fitted on the training hypercube, against direct operating points at the held-out hypercube: worst \|error\| over max(5% of direct, 1 pW / VDD) over the six devices | at most 1 |
+| `heldout_ff.state_error_ratio`, `heldout_ss.state_error_ratio` | the held-out bench at ff and ss, each on its own corner's hypercube of 96 points across its own fit box, under rows of the project's own | at most 1 |
+| `devices.sky130_heldout_ratio` | the same as `devices.mechanism_heldout_ratio` on the sky130 high-VT PMOS and its partner NMOS (config/sky130.toml) | at most 1 |
 
 `.ci/run` is CI's only entry: it runs `make test` and `make` (which create the venv), builds the
 libraries afresh, runs signoff and prints `signoff/pending`.
