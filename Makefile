@@ -48,7 +48,7 @@ kit-bias-report: lib
 	$(PYTHON) -m fathom_leak.cli kit-bias-report --config $(CONFIG)
 
 test: $(VENV)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff: lib adder
 	signoff run signoff/fathom-leak.toml

@@ -26,7 +26,10 @@ def main() -> int:
     libraries = validate.libraries_for(ROOT / "build" / "lib", corner)
     work = validate.work_folder(ROOT, corner)
     gaps, currents = [], []
-    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps, current_rows=currents)
+    # the direct runs are cached with the build's, by content, so that a planted fault's copy of the
+    # project replays them; a deck that the fault changes runs afresh
+    cache = ROOT / "build" / "cache"
+    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps, current_rows=currents, cache=cache)
     worst = max(rows, key=lambda row: row.ratio)
     validate.write_table(rows, work / "leakage_states.csv")
     if not currents:
@@ -49,7 +52,7 @@ def main() -> int:
     print(f"current_entries = {len(currents)}")
     print(f"current_worst_error_pa = {abs(worst_current.predicted_a - worst_current.direct_a) * 1e12:.4f}")
     print(f"current_error_ratio = {worst_current.ratio:.6f}")
-    problems, fresh = validate.left_out_problems(ROOT, corner, libraries, work)
+    problems, fresh = validate.left_out_problems(ROOT, corner, libraries, work, cache=cache)
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at {corner.name}: {cell}, fresh worst ratio {ratio:.4f}")
     return leftout.exit_status(problems)

@@ -165,7 +165,7 @@ def characterise(project: Project) -> dict:
         models, files = flavour_models(project, flavour)
         fits = flavour_fits(project, flavour, models)
         header = project.headers[flavour]
-        cap_settings = project.config["capacitance"] | project.settings | {"attempts": project.config["spice"]["attempts"]}
+        cap_settings = caps.settings_of(project.config, project.settings)
         pins_total = sum(len(model.netlist.input_pins()) for model in models) * len(project.grid)
         all_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
                                                  project.grid, project.model_card, cap_settings,

@@ -256,6 +256,14 @@ def timing_of(settings: dict) -> Timing:
         raise CapError(f"capacitance settings give no {error}") from None
 
 
+def settings_of(config: dict, solver: dict) -> dict:
+    """A configuration's [capacitance] timing with the solver's settings; its first_attempts, if it
+    gives them, go before the [spice] attempts."""
+    settings = dict(config["capacitance"])
+    first = settings.pop("first_attempts", [])
+    return settings | solver | {"attempts": list(first) + list(config["spice"]["attempts"])}
+
+
 def pin_decks(netlist_file, netlist, points: list, model_card, settings: dict) -> list:
     """One deck per input pin; settings hold ramp_ps, settle_ps and step_ps (config [capacitance])
     and may hold the solver settings of OP_OPTIONS."""

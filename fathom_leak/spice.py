@@ -19,6 +19,7 @@ import os
 import re
 import string
 import subprocess
+import threading
 from pathlib import Path
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -69,21 +70,38 @@ class Deck:
         """The hash of the deck, the ngspice version and start-up file, the contents of the files the
         start-up file loads (the OSDI model), and of every file the deck includes (model cards,
         netlists, headers, and what they include in turn). text and folder: the deck as it runs, and
-        the folder its relative includes start from. Files count by content, not by where they lie,
-        so a copy of the project (a planted fault's) finds what the original cached."""
+        the folder its relative includes start from. Files count by content, not by where they lie:
+        the deck's own include lines are hashed with each name replaced by its file's hash, so a
+        copy of the project (a planted fault's) or a bench's folder elsewhere finds what was cached."""
         text = self.text if text is None else text
         digest = hashlib.sha256()
-        for part in (version, spiceinit, text):
+        for part in (version, spiceinit, by_content(text, folder)):
             digest.update(part.encode())
             digest.update(b"\0")
         loaded = [Path(name) for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
-        for path in loaded + included_files(text, self.includes, folder):
-            digest.update(path.read_bytes() + b"\0")
+        for content in sorted(file_hash(path) for path in loaded + included_files(text, self.includes, folder)):
+            digest.update(content.encode() + b"\0")
         return digest.hexdigest()
 
 
 # `.lib FILE SECTION` reads a file; `.lib SECTION` alone opens a section inside a library file
 _INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc)\s+["\']?([^"\'\s]+)["\']?|^\s*\.lib\s+["\']?([^"\'\s]+)["\']?[ \t]+\S')
+
+
+def file_hash(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def by_content(text: str, folder: Path | None = None) -> str:
+    """The deck's text with the file name of each include line replaced by that file's hash."""
+    def replaced(match):
+        name = match[1] or match[2]
+        path = Path(os.path.normpath(folder / name)) if folder and not Path(name).is_absolute() else Path(name)
+        if not path.is_file():
+            raise SpiceError(f"an included file does not exist: {path}")
+        start, end = match.span(1 if match[1] else 2)
+        return match[0][:start - match.start()] + f"sha256:{file_hash(path)}" + match[0][end - match.start():]
+    return _INCLUDE.sub(replaced, text)
 
 
 def included_files(text: str, extra=(), folder: Path | None = None) -> list:
@@ -165,12 +183,14 @@ def point_block(index: int, setup: list[str], analysis: str, vectors: list[str] 
 
 @dataclasses.dataclass(frozen=True)
 class Runner:
-    """Runs decks in build/runs/, caching by hash in build/cache/. jobs: how many at once."""
+    """Runs decks in build/runs/, caching by hash in build/cache/ or the cache folder given. jobs: how
+    many at once."""
 
     build: Path
     osdi: Path | None                 # None for a kit whose models are built into ngspice
     jobs: int = 0
     init_lines: tuple = ()            # the kit's own start-up settings
+    cache: Path | None = None         # build/cache unless given
 
     def spiceinit(self) -> str:
         # optran with a zero step deselects the transient op, ngspice's last fallback after Newton,
@@ -254,7 +274,7 @@ class Runner:
         # so that a deck reads the same wherever the project lies.
         text = deck.text.replace(f"{self.build.resolve()}/", "../../")
         key = deck.key(version, init, text, self.build.resolve() / "runs" / "deck")
-        cached = self.build / "cache" / f"{key}.json"
+        cached = (self.cache or self.build / "cache") / f"{key}.json"
         if cached.is_file():
             return [named(Point.from_cache(point), deck) for point in json.loads(cached.read_text())], cached, lambda: None
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
@@ -265,7 +285,8 @@ class Runner:
 
         def store():
             cached.parent.mkdir(parents=True, exist_ok=True)
-            temporary = cached.with_suffix(".tmp")
+            # benches that share a cache may store the same deck at once
+            temporary = cached.with_name(f"{key}.{os.getpid()}.{threading.get_ident()}.tmp")
             temporary.write_text(record)
             temporary.replace(cached)
         return points, folder, store

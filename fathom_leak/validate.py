@@ -175,16 +175,17 @@ def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path
 
 
 def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None,
-                      gaps: list | None = None, current_rows: list | None = None) -> list:
+                      gaps: list | None = None, current_rows: list | None = None, cache: Path | None = None) -> list:
     """Rows of every written leakage_power entry against its direct run; current_rows (if given)
     collects a CurrentRow for every leakage_current entry, pg_current (VDD) against the direct run's
     VDD-pin current and each gate_leakage against the current of that input's driver; gaps (if given)
-    collects every state that a cell writes other than exactly once, in either group."""
+    collects every state that a cell writes other than exactly once, in either group. The direct
+    runs are cached in `cache` if given, else under the work folder."""
     gaps = [] if gaps is None else gaps
     current_rows = [] if current_rows is None else current_rows
     config = build.load_config(config_path or Path(__file__).resolve().parent.parent / "config" / "asap7.toml")
     kit = kit_module.load_kit(config["kit"])
-    runner = spice.Runner(work / "spice", kit.osdi_path())
+    runner = spice.Runner(work / "spice", kit.osdi_path(), cache=cache)
     settings = cells.spice_settings(config)
     reltols = cells.attempts(config["spice"])
     rows = []
@@ -259,7 +260,8 @@ def config_path_for(root: Path, process: str) -> Path:
     return path
 
 
-def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, config_path: Path | None = None) -> tuple:
+def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, config_path: Path | None = None,
+                      cache: Path | None = None) -> tuple:
     """(problems, {cell: fresh worst ratio}) of the left-out list at one corner: every configured
     cell is written or listed and never both, each listed item has its pending row, and each item
     listed at this corner is judged afresh from its fits against direct runs, as if it were written."""
@@ -278,7 +280,7 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
     here = [entry for entry in entries if entry.covers(entry.cell, corner.name) and entry.cell in expected]
     if here:
         project = build.Project(config_path, root / "build")
-        runner = spice.Runner(work / "spice", kit.osdi_path())
+        runner = spice.Runner(work / "spice", kit.osdi_path(), cache=cache)
         for flavour in config["flavours"]:
             wanted = [entry.cell for entry in here if entry.cell in project.cell_names(flavour)]
             if not wanted:

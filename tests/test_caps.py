@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fathom_leak import caps, spice
+from fathom_leak import caps, cells, spice
 from fathom_leak.kit import load_kit
 from fathom_leak.netlist import read_cell, write_copy
 
@@ -77,3 +77,22 @@ def test_unusable_charges_fail():
             caps.read_charge("deck", {**good, vector: value}, 0.7)
     with pytest.raises(caps.CapError, match="q_fall"):
         caps.read_charge("deck", {k: v for k, v in good.items() if k != "q_fall"}, 0.7)
+
+
+def test_first_attempts_go_before_the_spice_list():
+    loose = {"reference": "vss", "reltol": 1e-3, "pivrel": 1e-3, "vntol": 1e-3, "solver": "sparse"}
+    tight = {"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse"}
+    timing = {"ramp_ps": 10.0, "settle_ps": 200.0, "step_ps": 0.5}
+    config = {"capacitance": timing | {"first_attempts": [loose]}, "spice": {"attempts": [tight]}}
+    settings = caps.settings_of(config, {"itl1": 1000})
+    assert settings["attempts"] == [loose, tight]
+    assert "first_attempts" not in settings and settings["itl1"] == 1000 and settings["step_ps"] == 0.5
+    assert caps.settings_of({"capacitance": timing, "spice": {"attempts": [tight]}}, {})["attempts"] == [tight]
+
+
+def test_garbled_first_attempt_fails(kit, tmp_path):
+    nand3, path = _copied(kit, "NAND3xp33_ASAP7_75t_R", tmp_path)
+    config = {"capacitance": SETTINGS | {"first_attempts": [{"reference": "vss", "reltol": 1e-3}]},
+              "spice": {"attempts": [{"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse"}]}}
+    with pytest.raises(cells.CellError, match="attempts"):
+        caps.pin_decks(path, nand3, POINT, kit.model_card("tt"), caps.settings_of(config, {}))

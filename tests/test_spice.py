@@ -295,6 +295,38 @@ def test_changed_include_content_changes_the_key_and_reruns(kit, tmp_path, monke
     assert len(calls) == 2
 
 
+def test_a_copy_elsewhere_replays_a_shared_cache(kit, tmp_path, monkeypatch):
+    # the same card in two folders: one key, and a runner in another folder that shares the cache
+    # starts no ngspice; a card of other content is another key
+    first, second, other = tmp_path / "a" / "card.pm", tmp_path / "b" / "card.pm", tmp_path / "c" / "card.pm"
+    for path in (first, second, other):
+        path.parent.mkdir()
+    first.write_text(f'.include "{kit.model_card("tt")}"\n')
+    second.write_text(first.read_text())
+    other.write_text(f'* other\n.include "{kit.model_card("tt")}"\n')
+    version, init = spice.ngspice_version(), spice.Runner(tmp_path, kit.osdi_path()).spiceinit()
+    keys = [_deck(kit, header=f'.include "{path}"').key(version, init) for path in (first, second, other)]
+    assert keys[0] == keys[1] != keys[2]
+    calls = _counting(monkeypatch)
+    shared = tmp_path / "shared"
+    before = spice.Runner(tmp_path / "one", kit.osdi_path(), jobs=1, cache=shared).run(_deck(kit, header=f'.include "{first}"'))
+    after = spice.Runner(tmp_path / "two", kit.osdi_path(), jobs=1, cache=shared).run(_deck(kit, header=f'.include "{second}"'))
+    assert len(calls) == 1 and len(list(shared.glob("*.json"))) == 1 and not list(shared.glob("*.tmp"))
+    assert after[0].values == before[0].values
+    assert not (tmp_path / "one" / "cache").exists()
+
+
+def test_swapped_includes_change_the_key(kit, tmp_path):
+    left, right = tmp_path / "left.pm", tmp_path / "right.pm"
+    left.write_text("* left\n")
+    right.write_text("* right\n")
+    version, init = spice.ngspice_version(), spice.Runner(tmp_path, kit.osdi_path()).spiceinit()
+    card = cells.model_header(kit.model_card("tt"))
+    one = _deck(kit, header=f'{card}\n.include "{left}"\n.lib "{right}" tt').key(version, init)
+    swapped = _deck(kit, header=f'{card}\n.include "{right}"\n.lib "{left}" tt').key(version, init)
+    assert one != swapped
+
+
 def test_missing_include_fails(kit, tmp_path):
     deck = _deck(kit, header=f'.include "{tmp_path / "none.pm"}"')
     with pytest.raises(spice.SpiceError, match="none.pm"):

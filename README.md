@@ -14,8 +14,9 @@ written library comes from the project's own ngspice runs of the kit's models an
 Each of them first creates the project's venv (.venv) from pyproject.toml when it is missing or
 older than pyproject.toml, so a fresh clone needs nothing else. The Python packages are pinned to
 the versions that made the committed figures (numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1,
-matplotlib 3.11.2, pytest 9.2.0), because the fits depend on them. build/characterised_CORNER.json and
-each library's comment record the commit, the ngspice version and these versions.
+matplotlib 3.11.2, pytest 9.2.0, pytest-xdist 3.9.0), because the fits depend on them. build/characterised_CORNER.json and
+each library's comment record the commit, the ngspice version and these versions. `make test` runs
+the test files on every core, each file's tests in one worker, so that a file's fixtures run once.
 
 `make` reads the kit as installed ($PDK_ROOT/asap7: models, OSDI BSIM-CMG, cell netlists;
 $FLOW_HOME/platforms/asap7: the NLDM header for units and nominal VDD, the LEF for areas, the
