@@ -106,6 +106,7 @@ class LeakageFit:
                         **({"ridge__sample_weight": weights} if weights is not None else {}))
         fitted = 10 ** self.model_.predict(self._scaled(x))
         self.train_worst_share_ = float(np.max(np.abs(fitted - powers) / powers))
+        self._known = {}
         return self
 
     def _scaled(self, x):
@@ -113,6 +114,16 @@ class LeakageFit:
         return (x - self.low_) / span
 
     def predict_w(self, temps_c, vdds_v) -> np.ndarray:
+        # a cell's states ask the same stack at the same point many times, and each call through
+        # the pipeline costs milliseconds of input checks, so single points are kept
+        if np.ndim(temps_c) == 0 and np.ndim(vdds_v) == 0:
+            point = (float(temps_c), float(vdds_v))
+            if point not in self._known:
+                self._known[point] = self._predict_w(temps_c, vdds_v)
+            return self._known[point].copy()
+        return self._predict_w(temps_c, vdds_v)
+
+    def _predict_w(self, temps_c, vdds_v) -> np.ndarray:
         x = features(np.atleast_1d(temps_c), np.atleast_1d(vdds_v))
         margin = 1e-9 * np.maximum(np.abs(self.high_), 1.0)
         if np.any(x < self.low_ - margin) or np.any(x > self.high_ + margin):

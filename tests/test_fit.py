@@ -106,3 +106,17 @@ def test_too_few_points_fail():
     temps, vdds = zip(*fit.box_corners(BOX))
     with pytest.raises(FitError, match="too few"):
         LeakageFit().fit(temps, vdds, surface_w(temps, vdds))
+
+
+def test_a_kept_point_equals_the_array_prediction(fitted):
+    # two unequal points, each asked twice in either order, against one array call
+    together = fitted.predict_w([10.0, 90.0], [0.65, 0.75])
+    for temp_c, vdd_v, expected in ((90.0, 0.75, together[1]), (10.0, 0.65, together[0]), (90.0, 0.75, together[1])):
+        got = fitted.predict_w(temp_c, vdd_v)
+        assert got.tolist() == [expected]
+        got[0] = 0.0
+    assert fitted.predict_w(90.0, 0.75)[0] == together[1]
+    with pytest.raises(FitError, match="outside"):
+        fitted.predict_w(130.0, 0.7)
+    with pytest.raises(FitError, match="outside"):
+        fitted.predict_w(130.0, 0.7)
