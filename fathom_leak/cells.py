@@ -651,32 +651,51 @@ def run_direct(runner: spice.Runner, netlist, netlist_file, states: list, points
     return run_direct_many(runner, [(netlist, netlist_file, states, floating_v)], points, header, settings, reltols)[0]
 
 
+# The most points one whole-cell deck holds. A deck's points that no setting solves run again, deck
+# by deck, under each later setting in turn, so a state whose points all take every setting (FAx1 R
+# at ff) holds up only its own small decks, and these run at once. Each point is solved from its own
+# nodesets after a reset, so the split changes no value.
+DECK_POINTS = 8
+
+
 def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str, settings: dict, reltols: list,
                     progress=None) -> list:
     """run_direct for many cells in one pool: jobs [(netlist, netlist_file, states, floating_v)],
     where floating_v holds per state one {net: volts} or a list of them, one per point. Returns per
     job [[DirectPoint per point] per state]."""
-    decks, circuits, vdds, sizes, pin_nets = [], {}, {}, [], {}
+    decks, circuits, vdds, sizes, pin_nets, parts = [], {}, {}, [], {}, []
     for netlist, netlist_file, states, floating_v in jobs:
         for index, state in enumerate(states):
-            name = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
-            deck = cell_deck(netlist, netlist_file, state, points, header, settings, floating_v[index], name, reltols)
-            decks.append(deck)
-            circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
-            vdds[name] = list(points)
-            pin_nets[name] = [(pin, netlist.net_of(pin)) for pin in netlist.input_pins()]
+            base = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
+            starts = range(0, len(points), DECK_POINTS)
+            for start in starts:
+                chosen = list(points[start:start + DECK_POINTS])
+                guesses = floating_v[index]
+                guesses = guesses[start:start + DECK_POINTS] if isinstance(guesses, list) else guesses
+                name = base if len(starts) == 1 else f"{base}-part{start // DECK_POINTS}"
+                decks.append(cell_deck(netlist, netlist_file, state, chosen, header, settings, guesses, name, reltols))
+                circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
+                vdds[name] = chosen
+                pin_nets[name] = [(pin, netlist.net_of(pin)) for pin in netlist.input_pins()]
+            parts.append(len(starts))
         sizes.append(len(states))
 
     results = runner.run_all(decks, solution_check(circuits, vdds, reltols, second_measure=True, pinned=True),
                              to_vss_reference(vdds, reltols), progress)
-    flat = []
+    pieces = []
     for deck, run_points in zip(decks, results):
         circuit = circuits[deck.name]
-        flat.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
-                                 measure.iddq_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
-                                 measure.check_second_measure(circuit, p.values),
-                                 {pin: measure.net_current_a(circuit, p.values, net) for pin, net in pin_nets[deck.name]})
-                     for p in run_points])
+        pieces.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
+                                   measure.iddq_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
+                                   measure.check_second_measure(circuit, p.values),
+                                   {pin: measure.net_current_a(circuit, p.values, net) for pin, net in pin_nets[deck.name]})
+                       for p in run_points])
+    flat, start = [], 0
+    for count in parts:
+        flat.append([point for piece in pieces[start:start + count] for point in piece])
+        start += count
+    if any(len(state_points) != len(points) for state_points in flat):
+        raise CellError(f"a state's decks gave {sorted({len(found) for found in flat})} points for {len(points)}")
     found, start = [], 0
     for size in sizes:
         found.append(flat[start:start + size])

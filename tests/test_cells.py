@@ -231,3 +231,22 @@ def test_an_attempt_with_an_unknown_key_fails():
         cells.attempts({"attempts": [entry | {"chgtol": 1e-14}]})
     with pytest.raises(cells.CellError, match="needs reference"):
         cells.attempts({"attempts": [{key: value for key, value in entry.items() if key != "vntol"}]})
+
+
+def test_a_run_split_into_decks_equals_one_deck_a_point(project, tmp_path):
+    """More points than one deck holds: two states of NAND3xp33 R at ten points between 60 and 125 C
+    give, point for point, the values of a deck of that point alone, in the first, the last and the
+    second deck."""
+    net, path = kit_cell(project, "R", "NAND3xp33_ASAP7_75t_R", tmp_path)
+    model = cells.cell_model(net, "R")
+    points = [(60.0 + 6.5 * k, round(0.64 + 0.013 * k, 4)) for k in range(cells.DECK_POINTS + 2)]
+    runs = cells.run_stacks(project.runner, cells.stack_points_for(model, points), project.header_text,
+                            project.settings, project.reltols)
+    guesses = cells.floating_guesses_per_point(model, runs, len(points))[:2]
+    split = cells.run_direct(project.runner, net, path, model.states[:2], points, project.header_text,
+                             project.settings, guesses, project.reltols)
+    assert [len(found) for found in split] == [len(points), len(points)]
+    for k in (0, cells.DECK_POINTS - 1, cells.DECK_POINTS + 1):
+        alone = cells.run_direct(project.runner, net, path, model.states[:2], [points[k]], project.header_text,
+                                 project.settings, [[state_guesses[k]] for state_guesses in guesses], project.reltols)
+        assert [found[0].device_power_w for found in alone] == [found[k].device_power_w for found in split]
