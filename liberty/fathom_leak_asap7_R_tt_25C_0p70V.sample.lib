@@ -1,7 +1,7 @@
 /* Sample: written by `make sample` (python -m fathom_leak.cli sample), which keeps only NAND3xp33_ASAP7_75t_R of fathom_leak_asap7_R_tt_25C_0p70V.lib as `make lib` wrote it. */
-/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit e33a516; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
+/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit d2021eb; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
 library (fathom_leak_asap7_R_tt_25C_0p70V) {
-  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit e33a516; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
+  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit d2021eb; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
@@ -31,7 +31,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   slew_upper_threshold_pct_fall : 90;
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3503;
+    cell_leakage_power : 33.3507;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -72,7 +72,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.9002;
+      value : 31.9038;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -191,19 +191,19 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     leakage_current () {
       when : "A & B & !C";
       pg_current (VDD) {
-        value : 4.55525e-08;
+        value : 4.55576e-08;
       }
       pg_current (VSS) {
-        value : -4.43025e-08;
+        value : -4.43077e-08;
       }
       gate_leakage (A) {
-        input_high_value : 5.72216e-12;
+        input_high_value : 5.72572e-12;
       }
       gate_leakage (B) {
-        input_high_value : 1.34715e-11;
+        input_high_value : 1.34765e-11;
       }
       gate_leakage (C) {
-        input_low_value : -1.26919e-09;
+        input_low_value : -1.26912e-09;
       }
     }
     leakage_current () {
@@ -228,25 +228,25 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.508438;
-      rise_capacitance : 0.508433;
-      fall_capacitance : 0.508443;
+      capacitance : 0.508295;
+      rise_capacitance : 0.508232;
+      fall_capacitance : 0.508358;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.458125;
-      rise_capacitance : 0.463234;
-      fall_capacitance : 0.453015;
+      capacitance : 0.458039;
+      rise_capacitance : 0.463055;
+      fall_capacitance : 0.453023;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.471038;
-      rise_capacitance : 0.47677;
-      fall_capacitance : 0.465306;
+      capacitance : 0.470933;
+      rise_capacitance : 0.476656;
+      fall_capacitance : 0.46521;
     }
     pin (Y) {
       direction : output;
