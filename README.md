@@ -285,6 +285,34 @@ gmin and source stepping before the next setting solves them, and ngspice with t
 starts in a fraction of a second here, so a process per point costs little more than a loop. The
 benchmark gates nothing.
 
+## CI's time
+
+`.ci/run` on a clean clone of d2021eb, with an empty HOME on this machine's eight cores, took
+3778 s and 16973 CPU seconds, and every spec figure equalled the run before it on 1b15c5e:
+
+| step | seconds |
+|---|---|
+| the venv | 54 |
+| `make test` (pytest-xdist, a worker a core) | 346 |
+| `make`: the builds of tt, ff and ss | 857 (488, 276 and 96) |
+| `make`: the libraries and the adder's mapping | 15 |
+| signoff: logic, arcs and spec, which run at once | 1969 |
+| signoff: the planted faults | 513 |
+
+The run before it took 5540 s. Three changes made the difference, none of which moves a leakage
+figure. The pin capacitances' transients take a 0.5 ps step and try a loose solver setting first
+(config/asap7.toml, [capacitance], which gives the measured effect), which cut their ngspice time
+from 3124 to 532 CPU seconds. The state bench caches its direct runs with the build's, keyed by
+content, so a planted fault's copy of the project replays them (faults: 1322 to 513 s). A fit keeps
+its predictions at single points, which the cells' states ask again and again (a build from the
+cache, tt: 165 to 88 CPU seconds). Whole-cell decks now hold at most eight points, so that the retries
+of the held-out bench's FAx1 decks, its last minutes, run side by side.
+
+Two cores are still far from 60 minutes (signoff/pending): of ngspice's 12606 CPU seconds the
+three held-out benches took 7543, and 87% of that went to FAx1's whole-cell runs at points that
+fail setting after setting before one solves them, or that no setting pins down and so run under
+all twenty.
+
 ## Cells left out
 
 signoff/left-out lists the cells that are left out of the written libraries for missing their
