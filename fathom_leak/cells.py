@@ -667,6 +667,7 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
     for netlist, netlist_file, states, floating_v in jobs:
         for index, state in enumerate(states):
             base = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
+            circuit = cell_circuit(netlist, logic.evaluate(netlist, state))
             starts = range(0, len(points), DECK_POINTS)
             for start in starts:
                 chosen = list(points[start:start + DECK_POINTS])
@@ -674,7 +675,7 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
                 guesses = guesses[start:start + DECK_POINTS] if isinstance(guesses, list) else guesses
                 name = base if len(starts) == 1 else f"{base}-part{start // DECK_POINTS}"
                 decks.append(cell_deck(netlist, netlist_file, state, chosen, header, settings, guesses, name, reltols))
-                circuits[name] = cell_circuit(netlist, logic.evaluate(netlist, state))
+                circuits[name] = circuit
                 vdds[name] = chosen
                 pin_nets[name] = [(pin, netlist.net_of(pin)) for pin in netlist.input_pins()]
             parts.append(len(starts))

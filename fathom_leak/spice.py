@@ -92,15 +92,25 @@ def file_hash(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def _included(name: str, base: Path | None) -> Path:
+    """The file an include line names, a relative name taken from base. normpath: the base folder
+    need not exist (a nominal run folder), so '..' is taken by name."""
+    return Path(os.path.normpath(base / name)) if base and not Path(name).is_absolute() else Path(name)
+
+
+def _existing(path: Path) -> Path:
+    if not path.is_file():
+        raise SpiceError(f"an included file does not exist: {path}")
+    return path
+
+
 def by_content(text: str, folder: Path | None = None) -> str:
     """The deck's text with the file name of each include line replaced by that file's hash."""
     def replaced(match):
-        name = match[1] or match[2]
-        path = Path(os.path.normpath(folder / name)) if folder and not Path(name).is_absolute() else Path(name)
-        if not path.is_file():
-            raise SpiceError(f"an included file does not exist: {path}")
-        start, end = match.span(1 if match[1] else 2)
-        return match[0][:start - match.start()] + f"sha256:{file_hash(path)}" + match[0][end - match.start():]
+        group = 1 if match[1] else 2
+        digest = file_hash(_existing(_included(match[group], folder)))
+        start, end = (place - match.start() for place in match.span(group))
+        return match[0][:start] + f"sha256:{digest}" + match[0][end:]
     return _INCLUDE.sub(replaced, text)
 
 
@@ -108,18 +118,14 @@ def included_files(text: str, extra=(), folder: Path | None = None) -> list:
     """Every file that a deck's .include, .inc and .lib lines reach, recursively, a relative name
     taken from the including file's folder; a missing one is an error."""
     def named(body: str, base: Path | None) -> list:
-        # normpath: the base folder need not exist (a nominal run folder), so '..' is taken by name.
-        return [Path(os.path.normpath(base / name)) if base and not Path(name).is_absolute() else Path(name)
-                for name in (include or library for include, library in _INCLUDE.findall(body))]
+        return [_included(include or library, base) for include, library in _INCLUDE.findall(body)]
 
     found, queue = [], [Path(path) for path in extra] + named(text, folder)
     while queue:
         path = queue.pop(0)
         if path in found:
             continue
-        if not path.is_file():
-            raise SpiceError(f"an included file does not exist: {path}")
-        found.append(path)
+        found.append(_existing(path))
         queue += named(path.read_text(errors="replace"), path.parent)
     return sorted(found)
 
