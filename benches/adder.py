@@ -1,7 +1,8 @@
 """Bench adder: at the corner of $SIGNOFF_HEADER, the mapped adder of every flavour (build/adder/),
-each of the corner's input vectors predicted from the written libraries and run in ngspice as one
-netlist of the kit's subcircuits, read afresh from $PDK_ROOT, with the header's model card,
-temperature and VDD.
+each input vector of the corner's list predicted from the written libraries and run in ngspice as
+one netlist of the kit's subcircuits, read afresh from $PDK_ROOT, with the header's model card,
+temperature and VDD. The lists are chosen from the prediction at every corner of signoff's
+configuration, so that each corner's run makes the same choice of the corners that run every vector.
 
 `iddq_error_pct` is the worst |predicted - direct| / direct of the VDD pin's current over every
 vector and flavour, `power_error_pct` the same of OpenSTA's report_power leakage against the
@@ -18,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import adder, build, kit as kit_module, validate  # noqa: E402
+from fathom_leak import adder, build, kit as kit_module, leftout, validate  # noqa: E402
 
 
 def main() -> int:
@@ -28,10 +29,22 @@ def main() -> int:
     work = validate.work_folder(ROOT, corner)
     validate.libraries_for(ROOT / "build" / "lib", corner)
     skipped = []
+
+    # the vectors of every corner, chosen from the prediction before any run
+    plan = adder.make_plan(config, ROOT / "build", ROOT / "build" / "lib", adder.signoff_corners(ROOT),
+                           leftout.read(ROOT / "signoff" / "left-out"))
+    print("all-vector corners: " + ", ".join(f"{name} (below-floor share {100 * plan.corner_share(name):.4f}%)"
+                                            for name in plan.every))
     rows = adder.run_corner(config, kit, ROOT / "build", ROOT / "build" / "lib", corner.name, corner.temp_c, corner.vdd_v,
-                            corner.model_card, work, skipped=skipped)
+                            corner.model_card, work, skipped=skipped, plan=plan)
     for flavour, absent in skipped:
         print(f"flavour {flavour} not run at {corner.name}: its library leaves out {', '.join(absent)} (signoff/left-out)")
+    for flavour in config["flavours"]:
+        mine = [row for row in rows if row.flavour == flavour]
+        if mine:
+            tally = ", ".join(f"{reason} {sum(reason in row.reasons for row in mine)}" for reason in adder.REASONS
+                              if any(reason in row.reasons for row in mine))
+            print(f"vectors of {flavour} at {corner.name}: {len(mine)} ({tally})")
     adder.write_rows(rows, work / "adder_vectors.csv")
     iddq, power = adder.worst(rows, lambda row: row.iddq_error_pct), adder.worst(rows, lambda row: row.power_error_pct)
     second = adder.worst(rows, lambda row: row.second_error_pct)

@@ -15,6 +15,7 @@ import os
 import random
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from . import cells, leftout, liberty, logic, measure, netlist as netlist_module, spice, stacks, sta_power
@@ -579,19 +580,18 @@ def mapped_folder(build: Path, flavour: str) -> Path:
     return Path(build) / "adder" / flavour
 
 
-def flavour_libraries(lib_folder: Path, kit: str, flavour: str, nominal: str, corners: list | None = None) -> list:
+def flavour_libraries(lib_folder: Path, kit: str, flavour: str, mapping_corner: str, corners: list | None = None) -> list:
     """The flavour's libraries at the given corners (names such as tt_25C_0p70V; None: every corner
-    the build wrote), the nominal corner's first (the one Yosys maps with, and whose predicted
-    extremes every corner runs)."""
+    the build wrote), the mapping corner's first, since Yosys maps with it."""
     found = sorted(Path(lib_folder).glob(f"fathom_leak_{kit}_{flavour}_*.lib"))
     found = [path for path in found if not path.name.endswith(".sample.lib")]
     if corners is not None:
         found = [path for path in found if any(path.name == f"fathom_leak_{kit}_{flavour}_{corner}.lib" for corner in corners)]
         if len(found) != len(corners):
             raise AdderError(f"{lib_folder} holds {len(found)} of the {len(corners)} libraries of flavour {flavour}")
-    first = [path for path in found if path.name == f"fathom_leak_{kit}_{flavour}_{nominal}.lib"]
+    first = [path for path in found if path.name == f"fathom_leak_{kit}_{flavour}_{mapping_corner}.lib"]
     if not first:
-        raise AdderError(f"no library of flavour {flavour} at the nominal corner {nominal} in {lib_folder}")
+        raise AdderError(f"no library of flavour {flavour} at the mapping corner {mapping_corner} in {lib_folder}")
     return first + [path for path in found if path not in first]
 
 
@@ -600,11 +600,11 @@ def map_flavours(config: dict, kit, lib_folder: Path, build: Path, corners: list
     given corners (the Liberty grid's) all hold, under build/adder/FLAVOUR. A screen point's library
     does not narrow the mapping: the adder there runs where its cells are written."""
     adder_config = config["adder"]
+    mapping_corner = adder_settings(adder_config)["mapping_corner"]
     found = {}
     for flavour in config["flavours"]:
         found[flavour] = map_design(ROOT / adder_config["rtl"], adder_config["top"],
-                                    flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0],
-                                                      corners),
+                                    flavour_libraries(lib_folder, config["kit"], flavour, mapping_corner, corners),
                                     kit.cell_name(adder_config["inverter"], flavour),
                                     [kit.cell_name(cell, flavour) for cell in adder_config["two_input"]],
                                     [kit.cell_name(cell, flavour) for cell in adder_config["buffer"]],
@@ -619,22 +619,210 @@ def read_mapped(build: Path, flavour: str, top: str) -> Mapped:
     return read_json(path, top)
 
 
-def corner_vectors(config: dict, corner_name: str, mapped: Mapped, nominal: liberty.ReadLibrary,
-                   here: liberty.ReadLibrary) -> list:
-    """The vector numbers a corner runs: all of them at the configured corners, else all-zero,
-    all-one, the highest and lowest predicted IDDQ at the nominal corner (the first of the configured
-    ones) and at this one, and a fixed-seed sample of the rest."""
-    count = 2 ** len(mapped.inputs)
-    adder_config = config["adder"]
-    if corner_name in adder_config["every_vector_corners"]:
-        return list(range(count))
-    chosen = {0, count - 1}
-    for library in (nominal, here):
-        iddq = [predict(mapped, library, vector(mapped, index)).iddq_a for index in range(count)]
-        chosen |= {max(range(count), key=iddq.__getitem__), min(range(count), key=iddq.__getitem__)}
-    rest = [number for number in range(count) if number not in chosen]
-    chosen |= set(random.Random(adder_config["sample_seed"]).sample(rest, adder_config["sample_vectors"]))
-    return sorted(chosen)
+CORNER_NAME = re.compile(r"[a-z]+_m?\d+C_\d+p\d+V")
+
+# why a vector is on a corner's list, in the order the reports give them
+REASONS = ("every vector", "all-zero", "all-one", "highest", "lowest", "below-floor share", "sample")
+
+
+def adder_settings(adder_config: dict) -> dict:
+    """The [adder] keys that choose the vectors, each checked. The all-vector corners are computed, so
+    a list of them in the configuration is refused rather than left to contradict the choice."""
+    if "every_vector_corners" in adder_config:
+        raise AdderError("[adder] every_vector_corners: the all-vector corners are chosen from the prediction; "
+                         "give every_vector_corner_count instead")
+    found = {}
+    for key in ("mapping_corner", "every_vector_corner_count", "below_floor_vectors", "sample_vectors", "sample_seed"):
+        if key not in adder_config:
+            raise AdderError(f"[adder] has no {key}")
+        found[key] = adder_config[key]
+    if not isinstance(found["mapping_corner"], str) or not CORNER_NAME.fullmatch(found["mapping_corner"]):
+        raise AdderError(f"[adder] mapping_corner {found['mapping_corner']!r} is no corner's name (tt_25C_0p70V)")
+    for key in ("every_vector_corner_count", "below_floor_vectors", "sample_vectors", "sample_seed"):
+        value = found[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < (0 if key == "sample_seed" else 1):
+            raise AdderError(f"[adder] {key} = {value!r} is not a count")
+    return found
+
+
+def signoff_corners(root: Path = ROOT) -> list:
+    """The corners signoff runs the benches at: the [[corner]] names of signoff/fathom-leak.toml and of
+    the files it includes, in their order, each once."""
+    names = []
+    path = Path(root) / "signoff" / "fathom-leak.toml"
+    paths = [path]
+    while paths:
+        path = paths.pop(0)
+        try:
+            text = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise AdderError(f"the corners of the benches: {path} does not read ({type(error).__name__}: {error})") from None
+        includes = text.get("include", [])
+        paths += [Path(root) / name for name in ([includes] if isinstance(includes, str) else includes)]
+        own = []
+        for entry in text.get("corner", []):
+            name = entry.get("name") if isinstance(entry, dict) else None
+            if not isinstance(name, str) or not CORNER_NAME.fullmatch(name):
+                raise AdderError(f"{path}: a [[corner]] has the name {name!r}, no corner's name (tt_25C_0p70V)")
+            if name in own:
+                raise AdderError(f"{path}: the corner {name} is given twice")
+            own.append(name)
+        names += [name for name in own if name not in names]
+    if not names:
+        raise AdderError(f"{Path(root) / 'signoff' / 'fathom-leak.toml'} and its includes name no [[corner]]")
+    return names
+
+
+def _checked(predictions: list, where: str) -> list:
+    """Each vector's (IDDQ, below-floor share); the count must be a power of two, and every IDDQ a
+    finite number above zero with a share between 0 and 1."""
+    count = len(predictions)
+    if count < 2 or count & (count - 1):
+        raise AdderError(f"{where}: {count} predictions, not one for each of 2^N vectors")
+    found = []
+    for number, prediction in enumerate(predictions):
+        iddq_a, below_a = (getattr(prediction, "iddq_a", None), getattr(prediction, "below_floor_a", None))
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (iddq_a, below_a)) or iddq_a <= 0:
+            raise AdderError(f"{where}: vector {number} has IDDQ {iddq_a!r} and below-floor part {below_a!r}")
+        if not 0 <= below_a <= iddq_a:
+            raise AdderError(f"{where}: vector {number}'s below-floor part {below_a!r} A lies outside 0..IDDQ {iddq_a!r} A")
+        found.append((iddq_a, below_a / iddq_a))
+    return found
+
+
+def pick_vectors(predictions: list, settings: dict, where: str = "prediction") -> dict:
+    """{vector number: reasons} of one flavour at one corner, from each vector's prediction there:
+    all-zero, all-one, the highest and lowest IDDQ, the vectors with the largest share of their IDDQ
+    from entries below the floor (those with any, below_floor_vectors at most), and a fixed-seed
+    sample of the rest. Equals go to the lowest vector number."""
+    figures = _checked(predictions, where)
+    count = len(figures)
+    reasons = {}
+
+    def add(number, reason):
+        reasons.setdefault(number, set()).add(reason)
+
+    # extremes and shares
+    add(0, "all-zero")
+    add(count - 1, "all-one")
+    add(min(range(count), key=lambda number: (-figures[number][0], number)), "highest")
+    add(min(range(count), key=lambda number: (figures[number][0], number)), "lowest")
+    shared = sorted((number for number in range(count) if figures[number][1] > 0),
+                    key=lambda number: (-figures[number][1], number))
+    for number in shared[:settings["below_floor_vectors"]]:
+        add(number, "below-floor share")
+
+    # the seeded sample of the rest
+    rest = [number for number in range(count) if number not in reasons]
+    if len(rest) < settings["sample_vectors"]:
+        raise AdderError(f"{where}: {len(rest)} vectors are left for a sample of {settings['sample_vectors']}")
+    for number in random.Random(settings["sample_seed"]).sample(rest, settings["sample_vectors"]):
+        add(number, "sample")
+    return {number: tuple(reason for reason in REASONS if reason in found) for number, found in sorted(reasons.items())}
+
+
+def flavour_share(predictions: list, where: str = "prediction") -> float:
+    """The share of a flavour's IDDQ, summed over every vector, that comes from entries below the floor."""
+    figures = _checked(predictions, where)
+    return sum(iddq_a * share for iddq_a, share in figures) / sum(iddq_a for iddq_a, _ in figures)
+
+
+def corner_share(shares: dict, corner_name: str) -> float:
+    """A corner's below-floor share: the largest of its flavours' (flavour_share). Each flavour is a
+    design of its own, and a sum across them would let the leakiest (SL's IDDQ is some ten times R's)
+    drown the others; a vector's own share would rank corners by one vector, whereas the list at
+    every corner already holds each flavour's vectors of largest share."""
+    if not shares:
+        raise AdderError(f"{corner_name}: no flavour runs there")
+    for flavour, share in shares.items():
+        if not (isinstance(share, (int, float)) and math.isfinite(share) and 0 <= share <= 1):
+            raise AdderError(f"{corner_name}: flavour {flavour}'s below-floor share is {share!r}")
+    return max(shares.values())
+
+
+def all_vector_corners(shares: list, count: int) -> list:
+    """The count corners of largest share, largest first, from [(corner name, share)]; equals go to the
+    corner whose name sorts first."""
+    names = [name for name, _ in shares]
+    if len(set(names)) != len(names):
+        raise AdderError(f"a corner is given twice among {names}")
+    for name, share in shares:
+        if not (isinstance(share, (int, float)) and math.isfinite(share) and 0 <= share <= 1):
+            raise AdderError(f"{name}: the below-floor share is {share!r}")
+    if not 0 < count <= len(shares):
+        raise AdderError(f"{count} all-vector corners asked of {len(shares)} corners")
+    return [name for name, _ in sorted(shares, key=lambda item: (-item[1], item[0]))[:count]]
+
+
+@dataclasses.dataclass
+class Plan:
+    """The vectors each corner runs, chosen from the libraries' prediction before any direct run."""
+
+    corners: tuple          # the benches' corners, in signoff's order
+    flavours: tuple
+    shares: dict            # {corner: {flavour: flavour_share}}
+    every: tuple            # the all-vector corners, largest share first
+    chosen: dict            # {(corner, flavour): {vector number: reasons}}
+    skipped: dict           # {(corner, flavour): [cells its library leaves out]}
+
+    def corner_share(self, corner_name: str) -> float:
+        return corner_share(self.shares[corner_name], corner_name)
+
+    def reasons(self, corner_name: str, flavour: str) -> dict:
+        if corner_name not in self.corners:
+            raise AdderError(f"{corner_name} is not among the benches' corners ({', '.join(self.corners)})")
+        if (corner_name, flavour) not in self.chosen:
+            raise AdderError(f"flavour {flavour} runs no vector at {corner_name}")
+        return self.chosen[(corner_name, flavour)]
+
+
+def plan_lines(plan: Plan) -> list:
+    """The plan in a few lines: each corner's share and its vectors per flavour, the all-vector corners marked."""
+    lines = [f"every vector runs at {' and '.join(plan.every)}, the corners of largest below-floor share"]
+    for corner_name in plan.corners:
+        counts = ", ".join(f"{flavour} {len(plan.chosen[(corner_name, flavour)])}" if (corner_name, flavour) in plan.chosen
+                           else f"{flavour} not run ({', '.join(plan.skipped[(corner_name, flavour)])} left out)"
+                           for flavour in plan.flavours)
+        mark = ", every vector" if corner_name in plan.every else ""
+        lines.append(f"vectors at {corner_name} (below-floor share {100 * plan.corner_share(corner_name):.4f}%{mark}): {counts}")
+    return lines
+
+
+def library_path(lib_folder: Path, kit: str, flavour: str, corner_name: str) -> Path:
+    return Path(lib_folder) / f"fathom_leak_{kit}_{flavour}_{corner_name}.lib"
+
+
+def make_plan(config: dict, build: Path, lib_folder: Path, corners: list, left_out: list) -> Plan:
+    """Each flavour's prediction for every vector at every corner; the all-vector corners are those of
+    largest below-floor share, and every other corner runs each flavour's picked list. A corner's
+    library that is missing is an error; a flavour whose library lacks a cell the adder uses is not
+    run there, where the left-out list names every such cell."""
+    settings = adder_settings(config["adder"])
+    top = config["adder"]["top"]
+    shares, chosen, skipped, designs = {}, {}, {}, {}
+    for flavour in config["flavours"]:
+        mapped = designs[flavour] = read_mapped(build, flavour, top)
+        inputs = [vector(mapped, number) for number in range(2 ** len(mapped.inputs))]
+        for corner_name in corners:
+            path = library_path(lib_folder, config["kit"], flavour, corner_name)
+            if not path.is_file():
+                raise AdderError(f"the library of flavour {flavour} at {corner_name}, {path}, is missing")
+            library = liberty.read(path.read_text(), str(path))
+            absent = absent_cells(mapped, library, left_out, corner_name, path.name)
+            if absent:
+                skipped[(corner_name, flavour)] = absent
+                continue
+            predictions = [predict(mapped, library, levels, path.name) for levels in inputs]
+            shares.setdefault(corner_name, {})[flavour] = flavour_share(predictions, path.name)
+            chosen[(corner_name, flavour)] = pick_vectors(predictions, settings, path.name)
+    ranked = [(corner_name, corner_share(shares.get(corner_name, {}), corner_name)) for corner_name in corners]
+    every = all_vector_corners(ranked, settings["every_vector_corner_count"])
+    for (corner_name, flavour), picked in chosen.items():
+        if corner_name in every:
+            count = 2 ** len(designs[flavour].inputs)
+            chosen[(corner_name, flavour)] = {number: ("every vector",) + picked.get(number, ()) for number in range(count)}
+    return Plan(tuple(corners), tuple(config["flavours"]), {name: shares[name] for name in corners}, tuple(every), chosen,
+                skipped)
 
 
 @dataclasses.dataclass
@@ -646,6 +834,7 @@ class VectorRow:
     direct: DesignPoint
     sta_power_w: float
     vdd_v: float
+    reasons: tuple = ()         # why the vector is on the corner's list (REASONS)
 
     @property
     def iddq_error_pct(self) -> float:
@@ -699,9 +888,11 @@ def absent_cells(mapped: Mapped, library: liberty.ReadLibrary, left_out: list, c
 
 
 def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: str, temp_c: float, vdd_v: float,
-               model_card: Path, work: Path, progress=None, skipped: list | None = None, left_out_path: Path | None = None) -> list:
+               model_card: Path, work: Path, progress=None, skipped: list | None = None, left_out_path: Path | None = None,
+               plan: Plan | None = None) -> list:
     """[VectorRow] of every flavour at one corner: the libraries' prediction, OpenSTA's power and a
-    direct run of the whole mapped netlist for each of the corner's vectors. The decks include the
+    direct run of the whole mapped netlist for each of the corner's vectors, as the plan (by default
+    made from the libraries of every corner of the benches) chooses them. The decks include the
     model card and set the temperature and VDD themselves, and run in build/adder/spice, whose cache
     is keyed by each deck's text, its included files and the ngspice version: a rerun with nothing
     changed, or a fault's copy of the project, replays the runs. A flavour whose library here lacks a
@@ -715,6 +906,8 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
     runner = spice.Runner(spice_folder, kit.osdi_path())
     header = cells.model_header(model_card)
     left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
+    if plan is None:
+        plan = make_plan(config, build, lib_folder, signoff_corners(), left_out)
     if skipped is None:
         skipped = []
     decks, prepared, plans = [], [], []
@@ -722,14 +915,18 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
         mapped = read_mapped(build, flavour, top)
         tag = liberty.corner_tag(temp_c, vdd_v)
         path = Path(lib_folder) / f"{liberty.library_name(config['kit'], flavour, corner_name.split('_')[0], temp_c, vdd_v)}.lib"
-        nominal_path = flavour_libraries(lib_folder, config["kit"], flavour, adder_config["every_vector_corners"][0])[0]
+        if path != library_path(lib_folder, config["kit"], flavour, corner_name):
+            raise AdderError(f"the corner {corner_name} is not at {temp_c:g} C, {vdd_v:g} V")
         here = liberty.read(path.read_text(), str(path))
         absent = absent_cells(mapped, here, left_out, corner_name, path.name)
+        if absent != plan.skipped.get((corner_name, flavour), []):
+            raise AdderError(f"{path.name} leaves out {absent or 'nothing'} of the adder's cells, and the plan of vectors "
+                             f"{plan.skipped.get((corner_name, flavour)) or 'nothing'}")
         if absent:
             skipped.append((flavour, absent))
             continue
-        nominal = liberty.read(nominal_path.read_text(), str(nominal_path))
-        numbers = corner_vectors(config, corner_name, mapped, nominal, here)
+        reasons = plan.reasons(corner_name, flavour)
+        numbers = sorted(reasons)
         inputs = [vector(mapped, number) for number in numbers]
 
         # the kit's subcircuits, read afresh, and each state's floating nodes from its stacks
@@ -741,18 +938,19 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
             runs = cells.run_stacks(runner, cells.stack_points_for(model, [(temp_c, vdd_v)]), header,
                                     cells.spice_settings(config), cells.attempts(config["spice"]))
             guesses[cell] = cells.floating_guesses(model, runs, 0)
-        vectors_here = prepare(flat, inputs, here.cells, guesses)
         cells_path = cells_file(flat, spice_folder / "netlists" / flavour / f"{top}_cells.sp", kit.netlist_path(flavour))
+        vectors_here = prepare(flat, inputs, here.cells, guesses)
         decks.append(design_deck(flat, vectors_here, cells_path, header, settings, temp_c, vdd_v,
                                  f"{top}-{flavour}-{tag}", design_attempts))
         prepared.append(vectors_here)
         powers = sta_power_w(path, mapped_folder(build, flavour) / f"{top}.v", top, inputs, Path(work) / "sta" / flavour)
-        plans.append((flavour, mapped, here, numbers, inputs, powers))
+        plans.append((flavour, mapped, here, numbers, inputs, powers, reasons))
     results = run_design(runner, decks, prepared, temp_c, vdd_v, design_attempts, progress)
     rows = []
-    for (flavour, mapped, here, numbers, inputs, powers), points in zip(plans, results, strict=True):
+    for (flavour, mapped, here, numbers, inputs, powers, reasons), points in zip(plans, results, strict=True):
         for number, levels, power_w, point in zip(numbers, inputs, powers, points, strict=True):
-            row = VectorRow(flavour, number, describe(levels), predict(mapped, here, levels), point, power_w, vdd_v)
+            row = VectorRow(flavour, number, describe(levels), predict(mapped, here, levels), point, power_w, vdd_v,
+                            reasons[number])
             check_row(row)
             rows.append(row)
     return rows
@@ -789,10 +987,10 @@ def write_rows(rows: list, path: Path) -> None:
         writer = csv.writer(handle)
         writer.writerow(["flavour", "vector", "inputs", "predicted_iddq_pa", "direct_iddq_pa", "iddq_error_pct",
                          "sta_power_pw", "direct_power_pw", "power_error_pct", "predicted_net_gates_pa", "direct_net_gates_pa",
-                         "below_floor_share", "attempt"])
+                         "below_floor_share", "attempt", "reasons"])
         for row in rows:
             writer.writerow([row.flavour, row.index, row.inputs, f"{row.predicted.iddq_a * 1e12:.6g}",
                              f"{row.direct.iddq_a * 1e12:.6g}", f"{row.iddq_error_pct:.4f}", f"{row.sta_power_w * 1e12:.6g}",
                              f"{row.direct.device_power_w * 1e12:.6g}", f"{row.power_error_pct:.4f}",
                              f"{row.predicted.nets_a * 1e12:.6g}", f"{row.direct.net_gates_a * 1e12:.6g}",
-                             f"{row.below_floor_share:.4f}", row.direct.attempt])
+                             f"{row.below_floor_share:.4f}", row.direct.attempt, "; ".join(row.reasons)])

@@ -8,7 +8,7 @@ import math
 import re
 from pathlib import Path
 
-from . import adder, liberty, provenance
+from . import adder, leftout, liberty, provenance
 from .adder import AdderError
 from .progress import Progress
 
@@ -127,18 +127,80 @@ def histogram(rows: list, path: Path, flavours: list) -> Path:
     return path
 
 
-def markdown(corners: list, counts: dict, flavours: list, adder_config: dict, commit: str, versions: str, plot: str) -> str:
-    """The report from [(corner name, [VectorRow])] in the grid's order and {flavour: {cell: instances}}."""
+def check_plan(corners: list, plan: adder.Plan, flavours: list) -> None:
+    """Each corner run holds, for each flavour, exactly the vectors the plan chose there, each once and
+    with the plan's reasons."""
+    for name, rows in corners:
+        for flavour in flavours:
+            judged = [(row.index, row.reasons) for row in rows if row.flavour == flavour]
+            if (name, flavour) in plan.skipped and not judged:
+                continue
+            chosen = sorted(plan.reasons(name, flavour).items())
+            if sorted(judged) != chosen:
+                raise AdderError(f"{name}: flavour {flavour} judged {len(judged)} vectors, and the plan chose {len(chosen)}"
+                                 " (or the same number with other vectors or reasons)")
+
+
+def vector_numbers(reasons: dict, reason: str) -> str:
+    numbers = [str(number) for number, why in reasons.items() if reason in why]
+    return ", ".join(numbers) if numbers else "none"
+
+
+def plan_lines(corners: list, plan: adder.Plan, flavours: list, adder_config: dict) -> list:
+    """The section on the vectors run: how they are chosen, each corner's share, and each list."""
+    settings = adder.adder_settings(adder_config)
+    run = [name for name, _ in corners]
+    lines = ["## Vectors run", "",
+             "The vectors are chosen from the libraries' prediction before any direct run, from the libraries of every",
+             f"corner that signoff runs the adder bench at ({len(plan.corners)} corners), so that every corner's run makes the",
+             "same choice. An entry below the bound's floor of 1 pW / VDD is judged by the cell bench only to that floor,",
+             "so the more of a vector's IDDQ comes from such entries, the more likely the vector is to miss. A flavour's",
+             "below-floor share is the part of its IDDQ, summed over every vector, that comes from such entries, and a",
+             "corner's share is the largest of its flavours'. Each flavour is a design of its own, so a sum across them",
+             "would let the leakiest drown the others, and each flavour's vectors of largest share are on the list at",
+             "every corner.",
+             f"Every input vector runs at the corners of largest share, {' and '.join(plan.every)}.", "",
+             "| corner | " + " | ".join(f"{flavour} share (%)" for flavour in flavours)
+             + " | corner's share (%) | vectors | in this report |",
+             "|---|" + "---|" * (len(flavours) + 3)]
+    for name in plan.corners:
+        shares = plan.shares[name]
+        cells = [f"{100 * shares[flavour]:.4f}" if flavour in shares else "not run" for flavour in flavours]
+        lines.append(f"| {name} | {' | '.join(cells)} | {100 * plan.corner_share(name):.4f} | "
+                     f"{'every vector' if name in plan.every else 'the list'} | {'yes' if name in run else 'no'} |")
+    lines += ["", "Each other corner runs, for each flavour, a list chosen from that flavour's prediction there: all-zero,",
+              "all-one, the vectors of highest and lowest predicted IDDQ, the "
+              f"{settings['below_floor_vectors']} vectors with the largest below-floor share of their",
+              "own IDDQ (of those with any), and a fixed-seed sample of "
+              f"{settings['sample_vectors']} of the rest (seed {settings['sample_seed']}). Equal values go to the",
+              "lower vector number. A vector's number holds the input bits a[0] to a[3], b[0] to b[3] and ci as its",
+              "bits 0 to 8, so a=5 b=9 ci=1 is vector 405. Where reasons coincide the list is shorter. The table gives,",
+              "for each corner of this report and each flavour, the vectors judged and why each is on the list; at a",
+              "corner that runs every vector, the other columns give the vectors that its list would hold.", "",
+              "| corner | flavour | judged | all-zero | all-one | highest | lowest | below-floor share | sample |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name in run:
+        for flavour in flavours:
+            if (name, flavour) in plan.skipped:
+                lines.append(f"| {name} | {flavour} | not run: {', '.join(plan.skipped[(name, flavour)])} left out | | | | | | |")
+                continue
+            reasons = plan.reasons(name, flavour)
+            judged = f"every vector, {len(reasons)}" if name in plan.every else str(len(reasons))
+            lines.append(f"| {name} | {flavour} | {judged} | "
+                         + " | ".join(vector_numbers(reasons, reason) for reason in adder.REASONS[1:]) + " |")
+    return lines
+
+
+def markdown(corners: list, counts: dict, flavours: list, adder_config: dict, commit: str, versions: str, plot: str,
+             plan: adder.Plan) -> str:
+    """The report from [(corner name, [VectorRow])] in the grid's order, {flavour: {cell: instances}} and
+    the plan that chose the vectors."""
     if not corners:
         raise AdderError("no corner was run")
-    every = adder_config["every_vector_corners"]
-    names = [name for name, _ in corners]
-    unknown = [name for name in every if name not in names]
-    if unknown:
-        raise AdderError(f"every_vector_corners names {unknown}, which are not among the corners run")
     everything = [row for _, rows in corners for row in rows]
     for row in everything:
         check_row(row)
+    check_plan(corners, plan, flavours)
     lines = ["# Adder: IDDQ and leakage power of a mapped design per input vector", "",
              "Written by `make adder-report` (python -m fathom_leak.cli adder-report) at commit "
              f"{commit}, with {versions}, from this project's own runs.",
@@ -183,11 +245,7 @@ def markdown(corners: list, counts: dict, flavours: list, adder_config: dict, co
             lines.append(f"| {name} | {flavour} | {highest.inputs} | {highest.direct.iddq_a * 1e12:.4f} | "
                          f"{highest.predicted.iddq_a * 1e12:.4f} | {lowest.inputs} | {lowest.direct.iddq_a * 1e12:.4f} | "
                          f"{lowest.predicted.iddq_a * 1e12:.4f} |")
-    lines += ["", "## Vectors run", "",
-              f"Every input vector runs at {' and '.join(every) if every else 'no corner'}. The other corners run a fixed list:",
-              "all-zero, all-one, the vectors of highest and lowest predicted IDDQ at tt 25 C 0.70 V and at the corner itself,",
-              f"and a fixed-seed sample of {adder_config['sample_vectors']} vectors (seed {adder_config['sample_seed']}).",
-              "Where these coincide the list is shorter."]
+    lines += [""] + plan_lines(corners, plan, flavours, adder_config)
     return "\n".join(lines) + "\n"
 
 
@@ -199,7 +257,7 @@ def write_vectors(corners: list, path: Path) -> Path:
         writer.writerow(["corner", "flavour", "vector", "inputs", "predicted_iddq_pa", "predicted_cells_pa", "predicted_nets_pa",
                          "predicted_inputs_pa", "below_floor_pa", "direct_iddq_pa", "iddq_error_pct", "sta_power_pw",
                          "direct_power_pw", "source_power_pw", "power_error_pct", "direct_net_gates_pa", "net_gate_ratio",
-                         "second_error_pct", "below_floor_share", "attempt"])
+                         "second_error_pct", "below_floor_share", "attempt", "reasons"])
         for name, rows in corners:
             for row in rows:
                 predicted, direct = row.predicted, row.direct
@@ -210,7 +268,7 @@ def write_vectors(corners: list, path: Path) -> Path:
                                 + [f"{value * 1e12:.6g}" for value in picoamperes] + [f"{signed_iddq_error_pct(row):.4f}"]
                                 + [f"{value * 1e12:.6g}" for value in picowatts] + [f"{signed_power_error_pct(row):.4f}"]
                                 + [f"{direct.net_gates_a * 1e12:.6g}", f"{row.net_gate_ratio:.6f}", f"{row.second_error_pct:.6f}",
-                                   f"{row.below_floor_share:.6f}", direct.attempt])
+                                   f"{row.below_floor_share:.6f}", direct.attempt, "; ".join(row.reasons)])
     return path
 
 
@@ -221,12 +279,14 @@ def write(project, root: Path) -> Path:
 
     # every corner first, so that a failure leaves the committed report as it was
     counts = {flavour: read_counts(adder.mapped_folder(project.build, flavour) / "cells.txt") for flavour in flavours}
+    plan = adder.make_plan(config, project.build, project.build / "lib", adder.signoff_corners(root),
+                           leftout.read(root / "signoff" / "left-out"))
     progress = Progress("adder report", len(project.grid), "corners")
     corners = []
     for temp_c, vdd_v in project.grid:
         name = corner_name(temp_c, vdd_v)
         rows = adder.run_corner(config, project.kit, project.build, project.build / "lib", name, temp_c, vdd_v,
-                                project.model_card, work / name)
+                                project.model_card, work / name, plan=plan)
         corners.append((name, rows))
         progress.advance()
 
@@ -234,7 +294,8 @@ def write(project, root: Path) -> Path:
     reports = root / "reports"
     path, plot = reports / "adder.md", reports / "adder_iddq_error_hist.png"
     table = work / "vectors.csv"
-    text = markdown(corners, counts, flavours, config["adder"], provenance.commit_of(root), provenance.versions_text(), plot.name)
+    text = markdown(corners, counts, flavours, config["adder"], provenance.commit_of(root), provenance.versions_text(), plot.name,
+                    plan)
     staged = [(plot.with_name(plot.name + ".tmp"), plot), (table.with_name(table.name + ".tmp"), table),
               (path.with_name(path.name + ".tmp"), path)]
     try:

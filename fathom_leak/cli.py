@@ -42,11 +42,17 @@ def main(argv=None) -> int:
                   for process in ("ff", "ss")]
         print(f"wrote {kit_compare.write_report(paths, Path.cwd() / 'reports' / 'kit.md', project.kit.flow_home, others=others)}")
     elif args.step == "adder":
-        from . import adder, liberty
+        from . import adder, leftout, liberty
         corners = [f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}" for temp_c, vdd_v in project.grid]
         for flavour, mapped in adder.map_flavours(project.config, project.kit, project.build / "lib", project.build, corners).items():
             counts = ", ".join(f"{count} {cell}" for cell, count in mapped.counts().items())
             print(f"mapped {mapped.top} onto {flavour}: {counts}")
+
+        # the vectors of every corner, chosen from the prediction before any run
+        plan = adder.make_plan(project.config, project.build, project.build / "lib", adder.signoff_corners(),
+                               leftout.read(adder.ROOT / "signoff" / "left-out"))
+        for line in adder.plan_lines(plan):
+            print(line)
     elif args.step == "kit-bias-report":
         from .kit_bias import report as kit_bias_report
         print(f"wrote {kit_bias_report.write(project, Path.cwd())}")

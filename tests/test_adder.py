@@ -136,16 +136,6 @@ def test_extremes_and_worst_in_both_orders(order):
         adder.extremes([])
 
 
-def test_corner_vectors_hold_every_vector_or_the_fixed_list(tmp_path):
-    library = liberty.read(write_library(tmp_path / "chain.lib").read_text())
-    mapped = adder.Mapped("pair", ("a", "b"), ("z",), (adder.Instance("u1", "NOR2xp33_ASAP7_75t_R", (("A", "a"), ("B", "b"), ("Y", "z"))),))
-    config = {"adder": CONFIG["adder"] | {"sample_vectors": 1, "sample_seed": 1}}
-    assert adder.corner_vectors(config, "tt_25C_0p70V", mapped, library, library) == [0, 1, 2, 3]
-    chosen = adder.corner_vectors(config, "tt_m40C_0p63V", mapped, library, library)
-    # all-zero, all-one, the highest (b = 1, a = 1: 67 pA) and lowest (53 pA) predicted, and one drawn
-    assert {0, 3} <= set(chosen) and len(chosen) <= 3
-
-
 def _mapped_json(tmp_path, cells_json, ports):
     path = tmp_path / "design.json"
     path.write_text(json.dumps({"modules": {"design": {"ports": ports, "cells": cells_json, "netnames": {}}}}))
