@@ -887,9 +887,40 @@ def absent_cells(mapped: Mapped, library: liberty.ReadLibrary, left_out: list, c
     return absent
 
 
+# The most vectors one direct deck holds. Each point is solved from its own nodesets after a reset,
+# so the split changes no value; it lets a corner that runs every vector spread its decks, and the
+# retries of their unsolved points, over every core given.
+DECK_VECTORS = 64
+
+
+def split_decks(flat: Flat, inputs: list, library_cells: dict, guesses: dict, cells_path: Path, header: str, settings: dict,
+                temp_c: float, vdd_v: float, name: str, reltols: list, deck_vectors: int = DECK_VECTORS) -> list:
+    """[(Deck, Vectors)] of one design's vectors at one corner, deck_vectors at most in each deck."""
+    if deck_vectors < 1 or not inputs:
+        raise AdderError(f"{name}: {len(inputs)} vectors in decks of {deck_vectors}")
+    starts = range(0, len(inputs), deck_vectors)
+    found = []
+    for start in starts:
+        part = prepare(flat, inputs[start:start + deck_vectors], library_cells, guesses)
+        part_name = name if len(starts) == 1 else f"{name}-part{start // deck_vectors}"
+        found.append((design_deck(flat, part, cells_path, header, settings, temp_c, vdd_v, part_name, reltols), part))
+    return found
+
+
+def run_split(runner: spice.Runner, designs: list, temp_c: float, vdd_v: float, reltols: list, progress=None) -> list:
+    """[[DesignPoint per vector] per design] of designs [[(Deck, Vectors)]], every deck in one pool."""
+    pairs = [pair for parts in designs for pair in parts]
+    results = run_design(runner, [deck for deck, _ in pairs], [part for _, part in pairs], temp_c, vdd_v, reltols, progress)
+    found, start = [], 0
+    for parts in designs:
+        found.append([point for points in results[start:start + len(parts)] for point in points])
+        start += len(parts)
+    return found
+
+
 def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: str, temp_c: float, vdd_v: float,
                model_card: Path, work: Path, progress=None, skipped: list | None = None, left_out_path: Path | None = None,
-               plan: Plan | None = None) -> list:
+               plan: Plan | None = None, deck_vectors: int = DECK_VECTORS) -> list:
     """[VectorRow] of every flavour at one corner: the libraries' prediction, OpenSTA's power and a
     direct run of the whole mapped netlist for each of the corner's vectors, as the plan (by default
     made from the libraries of every corner of the benches) chooses them. The decks include the
@@ -910,7 +941,7 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
         plan = make_plan(config, build, lib_folder, signoff_corners(), left_out)
     if skipped is None:
         skipped = []
-    decks, prepared, plans = [], [], []
+    designs, plans = [], []
     for flavour in config["flavours"]:
         mapped = read_mapped(build, flavour, top)
         tag = liberty.corner_tag(temp_c, vdd_v)
@@ -939,13 +970,11 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
                                     cells.spice_settings(config), cells.attempts(config["spice"]))
             guesses[cell] = cells.floating_guesses(model, runs, 0)
         cells_path = cells_file(flat, spice_folder / "netlists" / flavour / f"{top}_cells.sp", kit.netlist_path(flavour))
-        vectors_here = prepare(flat, inputs, here.cells, guesses)
-        decks.append(design_deck(flat, vectors_here, cells_path, header, settings, temp_c, vdd_v,
-                                 f"{top}-{flavour}-{tag}", design_attempts))
-        prepared.append(vectors_here)
+        designs.append(split_decks(flat, inputs, here.cells, guesses, cells_path, header, settings, temp_c, vdd_v,
+                                   f"{top}-{flavour}-{tag}", design_attempts, deck_vectors))
         powers = sta_power_w(path, mapped_folder(build, flavour) / f"{top}.v", top, inputs, Path(work) / "sta" / flavour)
         plans.append((flavour, mapped, here, numbers, inputs, powers, reasons))
-    results = run_design(runner, decks, prepared, temp_c, vdd_v, design_attempts, progress)
+    results = run_split(runner, designs, temp_c, vdd_v, design_attempts, progress)
     rows = []
     for (flavour, mapped, here, numbers, inputs, powers, reasons), points in zip(plans, results, strict=True):
         for number, levels, power_w, point in zip(numbers, inputs, powers, points, strict=True):

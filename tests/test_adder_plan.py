@@ -1,13 +1,14 @@
 """The adder's vectors chosen from the prediction: each flavour's list at a corner, the corners that
-run every vector, and the corners of the benches."""
+run every vector, the corners of the benches, and a split of the direct decks that changes no value."""
 
 import json
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
-from fathom_leak import adder, build, liberty
+from fathom_leak import adder, build, cells, kit as kit_module, liberty, netlist, spice
 
 from test_adder import VDD_V, write_library
 
@@ -236,3 +237,36 @@ def test_a_missing_library_stops_the_plan_with_its_name(tmp_path):
     write_library(lib / f"{liberty.library_name('asap7', 'R', 'tt', 25.0, VDD_V)}.lib")
     with pytest.raises(adder.AdderError, match="flavour R at ss_100C_0p63V, .*fathom_leak_asap7_R_ss_100C_0p63V.lib, is missing"):
         adder.make_plan(_plan_config(), tmp_path, lib, ["tt_25C_0p70V", "ss_100C_0p63V"], [])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_a_run_split_into_decks_equals_one_deck(tmp_path):
+    """The four-input design's sixteen vectors at -40 C in one deck and in decks of five give the same
+    values at the first, a middle and the last vector, which sit in the first, second and last deck."""
+    kit = kit_module.load_kit("asap7")
+    _design(tmp_path)
+    mapped = adder.read_mapped(tmp_path, "R", "quad")
+    library = liberty.read(write_library(tmp_path / "quad.lib").read_text())
+    nets = {cell: netlist.read_cell(kit.netlist_path("R"), cell) for cell in mapped.counts()}
+    flat = adder.flatten(mapped, nets)
+    runner = spice.Runner(tmp_path / "spice", kit.osdi_path(), jobs=2)
+    header = cells.model_header(kit.model_card("tt"))
+    temp_c = -40.0
+    guesses = {}
+    for cell, net in nets.items():
+        model = cells.cell_model(net, "R")
+        runs = cells.run_stacks(runner, cells.stack_points_for(model, [(temp_c, VDD_V)]), header, cells.spice_settings(CONFIG),
+                                cells.attempts(CONFIG["spice"]))
+        guesses[cell] = cells.floating_guesses(model, runs, 0)
+    cells_path = adder.cells_file(flat, tmp_path / "spice" / "quad_cells.sp", kit.netlist_path("R"))
+    settings = cells.spice_settings(CONFIG) | {"itl1": CONFIG["adder"]["spice"]["itl1"]}
+    attempts = cells.attempts(CONFIG["adder"]["spice"])
+    inputs = [adder.vector(mapped, number) for number in range(16)]
+    common = (flat, inputs, library.cells, guesses, cells_path, header, settings, temp_c, VDD_V, "quad", attempts)
+    whole, split = adder.split_decks(*common, 16), adder.split_decks(*common, 5)
+    assert [len(part.inputs) for _, part in whole] == [16] and [len(part.inputs) for _, part in split] == [5, 5, 5, 1]
+    one, parts = adder.run_split(runner, [whole, split], temp_c, VDD_V, attempts)
+    assert len(one) == len(parts) == 16
+    for number in (0, 7, 15):
+        assert parts[number] == one[number]
+        assert parts[number].iddq_a > 0
