@@ -12,7 +12,7 @@ import statistics
 
 
 from . import device, extract, mechanism, predict
-from .report import REFERENCE_TEMP_C, UNSEEN_TEMPS_C
+from .predict import REFERENCE_TEMP_C, UNSEEN_TEMPS_C
 from .cells import new_fit
 from .fit import FitError, heldout_points
 

@@ -17,6 +17,10 @@ import dataclasses
 import numpy as np
 
 KELVIN = 273.15
+# The predictor's starting temperature, and the temperatures between the device sweep's 5 C points
+# where only a direct run knows the answer.
+REFERENCE_TEMP_C = 25.0
+UNSEEN_TEMPS_C = tuple(float(t) for t in np.arange(-37.5, 125.0, 10.0))
 
 
 class PredictError(Exception):

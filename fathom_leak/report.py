@@ -11,13 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import device, extract, predict, provenance
+from . import device, device_terms, extract, predict, provenance
+from .predict import REFERENCE_TEMP_C, UNSEEN_TEMPS_C
 
 POLARITIES = ("n", "p")
 REPORT_TEMPS_C = (-40.0, 25.0, 125.0)
-# Temperatures between the sweep's 5 C points, where only a direct run knows the answer.
-UNSEEN_TEMPS_C = tuple(float(t) for t in np.arange(-37.5, 125.0, 10.0))
-REFERENCE_TEMP_C = 25.0
 
 
 @dataclasses.dataclass
@@ -110,7 +108,6 @@ def beside_lines(project, root: Path, figures: list, terms: list) -> list:
     """Another kit's devices beside ASAP7's at 25 C and each kit's nominal VDD: the parameters, the
     mechanism shares, and what the differences say. Each sentence that states a direction checks it
     on the figures, so that the report can't say what the runs do not show."""
-    from . import device_terms
     from .build import Project
     asap7 = Project(root / "config" / "asap7.toml", project.build)
     theirs = [figures_of(asap7, flavour, polarity) for flavour in asap7.config["flavours"] for polarity in POLARITIES]
@@ -429,7 +426,6 @@ def median_abs(values) -> float:
 
 
 def write(project, root: Path) -> Path:
-    from . import device_terms
     figures = [figures_of(project, flavour, polarity)
                for flavour in project.config["flavours"] for polarity in POLARITIES]
     terms = [device_terms.device_terms(project, flavour, polarity)
