@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import adder, build, kit as kit_module, leftout, validate  # noqa: E402
+from fathom_leak import adder, build, cputime, kit as kit_module, leftout, validate  # noqa: E402
 
 
 def main() -> int:
@@ -70,6 +70,7 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    cputime.record("bench adder", ROOT, " ".join(sys.argv[1:]))
     try:
         sys.exit(main())
     except Exception as error:  # every failure is a failed bench, never a figure

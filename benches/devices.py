@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import build, device_terms  # noqa: E402
+from fathom_leak import build, cputime, device_terms  # noqa: E402
 
 
 def show(terms: list) -> None:
@@ -52,6 +52,7 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    cputime.record("bench devices", ROOT, " ".join(sys.argv[1:]))
     try:
         sys.exit(main())
     except Exception as error:  # every failure is a failed bench, never a figure

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import build, heldout, leftout  # noqa: E402
+from fathom_leak import build, cputime, heldout, leftout  # noqa: E402
 
 
 def main(arguments: list) -> int:
@@ -55,6 +55,7 @@ def main(arguments: list) -> int:
 
 
 if __name__ == "__main__":
+    cputime.record("bench heldout", ROOT, " ".join(sys.argv[1:]))
     try:
         sys.exit(main(sys.argv[1:]))
     except Exception as error:  # every failure is a failed bench, never a figure

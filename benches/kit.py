@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import kit_compare, leftout  # noqa: E402
+from fathom_leak import cputime, kit_compare, leftout  # noqa: E402
 
 
 def main() -> int:
@@ -46,6 +46,7 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    cputime.record("bench kit", ROOT, " ".join(sys.argv[1:]))
     try:
         sys.exit(main())
     except Exception as error:  # every failure is a failed bench, never a figure

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import example  # noqa: E402
+from fathom_leak import cputime, example  # noqa: E402
 
 
 def reference_ioff_a() -> float:
@@ -47,6 +47,7 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    cputime.record("bench predictor", ROOT, " ".join(sys.argv[1:]))
     try:
         sys.exit(main())
     except Exception as error:  # every failure is a failed bench, never a figure

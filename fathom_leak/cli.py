@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build
+from . import build, cputime
 
 
 def main(argv=None) -> int:
@@ -16,6 +16,7 @@ def main(argv=None) -> int:
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
     args = parser.parse_args(argv)
+    cputime.record(args.step, Path.cwd(), Path(args.config).stem)
     project = build.Project(args.config, Path(args.build))
     if args.step == "build":
         summary = build.characterise(project)

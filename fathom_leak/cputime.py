@@ -1,0 +1,127 @@
+"""A process's wall and CPU time, written at its exit to the file $FATHOM_TIMES names, so that CI
+can give each stage of a run its own line, the benches that signoff starts among them."""
+
+from __future__ import annotations
+
+import atexit
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+FIELDS = ("label", "corner", "root", "wall_s", "cpu_s")
+
+
+def cpu_s() -> float:
+    """User and system time of this process and of every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def record(label: str, root: Path, corner: str | None = None) -> None:
+    """At exit, one tab-separated line: the label, the corner (signoff's, where not given, or -), the
+    project's root (a planted fault's copy has its own), the wall and the CPU seconds since this
+    call. Nothing is written where FATHOM_TIMES is unset."""
+    path = os.environ.get("FATHOM_TIMES")
+    if not path:
+        return
+    start = time.monotonic()
+    corner = corner or os.environ.get("SIGNOFF_CORNER") or "-"
+
+    def write():
+        line = "\t".join([label, corner, str(Path(root).resolve()), f"{time.monotonic() - start:.1f}", f"{cpu_s():.1f}"])
+        with open(path, "a") as handle:
+            handle.write(line + "\n")
+    atexit.register(write)
+
+
+class TimesError(Exception):
+    pass
+
+
+def read(path: Path) -> list:
+    """[(label, corner, root, wall_s, cpu_s)] of a times file; a line that does not parse fails."""
+    if not Path(path).is_file():
+        raise TimesError(f"the times file {path} does not exist")
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split("\t")
+        try:
+            if len(fields) != len(FIELDS):
+                raise ValueError(f"{len(fields)} fields")
+            found.append((fields[0], fields[1], fields[2], float(fields[3]), float(fields[4])))
+        except ValueError as error:
+            raise TimesError(f"{path}:{number}: the line does not parse ({error}): {line!r}") from None
+    return found
+
+
+def breakdown(lines: list, root: Path) -> dict:
+    """{part: (count, wall_s, cpu_s)}: the project's own steps and benches by label, summed over
+    corners, and every line from another root (a planted fault's copy) as "faults"."""
+    root = str(Path(root).resolve())
+    found = {}
+    for label, _, where, wall_s, cpu_s_ in lines:
+        part = label if where == root else "faults"
+        count, wall, cpu = found.get(part, (0, 0.0, 0.0))
+        found[part] = (count + 1, wall + wall_s, cpu + cpu_s_)
+    return found
+
+
+def run(label: str, command: list, path: Path) -> int:
+    """Run a command, and write its wall and CPU time (its own children's) to path under label."""
+    import subprocess
+    start, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    status = subprocess.call(command)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with open(path, "a") as handle:
+        handle.write(f"{label}\t-\tstage\t{time.monotonic() - start:.1f}\t{cpu:.1f}\n")
+    return status
+
+
+def table(path: Path, root: Path, lines_s: dict) -> str:
+    """CI's stages with their wall and CPU seconds and each CPU line; within make and signoff, the
+    parts that the project's own processes recorded, summed over corners. Signoff's own checks are
+    its CPU time less every part recorded under it. lines_s: {stage or part: CPU line in seconds}."""
+    lines = read(path)
+    stages = [(label, wall, cpu) for label, _, where, wall, cpu in lines if where == "stage"]
+    if not stages:
+        raise TimesError(f"{path} holds no stage")
+    parts = breakdown([line for line in lines if line[2] != "stage"], root)
+    rows = ["| stage | wall s | CPU s | CPU line s |", "|---|---|---|---|"]
+
+    def row(name, wall, cpu):
+        line = lines_s.get(name.strip())
+        mark = "" if line is None else f"{line:g}" + (" (over)" if cpu > line else "")
+        rows.append(f"| {name} | {'' if wall is None else f'{wall:.0f}'} | {cpu:.0f} | {mark} |")
+    for label, wall, cpu in stages:
+        row(label, wall, cpu)
+        inside = [(part, value) for part, value in sorted(parts.items())
+                  if (part.startswith("bench ") or part == "faults") == (label == "signoff")]
+        if label not in ("make", "signoff"):
+            continue
+        for part, (count, part_wall, part_cpu) in inside:
+            row(f"  {part} ({count} runs)" if count > 1 else f"  {part}", part_wall, part_cpu)
+        if label == "signoff":
+            row("  signoff's own checks", None, cpu - sum(part_cpu for _, (_, _, part_cpu) in inside))
+    rows.append(f"| all | {sum(wall for _, wall, _ in stages):.0f} | {sum(cpu for _, _, cpu in stages):.0f} | "
+                f"{sum(lines_s.get(label, 0) for label, _, _ in stages):.0f} |")
+    return "\n".join(rows)
+
+
+def main(arguments: list) -> int:
+    if len(arguments) > 3 and arguments[0] == "run" and arguments[3] == "--":
+        return run(arguments[1], arguments[4:], Path(arguments[2]))
+    if len(arguments) == 4 and arguments[0] == "table":
+        import tomllib
+        with open(arguments[3], "rb") as handle:
+            lines_s = tomllib.load(handle)
+        print(table(Path(arguments[1]), Path(arguments[2]), lines_s))
+        return 0
+    print("usage: python -m fathom_leak.cputime run LABEL TIMES -- COMMAND... | table TIMES ROOT LINES", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
