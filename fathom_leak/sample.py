@@ -1,28 +1,23 @@
-"""The committed Liberty sample: NAND3xp33 R at tt, 25 C, 0.70 V, cut from the built library."""
+"""The committed Liberty sample: the R library at tt, 25 C and the nominal VDD, copied whole from
+the build, which signoff's rebuilt check holds against every new build."""
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from . import liberty
 
-SAMPLE_CELL = "NAND3xp33_ASAP7_75t_R"
 
-
-def write(project) -> Path:
+def write(project, folder: Path = Path("liberty")) -> Path:
     name = liberty.library_name(project.config["kit"], "R", project.config["corner"], 25.0, round(project.nominal_v, 4))
     built = project.build / "lib" / f"{name}.lib"
+    if not built.is_file():
+        raise liberty.LibertyError(f"{built} does not exist: make lib writes it")
     text = built.read_text()
-    cells = list(re.finditer(r"\n  cell \((\w+)\) \{\n.*?\n  \}(?=\n)", text, re.S))
-    keep = [match for match in cells if match[1] == SAMPLE_CELL]
-    if len(keep) != 1:
-        raise liberty.LibertyError(f"{built} holds {len(keep)} cells named {SAMPLE_CELL}")
-    head = text[:cells[0].start()]
-    note = ("/* Sample: written by `make sample` (python -m fathom_leak.cli sample), which keeps only "
-            f"{SAMPLE_CELL} of {built.name} as `make lib` wrote it. */\n")
-    out = Path("liberty") / f"{name}.sample.lib"
+    liberty.read(text, str(built))
+    note = (f"/* Copied by `make sample` (python -m fathom_leak.cli sample) from {built.name} as `make lib` wrote it; "
+            "signoff's rebuilt check holds it against each new build. */\n")
+    out = Path(folder) / f"{name}.lib"
     out.parent.mkdir(exist_ok=True)
-    out.write_text(note + head.rstrip("\n") + keep[0][0] + "\n}\n")
-    liberty.read(out.read_text().split("*/\n", 1)[1], str(out))
+    out.write_text(note + text)
     return out
