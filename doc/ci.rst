@@ -1,0 +1,86 @@
+CI
+==
+
+``.ci/run`` is CI's only entry. It calls the README's own commands on a clean clone and makes no
+venv of its own, so a missing install step in the Makefile fails there.
+
+
+Steps
+-----
+
+``.ci/run`` runs these steps in order. A failure in any step before signoff stops it; signoff's
+verdict is kept to the end:
+
+1. The tools: ``python3``, ``ngspice`` (with the OSDI BSIM-CMG), ``yosys``, ``sta`` (OpenSTA),
+   ``signoff`` and ``stdbuf`` must be on PATH, and ``PDK_ROOT`` and ``FLOW_HOME`` set. HOME is a new
+   empty folder when it is not set, and TMPDIR is /tmp.
+2. No accuracy row in signoff/pending: a row keyed ``...:spec:`` on a leakage, heldout, kit, adder,
+   predictor or devices row fails CI. Accuracy rows fail when they are missed; they never stand as
+   pending.
+3. The stages that follow each run through one timer (``python3 -m fathom_leak.cputime run``), which
+   writes the stage's wall and CPU seconds to a times file that ``$FATHOM_TIMES`` names. Each step
+   of ``python -m fathom_leak.cli`` and each bench records its own line there too, labelled with
+   its step or bench and its corner; a line from a planted fault's copy of the project counts as
+   faults.
+4. Stage ``venv``: ``make .venv/installed`` creates .venv from pyproject.toml.
+5. Stage ``make test``: the tests with pytest-xdist, a worker a core, each test file in one worker
+   so that its fixtures run once.
+6. ``rm -rf build``, then stage ``make``: the build from an empty cache of config/asap7.toml,
+   config/asap7_ff.toml and config/asap7_ss.toml, the libraries of every corner, and the adder's
+   mapping and its choice of vectors.
+7. Stage ``signoff``: ``signoff run signoff/fathom-leak.toml``, that is, signoff's own checks of
+   every library at every corner (liberty, logic, arcs, and the committed Liberty sample against the
+   one just built), the project's benches for the rows of the README's Sign-off table, and the
+   planted faults. Each ``[[fault]]`` of signoff/fathom-leak.toml applies a patch from tests/faults/
+   to a copy of the project, rebuilds it where the entry says, and must make its named row fail on a
+   value, never by a crash.
+8. It prints signoff/pending, the one list of unmet figures and parts not built; the table of
+   stages, each with its wall and CPU seconds beside its CPU line (below), and within ``make`` and
+   ``signoff`` the parts their own processes recorded, summed over corners, signoff's own checks
+   being the rest of its stage; and CI's time in seconds. It exits with signoff's status: 0 for
+   ``SIGNOFF PASS`` and ``SIGNOFF OPEN``, non-zero for ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``. Only
+   ``SIGNOFF PASS`` is signed off.
+
+
+Budget
+------
+
+CI's time is the project's ceiling: every cell, corner and flavour adds to it. .ci/cpu-lines.toml
+gives CI's CPU line, in CPU seconds (user and system, children included), for each stage and for
+each part of ``make`` and ``signoff``; its comment says how their sum follows from thirty minutes on
+eight cores. The stage table marks a stage or part that runs over its line. The project's figure of
+CI within 60 minutes on two cores stands in signoff/pending while it is unmet. Each bench also has a
+time-out in signoff/fathom-leak.toml (``minutes``; signoff's default where none is given). The
+means of staying within the budget are never fewer points or looser bounds.
+
+
+Time
+----
+
+The time of each step is given by this release's run.
+
+Besides the stage table, ``make`` prints each configuration's build time (``build CONFIG: N s``),
+and each long stage of the build prints on stderr how many of its points are done and its elapsed
+time at every tenth.
+
+
+The runner's speed
+------------------
+
+``make bench-runner`` measures the runner (``fathom_leak/runner_bench.py``). It runs the stacks of
+NAND3xp33_ASAP7_75t_R at their training points three ways, on the same number of workers (``--jobs``
+of ``python -m fathom_leak.cli bench-runner``, 2 by default):
+
+- the project's runner with its checks, as ``make`` runs it, in a fresh folder with nothing cached;
+- a bare ngspice loop of the same points, one session per stack;
+- one ngspice process per point.
+
+The last two solve each point under the solver setting that the runner kept for it: under the first
+setting alone some cold points find no solution, and the runner's search for their setting is part
+of its time. The runner's decks save every device's mechanism quantities besides the checks' and
+print them all with one ``print all`` a point; the bare decks print the checks' vectors by name.
+The goals are at least half the bare loop's rate and ten times that of one process per point. The
+benchmark prints each way's seconds and points per second and gates nothing; it exits non-zero only
+when a run fails, and keeps that run's folder.
+
+The time of each step is given by this release's run.
