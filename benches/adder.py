@@ -1,8 +1,9 @@
 """Bench adder: at the corner of $SIGNOFF_HEADER, the mapped adder of every flavour (build/adder/),
 each input vector of the corner's list predicted from the written libraries and run in ngspice as
 one netlist of the kit's subcircuits, read afresh from $PDK_ROOT, with the header's model card,
-temperature and VDD. The lists are chosen from the prediction at every corner of signoff's
-configuration, so that each corner's run makes the same choice of the corners that run every vector.
+temperature and VDD. `make adder` chooses the lists from the prediction at every corner of
+signoff's configuration (build/adder/plan.json), so that each corner's run reads the same choice of
+the corners that run every vector.
 
 `iddq_error_pct` is the worst |predicted - direct| / direct of the VDD pin's current over every
 vector and flavour, `power_error_pct` the same of OpenSTA's report_power leakage against the
@@ -30,9 +31,8 @@ def main() -> int:
     validate.libraries_for(ROOT / "build" / "lib", corner)
     skipped = []
 
-    # the vectors of every corner, chosen from the prediction before any run
-    plan = adder.make_plan(config, ROOT / "build", ROOT / "build" / "lib", adder.signoff_corners(ROOT),
-                           leftout.read(ROOT / "signoff" / "left-out"))
+    # the vectors of every corner, chosen by `make adder` from the prediction
+    plan = adder.read_plan(config, ROOT / "build", ROOT / "build" / "lib", adder.signoff_corners(ROOT))
     print("all-vector corners: " + ", ".join(f"{name} (below-floor share {100 * plan.corner_share(name):.4f}%)"
                                             for name in plan.every))
     rows = adder.run_corner(config, kit, ROOT / "build", ROOT / "build" / "lib", corner.name, corner.temp_c, corner.vdd_v,

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import csv
 import dataclasses
+import hashlib
 import json
 import math
 import os
@@ -825,6 +826,72 @@ def make_plan(config: dict, build: Path, lib_folder: Path, corners: list, left_o
                 skipped)
 
 
+def plan_path(build: Path) -> Path:
+    return Path(build) / "adder" / "plan.json"
+
+
+def plan_inputs(config: dict, build: Path, lib_folder: Path, corners: list) -> dict:
+    """{file: sha256} of what a plan is made from: each flavour's mapped netlist and its library at
+    every corner. A missing library is an error naming it."""
+    top = config["adder"]["top"]
+    found = {}
+    for flavour in config["flavours"]:
+        paths = [mapped_folder(build, flavour) / f"{top}.json"]
+        paths += [library_path(lib_folder, config["kit"], flavour, corner_name) for corner_name in corners]
+        for path in paths:
+            if not path.is_file():
+                raise AdderError(f"{path}, which the adder's vectors are chosen from, is missing")
+            found[f"{path.parent.name}/{path.name}"] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return found
+
+
+def write_plan(plan: Plan, config: dict, build: Path, lib_folder: Path) -> Path:
+    """build/adder/plan.json: the plan with the settings and the digests of the files it was made from."""
+    record = {"settings": adder_settings(config["adder"]), "corners": list(plan.corners), "flavours": list(plan.flavours),
+              "inputs": plan_inputs(config, build, lib_folder, plan.corners), "every": list(plan.every),
+              "shares": plan.shares,
+              "chosen": [[corner_name, flavour, [[number, list(why)] for number, why in picked.items()]]
+                         for (corner_name, flavour), picked in plan.chosen.items()],
+              "skipped": [[corner_name, flavour, cells] for (corner_name, flavour), cells in plan.skipped.items()]}
+    path = plan_path(build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    temporary.replace(path)
+    return path
+
+
+def read_plan(config: dict, build: Path, lib_folder: Path, corners: list) -> Plan:
+    """The plan that `make adder` wrote. It must have been made with today's [adder] settings, for the
+    given corners, from the files as they are now: else it is stale, and an error."""
+    path = plan_path(build)
+    if not path.is_file():
+        raise AdderError(f"{path} is missing: `make adder` chooses the vectors")
+    try:
+        record = json.loads(path.read_text())
+        settings, made_from = record["settings"], record["inputs"]
+        plan = Plan(tuple(record["corners"]), tuple(record["flavours"]),
+                    {name: dict(shares) for name, shares in record["shares"].items()}, tuple(record["every"]),
+                    {(corner_name, flavour): {int(number): tuple(why) for number, why in picked}
+                     for corner_name, flavour, picked in record["chosen"]},
+                    {(corner_name, flavour): list(cells) for corner_name, flavour, cells in record["skipped"]})
+    except (ValueError, KeyError, TypeError) as error:
+        raise AdderError(f"{path} does not read as a plan ({type(error).__name__}: {error})") from None
+    stale = f"{path} is stale (`make adder` chooses the vectors again)"
+    if settings != adder_settings(config["adder"]):
+        raise AdderError(f"{stale}: it was made with the [adder] settings {settings}")
+    if list(plan.corners) != list(corners) or list(plan.flavours) != list(config["flavours"]):
+        raise AdderError(f"{stale}: it was made for the corners {list(plan.corners)} and the flavours {list(plan.flavours)}")
+    now = plan_inputs(config, build, lib_folder, corners)
+    changed = sorted(name for name in set(now) | set(made_from) if now.get(name) != made_from.get(name))
+    if changed:
+        raise AdderError(f"{stale}: {', '.join(changed)} changed since")
+    unknown = sorted({reason for picked in plan.chosen.values() for why in picked.values() for reason in why} - set(REASONS))
+    if unknown or set(plan.every) - set(plan.corners):
+        raise AdderError(f"{path} does not read as a plan: reasons {unknown}, all-vector corners {list(plan.every)}")
+    return plan
+
+
 @dataclasses.dataclass
 class VectorRow:
     flavour: str
@@ -923,7 +990,7 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
                plan: Plan | None = None, deck_vectors: int = DECK_VECTORS) -> list:
     """[VectorRow] of every flavour at one corner: the libraries' prediction, OpenSTA's power and a
     direct run of the whole mapped netlist for each of the corner's vectors, as the plan (by default
-    made from the libraries of every corner of the benches) chooses them. The decks include the
+    the one `make adder` wrote) chooses them. The decks include the
     model card and set the temperature and VDD themselves, and run in build/adder/spice, whose cache
     is keyed by each deck's text, its included files and the ngspice version: a rerun with nothing
     changed, or a fault's copy of the project, replays the runs. A flavour whose library here lacks a
@@ -938,7 +1005,7 @@ def run_corner(config: dict, kit, build: Path, lib_folder: Path, corner_name: st
     header = cells.model_header(model_card)
     left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
     if plan is None:
-        plan = make_plan(config, build, lib_folder, signoff_corners(), left_out)
+        plan = read_plan(config, build, lib_folder, signoff_corners())
     if skipped is None:
         skipped = []
     designs, plans = [], []

@@ -8,7 +8,7 @@ import math
 import re
 from pathlib import Path
 
-from . import adder, leftout, liberty, provenance
+from . import adder, liberty, provenance
 from .adder import AdderError
 from .progress import Progress
 
@@ -151,9 +151,9 @@ def plan_lines(corners: list, plan: adder.Plan, flavours: list, adder_config: di
     settings = adder.adder_settings(adder_config)
     run = [name for name, _ in corners]
     lines = ["## Vectors run", "",
-             "The vectors are chosen from the libraries' prediction before any direct run, from the libraries of every",
-             f"corner that signoff runs the adder bench at ({len(plan.corners)} corners), so that every corner's run makes the",
-             "same choice. An entry below the bound's floor of 1 pW / VDD is judged by the cell bench only to that floor,",
+             "`make adder` chooses the vectors from the libraries' prediction before any direct run, from the libraries of",
+             f"every corner that signoff runs the adder bench at ({len(plan.corners)} corners), so that every corner's run makes",
+             "the same choice. An entry below the bound's floor of 1 pW / VDD is judged by the cell bench only to that floor,",
              "so the more of a vector's IDDQ comes from such entries, the more likely the vector is to miss. A flavour's",
              "below-floor share is the part of its IDDQ, summed over every vector, that comes from such entries, and a",
              "corner's share is the largest of its flavours'. Each flavour is a design of its own, so a sum across them",
@@ -279,8 +279,7 @@ def write(project, root: Path) -> Path:
 
     # every corner first, so that a failure leaves the committed report as it was
     counts = {flavour: read_counts(adder.mapped_folder(project.build, flavour) / "cells.txt") for flavour in flavours}
-    plan = adder.make_plan(config, project.build, project.build / "lib", adder.signoff_corners(root),
-                           leftout.read(root / "signoff" / "left-out"))
+    plan = adder.read_plan(config, project.build, project.build / "lib", adder.signoff_corners(root))
     progress = Progress("adder report", len(project.grid), "corners")
     corners = []
     for temp_c, vdd_v in project.grid:

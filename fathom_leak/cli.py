@@ -54,6 +54,7 @@ def main(argv=None) -> int:
                                leftout.read(adder.ROOT / "signoff" / "left-out"))
         for line in adder.plan_lines(plan):
             print(line)
+        print(f"wrote {adder.write_plan(plan, project.config, project.build, project.build / 'lib')}")
     elif args.step == "kit-bias-report":
         from .kit_bias import report as kit_bias_report
         print(f"wrote {kit_bias_report.write(project, Path.cwd())}")

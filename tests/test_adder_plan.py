@@ -210,15 +210,24 @@ def _plan_config(count=1):
     return {"kit": "asap7", "flavours": ["R"], "adder": {"top": "quad"} | SETTINGS | {"every_vector_corner_count": count}}
 
 
-def test_a_plan_from_libraries_runs_every_vector_at_the_corner_of_largest_share(tmp_path):
-    """The test library's currents are the same at both temperatures, so the shares are equal and the
-    corner whose name sorts first runs every vector; the other runs its list."""
+def _built(tmp_path):
+    """A build folder with the design mapped and its libraries at two corners."""
     _design(tmp_path)
     lib = tmp_path / "lib"
     lib.mkdir()
     for temp_c in (25.0, -40.0):
         write_library(lib / f"{liberty.library_name('asap7', 'R', 'tt', temp_c, VDD_V)}.lib", temp_c=temp_c)
-    plan = adder.make_plan(_plan_config(), tmp_path, lib, ["tt_m40C_0p70V", "tt_25C_0p70V"], [])
+    return lib
+
+
+CORNERS = ["tt_m40C_0p70V", "tt_25C_0p70V"]
+
+
+def test_a_plan_from_libraries_runs_every_vector_at_the_corner_of_largest_share(tmp_path):
+    """The test library's currents are the same at both temperatures, so the shares are equal and the
+    corner whose name sorts first runs every vector; the other runs its list."""
+    lib = _built(tmp_path)
+    plan = adder.make_plan(_plan_config(), tmp_path, lib, CORNERS, [])
     assert plan.every == ("tt_25C_0p70V",)
     assert plan.shares["tt_25C_0p70V"] == plan.shares["tt_m40C_0p70V"] and plan.corner_share("tt_25C_0p70V") > 0
     assert sorted(plan.reasons("tt_25C_0p70V", "R")) == list(range(16))
@@ -237,6 +246,46 @@ def test_a_missing_library_stops_the_plan_with_its_name(tmp_path):
     write_library(lib / f"{liberty.library_name('asap7', 'R', 'tt', 25.0, VDD_V)}.lib")
     with pytest.raises(adder.AdderError, match="flavour R at ss_100C_0p63V, .*fathom_leak_asap7_R_ss_100C_0p63V.lib, is missing"):
         adder.make_plan(_plan_config(), tmp_path, lib, ["tt_25C_0p70V", "ss_100C_0p63V"], [])
+
+
+def test_a_written_plan_reads_back_as_it_was_made(tmp_path):
+    lib = _built(tmp_path)
+    plan = adder.make_plan(_plan_config(), tmp_path, lib, CORNERS, [])
+    adder.write_plan(plan, _plan_config(), tmp_path, lib)
+    assert adder.read_plan(_plan_config(), tmp_path, lib, CORNERS) == plan
+
+
+def test_a_plan_made_from_other_files_settings_or_corners_is_stale(tmp_path):
+    lib = _built(tmp_path)
+    adder.write_plan(adder.make_plan(_plan_config(), tmp_path, lib, CORNERS, []), _plan_config(), tmp_path, lib)
+    with pytest.raises(adder.AdderError, match="stale .* settings"):
+        adder.read_plan(_plan_config(2), tmp_path, lib, CORNERS)
+    with pytest.raises(adder.AdderError, match="stale .* made for the corners"):
+        adder.read_plan(_plan_config(), tmp_path, lib, CORNERS[::-1])
+    changed = lib / "fathom_leak_asap7_R_tt_m40C_0p70V.lib"
+    changed.write_text(changed.read_text().replace("a test library", "a changed test library"))
+    with pytest.raises(adder.AdderError, match="stale .*: lib/fathom_leak_asap7_R_tt_m40C_0p70V.lib changed since"):
+        adder.read_plan(_plan_config(), tmp_path, lib, CORNERS)
+    changed.unlink()
+    with pytest.raises(adder.AdderError, match="fathom_leak_asap7_R_tt_m40C_0p70V.lib, which the adder's vectors are chosen from"):
+        adder.read_plan(_plan_config(), tmp_path, lib, CORNERS)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (None, "plan.json is missing: `make adder` chooses the vectors"),
+    (lambda text: text[:len(text) // 2], "does not read as a plan .JSONDecodeError"),
+    (lambda text: text.replace('"every"', '"all"'), "does not read as a plan .KeyError"),
+    (lambda text: text.replace('"all-zero"', '"all-nine"'), "reasons \\['all-nine'\\]"),
+])
+def test_a_missing_or_garbled_plan_fails(tmp_path, garble, message):
+    lib = _built(tmp_path)
+    path = adder.write_plan(adder.make_plan(_plan_config(), tmp_path, lib, CORNERS, []), _plan_config(), tmp_path, lib)
+    if garble is None:
+        path.unlink()
+    else:
+        path.write_text(garble(path.read_text()))
+    with pytest.raises(adder.AdderError, match=message):
+        adder.read_plan(_plan_config(), tmp_path, lib, CORNERS)
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")

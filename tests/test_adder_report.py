@@ -141,9 +141,8 @@ def test_write_moves_everything_in_or_nothing(tmp_path, monkeypatch, failing):
         assert plan is PLAN
         return found[name]
     monkeypatch.setattr(adder, "run_corner", run_corner)
-    monkeypatch.setattr(adder, "make_plan", lambda config, build, lib_folder, corners, left_out: PLAN)
+    monkeypatch.setattr(adder, "read_plan", lambda config, build, lib_folder, corners: PLAN)
     monkeypatch.setattr(adder, "signoff_corners", lambda root: list(PLAN.corners))
-    monkeypatch.setattr(adder_report.leftout, "read", lambda path: [])
     monkeypatch.setattr(adder_report.provenance, "commit_of", lambda root: "abc1234")
     monkeypatch.setattr(adder_report.provenance, "versions_text", lambda: "ngspice 45")
     project = SimpleNamespace(config={"flavours": FLAVOURS, "adder": CONFIG}, kit=None, build=build,
