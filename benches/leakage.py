@@ -32,6 +32,7 @@ def main() -> int:
     rows = validate.compare_libraries(libraries, corner, work, gaps=gaps, current_rows=currents, cache=cache)
     worst = max(rows, key=lambda row: row.ratio)
     validate.write_table(rows, work / "leakage_states.csv")
+    validate.write_current_table(currents, work / "leakage_currents.csv")
     if not currents:
         raise validate.ValidateError("no leakage_current entry was compared")
     worst_current = max(currents, key=lambda row: row.ratio)

@@ -252,6 +252,15 @@ def write_table(rows: list, path: Path) -> None:
                              f"{row.error_pct:.4f}", f"{row.ratio:.5f}", f"{row.iddq_a * 1e12:.6g}"])
 
 
+def write_current_table(rows: list, path: Path) -> None:
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "flavour", "entry", "predicted_pa", "direct_pa", "ratio"])
+        for row in rows:
+            writer.writerow([row.cell, row.flavour, row.entry, f"{row.predicted_a * 1e12:.6g}", f"{row.direct_a * 1e12:.6g}",
+                             f"{row.ratio:.5f}"])
+
+
 def config_path_for(root: Path, process: str) -> Path:
     """The configuration that builds a process corner: config/asap7.toml for tt, config/asap7_PROCESS.toml else."""
     path = root / "config" / ("asap7.toml" if process == "tt" else f"asap7_{process}.toml")

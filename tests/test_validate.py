@@ -105,3 +105,10 @@ def test_flavour_of():
     assert validate.flavour_of("fathom_leak_asap7_SL_tt_25C_0p70V") == "SL"
     with pytest.raises(ValidateError, match="names no flavour"):
         validate.flavour_of("nokit_R_tt_25C_0p70V")
+
+
+def test_the_current_table_holds_each_entry_in_picoamperes(tmp_path):
+    rows = [validate.CurrentRow("INVx1_ASAP7_75t_R", "R", "A pg_current (VDD)", 2.5e-12, 2.0e-12, 0.7)]
+    validate.write_current_table(rows, tmp_path / "currents.csv")
+    assert (tmp_path / "currents.csv").read_text().splitlines() == [
+        "cell,flavour,entry,predicted_pa,direct_pa,ratio", f"INVx1_ASAP7_75t_R,R,A pg_current (VDD),2.5,2,{rows[0].ratio:.5f}"]
