@@ -533,8 +533,8 @@ def design_deck(flat: Flat, prepared: Vectors, cells_path: Path, header: str, se
         return found
 
     def build(chosen, tried):
-        blocks = [cells.point_lines(temp_c, vdd_v, None, tried, index, point, own_params(tried, floating))
-                  for index, (circuit, point, floating) in enumerate(chosen)]
+        blocks = [cells.point_lines(temp_c, vdd_v, None, own, index, point, own_params(own, floating))
+                  for index, ((circuit, point, floating), own) in enumerate(zip(chosen, tried))]
         text = spice.render("adder_dc.sp", title=f"{flat.mapped.top}", header=header, cells_netlist=cells_path.resolve(),
                             vdd_v=vdd_v, input_params="\n".join(f".param {param}=0" for param in levels.values()),
                             input_sources=sources, instances=instance_lines(flat),

@@ -134,13 +134,14 @@ def ramp_deck(netlist_file, cell: str, ports, pin: str, side: dict, points: list
         the transient's first operating point is what fails at cold corners (FAx1)."""
         blocks = []
         for index, (temp_c, vdd_v) in enumerate(chosen):
-            if tried is None:
+            own = None if tried is None else tried[index]
+            if own is None:
                 blocks.append(spice.point_block(index, [f"option temp = {temp_c}"], timing.analysis(), list(VECTORS),
                                                 params={SUPPLY: vdd_v}))
             else:
                 blocks.append(spice.point_block(index, [f"option temp = {temp_c}"], timing.analysis(), list(VECTORS),
-                                                params={SUPPLY: vdd_v}, attempts=cells.attempt_lines(tried),
-                                                attempt_params=cells.attempt_params(tried, vdd_v)))
+                                                params={SUPPLY: vdd_v}, attempts=cells.attempt_lines(own),
+                                                attempt_params=cells.attempt_params(own, vdd_v)))
         text = spice.render("pin_cap.sp", title=f"{cell} pin {pin}, {side_text}", header=f'.include "{model_card}"',
                             cell_netlist=netlist_file, itl1=options["itl1"], gmin=options["gmin"],
                             pivtol=options["pivtol"], pivrel=options["pivrel"], vdd_v=chosen[0][1],

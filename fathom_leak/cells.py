@@ -38,7 +38,17 @@ def attempts(spice_config: dict) -> list:
                             "(sparse or klu), may give nodesets (stacks or ground) and abstol, and nothing else")
     if not found:
         raise CellError("[spice] attempts lists no solver setting")
+    limit = spice_config.get("newton_itl1")
+    if limit is not None:
+        if not (isinstance(limit, int) and not isinstance(limit, bool) and MIN_NEWTON_ITL1 <= limit):
+            raise CellError(f"[spice] newton_itl1 = {limit!r}: a count of Newton iterations, at least {MIN_NEWTON_ITL1}")
+        for entry in found[:-1]:
+            entry["newton_itl1"] = limit
     return found
+
+
+# ngspice runs at least 100 Newton iterations whatever itl1 asks (niiter.c)
+MIN_NEWTON_ITL1 = 100
 
 
 # ngspice's own abstol, which an attempt that gives none keeps
@@ -47,11 +57,19 @@ DEFAULT_ABSTOL_A = 1e-12
 
 def attempt_lines(settings: list) -> list:
     """Each attempt's option lines; every attempt sets every option, so none inherits another's.
-    abstol is written only where one of the settings gives it."""
+    abstol is written only where one of the settings gives it. A setting with a Newton limit stops
+    after that many iterations and skips gmin and source stepping; the deck's own .options (itl1,
+    and ngspice's stepping) hold for the others, since a reset drops what `option` set."""
     with_abstol = any("abstol" in entry for entry in settings)
-    return [[f"option reltol = {entry['reltol']}", f"option pivrel = {entry['pivrel']}",
-             f"option vntol = {entry['vntol']}", f"option {entry['solver']}"]
-            + ([f"option abstol = {entry.get('abstol', DEFAULT_ABSTOL_A)}"] if with_abstol else []) for entry in settings]
+    found = []
+    for entry in settings:
+        lines = [f"option reltol = {entry['reltol']}", f"option pivrel = {entry['pivrel']}",
+                 f"option vntol = {entry['vntol']}", f"option {entry['solver']}"]
+        lines += [f"option abstol = {entry.get('abstol', DEFAULT_ABSTOL_A)}"] if with_abstol else []
+        if "newton_itl1" in entry:
+            lines += [f"option itl1 = {entry['newton_itl1']}", "option gminsteps = 0", "option srcsteps = 0"]
+        found.append(lines)
+    return found
 
 
 def attempt_params(settings: list, vdd_v: float) -> list:
@@ -78,13 +96,55 @@ def to_vss_reference(conditions: dict, settings: list):
     return adjust
 
 
-def staged(build, points: list, settings: list, first: int = 0) -> spice.Deck:
-    """A deck that runs its points under one solver setting, and those it leaves unsolved again under
-    the next, in order: build(points, [setting]) -> Deck. Most points cost one operating point."""
-    deck = dataclasses.replace(build(points, settings[first:first + 1]), first_attempt=first)
-    if first + 1 >= len(settings):
+def staged(build, points: list, settings: list, orders: list | None = None) -> spice.Deck:
+    """A deck that runs each point under one solver setting, and those it leaves unsolved again under
+    the next of that point's order, and so on: build(points, [[setting] per point]) -> Deck. orders
+    holds per point the settings' numbers in the order it tries them, each once; without it every
+    point tries the list in its own order. Most points cost one operating point."""
+    count = len(settings)
+    orders = [list(range(count))] * len(points) if orders is None else [list(order) for order in orders]
+    if len(orders) != len(points) or any(sorted(order) != list(range(count)) for order in orders):
+        raise CellError(f"each of {len(points)} points needs an order that holds each of the {count} settings once")
+    return _stage(build, points, settings, orders, list(range(len(points))), 0)
+
+
+def _stage(build, points: list, settings: list, orders: list, members: list, step: int) -> spice.Deck:
+    numbers = tuple((orders[member][step],) for member in members)
+    deck = build([points[member] for member in members], [[settings[number] for number in own] for own in numbers])
+    deck = dataclasses.replace(deck, attempt_numbers=numbers)
+    if step + 1 >= len(settings):
         return deck
-    return dataclasses.replace(deck, retry=lambda indices: staged(build, [points[i] for i in indices], settings, first + 1))
+    return dataclasses.replace(deck, retry=lambda indices: _stage(build, points, settings, orders,
+                                                                  [members[index] for index in indices], step + 1))
+
+
+def hinted_order(hint: int | None, count: int) -> list:
+    """The settings' numbers with the hint first and the rest in the list's order."""
+    return list(range(count)) if hint is None else [hint] + [number for number in range(count) if number != hint]
+
+
+def nearest_setting(point: tuple, solved: list, scale: tuple) -> int | None:
+    """The setting that solved the nearest of solved [((temp_c, vdd_v), setting)] to point (temp_c,
+    vdd_v), in (1000/T, VDD), each axis divided by its scale; the earlier one of two as near. None
+    where nothing is solved."""
+    def place(temp_c, vdd_v):
+        return 1000 / (temp_c + 273.15) / scale[0], vdd_v / scale[1]
+    here = place(*point)
+    best = None
+    for number, (where, setting) in enumerate(solved):
+        there = place(*where)
+        distance = (here[0] - there[0]) ** 2 + (here[1] - there[1]) ** 2
+        if best is None or distance < best[0]:
+            best = (distance, setting)
+    return None if best is None else best[1]
+
+
+def axis_scale(points: list) -> tuple:
+    """The spans of 1000/T and VDD over points, each at least a thousandth of its axis' value, so that
+    a run at one temperature or one VDD still weighs the other axis."""
+    inverse = [1000 / (temp_c + 273.15) for temp_c, _ in points]
+    vdds = [vdd_v for _, vdd_v in points]
+    return (max(max(inverse) - min(inverse), 1e-3 * max(inverse)), max(max(vdds) - min(vdds), 1e-3 * max(vdds)))
 
 
 def stack_flavour(stack: stacks.Stack) -> str:
@@ -154,7 +214,8 @@ def stack_vectors(stack: stacks.Stack) -> list:
                                              for name in mechanism.QUANTITIES]
 
 
-def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list) -> spice.Deck:
+def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list,
+               orders: list | None = None) -> spice.Deck:
     """The stack over points [(temp_c, vdd_v)], staged over the solver settings (reltols). Each point
     prints every saved quantity at once (print all): ngspice's print costs about a millisecond for
     each vector it names."""
@@ -162,12 +223,12 @@ def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, r
                         for index, d in enumerate(stack.devices))
 
     def build(chosen, tried):
-        blocks = [point_lines(temp_c, vdd_v, None, tried, index) for index, (temp_c, vdd_v) in enumerate(chosen)]
+        blocks = [point_lines(temp_c, vdd_v, None, own, index) for index, ((temp_c, vdd_v), own) in enumerate(zip(chosen, tried))]
         text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=chosen[0][1],
                             devices=devices, nodesets=stack_nodesets(stack), saves=save_lines(stack_vectors(stack)),
                             points="\n".join(blocks), **settings)
         return spice.Deck(f"stack-{stack.key}", text, print_all=True)
-    return staged(build, points, reltols)
+    return staged(build, points, reltols, orders)
 
 
 def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False, pinned=False):
@@ -577,12 +638,13 @@ def cell_circuit(netlist, values: dict) -> measure.Circuit:
 
 
 def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, settings: dict,
-              floating_v, name: str, reltols: list, every_attempt: bool = False) -> spice.Deck:
+              floating_v, name: str, reltols: list, every_attempt: bool = False, orders: list | None = None) -> spice.Deck:
     """One cell in one input state over points [(temp_c, vdd_v)], staged over the solver settings.
     floating_v holds the voltage of each net no rail holds strongly, from its stack's own run, for
     the nodesets: one {net: volts} for every point, or a list of them, one per point, which each
     point sets as .param values before its reset. every_attempt: each point is solved under every
-    setting in one deck, for a study of all the solutions that pass the checks."""
+    setting in one deck, for a study of all the solutions that pass the checks. orders: per point,
+    the settings' numbers in the order it tries them (staged)."""
     values = logic.evaluate(netlist, state)
     circuit = cell_circuit(netlist, values)
     sources = "\n".join(f"V{input_source(pin)[1:]} {pin.lower()} 0 dc {{{state[pin]}*supply_v-datum_v}}"
@@ -624,14 +686,14 @@ def cell_deck(netlist, netlist_file, state: dict, points: list, header: str, set
         return found
 
     def build(chosen, tried):
-        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), tried, index, guess, params_of(tried, vdd_v))
-                  for index, (temp_c, vdd_v, guess) in enumerate(chosen)]
+        blocks = [point_lines(temp_c, vdd_v, circuit.vectors(), own, index, guess, params_of(own, vdd_v))
+                  for index, ((temp_c, vdd_v, guess), own) in enumerate(zip(chosen, tried))]
         text = spice.render("cell_dc.sp", title=f"{netlist.cell} {logic.state_when(state)}", header=header,
                             cell_netlist=Path(netlist_file).resolve(), vdd_v=chosen[0][1], input_sources=sources,
                             dut_nodes=nodes, cell=netlist.cell, nodesets=nodesets, points="\n".join(blocks), **settings)
         return spice.Deck(name, text, (Path(netlist_file).resolve(),))
     chosen = [(temp_c, vdd_v, guess) for (temp_c, vdd_v), guess in zip(points, guesses)]
-    return build(chosen, reltols) if every_attempt else staged(build, chosen, reltols)
+    return build(chosen, [reltols] * len(chosen)) if every_attempt else staged(build, chosen, reltols, orders)
 
 
 @dataclasses.dataclass
@@ -661,47 +723,82 @@ DECK_POINTS = 8
 def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str, settings: dict, reltols: list,
                     progress=None) -> list:
     """run_direct for many cells in one pool: jobs [(netlist, netlist_file, states, floating_v)],
-    where floating_v holds per state one {net: volts} or a list of them, one per point. Returns per
-    job [[DirectPoint per point] per state]."""
-    decks, circuits, vdds, sizes, pin_nets, parts = [], {}, {}, [], {}, []
-    for netlist, netlist_file, states, floating_v in jobs:
+    where floating_v holds per state one {net: volts} or a list of them, one per point; a job may
+    add its own points as a fifth item. Returns per job [[DirectPoint per point] per state].
+
+    A state's points run in decks of DECK_POINTS, one deck after another. A point of a later deck
+    first tries the setting that solved the nearest point of the state's earlier decks (nearest in
+    1000/T and VDD, each over its span), then the list in its order; only a point that a setting
+    pinned down hints. The states run side by side, the cells with most devices first."""
+    chains, circuits, conditions, order = [], {}, {}, []
+    for job_number, job in enumerate(jobs):
+        netlist, netlist_file, states, floating_v = job[:4]
+        job_points = list(job[4]) if len(job) > 4 else list(points)
+        scale = axis_scale(job_points)
         for index, state in enumerate(states):
             base = f"cell-{netlist.cell}-{''.join(str(state[pin]) for pin in netlist.input_pins())}"
             circuit = cell_circuit(netlist, logic.evaluate(netlist, state))
-            starts = range(0, len(points), DECK_POINTS)
+            starts = list(range(0, len(job_points), DECK_POINTS))
+            makers = []
             for start in starts:
-                chosen = list(points[start:start + DECK_POINTS])
+                chosen = job_points[start:start + DECK_POINTS]
                 guesses = floating_v[index]
                 guesses = guesses[start:start + DECK_POINTS] if isinstance(guesses, list) else guesses
                 name = base if len(starts) == 1 else f"{base}-part{start // DECK_POINTS}"
-                decks.append(cell_deck(netlist, netlist_file, state, chosen, header, settings, guesses, name, reltols))
-                circuits[name] = circuit
-                vdds[name] = chosen
-                pin_nets[name] = [(pin, netlist.net_of(pin)) for pin in netlist.input_pins()]
-            parts.append(len(starts))
-        sizes.append(len(states))
+                circuits[name], conditions[name] = circuit, chosen
+                makers.append(ChainedDeck(netlist, netlist_file, state, chosen, header, settings, guesses, name, reltols,
+                                            job_points[:start], scale))
+            chains.append(makers)
+            order.append((job_number, index, len(netlist.devices)))
 
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, second_measure=True, pinned=True),
-                             to_vss_reference(vdds, reltols), progress)
-    pieces = []
-    for deck, run_points in zip(decks, results):
-        circuit = circuits[deck.name]
-        pieces.append([DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
-                                   measure.iddq_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
-                                   measure.check_second_measure(circuit, p.values),
-                                   {pin: measure.net_current_a(circuit, p.values, net) for pin, net in pin_nets[deck.name]})
-                       for p in run_points])
-    flat, start = [], 0
-    for count in parts:
-        flat.append([point for piece in pieces[start:start + count] for point in piece])
-        start += count
-    if any(len(state_points) != len(points) for state_points in flat):
-        raise CellError(f"a state's decks gave {sorted({len(found) for found in flat})} points for {len(points)}")
-    found, start = [], 0
-    for size in sizes:
-        found.append(flat[start:start + size])
-        start += size
+    # longest first, so that the last minutes are not one cell's tail
+    ranked = sorted(range(len(chains)), key=lambda number: (-order[number][2], number))
+    results = runner.run_chains([chains[number] for number in ranked],
+                                solution_check(circuits, conditions, reltols, second_measure=True, pinned=True),
+                                to_vss_reference(conditions, reltols), progress)
+    by_chain = dict(zip(ranked, results))
+
+    found = [[None] * len(job[2]) for job in jobs]
+    for number, (job_number, index, _) in enumerate(order):
+        state_points = []
+        for maker, run_points in zip(chains[number], by_chain[number]):
+            circuit, pins = circuits[maker.name], jobs[job_number][0].input_pins()
+            state_points += [DirectPoint(measure.device_power_w(circuit, p.values), measure.source_power_w(circuit, p.values),
+                                         measure.iddq_a(circuit, p.values), measure.device_powers_w(circuit, p.values),
+                                         measure.check_second_measure(circuit, p.values),
+                                         {pin: measure.net_current_a(circuit, p.values, jobs[job_number][0].net_of(pin))
+                                          for pin in pins})
+                             for p in run_points]
+        expected = len(jobs[job_number][4]) if len(jobs[job_number]) > 4 else len(points)
+        if len(state_points) != expected:
+            raise CellError(f"a state's decks gave {len(state_points)} points for {expected}")
+        found[job_number][index] = state_points
     return found
+
+
+@dataclasses.dataclass(frozen=True)
+class ChainedDeck:
+    """One deck of a state's chain: given the chain's earlier decks' points, the deck whose points
+    first try the setting of the nearest pinned point among them."""
+
+    netlist: object
+    netlist_file: object
+    state: dict
+    points: list
+    header: str
+    settings: dict
+    guesses: object
+    name: str
+    reltols: list
+    earlier: list          # the points of the chain's earlier decks, in order
+    scale: tuple
+
+    def __call__(self, done: list) -> spice.Deck:
+        solved = [(where, point.attempt) for where, point in zip(self.earlier, [p for deck in done for p in deck])
+                  if point.settled]
+        orders = [hinted_order(nearest_setting(point, solved, self.scale), len(self.reltols)) for point in self.points]
+        return cell_deck(self.netlist, self.netlist_file, self.state, self.points, self.header, self.settings,
+                         self.guesses, self.name, self.reltols, orders=orders)
 
 
 def floating_guesses(model: CellModel, runs: dict, point_index: int) -> list:

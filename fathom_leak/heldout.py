@@ -89,25 +89,28 @@ def cell_rows(model, fits: dict, fresh_model, direct: list, flavour: str, held: 
     return rows
 
 
-def direct_runs(project, runner, work: Path, flavour: str, cell_names: list, held: list) -> dict:
-    """{cell: (fresh model, [[DirectPoint per point] per state])} for the kit's netlists read afresh.
-    Floating nodes start from each stack's own run at the same point."""
-    fresh = {}
-    for cell in cell_names:
-        net, path = validate.fresh_netlist(project.kit, flavour, cell, work)
-        fresh[cell] = (cells.cell_model(net, flavour), path)
-    wanted = {}
-    for model, _ in fresh.values():
-        wanted.update(cells.stack_points_for(model, held))
-    total = sum(len(held) for stack, _ in wanted.values() if not stack.unbiased())
+def direct_runs(project, runner, work: Path, cell_names: dict, held: dict) -> dict:
+    """{flavour: {cell: (fresh model, [[DirectPoint per point] per state])}} for the kit's netlists
+    read afresh, cell_names and held by flavour. Floating nodes start from each stack's own run at
+    the same point. Every flavour's stacks run in one pool, and then every flavour's cells."""
+    fresh, wanted = {}, {}
+    for flavour, names in cell_names.items():
+        for cell in names:
+            net, path = validate.fresh_netlist(project.kit, flavour, cell, work)
+            fresh[flavour, cell] = (cells.cell_model(net, flavour), path)
+            wanted.update(cells.stack_points_for(fresh[flavour, cell][0], held[flavour]))
+    total = sum(len(points) for stack, points in wanted.values() if not stack.unbiased())
     runs = cells.run_stacks(runner, wanted, project.header_text, project.settings, project.reltols,
-                            Progress(f"held-out stacks {flavour}", total))
-    jobs = [(model.netlist, path, model.states, cells.floating_guesses_per_point(model, runs, len(held)))
-            for model, path in fresh.values()]
-    states = sum(len(model.states) for model, _ in fresh.values())
-    direct = cells.run_direct_many(runner, jobs, held, project.header_text, project.settings, project.reltols,
-                                   Progress(f"held-out cells {flavour}", states * len(held)))
-    return {cell: (fresh[cell][0], found) for cell, found in zip(fresh, direct)}
+                            Progress("held-out stacks", total))
+    jobs = [(model.netlist, path, model.states, cells.floating_guesses_per_point(model, runs, len(held[flavour])), held[flavour])
+            for (flavour, _), (model, path) in fresh.items()]
+    total = sum(len(model.states) * len(held[flavour]) for (flavour, _), (model, _) in fresh.items())
+    direct = cells.run_direct_many(runner, jobs, [], project.header_text, project.settings, project.reltols,
+                                   Progress("held-out cells", total))
+    found = {flavour: {} for flavour in cell_names}
+    for (flavour, cell), result in zip(fresh, direct):
+        found[flavour][cell] = (fresh[flavour, cell][0], result)
+    return found
 
 
 def compare(project, work: Path, entries: list) -> tuple:
@@ -115,16 +118,19 @@ def compare(project, work: Path, entries: list) -> tuple:
     Each point's flavour is its own: the cells of that flavour only."""
     held = points(project)
     runner = spice.Runner(work / "spice", project.kit.osdi_path())
-    written, listed = [], {}
+    models, fits = {}, {}
     for flavour in project.config["flavours"]:
         if not held[flavour]:
             raise HeldoutError(f"the held-out hypercube holds no point of flavour {flavour}")
-        models, _ = build.flavour_models(project, flavour)
-        fits = build.flavour_fits(project, flavour, models)
-        direct = direct_runs(project, runner, work, flavour, [model.cell for model in models], held[flavour])
-        for model in models:
-            fresh_model, found = direct[model.cell]
-            rows = cell_rows(model, fits, fresh_model, found, flavour, held[flavour])
+        models[flavour], _ = build.flavour_models(project, flavour)
+        fits[flavour] = build.flavour_fits(project, flavour, models[flavour])
+    direct = direct_runs(project, runner, work, {flavour: [model.cell for model in found] for flavour, found in models.items()},
+                         held)
+    written, listed = [], {}
+    for flavour, found in models.items():
+        for model in found:
+            fresh_model, result = direct[flavour][model.cell]
+            rows = cell_rows(model, fits[flavour], fresh_model, result, flavour, held[flavour])
             if any(entry.cell == model.cell and entry.corner == "*" for entry in entries):
                 listed[model.cell] = rows
             else:

@@ -60,11 +60,16 @@ class Deck:
     # A deck is first run under its first setting alone; the points none of whose attempts passes
     # are run again through retry, so most points cost one operating point.
     retry: object = dataclasses.field(default=None, compare=False, repr=False)
-    # The number, in the project's list of solver settings, of this deck's first attempt.
-    first_attempt: int = 0
+    # Per point, the numbers in the project's list of solver settings of the point's attempts in this
+    # deck; empty: each point's attempts are the list's, in order.
+    attempt_numbers: tuple = ()
     # The deck prints every saved vector with `print all` (point_block with vectors None), which
     # names a node voltage by the node alone and a source current NAME#branch.
     print_all: bool = False
+
+    def setting_of(self, index: int, number: int) -> int:
+        """The list's number of a point's attempt number in this deck."""
+        return self.attempt_numbers[index][number] if self.attempt_numbers else number
 
     def key(self, version: str, spiceinit: str, text: str | None = None, folder: Path | None = None) -> str:
         """The hash of the deck, the ngspice version and start-up file, the contents of the files the
@@ -140,6 +145,7 @@ class Point:
     stepped: bool = False
     attempt: int = 0
     candidates: list = dataclasses.field(default_factory=list, repr=False)
+    settled: bool = True      # False: no setting pinned it down, and it kept a checked solution
 
     def cached(self) -> dict:
         """What the cache keeps: every attempt, so that a cached point is judged by today's check."""
@@ -225,6 +231,24 @@ class Runner:
         with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
             return list(pool.map(one, decks))
 
+    def run_chains(self, chains: list, check=None, adjust=None, progress=None) -> list:
+        """Chains side by side, each chain's decks one after another: a chain is a list of callables,
+        each given the points of the chain's earlier decks ([[Point] per deck]) and returning its
+        deck. Returns per chain [[Point] per deck]; the chains' order is the order they start in."""
+        version = ngspice_version()
+
+        def one(chain):
+            done = []
+            for make in chain:
+                done.append(self._one(make(done), version, check, adjust))
+                if progress is not None:
+                    progress.advance(len(done[-1]))
+            return done
+        if self.workers() == 1 or len(chains) < 2:
+            return [one(chain) for chain in chains]
+        with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
+            return list(pool.map(one, chains))
+
     def run(self, deck: Deck, check=None, adjust=None) -> list[Point]:
         return self.run_all([deck], check, adjust)[0]
 
@@ -240,12 +264,14 @@ class Runner:
             failed = []
             for place in pending:
                 try:
-                    choose(points[place], current, where, check, adjust)
+                    choose(points[place], current, where, check, adjust, local[place])
                 except SpiceError as error:
                     failed.append((place, error))
                     history.setdefault(place, []).append(str(error))
-                    if error.fallback is not None:
-                        fallbacks.setdefault(place, error.fallback)
+                    # the list's first checked setting, whatever order the point tried them in
+                    kept = fallbacks.get(place)
+                    if error.fallback is not None and (kept is None or error.fallback.attempt < kept.attempt):
+                        fallbacks[place] = error.fallback
             if not failed:
                 break
             if current.retry is None:
@@ -254,7 +280,7 @@ class Runner:
                 if unsolved:
                     raise SpiceError(" | then ".join(history[unsolved[0]]))
                 for place, _ in failed:
-                    points[place] = dataclasses.replace(fallbacks[place], index=points[place].index)
+                    points[place] = dataclasses.replace(fallbacks[place], index=points[place].index, settled=False)
                 break
             # The retry takes the points' numbers in the current deck; the check knows them by their
             # place in the first.
@@ -298,13 +324,14 @@ class Runner:
         return points, folder, store
 
 
-def choose(point: Point, deck: Deck, folder: Path, check, adjust=None) -> None:
+def choose(point: Point, deck: Deck, folder: Path, check, adjust=None, place: int | None = None) -> None:
     """Keep the first clean attempt of a point that passes the caller's check(deck, point, folder);
     none passing is an error naming the deck and every attempt's reason, carrying the first
-    Unresolved solution as its fallback."""
+    Unresolved solution as its fallback. place: the point's number in this deck, where a retry deck
+    numbers its points otherwise than the first (point.index)."""
     reasons, fallback = [], None
     for number, (values, stepped, fault) in enumerate(point.candidates):
-        number += deck.first_attempt
+        number = deck.setting_of(point.index if place is None else place, number)
         if fault:
             reasons.append(f"attempt {number}: {fault}")
             continue

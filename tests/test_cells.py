@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from fathom_leak import build, cells, logic, measure, netlist, spice, stacks
+from fathom_leak.kit import load_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -250,3 +251,78 @@ def test_a_run_split_into_decks_equals_one_deck_a_point(project, tmp_path):
         alone = cells.run_direct(project.runner, net, path, model.states[:2], [points[k]], project.header_text,
                                  project.settings, [[state_guesses[k]] for state_guesses in guesses], project.reltols)
         assert [found[0].device_power_w for found in alone] == [found[k].device_power_w for found in split]
+
+
+PLAIN = {"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse"}
+
+
+def test_every_setting_but_the_last_gets_the_newton_count():
+    lines = cells.attempt_lines(cells.attempts({"attempts": [PLAIN, PLAIN | {"reference": "vdd"}, PLAIN], "newton_itl1": 100}))
+    limited = ["option itl1 = 100", "option gminsteps = 0", "option srcsteps = 0"]
+    assert lines[0][-3:] == limited and lines[1][-3:] == limited
+    assert not any("itl1" in line or "steps" in line for line in lines[2])
+    assert not any("itl1" in line for entry in cells.attempt_lines(cells.attempts({"attempts": [PLAIN, PLAIN]}))
+                   for line in entry)
+
+
+@pytest.mark.parametrize("count", [99, 100.0, True, "100"])
+def test_a_newton_count_below_ngspices_least_or_not_a_count_fails(count):
+    with pytest.raises(cells.CellError, match="newton_itl1"):
+        cells.attempts({"attempts": [PLAIN, PLAIN], "newton_itl1": count})
+
+
+def _recording_build(chosen, tried):
+    return spice.Deck("d", repr((chosen, [[entry["vntol"] for entry in own] for own in tried])))
+
+
+def test_staged_runs_each_point_under_its_own_order():
+    settings = [PLAIN | {"vntol": 1e-6}, PLAIN | {"vntol": 1e-4}, PLAIN | {"vntol": 1e-3}]
+    deck = cells.staged(_recording_build, ["a", "b"], settings, [[0, 1, 2], [2, 0, 1]])
+    assert deck.attempt_numbers == ((0,), (2,)) and deck.text == repr((["a", "b"], [[1e-6], [1e-3]]))
+    retry = deck.retry([1])
+    assert retry.attempt_numbers == ((0,),) and retry.text == repr((["b"], [[1e-6]]))
+    assert retry.retry([0]).attempt_numbers == ((1,),) and retry.retry([0]).retry is None
+
+
+@pytest.mark.parametrize("orders", [[[0, 1, 2]], [[0, 1, 2], [0, 1]], [[0, 1, 2], [0, 1, 1]], [[0, 1, 2], [0, 1, 3]]])
+def test_an_order_that_misses_or_repeats_a_setting_fails(orders):
+    with pytest.raises(cells.CellError, match="needs an order"):
+        cells.staged(_recording_build, ["a", "b"], [PLAIN] * 3, orders)
+
+
+def test_the_nearest_solved_point_gives_the_hint_in_either_order():
+    scale = (1.0, 0.1)
+    near, far = ((24.0, 0.70), 5), ((125.0, 0.63), 7)
+    assert cells.nearest_setting((25.0, 0.70), [near, far], scale) == 5
+    assert cells.nearest_setting((25.0, 0.70), [far, near], scale) == 5
+    assert cells.nearest_setting((120.0, 0.63), [near, far], scale) == 7
+    assert cells.nearest_setting((25.0, 0.70), [], scale) is None
+
+
+def test_of_two_points_as_near_the_earlier_hints():
+    scale = (1.0, 0.1)
+    assert cells.nearest_setting((25.0, 0.70), [((25.0, 0.69), 2), ((25.0, 0.71), 4)], scale) == 2
+    assert cells.nearest_setting((25.0, 0.70), [((25.0, 0.71), 4), ((25.0, 0.69), 2)], scale) == 4
+
+
+def test_each_axis_counts_over_its_span():
+    """0.01 V across a 0.14 V span is farther than 1 C across 165 C."""
+    points = [(-40.0, 0.63), (125.0, 0.77)]
+    scale = cells.axis_scale(points)
+    assert cells.nearest_setting((25.0, 0.70), [((25.0, 0.71), 1), ((26.0, 0.70), 2)], scale) == 2
+
+
+def test_a_chained_deck_takes_its_hints_from_pinned_points_only():
+    """The point at 120 C, 0.77 V is nearest the earlier point at 125 C, 0.77 V, which hints only if
+    a setting pinned it down; else the one at 25 C, 0.70 V does."""
+    config = build.load_config(ROOT / "config" / "asap7.toml")
+    net = netlist.read_cell(load_kit().netlist_path("R"), "INVx1_ASAP7_75t_R")
+    reltols = cells.attempts(config["spice"])
+    earlier = [(25.0, 0.70), (125.0, 0.77)]
+    maker = cells.ChainedDeck(net, "x.sp", {"A": 0}, [(120.0, 0.77), (30.0, 0.70)], "", cells.spice_settings(config), {},
+                              "d", reltols, earlier, cells.axis_scale(earlier))
+    pinned = [[spice.Point(0, {}, attempt=4), spice.Point(1, {}, attempt=6)]]
+    open_ = [[spice.Point(0, {}, attempt=4), spice.Point(1, {}, attempt=6, settled=False)]]
+    assert maker(pinned).attempt_numbers == ((6,), (4,))
+    assert maker(open_).attempt_numbers == ((4,), (4,))
+    assert maker([]).attempt_numbers == ((0,), (0,))

@@ -238,9 +238,9 @@ def kit():
     return load_kit()
 
 
-def _deck(kit, points=((25.0, 0.7),), header=None):
+def _deck(kit, points=((25.0, 0.7),), header=None, orders=None):
     return cells.stack_deck(ONE_NMOS, list(points), header or cells.model_header(kit.model_card("tt")),
-                            cells.spice_settings(CONFIG), cells.attempts(CONFIG["spice"]))
+                            cells.spice_settings(CONFIG), cells.attempts(CONFIG["spice"]), orders)
 
 
 def _counting(monkeypatch):
@@ -442,3 +442,81 @@ def test_a_point_pinned_down_at_a_later_setting_takes_that_one(kit, tmp_path):
 
     [point] = runner.run(_deck(kit), pinned_from_the_third)
     assert point.attempt == 2
+
+
+def test_a_hinted_point_tries_its_hint_first_then_the_list_and_keeps_the_lists_first_checked(kit, tmp_path):
+    """A point that no setting pins down tries every setting, its hint first, and keeps the solution
+    of the list's first setting that passed the checks, as it would in the list's own order."""
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+    count = len(CONFIG["spice"]["attempts"])
+    seen = []
+
+    def never_pinned(deck, point, folder):
+        seen.append(point.attempt)
+        raise spice.Unresolved("open")
+
+    [point] = runner.run(_deck(kit, orders=[cells.hinted_order(3, count)]), never_pinned)
+    assert seen == [3] + [number for number in range(count) if number != 3]
+    assert (point.attempt, point.settled) == (0, False)
+
+
+def test_a_hinted_point_pinned_at_its_hint_runs_once(kit, tmp_path):
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+    seen = []
+
+    def pinned_at_three(deck, point, folder):
+        seen.append(point.attempt)
+        if point.attempt != 3:
+            raise spice.Unresolved("open")
+
+    [point] = runner.run(_deck(kit, orders=[cells.hinted_order(3, len(CONFIG["spice"]["attempts"]))]), pinned_at_three)
+    assert seen == [3] and (point.attempt, point.settled) == (3, True)
+
+
+def test_points_of_one_deck_follow_their_own_orders(kit, tmp_path):
+    """Two points, one hinted at the last setting: each point's kept setting is the first of its own
+    order that its check passes."""
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+    count = len(CONFIG["spice"]["attempts"])
+
+    def refuse_the_first(deck, point, folder):
+        if point.attempt == 0:
+            raise spice.SpiceError("refused under the first setting")
+
+    found = runner.run(_deck(kit, points=((25.0, 0.7), (125.0, 0.77)), orders=[cells.hinted_order(None, count),
+                                                                                cells.hinted_order(count - 1, count)]),
+                       refuse_the_first)
+    assert [point.attempt for point in found] == [1, count - 1]
+
+
+def test_a_chain_gives_each_deck_the_points_of_the_decks_before_it(kit, tmp_path):
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=2)
+    given = []
+
+    def second(done):
+        given.append([[point.attempt for point in deck] for deck in done])
+        return _deck(kit, points=((100.0, 0.7),))
+
+    results = runner.run_chains([[lambda done: _deck(kit), second], [lambda done: _deck(kit, points=((50.0, 0.7),))]])
+    assert given == [[[0]]]
+    assert [len(chain) for chain in results] == [2, 1]
+
+
+# the nmos_lvt stack whose point at -18.722 C, 0.74055 V needs gmin stepping under the first setting
+STEPPED_STACK = stacks.Stack((stacks.StackDevice("nmos_lvt", 2e-8, 3, "n0", "vdd", "vdd", "vss"),
+                              stacks.StackDevice("nmos_lvt", 2e-8, 3, "n1", "vdd", "vss", "vss"),
+                              stacks.StackDevice("nmos_lvt", 2e-8, 3, "vdd", "vss", "n1", "vss"),
+                              stacks.StackDevice("nmos_lvt", 2e-8, 3, "vss", "vss", "n0", "vss")))
+
+
+def test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping(kit, tmp_path):
+    """Under the first setting Newton alone does not solve this point within the count, and the log
+    shows no gmin or source stepping; the next setting solves it."""
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
+    deck = cells.stack_deck(STEPPED_STACK, [(-18.722, 0.74055)], cells.model_header(kit.model_card("tt")),
+                            cells.spice_settings(CONFIG), cells.attempts(CONFIG["spice"]))
+    [point] = runner.run(deck)
+    logs = sorted((tmp_path / "runs").glob("*/run.log"), key=lambda path: path.stat().st_mtime)
+    first = logs[0].read_text()
+    assert point.attempt > 0
+    assert "Too many iterations without convergence" in first and not re.search(r"(?i)stepping", first)
