@@ -164,14 +164,23 @@ def fresh_netlist(kit, flavour: str, cell: str, work: Path) -> tuple:
 
 def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path, settings: dict, reltols: list):
     """(cell model, [DirectPoint per state]) at the corner, from the kit's netlist read afresh."""
-    net, path = fresh_netlist(kit, flavour, cell, work)
-    model = cells.cell_model(net, flavour)
+    return direct_cells(kit, [(flavour, cell)], corner, runner, work, settings, reltols)[flavour, cell]
+
+
+def direct_cells(kit, wanted: list, corner: Corner, runner, work: Path, settings: dict, reltols: list) -> dict:
+    """{(flavour, cell): (cell model, [DirectPoint per state])} at the corner for wanted [(flavour,
+    cell)], as direct_cell runs one: every cell's stacks in one pool, then every cell's states."""
     header = f'.include "{corner.header}"'
     point = [(corner.temp_c, corner.vdd_v)]
-    runs = cells.run_stacks(runner, cells.stack_points_for(model, point), header, settings, reltols)
-    guesses = cells.floating_guesses(model, runs, 0)
-    direct = cells.run_direct(runner, net, path, model.states, point, header, settings, guesses, reltols)
-    return model, [points[0] for points in direct]
+    fresh, stacks_wanted = {}, {}
+    for flavour, cell in wanted:
+        net, path = fresh_netlist(kit, flavour, cell, work)
+        fresh[flavour, cell] = (cells.cell_model(net, flavour), path)
+        stacks_wanted.update(cells.stack_points_for(fresh[flavour, cell][0], point))
+    runs = cells.run_stacks(runner, stacks_wanted, header, settings, reltols)
+    jobs = [(model.netlist, path, model.states, cells.floating_guesses(model, runs, 0)) for model, path in fresh.values()]
+    direct = cells.run_direct_many(runner, jobs, point, header, settings, reltols)
+    return {key: (fresh[key][0], [points[0] for points in found]) for key, found in zip(fresh, direct)}
 
 
 def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None,
@@ -188,17 +197,21 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
     runner = spice.Runner(work / "spice", kit.osdi_path(), cache=cache)
     settings = cells.spice_settings(config)
     reltols = cells.attempts(config["spice"])
-    rows = []
+    rows, libraries = [], []
     for path in paths:
         library = liberty.read(path.read_text(), str(path))
         if abs(library.nom_temperature - corner.temp_c) > 1e-9 or abs(library.nom_voltage - corner.vdd_v) > 1e-9:
             raise ValidateError(f"{path}: nom_temperature/nom_voltage {library.nom_temperature}/{library.nom_voltage} "
                                 f"are not the corner's {corner.temp_c}/{corner.vdd_v}")
+        libraries.append((path, library))
+    runs = direct_cells(kit, [(flavour_of(library.name), cell) for _, library in libraries for cell in library.cells],
+                        corner, runner, work, settings, reltols)
+    for path, library in libraries:
         scale_w = liberty.leakage_scale_w(library.leakage_power_unit)
         current_scale_a = liberty.current_scale_a(library.current_unit)
         flavour = flavour_of(library.name)
         for cell in library.cells.values():
-            model, direct = direct_cell(kit, flavour, cell.name, corner, runner, work, settings, reltols)
+            model, direct = runs[flavour, cell.name]
             pins = list(model.netlist.input_pins())
             counts = [0] * len(model.states)
             for when, value in cell.leakage:
@@ -290,6 +303,7 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
     if here:
         project = build.Project(config_path, root / "build")
         runner = spice.Runner(work / "spice", kit.osdi_path(), cache=cache)
+        predictions = {}
         for flavour in config["flavours"]:
             wanted = [entry.cell for entry in here if entry.cell in project.cell_names(flavour)]
             if not wanted:
@@ -297,13 +311,13 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
             models, _ = build.flavour_models(project, flavour)
             fits = build.corner_fits(project, flavour, models, corner.temp_c, corner.vdd_v)
             for model in models:
-                if model.cell not in wanted:
-                    continue
-                predicted = cells.state_leakage_w(model, fits, corner.temp_c, corner.vdd_v)
-                _, direct = direct_cell(kit, flavour, model.cell, corner, runner, work, project.settings, project.reltols)
-                measured = [point.device_power_w for point in direct]
-                ratios = [error_ratio(p, d) for p, d in zip(predicted, measured)]
-                ratios.append(error_ratio(cells.mean_w(predicted), cells.mean_w(measured)))
-                fresh[model.cell] = max(ratios)
+                if model.cell in wanted:
+                    predictions[flavour, model.cell] = cells.state_leakage_w(model, fits, corner.temp_c, corner.vdd_v)
+        runs = direct_cells(kit, list(predictions), corner, runner, work, project.settings, project.reltols)
+        for (flavour, cell), predicted in predictions.items():
+            measured = [point.device_power_w for point in runs[flavour, cell][1]]
+            ratios = [error_ratio(p, d) for p, d in zip(predicted, measured)]
+            ratios.append(error_ratio(cells.mean_w(predicted), cells.mean_w(measured)))
+            fresh[cell] = max(ratios)
     problems += leftout.check_fresh(entries, fresh, corner.name)
     return problems, fresh
