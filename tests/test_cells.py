@@ -1,6 +1,7 @@
 """Whole-cell runs against the physics the method rests on. Each runs ngspice on the kit's own
 netlists."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -326,3 +327,28 @@ def test_a_chained_deck_takes_its_hints_from_pinned_points_only():
     assert maker(pinned).attempt_numbers == ((6,), (4,))
     assert maker(open_).attempt_numbers == ((4,), (4,))
     assert maker([]).attempt_numbers == ((0,), (0,))
+
+
+def test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping(project, tmp_path):
+    """NOR2xp33 R with A=B=1 at -15.2964 C, 0.69685 V (a held-out point) needed gmin stepping under
+    the first setting when every setting stepped. Now Newton alone does not solve it within the
+    count there, the log shows no stepping, and a later setting solves it."""
+    runner = spice.Runner(tmp_path / "build", project.kit.osdi_path(), jobs=1)
+    net, path = kit_cell(project, "R", "NOR2xp33_ASAP7_75t_R", tmp_path)
+    model = cells.cell_model(net, "R")
+    state = {"A": 1, "B": 1}
+    index = model.states.index(state)
+    point = [(-15.2964, 0.69685)]
+    runs = cells.run_stacks(runner, {use.stack.key: (use.stack, point) for use in model.uses[index]},
+                            project.header_text, project.settings, project.reltols)
+    found = cells.run_direct(runner, net, path, [state], point, project.header_text, project.settings,
+                             [cells.floating_guesses(model, runs, 0)[index]], project.reltols)[0][0]
+    first = [folder for folder in (tmp_path / "build" / "runs").glob("cell-*")
+             if "option vntol = 1e-06\noption sparse\noption itl1 = 100" in (folder / "deck.sp").read_text()
+             and "alterparam datum_v = 0\nreset" in (folder / "deck.sp").read_text()
+             and "option pivrel = 0.001" in (folder / "deck.sp").read_text()
+             and "option reltol = 1e-06" in (folder / "deck.sp").read_text()]
+    assert len(first) == 1
+    log = (first[0] / "run.log").read_text()
+    assert "Too many iterations without convergence" in log and not re.search(r"(?i)stepping", log)
+    assert found.device_power_w > 0

@@ -500,23 +500,3 @@ def test_a_chain_gives_each_deck_the_points_of_the_decks_before_it(kit, tmp_path
     results = runner.run_chains([[lambda done: _deck(kit), second], [lambda done: _deck(kit, points=((50.0, 0.7),))]])
     assert given == [[[0]]]
     assert [len(chain) for chain in results] == [2, 1]
-
-
-# the nmos_lvt stack whose point at -18.722 C, 0.74055 V needs gmin stepping under the first setting
-STEPPED_STACK = stacks.Stack((stacks.StackDevice("nmos_lvt", 2e-8, 3, "n0", "vdd", "vdd", "vss"),
-                              stacks.StackDevice("nmos_lvt", 2e-8, 3, "n1", "vdd", "vss", "vss"),
-                              stacks.StackDevice("nmos_lvt", 2e-8, 3, "vdd", "vss", "n1", "vss"),
-                              stacks.StackDevice("nmos_lvt", 2e-8, 3, "vss", "vss", "n0", "vss")))
-
-
-def test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping(kit, tmp_path):
-    """Under the first setting Newton alone does not solve this point within the count, and the log
-    shows no gmin or source stepping; the next setting solves it."""
-    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=1)
-    deck = cells.stack_deck(STEPPED_STACK, [(-18.722, 0.74055)], cells.model_header(kit.model_card("tt")),
-                            cells.spice_settings(CONFIG), cells.attempts(CONFIG["spice"]))
-    [point] = runner.run(deck)
-    logs = sorted((tmp_path / "runs").glob("*/run.log"), key=lambda path: path.stat().st_mtime)
-    first = logs[0].read_text()
-    assert point.attempt > 0
-    assert "Too many iterations without convergence" in first and not re.search(r"(?i)stepping", first)
