@@ -164,6 +164,7 @@ def characterise(project: Project) -> dict:
     for flavour in project.config["flavours"]:
         models, files = flavour_models(project, flavour)
         fits = flavour_fits(project, flavour, models)
+        cells.remember_fits(fits, project.grid)
         header = project.headers[flavour]
         cap_settings = caps.settings_of(project.config, project.settings)
         pins_total = sum(len(model.netlist.input_pins()) for model in models) * len(project.grid)

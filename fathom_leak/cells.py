@@ -461,6 +461,15 @@ class StackFits(BoundaryCurrents):
         return max((fit.train_worst_share_ for fit in self.fits.values() if fit is not None), default=0.0)
 
 
+def remember_fits(fits: dict, points: list) -> None:
+    """Predict every stack fit's currents at points in one call each, for the states that will ask
+    them point by point: a call through the fit's pipeline costs about 5 ms of input checks."""
+    for stack_fits in fits.values():
+        for fit in (stack_fits.fits.values() if stack_fits is not None else ()):
+            if fit is not None:
+                fit.remember(points)
+
+
 def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, progress=None) -> dict:
     """{stack key: StackFits, or None for a stack that carries nothing}. Each boundary current is
     fitted on its size with weights relative to it wherever the run resolves it; below the run's

@@ -123,6 +123,15 @@ class LeakageFit:
             return self._known[point].copy()
         return self._predict_w(temps_c, vdds_v)
 
+    def remember(self, points: list) -> None:
+        """Predict [(temp_c, vdd_v)] in one call and keep each point, for a caller that will ask them
+        one at a time."""
+        wanted = [(float(temp_c), float(vdd_v)) for temp_c, vdd_v in points if (float(temp_c), float(vdd_v)) not in self._known]
+        if wanted:
+            temps, vdds = zip(*wanted)
+            for point, power in zip(wanted, self._predict_w(temps, vdds)):
+                self._known[point] = np.array([power])
+
     def _predict_w(self, temps_c, vdds_v) -> np.ndarray:
         x = features(np.atleast_1d(temps_c), np.atleast_1d(vdds_v))
         margin = 1e-9 * np.maximum(np.abs(self.high_), 1.0)

@@ -124,6 +124,7 @@ def compare(project, work: Path, entries: list) -> tuple:
             raise HeldoutError(f"the held-out hypercube holds no point of flavour {flavour}")
         models[flavour], _ = build.flavour_models(project, flavour)
         fits[flavour] = build.flavour_fits(project, flavour, models[flavour])
+        cells.remember_fits(fits[flavour], held[flavour])
     direct = direct_runs(project, runner, work, {flavour: [model.cell for model in found] for flavour, found in models.items()},
                          held)
     written, listed = [], {}

@@ -120,3 +120,13 @@ def test_a_kept_point_equals_the_array_prediction(fitted):
         fitted.predict_w(130.0, 0.7)
     with pytest.raises(FitError, match="outside"):
         fitted.predict_w(130.0, 0.7)
+
+
+def test_remembered_points_equal_their_single_predictions(fitted):
+    points = [(-35.0 + 15.5 * k, 0.635 + 0.013 * k) for k in range(10)]
+    alone = [fitted.predict_w(temp_c, vdd_v)[0] for temp_c, vdd_v in points]
+    fitted._known.clear()
+    fitted.remember(points)
+    assert [fitted.predict_w(temp_c, vdd_v)[0] for temp_c, vdd_v in points] == alone
+    with pytest.raises(FitError, match="outside"):
+        fitted.remember([(130.0, 0.7)])
