@@ -2,8 +2,9 @@ Design review
 =============
 
 This table gives one row per finding of "Design review of the architecture": rows O1 to B4 are its
-first review, rows C1 to C5 its section "Review of the plan's changes", and rows R1 to R4 are cases
-1 to 4 of the project's own second review of the plan. The last column names tests of ``make test``
+first review, rows C1 to C5 its section "Review of the plan's changes", rows D3 and D4 its section
+"Review of the scale plan", and rows R1 to R4 are cases 1 to 4 of the project's own second review of
+the plan. The last column names tests of ``make test``
 (pytest) and items of ``signoff run signoff/fathom-leak.toml``, both run by ``.ci/run``, or says
 "not built yet" with the part that will cover the finding.
 
@@ -240,6 +241,36 @@ medium where it stops a run or fails a gate on good data.
        a row of 1% on its Ioff at 0 C (8.947 pA). Both faults are pointed at it.
      - ``signoff run``: the predictor row and the faults s_celsius and dvtdt_sign;
        ``tests/test_predict.py::test_paper_example_prediction_on_the_synthetic_family``
+   * - D3
+     - The adder's list at the corners that don't run every vector was a seeded sample beside the
+       extremes, so the vectors whose IDDQ sits in entries below the bound's floor (1 pW / VDD),
+       each judged by the state bench only to that floor, need not get a direct run.
+     - high
+     - ``make adder`` chooses each corner's list from the prediction before any run: all-zero,
+       all-one, each flavour's highest and lowest predicted IDDQ, the ten vectors of largest
+       below-floor share, and the seeded sample. Every vector runs at the two corners whose
+       below-floor share is largest, and reports/adder.md marks why each judged vector is on the
+       list.
+     - ``tests/test_adder_plan.py::test_the_list_holds_the_extremes_the_largest_shares_and_the_sample``,
+       ``::test_the_same_values_in_the_other_order_pick_the_mirrored_vectors``,
+       ``::test_the_all_vector_corners_are_those_of_largest_share_in_either_order``,
+       ``::test_a_plan_made_from_other_files_settings_or_corners_is_stale``; ``signoff run``: the
+       adder rows at every corner
+   * - D4
+     - The solver's means alone did not close CI's budget: 17,536 CPU s at 67% packing on eight
+       cores, with the held-out benches at 7,543 ngspice CPU s and about 4,900 CPU s in Python.
+     - medium
+     - Every stage has a CPU line (.ci/cpu-lines.toml), the lines sum to at most 9,600 CPU s, and
+       ``.ci/run`` prints each stage's and each bench's wall and CPU time beside its line. The
+       held-out benches' cost came down through the solver (every setting but the last stops after
+       100 Newton iterations without stepping, and a point first tries the setting that pinned its
+       state's nearest point), Python's through predicting a bench's points in one call per fit.
+       doc/ci.rst gives the release's figures.
+     - ``tests/test_cputime.py``; ``tests/test_cells.py::test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping``,
+       ``::test_a_chained_deck_takes_its_hints_from_pinned_points_only``;
+       ``tests/test_spice.py::test_a_hinted_point_tries_its_hint_first_then_the_list_and_keeps_the_lists_first_checked``;
+       ``tests/test_fit.py::test_remembered_points_equal_their_single_predictions``; the stage table
+       that ``.ci/run`` prints
 
 Found while building
 --------------------
