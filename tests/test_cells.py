@@ -187,14 +187,14 @@ def test_fax1_all_inputs_high_converges_at_every_corner(project, tmp_path, flavo
     state = {pin: 1 for pin in net.input_pins()}
     model = cells.cell_model(net, flavour)
     index = model.states.index(state)
-    for temp_c, vdd_v in project.grid:
-        point = [(temp_c, vdd_v)]
-        runs = cells.run_stacks(project.runner, {use.stack.key: (use.stack, point) for use in model.uses[index]},
-                                project.header_text, project.settings, project.reltols)
-        guesses = cells.floating_guesses(model, runs, 0)
-        found = cells.run_direct(project.runner, net, path, [state], point, project.header_text, project.settings,
-                                 [guesses[index]], project.reltols)[0][0]
-        assert found.device_power_w > 0, (cell, temp_c, vdd_v)
+    runs = cells.run_stacks(project.runner, {use.stack.key: (use.stack, project.grid) for use in model.uses[index]},
+                            project.header_text, project.settings, project.reltols)
+    guesses = cells.floating_guesses_per_point(model, runs, len(project.grid))
+    found = cells.run_direct(project.runner, net, path, [state], project.grid, project.header_text, project.settings,
+                             [guesses[index]], project.reltols)[0]
+    assert len(found) == len(project.grid)
+    for point, (temp_c, vdd_v) in zip(found, project.grid):
+        assert point.device_power_w > 0, (cell, temp_c, vdd_v)
 
 
 def test_fax1_l_all_low_at_minus_35c_solves_from_its_own_stacks(project, tmp_path):
