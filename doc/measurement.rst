@@ -127,14 +127,29 @@ keeps its runs in ``build/adder/spice/``, the held-out bench in the folder signo
 Solver settings
 ---------------
 
-.. solver settings: to be rewritten with this release's solver
+Each point is solved under a list of solver settings (``[spice] attempts`` in the configuration),
+and the first solution that passes the checks is kept. Each setting gives every option it sets
+(reltol, pivrel, vntol, the sparse or KLU solver), so none inherits another's. A deck runs each of
+its points under one setting; the points it leaves unsolved run again, in a deck of their own, under
+the next setting of each point's order, and so on (``cells.staged``).
 
-Each point is solved under a list of solver settings in order (``[spice] attempts`` in the
-configuration), and the first solution that passes the checks is kept. A deck runs all its points
-under the first setting; the points it leaves unsolved run again, in a deck of their own, under the
-next setting, and so on (``cells.staged``). Each setting gives every option it sets (reltol, pivrel,
-vntol, the sparse or KLU solver), so none inherits another's. ``[capacitance] first_attempts`` go
-before the list in the pin transients, and the adder has its own list (``[adder.spice]``,
+Every setting but the last stops after ``newton_itl1`` Newton iterations (100, the least that
+ngspice runs whatever itl1 asks) and skips gmin and source stepping; the last keeps the deck's itl1
+of 1000 and ngspice's stepping. The count comes from ``benches/heldout.py`` at tt on dc15d40, whose
+solver stepped at every setting, run with each attempt's iterations and analysis time printed
+(ngspice's ``rusage totiter time``): of the 19,562 attempts that Newton solved alone, 18,771 (96%)
+took at most 100 iterations, while the 943 failed whole-cell attempts took 6,400 iterations each on
+average and 1,779 s of analysis time, of the run's 2,866 CPU seconds. A stack's deck keeps the full count and stepping at every setting: most stacks
+keep their first checked solution (below), which a shorter count would move, and a failed stack
+setting costs little.
+
+The points of one state of a whole cell run in decks of at most eight, one deck after another
+(``cells.run_direct_many``, ``spice.Runner.run_chains``). A point of a later deck first tries the
+setting that pinned the nearest point of the state's earlier decks, nearest in 1000/T and VDD with
+each axis divided by its span over the state's points, and then the list in its order. A point whose
+solution no setting pins gives no hint. The states run side by side, those of the cells with most
+devices first, so that the last minutes are not one cell's tail. ``[capacitance] first_attempts``
+go before the list in the pin transients, and the adder has its own list (``[adder.spice]``,
 doc/adder.rst).
 
 Some settings put the ground of the solve at the vdd rail (``reference = "vdd"``): every source is
@@ -145,11 +160,12 @@ than 1%. So a direct run of a whole cell, and the adder's, also asks that its fl
 power down: over its floating nets, the larger of each net's rounding and settling floors (both at
 the voltage the net was stored at) times the power that an imbalance there moves must sum to at most
 1% of the power or 0.05 pW (``measure.check_resolved``). A solution that passes the checks but does
-not pin its power goes on to the next setting, and is kept only where no setting does better: then
-the first solution that passed the checks stands (a state whose floating nets sit near both rails).
-``make heldout-report`` shows the spread of all accepted solutions at -40 C. A stack's run asks for
-pinning only where every free node sits nearer one and the same rail (``cells.one_sided``), so that
-one ground can store them all finely; other stacks keep their first checked solution, and their fits
+not pin its power goes on to the next setting. Where no setting pins it (a state whose floating nets
+sit near both rails), the solution of the list's first setting that passed the checks stands,
+whatever order the point tried the settings in, so that a hint can't move it. ``make
+heldout-report`` shows the spread of all accepted solutions at -40 C. A stack's run asks for pinning
+only where every free node sits nearer one and the same rail (``cells.one_sided``), so that one
+ground can store them all finely; other stacks keep their first checked solution, and their fits
 weigh each point relative to a current only where the run resolves it (doc/cells.rst).
 
 Settings with ``nodesets = "ground"`` start a whole cell's floating nets at the ground of the solve,
