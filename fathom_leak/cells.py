@@ -214,6 +214,13 @@ def stack_vectors(stack: stacks.Stack) -> list:
                                              for name in mechanism.QUANTITIES]
 
 
+def stack_attempts(settings: list) -> list:
+    """The settings as a stack's deck runs them. A stack keeps every setting's full Newton count and
+    stepping: most stacks keep their first checked solution, which a shorter count would move, and a
+    stack's failed setting is cheap."""
+    return [{key: value for key, value in entry.items() if key != "newton_itl1"} for entry in settings]
+
+
 def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list,
                orders: list | None = None) -> spice.Deck:
     """The stack over points [(temp_c, vdd_v)], staged over the solver settings (reltols). Each point
@@ -223,9 +230,7 @@ def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, r
                         for index, d in enumerate(stack.devices))
 
     def build(chosen, tried):
-        # A stack keeps every setting's full Newton count and stepping: most stacks keep their first
-        # checked solution, which a shorter count would move, and a stack's failed setting is cheap.
-        tried = [[{key: value for key, value in entry.items() if key != "newton_itl1"} for entry in own] for own in tried]
+        tried = [stack_attempts(own) for own in tried]
         blocks = [point_lines(temp_c, vdd_v, None, own, index) for index, ((temp_c, vdd_v), own) in enumerate(zip(chosen, tried))]
         text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=chosen[0][1],
                             devices=devices, nodesets=stack_nodesets(stack), saves=save_lines(stack_vectors(stack)),

@@ -301,9 +301,9 @@ def test_the_nearest_solved_point_gives_the_hint_in_either_order():
 
 
 def test_of_two_points_as_near_the_earlier_hints():
-    scale = (1.0, 0.1)
-    assert cells.nearest_setting((25.0, 0.70), [((25.0, 0.69), 2), ((25.0, 0.71), 4)], scale) == 2
-    assert cells.nearest_setting((25.0, 0.70), [((25.0, 0.71), 4), ((25.0, 0.69), 2)], scale) == 4
+    scale = (1.0, 0.125)
+    assert cells.nearest_setting((25.0, 0.625), [((25.0, 0.5), 2), ((25.0, 0.75), 4)], scale) == 2
+    assert cells.nearest_setting((25.0, 0.625), [((25.0, 0.75), 4), ((25.0, 0.5), 2)], scale) == 4
 
 
 def test_each_axis_counts_over_its_span():
