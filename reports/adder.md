@@ -1,6 +1,6 @@
 # Adder: IDDQ and leakage power of a mapped design per input vector
 
-Written by `make adder-report` (python -m fathom_leak.cli adder-report) at commit b3eadd2, with ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2, from this project's own runs.
+Written by `make adder-report` (python -m fathom_leak.cli adder-report) at commit ef43c09, with ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2, from this project's own runs.
 The design, adder4, is mapped by Yosys onto each flavour's cells. For each input vector, IDDQ is
 predicted from the libraries' leakage_current groups: the pg_current (VDD) of each instance in its state, plus
 the gate_leakage that the internal nets at 1 feed, which their drivers' pull-ups carry from VDD. It is compared
@@ -31,17 +31,17 @@ the largest share of any one vector and as the share of the IDDQ summed over all
 
 | corner | vectors | worst IDDQ error (%) | where | worst power error (%) | where | worst net-gate ratio | worst second calculation (%) | largest below-floor share (%) | below-floor share of the sum (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_m40C_0p63V | 86 | -0.365 | R a=1 b=7 ci=0 | -0.349 | R a=1 b=7 ci=0 | 0.005 | 0.0001 | 6.853 | 0.307 |
-| tt_m40C_0p70V | 86 | +2.186 | L a=3 b=14 ci=1 | +2.126 | L a=3 b=14 ci=1 | 0.065 | 0.0001 | 4.303 | 0.133 |
-| tt_m40C_0p77V | 86 | -0.168 | R a=9 b=8 ci=0 | -0.165 | R a=9 b=8 ci=0 | 0.008 | 0.0001 | 2.168 | 0.059 |
-| tt_25C_0p63V | 81 | -0.804 | L a=5 b=4 ci=1 | -0.802 | L a=5 b=4 ci=1 | 0.015 | 0.0002 | 0.230 | 0.004 |
-| tt_25C_0p70V | 1536 | +0.262 | R a=5 b=5 ci=0 | +0.259 | R a=5 b=5 ci=0 | 0.007 | 0.0002 | 0.143 | 0.001 |
-| tt_25C_0p77V | 81 | +0.258 | R a=13 b=5 ci=1 | +0.257 | SL a=15 b=15 ci=1 | 0.041 | 0.0003 | 0.001 | 0.000 |
-| tt_125C_0p63V | 84 | -0.856 | SL a=10 b=7 ci=0 | -0.856 | SL a=10 b=7 ci=0 | 0.119 | 0.0001 | 0.004 | 0.000 |
-| tt_125C_0p70V | 84 | -1.147 | SL a=5 b=2 ci=0 | -1.147 | SL a=5 b=2 ci=0 | 0.094 | 0.0001 | 0.000 | 0.000 |
-| tt_125C_0p77V | 1536 | -0.843 | SL a=7 b=0 ci=0 | -0.843 | SL a=7 b=0 ci=0 | 0.130 | 0.0001 | 0.000 | 0.000 |
+| tt_m40C_0p63V | 1536 | -0.376 | R a=4 b=15 ci=1 | -0.357 | R a=1 b=13 ci=0 | 0.007 | 0.0001 | 7.435 | 0.285 |
+| tt_m40C_0p70V | 1536 | +2.303 | L a=4 b=15 ci=1 | +2.235 | L a=0 b=15 ci=1 | 0.065 | 0.0001 | 4.303 | 0.129 |
+| tt_m40C_0p77V | 112 | -0.202 | R a=5 b=5 ci=0 | -0.190 | R a=5 b=5 ci=0 | 0.008 | 0.0001 | 2.436 | 0.067 |
+| tt_25C_0p63V | 110 | -0.812 | L a=5 b=5 ci=1 | -0.810 | L a=5 b=5 ci=1 | 0.015 | 0.0002 | 0.240 | 0.005 |
+| tt_25C_0p70V | 110 | +0.161 | R a=4 b=7 ci=0 | +0.159 | R a=4 b=7 ci=0 | 0.006 | 0.0002 | 0.143 | 0.001 |
+| tt_25C_0p77V | 111 | +0.257 | SL a=15 b=15 ci=1 | +0.257 | SL a=15 b=15 ci=1 | 0.041 | 0.0003 | 0.001 | 0.000 |
+| tt_125C_0p63V | 111 | -0.854 | SL a=5 b=2 ci=0 | -0.854 | SL a=5 b=2 ci=0 | 0.136 | 0.0002 | 0.004 | 0.000 |
+| tt_125C_0p70V | 111 | -1.147 | SL a=5 b=2 ci=0 | -1.147 | SL a=5 b=2 ci=0 | 0.108 | 0.0001 | 0.000 | 0.000 |
+| tt_125C_0p77V | 111 | -0.819 | SL a=5 b=2 ci=0 | -0.819 | SL a=5 b=2 ci=0 | 0.119 | 0.0001 | 0.000 | 0.000 |
 
-Vectors beyond the 10% bound: 0 of 3660 in IDDQ and 0 of 3660 in power.
+Vectors beyond the 10% bound: 0 of 3848 in IDDQ and 0 of 3848 in power.
 
 The signed IDDQ error, (predicted - direct) / direct, of every vector at every corner, with the bound in red:
 
@@ -61,7 +61,7 @@ an IDDQ screen would apply, since a defect's current stands out most against the
 | tt_m40C_0p70V | L | a=10 b=2 ci=1 | 728.9026 | 743.4204 | a=5 b=15 ci=0 | 512.8314 | 523.6946 |
 | tt_m40C_0p70V | SL | a=10 b=13 ci=0 | 7550.1520 | 7637.3505 | a=0 b=0 ci=0 | 5834.2205 | 5902.8236 |
 | tt_m40C_0p77V | R | a=10 b=4 ci=1 | 518.3191 | 518.3580 | a=1 b=15 ci=0 | 307.1382 | 306.8083 |
-| tt_m40C_0p77V | L | a=10 b=2 ci=1 | 873.9677 | 873.9808 | a=5 b=15 ci=0 | 606.0427 | 605.8681 |
+| tt_m40C_0p77V | L | a=10 b=10 ci=1 | 874.0379 | 873.2260 | a=5 b=15 ci=0 | 606.0427 | 605.8681 |
 | tt_m40C_0p77V | SL | a=10 b=13 ci=0 | 8254.7337 | 8254.8454 | a=0 b=0 ci=0 | 6364.6318 | 6364.4617 |
 | tt_25C_0p63V | R | a=6 b=3 ci=0 | 1638.3901 | 1635.8598 | a=0 b=0 ci=0 | 1332.1454 | 1330.6358 |
 | tt_25C_0p63V | L | a=5 b=4 ci=1 | 15543.8860 | 15418.9839 | a=0 b=0 ci=0 | 12048.9315 | 11968.0925 |
@@ -84,7 +84,65 @@ an IDDQ screen would apply, since a defect's current stands out most against the
 
 ## Vectors run
 
-Every input vector runs at tt_25C_0p70V and tt_125C_0p77V. The other corners run a fixed list:
-all-zero, all-one, the vectors of highest and lowest predicted IDDQ at tt 25 C 0.70 V and at the corner itself,
-and a fixed-seed sample of 24 vectors (seed 20261221).
-Where these coincide the list is shorter.
+`make adder` chooses the vectors from the libraries' prediction before any direct run, from the libraries of
+every corner that signoff runs the adder bench at (12 corners), so that every corner's run makes
+the same choice. An entry below the bound's floor of 1 pW / VDD is judged by the cell bench only to that floor,
+so the more of a vector's IDDQ comes from such entries, the more likely the vector is to miss. A flavour's
+below-floor share is the part of its IDDQ, summed over every vector, that comes from such entries, and a
+corner's share is the largest of its flavours'. Each flavour is a design of its own, so a sum across them
+would let the leakiest drown the others, and each flavour's vectors of largest share are on the list at
+every corner.
+Every input vector runs at the corners of largest share, tt_m40C_0p63V and tt_m40C_0p70V.
+
+| corner | R share (%) | L share (%) | SL share (%) | corner's share (%) | vectors | in this report |
+|---|---|---|---|---|---|---|
+| tt_m40C_0p63V | 4.1923 | 1.3636 | 0.0372 | 4.1923 | every vector | yes |
+| tt_m40C_0p70V | 1.8936 | 0.4102 | 0.0174 | 1.8936 | every vector | yes |
+| tt_m40C_0p77V | 1.1652 | 0.0002 | 0.0000 | 1.1652 | the list | yes |
+| tt_25C_0p63V | 0.1423 | 0.0216 | 0.0010 | 0.1423 | the list | yes |
+| tt_25C_0p70V | 0.0668 | 0.0000 | 0.0000 | 0.0668 | the list | yes |
+| tt_25C_0p77V | 0.0002 | 0.0000 | 0.0000 | 0.0002 | the list | yes |
+| tt_125C_0p63V | 0.0016 | 0.0000 | 0.0000 | 0.0016 | the list | yes |
+| tt_125C_0p70V | 0.0000 | 0.0000 | 0.0000 | 0.0000 | the list | yes |
+| tt_125C_0p77V | 0.0000 | 0.0000 | 0.0000 | 0.0000 | the list | yes |
+| ff_0C_0p77V | 0.0003 | 0.0000 | 0.0000 | 0.0003 | the list | no |
+| ss_100C_0p63V | 0.0047 | 0.0000 | 0.0000 | 0.0047 | the list | no |
+| tt_150C_0p77V | not run | 0.0000 | 0.0000 | 0.0000 | the list | no |
+
+Each other corner runs, for each flavour, a list chosen from that flavour's prediction there: all-zero,
+all-one, the vectors of highest and lowest predicted IDDQ, the 10 vectors with the largest below-floor share of their
+own IDDQ (of those with any), and a fixed-seed sample of 24 of the rest (seed 20261221). Equal values go to the
+lower vector number. A vector's number holds the input bits a[0] to a[3], b[0] to b[3] and ci as its
+bits 0 to 8, so a=5 b=9 ci=1 is vector 405. Where reasons coincide the list is shorter. The table gives,
+for each corner of this report and each flavour, the vectors judged and why each is on the list; at a
+corner that runs every vector, the other columns give the vectors that its list would hold.
+
+| corner | flavour | judged | all-zero | all-one | highest | lowest | below-floor share | sample |
+|---|---|---|---|---|---|---|---|---|
+| tt_m40C_0p63V | R | every vector, 512 | 0 | 511 | 330 | 241 | 113, 241, 308, 353, 368, 369, 372, 436, 481, 496 | 25, 28, 35, 37, 55, 68, 100, 112, 121, 122, 137, 230, 260, 270, 290, 319, 334, 341, 352, 355, 392, 403, 490, 493 |
+| tt_m40C_0p63V | L | every vector, 512 | 0 | 511 | 58 | 245 | 0, 1, 4, 5, 16, 20, 64, 65, 80, 256 | 30, 33, 40, 42, 61, 76, 109, 121, 129, 130, 145, 238, 269, 279, 299, 327, 341, 348, 359, 361, 395, 406, 491, 494 |
+| tt_m40C_0p63V | SL | every vector, 512 | 0 | 511 | 218 | 0 | 5, 20, 37, 52, 65, 80, 133, 148, 245, 501 | 27, 30, 38, 40, 59, 73, 106, 118, 126, 127, 143, 238, 268, 278, 298, 326, 340, 347, 358, 360, 394, 405, 490, 493 |
+| tt_m40C_0p70V | R | every vector, 512 | 0 | 511 | 330 | 241 | 181, 241, 245, 436, 481, 496, 497, 498, 500, 504 | 25, 28, 35, 37, 55, 68, 100, 112, 120, 121, 136, 230, 261, 271, 291, 319, 334, 341, 352, 354, 388, 399, 486, 489 |
+| tt_m40C_0p70V | L | every vector, 512 | 0 | 511 | 298 | 245 | 181, 241, 245, 436, 437, 485, 496, 497, 500, 501 | 25, 28, 35, 37, 55, 68, 100, 112, 120, 121, 136, 230, 261, 271, 291, 320, 334, 341, 352, 354, 388, 399, 487, 490 |
+| tt_m40C_0p70V | SL | every vector, 512 | 0 | 511 | 218 | 0 | 191, 251, 255, 375, 447, 477, 495, 507, 510, 511 | 25, 28, 35, 37, 55, 68, 100, 112, 120, 121, 136, 231, 262, 272, 292, 320, 334, 341, 352, 354, 389, 400, 487, 490 |
+| tt_m40C_0p77V | R | 37 | 0 | 511 | 330 | 241 | 85, 181, 213, 221, 241, 245, 247, 253, 255, 469 | 25, 28, 35, 37, 55, 68, 101, 113, 121, 122, 137, 233, 267, 277, 297, 325, 340, 347, 358, 360, 394, 405, 491, 494 |
+| tt_m40C_0p77V | L | 38 | 0 | 511 | 298 | 245 | 170, 171, 185, 186, 187, 425, 426, 440, 441, 443 | 25, 28, 35, 37, 55, 68, 100, 112, 120, 121, 136, 234, 264, 274, 294, 323, 337, 344, 355, 357, 391, 402, 492, 495 |
+| tt_m40C_0p77V | SL | 37 | 0 | 511 | 218 | 0 | 34, 162, 170, 171, 185, 186, 411, 426, 441, 443 | 25, 28, 36, 38, 56, 69, 101, 113, 121, 122, 137, 236, 265, 275, 295, 323, 337, 344, 355, 357, 391, 402, 491, 494 |
+| tt_25C_0p63V | R | 37 | 0 | 511 | 54 | 0 | 5, 7, 13, 20, 22, 28, 65, 67, 73, 80 | 31, 34, 41, 43, 62, 78, 111, 123, 131, 132, 147, 240, 269, 279, 299, 327, 341, 348, 359, 361, 395, 406, 491, 494 |
+| tt_25C_0p63V | L | 37 | 0 | 511 | 325 | 0 | 5, 7, 13, 20, 22, 28, 65, 67, 73, 80 | 31, 34, 41, 43, 61, 77, 110, 122, 130, 131, 146, 239, 268, 278, 298, 327, 341, 348, 359, 361, 395, 406, 491, 494 |
+| tt_25C_0p63V | SL | 36 | 0 | 511 | 325 | 0 | 5, 20, 65, 80, 255, 375, 495, 507, 510, 511 | 27, 30, 37, 39, 57, 71, 104, 116, 124, 125, 140, 233, 263, 273, 293, 321, 336, 343, 354, 356, 391, 402, 487, 490 |
+| tt_25C_0p70V | R | 36 | 0 | 511 | 54 | 0 | 5, 20, 65, 255, 375, 447, 495, 507, 510, 511 | 27, 30, 37, 39, 58, 72, 104, 116, 124, 125, 140, 233, 263, 273, 293, 321, 335, 342, 353, 355, 390, 401, 487, 490 |
+| tt_25C_0p70V | L | 37 | 0 | 511 | 325 | 0 | 34, 42, 162, 170, 171, 186, 411, 426, 441, 443 | 25, 28, 36, 38, 57, 70, 102, 114, 122, 123, 138, 235, 264, 274, 294, 322, 337, 344, 355, 357, 391, 402, 491, 494 |
+| tt_25C_0p70V | SL | 37 | 0 | 511 | 325 | 0 | 34, 42, 170, 171, 186, 290, 411, 426, 441, 443 | 25, 28, 36, 38, 57, 70, 102, 114, 122, 123, 138, 234, 263, 273, 294, 322, 337, 344, 355, 357, 391, 402, 491, 494 |
+| tt_25C_0p77V | R | 37 | 0 | 511 | 54 | 0 | 34, 162, 170, 171, 185, 186, 411, 426, 441, 443 | 25, 28, 36, 38, 57, 70, 102, 114, 122, 123, 138, 236, 265, 275, 295, 323, 337, 344, 355, 357, 391, 402, 491, 494 |
+| tt_25C_0p77V | L | 37 | 0 | 511 | 325 | 0 | 34, 42, 170, 171, 186, 290, 411, 426, 441, 443 | 25, 28, 36, 38, 57, 70, 102, 114, 122, 123, 138, 234, 263, 273, 294, 322, 337, 344, 355, 357, 391, 402, 491, 494 |
+| tt_25C_0p77V | SL | 37 | 0 | 511 | 325 | 0 | 34, 42, 170, 171, 186, 290, 411, 426, 441, 443 | 25, 28, 36, 38, 57, 70, 102, 114, 122, 123, 138, 234, 263, 273, 294, 322, 337, 344, 355, 357, 391, 402, 491, 494 |
+| tt_125C_0p63V | R | 37 | 0 | 511 | 85 | 0 | 5, 7, 13, 20, 22, 28, 65, 67, 73, 80 | 31, 34, 41, 43, 61, 77, 111, 123, 131, 132, 147, 240, 269, 279, 299, 327, 341, 348, 359, 361, 395, 406, 491, 494 |
+| tt_125C_0p63V | L | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p63V | SL | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p70V | R | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p70V | L | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p70V | SL | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p77V | R | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p77V | L | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
+| tt_125C_0p77V | SL | 37 | 0 | 511 | 85 | 0 | 34, 35, 42, 50, 170, 171, 186, 290, 411, 426 | 25, 28, 37, 39, 59, 72, 105, 117, 125, 126, 141, 237, 266, 276, 297, 325, 339, 346, 357, 359, 393, 404, 491, 494 |
