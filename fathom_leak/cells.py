@@ -105,7 +105,19 @@ def staged(build, points: list, settings: list, orders: list | None = None) -> s
     orders = [list(range(count))] * len(points) if orders is None else [list(order) for order in orders]
     if len(orders) != len(points) or any(sorted(order) != list(range(count)) for order in orders):
         raise CellError(f"each of {len(points)} points needs an order that holds each of the {count} settings once")
-    return _stage(build, points, settings, orders, list(range(len(points))), 0)
+    deck = _stage(build, points, settings, orders, list(range(len(points))), 0)
+    if not any("newton_itl1" in entry for entry in settings):
+        return deck
+    # A setting stopped by its Newton count may have pinned the point with the full count or
+    # stepping (FAx1 L, A=B=CI=1 at ff, -10.03 C, 0.760 V: only setting 4 pins it, after more than
+    # 100 iterations), so a point that no setting pinned tries those settings again in full.
+    full = full_attempts(settings)
+
+    def rescue(places, numbers):
+        own = [[full[number] for number in wanted] for wanted in numbers]
+        return dataclasses.replace(build([points[place] for place in places], own),
+                                   attempt_numbers=tuple(tuple(wanted) for wanted in numbers))
+    return dataclasses.replace(deck, rescue=rescue)
 
 
 def _stage(build, points: list, settings: list, orders: list, members: list, step: int) -> spice.Deck:
@@ -214,10 +226,10 @@ def stack_vectors(stack: stacks.Stack) -> list:
                                              for name in mechanism.QUANTITIES]
 
 
-def stack_attempts(settings: list) -> list:
-    """The settings as a stack's deck runs them. A stack keeps every setting's full Newton count and
-    stepping: most stacks keep their first checked solution, which a shorter count would move, and a
-    stack's failed setting is cheap."""
+def full_attempts(settings: list) -> list:
+    """The settings with the deck's full Newton count and ngspice's stepping, as a stack's deck and a
+    rescue run them. A stack keeps them at every setting: most stacks keep their first checked
+    solution, which a shorter count would move, and a stack's failed setting is cheap."""
     return [{key: value for key, value in entry.items() if key != "newton_itl1"} for entry in settings]
 
 
@@ -230,13 +242,12 @@ def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, r
                         for index, d in enumerate(stack.devices))
 
     def build(chosen, tried):
-        tried = [stack_attempts(own) for own in tried]
         blocks = [point_lines(temp_c, vdd_v, None, own, index) for index, ((temp_c, vdd_v), own) in enumerate(zip(chosen, tried))]
         text = spice.render("stack_dc.sp", title=f"stack {stack.key}", header=header, vdd_v=chosen[0][1],
                             devices=devices, nodesets=stack_nodesets(stack), saves=save_lines(stack_vectors(stack)),
                             points="\n".join(blocks), **settings)
         return spice.Deck(f"stack-{stack.key}", text, print_all=True)
-    return staged(build, points, reltols, orders)
+    return staged(build, points, full_attempts(reltols), orders)
 
 
 def solution_check(circuits: dict, conditions: dict, reltols: list, second_measure: bool = False, pinned=False):

@@ -97,7 +97,7 @@ def bare_loop_deck(stack, points: list, attempts: list, header: str, settings: d
     """One session over every point: plain op under the setting the runner kept for it, no markers."""
     vectors = cells.stack_circuit(stack).vectors()
     # the lines of each point's own setting, as the runner's deck of that setting writes them
-    options = cells.attempt_lines(cells.stack_attempts([reltols[attempt] for attempt in attempts]))
+    options = cells.attempt_lines(cells.full_attempts([reltols[attempt] for attempt in attempts]))
     lines = []
     for (temp_c, vdd_v), attempt, own in zip(points, attempts, options, strict=True):
         datum_v = cells.attempt_params(reltols, vdd_v)[attempt]["datum_v"]
@@ -111,7 +111,7 @@ def point_deck(stack, point: tuple, attempt: int, header: str, settings: dict, r
     temp_c, vdd_v = point
     datum_v = cells.attempt_params(reltols, vdd_v)[attempt]["datum_v"]
     lines = [f"alterparam datum_v = {datum_v}", "reset"] if datum_v else []
-    lines += [f"option temp = {temp_c}", *cells.attempt_lines(cells.stack_attempts([reltols[attempt]]))[0], "op",
+    lines += [f"option temp = {temp_c}", *cells.attempt_lines(cells.full_attempts([reltols[attempt]]))[0], "op",
               *print_lines(cells.stack_circuit(stack).vectors())]
     return stack_text(stack, vdd_v, header, settings, lines)
 

@@ -63,6 +63,9 @@ class Deck:
     # Per point, the numbers in the project's list of solver settings of the point's attempts in this
     # deck; empty: each point's attempts are the list's, in order.
     attempt_numbers: tuple = ()
+    # The same circuit at some of its points, each under several settings with the full Newton count
+    # and stepping: rescue([places in this deck], [[setting numbers] per place]) -> Deck.
+    rescue: object = dataclasses.field(default=None, compare=False, repr=False)
     # The deck prints every saved vector with `print all` (point_block with vectors None), which
     # names a node voltage by the node alone and a source current NAME#branch.
     print_all: bool = False
@@ -254,11 +257,13 @@ class Runner:
 
     def _one(self, deck: Deck, version: str, check, adjust) -> list[Point]:
         """A deck's points; those none of whose attempts passes go to the deck's retry (the next
-        solver setting), and so on until every point has passed or no setting is left. All the
-        runs are cached only once every point has passed."""
+        solver setting), and so on until every point has passed or no setting is left. Then, where
+        the deck has a rescue, the points still open run once more under each setting that gave
+        them no solution at all, with the deck's full Newton count and stepping. All the runs are
+        cached only once every point has passed."""
         points, where, store = self._raw(deck, version)
-        stores, history, fallbacks = [store], {}, {}
-        current, pending = deck, list(range(len(points)))
+        stores, history, fallbacks, faulted = [store], {}, {}, {}
+        current, pending, rescued = deck, list(range(len(points))), False
         local = {place: place for place in pending}      # each point's number within the current deck
         while True:
             failed = []
@@ -268,6 +273,8 @@ class Runner:
                 except SpiceError as error:
                     failed.append((place, error))
                     history.setdefault(place, []).append(str(error))
+                    faulted.setdefault(place, []).extend(current.setting_of(local[place], number) for number, candidate
+                                                         in enumerate(points[place].candidates) if candidate[2])
                     # the list's first checked setting, whatever order the point tried them in
                     kept = fallbacks.get(place)
                     if error.fallback is not None and (kept is None or error.fallback.attempt < kept.attempt):
@@ -275,12 +282,26 @@ class Runner:
             if not failed:
                 break
             if current.retry is None:
-                # a point that no setting pins down keeps its first checked solution
-                unsolved = [place for place, _ in failed if place not in fallbacks]
-                if unsolved:
-                    raise SpiceError(" | then ".join(history[unsolved[0]]))
-                for place, _ in failed:
-                    points[place] = dataclasses.replace(fallbacks[place], index=points[place].index, settled=False)
+                wanted = [place for place, _ in failed if faulted.get(place)]
+                if deck.rescue is not None and not rescued and wanted:
+                    rescued, faulted_now = True, {place: sorted(set(faulted[place])) for place in wanted}
+                    faulted = {}
+                    current = deck.rescue(wanted, [faulted_now[place] for place in wanted])
+                    local = {place: number for number, place in enumerate(wanted)}
+                    redone, where, store = self._raw(current, version)
+                    if len(redone) != len(wanted):
+                        raise SpiceError(f"{where}: the rescue deck gave {len(redone)} points for {len(wanted)}")
+                    for place, new in zip(wanted, redone):
+                        new.index = points[place].index
+                        points[place] = new
+                    stores.append(store)
+                    # a point with no setting left to rescue keeps what the settings gave it
+                    kept = [place for place, _ in failed if place not in faulted_now]
+                    pending = wanted
+                    if kept:
+                        self._settle(points, kept, fallbacks, history)
+                    continue
+                self._settle(points, [place for place, _ in failed], fallbacks, history)
                 break
             # The retry takes the points' numbers in the current deck; the check knows them by their
             # place in the first.
@@ -297,6 +318,16 @@ class Runner:
         for store in stores:
             store()
         return points
+
+    @staticmethod
+    def _settle(points: list, places: list, fallbacks: dict, history: dict) -> None:
+        """A point that no setting pins down keeps the list's first checked solution; one with none
+        is an error giving every attempt's reason."""
+        unsolved = [place for place in places if place not in fallbacks]
+        if unsolved:
+            raise SpiceError(" | then ".join(history[unsolved[0]]))
+        for place in places:
+            points[place] = dataclasses.replace(fallbacks[place], index=points[place].index, settled=False)
 
     def _raw(self, deck: Deck, version: str):
         """(points with their attempts, where they came from, a function that caches them). Points

@@ -329,26 +329,68 @@ def test_a_chained_deck_takes_its_hints_from_pinned_points_only():
     assert maker([]).attempt_numbers == ((0,), (0,))
 
 
-def test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping(project, tmp_path):
-    """NOR2xp33 R with A=B=1 at -15.2964 C, 0.69685 V (a held-out point) needed gmin stepping under
-    the first setting when every setting stepped. Now Newton alone does not solve it within the
-    count there, the log shows no stepping, and a later setting solves it."""
-    runner = spice.Runner(tmp_path / "build", project.kit.osdi_path(), jobs=1)
-    net, path = kit_cell(project, "R", "NOR2xp33_ASAP7_75t_R", tmp_path)
+def _stepped_nor2(project, folder):
+    """NOR2xp33 R with A=B=1 at -15.2964 C, 0.69685 V (a held-out point), which needed gmin stepping
+    under the first setting when every setting stepped: (runner, deck, circuit, conditions)."""
+    runner = spice.Runner(folder / "build", project.kit.osdi_path(), jobs=1)
+    net, path = kit_cell(project, "R", "NOR2xp33_ASAP7_75t_R", folder)
     model = cells.cell_model(net, "R")
     state = {"A": 1, "B": 1}
     index = model.states.index(state)
     point = [(-15.2964, 0.69685)]
     runs = cells.run_stacks(runner, {use.stack.key: (use.stack, point) for use in model.uses[index]},
                             project.header_text, project.settings, project.reltols)
-    found = cells.run_direct(runner, net, path, [state], point, project.header_text, project.settings,
-                             [cells.floating_guesses(model, runs, 0)[index]], project.reltols)[0][0]
-    first = [folder for folder in (tmp_path / "build" / "runs").glob("cell-*")
-             if "option vntol = 1e-06\noption sparse\noption itl1 = 100" in (folder / "deck.sp").read_text()
-             and "alterparam datum_v = 0\nreset" in (folder / "deck.sp").read_text()
-             and "option pivrel = 0.001" in (folder / "deck.sp").read_text()
-             and "option reltol = 1e-06" in (folder / "deck.sp").read_text()]
-    assert len(first) == 1
-    log = (first[0] / "run.log").read_text()
-    assert "Too many iterations without convergence" in log and not re.search(r"(?i)stepping", log)
-    assert found.device_power_w > 0
+    deck = cells.cell_deck(net, path, state, point, project.header_text, project.settings,
+                           cells.floating_guesses(model, runs, 0)[index], "nor2", project.reltols)
+    return runner, deck, cells.cell_circuit(net, logic.evaluate(net, state)), {"nor2": point}
+
+
+def test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping(project, tmp_path):
+    """Newton alone does not solve the point within the count under the first setting, the log
+    shows no stepping, and a later setting solves it."""
+    runner, deck, circuit, conditions = _stepped_nor2(project, tmp_path)
+    [point] = runner.run(deck, cells.solution_check({"nor2": circuit}, conditions, project.reltols, True, True),
+                         cells.to_vss_reference(conditions, project.reltols))
+    logs = sorted((tmp_path / "build" / "runs").glob("nor2-*/run.log"), key=lambda path: path.stat().st_mtime)
+    assert "option itl1 = 100" in (logs[0].parent / "deck.sp").read_text()
+    first = logs[0].read_text()
+    assert "Too many iterations without convergence" in first and not re.search(r"(?i)stepping", first)
+    assert point.attempt > 0 and point.settled
+
+
+def test_a_point_no_setting_pins_tries_its_failed_settings_again_in_full(project, tmp_path):
+    """Where only the first setting would pin the point, and only with stepping, the rescue runs it
+    again with the full count and stepping, and keeps it."""
+    runner, deck, circuit, conditions = _stepped_nor2(project, tmp_path)
+    check = cells.solution_check({"nor2": circuit}, conditions, project.reltols, True, False)
+    rescued = []
+
+    def pinned_at_the_first_only(deck, point, folder):
+        check(deck, point, folder)
+        if point.attempt != 0:
+            raise spice.Unresolved("open")
+        rescued.append(point.stepped)
+
+    [point] = runner.run(deck, pinned_at_the_first_only, cells.to_vss_reference(conditions, project.reltols))
+    assert (point.attempt, point.settled, rescued) == (0, True, [True])
+
+
+def test_a_point_the_rescue_does_not_pin_keeps_the_lists_first_checked_setting(project, tmp_path):
+    runner, deck, circuit, conditions = _stepped_nor2(project, tmp_path)
+    check = cells.solution_check({"nor2": circuit}, conditions, project.reltols, True, False)
+
+    def never_pinned(deck, point, folder):
+        check(deck, point, folder)
+        raise spice.Unresolved("open")
+
+    [point] = runner.run(deck, never_pinned, cells.to_vss_reference(conditions, project.reltols))
+    assert (point.attempt, point.settled) == (0, False) and point.stepped
+
+
+def test_only_a_list_with_a_newton_count_gets_a_rescue_in_full():
+    limited = cells.attempts({"attempts": [PLAIN, PLAIN | {"vntol": 1e-4}, PLAIN | {"vntol": 1e-3}], "newton_itl1": 100})
+    deck = cells.staged(_recording_build, ["a", "b", "c"], limited)
+    rescue = deck.rescue([2, 0], [[0, 1], [1]])
+    assert rescue.attempt_numbers == ((0, 1), (1,)) and rescue.text == repr((["c", "a"], [[1e-6, 1e-4], [1e-4]]))
+    assert "newton_itl1" in limited[0] and not any("newton_itl1" in entry for entry in cells.full_attempts(limited))
+    assert cells.staged(_recording_build, ["a"], cells.full_attempts(limited)).rescue is None

@@ -62,7 +62,7 @@ def test_a_point_kept_under_a_vdd_reference_moves_the_ground():
     vdd_setting = next(number for number, entry in enumerate(RELTOLS) if entry["reference"] == "vdd")
     bare = runner_bench.bare_loop_deck(stack, POINTS, [0, vdd_setting], HEADER, SETTINGS, RELTOLS)
     assert re.findall(r"(?m)^alterparam datum_v = (\S+)$", bare) == ["0", "0.63"]
-    assert option_lines(bare)[4:] == cells.attempt_lines(cells.stack_attempts([RELTOLS[vdd_setting]]))[0]
+    assert option_lines(bare)[4:] == cells.attempt_lines(cells.full_attempts([RELTOLS[vdd_setting]]))[0]
 
     alone = runner_bench.point_deck(stack, POINTS[1], vdd_setting, HEADER, SETTINGS, RELTOLS)
     assert "alterparam datum_v = 0.63\nreset\n" in alone
