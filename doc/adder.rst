@@ -82,8 +82,11 @@ corner runs, for each flavour, a list chosen from that flavour's prediction ther
 all-one, the vectors of highest and lowest predicted IDDQ, the ``below_floor_vectors`` vectors with
 the largest below-floor share of their own IDDQ (of those with any), and a fixed-seed sample
 (``sample_vectors``, ``sample_seed``) of the rest. Equal values go to the lower vector number; where
-reasons coincide the list is shorter. ``make adder`` prints the choice: the all-vector corners, and
-each corner's share and number of vectors per flavour.
+reasons coincide the list is shorter. ``make adder`` prints the choice, the all-vector corners and
+each corner's share and number of vectors per flavour, and writes it to build/adder/plan.json with
+the digests of the libraries and mapped netlists it came from. The bench and ``make adder-report``
+read that file and refuse it when it is missing, garbled or made from other files, so that every
+corner's run, and a planted fault's copy, judges the same vectors.
 
 A flavour whose library at a corner lacks a cell the adder uses is not run there, provided
 signoff/left-out names every such cell at that corner; otherwise the bench fails. At the burn-in
