@@ -38,12 +38,17 @@ def attempts(spice_config: dict) -> list:
                             "(sparse or klu), may give nodesets (stacks or ground) and abstol, and nothing else")
     if not found:
         raise CellError("[spice] attempts lists no solver setting")
-    limit = spice_config.get("newton_itl1")
-    if limit is not None:
-        if not (isinstance(limit, int) and not isinstance(limit, bool) and MIN_NEWTON_ITL1 <= limit):
-            raise CellError(f"[spice] newton_itl1 = {limit!r}: a count of Newton iterations, at least {MIN_NEWTON_ITL1}")
+    counts = {}
+    for key in ("newton_itl1", "rescue_itl1"):
+        count = spice_config.get(key)
+        if count is not None and not (isinstance(count, int) and not isinstance(count, bool) and MIN_NEWTON_ITL1 <= count):
+            raise CellError(f"[spice] {key} = {count!r}: a count of Newton iterations, at least {MIN_NEWTON_ITL1}")
+        counts[key] = count
+    if (counts["newton_itl1"] is None) != (counts["rescue_itl1"] is None):
+        raise CellError("[spice] newton_itl1 and rescue_itl1 come together")
+    if counts["newton_itl1"] is not None:
         for entry in found[:-1]:
-            entry["newton_itl1"] = limit
+            entry |= counts
     return found
 
 
@@ -106,18 +111,19 @@ def staged(build, points: list, settings: list, orders: list | None = None) -> s
     if len(orders) != len(points) or any(sorted(order) != list(range(count)) for order in orders):
         raise CellError(f"each of {len(points)} points needs an order that holds each of the {count} settings once")
     deck = _stage(build, points, settings, orders, list(range(len(points))), 0)
-    if not any("newton_itl1" in entry for entry in settings):
+    if not any("rescue_itl1" in entry for entry in settings):
         return deck
-    # A setting stopped by its Newton count may have pinned the point with the full count or
-    # stepping (FAx1 L, A=B=CI=1 at ff, -10.03 C, 0.760 V: only setting 4 pins it, after more than
-    # 100 iterations), so a point that no setting pinned tries those settings again in full.
-    full = full_attempts(settings)
+    # A setting stopped by its Newton count may have pinned the point with a larger one (FAx1 L,
+    # A=B=CI=1 at ff, -10.03 C, 0.760 V: only setting 4 pins it, after more than 100 iterations), so
+    # a point that no setting pinned runs those settings again with the rescue's count.
+    rescued = rescue_attempts(settings)
 
     def rescue(places, numbers):
-        own = [[full[number] for number in wanted] for wanted in numbers]
+        own = [[rescued[number] for number in wanted] for wanted in numbers]
         return dataclasses.replace(build([points[place] for place in places], own),
                                    attempt_numbers=tuple(tuple(wanted) for wanted in numbers))
-    return dataclasses.replace(deck, rescue=rescue)
+    return dataclasses.replace(deck, rescue=rescue,
+                               rescuable=tuple(number for number, entry in enumerate(settings) if "rescue_itl1" in entry))
 
 
 def _stage(build, points: list, settings: list, orders: list, members: list, step: int) -> spice.Deck:
@@ -227,10 +233,16 @@ def stack_vectors(stack: stacks.Stack) -> list:
 
 
 def full_attempts(settings: list) -> list:
-    """The settings with the deck's full Newton count and ngspice's stepping, as a stack's deck and a
-    rescue run them. A stack keeps them at every setting: most stacks keep their first checked
-    solution, which a shorter count would move, and a stack's failed setting is cheap."""
-    return [{key: value for key, value in entry.items() if key != "newton_itl1"} for entry in settings]
+    """The settings with the deck's full Newton count and ngspice's stepping, as a stack's deck runs
+    them. A stack keeps them at every setting: most stacks keep their first checked solution, which
+    a shorter count would move, and a stack's failed setting is cheap."""
+    return [{key: value for key, value in entry.items() if key not in ("newton_itl1", "rescue_itl1")} for entry in settings]
+
+
+def rescue_attempts(settings: list) -> list:
+    """The settings as a rescue runs them: a setting with a Newton count gets the rescue's larger
+    count, still without stepping."""
+    return [entry | {"newton_itl1": entry["rescue_itl1"]} if "rescue_itl1" in entry else entry for entry in settings]
 
 
 def stack_deck(stack: stacks.Stack, points: list, header: str, settings: dict, reltols: list,

@@ -63,9 +63,10 @@ class Deck:
     # Per point, the numbers in the project's list of solver settings of the point's attempts in this
     # deck; empty: each point's attempts are the list's, in order.
     attempt_numbers: tuple = ()
-    # The same circuit at some of its points, each under several settings with the full Newton count
-    # and stepping: rescue([places in this deck], [[setting numbers] per place]) -> Deck.
+    # The same circuit at some of its points, each under several of the rescuable settings with a
+    # larger Newton count: rescue([places in this deck], [[setting numbers] per place]) -> Deck.
     rescue: object = dataclasses.field(default=None, compare=False, repr=False)
+    rescuable: tuple = ()
     # The deck prints every saved vector with `print all` (point_block with vectors None), which
     # names a node voltage by the node alone and a source current NAME#branch.
     print_all: bool = False
@@ -258,9 +259,9 @@ class Runner:
     def _one(self, deck: Deck, version: str, check, adjust) -> list[Point]:
         """A deck's points; those none of whose attempts passes go to the deck's retry (the next
         solver setting), and so on until every point has passed or no setting is left. Then, where
-        the deck has a rescue, the points still open run once more under each setting that gave
-        them no solution at all, with the deck's full Newton count and stepping. All the runs are
-        cached only once every point has passed."""
+        the deck has a rescue, the points still open run once more under each rescuable setting
+        that gave them no solution at all, with a larger Newton count. All the runs are cached only
+        once every point has passed."""
         points, where, store = self._raw(deck, version)
         stores, history, fallbacks, faulted = [store], {}, {}, {}
         current, pending, rescued = deck, list(range(len(points))), False
@@ -282,9 +283,10 @@ class Runner:
             if not failed:
                 break
             if current.retry is None:
+                faulted = {place: sorted(set(numbers) & set(deck.rescuable)) for place, numbers in faulted.items()}
                 wanted = [place for place, _ in failed if faulted.get(place)]
                 if deck.rescue is not None and not rescued and wanted:
-                    rescued, faulted_now = True, {place: sorted(set(faulted[place])) for place in wanted}
+                    rescued, faulted_now = True, {place: faulted[place] for place in wanted}
                     faulted = {}
                     current = deck.rescue(wanted, [faulted_now[place] for place in wanted])
                     local = {place: number for number, place in enumerate(wanted)}

@@ -258,7 +258,8 @@ PLAIN = {"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "sol
 
 
 def test_every_setting_but_the_last_gets_the_newton_count():
-    lines = cells.attempt_lines(cells.attempts({"attempts": [PLAIN, PLAIN | {"reference": "vdd"}, PLAIN], "newton_itl1": 100}))
+    lines = cells.attempt_lines(cells.attempts({"attempts": [PLAIN, PLAIN | {"reference": "vdd"}, PLAIN], "newton_itl1": 100,
+                                                "rescue_itl1": 1000}))
     limited = ["option itl1 = 100", "option gminsteps = 0", "option srcsteps = 0"]
     assert lines[0][-3:] == limited and lines[1][-3:] == limited
     assert not any("itl1" in line or "steps" in line for line in lines[2])
@@ -266,10 +267,17 @@ def test_every_setting_but_the_last_gets_the_newton_count():
                    for line in entry)
 
 
+@pytest.mark.parametrize("key", ["newton_itl1", "rescue_itl1"])
 @pytest.mark.parametrize("count", [99, 100.0, True, "100"])
-def test_a_newton_count_below_ngspices_least_or_not_a_count_fails(count):
-    with pytest.raises(cells.CellError, match="newton_itl1"):
-        cells.attempts({"attempts": [PLAIN, PLAIN], "newton_itl1": count})
+def test_a_newton_count_below_ngspices_least_or_not_a_count_fails(key, count):
+    with pytest.raises(cells.CellError, match=key):
+        cells.attempts({"attempts": [PLAIN, PLAIN], "newton_itl1": 100, "rescue_itl1": 1000} | {key: count})
+
+
+@pytest.mark.parametrize("given", [{"newton_itl1": 100}, {"rescue_itl1": 1000}])
+def test_a_newton_count_without_its_rescue_count_fails(given):
+    with pytest.raises(cells.CellError, match="come together"):
+        cells.attempts({"attempts": [PLAIN, PLAIN]} | given)
 
 
 def _recording_build(chosen, tried):
@@ -358,39 +366,49 @@ def test_a_setting_before_the_last_stops_after_its_newton_count_without_stepping
     assert point.attempt > 0 and point.settled
 
 
-def test_a_point_no_setting_pins_tries_its_failed_settings_again_in_full(project, tmp_path):
-    """Where only the first setting would pin the point, and only with stepping, the rescue runs it
-    again with the full count and stepping, and keeps it."""
-    runner, deck, circuit, conditions = _stepped_nor2(project, tmp_path)
-    check = cells.solution_check({"nor2": circuit}, conditions, project.reltols, True, False)
-    rescued = []
-
-    def pinned_at_the_first_only(deck, point, folder):
-        check(deck, point, folder)
-        if point.attempt != 0:
-            raise spice.Unresolved("open")
-        rescued.append(point.stepped)
-
-    [point] = runner.run(deck, pinned_at_the_first_only, cells.to_vss_reference(conditions, project.reltols))
-    assert (point.attempt, point.settled, rescued) == (0, True, [True])
+def _counting_build(chosen, tried):
+    return spice.Deck("d", repr((chosen, [[entry.get("newton_itl1") for entry in own] for own in tried])))
 
 
-def test_a_point_the_rescue_does_not_pin_keeps_the_lists_first_checked_setting(project, tmp_path):
-    runner, deck, circuit, conditions = _stepped_nor2(project, tmp_path)
-    check = cells.solution_check({"nor2": circuit}, conditions, project.reltols, True, False)
-
-    def never_pinned(deck, point, folder):
-        check(deck, point, folder)
-        raise spice.Unresolved("open")
-
-    [point] = runner.run(deck, never_pinned, cells.to_vss_reference(conditions, project.reltols))
-    assert (point.attempt, point.settled) == (0, False) and point.stepped
-
-
-def test_only_a_list_with_a_newton_count_gets_a_rescue_in_full():
-    limited = cells.attempts({"attempts": [PLAIN, PLAIN | {"vntol": 1e-4}, PLAIN | {"vntol": 1e-3}], "newton_itl1": 100})
-    deck = cells.staged(_recording_build, ["a", "b", "c"], limited)
+def test_only_a_list_with_a_newton_count_gets_a_rescue_with_the_larger_count():
+    limited = cells.attempts({"attempts": [PLAIN, PLAIN | {"vntol": 1e-4}, PLAIN | {"vntol": 1e-3}], "newton_itl1": 100,
+                              "rescue_itl1": 1000})
+    deck = cells.staged(_counting_build, ["a", "b", "c"], limited)
+    assert deck.text == repr((["a", "b", "c"], [[100], [100], [100]])) and deck.rescuable == (0, 1)
     rescue = deck.rescue([2, 0], [[0, 1], [1]])
-    assert rescue.attempt_numbers == ((0, 1), (1,)) and rescue.text == repr((["c", "a"], [[1e-6, 1e-4], [1e-4]]))
-    assert "newton_itl1" in limited[0] and not any("newton_itl1" in entry for entry in cells.full_attempts(limited))
-    assert cells.staged(_recording_build, ["a"], cells.full_attempts(limited)).rescue is None
+    assert rescue.attempt_numbers == ((0, 1), (1,)) and rescue.text == repr((["c", "a"], [[1000, 1000], [1000]]))
+    assert not any("newton_itl1" in entry for entry in cells.full_attempts(limited))
+    assert cells.staged(_counting_build, ["a"], cells.full_attempts(limited)).rescue is None
+
+
+def _ff_fax1_all_high(flavour, point, folder):
+    """FAx1 of the flavour with A=B=CI=1 at a held-out point of the ff box, run as the bench runs it."""
+    project = build.Project(ROOT / "config" / "asap7_ff.toml", folder / "build")
+    net, path = kit_cell(project, flavour, f"FAx1_ASAP7_75t_{flavour}", folder)
+    model = cells.cell_model(net, flavour)
+    state = {"A": 1, "B": 1, "CI": 1}
+    index = model.states.index(state)
+    runs = cells.run_stacks(project.runner, {use.stack.key: (use.stack, [point]) for use in model.uses[index]},
+                            project.header_text, project.settings, project.reltols)
+    deck = cells.cell_deck(net, path, state, [point], project.header_text, project.settings,
+                           cells.floating_guesses(model, runs, 0)[index], "fax1", project.reltols)
+    circuit = cells.cell_circuit(net, logic.evaluate(net, state))
+    check = cells.solution_check({"fax1": circuit}, {"fax1": [point]}, project.reltols, True, True)
+    [found] = project.runner.run(deck, check, cells.to_vss_reference({"fax1": [point]}, project.reltols))
+    return found, measure.device_power_w(circuit, found.values)
+
+
+def test_the_rescue_finds_the_one_setting_that_pins_after_more_than_the_newton_count(tmp_path):
+    """FAx1 L at ff, -10.0272 C, 0.75984 V: only the fifth setting pins it, and only after more than
+    100 iterations; every setting stepping gave 324.7251 pW there."""
+    found, power_w = _ff_fax1_all_high("L", (-10.0272, 0.75984), tmp_path)
+    assert (found.attempt, found.settled) == (4, True)
+    assert power_w == pytest.approx(324.7251e-12, rel=1e-5)
+
+
+def test_a_point_the_rescue_does_not_pin_keeps_the_lists_first_checked_setting(tmp_path):
+    """FAx1 R at ff, -10.8289 C, 0.78519 V: no setting pins it; the sixth is the list's first to pass
+    the checks, after more than 100 iterations, and gave 40.0611 pW with every setting stepping."""
+    found, power_w = _ff_fax1_all_high("R", (-10.8289, 0.78519), tmp_path)
+    assert (found.attempt, found.settled) == (5, False)
+    assert power_w == pytest.approx(40.0611e-12, rel=1e-5)
