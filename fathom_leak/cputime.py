@@ -10,19 +10,21 @@ import sys
 import time
 from pathlib import Path
 
-FIELDS = ("label", "corner", "root", "wall_s", "cpu_s")
+FIELDS = ("label", "corner", "root", "wall_s", "cpu_s", "children_s")
 
 
-def cpu_s() -> float:
-    """User and system time of this process and of every child it has waited for."""
+def cpu_s() -> tuple:
+    """(all, children): user and system time of this process with every child it has waited for,
+    and of those children alone (a bench's ngspice runs)."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    waited = children.ru_utime + children.ru_stime
+    return own.ru_utime + own.ru_stime + waited, waited
 
 
 def record(label: str, root: Path, corner: str | None = None) -> None:
     """At exit, one tab-separated line: the label, the corner (signoff's, where not given, or -), the
     project's root (a planted fault's copy has its own), the wall and the CPU seconds since this
-    call. Nothing is written where FATHOM_TIMES is unset."""
+    call, and the CPU seconds of its children. Nothing is written where FATHOM_TIMES is unset."""
     path = os.environ.get("FATHOM_TIMES")
     if not path:
         return
@@ -30,7 +32,9 @@ def record(label: str, root: Path, corner: str | None = None) -> None:
     corner = corner or os.environ.get("SIGNOFF_CORNER") or "-"
 
     def write():
-        line = "\t".join([label, corner, str(Path(root).resolve()), f"{time.monotonic() - start:.1f}", f"{cpu_s():.1f}"])
+        total, children = cpu_s()
+        line = "\t".join([label, corner, str(Path(root).resolve()), f"{time.monotonic() - start:.1f}", f"{total:.1f}",
+                          f"{children:.1f}"])
         with open(path, "a") as handle:
             handle.write(line + "\n")
     atexit.register(write)
@@ -41,7 +45,8 @@ class TimesError(Exception):
 
 
 def read(path: Path) -> list:
-    """[(label, corner, root, wall_s, cpu_s)] of a times file; a line that does not parse fails."""
+    """[(label, corner, root, wall_s, cpu_s, children_s)] of a times file; a line that does not parse
+    fails."""
     if not Path(path).is_file():
         raise TimesError(f"the times file {path} does not exist")
     found = []
@@ -50,21 +55,21 @@ def read(path: Path) -> list:
         try:
             if len(fields) != len(FIELDS):
                 raise ValueError(f"{len(fields)} fields")
-            found.append((fields[0], fields[1], fields[2], float(fields[3]), float(fields[4])))
+            found.append((fields[0], fields[1], fields[2], float(fields[3]), float(fields[4]), float(fields[5])))
         except ValueError as error:
             raise TimesError(f"{path}:{number}: the line does not parse ({error}): {line!r}") from None
     return found
 
 
 def breakdown(lines: list, root: Path) -> dict:
-    """{part: (count, wall_s, cpu_s)}: the project's own steps and benches by label, summed over
-    corners, and every line from another root (a planted fault's copy) as "faults"."""
+    """{part: (count, wall_s, cpu_s, children_s)}: the project's own steps and benches by label,
+    summed over corners, and every line from another root (a planted fault's copy) as "faults"."""
     root = str(Path(root).resolve())
     found = {}
-    for label, _, where, wall_s, cpu_s_ in lines:
+    for label, _, where, wall_s, cpu_s_, children_s in lines:
         part = label if where == root else "faults"
-        count, wall, cpu = found.get(part, (0, 0.0, 0.0))
-        found[part] = (count + 1, wall + wall_s, cpu + cpu_s_)
+        count, wall, cpu, children = found.get(part, (0, 0.0, 0.0, 0.0))
+        found[part] = (count + 1, wall + wall_s, cpu + cpu_s_, children + children_s)
     return found
 
 
@@ -76,37 +81,39 @@ def run(label: str, command: list, path: Path) -> int:
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(path, "a") as handle:
-        handle.write(f"{label}\t-\tstage\t{time.monotonic() - start:.1f}\t{cpu:.1f}\n")
+        handle.write(f"{label}\t-\tstage\t{time.monotonic() - start:.1f}\t{cpu:.1f}\t{cpu:.1f}\n")
     return status
 
 
 def table(path: Path, root: Path, lines_s: dict) -> str:
     """CI's stages with their wall and CPU seconds and each CPU line; within make and signoff, the
-    parts that the project's own processes recorded, summed over corners. Signoff's own checks are
-    its CPU time less every part recorded under it. lines_s: {stage or part: CPU line in seconds}."""
+    parts that the project's own processes recorded, summed over corners, with their children's CPU
+    seconds (a bench's ngspice). Signoff's own checks are its CPU time less every part recorded under
+    it. lines_s: {stage or part: CPU line in seconds}."""
     lines = read(path)
-    stages = [(label, wall, cpu) for label, _, where, wall, cpu in lines if where == "stage"]
+    stages = [(label, wall, cpu) for label, _, where, wall, cpu, _ in lines if where == "stage"]
     if not stages:
         raise TimesError(f"{path} holds no stage")
     parts = breakdown([line for line in lines if line[2] != "stage"], root)
-    rows = ["| stage | wall s | CPU s | CPU line s |", "|---|---|---|---|"]
+    rows = ["| stage | wall s | CPU s | of it children | CPU line s |", "|---|---|---|---|---|"]
 
-    def row(name, wall, cpu):
+    def row(name, wall, cpu, children=None):
         line = lines_s.get(name.strip())
         mark = "" if line is None else f"{line:g}" + (" (over)" if cpu > line else "")
-        rows.append(f"| {name} | {'' if wall is None else f'{wall:.0f}'} | {cpu:.0f} | {mark} |")
+        rows.append(f"| {name} | {'' if wall is None else f'{wall:.0f}'} | {cpu:.0f} | "
+                    f"{'' if children is None else f'{children:.0f}'} | {mark} |")
     for label, wall, cpu in stages:
         row(label, wall, cpu)
         inside = [(part, value) for part, value in sorted(parts.items())
                   if (part.startswith("bench ") or part == "faults") == (label == "signoff")]
         if label not in ("make", "signoff"):
             continue
-        for part, (count, part_wall, part_cpu) in inside:
-            row(f"  {part} ({count} runs)" if count > 1 else f"  {part}", part_wall, part_cpu)
+        for part, (count, part_wall, part_cpu, part_children) in inside:
+            row(f"  {part} ({count} runs)" if count > 1 else f"  {part}", part_wall, part_cpu, part_children)
         if label == "signoff":
-            row("  signoff's own checks", None, cpu - sum(part_cpu for _, (_, _, part_cpu) in inside))
-    rows.append(f"| all | {sum(wall for _, wall, _ in stages):.0f} | {sum(cpu for _, _, cpu in stages):.0f} | "
-                f"{sum(lines_s.get(label, 0) for label, _, _ in stages):.0f} |")
+            row("  signoff's own checks", None, cpu - sum(value[2] for _, value in inside))
+    rows.append(f"| all | {sum(wall for _, wall, _ in stages):.0f} | {sum(cpu for _, _, cpu in stages):.0f} | | "
+                f"{sum(lines_s.get(label, 0) for label, _, _ in stages):g} |")
     return "\n".join(rows)
 
 

@@ -19,9 +19,9 @@ def test_a_recorded_process_counts_the_children_it_waited_for(tmp_path):
               "cputime.record('bench x', Path('.'))\nsubprocess.run([sys.executable, '-c', %r])\n" % BURN)
     subprocess.run([sys.executable, "-c", script], cwd=ROOT, check=True,
                    env=dict(os.environ, FATHOM_TIMES=str(times), SIGNOFF_CORNER="tt_25C_0p70V"))
-    [(label, corner, root, wall_s, cpu_s)] = cputime.read(times)
+    [(label, corner, root, wall_s, cpu_s, children_s)] = cputime.read(times)
     assert (label, corner, root) == ("bench x", "tt_25C_0p70V", str(ROOT))
-    assert cpu_s >= 0.29 and wall_s >= 0.29
+    assert cpu_s >= children_s >= 0.29 and wall_s >= 0.29
 
 
 def test_nothing_is_written_without_a_times_file(tmp_path):
@@ -31,7 +31,8 @@ def test_nothing_is_written_without_a_times_file(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("line", ["bench x\t-\t/r\t1.0", "bench x\t-\t/r\tone\t2.0", "bench x\t-\t/r\t1.0\t2.0\textra"])
+@pytest.mark.parametrize("line", ["bench x\t-\t/r\t1.0\t2.0", "bench x\t-\t/r\tone\t2.0\t1.0",
+                                  "bench x\t-\t/r\t1.0\t2.0\t1.0\textra"])
 def test_a_garbled_line_fails(tmp_path, line):
     (tmp_path / "times").write_text(line + "\n")
     with pytest.raises(cputime.TimesError, match="does not parse"):
@@ -46,14 +47,14 @@ def test_a_missing_times_file_fails(tmp_path):
 def test_the_run_records_its_command_and_passes_its_status_on(tmp_path):
     times = tmp_path / "times"
     status = cputime.run("burn", [sys.executable, "-c", BURN + "raise SystemExit(3)"], times)
-    [(label, corner, root, wall_s, cpu_s)] = cputime.read(times)
+    [(label, corner, root, wall_s, cpu_s, children_s)] = cputime.read(times)
     assert status == 3 and (label, corner, root) == ("burn", "-", "stage") and cpu_s >= 0.29
 
 
-LINES = [("make", "-", "stage", 100.0, 400.0), ("signoff", "-", "stage", 1000.0, 5000.0),
-         ("build", "asap7", "/p", 90.0, 300.0),
-         ("bench leakage", "tt_25C_0p70V", "/p", 10.0, 100.0), ("bench leakage", "tt_125C_0p77V", "/p", 20.0, 150.0),
-         ("bench leakage", "tt_25C_0p70V", "/copy", 5.0, 40.0), ("lib", "asap7", "/copy", 2.0, 10.0)]
+LINES = [("make", "-", "stage", 100.0, 400.0, 400.0), ("signoff", "-", "stage", 1000.0, 5000.0, 5000.0),
+         ("build", "asap7", "/p", 90.0, 300.0, 200.0),
+         ("bench leakage", "tt_25C_0p70V", "/p", 10.0, 100.0, 80.0), ("bench leakage", "tt_125C_0p77V", "/p", 20.0, 150.0, 90.0),
+         ("bench leakage", "tt_25C_0p70V", "/copy", 5.0, 40.0, 0.0), ("lib", "asap7", "/copy", 2.0, 10.0, 1.0)]
 
 
 def _times(tmp_path, lines):
@@ -64,19 +65,19 @@ def _times(tmp_path, lines):
 
 def test_parts_sum_over_corners_and_copies_count_as_faults():
     parts = cputime.breakdown([line for line in LINES if line[2] != "stage"], Path("/p"))
-    assert parts == {"build": (1, 90.0, 300.0), "bench leakage": (2, 30.0, 250.0), "faults": (2, 7.0, 50.0)}
+    assert parts == {"build": (1, 90.0, 300.0, 200.0), "bench leakage": (2, 30.0, 250.0, 170.0), "faults": (2, 7.0, 50.0, 1.0)}
 
 
 def test_signoffs_own_checks_are_its_time_less_its_parts(tmp_path):
     text = cputime.table(_times(tmp_path, LINES), Path("/p"), {"signoff's own checks": 4700})
-    assert "|   signoff's own checks |  | 4700 | 4700 |" in text
-    assert "|   bench leakage (2 runs) | 30 | 250 |  |" in text and "|   build | 90 | 300 |  |" in text
-    assert text.splitlines()[-1] == "| all | 1100 | 5400 | 0 |"
+    assert "|   signoff's own checks |  | 4700 |  | 4700 |" in text
+    assert "|   bench leakage (2 runs) | 30 | 250 | 170 |  |" in text and "|   build | 90 | 300 | 200 |  |" in text
+    assert text.splitlines()[-1] == "| all | 1100 | 5400 | | 0 |"
 
 
 def test_a_stage_just_past_its_line_is_marked_and_one_at_it_is_not(tmp_path):
     text = cputime.table(_times(tmp_path, LINES), Path("/p"), {"make": 399.9, "signoff": 5000})
-    assert "| make | 100 | 400 | 399.9 (over) |" in text and "| signoff | 1000 | 5000 | 5000 |" in text
+    assert "| make | 100 | 400 |  | 399.9 (over) |" in text and "| signoff | 1000 | 5000 |  | 5000 |" in text
 
 
 def test_a_times_file_without_stages_fails(tmp_path):
