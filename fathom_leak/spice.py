@@ -217,7 +217,8 @@ class Runner:
         return "\n".join(lines + list(self.init_lines)) + "\n"
 
     def workers(self) -> int:
-        return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or os.cpu_count() or 1
+        # the cores this process may run on, which taskset narrows, not the machine's
+        return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
 
     def run_all(self, decks: list[Deck], check=None, adjust=None, progress=None) -> list[list[Point]]:
         """Each deck's points, in order. check(deck, point, folder) raises on a point that fails it;

@@ -500,3 +500,12 @@ def test_a_chain_gives_each_deck_the_points_of_the_decks_before_it(kit, tmp_path
     results = runner.run_chains([[lambda done: _deck(kit), second], [lambda done: _deck(kit, points=((50.0, 0.7),))]])
     assert given == [[[0]]]
     assert [len(chain) for chain in results] == [2, 1]
+
+
+def test_the_runner_takes_as_many_workers_as_it_has_cores(monkeypatch):
+    monkeypatch.delenv("FATHOM_JOBS", raising=False)
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.Runner(Path("build"), None).workers() == 2
+    monkeypatch.setenv("FATHOM_JOBS", "3")
+    assert spice.Runner(Path("build"), None).workers() == 3
+    assert spice.Runner(Path("build"), None, jobs=5).workers() == 5
