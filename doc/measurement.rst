@@ -168,6 +168,56 @@ only where every free node sits nearer one and the same rail (``cells.one_sided`
 ground can store them all finely; other stacks keep their first checked solution, and their fits
 weigh each point relative to a current only where the run resolves it (doc/cells.rst).
 
+A point that no setting pins under the Newton count may have lost the one setting that would: FAx1
+L with A=B=CI=1 at ff, -10.03 C, 0.760 V is pinned only by the fifth setting, after more than 100
+iterations. So a whole cell's point that no setting pins runs the settings that gave it no solution
+once more, each with ``rescue_itl1`` (1000) iterations and still no stepping, before it keeps a
+checked solution (``Deck.rescue``). The rescue steps no gmin or sources: with stepping it cost 420 of
+the tt held-out bench's 1,171 CPU seconds on 854a3cc, without it that bench took 751.
+
+The solver's order and counts may move a result only inside the pinning bound. Every held-out point
+of tt, ff and ss and every state-bench entry at the twelve corners was run on dc15d40 (each setting
+in full, in the list's order) and on 3712420 (this solver), on the same libraries, and compared
+entry by entry. No direct value moved by more than max(1%, 0.05 pW). The largest moves were +0.71%
+(+0.062 pW, MAJIxp5 R with B=C=1, A=0 at -15.30 C, 0.697 V, a tt held-out point) and, in picowatts,
++1.12 pW (+0.021%, FAx1 R with A=B=CI=1 at ss, 114.1 C, 0.622 V). The predictions did not move, since
+the stacks' runs are those of before. The figures of the rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ``state_error_ratio``, dc15d40 to 3712420
+     - ``current_error_ratio``
+     - CPU s, dc15d40 to 3712420
+   * - heldout (tt, ff, ss)
+     - 0.527967, 0.193281, 0.094713, unchanged
+     -
+     - 2,866, 4,248, 1,231 to 751, 495, 352
+   * - leakage, ff_0C_0p77V
+     - 0.044996 to 0.046809
+     - 0.049929, unchanged
+     - 115 to 49
+   * - leakage, tt_25C_0p70V
+     - 0.152143 to 0.161110
+     - 0.160513 to 0.169994
+     - 163 to 58
+   * - leakage, tt_25C_0p77V
+     - 0.268929 to 0.262285
+     - 0.291333 to 0.284138
+     - 110 to 50
+   * - leakage, tt_m40C_0p77V
+     - 0.092612 to 0.101141
+     - 0.105122 to 0.114856
+     - 211 to 85
+   * - leakage, the other eight corners
+     - unchanged
+     - unchanged
+     - 857 to 407
+
+The dc15d40 runs printed each attempt's iterations (``rusage``), which moves no value; all CPU
+seconds are the bench's own and its ngspice runs', on a machine shared with other runs.
+
 Settings with ``nodesets = "ground"`` start a whole cell's floating nets at the ground of the solve,
 as a run without their nodesets would; in a stack's deck, which has no such guesses, they repeat an
 earlier setting.
