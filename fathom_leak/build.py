@@ -76,6 +76,7 @@ class Project:
         self.header_text = self.kit.model_header(self.config["corner"])
         self.settings = cells.spice_settings(self.config)
         self.reltols = cells.attempts(self.config["spice"])
+        self.runs = {}          # the stacks' runs at the training points, by flavour and stacks
 
     def cell_names(self, flavour: str) -> list:
         return [self.kit.cell_name(base, flavour) for base in self.config["cells"]]
@@ -112,17 +113,20 @@ def flavour_models(project: Project, flavour: str) -> tuple:
 
 
 def flavour_runs(project: Project, flavour: str, models: list, progress_name: str | None = None) -> tuple:
-    """(runs, points, stacks): every stack of the models at the flavour's training points."""
+    """(runs, points, stacks): every stack of the models at the flavour's training points. A project
+    keeps what it has read, since the spline fits and the mechanism terms both ask it."""
     wanted = {}
     for model in models:
         for key, stack in model.stacks().items():
             if cells.stack_flavour(stack) != flavour:
                 raise cells.CellError(f"{model.cell}: stack {key} is not of flavour {flavour}")
             wanted[key] = (stack, project.training[flavour])
-    run_total = sum(len(points) for stack, points in wanted.values() if not stack.unbiased())
-    runs = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols,
-                            Progress(progress_name, run_total) if progress_name else None)
-    return runs, {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
+    name = (flavour, tuple(sorted(wanted)))
+    if name not in project.runs:
+        run_total = sum(len(points) for stack, points in wanted.values() if not stack.unbiased())
+        project.runs[name] = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols,
+                                              Progress(progress_name, run_total) if progress_name else None)
+    return project.runs[name], {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
 
 
 def flavour_terms(project: Project, flavour: str, models: list) -> dict:

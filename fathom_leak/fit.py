@@ -10,7 +10,6 @@ from __future__ import annotations
 import dataclasses
 
 import numpy as np
-from scipy.stats import qmc
 from sklearn.linear_model import Ridge
 from sklearn.pipeline import make_pipeline
 from sklearn.preprocessing import PolynomialFeatures, SplineTransformer
@@ -30,6 +29,7 @@ class Box:
 
 def hypercube(points: int, seed: int, box: Box, flavours: list) -> dict:
     """{flavour: [(temp_c, vdd_v), ...]} from one Latin hypercube over (T, VDD, flavour)."""
+    from scipy.stats import qmc   # seconds to import, which a bench that draws no point need not pay
     sample = qmc.LatinHypercube(d=3, seed=seed).random(points)
     found = {flavour: [] for flavour in flavours}
     for u_temp, u_vdd, u_flavour in sample:

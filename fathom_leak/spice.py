@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import json
 import math
@@ -98,6 +99,13 @@ _INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc)\s+["\']?([^"\'\s]+)["\']?|^\s
 
 
 def file_hash(path: Path) -> str:
+    # every deck of a run includes the same model card, so a file is hashed once while it is unchanged
+    found = Path(path).stat()
+    return _file_hash(str(Path(path).resolve()), found.st_mtime_ns, found.st_size)
+
+
+@functools.lru_cache(maxsize=4096)
+def _file_hash(path: str, mtime_ns: int, size: int) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
