@@ -83,4 +83,25 @@ The goals are at least half the bare loop's rate and ten times that of one proce
 benchmark prints each way's seconds and points per second and gates nothing; it exits non-zero only
 when a run fails, and keeps that run's folder.
 
-The time of each step is given by this release's run.
+``make bench-runner`` on 21542d5, its two workers on two cores of their own while a CI run used two
+others:
+
+.. list-table::
+   :header-rows: 1
+
+   * - way
+     - seconds
+     - points per second
+   * - the runner
+     - 13.45
+     - 60.7
+   * - bare ngspice loop
+     - 4.04
+     - 201.8
+   * - one process per point
+     - 10.51
+     - 77.7
+
+Both goals are missed (signoff/pending): 0.301 of the bare loop and 0.78 of one process per point.
+Of the 816 points, 55 fail the first setting, and a stack pays every failed setting's full Newton
+count and stepping (doc/measurement.rst, "Solver settings").
