@@ -241,8 +241,11 @@ class Runner:
             return points
         if self.workers() == 1 or len(decks) < 2:
             return [one(deck) for deck in decks]
+        # the longest decks first, so that the last minutes are not one long deck alone
+        ranked = sorted(range(len(decks)), key=lambda number: (-len(decks[number].text), number))
         with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
-            return list(pool.map(one, decks))
+            found = dict(zip(ranked, pool.map(one, [decks[number] for number in ranked])))
+        return [found[number] for number in range(len(decks))]
 
     def run_chains(self, chains: list, check=None, adjust=None, progress=None) -> list:
         """Chains side by side, each chain's decks one after another: a chain is a list of callables,

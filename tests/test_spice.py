@@ -509,3 +509,20 @@ def test_the_runner_takes_as_many_workers_as_it_has_cores(monkeypatch):
     monkeypatch.setenv("FATHOM_JOBS", "3")
     assert spice.Runner(Path("build"), None).workers() == 3
     assert spice.Runner(Path("build"), None, jobs=5).workers() == 5
+
+
+def test_decks_start_longest_first_and_come_back_in_their_order(kit, tmp_path, monkeypatch):
+    started = []
+    real = spice.run_in
+
+    def recorded(folder, text, init):
+        started.append(text.count("@@point") // 2)
+        return real(folder, text, init)
+
+    monkeypatch.setattr(spice, "run_in", recorded)
+    runner = spice.Runner(tmp_path, kit.osdi_path(), jobs=2)
+    decks = [_deck(kit, points=((25.0, 0.7),)), _deck(kit, points=((25.0, 0.7), (50.0, 0.7), (75.0, 0.7))),
+             _deck(kit, points=((100.0, 0.7), (125.0, 0.7)))]
+    found = runner.run_all(decks)
+    assert [len(points) for points in found] == [1, 3, 2]
+    assert sorted(started[:2]) == [2, 3] and started[2] == 1
