@@ -55,7 +55,7 @@ def main(arguments: list) -> int:
 
 
 if __name__ == "__main__":
-    cputime.record("bench heldout", ROOT, " ".join(sys.argv[1:]))
+    cputime.record("bench heldout", ROOT, Path(sys.argv[1]).stem if len(sys.argv) > 1 else "asap7")
     try:
         sys.exit(main(sys.argv[1:]))
     except Exception as error:  # every failure is a failed bench, never a figure

@@ -35,9 +35,11 @@ verdict is kept to the end:
    to a copy of the project, rebuilds it where the entry says, and must make its named row fail on a
    value, never by a crash.
 8. It prints signoff/pending, the one list of unmet figures and parts not built; the table of
-   stages, each with its wall and CPU seconds beside its CPU line (below), and within ``make`` and
-   ``signoff`` the parts their own processes recorded, summed over corners, signoff's own checks
-   being the rest of its stage; and CI's time in seconds. It exits with signoff's status: 0 for
+   stages, each with its wall and CPU seconds beside its CPU line (below); and CI's time in seconds.
+   Within ``make`` the table gives each step of each configuration, and within ``signoff`` each
+   bench summed over signoff's corners (the held-out bench by configuration, and the three
+   together), the planted faults' copies together, and signoff's own checks as the rest of its
+   stage. Each part also gives its children's CPU seconds, which for a bench are its ngspice runs'. It exits with signoff's status: 0 for
    ``SIGNOFF PASS`` and ``SIGNOFF OPEN``, non-zero for ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``. Only
    ``SIGNOFF PASS`` is signed off.
 

@@ -62,12 +62,15 @@ def read(path: Path) -> list:
 
 
 def breakdown(lines: list, root: Path) -> dict:
-    """{part: (count, wall_s, cpu_s, children_s)}: the project's own steps and benches by label,
-    summed over corners, and every line from another root (a planted fault's copy) as "faults"."""
+    """{part: (count, wall_s, cpu_s, children_s)}: the project's own benches by label, summed over
+    signoff's corners; its steps and the benches that a configuration names (corner CONFIG.toml or
+    the configuration's name) by label and configuration; and every line from another root (a
+    planted fault's copy) as "faults"."""
     root = str(Path(root).resolve())
     found = {}
-    for label, _, where, wall_s, cpu_s_, children_s in lines:
-        part = label if where == root else "faults"
+    for label, corner, where, wall_s, cpu_s_, children_s in lines:
+        by_configuration = not label.startswith("bench ") or corner.startswith("config") or corner.startswith("asap7")
+        part = ("faults" if where != root else f"{label} {Path(corner).stem}" if by_configuration else label)
         count, wall, cpu, children = found.get(part, (0, 0.0, 0.0, 0.0))
         found[part] = (count + 1, wall + wall_s, cpu + cpu_s_, children + children_s)
     return found
@@ -98,7 +101,7 @@ def table(path: Path, root: Path, lines_s: dict) -> str:
     rows = ["| stage | wall s | CPU s | of it children | CPU line s |", "|---|---|---|---|---|"]
 
     def row(name, wall, cpu, children=None):
-        line = lines_s.get(name.strip())
+        line = lines_s.get(name.strip().split(" (")[0].removesuffix(", all configurations"))
         mark = "" if line is None else f"{line:g}" + (" (over)" if cpu > line else "")
         rows.append(f"| {name} | {'' if wall is None else f'{wall:.0f}'} | {cpu:.0f} | "
                     f"{'' if children is None else f'{children:.0f}'} | {mark} |")
@@ -108,8 +111,16 @@ def table(path: Path, root: Path, lines_s: dict) -> str:
                   if (part.startswith("bench ") or part == "faults") == (label == "signoff")]
         if label not in ("make", "signoff"):
             continue
+        groups = {}
         for part, (count, part_wall, part_cpu, part_children) in inside:
             row(f"  {part} ({count} runs)" if count > 1 else f"  {part}", part_wall, part_cpu, part_children)
+            words = part.split()
+            if part.startswith("bench ") and len(words) > 2:
+                group = groups.setdefault(" ".join(words[:2]), [0.0, 0.0, 0.0])
+                for number, value in enumerate((part_wall, part_cpu, part_children)):
+                    group[number] += value
+        for group, (group_wall, group_cpu, group_children) in sorted(groups.items()):
+            row(f"  {group}, all configurations", group_wall, group_cpu, group_children)
         if label == "signoff":
             row("  signoff's own checks", None, cpu - sum(value[2] for _, value in inside))
     rows.append(f"| all | {sum(wall for _, wall, _ in stages):.0f} | {sum(cpu for _, _, cpu in stages):.0f} | | "

@@ -65,13 +65,13 @@ def _times(tmp_path, lines):
 
 def test_parts_sum_over_corners_and_copies_count_as_faults():
     parts = cputime.breakdown([line for line in LINES if line[2] != "stage"], Path("/p"))
-    assert parts == {"build": (1, 90.0, 300.0, 200.0), "bench leakage": (2, 30.0, 250.0, 170.0), "faults": (2, 7.0, 50.0, 1.0)}
+    assert parts == {"build asap7": (1, 90.0, 300.0, 200.0), "bench leakage": (2, 30.0, 250.0, 170.0), "faults": (2, 7.0, 50.0, 1.0)}
 
 
 def test_signoffs_own_checks_are_its_time_less_its_parts(tmp_path):
     text = cputime.table(_times(tmp_path, LINES), Path("/p"), {"signoff's own checks": 4700})
     assert "|   signoff's own checks |  | 4700 |  | 4700 |" in text
-    assert "|   bench leakage (2 runs) | 30 | 250 | 170 |  |" in text and "|   build | 90 | 300 | 200 |  |" in text
+    assert "|   bench leakage (2 runs) | 30 | 250 | 170 |  |" in text and "|   build asap7 | 90 | 300 | 200 |  |" in text
     assert text.splitlines()[-1] == "| all | 1100 | 5400 | | 0 |"
 
 
@@ -83,3 +83,10 @@ def test_a_stage_just_past_its_line_is_marked_and_one_at_it_is_not(tmp_path):
 def test_a_times_file_without_stages_fails(tmp_path):
     with pytest.raises(cputime.TimesError, match="no stage"):
         cputime.table(_times(tmp_path, LINES[2:]), Path("/p"), {})
+
+
+def test_a_bench_of_each_configuration_gets_a_row_and_their_sum_the_line(tmp_path):
+    lines = LINES + [("bench heldout", "asap7", "/p", 50.0, 1200.0, 1100.0), ("bench heldout", "asap7_ff", "/p", 40.0, 800.1, 700.0)]
+    text = cputime.table(_times(tmp_path, lines), Path("/p"), {"bench heldout": 2000})
+    assert "|   bench heldout asap7 | 50 | 1200 | 1100 |  |" in text and "|   bench heldout asap7_ff | 40 | 800 | 700 |  |" in text
+    assert "|   bench heldout, all configurations | 90 | 2000 | 1800 | 2000 (over) |" in text
