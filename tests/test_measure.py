@@ -335,3 +335,16 @@ def test_a_node_settled_to_a_loose_reltol_is_unresolved_where_its_conductance_is
     assert measure.unresolved_w(_floating(), values, 0.0, 1e-3) == pytest.approx(settled * lever, rel=1e-12)
     assert measure.unresolved_w(_floating(), values, 0.0, 1e-6) == pytest.approx(2 * 2 * math.ulp(0.6) / 1e-3 * lever, rel=1e-12)
     assert measure.unresolved_w(_floating(), values, VDD, 1e-3) < settled * lever / 5
+
+
+def test_the_settle_floor_follows_each_settings_vntol():
+    """A setting that stops Newton at vntol 3e-3 V leaves a node up to that far from settled, so its
+    floor must be at least (gm + gds) x 2 x 3e-3 V. The floor takes ngspice's default vntol whatever
+    the setting's own: a listed miss (signoff/pending)."""
+    conductances_s, volts, reltol, vntol_v = [1e-9], 0.7, 1e-3, 3e-3
+    floor_a = measure.settle_floor_a(conductances_s, volts, reltol)
+    wanted_a = sum(conductances_s) * 2 * (reltol * volts + vntol_v)
+    if floor_a < wanted_a:
+        pytest.xfail(f"listed miss: the settle floor {floor_a:.3g} A is below the {wanted_a:.3g} A that vntol "
+                     f"{vntol_v:g} V leaves (signoff/pending)")
+    assert floor_a >= wanted_a
