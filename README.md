@@ -53,7 +53,7 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `[fit]` `weight_share`, `weight_floor_w` | weight 1 / max(share, floor / P)^2 | 0.05, 1e-12 |
 | `[spice]` `itl1`, `gmin`, `pivtol` | options of every deck | 1000, 1e-15, 1e-20 |
 | `[spice]` `attempts` | solver settings, tried in order | 20 settings (sky130: 2) |
-| `[spice]` `newton_itl1` | Newton iterations of every setting but the last, which alone steps gmin and sources | 100 (sky130: none, every setting in full) |
+| `[spice]` `newton_itl1`, `rescue_itl1` | Newton iterations of every setting but the last, which alone steps gmin and sources; and of their second try at a whole cell's point that no setting pins | 100, 1000 (sky130: neither, every setting in full) |
 | `[capacitance]` `ramp_ps`, `settle_ps`, `step_ps` | pin capacitance: edge, window, step | 10, 200, 0.5 |
 | `[capacitance]` `first_attempts` | settings tried first there | 1 setting |
 | `[adder]` `rtl`, `top` | the adder's RTL | `synth/adder4.v`, `adder4` |
