@@ -14,9 +14,12 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# the process corners build at once, each on every core: a build's Python steps run on one
 build: $(VENV)
-	for config in $(CONFIGS); do start=$$(date +%s); $(PYTHON) -m fathom_leak.cli build --config $$config || exit 1; \
-	  echo "build $$config: $$(( $$(date +%s) - start )) s"; done
+	@pids=""; for config in $(CONFIGS); do \
+	  ( start=$$(date +%s); $(PYTHON) -m fathom_leak.cli build --config $$config && \
+	    echo "build $$config: $$(( $$(date +%s) - start )) s" ) & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 lib: build
 	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli lib --config $$config || exit 1; done

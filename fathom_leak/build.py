@@ -156,8 +156,9 @@ def flavour_fits(project: Project, flavour: str, models: list) -> dict:
     """{stack key: fit} of every stack of the models, each run at the flavour's training points.
     The libraries and the benches that judge the fits between the corners both come through here;
     after `make` every run is a cache hit, so a bench refits from the same runs."""
-    runs, points, stacks_by_key = flavour_runs(project, flavour, models, f"stacks {flavour}")
-    return cells.fit_stacks(runs, points, stacks_by_key, project.config["fit"], Progress(f"fits {flavour}", len(runs), "stacks"))
+    runs, points, stacks_by_key = flavour_runs(project, flavour, models, f"stacks {project.config['corner']} {flavour}")
+    return cells.fit_stacks(runs, points, stacks_by_key, project.config["fit"],
+                            Progress(f"fits {project.config['corner']} {flavour}", len(runs), "stacks"), project.build / "cache" / "fits")
 
 
 def characterise(project: Project) -> dict:
@@ -174,7 +175,7 @@ def characterise(project: Project) -> dict:
         pins_total = sum(len(model.netlist.input_pins()) for model in models) * len(project.grid)
         all_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
                                                  project.grid, project.model_card, cap_settings,
-                                                 Progress(f"capacitances {flavour}", pins_total))
+                                                 Progress(f"capacitances {project.config['corner']} {flavour}", pins_total))
         # the screen points' own decks, so that the grid's transients stay cached as they are
         screen_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
                                                     project.screen, project.model_card, cap_settings) if project.screen else \
@@ -233,7 +234,7 @@ def merge(project: Project, left_out_path: Path | None = None) -> list:
     out.mkdir(parents=True, exist_ok=True)
     left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
     stamp = f"commit {provenance.commit_of(ROOT)}; {provenance.versions_text()}"
-    progress = Progress("libraries", len(project.config["flavours"]) * len(project.grid + project.screen), "libraries")
+    progress = Progress(f"libraries {project.config['corner']}", len(project.config["flavours"]) * len(project.grid + project.screen), "libraries")
     for flavour in project.config["flavours"]:
         for temp_c, vdd_v in project.grid + project.screen:
             tag = liberty.corner_tag(temp_c, vdd_v)

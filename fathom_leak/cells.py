@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import logic, measure, mechanism, spice, stacks
+from . import fit as fit_module
 from .fit import LeakageFit
 
 SUFFIX_FLAVOUR = {"rvt": "R", "lvt": "L", "slvt": "SL"}
@@ -498,7 +499,7 @@ def remember_fits(fits: dict, points: list) -> None:
                 fit.remember(points)
 
 
-def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, progress=None) -> dict:
+def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, progress=None, cache=None) -> dict:
     """{stack key: StackFits, or None for a stack that carries nothing}. Each boundary current is
     fitted on its size with weights relative to it wherever the run resolves it; below the run's
     resolution the bound's floor (1 pW over VDD) weighs instead. fit_cfg: config [fit]."""
@@ -519,7 +520,7 @@ def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, pro
                     continue
                 floors = [0.0 if size > floor else fit_cfg["weight_floor_w"] / vdd_v
                           for size, floor, vdd_v in zip(sizes, least, vdds)]
-                found[name] = new_fit(fit_cfg).fit(temps, vdds, sizes, floors)
+                found[name] = fit_module.fitted(new_fit(fit_cfg), temps, vdds, sizes, floors, cache)
             fits[key] = StackFits(signs, found)
         if progress is not None:
             progress.advance()

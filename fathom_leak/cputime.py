@@ -102,7 +102,11 @@ def table(path: Path, root: Path, lines_s: dict) -> str:
 
     def row(name, wall, cpu, children=None):
         line = lines_s.get(name.strip().split(" (")[0].removesuffix(", all configurations"))
-        mark = "" if line is None else f"{line:g}" + (" (over)" if cpu > line else "")
+        if isinstance(line, dict):
+            # a line on the children's time alone: the held-out benches' ngspice
+            mark = f"{line['children_s']:g} of children" + (" (over)" if (children or 0.0) > line["children_s"] else "")
+        else:
+            mark = "" if line is None else f"{line:g}" + (" (over)" if cpu > line else "")
         rows.append(f"| {name} | {'' if wall is None else f'{wall:.0f}'} | {cpu:.0f} | "
                     f"{'' if children is None else f'{children:.0f}'} | {mark} |")
     for label, wall, cpu in stages:
@@ -124,7 +128,7 @@ def table(path: Path, root: Path, lines_s: dict) -> str:
         if label == "signoff":
             row("  signoff's own checks", None, cpu - sum(value[2] for _, value in inside))
     rows.append(f"| all | {sum(wall for _, wall, _ in stages):.0f} | {sum(cpu for _, _, cpu in stages):.0f} | | "
-                f"{sum(lines_s.get(label, 0) for label, _, _ in stages):g} |")
+                f"{sum(line for label, _, _ in stages if isinstance(line := lines_s.get(label, 0), (int, float))):g} |")
     return "\n".join(rows)
 
 

@@ -8,6 +8,12 @@ in -40..125 C, 0.63..0.77 V, and the hypercube alone 13%.
 from __future__ import annotations
 
 import dataclasses
+import functools
+import hashlib
+import json
+import os
+import pickle
+from pathlib import Path
 
 import numpy as np
 from sklearn.linear_model import Ridge
@@ -138,3 +144,32 @@ class LeakageFit:
         if np.any(x < self.low_ - margin) or np.any(x > self.high_ + margin):
             raise FitError(f"a point {x.tolist()} lies outside the fitted box {self.low_.tolist()}..{self.high_.tolist()}")
         return 10 ** self.model_.predict(self._scaled(x))
+
+
+def fitted(fit: LeakageFit, temps_c, vdds_v, powers_w, floors=None, cache: Path | None = None) -> LeakageFit:
+    """fit.fit(...), kept in the cache folder under the hash of everything the fit depends on: its
+    settings, its points and the versions of the packages that fit it. A planted fault's copy of the
+    project, or a bench, that fits the same runs again reads the fit back."""
+    if cache is None:
+        return fit.fit(temps_c, vdds_v, powers_w, floors)
+    inputs = {"settings": [fit.knots, fit.alpha, fit.weight_share, fit.weight_floor_w],
+              "points": [[float(value) for value in column] for column in (temps_c, vdds_v, powers_w)],
+              "floors": None if floors is None else [float(value) for value in floors],
+              "versions": _package_versions()}
+    key = hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
+    path = Path(cache) / f"{key}.pickle"
+    if path.is_file():
+        return pickle.loads(path.read_bytes())
+    fit.fit(temps_c, vdds_v, powers_w, floors)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f"{key}.{os.getpid()}.tmp")
+    temporary.write_bytes(pickle.dumps(fit))
+    temporary.replace(path)
+    return fit
+
+
+@functools.lru_cache(maxsize=1)
+def _package_versions() -> list:
+    # importlib.metadata reads the installed packages' files at every call
+    from importlib import metadata
+    return [metadata.version(name) for name in ("numpy", "scipy", "scikit-learn")]

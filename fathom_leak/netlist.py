@@ -11,6 +11,8 @@ ignored there; they stay in `text`, which is what ngspice simulates.
 
 from __future__ import annotations
 
+import os
+
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -446,5 +448,8 @@ def write_copy(cell_netlist: CellNetlist, folder: Path | str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{cell_netlist.cell}.sp"
     first = f"* {cell_netlist.cell}: written by fathom_leak.netlist from the kit file {cell_netlist.path}\n"
-    target.write_text(first + cell_netlist.text, encoding="utf-8")
+    # the process corners build at once and write the same copy, so none may read one half written
+    temporary = target.with_name(f"{target.name}.{os.getpid()}.tmp")
+    temporary.write_text(first + cell_netlist.text, encoding="utf-8")
+    temporary.replace(target)
     return target

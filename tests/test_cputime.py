@@ -90,3 +90,11 @@ def test_a_bench_of_each_configuration_gets_a_row_and_their_sum_the_line(tmp_pat
     text = cputime.table(_times(tmp_path, lines), Path("/p"), {"bench heldout": 2000})
     assert "|   bench heldout asap7 | 50 | 1200 | 1100 |  |" in text and "|   bench heldout asap7_ff | 40 | 800 | 700 |  |" in text
     assert "|   bench heldout, all configurations | 90 | 2000 | 1800 | 2000 (over) |" in text
+
+
+def test_a_line_on_the_childrens_time_judges_that_column(tmp_path):
+    lines = LINES + [("bench heldout", "asap7", "/p", 50.0, 2500.0, 2000.0), ("bench heldout", "asap7_ss", "/p", 5.0, 20.0, 0.1)]
+    text = cputime.table(_times(tmp_path, lines), Path("/p"), {"bench heldout": {"children_s": 2000}})
+    assert "|   bench heldout, all configurations | 55 | 2520 | 2000 | 2000 of children (over) |" in text
+    text = cputime.table(_times(tmp_path, lines[:-1]), Path("/p"), {"bench heldout": {"children_s": 2000}})
+    assert "| 2000 of children |" in text

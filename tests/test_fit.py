@@ -130,3 +130,40 @@ def test_remembered_points_equal_their_single_predictions(fitted):
     assert [fitted.predict_w(temp_c, vdd_v)[0] for temp_c, vdd_v in points] == alone
     with pytest.raises(FitError, match="outside"):
         fitted.remember([(130.0, 0.7)])
+
+
+def _sample():
+    temps = [-40.0, -40.0, 125.0, 125.0, 0.0, 30.0, 60.0, 90.0, 10.0, 100.0]
+    vdds = [0.63, 0.77, 0.63, 0.77, 0.70, 0.66, 0.74, 0.68, 0.72, 0.65]
+    powers = [1e-12 * (1.5 + t / 40.0) ** 2 * v for t, v in zip(temps, vdds)]
+    return temps, vdds, powers
+
+
+def test_a_kept_fit_is_read_back_and_predicts_alike(tmp_path, monkeypatch):
+    temps, vdds, powers = _sample()
+    first = fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
+    assert len(list(tmp_path.glob("*.pickle"))) == 1
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("fitted again though the same fit was kept")
+
+    monkeypatch.setattr(LeakageFit, "fit", refuse)
+    again = fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
+    assert again.predict_w(20.0, 0.7)[0] == first.predict_w(20.0, 0.7)[0]
+
+
+def test_another_point_or_setting_fits_afresh(tmp_path):
+    temps, vdds, powers = _sample()
+    fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
+    fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers[:-1] + [powers[-1] * 1.01], None, tmp_path)
+    fit.fitted(LeakageFit(4, 1e-2, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
+    assert len(list(tmp_path.glob("*.pickle"))) == 3
+
+
+def test_a_garbled_kept_fit_fails(tmp_path):
+    temps, vdds, powers = _sample()
+    fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
+    [kept] = tmp_path.glob("*.pickle")
+    kept.write_bytes(b"not a fit")
+    with pytest.raises(Exception):
+        fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
