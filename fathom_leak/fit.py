@@ -16,9 +16,6 @@ import pickle
 from pathlib import Path
 
 import numpy as np
-from sklearn.linear_model import Ridge
-from sklearn.pipeline import make_pipeline
-from sklearn.preprocessing import PolynomialFeatures, SplineTransformer
 
 KELVIN = 273.15
 
@@ -101,6 +98,10 @@ class LeakageFit:
             raise FitError("a leakage power to fit is zero, negative or not finite")
         x = features(temps_c, vdds_v)
         self.low_, self.high_ = x.min(axis=0), x.max(axis=0)
+        # scikit-learn takes seconds to import, which a bench that fits nothing need not pay
+        from sklearn.linear_model import Ridge
+        from sklearn.pipeline import make_pipeline
+        from sklearn.preprocessing import PolynomialFeatures, SplineTransformer
         self.model_ = make_pipeline(
             SplineTransformer(n_knots=self.knots, degree=3, knots="uniform"),
             PolynomialFeatures(degree=2, interaction_only=True, include_bias=False),
