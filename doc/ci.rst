@@ -59,7 +59,72 @@ means of staying within the budget are never fewer points or looser bounds.
 Time
 ----
 
-The time of each step is given by this release's run.
+``.ci/run`` on a clean clone of 45dd5d4, on this machine's eight cores with nothing else running and
+an empty HOME, was green (``SIGNOFF OPEN``) in 1,764 s and 9,645 CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - wall s
+     - CPU s
+     - of it ngspice
+     - CPU line
+   * - venv
+     - 60
+     - 58
+     -
+     - 60
+   * - make test
+     - 122
+     - 494
+     -
+     - 600
+   * - make (tt, ff, ss at once)
+     - 348
+     - 1,962
+     - 1,699
+     - 1,950
+   * - signoff
+     - 1,233
+     - 7,132
+     -
+     - 6,990
+   * - held-out benches (tt, ff, ss)
+     - 488, 564, 406
+     - 2,027
+     - 1,723
+     - 2,000 of ngspice
+   * - adder bench, 12 corners
+     -
+     - 1,405
+     - 1,228
+     - 1,450
+   * - state bench, 12 corners
+     -
+     - 622
+     - 506
+     - 620
+   * - devices, kit and predictor benches
+     -
+     - 211, 185, 13
+     - 180, 0, 0
+     - 200, 160, 15
+   * - planted faults' copies
+     -
+     - 1,515
+     - 83
+     - 1,345
+   * - signoff's own checks
+     -
+     - 1,155
+     -
+     - 1,150
+
+The 9,600 line was missed by 45 CPU seconds (signoff/pending). The same CI on a clean clone of
+cfa74e2 under ``taskset -c 0,1`` took 5,127 s and 9,521 CPU seconds, past sixty minutes on two
+cores (signoff/pending); the faults' copies took 2,217 of them, before fits were kept and imports
+cut.
 
 Besides the stage table, ``make`` prints each configuration's build time (``build CONFIG: N s``),
 and each long stage of the build prints on stderr how many of its points are done and its elapsed
