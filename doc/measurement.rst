@@ -118,6 +118,15 @@ the checks of the code that loads it. A deck's runs are stored only once every o
 passed, including the points run again under later settings; a point that fails is never cached. A
 second ``make`` with nothing changed runs no deck.
 
+Reading a cached deck back and checking its points again costs more Python time than the ngspice
+run itself. So ``cells.run_stacks`` and ``cells.run_direct_many`` also keep what they made of their
+decks (the stacks' powers, currents and mechanism parts, the states' direct points) in
+``build/cache/stacks/`` and ``build/cache/direct/``. Such an entry is keyed by the decks' own cache
+keys, the solver settings, and the source of ``fathom_leak/cells.py`` and of every module of the
+package that it imports in turn (``cells.package_modules``), so any change to the code that reads or
+checks the points makes a new key, and the decks are read and checked again. A planted fault in
+the library writer (``fathom_leak/build.py``) leaves these entries valid.
+
 The state bench (``benches/leakage.py``) keeps its direct runs in ``build/cache/`` with the build's,
 so a planted fault's copy of the project replays those the fault does not change. The adder bench
 keeps its runs in ``build/adder/spice/``, the held-out bench in the folder signoff gives it

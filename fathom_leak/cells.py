@@ -2,7 +2,12 @@
 
 from __future__ import annotations
 
+import ast
 import dataclasses
+import functools
+import hashlib
+import os
+import pickle
 from pathlib import Path
 
 import numpy as np
@@ -343,8 +348,13 @@ def stack_currents_a(stack: stacks.Stack, values: dict, power_w: float, vdd_v: f
     return found
 
 
+@functools.lru_cache(maxsize=None)
+def _quantity_names(index: int) -> tuple:
+    return tuple((name, f"@n{index}[{name}]") for name in mechanism.QUANTITIES)
+
+
 def device_quantities(values: dict, index: int) -> dict:
-    return {name: values[f"@n{index}[{name}]"] for name in mechanism.QUANTITIES}
+    return {name: values[key] for name, key in _quantity_names(index)}
 
 
 def stack_mechanism_parts(stack: stacks.Stack, values: dict, vdd_v: float, where: str) -> tuple:
@@ -420,6 +430,14 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
     # search through every setting for it cost more than all the other stacks' runs; its fit weighs
     # each point by what the run resolves instead.
     pinned = {deck.name for deck, key in zip(decks, order) if one_sided(wanted[key][0])}
+    version = spice.ngspice_version()
+    memo = _memo(runner, "stacks", [settings, reltols, sorted(pinned), order],
+                 [f"{deck.name}\0{runner.deck_key(deck, version)}" for deck in decks])
+    if memo.is_file():
+        found.update(pickle.loads(memo.read_bytes()))
+        if progress is not None:
+            progress.advance(sum(len(vdds[deck.name]) for deck in decks))
+        return found
     results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols), progress)
     for key, deck, points in zip(order, decks, results):
         circuit, stack = circuits[deck.name], wanted[key][0]
@@ -430,13 +448,62 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         node_v = [{node: measure.voltage_v(point.values, node) for node in stack.internal_nodes} for point in points]
         currents, floors, parts = [], [], []
         signs = boundary_currents(stack)
-        for point, (_, vdd_v) in zip(points, vdds[deck.name]):
+        for point, power, (_, vdd_v) in zip(points, powers, vdds[deck.name]):
             floors.append(measure.resolution_a(circuit, point.values, vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0))
-            currents.append(stack_currents_a(stack, point.values, measure.device_power_w(circuit, point.values), vdd_v))
+            currents.append(stack_currents_a(stack, point.values, power, vdd_v))
             check_signs(currents[-1], signs, floors[-1], vdd_v, f"{deck.name}: point {point.index}")
             parts.append(stack_mechanism_parts(stack, point.values, vdd_v, f"{deck.name}: point {point.index}"))
         found[key] = StackRun(powers, node_v, currents, floors, [part for part, _ in parts], [watts for _, watts in parts])
+    _keep(memo, {key: found[key] for key in order})
     return found
+
+
+def _memo(runner: spice.Runner, kind: str, arguments: list, decks: list) -> Path:
+    """Where run_stacks or run_direct_many keeps what it made of its decks. Reading a cached deck's
+    points back and checking them again costs more than its ngspice run, and a planted fault's copy
+    of the project repeats that for every deck, so the whole result is kept under the hash of the
+    decks' cache keys, the other arguments, and the source of this module and of every module of
+    the package it imports: a change to any code that reads or checks the points makes a new key."""
+    digest = hashlib.sha256()
+    for part in [package_source_hash("cells"), repr(arguments)] + decks:
+        digest.update(part.encode() + b"\0")
+    return runner.cache_folder() / kind / f"{digest.hexdigest()}.pickle"
+
+
+def _keep(path: Path, found) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f"{path.stem}.{os.getpid()}.tmp")
+    temporary.write_bytes(pickle.dumps(found))
+    temporary.replace(path)
+
+
+@functools.lru_cache(maxsize=None)
+def package_source_hash(module: str) -> str:
+    """The hash of the source of package_modules(module)."""
+    package = Path(__file__).resolve().parent
+    digest = hashlib.sha256()
+    for name in package_modules(module):
+        digest.update(f"{name}\0".encode() + (package / f"{name}.py").read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def package_modules(module: str) -> list:
+    """A module of this package and every module of the package that it imports, in turn (at any
+    depth of its code), with the package's __init__."""
+    package = Path(__file__).resolve().parent
+    seen, waiting = set(), ["__init__", module]
+    while waiting:
+        name = waiting.pop()
+        if name in seen or not (package / f"{name}.py").is_file():
+            continue
+        seen.add(name)
+        for node in ast.walk(ast.parse((package / f"{name}.py").read_text())):
+            if isinstance(node, ast.ImportFrom) and (node.level == 1 or (node.module or "").split(".")[0] == package.name):
+                inner = (node.module or "").split(".")[1:] if node.level == 0 else (node.module or "").split(".")
+                waiting += [inner[0]] if inner and inner[0] else [alias.name for alias in node.names]
+            elif isinstance(node, ast.Import):
+                waiting += [alias.name.split(".")[1] for alias in node.names if alias.name.startswith(f"{package.name}.")]
+    return sorted(seen)
 
 
 @dataclasses.dataclass
@@ -792,6 +859,16 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
             chains.append(makers)
             order.append((job_number, index, len(netlist.devices)))
 
+    # hints come from the earlier decks of a chain, so each deck counts here without them
+    version = spice.ngspice_version()
+    memo = _memo(runner, "direct", [settings, reltols, order, [[(maker.name, maker.points, maker.guesses) for maker in makers]
+                                                               for makers in chains]],
+                 [runner.deck_key(maker([]), version) for makers in chains for maker in makers])
+    if memo.is_file():
+        if progress is not None:
+            progress.advance(sum(len(maker.points) for makers in chains for maker in makers))
+        return pickle.loads(memo.read_bytes())
+
     # longest first, so that the last minutes are not one cell's tail
     ranked = sorted(range(len(chains)), key=lambda number: (-order[number][2], number))
     results = runner.run_chains([chains[number] for number in ranked],
@@ -814,6 +891,7 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
         if len(state_points) != expected:
             raise CellError(f"a state's decks gave {len(state_points)} points for {expected}")
         found[job_number][index] = state_points
+    _keep(memo, found)
     return found
 
 

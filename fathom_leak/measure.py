@@ -10,6 +10,7 @@ driver; the two agree by Tellegen's theorem up to the quantisation of currents r
 from __future__ import annotations
 
 import dataclasses
+import functools
 import math
 
 # Currents into the drain, gate, source and bulk terminal, as the BSIM-CMG operating point names them.
@@ -68,6 +69,19 @@ class Circuit:
     floating: tuple = ()      # nets that no rail holds: checked by their current balance
     source_nets: tuple = ()   # the net each source drives, where it differs from its node's name
 
+    @functools.cached_property
+    def power_names(self) -> tuple:
+        """(voltage name or None for ground, current name) per terminal, as the values are keyed."""
+        return tuple((None if t.node == "0" else f"v({t.node})".lower(), f"@{t.device}[{t.current}]".lower())
+                     for t in self.terminals)
+
+    @functools.cached_property
+    def by_net(self) -> dict:
+        found = {}
+        for t in self.terminals:
+            found.setdefault(t.net, []).append(t)
+        return found
+
     def source_net(self, index: int) -> str:
         return self.source_nets[index] if self.source_nets else self.sources[index][1]
 
@@ -81,6 +95,9 @@ class Circuit:
 
 
 def _value(values: dict, name: str) -> float:
+    found = values.get(name)
+    if found is not None and name.islower():
+        return found
     try:
         return values[name.lower()]
     except KeyError:
@@ -97,7 +114,11 @@ def current_a(values: dict, terminal: Terminal) -> float:
 
 def device_power_w(circuit: Circuit, values: dict) -> float:
     """Sum over devices and terminals of V * I (current into the terminal)."""
-    return sum(voltage_v(values, t.node) * current_a(values, t) for t in circuit.terminals)
+    try:
+        return sum([(0.0 if node is None else values[node]) * values[current] for node, current in circuit.power_names])
+    except KeyError:
+        # name the missing value
+        return sum(voltage_v(values, t.node) * current_a(values, t) for t in circuit.terminals)
 
 
 def device_powers_w(circuit: Circuit, values: dict) -> dict:
@@ -207,10 +228,7 @@ def net_current_a(circuit: Circuit, values: dict, net: str) -> float:
 
 
 def _by_net(circuit: Circuit) -> dict:
-    found = {}
-    for t in circuit.terminals:
-        found.setdefault(t.net, []).append(t)
-    return found
+    return circuit.by_net
 
 
 def _touching(circuit: Circuit, net: str, by_net: dict | None = None) -> list:

@@ -56,15 +56,15 @@ def contributions(values: dict, reversed_: bool = False) -> dict:
     from its mechanisms. With the source above the drain (reversed_; for a PMOS, the drain above the
     source) the model swaps its ends: IGIDL and IGISL stay at the drain and source as named, the
     overlap and channel gate currents IGS and IGCS move to the drain, IGD and IGCD to the source."""
-    v = {name: values[name] for name in PARTS}
-    near_drain = ("igs", "igcs") if reversed_ else ("igd", "igcd")
-    near_source = ("igd", "igcd") if reversed_ else ("igs", "igcs")
+    v = values
+    near_drain = v["igs"] + v["igcs"] if reversed_ else v["igd"] + v["igcd"]
+    near_source = v["igd"] + v["igcd"] if reversed_ else v["igs"] + v["igcs"]
     channel = v["ids"] + v["idsgen"] if not reversed_ else -v["ids"] + v["idsgen"]
     return {
         "ideff": {"channel": channel + (0.0 if reversed_ else v["iii"]), "gidl_gisl": v["igidl"],
-                  "gate": -sum(v[name] for name in near_drain), "junction": v["ijdb"]},
+                  "gate": -near_drain, "junction": v["ijdb"]},
         "iseff": {"channel": -channel + (v["iii"] if reversed_ else 0.0), "gidl_gisl": v["igisl"],
-                  "gate": -sum(v[name] for name in near_source), "junction": v["ijsb"]},
+                  "gate": -near_source, "junction": v["ijsb"]},
         "igtot": {"channel": 0.0, "gidl_gisl": 0.0, "junction": 0.0,
                   "gate": v["igs"] + v["igd"] + v["igcs"] + v["igcd"] + v["igbacc"] + v["igbinv"]},
         "isub": {"channel": -v["iii"], "gidl_gisl": -v["igidl"] - v["igisl"], "junction": -v["ijsb"] - v["ijdb"],
@@ -139,14 +139,15 @@ def check_sum(values: dict, where: str, reversed_: bool = False, family: Family 
     """Every terminal current equals the sum of its mechanisms within 0.1% of the sum of their
     sizes; a point where one does not is an error. values: signed, in amperes, by the family's
     quantities."""
-    missing = [name for name in family.quantities if name not in values]
+    quantities = family.quantities
+    missing = [name for name in quantities if name not in values]
     if missing:
         raise MechanismError(f"{where}: no value for {', '.join(missing)}")
-    for name, value in values.items():
-        if name in family.quantities and not math.isfinite(value):
-            raise MechanismError(f"{where}: {name} is {value}")
+    for name in quantities:
+        if not math.isfinite(values[name]):
+            raise MechanismError(f"{where}: {name} is {values[name]}")
     for terminal, total in terminal_sums(values, reversed_, family).items():
-        size = sum(abs(values[name]) for name in family.sizes[terminal])
+        size = sum([abs(values[name]) for name in family.sizes[terminal]])
         if abs(values[terminal] - total) > SUM_SHARE * size:
             raise MechanismError(f"{where}: {terminal} is {values[terminal]:.6g} A and its mechanisms sum to {total:.6g} A, "
                                  f"more than {SUM_SHARE:.1%} of their sizes ({size:.4g} A) apart")
@@ -173,8 +174,9 @@ def device_power_w(values: dict, volts: dict, reversed_: bool = False) -> dict:
     voltages (volts: d, g, s, b). Each mechanism's currents sum to zero over the terminals, so its
     power is the same whatever the ground, and the mechanisms' powers sum to the device's."""
     found = {name: 0.0 for name in MECHANISMS}
+    by_terminal = contributions(values, reversed_)
     for terminal, key in (("ideff", "d"), ("igtot", "g"), ("iseff", "s"), ("isub", "b")):
-        for name, current in contributions(values, reversed_)[terminal].items():
+        for name, current in by_terminal[terminal].items():
             found[name] += current * volts[key]
     return found
 

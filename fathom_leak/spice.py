@@ -343,15 +343,23 @@ class Runner:
         for place in places:
             points[place] = dataclasses.replace(fallbacks[place], index=points[place].index, settled=False)
 
+    def cache_folder(self) -> Path:
+        return self.cache or self.build / "cache"
+
+    def deck_key(self, deck: Deck, version: str) -> str:
+        """The key the deck's points are cached under."""
+        # Paths inside the build folder are written relative to the run folders (build/runs/NAME/),
+        # so that a deck reads the same wherever the project lies.
+        text = deck.text.replace(f"{self.build.resolve()}/", "../../")
+        return deck.key(version, self.spiceinit(), text, self.build.resolve() / "runs" / "deck")
+
     def _raw(self, deck: Deck, version: str):
         """(points with their attempts, where they came from, a function that caches them). Points
         are cached only once every one of them has passed its check."""
         init = self.spiceinit()
-        # Paths inside the build folder are written relative to the run folders (build/runs/NAME/),
-        # so that a deck reads the same wherever the project lies.
         text = deck.text.replace(f"{self.build.resolve()}/", "../../")
-        key = deck.key(version, init, text, self.build.resolve() / "runs" / "deck")
-        cached = (self.cache or self.build / "cache") / f"{key}.json"
+        key = self.deck_key(deck, version)
+        cached = self.cache_folder() / f"{key}.json"
         if cached.is_file():
             return [named(Point.from_cache(point), deck) for point in json.loads(cached.read_text())], cached, lambda: None
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)

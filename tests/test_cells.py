@@ -412,3 +412,63 @@ def test_a_point_the_rescue_does_not_pin_keeps_the_lists_first_checked_setting(t
     found, power_w = _ff_fax1_all_high("R", (-10.8289, 0.78519), tmp_path)
     assert (found.attempt, found.settled) == (5, False)
     assert power_w == pytest.approx(40.0611e-12, rel=1e-5)
+
+
+def _off_nmos_run(project, runner):
+    device = stacks.StackDevice("nmos_rvt", 2e-08, 1, "vdd", "vss", "vss", "vss")
+    stack = stacks.Stack((device,))
+    return cells.run_stacks(runner, {stack.key: (stack, [(25.0, 0.7), (100.0, 0.75)])}, project.header_text,
+                            project.settings, project.reltols)
+
+
+def _refuse(*args, **kwargs):
+    raise AssertionError("the runner was asked for decks whose result was kept")
+
+
+def test_a_second_run_of_the_same_stacks_is_read_back_whole(project, tmp_path, monkeypatch):
+    runner = spice.Runner(tmp_path / "build", project.kit.osdi_path(), jobs=1)
+    first = _off_nmos_run(project, runner)
+    monkeypatch.setattr(spice.Runner, "run_all", _refuse)
+    assert _off_nmos_run(project, runner) == first
+    assert len(list((tmp_path / "build" / "cache" / "stacks").glob("*.pickle"))) == 1
+
+
+def test_a_change_to_the_code_that_checks_the_points_runs_them_again(project, tmp_path, monkeypatch):
+    runner = spice.Runner(tmp_path / "build", project.kit.osdi_path(), jobs=1)
+    _off_nmos_run(project, runner)
+    monkeypatch.setattr(spice.Runner, "run_all", _refuse)
+    monkeypatch.setattr(cells, "package_source_hash", lambda module: "another source")
+    with pytest.raises(AssertionError, match="was kept"):
+        _off_nmos_run(project, runner)
+
+
+def test_a_garbled_kept_result_fails(project, tmp_path):
+    runner = spice.Runner(tmp_path / "build", project.kit.osdi_path(), jobs=1)
+    _off_nmos_run(project, runner)
+    kept, = (tmp_path / "build" / "cache" / "stacks").glob("*.pickle")
+    kept.write_bytes(b"not a pickle")
+    with pytest.raises(Exception):
+        _off_nmos_run(project, runner)
+
+
+def test_the_kept_results_key_covers_every_module_that_reads_or_checks_points():
+    modules = cells.package_modules("cells")
+    assert {"__init__", "cells", "spice", "measure", "mechanism", "stacks", "logic", "netlist"} <= set(modules)
+    assert "build" not in modules and "validate" not in modules
+
+
+def test_a_second_direct_run_of_the_same_states_is_read_back_whole(project, tmp_path, monkeypatch):
+    runner = spice.Runner(tmp_path / "build", project.kit.osdi_path(), jobs=1)
+    net, path = kit_cell(project, "R", "INVx1_ASAP7_75t_R", tmp_path)
+    model = cells.cell_model(net, "R")
+    point = [(25.0, 0.7)]
+
+    def both_states():
+        runs = cells.run_stacks(runner, cells.stack_points_for(model, point), project.header_text, project.settings,
+                                project.reltols)
+        jobs = [(net, path, model.states, cells.floating_guesses(model, runs, 0))]
+        return cells.run_direct_many(runner, jobs, point, project.header_text, project.settings, project.reltols)
+    first = both_states()
+    monkeypatch.setattr(spice.Runner, "run_all", _refuse)
+    monkeypatch.setattr(spice.Runner, "run_chains", _refuse)
+    assert both_states() == first
