@@ -188,7 +188,13 @@ def kit_library_paths(flow_home: Path, flavour: str, process: str) -> list:
     return paths
 
 
-_CELL_LINE_RE = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{")
+# a cell group's first line; anchored by hand (_line_starts), since an anchored pattern is tried at
+# every position of the kit's 20 MB files
+_CELL_LINE_RE = re.compile(r"cell[ \t]*\([ \t]*\"?(\w+)\"?[ \t]*\)[ \t]*\{")
+
+
+def _line_starts(text: str, match) -> bool:
+    return not text[text.rfind("\n", 0, match.start()) + 1:match.start()].strip(" \t")
 
 
 def _open_text(path: Path):
@@ -204,30 +210,22 @@ def kit_cell_texts(paths: list, names: set) -> dict:
     for path in map(Path, paths):
         if not path.is_file():
             raise KitCompareError(f"kit library not found: {path}")
-        header, body, name, depth = [], None, None, 0
         with _open_text(path) as stream:
-            for line in stream:
-                if body is not None:
-                    body.append(line)
-                    depth += line.count("{") - line.count("}")
-                else:
-                    match = _CELL_LINE_RE.match(line)
-                    if not match:
-                        if path not in headers:
-                            header.append(line)
-                        continue
-                    headers.setdefault(path, "".join(header))
-                    if match[1] not in names:
-                        continue
-                    rest = line[match.end():]
-                    name, body, depth = match[1], [rest], 1 + rest.count("{") - rest.count("}")
-                if body is not None and depth <= 0:
-                    text = "".join(body)
-                    found[name].append((path, text[:text.rfind("}")]))
-                    body = None
-        if body is not None:
-            raise KitCompareError(f"{path}: cell {name} is not closed")
-        headers.setdefault(path, "".join(header))
+            text = stream.read()
+        starts = [match for match in _CELL_LINE_RE.finditer(text) if _line_starts(text, match)]
+        headers[path] = text[:starts[0].start()] if starts else text
+        for match in starts:
+            if match[1] not in names:
+                continue
+            depth, place = 1, match.end()
+            while depth > 0:
+                place = min((found_at for found_at in (text.find("{", place), text.find("}", place)) if found_at >= 0),
+                            default=-1)
+                if place < 0:
+                    raise KitCompareError(f"{path}: cell {match[1]} is not closed")
+                depth += 1 if text[place] == "{" else -1
+                place += 1
+            found[match[1]].append((path, text[match.end():place - 1]))
     texts = {}
     for name, places in sorted(found.items()):
         if len(places) != 1:

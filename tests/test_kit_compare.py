@@ -1,5 +1,6 @@
 """Our leakage against the kit's NLDM tables."""
 
+import gzip
 import shutil
 from pathlib import Path
 
@@ -138,3 +139,46 @@ def test_a_cell_level_figure_given_twice_must_agree(tmp_path, value, fails):
     else:
         entries = {e.entry: e for e in kit_compare.compare_library(OURS, [tmp_path / "twice.lib"])}
         assert entries["cell_leakage_power"].kit_pw == 67.5
+
+
+def _library(folder, name, text):
+    path = folder / name
+    with gzip.open(path, "wt") as stream:
+        stream.write(text)
+    return path
+
+
+KIT_TEXT = """library (fake) {
+  /* x_cell (NOT_A_CELL) { */
+  cell_leakage_power_unit : "1pW";
+cell (FIRST) {
+    area : 1;
+    pin (A) { direction : input; }
+}
+    cell ("SECOND") {
+    area : 2; test_cell (INNER) { x : 1; }
+  }
+cell (THIRD) { area : 3; }
+}
+"""
+
+
+def test_kit_cell_texts_takes_each_wanted_group_whole_and_the_text_before_the_first(tmp_path):
+    path = _library(tmp_path, "fake.lib.gz", KIT_TEXT)
+    found = kit_compare.kit_cell_texts([path], {"FIRST", "SECOND"})
+    assert found["FIRST"] == (path, KIT_TEXT[:KIT_TEXT.index("cell (FIRST)")],
+                              "\n    area : 1;\n    pin (A) { direction : input; }\n")
+    assert found["SECOND"][2] == "\n    area : 2; test_cell (INNER) { x : 1; }\n  "
+    assert set(found) == {"FIRST", "SECOND"}
+
+
+def test_kit_cell_texts_fails_on_an_open_group_a_missing_cell_or_one_found_twice(tmp_path):
+    open_group = _library(tmp_path, "open.lib.gz", "library (x) {\ncell (FIRST) {\n  area : 1;\n")
+    with pytest.raises(kit_compare.KitCompareError, match="not closed"):
+        kit_compare.kit_cell_texts([open_group], {"FIRST"})
+    path = _library(tmp_path, "fake.lib.gz", KIT_TEXT)
+    with pytest.raises(kit_compare.KitCompareError, match="0 kit cell groups"):
+        kit_compare.kit_cell_texts([path], {"FOURTH"})
+    again = _library(tmp_path, "again.lib.gz", KIT_TEXT)
+    with pytest.raises(kit_compare.KitCompareError, match="2 kit cell groups"):
+        kit_compare.kit_cell_texts([path, again], {"THIRD"})
