@@ -59,8 +59,9 @@ means of staying within the budget are never fewer points or looser bounds.
 Time
 ----
 
-``.ci/run`` on a clean clone of 45dd5d4, on this machine's eight cores with nothing else running and
-an empty HOME, was green (``SIGNOFF OPEN``) in 1,764 s and 9,645 CPU seconds:
+``.ci/run`` on a clean clone of 27f3c2b, on this machine's eight cores (AMD EPYC, one thread a
+core) with nothing else running and an empty HOME, was green (``SIGNOFF OPEN``) in 1,101 s and 5,801
+CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -71,60 +72,63 @@ an empty HOME, was green (``SIGNOFF OPEN``) in 1,764 s and 9,645 CPU seconds:
      - of it ngspice
      - CPU line
    * - venv
-     - 60
-     - 58
+     - 32
+     - 30
      -
      - 60
    * - make test
-     - 122
-     - 494
+     - 71
+     - 293
      -
      - 600
    * - make (tt, ff, ss at once)
-     - 348
-     - 1,962
-     - 1,699
+     - 220
+     - 1,272
+     - 1,126
      - 1,950
    * - signoff
-     - 1,233
-     - 7,132
+     - 777
+     - 4,206
      -
      - 6,990
    * - held-out benches (tt, ff, ss)
-     - 488, 564, 406
-     - 2,027
-     - 1,723
+     - 276, 323, 234
+     - 1,158
+     - 1,022
      - 2,000 of ngspice
    * - adder bench, 12 corners
      -
-     - 1,405
-     - 1,228
+     - 864
+     - 768
      - 1,450
    * - state bench, 12 corners
      -
-     - 622
-     - 506
+     - 428
+     - 341
      - 620
    * - devices, kit and predictor benches
      -
-     - 211, 185, 13
-     - 180, 0, 0
+     - 133, 94, 7
+     - 117, 0, 0
      - 200, 160, 15
-   * - planted faults' copies
+   * - planted faults' copies (126 runs)
      -
-     - 1,515
-     - 83
+     - 715
+     - 56
      - 1,345
    * - signoff's own checks
      -
-     - 1,155
+     - 807
      -
      - 1,150
 
-The 9,600 line was missed by 45 CPU seconds (signoff/pending). The same CI on a clean clone of
-cfa74e2 under ``taskset -c 0,1`` took 5,127 s and 9,521 CPU seconds, past sixty minutes on two
-cores (signoff/pending); the faults' copies took 2,217 of them, before fits were kept and imports
-cut.
+Every stage kept within its line. The same CI on 45dd5d4 had taken 1,764 s and 9,645 CPU seconds
+on the eight cores of the machine then, 45 over the 9,600 line; the machine's host differed, so the
+two runs' CPU seconds measure the hosts as much as the commits. Between them, run_stacks and
+run_direct_many keep their results whole (doc/measurement.rst, "The cache"), which took a planted
+fault's rebuild of one configuration from 24 to 12 CPU seconds and a copy's state bench at one
+corner from 7.7 to 2.7, both measured on this machine against the commit before. After 27f3c2b the
+kit bench reads the kit's files in one pass, 15.5 to 2.4 CPU seconds a run.
 
 Besides the stage table, ``make`` prints each configuration's build time (``build CONFIG: N s``),
 and each long stage of the build prints on stderr how many of its points are done and its elapsed
@@ -150,8 +154,8 @@ The goals are at least half the bare loop's rate and ten times that of one proce
 benchmark prints each way's seconds and points per second and gates nothing; it exits non-zero only
 when a run fails, and keeps that run's folder.
 
-``make bench-runner`` on 21542d5, its two workers on two cores of their own while a CI run used two
-others:
+``make bench-runner`` on 3bde318, its two workers on two cores of their own while a two-core CI run
+used two others:
 
 .. list-table::
    :header-rows: 1
@@ -160,15 +164,15 @@ others:
      - seconds
      - points per second
    * - the runner
-     - 13.45
-     - 60.7
+     - 9.43
+     - 86.5
    * - bare ngspice loop
-     - 4.04
-     - 201.8
+     - 2.38
+     - 343.4
    * - one process per point
-     - 10.51
-     - 77.7
+     - 7.61
+     - 107.2
 
-Both goals are missed (signoff/pending): 0.301 of the bare loop and 0.78 of one process per point.
+Both goals are missed (signoff/pending): 0.252 of the bare loop and 0.81 of one process per point.
 Of the 816 points, 55 fail the first setting, and a stack pays every failed setting's full Newton
 count and stepping (doc/measurement.rst, "Solver settings").
