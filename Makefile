@@ -4,7 +4,7 @@ CONFIG ?= config/asap7.toml
 CONFIGS ?= config/asap7.toml config/asap7_ff.toml config/asap7_ss.toml
 VENV := .venv/installed
 
-.PHONY: all build lib adder sample report kit-report kit-bias-report cells-report heldout-report adder-report test signoff bench-runner clean
+.PHONY: all build lib adder sample report kit-report kit-bias-report cells-report heldout-report adder-report screens-report test signoff bench-runner clean
 all: lib adder
 
 # the project's venv, from the pinned pyproject.toml
@@ -29,7 +29,7 @@ adder: lib
 	$(PYTHON) -m fathom_leak.cli adder --config $(CONFIG)
 
 sample: lib
-	$(PYTHON) -m fathom_leak.cli sample --config $(CONFIG)
+	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli sample --config $$config || exit 1; done
 
 report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli report --config $(CONFIG)
@@ -42,6 +42,10 @@ heldout-report: lib
 
 adder-report: adder
 	$(PYTHON) -m fathom_leak.cli adder-report --config $(CONFIG)
+
+# the screen budget: every screen point of tt and ff, with the adder's direct runs there
+screens-report: adder
+	$(PYTHON) -m fathom_leak.cli screens-report
 
 kit-report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli kit-report --config $(CONFIG)

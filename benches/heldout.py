@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import build, cputime, heldout, leftout  # noqa: E402
+from fathom_leak import build, cputime, heldout, leftout, liberty  # noqa: E402
 
 
 def main(arguments: list) -> int:
@@ -46,6 +46,10 @@ def main(arguments: list) -> int:
         print(f"  {row.describe()}")
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at every corner: {cell}, fresh worst ratio {ratio:.4f} ({heldout.worst(listed[cell]).describe()})")
+    beyond = [row for row in rows if liberty.extrapolated(row.temp_c)]
+    if beyond:
+        print(f"past the device models' temperatures (extrapolated): {len({(r.flavour, r.temp_c, r.vdd_v) for r in beyond})} "
+              f"points, {len(beyond)} entries, worst: {heldout.worst(beyond).describe()}")
     print(f"worst entry: {worst.describe()}")
     print(f"state_entries = {len(rows)}")
     print(f"state_median_ratio = {heldout.median_ratio(rows):.6f}")

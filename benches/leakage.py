@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fathom_leak import cputime, leftout, validate  # noqa: E402
+from fathom_leak import cputime, leftout, liberty, validate  # noqa: E402
 
 
 def main() -> int:
@@ -37,6 +37,9 @@ def main() -> int:
         raise validate.ValidateError("no leakage_current entry was compared")
     worst_current = max(currents, key=lambda row: row.ratio)
     print(f"corner {corner.name}: {len(rows)} entries in {len(libraries)} libraries, from {corner.header}")
+    if liberty.extrapolated(corner.temp_c):
+        print(f"  {corner.temp_c:g} C lies past the device models' temperatures: the libraries and the direct runs here "
+              f"extrapolate the models")
     for row in sorted(rows, key=lambda row: -row.ratio)[:5]:
         print(f"  {row.describe()}")
     print(f"worst entry: {worst.describe()}")

@@ -39,7 +39,7 @@ def grid(config: dict, nominal_v: float) -> list:
 
 
 def screen(config: dict, nominal_v: float) -> list:
-    """[(temp_c, vdd_v)] of the screen points, outside the models' temperatures."""
+    """[(temp_c, vdd_v)] of the screen points: library points besides the grid, inside the fit's box."""
     return [(float(temp), round(scale * nominal_v, 4)) for temp, scale in config.get("screen_points", [])]
 
 
@@ -68,10 +68,15 @@ class Project:
         box_points = [(float(temp), round(scale * self.nominal_v, 4)) for temp in self.config.get("box_temps_c", [])
                       for scale in self.config.get("box_vdd_scales", [])]
         self.box = box_of(box_points or self.grid)
-        if any(not inside_box(self.box, temp_c, vdd_v) for temp_c, vdd_v in self.grid):
-            raise cells.CellError(f"{config_path}: a grid point lies outside the fit's box {self.box}")
+        if any(not inside_box(self.box, temp_c, vdd_v) for temp_c, vdd_v in self.grid + self.screen):
+            raise cells.CellError(f"{config_path}: a grid or screen point lies outside the fit's box {self.box}")
         fit_cfg = self.config["fit"]
-        self.training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.box, flavours)
+        self.training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.box, flavours,
+                                        self.grid + self.screen)
+        # the device level keeps to the models' temperatures, and judges its terms past them
+        self.device_box = Box((max(self.box.temp_c[0], liberty.MODEL_TEMPS_C[0]), min(self.box.temp_c[1], liberty.MODEL_TEMPS_C[1])),
+                              self.box.vdd_v)
+        self.device_training = training_points(fit_cfg["train_points"], fit_cfg["train_seed"], self.device_box, flavours)
         self.model_card = self.kit.model_card(self.config["corner"])
         self.header_text = self.kit.model_header(self.config["corner"])
         self.settings = cells.spice_settings(self.config)
@@ -130,8 +135,13 @@ def flavour_runs(project: Project, flavour: str, models: list, progress_name: st
 
 
 def flavour_terms(project: Project, flavour: str, models: list) -> dict:
-    """{stack key: StackTerms} of every stack of the models, from the same runs as the spline fits."""
-    return cells.fit_stack_terms(*flavour_runs(project, flavour, models))
+    """{stack key: StackTerms} of every stack of the models, from the spline fits' runs at the
+    training points inside the device models' temperatures: the terms are judged past them."""
+    runs, points, stacks_by_key = flavour_runs(project, flavour, models)
+    inside_models = {key: [index for index, (temp_c, _) in enumerate(chosen) if not liberty.extrapolated(temp_c)]
+                     for key, chosen in points.items()}
+    return cells.fit_stack_terms({key: run.at(inside_models[key]) for key, run in runs.items()},
+                                 {key: [points[key][index] for index in inside_models[key]] for key in points}, stacks_by_key)
 
 
 def inside_box(box: Box, temp_c: float, vdd_v: float) -> bool:
@@ -143,13 +153,10 @@ def inside(project: Project, temp_c: float, vdd_v: float) -> bool:
 
 
 def corner_fits(project: Project, flavour: str, models: list, temp_c: float, vdd_v: float) -> dict:
-    """The fits that write a corner's library: the spline fits inside the box, the mechanism terms
-    at a screen point outside it."""
-    if inside(project, temp_c, vdd_v):
-        return flavour_fits(project, flavour, models)
-    if (temp_c, vdd_v) not in project.screen:
-        raise cells.CellError(f"{temp_c:g} C, {vdd_v:g} V is neither inside the fit's box nor a screen point")
-    return flavour_terms(project, flavour, models)
+    """The fits that write a corner's library: the spline fits, at any point of their box."""
+    if not inside(project, temp_c, vdd_v):
+        raise cells.CellError(f"{temp_c:g} C, {vdd_v:g} V lies outside the fit's box {project.box}")
+    return flavour_fits(project, flavour, models)
 
 
 def flavour_fits(project: Project, flavour: str, models: list) -> dict:
@@ -169,7 +176,7 @@ def characterise(project: Project) -> dict:
     for flavour in project.config["flavours"]:
         models, files = flavour_models(project, flavour)
         fits = flavour_fits(project, flavour, models)
-        cells.remember_fits(fits, project.grid)
+        cells.remember_fits(fits, project.grid + project.screen)
         header = project.headers[flavour]
         cap_settings = caps.settings_of(project.config, project.settings)
         pins_total = sum(len(model.netlist.input_pins()) for model in models) * len(project.grid)
@@ -180,11 +187,10 @@ def characterise(project: Project) -> dict:
         screen_caps = caps.measure_many_pin_charges(project.runner, [(files[model.cell], model.netlist) for model in models],
                                                     project.screen, project.model_card, cap_settings) if project.screen else \
             [{pin: [] for pin in model.netlist.input_pins()} for model in models]
-        terms = flavour_terms(project, flavour, models) if project.screen else {}
         for model, charges, hot in zip(models, all_caps, screen_caps):
             area = kit_module.read_lef_area_um2(project.kit.lef_path(flavour), model.cell)
             summary["cells"][model.cell] = write_fragments(project, model, fits, caps.as_caps_f(charges), area, header)
-            summary["cells"][model.cell]["screen"] = write_fragments(project, model, terms, caps.as_caps_f(hot), area, header,
+            summary["cells"][model.cell]["screen"] = write_fragments(project, model, fits, caps.as_caps_f(hot), area, header,
                                                                       project.screen)
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(
                 (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
@@ -250,9 +256,9 @@ def merge(project: Project, left_out_path: Path | None = None) -> list:
             comment = (f"Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and "
                        f"{project.model_card.name}; leakage_power is the power of all sources, VDD and the input drivers. "
                        f"{stamp}.")
-            if not inside(project, temp_c, vdd_v):
-                comment += (f" Leakage at {temp_c:g} C comes from the stacks' mechanism terms, fitted inside -40..125 C and "
-                            f"carried past the device models' range: an extrapolation.")
+            if liberty.extrapolated(temp_c):
+                comment += (f" {temp_c:g} C lies past the device models' -40..125 C: the stack fits there, and the direct "
+                            f"ngspice runs that judge them, extrapolate the models.")
             text = liberty.library(name, project.headers[flavour], temp_c, vdd_v, fragments, comment)
             path = out / f"{name}.lib"
             path.write_text(text)

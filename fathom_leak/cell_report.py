@@ -1,6 +1,6 @@
 """reports/cells.md: each cell's states of extreme power and of extreme IDDQ at each grid corner,
 with their stacks, every state's power and IDDQ at the nominal VDD, each state's leakage by
-mechanism, the stacks' mechanism terms beside their spline fits, and the cells at the screen point."""
+mechanism, and the stacks' mechanism terms beside their spline fits."""
 
 from __future__ import annotations
 
@@ -106,19 +106,6 @@ def mechanism_rows(project, model, vdd_v: float) -> tuple:
     return rows, leads
 
 
-def screen_rows(project, model, terms: dict, temp_c: float, vdd_v: float, work: Path) -> tuple:
-    """(worst ratio, its state, its signed error) of the mechanism terms' state leakage against direct
-    runs of the kit's netlist at a screen point."""
-    predicted = cells.state_leakage_w(model, terms, temp_c, vdd_v)
-    corner = validate.Corner(f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}", project.config["corner"],
-                             temp_c, vdd_v, project.model_card, project.model_card)
-    _, direct = validate.direct_cell(project.kit, model.flavour, model.cell, corner, project.runner, work,
-                                     project.settings, project.reltols)
-    rows = [(validate.error_ratio(p, d.device_power_w), logic.state_when(state), 100 * (p - d.device_power_w) / d.device_power_w)
-            for p, d, state in zip(predicted, direct, model.states)]
-    return max(rows)
-
-
 def write(project, root: Path) -> Path:
     lines = ["# Cells: extreme states, their stacks, and IDDQ", "",
              f"Written by `make cells-report` (python -m fathom_leak.cli cells-report) at commit {provenance.commit_of(root)},",
@@ -148,17 +135,8 @@ def write(project, root: Path) -> Path:
               "The ratio is |fit - run| / max(5% of run, 1 pW / VDD), the current entries' bound.", "",
               "| flavour | currents | spline: worst ratio | spline: currents beyond 1 | terms: worst ratio | terms: currents beyond 1 | terms' worst |",
               "|---|---|---|---|---|---|---|"]
-    screen = []
-    if project.screen:
-        screen = ["", "## The screen point", "",
-                  "At each screen point, outside the models' -40..125 C, only the mechanism terms are evaluated: every state of",
-                  "every cell from its stacks' terms against a direct run of the kit's netlist there, with the state bench's",
-                  "bound, max(5% of direct, 1 pW). A cell that misses is left out of that corner's library (signoff/left-out).", "",
-                  "| cell | corner | worst ratio | state | error (%) | written |", "|---|---|---|---|---|---|"]
     work = project.build / "cells-report"
     judgements = []
-    from . import leftout
-    listed = leftout.read(ROOT_LEFT_OUT)
     for flavour in project.config["flavours"]:
         models, _ = build.flavour_models(project, flavour)
         fits = build.flavour_fits(project, flavour, models)
@@ -170,22 +148,16 @@ def write(project, root: Path) -> Path:
             rows, leading = mechanism_rows(project, model, top_v)
             split += rows
             leads += leading
-            for temp_c, vdd_v in project.screen:
-                ratio, when, error = screen_rows(project, model, terms, temp_c, vdd_v, work)
-                corner = f"{project.config['corner']}_{liberty.corner_tag(temp_c, vdd_v)}"
-                written = "no, left out" if leftout.listed(listed, model.cell, corner) else "yes"
-                screen.append(f"| {model.cell} | {corner} | {ratio:.3f} | {when} | {error:+.2f} | {written} |")
         j = stack_terms.judge(project, flavour, models, fits, terms)
         judgements.append(j)
         judged.append(f"| {flavour} | {j.currents} | {j.spline_worst:.3f} | {j.spline_beyond} | {j.terms_worst:.3f} | "
                       f"{j.terms_beyond} | {j.worst_stack} |")
     judged += ["", writer_decision(judgements)]
     path = root / "reports" / "cells.md"
-    path.write_text("\n".join(lines + states + split + leads + judged + screen) + "\n")
+    path.write_text("\n".join(lines + states + split + leads + judged) + "\n")
     return path
 
 
-ROOT_LEFT_OUT = build.ROOT / "signoff" / "left-out"
 def writer_decision(judgements: list) -> str:
     """Which fits write the libraries inside the box, and why, from the judgements of both."""
     missing = [j for j in judgements if j.terms_beyond]

@@ -304,6 +304,10 @@ class StackRun:
     parts_a: list = dataclasses.field(default_factory=list)       # per point: {boundary current: {mechanism: amperes}}
     parts_w: list = dataclasses.field(default_factory=list)       # per point: {mechanism: watts} of the devices
 
+    def at(self, indices: list) -> "StackRun":
+        """The run at some of its points, in the order given."""
+        return StackRun(*([getattr(self, field.name)[index] for index in indices] for field in dataclasses.fields(self)))
+
 
 VDD_CURRENT = "vdd"
 

@@ -11,7 +11,7 @@ from . import build, cputime
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report", "kit-bias-report"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report", "kit-bias-report", "screens-report"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
@@ -29,7 +29,8 @@ def main(argv=None) -> int:
         print(f"wrote {report.write(project, Path.cwd())}")
     elif args.step == "sample":
         from . import sample
-        print(f"wrote {sample.write(project)}")
+        for path in sample.write(project):
+            print(f"wrote {path}")
     elif args.step == "cells-report":
         from . import cell_report
         print(f"wrote {cell_report.write(project, Path.cwd())}")
@@ -61,6 +62,9 @@ def main(argv=None) -> int:
     elif args.step == "adder-report":
         from . import adder_report
         print(f"wrote {adder_report.write(project, Path.cwd())}")
+    elif args.step == "screens-report":
+        from . import screens
+        print(f"wrote {screens.write(Path.cwd())}")
     elif args.step == "bench-runner":
         from . import runner_bench
         return runner_bench.main(args.config, args.jobs)

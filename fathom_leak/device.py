@@ -80,10 +80,10 @@ def grid_vdds_v(project) -> tuple:
 
 
 def sweep_axes(project) -> tuple:
-    """(temps_c, vds_v, vgs_v) of a project's sweeps: the grid's whole temperature span every 5 C,
-    VD at 50 mV and at each VDD of the grid, VG up to the highest VDD."""
+    """(temps_c, vds_v, vgs_v) of a project's sweeps: the device box's whole temperature span every 5
+    C, VD at 50 mV and at each VDD of the grid, VG up to the highest VDD."""
     vdds = grid_vdds_v(project)
-    temps_c = temps_c_across(*project.box.temp_c)
+    temps_c = temps_c_across(*project.device_box.temp_c)
     return temps_c, (VD_LINEAR_V, *vdds), vgs_v_up_to(max(vdds))
 
 

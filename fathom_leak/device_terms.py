@@ -132,8 +132,8 @@ def device_terms(project, flavour: str, polarity: str) -> DeviceTerms:
     drain = family.drain
     model = project.kit.device_model(polarity, flavour)
     fitted = fitted_of(project, flavour, polarity)
-    train = project.training[flavour]
-    held = heldout_points(fit_cfg["heldout_points"], fit_cfg["heldout_seed"], fit_cfg["train_seed"], project.box,
+    train = project.device_training[flavour]
+    held = heldout_points(fit_cfg["heldout_points"], fit_cfg["heldout_seed"], fit_cfg["train_seed"], project.device_box,
                           project.config["flavours"], fit_cfg["train_points"])[flavour]
     train_runs = device.mechanism_points(project, flavour, polarity, train)
     held_runs = device.mechanism_points(project, flavour, polarity, held)

@@ -2,7 +2,8 @@
 
 The training points hold the box's four corners for each flavour beside the hypercube: on one
 nmos_rvt, 64 hypercube points and the corners gave a worst error of 0.59% over 400 held-out points
-in -40..125 C, 0.63..0.77 V, and the hypercube alone 13%.
+in -40..125 C, 0.63..0.77 V, and the hypercube alone 13%. The points the libraries are written at
+(the grid's and the screen points) are training points too.
 """
 
 from __future__ import annotations
@@ -46,9 +47,16 @@ def box_corners(box: Box) -> list:
     return [(t, v) for t in box.temp_c for v in box.vdd_v]
 
 
-def training_points(points: int, seed: int, box: Box, flavours: list) -> dict:
+def training_points(points: int, seed: int, box: Box, flavours: list, library_points: list = ()) -> dict:
+    """{flavour: [(temp_c, vdd_v)]}: the box's corners, the points the libraries are written at (the
+    grid's and the screen points; each must lie in the box), then the hypercube's, each point once."""
+    outside = [point for point in library_points if not (box.temp_c[0] <= point[0] <= box.temp_c[1]
+                                                         and box.vdd_v[0] <= point[1] <= box.vdd_v[1])]
+    if outside:
+        raise FitError(f"library points {outside} lie outside the fit's box {box}")
     cube = hypercube(points, seed, box, flavours)
-    return {flavour: box_corners(box) + cube[flavour] for flavour in flavours}
+    return {flavour: list(dict.fromkeys(box_corners(box) + [tuple(map(float, point)) for point in library_points] + cube[flavour]))
+            for flavour in flavours}
 
 
 def heldout_points(points: int, seed: int, train_seed: int, box: Box, flavours: list, train_points: int) -> dict:

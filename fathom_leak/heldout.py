@@ -57,7 +57,8 @@ class Row:
         return 100 * (self.predicted_w - self.direct_w) / self.direct_w
 
     def describe(self) -> str:
-        return (f"{self.cell} [{self.entry}] at {self.temp_c:g} C, {self.vdd_v:g} V: predicted {self.predicted_w * 1e12:.4f} pW, "
+        mark = " (extrapolated)" if liberty.extrapolated(self.temp_c) else ""
+        return (f"{self.cell} [{self.entry}] at {self.temp_c:g} C{mark}, {self.vdd_v:g} V: predicted {self.predicted_w * 1e12:.4f} pW, "
                 f"direct {self.direct_w * 1e12:.4f} pW, error {self.error_pct:+.3f}% "
                 f"({(self.predicted_w - self.direct_w) * 1e12:+.4f} pW), ratio {self.ratio:.4f}")
 

@@ -102,16 +102,26 @@ def current_group(cell: str, current: Current) -> list:
     return lines + ["    }"]
 
 
+# the temperatures the kit's device models are given for
+MODEL_TEMPS_C = (-40.0, 125.0)
+
+
+def extrapolated(temp_c: float) -> bool:
+    """A point outside the device models' temperatures: every figure there, a direct run's included,
+    extrapolates the models."""
+    return not MODEL_TEMPS_C[0] <= temp_c <= MODEL_TEMPS_C[1]
+
+
 def library(name: str, header, temp_c: float, vdd_v: float, fragments: list, comment: str) -> str:
     """A whole library: the kit's units (header: kit.LibertyHeader), this grid point's conditions."""
     conditions = f"PVT_{vdd_v:.2f}V_{temp_c:g}C".replace(".", "P").replace("-", "M")
     load_value, load_unit = header.capacitive_load_unit
-    extrapolated = not -40 <= temp_c <= 125
+    beyond = extrapolated(temp_c)
     text = [f"/* {comment} */"]
-    if extrapolated:
+    if beyond:
         text.append(f"/* {temp_c:g} C lies outside -40..125 C: an extrapolation of the device models. */")
     text += [f"library ({name}) {{",
-             f'  comment : "{comment}{" Extrapolated temperature." if extrapolated else ""}";',
+             f'  comment : "{comment}{" Extrapolated temperature." if beyond else ""}";',
              "  delay_model : table_lookup;",
              f"  capacitive_load_unit ({load_value:g},{load_unit});",
              f'  current_unit : "{header.current_unit}";',

@@ -62,7 +62,7 @@ def figures_of(project, flavour: str, polarity: str) -> DeviceFigures:
 
 def parameters_at(project, flavour: str, polarity: str, temp_c: float) -> tuple:
     """(VT, S, Ioff, DIBL, dVT/dT) of one device at temp_c and the project's nominal VD, from its
-    sweep over the project's fit box."""
+    sweep over the project's device box (its fit box within the models' temperatures)."""
     sweep = device.run_sweep(project, flavour, polarity)
     vd_sat = _nominal_vd(sweep, project.nominal_v)
     vd_lin = min(sweep.vds_v)
@@ -82,8 +82,9 @@ def corner_lines(project, root: Path) -> list:
     25 C, ff and ss at their one grid point, each on its own model card and nominal VDD."""
     from .build import Project
     lines = ["## Parameters at each process corner's nominal point", "",
-             "Each corner's own model card and NLDM header's nominal VDD; the sweep spans the corner's fit box every 5 C,",
-             "so dVT/dT is the slope over that span (tt: -40 to 125 C; ff: -15 to 15 C; ss: 85 to 115 C).", "",
+             "Each corner's own model card and NLDM header's nominal VDD; the sweep spans the corner's fit box within the",
+             "models' temperatures every 5 C, so dVT/dT is the slope over that span (tt: -40 to 125 C; ff: -15 to 125 C; ss:",
+             "85 to 115 C).", "",
              "| corner | device | T (C) | VD (V) | VT (V) | S (mV/dec) | Ioff (pA) | DIBL (dec/V) | dVT/dT (mV/K) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name in CORNER_CONFIGS:

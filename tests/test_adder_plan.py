@@ -154,7 +154,7 @@ def test_the_benches_corners_are_signoffs():
     names = adder.signoff_corners(ROOT)
     assert names[:9] == ["tt_m40C_0p63V", "tt_m40C_0p70V", "tt_m40C_0p77V", "tt_25C_0p63V", "tt_25C_0p70V", "tt_25C_0p77V",
                          "tt_125C_0p63V", "tt_125C_0p70V", "tt_125C_0p77V"]
-    assert sorted(names[9:]) == ["ff_0C_0p77V", "ss_100C_0p63V", "tt_150C_0p77V"]
+    assert sorted(names[9:]) == ["ff_0C_0p77V", "ff_125C_0p77V", "ff_150C_0p77V", "ss_100C_0p63V", "tt_150C_0p77V"]
 
 
 def _signoff(root, text, limits=None):

@@ -111,7 +111,9 @@ def test_a_corner_configuration_takes_its_base_and_its_own_box(tmp_path):
     ff = build_module.Project(build_module.ROOT / "config" / "asap7_ff.toml", tmp_path)
     assert ff.config["corner"] == "ff" and ff.config["cells"] == build_module.load_config(build_module.ROOT / "config" / "asap7.toml")["cells"]
     assert ff.grid == [(0.0, 0.77)] and ff.model_card.name == "7nm_FF.pm"
-    assert ff.box.temp_c == (-15.0, 15.0) and ff.box.vdd_v == (0.7315, 0.8085)
+    assert ff.box.temp_c == (-15.0, 150.0) and ff.box.vdd_v == (0.7315, 0.8085)
+    assert ff.screen == [(125.0, 0.77), (150.0, 0.77)] and ff.device_box.temp_c == (-15.0, 125.0)
+    assert {(0.0, 0.77), (125.0, 0.77), (150.0, 0.77)} <= set(ff.training["R"])
     (tmp_path / "base.toml").write_text((build_module.ROOT / "config" / "asap7.toml").read_text())
     (tmp_path / "outside.toml").write_text('base = "base.toml"\ncorner = "ss"\ntemps_c = [100]\nvdd_scales = [1.0]\n'
                                            'box_temps_c = [0, 50]\nbox_vdd_scales = [0.95, 1.05]\n')

@@ -59,6 +59,13 @@ def test_extrapolated_temperature_is_flagged(header):
     assert "Extrapolated" not in liberty.library("x", header, 125, 0.7, [liberty.cell_fragment(_cell())], "c")
 
 
+@pytest.mark.parametrize("temp_c, flagged", [(125.0, False), (125.5, True), (-40.0, False), (-40.5, True), (25.0, False)])
+def test_a_library_point_past_the_models_temperatures_is_flagged(header, temp_c, flagged):
+    assert liberty.extrapolated(temp_c) is flagged
+    text = liberty.library("x", header, temp_c, 0.77, [liberty.cell_fragment(_cell())], "c")
+    assert ("Extrapolated temperature" in text) is flagged
+
+
 def test_pins_read_back_with_direction_and_function(text):
     pins = liberty.read(text).cells[CELL].pins
     assert pins == {"A": liberty.ReadPin("input"), "B": liberty.ReadPin("input"),

@@ -19,7 +19,7 @@ def test_the_sample_is_the_built_library_after_its_note(project, tmp_path):
     built.parent.mkdir(parents=True)
     text = (ROOT / "tests" / "cases" / "sta_power_states.lib").read_text()
     built.write_text(text)
-    out = sample.write(project, tmp_path / "liberty")
+    out, = sample.write(project, tmp_path / "liberty")
     note, copied = out.read_text().split("*/\n", 1)
     assert out.name == built.name and copied == text and "make sample" in note
 
@@ -35,3 +35,17 @@ def test_a_garbled_built_library_fails(project, tmp_path):
     built.write_text("library (x) {\n  cell (y) {\n")
     with pytest.raises(liberty.LibertyError):
         sample.write(project, tmp_path / "liberty")
+
+
+def test_a_sample_point_off_the_grid_and_the_screen_points_fails(project, tmp_path):
+    project.config["sample_points"] = [[30, 1.0]]
+    with pytest.raises(liberty.LibertyError, match="neither a grid nor a screen point"):
+        sample.write(project, tmp_path / "liberty")
+
+
+def test_the_ff_sample_is_its_hottest_screen_point(tmp_path):
+    ff = build.Project(ROOT / "config" / "asap7_ff.toml", tmp_path / "build")
+    built = ff.build / "lib" / "fathom_leak_asap7_R_ff_150C_0p77V.lib"
+    built.parent.mkdir(parents=True)
+    built.write_text((ROOT / "tests" / "cases" / "sta_power_states.lib").read_text())
+    assert [path.name for path in sample.write(ff, tmp_path / "liberty")] == [built.name]

@@ -97,13 +97,28 @@ def test_a_part_that_changes_sign_past_a_thousandth_fails(scale, fails):
         assert "changes sign" in terms.dropped[cells.VDD_CURRENT]["gate"]
 
 
-def test_a_corner_is_written_by_the_spline_inside_and_by_the_terms_at_a_screen_point(project, monkeypatch):
+def test_a_corner_is_written_by_the_spline_fits_anywhere_in_their_box(project, monkeypatch):
     monkeypatch.setattr(build, "flavour_fits", lambda *args: "spline")
     monkeypatch.setattr(build, "flavour_terms", lambda *args: "terms")
     assert build.corner_fits(project, "R", [], 25.0, 0.7) == "spline"
-    assert build.corner_fits(project, "R", [], 150.0, 0.77) == "terms"
-    with pytest.raises(cells.CellError, match="neither inside"):
-        build.corner_fits(project, "R", [], 150.0, 0.63)
+    assert build.corner_fits(project, "R", [], 150.0, 0.77) == "spline"
+    with pytest.raises(cells.CellError, match="outside the fit's box"):
+        build.corner_fits(project, "R", [], 150.5, 0.77)
+
+
+def test_the_terms_are_fitted_inside_the_models_temperatures_only(project, monkeypatch):
+    seen = {}
+
+    def fit_terms(runs, points, stacks_by_key):
+        seen.update(points)
+        return {}
+    run = cells.StackRun([1.0, 2.0, 3.0], [{}, {}, {}], [{}, {}, {}], [0.0, 0.0, 0.0], [{}, {}, {}], [{}, {}, {}])
+    monkeypatch.setattr(build, "flavour_runs", lambda *args: ({"k": run}, {"k": [(125.0, 0.7), (125.5, 0.7), (-40.0, 0.63)]},
+                                                               {"k": PAIR}))
+    monkeypatch.setattr(cells, "fit_stack_terms", fit_terms)
+    build.flavour_terms(project, "R", [])
+    assert seen == {"k": [(125.0, 0.7), (-40.0, 0.63)]}
+    assert run.at([0, 2]).powers_w == [1.0, 3.0]
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -21,10 +21,10 @@ PATH. Runs are cached in build/cache, so a second `make` with nothing changed ru
 |---|---|
 | `build/lib/fathom_leak_asap7_{R,L,SL}_tt_{T}C_{V}V.lib` | a library per flavour and grid point: -40, 25, 125 C; 0.63, 0.70, 0.77 V |
 | `..._ff_0C_0p77V.lib`, `..._ss_100C_0p63V.lib` | the ff and ss corners |
-| `..._tt_150C_0p77V.lib` | the burn-in screen point, an extrapolation of the models |
+| `..._tt_150C_0p77V.lib`, `..._ff_125C_0p77V.lib`, `..._ff_150C_0p77V.lib` | the burn-in screen points; at 150 C an extrapolation of the models |
 | `build/characterised_{tt,ff,ss}.json` | each state's leakage and VDD-pin current at each point |
 | `build/adder/{R,L,SL}/` | the 4-bit adder mapped by Yosys onto each flavour |
-| `liberty/`, `reports/` | the committed Liberty sample and reports, naming command and commit |
+| `liberty/`, `reports/` | the committed Liberty samples and reports, naming command and commit |
 
 Each cell has `pg_pin` VDD and VSS; per state `leakage_power` (related to VDD: the power of all
 sources, equal to that dissipated in the devices) and a `leakage_current` group; `cell_leakage_power`
@@ -43,11 +43,12 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `kit`, `corner` | kit; process corner (model card, NLDM header) | `asap7`, `tt` (ff, ss: `ff`, `ss`; sky130: `sky130`) |
 | `flavours` | device and cell flavours | `["R", "L", "SL"]` (sky130: `["hd"]`) |
 | `temps_c`, `vdd_scales` | Liberty grid; VDD as multiples of the header's nominal | `[-40, 25, 125]`, `[0.9, 1.0, 1.1]` (ff: `[0]`, `[1.0]`; ss: `[100]`, `[1.0]`) |
-| `box_temps_c`, `box_vdd_scales` | the fit's box; absent: the grid's | absent (ff: `[-15, 15]`, ss: `[85, 115]`; both `[0.95, 1.05]`) |
-| `screen_points` | (temperature, VDD scale) outside the box | `[[150, 1.1]]` (others: `[]`) |
+| `box_temps_c`, `box_vdd_scales` | the fit's box; absent: the grid's | `[-40, 150]`, `[0.9, 1.1]` (ff: `[-15, 150]`, ss: `[85, 115]`; both `[0.95, 1.05]`) |
+| `screen_points` | (temperature, VDD scale) of libraries besides the grid's, inside the box | `[[150, 1.1]]` (ff: `[[125, 1.0], [150, 1.0]]`; ss: `[]`) |
+| `sample_points` | (temperature, VDD scale) of the committed R samples | `[[25, 1.0]]` (ff: `[[150, 1.0]]`; ss: `[]`) |
 | `cells` | base names, each built in every flavour | the nine above (sky130: `[]`) |
 | `[devices]` `n`, `p` | model, length_um, width_um | sky130 only |
-| `[fit]` `train_points`, `train_seed` | training hypercube | 192, 20261219 (sky130: 64) |
+| `[fit]` `train_points`, `train_seed` | training hypercube, besides the box's corners and the grid and screen points | 192, 20261219 (sky130: 64) |
 | `[fit]` `heldout_points`, `heldout_seed` | held-out hypercube | 96, 20261220 (sky130: 32) |
 | `[fit]` `spline_knots`, `ridge_alpha` | spline knots per axis; Ridge alpha | 4, 1e-3 |
 | `[fit]` `weight_share`, `weight_floor_w` | weight 1 / max(share, floor / P)^2 | 0.05, 1e-12 |
@@ -73,7 +74,8 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `make kit-report` | reports/kit.md: the libraries against the kit's tables |
 | `make kit-bias-report` | reports/kit-bias.md: causes of the gap to the kit's tables |
 | `make adder`, `make adder-report` | build/adder/ (part of `make`); reports/adder.md |
-| `make sample` | liberty/: the R library at tt 25 C 0.70 V, which signoff checks against each build |
+| `make screens-report` | reports/screens.md: the IDDQ budget at every screen point |
+| `make sample` | liberty/: the R libraries at tt 25 C 0.70 V and ff 150 C 0.77 V, which signoff checks against each build |
 | `make bench-runner` | prints the runner's speed (doc/ci.rst) |
 | `make signoff` | `make`, then `signoff run signoff/fathom-leak.toml` |
 | `make clean` | removes build/ |
@@ -90,7 +92,8 @@ Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 stands in signoff/pending, the one list of unmet figures and parts not built; no release is made
 while it holds a row. signoff/fathom-leak.limits.toml is the locked specification, which
 signoff/fathom-leak.toml includes. A row without corners holds at every corner: the nine tt corners,
-ff_0C_0p77V, ss_100C_0p63V and the burn-in screen point tt_150C_0p77V. A ratio is |predicted -
+ff_0C_0p77V, ss_100C_0p63V and the burn-in screen points tt_150C_0p77V, ff_125C_0p77V and
+ff_150C_0p77V. A ratio is |predicted -
 direct| over max(5% of direct, 1 pW), or 1 pW / VDD for a current; direct is an ngspice run.
 
 | row | figure | compares | bound |
@@ -113,9 +116,9 @@ signoff/pending (doc/ci.rst).
 
 ## Limits
 
-- The spline fits answer inside their box only: tt -40..125 C, 0.63..0.77 V; ff and ss one point
-  each, in boxes of 30 C by 10% of VDD. The 150 C libraries come from mechanism terms, past the
-  models' range.
+- The spline fits answer inside their box only: tt -40..150 C, 0.63..0.77 V; ff -15..150 C and ss
+  85..115 C, each over 10% of its VDD. Past the models' 125 C every figure, the direct runs that
+  judge the libraries included, extrapolates the models.
 - Combinational cells only, no timing arcs. Pin capacitance is taken with the outputs unloaded.
 - Entries read below the kit's tables (reports/kit-bias.md).
 - sky130 is characterised at the device level only.
