@@ -1,8 +1,8 @@
 /* Copied by `make sample` (python -m fathom_leak.cli sample) from fathom_leak_asap7_R_ff_150C_0p77V.lib as `make lib` wrote it; signoff's rebuilt check holds it against each new build. */
-/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_FF.pm; leakage_power is the power of all sources, VDD and the input drivers. commit 5680be3 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. 150 C lies past the device models' -40..125 C: the stack fits there, and the direct ngspice runs that judge them, extrapolate the models. */
+/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_FF.pm; leakage_power is the power of all sources, VDD and the input drivers. commit 8b42f73; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. 150 C lies past the device models' -40..125 C: the stack fits there, and the direct ngspice runs that judge them, extrapolate the models. */
 /* 150 C lies outside -40..125 C: an extrapolation of the device models. */
 library (fathom_leak_asap7_R_ff_150C_0p77V) {
-  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_FF.pm; leakage_power is the power of all sources, VDD and the input drivers. commit 5680be3 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. 150 C lies past the device models' -40..125 C: the stack fits there, and the direct ngspice runs that judge them, extrapolate the models. Extrapolated temperature.";
+  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_FF.pm; leakage_power is the power of all sources, VDD and the input drivers. commit 8b42f73; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. 150 C lies past the device models' -40..125 C: the stack fits there, and the direct ngspice runs that judge them, extrapolate the models. Extrapolated temperature.";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";

@@ -1,7 +1,7 @@
 /* Copied by `make sample` (python -m fathom_leak.cli sample) from fathom_leak_asap7_R_tt_25C_0p70V.lib as `make lib` wrote it; signoff's rebuilt check holds it against each new build. */
-/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit dc15d40 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
+/* Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit 8b42f73; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2. */
 library (fathom_leak_asap7_R_tt_25C_0p70V) {
-  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit dc15d40 (with uncommitted changes); ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
+  comment : "Written by fathom-leak (make lib) from its own ngspice runs of the kit's netlists and 7nm_TT.pm; leakage_power is the power of all sources, VDD and the input drivers. commit 8b42f73; ngspice 45, python 3.11.7, numpy 2.4.6, scipy 1.17.1, scikit-learn 1.9.1, matplotlib 3.11.2.";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
@@ -31,7 +31,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   slew_upper_threshold_pct_fall : 90;
   cell (NAND3xp33_ASAP7_75t_R) {
     area : 0.0729;
-    cell_leakage_power : 33.3507;
+    cell_leakage_power : 33.3423;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -42,129 +42,129 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B & !C";
-      value : 19.0963;
+      value : 19.0954;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 22.941;
+      value : 22.9397;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 22.1192;
+      value : 22.1228;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 37.5943;
+      value : 37.58;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 20.3475;
+      value : 20.3436;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 33.9973;
+      value : 33.985;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.9038;
+      value : 31.8919;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 78.8067;
+      value : 78.7799;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A & !B & !C";
       pg_current (VDD) {
-        value : 2.72804e-08;
+        value : 2.72791e-08;
       }
       pg_current (VSS) {
-        value : -2.48513e-08;
+        value : -2.48501e-08;
       }
       gate_leakage (A) {
-        input_low_value : -1.49011e-09;
+        input_low_value : -1.49006e-09;
       }
       gate_leakage (B) {
-        input_low_value : -4.73716e-10;
+        input_low_value : -4.73745e-10;
       }
       gate_leakage (C) {
-        input_low_value : -4.65267e-10;
+        input_low_value : -4.65262e-10;
       }
     }
     leakage_current () {
       when : "!A & !B & C";
       pg_current (VDD) {
-        value : 3.11183e-08;
+        value : 3.11166e-08;
       }
       pg_current (VSS) {
-        value : -3.08174e-08;
+        value : -3.08157e-08;
       }
       gate_leakage (A) {
-        input_low_value : -1.48716e-09;
+        input_low_value : -1.48708e-09;
       }
       gate_leakage (B) {
-        input_low_value : -4.68228e-10;
+        input_low_value : -4.68214e-10;
       }
       gate_leakage (C) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65443e-09;
       }
     }
     leakage_current () {
       when : "!A & B & !C";
       pg_current (VDD) {
-        value : 3.02458e-08;
+        value : 3.02438e-08;
       }
       pg_current (VSS) {
-        value : -2.9642e-08;
+        value : -2.96475e-08;
       }
       gate_leakage (A) {
-        input_low_value : -1.48799e-09;
+        input_low_value : -1.48772e-09;
       }
       gate_leakage (B) {
-        input_high_value : 1.35299e-09;
+        input_high_value : 1.36014e-09;
       }
       gate_leakage (C) {
-        input_low_value : -4.68812e-10;
+        input_low_value : -4.68749e-10;
       }
     }
     leakage_current () {
       when : "!A & B & C";
       pg_current (VDD) {
-        value : 5.0397e-08;
+        value : 5.03768e-08;
       }
       pg_current (VSS) {
-        value : -5.22244e-08;
+        value : -5.22041e-08;
       }
       gate_leakage (A) {
-        input_low_value : -1.48166e-09;
+        input_low_value : -1.48158e-09;
       }
       gate_leakage (B) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
       gate_leakage (C) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
     }
     leakage_current () {
       when : "A & !B & !C";
       pg_current (VDD) {
-        value : 2.90635e-08;
+        value : 2.90579e-08;
       }
       pg_current (VSS) {
-        value : -2.72312e-08;
+        value : -2.72258e-08;
       }
       gate_leakage (A) {
-        input_high_value : 4.42623e-12;
+        input_high_value : 4.42856e-12;
       }
       gate_leakage (B) {
-        input_low_value : -1.36859e-09;
+        input_low_value : -1.36839e-09;
       }
       gate_leakage (C) {
         input_low_value : -4.68137e-10;
@@ -173,55 +173,55 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     leakage_current () {
       when : "A & !B & C";
       pg_current (VDD) {
-        value : 4.69072e-08;
+        value : 4.68898e-08;
       }
       pg_current (VSS) {
-        value : -4.72426e-08;
+        value : -4.72251e-08;
       }
       gate_leakage (A) {
-        input_high_value : 5.80419e-12;
+        input_high_value : 5.80389e-12;
       }
       gate_leakage (B) {
-        input_low_value : -1.32497e-09;
+        input_low_value : -1.32485e-09;
       }
       gate_leakage (C) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
     }
     leakage_current () {
       when : "A & B & !C";
       pg_current (VDD) {
-        value : 4.55576e-08;
+        value : 4.55407e-08;
       }
       pg_current (VSS) {
-        value : -4.43077e-08;
+        value : -4.42908e-08;
       }
       gate_leakage (A) {
-        input_high_value : 5.72572e-12;
+        input_high_value : 5.72385e-12;
       }
       gate_leakage (B) {
-        input_high_value : 1.34765e-11;
+        input_high_value : 1.34719e-11;
       }
       gate_leakage (C) {
-        input_low_value : -1.26912e-09;
+        input_low_value : -1.26909e-09;
       }
     }
     leakage_current () {
       when : "A & B & C";
       pg_current (VDD) {
-        value : 1.07555e-07;
+        value : 1.07517e-07;
       }
       pg_current (VSS) {
-        value : -1.12581e-07;
+        value : -1.12543e-07;
       }
       gate_leakage (A) {
-        input_high_value : 1.67525e-09;
+        input_high_value : 1.67512e-09;
       }
       gate_leakage (B) {
-        input_high_value : 1.67525e-09;
+        input_high_value : 1.67512e-09;
       }
       gate_leakage (C) {
-        input_high_value : 1.67525e-09;
+        input_high_value : 1.67512e-09;
       }
     }
     pin (A) {
@@ -257,7 +257,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (BUFx8_ASAP7_75t_R) {
     area : 0.17496;
-    cell_leakage_power : 346.566;
+    cell_leakage_power : 346.438;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -268,36 +268,36 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A";
-      value : 357.847;
+      value : 357.722;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 335.285;
+      value : 335.155;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A";
       pg_current (VDD) {
-        value : 5.1121e-07;
+        value : 5.11031e-07;
       }
       pg_current (VSS) {
-        value : -5.08926e-07;
+        value : -5.08747e-07;
       }
       gate_leakage (A) {
-        input_low_value : -2.28402e-09;
+        input_low_value : -2.28391e-09;
       }
     }
     leakage_current () {
       when : "A";
       pg_current (VDD) {
-        value : 4.76732e-07;
+        value : 4.76545e-07;
       }
       pg_current (VSS) {
-        value : -4.78979e-07;
+        value : -4.78792e-07;
       }
       gate_leakage (A) {
-        input_high_value : 2.24747e-09;
+        input_high_value : 2.2473e-09;
       }
     }
     pin (A) {
@@ -317,7 +317,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (AOI22xp5_ASAP7_75t_R) {
     area : 0.08748;
-    cell_leakage_power : 65.0346;
+    cell_leakage_power : 65.0166;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -328,418 +328,418 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A1 & !A2 & !B2 & !B1";
-      value : 44.2143;
+      value : 44.2107;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & !A2 & !B2 & B1";
-      value : 58.7093;
+      value : 58.6921;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & !A2 & B2 & !B1";
-      value : 55.1107;
+      value : 55.0964;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & !A2 & B2 & B1";
-      value : 78.5882;
+      value : 78.5781;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & A2 & !B2 & !B1";
-      value : 55.1132;
+      value : 55.0976;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & A2 & !B2 & B1";
-      value : 69.5988;
+      value : 69.5723;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & A2 & B2 & !B1";
-      value : 66.0023;
+      value : 65.9774;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A1 & A2 & B2 & B1";
-      value : 79.2688;
+      value : 79.2559;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & !A2 & !B2 & !B1";
-      value : 58.7075;
+      value : 58.6913;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & !A2 & !B2 & B1";
-      value : 73.1961;
+      value : 73.1678;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & !A2 & B2 & !B1";
-      value : 69.5983;
+      value : 69.5716;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & !A2 & B2 & B1";
-      value : 79.2688;
+      value : 79.2559;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & A2 & !B2 & !B1";
-      value : 74.9564;
+      value : 74.9297;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & A2 & !B2 & B1";
-      value : 74.9642;
+      value : 74.9393;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & A2 & B2 & !B1";
-      value : 74.9637;
+      value : 74.9392;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A1 & A2 & B2 & B1";
-      value : 28.2932;
+      value : 28.2902;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A1 & !A2 & !B2 & !B1";
       pg_current (VDD) {
-        value : 6.31632e-08;
+        value : 6.31582e-08;
       }
       pg_current (VSS) {
-        value : -5.8327e-08;
+        value : -5.83221e-08;
       }
       gate_leakage (A1) {
-        input_low_value : -6.99582e-10;
+        input_low_value : -6.99571e-10;
       }
       gate_leakage (A2) {
-        input_low_value : -1.71852e-09;
+        input_low_value : -1.71844e-09;
       }
       gate_leakage (B2) {
-        input_low_value : -1.71852e-09;
+        input_low_value : -1.71844e-09;
       }
       gate_leakage (B1) {
-        input_low_value : -6.99578e-10;
+        input_low_value : -6.99571e-10;
       }
     }
     leakage_current () {
       when : "!A1 & !A2 & !B2 & B1";
       pg_current (VDD) {
-        value : 8.22159e-08;
+        value : 8.21914e-08;
       }
       pg_current (VSS) {
-        value : -7.97394e-08;
+        value : -7.97149e-08;
       }
       gate_leakage (A1) {
-        input_low_value : -6.99578e-10;
+        input_low_value : -6.99573e-10;
       }
       gate_leakage (A2) {
-        input_low_value : -1.71852e-09;
+        input_low_value : -1.71844e-09;
       }
       gate_leakage (B2) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
     }
     leakage_current () {
       when : "!A1 & !A2 & B2 & !B1";
       pg_current (VDD) {
-        value : 7.87238e-08;
+        value : 7.87034e-08;
       }
       pg_current (VSS) {
-        value : -7.47548e-08;
+        value : -7.4735e-08;
       }
       gate_leakage (A1) {
-        input_low_value : -6.99584e-10;
+        input_low_value : -6.99573e-10;
       }
       gate_leakage (A2) {
-        input_low_value : -1.71852e-09;
+        input_low_value : -1.71844e-09;
       }
       gate_leakage (B2) {
-        input_high_value : 5.79295e-12;
+        input_high_value : 5.80465e-12;
       }
       gate_leakage (B1) {
-        input_low_value : -1.5567e-09;
+        input_low_value : -1.55619e-09;
       }
     }
     leakage_current () {
       when : "!A1 & !A2 & B2 & B1";
       pg_current (VDD) {
-        value : 1.08898e-07;
+        value : 1.08883e-07;
       }
       pg_current (VSS) {
-        value : -1.10881e-07;
+        value : -1.10866e-07;
       }
       gate_leakage (A1) {
-        input_low_value : -6.94076e-10;
+        input_low_value : -6.94065e-10;
       }
       gate_leakage (A2) {
-        input_low_value : -6.94076e-10;
+        input_low_value : -6.94065e-10;
       }
       gate_leakage (B2) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
     }
     leakage_current () {
       when : "!A1 & A2 & !B2 & !B1";
       pg_current (VDD) {
-        value : 7.87273e-08;
+        value : 7.8705e-08;
       }
       pg_current (VSS) {
-        value : -7.47586e-08;
+        value : -7.47365e-08;
       }
       gate_leakage (A1) {
-        input_low_value : -1.55638e-09;
+        input_low_value : -1.55634e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 5.80109e-12;
+        input_high_value : 5.79916e-12;
       }
       gate_leakage (B2) {
-        input_low_value : -1.71852e-09;
+        input_low_value : -1.71844e-09;
       }
       gate_leakage (B1) {
-        input_low_value : -6.99582e-10;
+        input_low_value : -6.99569e-10;
       }
     }
     leakage_current () {
       when : "!A1 & A2 & !B2 & B1";
       pg_current (VDD) {
-        value : 9.77665e-08;
+        value : 9.77288e-08;
       }
       pg_current (VSS) {
-        value : -9.61574e-08;
+        value : -9.61198e-08;
       }
       gate_leakage (A1) {
-        input_low_value : -1.5564e-09;
+        input_low_value : -1.55631e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 5.80174e-12;
+        input_high_value : 5.80171e-12;
       }
       gate_leakage (B2) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
     }
     leakage_current () {
       when : "!A1 & A2 & B2 & !B1";
       pg_current (VDD) {
-        value : 9.42774e-08;
+        value : 9.42418e-08;
       }
       pg_current (VSS) {
-        value : -9.11765e-08;
+        value : -9.11409e-08;
       }
       gate_leakage (A1) {
-        input_low_value : -1.55623e-09;
+        input_low_value : -1.55627e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 5.80617e-12;
+        input_high_value : 5.80388e-12;
       }
       gate_leakage (B2) {
-        input_high_value : 5.8036e-12;
+        input_high_value : 5.8031e-12;
       }
       gate_leakage (B1) {
-        input_low_value : -1.55634e-09;
+        input_low_value : -1.55623e-09;
       }
     }
     leakage_current () {
       when : "!A1 & A2 & B2 & B1";
       pg_current (VDD) {
-        value : 1.08215e-07;
+        value : 1.08197e-07;
       }
       pg_current (VSS) {
-        value : -1.12547e-07;
+        value : -1.12529e-07;
       }
       gate_leakage (A1) {
-        input_low_value : -6.94077e-10;
+        input_low_value : -6.94065e-10;
       }
       gate_leakage (A2) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65443e-09;
       }
       gate_leakage (B2) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
     }
     leakage_current () {
       when : "A1 & !A2 & !B2 & !B1";
       pg_current (VDD) {
-        value : 8.22133e-08;
+        value : 8.21903e-08;
       }
       pg_current (VSS) {
-        value : -7.97367e-08;
+        value : -7.97138e-08;
       }
       gate_leakage (A1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
       gate_leakage (A2) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
       gate_leakage (B2) {
-        input_low_value : -1.71852e-09;
+        input_low_value : -1.71844e-09;
       }
       gate_leakage (B1) {
-        input_low_value : -6.99585e-10;
+        input_low_value : -6.99572e-10;
       }
     }
     leakage_current () {
       when : "A1 & !A2 & !B2 & B1";
       pg_current (VDD) {
-        value : 1.01257e-07;
+        value : 1.01217e-07;
       }
       pg_current (VSS) {
-        value : -1.0114e-07;
+        value : -1.011e-07;
       }
       gate_leakage (A1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
       gate_leakage (A2) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
       gate_leakage (B2) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
     }
     leakage_current () {
       when : "A1 & !A2 & B2 & !B1";
       pg_current (VDD) {
-        value : 9.77658e-08;
+        value : 9.77278e-08;
       }
       pg_current (VSS) {
-        value : -9.61569e-08;
+        value : -9.61187e-08;
       }
       gate_leakage (A1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
       gate_leakage (A2) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
       gate_leakage (B2) {
-        input_high_value : 5.80401e-12;
+        input_high_value : 5.79839e-12;
       }
       gate_leakage (B1) {
-        input_low_value : -1.55628e-09;
+        input_low_value : -1.55641e-09;
       }
     }
     leakage_current () {
       when : "A1 & !A2 & B2 & B1";
       pg_current (VDD) {
-        value : 1.08215e-07;
+        value : 1.08197e-07;
       }
       pg_current (VSS) {
-        value : -1.12547e-07;
+        value : -1.12529e-07;
       }
       gate_leakage (A1) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65443e-09;
       }
       gate_leakage (A2) {
-        input_low_value : -6.94077e-10;
+        input_low_value : -6.94065e-10;
       }
       gate_leakage (B2) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
     }
     leakage_current () {
       when : "A1 & A2 & !B2 & !B1";
       pg_current (VDD) {
-        value : 1.03714e-07;
+        value : 1.03676e-07;
       }
       pg_current (VSS) {
-        value : -1.07071e-07;
+        value : -1.07033e-07;
       }
       gate_leakage (A1) {
-        input_high_value : 1.68343e-09;
+        input_high_value : 1.6833e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 1.68343e-09;
+        input_high_value : 1.6833e-09;
       }
       gate_leakage (B2) {
-        input_low_value : -4.9109e-12;
+        input_low_value : -4.90814e-12;
       }
       gate_leakage (B1) {
-        input_low_value : -4.9109e-12;
+        input_low_value : -4.90814e-12;
       }
     }
     leakage_current () {
       when : "A1 & A2 & !B2 & B1";
       pg_current (VDD) {
-        value : 1.02013e-07;
+        value : 1.01978e-07;
       }
       pg_current (VSS) {
-        value : -1.07084e-07;
+        value : -1.07049e-07;
       }
       gate_leakage (A1) {
-        input_high_value : 1.68255e-09;
+        input_high_value : 1.68242e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 1.68255e-09;
+        input_high_value : 1.68242e-09;
       }
       gate_leakage (B2) {
-        input_low_value : -7.53323e-12;
+        input_low_value : -7.53415e-12;
       }
       gate_leakage (B1) {
-        input_high_value : 1.7136e-09;
+        input_high_value : 1.71347e-09;
       }
     }
     leakage_current () {
       when : "A1 & A2 & B2 & !B1";
       pg_current (VDD) {
-        value : 1.02012e-07;
+        value : 1.01978e-07;
       }
       pg_current (VSS) {
-        value : -1.07084e-07;
+        value : -1.07049e-07;
       }
       gate_leakage (A1) {
-        input_high_value : 1.68255e-09;
+        input_high_value : 1.68242e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 1.68255e-09;
+        input_high_value : 1.68242e-09;
       }
       gate_leakage (B2) {
-        input_high_value : 1.7136e-09;
+        input_high_value : 1.71347e-09;
       }
       gate_leakage (B1) {
-        input_low_value : -7.53239e-12;
+        input_low_value : -7.53397e-12;
       }
     }
     leakage_current () {
       when : "A1 & A2 & B2 & B1";
       pg_current (VDD) {
-        value : 3.3723e-08;
+        value : 3.37192e-08;
       }
       pg_current (VSS) {
-        value : -4.04189e-08;
+        value : -4.04146e-08;
       }
       gate_leakage (A1) {
-        input_high_value : 1.65845e-09;
+        input_high_value : 1.65832e-09;
       }
       gate_leakage (A2) {
-        input_high_value : 1.65845e-09;
+        input_high_value : 1.65832e-09;
       }
       gate_leakage (B2) {
-        input_high_value : 1.68949e-09;
+        input_high_value : 1.68937e-09;
       }
       gate_leakage (B1) {
-        input_high_value : 1.68949e-09;
+        input_high_value : 1.68937e-09;
       }
     }
     pin (A1) {
@@ -783,7 +783,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (XOR2xp5_ASAP7_75t_R) {
     area : 0.13122;
-    cell_leakage_power : 97.7516;
+    cell_leakage_power : 97.7145;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -794,82 +794,82 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B";
-      value : 87.3565;
+      value : 87.3312;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 107.348;
+      value : 107.318;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 109.131;
+      value : 109.089;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 87.1708;
+      value : 87.1206;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A & !B";
       pg_current (VDD) {
-        value : 1.24795e-07;
+        value : 1.24759e-07;
       }
       pg_current (VSS) {
-        value : -1.2066e-07;
+        value : -1.20624e-07;
       }
       gate_leakage (A) {
-        input_low_value : -2.06745e-09;
+        input_low_value : -2.06738e-09;
       }
       gate_leakage (B) {
-        input_low_value : -2.06745e-09;
+        input_low_value : -2.06738e-09;
       }
     }
     leakage_current () {
       when : "!A & B";
       pg_current (VDD) {
-        value : 1.52215e-07;
+        value : 1.52171e-07;
       }
       pg_current (VSS) {
-        value : -1.51105e-07;
+        value : -1.5106e-07;
       }
       gate_leakage (A) {
-        input_low_value : -2.25032e-09;
+        input_low_value : -2.25024e-09;
       }
       gate_leakage (B) {
-        input_high_value : 1.13989e-09;
+        input_high_value : 1.1398e-09;
       }
     }
     leakage_current () {
       when : "A & !B";
       pg_current (VDD) {
-        value : 1.53115e-07;
+        value : 1.53055e-07;
       }
       pg_current (VSS) {
-        value : -1.54183e-07;
+        value : -1.54123e-07;
       }
       gate_leakage (A) {
-        input_high_value : 2.78646e-09;
+        input_high_value : 2.78625e-09;
       }
       gate_leakage (B) {
-        input_low_value : -1.71793e-09;
+        input_low_value : -1.71784e-09;
       }
     }
     leakage_current () {
       when : "A & B";
       pg_current (VDD) {
-        value : 1.1892e-07;
+        value : 1.18848e-07;
       }
       pg_current (VSS) {
-        value : -1.2453e-07;
+        value : -1.24458e-07;
       }
       gate_leakage (A) {
-        input_high_value : 2.78947e-09;
+        input_high_value : 2.78927e-09;
       }
       gate_leakage (B) {
-        input_high_value : 2.82052e-09;
+        input_high_value : 2.82031e-09;
       }
     }
     pin (A) {
@@ -897,7 +897,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (MAJIxp5_ASAP7_75t_R) {
     area : 0.10206;
-    cell_leakage_power : 70.0353;
+    cell_leakage_power : 69.9226;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -908,186 +908,186 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!B & !C & !A";
-      value : 48.3479;
+      value : 48.3406;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!B & !C & A";
-      value : 86.2421;
+      value : 86.2088;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!B & C & !A";
-      value : 73.682;
+      value : 73.6536;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!B & C & A";
-      value : 77.9239;
+      value : 77.9109;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "B & !C & !A";
-      value : 70.0845;
+      value : 70.0577;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "B & !C & A";
-      value : 79.7464;
+      value : 79.7362;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "B & C & !A";
-      value : 88.564;
+      value : 87.7977;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "B & C & A";
-      value : 35.6918;
+      value : 35.6753;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!B & !C & !A";
       pg_current (VDD) {
-        value : 6.90684e-08;
+        value : 6.9058e-08;
       }
       pg_current (VSS) {
-        value : -6.35391e-08;
+        value : -6.3529e-08;
       }
       gate_leakage (B) {
-        input_low_value : -2.41592e-09;
+        input_low_value : -2.41583e-09;
       }
       gate_leakage (C) {
-        input_low_value : -1.39698e-09;
+        input_low_value : -1.39697e-09;
       }
       gate_leakage (A) {
-        input_low_value : -1.71634e-09;
+        input_low_value : -1.71626e-09;
       }
     }
     leakage_current () {
       when : "!B & !C & A";
       pg_current (VDD) {
-        value : 1.23195e-07;
+        value : 1.23148e-07;
       }
       pg_current (VSS) {
-        value : -1.17784e-07;
+        value : -1.17736e-07;
       }
       gate_leakage (B) {
-        input_low_value : -3.21891e-09;
+        input_low_value : -3.21889e-09;
       }
       gate_leakage (C) {
-        input_low_value : -2.19997e-09;
+        input_low_value : -2.20002e-09;
       }
       gate_leakage (A) {
-        input_high_value : 7.75349e-12;
+        input_high_value : 7.74859e-12;
       }
     }
     leakage_current () {
       when : "!B & C & !A";
       pg_current (VDD) {
-        value : 1.01951e-07;
+        value : 1.01911e-07;
       }
       pg_current (VSS) {
-        value : -1.0114e-07;
+        value : -1.011e-07;
       }
       gate_leakage (B) {
-        input_low_value : -2.40709e-09;
+        input_low_value : -2.407e-09;
       }
       gate_leakage (C) {
-        input_high_value : 3.3091e-09;
+        input_high_value : 3.30885e-09;
       }
       gate_leakage (A) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
     }
     leakage_current () {
       when : "!B & C & A";
       pg_current (VDD) {
-        value : 1.06296e-07;
+        value : 1.06278e-07;
       }
       pg_current (VSS) {
-        value : -1.10621e-07;
+        value : -1.10602e-07;
       }
       gate_leakage (B) {
-        input_low_value : -6.9899e-10;
+        input_low_value : -6.98975e-10;
       }
       gate_leakage (C) {
-        input_high_value : 3.33798e-09;
+        input_high_value : 3.33773e-09;
       }
       gate_leakage (A) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
     }
     leakage_current () {
       when : "B & !C & !A";
       pg_current (VDD) {
-        value : 9.84603e-08;
+        value : 9.84221e-08;
       }
       pg_current (VSS) {
-        value : -9.61572e-08;
+        value : -9.61189e-08;
       }
       gate_leakage (B) {
-        input_high_value : 1.66035e-09;
+        input_high_value : 1.66022e-09;
       }
       gate_leakage (C) {
-        input_low_value : -2.25041e-09;
+        input_low_value : -2.25049e-09;
       }
       gate_leakage (A) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
     }
     leakage_current () {
       when : "B & !C & A";
       pg_current (VDD) {
-        value : 1.08898e-07;
+        value : 1.08883e-07;
       }
       pg_current (VSS) {
-        value : -1.12535e-07;
+        value : -1.12521e-07;
       }
       gate_leakage (B) {
-        input_high_value : 3.34015e-09;
+        input_high_value : 3.3399e-09;
       }
       gate_leakage (C) {
-        input_low_value : -1.38815e-09;
+        input_low_value : -1.38813e-09;
       }
       gate_leakage (A) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
     }
     leakage_current () {
       when : "B & C & !A";
       pg_current (VDD) {
-        value : 1.19807e-07;
+        value : 1.18713e-07;
       }
       pg_current (VSS) {
-        value : -1.26512e-07;
+        value : -1.25418e-07;
       }
       gate_leakage (B) {
-        input_high_value : 3.37191e-09;
+        input_high_value : 3.37181e-09;
       }
       gate_leakage (C) {
-        input_high_value : 3.34084e-09;
+        input_high_value : 3.34077e-09;
       }
       gate_leakage (A) {
-        input_low_value : -7.53171e-12;
+        input_low_value : -7.53234e-12;
       }
     }
     leakage_current () {
       when : "B & C & A";
       pg_current (VDD) {
-        value : 4.26379e-08;
+        value : 4.2615e-08;
       }
       pg_current (VSS) {
-        value : -5.09883e-08;
+        value : -5.09648e-08;
       }
       gate_leakage (B) {
-        input_high_value : 3.34662e-09;
+        input_high_value : 3.34637e-09;
       }
       gate_leakage (C) {
-        input_high_value : 3.31558e-09;
+        input_high_value : 3.31532e-09;
       }
       gate_leakage (A) {
-        input_high_value : 1.68818e-09;
+        input_high_value : 1.68805e-09;
       }
     }
     pin (B) {
@@ -1123,7 +1123,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (FAx1_ASAP7_75t_R) {
     area : 0.20412;
-    cell_leakage_power : 156.252;
+    cell_leakage_power : 156.211;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -1134,186 +1134,186 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B & !CI";
-      value : 162.377;
+      value : 162.331;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & CI";
-      value : 166.961;
+      value : 166.914;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !CI";
-      value : 147.904;
+      value : 147.868;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & CI";
-      value : 152.158;
+      value : 152.11;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !CI";
-      value : 152.556;
+      value : 152.518;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & CI";
-      value : 148.227;
+      value : 148.192;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !CI";
-      value : 163.997;
+      value : 164.038;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & CI";
-      value : 155.832;
+      value : 155.716;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A & !B & !CI";
       pg_current (VDD) {
-        value : 2.31967e-07;
+        value : 2.31902e-07;
       }
       pg_current (VSS) {
-        value : -2.18913e-07;
+        value : -2.18849e-07;
       }
       gate_leakage (A) {
-        input_low_value : -3.56907e-09;
+        input_low_value : -3.56899e-09;
       }
       gate_leakage (B) {
-        input_low_value : -4.57953e-09;
+        input_low_value : -4.57939e-09;
       }
       gate_leakage (CI) {
-        input_low_value : -4.90482e-09;
+        input_low_value : -4.90459e-09;
       }
     }
     leakage_current () {
       when : "!A & !B & CI";
       pg_current (VDD) {
-        value : 2.35168e-07;
+        value : 2.35101e-07;
       }
       pg_current (VSS) {
-        value : -2.30321e-07;
+        value : -2.30254e-07;
       }
       gate_leakage (A) {
-        input_low_value : -3.588e-09;
+        input_low_value : -3.58807e-09;
       }
       gate_leakage (B) {
-        input_low_value : -4.60694e-09;
+        input_low_value : -4.60693e-09;
       }
       gate_leakage (CI) {
-        input_high_value : 3.34791e-09;
+        input_high_value : 3.34765e-09;
       }
     }
     leakage_current () {
       when : "!A & B & !CI";
       pg_current (VDD) {
-        value : 2.06295e-07;
+        value : 2.06243e-07;
       }
       pg_current (VSS) {
-        value : -2.05923e-07;
+        value : -2.05871e-07;
       }
       gate_leakage (A) {
-        input_low_value : -2.95688e-09;
+        input_low_value : -2.95676e-09;
       }
       gate_leakage (B) {
-        input_high_value : 4.99747e-09;
+        input_high_value : 4.9971e-09;
       }
       gate_leakage (CI) {
-        input_low_value : -2.41195e-09;
+        input_low_value : -2.41185e-09;
       }
     }
     leakage_current () {
       when : "!A & B & CI";
       pg_current (VDD) {
-        value : 2.07356e-07;
+        value : 2.07305e-07;
       }
       pg_current (VSS) {
-        value : -2.13729e-07;
+        value : -2.13662e-07;
       }
       gate_leakage (A) {
-        input_low_value : -3.63924e-09;
+        input_low_value : -3.63785e-09;
       }
       gate_leakage (B) {
-        input_high_value : 6.65784e-09;
+        input_high_value : 6.64878e-09;
       }
       gate_leakage (CI) {
-        input_high_value : 3.35454e-09;
+        input_high_value : 3.34573e-09;
       }
     }
     leakage_current () {
       when : "A & !B & !CI";
       pg_current (VDD) {
-        value : 2.11305e-07;
+        value : 2.11249e-07;
       }
       pg_current (VSS) {
-        value : -2.11718e-07;
+        value : -2.11675e-07;
       }
       gate_leakage (A) {
-        input_high_value : 6.63282e-09;
+        input_high_value : 6.6336e-09;
       }
       gate_leakage (B) {
-        input_low_value : -3.80154e-09;
+        input_low_value : -3.79527e-09;
       }
       gate_leakage (CI) {
-        input_low_value : -2.4183e-09;
+        input_low_value : -2.41205e-09;
       }
     }
     leakage_current () {
       when : "A & !B & CI";
       pg_current (VDD) {
-        value : 2.034e-07;
+        value : 2.03352e-07;
       }
       pg_current (VSS) {
-        value : -2.08858e-07;
+        value : -2.0881e-07;
       }
       gate_leakage (A) {
-        input_high_value : 5.00598e-09;
+        input_high_value : 5.00563e-09;
       }
       gate_leakage (B) {
-        input_low_value : -2.89379e-09;
+        input_low_value : -2.89335e-09;
       }
       gate_leakage (CI) {
-        input_high_value : 3.34586e-09;
+        input_high_value : 3.34562e-09;
       }
     }
     leakage_current () {
       when : "A & B & !CI";
       pg_current (VDD) {
-        value : 2.20951e-07;
+        value : 2.21009e-07;
       }
       pg_current (VSS) {
-        value : -2.31867e-07;
+        value : -2.31925e-07;
       }
       gate_leakage (A) {
-        input_high_value : 6.65011e-09;
+        input_high_value : 6.64956e-09;
       }
       gate_leakage (B) {
-        input_high_value : 6.68113e-09;
+        input_high_value : 6.6806e-09;
       }
       gate_leakage (CI) {
-        input_low_value : -2.41462e-09;
+        input_low_value : -2.41453e-09;
       }
     }
     leakage_current () {
       when : "A & B & CI";
       pg_current (VDD) {
-        value : 2.04212e-07;
+        value : 2.04047e-07;
       }
       pg_current (VSS) {
-        value : -2.22617e-07;
+        value : -2.22451e-07;
       }
       gate_leakage (A) {
-        input_high_value : 6.65915e-09;
+        input_high_value : 6.65884e-09;
       }
       gate_leakage (B) {
-        input_high_value : 6.68506e-09;
+        input_high_value : 6.68457e-09;
       }
       gate_leakage (CI) {
-        input_high_value : 5.0611e-09;
+        input_high_value : 5.06074e-09;
       }
     }
     pin (A) {
@@ -1355,7 +1355,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
-    cell_leakage_power : 37.1321;
+    cell_leakage_power : 37.1184;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -1366,36 +1366,36 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A";
-      value : 35.44;
+      value : 35.4259;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 38.8242;
+      value : 38.8109;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A";
       pg_current (VDD) {
-        value : 5.06285e-08;
+        value : 5.06084e-08;
       }
       pg_current (VSS) {
-        value : -4.89155e-08;
+        value : -4.88954e-08;
       }
       gate_leakage (A) {
-        input_low_value : -1.71302e-09;
+        input_low_value : -1.71293e-09;
       }
     }
     leakage_current () {
       when : "A";
       pg_current (VDD) {
-        value : 5.37776e-08;
+        value : 5.37587e-08;
       }
       pg_current (VSS) {
-        value : -5.54632e-08;
+        value : -5.54442e-08;
       }
       gate_leakage (A) {
-        input_high_value : 1.6856e-09;
+        input_high_value : 1.68547e-09;
       }
     }
     pin (A) {
@@ -1415,7 +1415,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (NAND2xp5_ASAP7_75t_R) {
     area : 0.05832;
-    cell_leakage_power : 35.899;
+    cell_leakage_power : 35.8874;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -1426,82 +1426,82 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B";
-      value : 21.7829;
+      value : 21.7811;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 32.8391;
+      value : 32.8267;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 36.4361;
+      value : 36.4219;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 52.5378;
+      value : 52.5199;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A & !B";
       pg_current (VDD) {
-        value : 3.11184e-08;
+        value : 3.11159e-08;
       }
       pg_current (VSS) {
-        value : -2.9163e-08;
+        value : -2.91606e-08;
       }
       gate_leakage (A) {
-        input_low_value : -4.68229e-10;
+        input_low_value : -4.68218e-10;
       }
       gate_leakage (B) {
-        input_low_value : -1.48717e-09;
+        input_low_value : -1.48709e-09;
       }
     }
     leakage_current () {
       when : "!A & B";
       pg_current (VDD) {
-        value : 4.69072e-08;
+        value : 4.68895e-08;
       }
       pg_current (VSS) {
-        value : -4.5588e-08;
+        value : -4.55704e-08;
       }
       gate_leakage (A) {
-        input_low_value : -1.32504e-09;
+        input_low_value : -1.32496e-09;
       }
       gate_leakage (B) {
-        input_high_value : 5.80174e-12;
+        input_high_value : 5.80171e-12;
       }
     }
     leakage_current () {
       when : "A & !B";
       pg_current (VDD) {
-        value : 5.03971e-08;
+        value : 5.03769e-08;
       }
       pg_current (VSS) {
-        value : -5.057e-08;
+        value : -5.05498e-08;
       }
       gate_leakage (A) {
-        input_high_value : 1.65455e-09;
+        input_high_value : 1.65442e-09;
       }
       gate_leakage (B) {
-        input_low_value : -1.48166e-09;
+        input_low_value : -1.48158e-09;
       }
     }
     leakage_current () {
       when : "A & B";
       pg_current (VDD) {
-        value : 7.17035e-08;
+        value : 7.16783e-08;
       }
       pg_current (VSS) {
-        value : -7.5054e-08;
+        value : -7.50285e-08;
       }
       gate_leakage (A) {
-        input_high_value : 1.67525e-09;
+        input_high_value : 1.67512e-09;
       }
       gate_leakage (B) {
-        input_high_value : 1.67525e-09;
+        input_high_value : 1.67512e-09;
       }
     }
     pin (A) {
@@ -1529,7 +1529,7 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
   }
   cell (NOR2xp33_ASAP7_75t_R) {
     area : 0.05832;
-    cell_leakage_power : 20.7598;
+    cell_leakage_power : 20.752;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -1540,82 +1540,82 @@ library (fathom_leak_asap7_R_tt_25C_0p70V) {
     }
     leakage_power () {
       when : "!A & !B";
-      value : 23.9506;
+      value : 23.9411;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 25.81;
+      value : 25.8067;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 24.5986;
+      value : 24.5905;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 8.68015;
+      value : 8.66987;
       related_pg_pin : VDD;
     }
     leakage_current () {
       when : "!A & !B";
       pg_current (VDD) {
-        value : 3.42151e-08;
+        value : 3.42016e-08;
       }
       pg_current (VSS) {
-        value : -3.26104e-08;
+        value : -3.2597e-08;
       }
       gate_leakage (A) {
-        input_low_value : -8.02364e-10;
+        input_low_value : -8.02333e-10;
       }
       gate_leakage (B) {
-        input_low_value : -8.02364e-10;
+        input_low_value : -8.02333e-10;
       }
     }
     leakage_current () {
       when : "!A & B";
       pg_current (VDD) {
-        value : 3.62992e-08;
+        value : 3.62945e-08;
       }
       pg_current (VSS) {
-        value : -3.64087e-08;
+        value : -3.6404e-08;
       }
       gate_leakage (A) {
-        input_low_value : -4.62718e-10;
+        input_low_value : -4.6271e-10;
       }
       gate_leakage (B) {
-        input_high_value : 5.72216e-10;
+        input_high_value : 5.72173e-10;
       }
     }
     leakage_current () {
       when : "A & !B";
       pg_current (VDD) {
-        value : 3.45702e-08;
+        value : 3.45585e-08;
       }
       pg_current (VSS) {
-        value : -3.51377e-08;
+        value : -3.5126e-08;
       }
       gate_leakage (A) {
-        input_high_value : 5.70772e-10;
+        input_high_value : 5.70728e-10;
       }
       gate_leakage (B) {
-        input_low_value : -3.27092e-12;
+        input_low_value : -3.27158e-12;
       }
     }
     leakage_current () {
       when : "A & B";
       pg_current (VDD) {
-        value : 1.12713e-08;
+        value : 1.12567e-08;
       }
       pg_current (VSS) {
-        value : -1.24002e-08;
+        value : -1.23855e-08;
       }
       gate_leakage (A) {
-        input_high_value : 5.54105e-10;
+        input_high_value : 5.54071e-10;
       }
       gate_leakage (B) {
-        input_high_value : 5.74807e-10;
+        input_high_value : 5.74767e-10;
       }
     }
     pin (A) {
