@@ -89,8 +89,7 @@ read that file and refuse it when it is missing, garbled or made from other file
 corner's run, and a planted fault's copy, judges the same vectors.
 
 A flavour whose library at a corner lacks a cell the adder uses is not run there, provided
-signoff/left-out names every such cell at that corner; otherwise the bench fails. At the burn-in
-screen point the adder of flavour R does not run for that reason.
+signoff/left-out names every such cell at that corner; otherwise the bench fails.
 
 
 Figures

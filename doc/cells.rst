@@ -69,11 +69,13 @@ error naming the deck, as is a stack whose power is not above zero.
 Fits
 ----
 
-A flavour's stacks all run at the same training points: the fit box's four corners and the
-flavour's share of one fixed-seed Latin hypercube over temperature, VDD and flavour, whose flavour
-axis is cut into equal bins (``[fit] train_points``, ``train_seed``). With the default 192 points
-and three flavours that is 68 points a flavour. The box is the grid's bounding box, or the one that
-``box_temps_c`` and ``box_vdd_scales`` give.
+A flavour's stacks all run at the same training points: the fit box's four corners, every grid and
+screen point (the points the libraries are written at), and the flavour's share of one fixed-seed
+Latin hypercube over temperature, VDD and flavour, whose flavour axis is cut into equal bins
+(``[fit] train_points``, ``train_seed``). With the default 192 points and three flavours that is 64
+hypercube points a flavour, and 75 training points a flavour at tt. The box is the one that
+``box_temps_c`` and ``box_vdd_scales`` give (the grid's bounding box where they are absent); it must
+hold every grid and screen point. tt's box is -40 to 150 C and 0.63 to 0.77 V.
 
 Each boundary current that some training point resolves is fitted with one model family
 (``fit.LeakageFit``): log10 of its size over (1000/T in kelvin, VDD), scaled to the box, through a
@@ -206,14 +208,16 @@ The ff and ss corners
 config/asap7_ff.toml and config/asap7_ss.toml name config/asap7.toml as their ``base`` and take
 every key they don't give from it. Each reads its own model card (7nm_FF.pm, 7nm_SS.pm) and NLDM
 header, whose nominal VDD and units it writes. Each grid is the one point the kit ships tables for,
-ff 0 C 0.77 V and ss 100 C 0.63 V, and each fit box around it is as small as the spline fit needs:
-30 C and 10% of VDD across. signoff judges both corners' libraries with its own checks, the state
+ff 0 C 0.77 V and ss 100 C 0.63 V. ss's fit box around its point is as small as the spline fit
+needs, 30 C and 10% of VDD across; ff's reaches its screen points too, -15 to 150 C over 10% of VDD. signoff judges both corners' libraries with its own checks, the state
 bench and the adder bench; the held-out bench runs on each corner's own hypercube across its own box
 (``benches/heldout.py config/asap7_ff.toml``, ``config/asap7_ss.toml``).
 
-``benches/heldout.py`` on the ff and ss libraries, as recorded with dfdcd1e, gave a worst ratio of
-0.193 at ff (6240 entries; NOR2xp33 L, ``A & B``, -7.5 C, 0.800 V, +1.0%) and 0.095 at ss (6240
-entries; XOR2xp5 SL, ``!A & !B``, 114.8 C, 0.647 V, -0.47%).
+``benches/heldout.py`` under signoff on cfd01d7 gave a worst ratio of 0.454 at tt (6240 entries;
+BUFx8 L, ``!A``, -38.9 C, 0.652 V, +2.27%), 0.502 at ff (6240 entries; NOR2xp33 L, ``A & !B``,
+-14.0 C, 0.744 V, +2.51%) and 0.095 at ss (6240 entries; XOR2xp5 SL, ``!A & !B``, 114.8 C, 0.647 V,
+-0.48%). Of tt's 96 held-out points 12 lie past 125 C (worst ratio 0.173 there), and of ff's 14
+(0.235).
 
 Against the kit's tables every entry reads low at all three points; the worst flavours' medians are
 33.0% at tt (L), 36.7% at ff (SL) and 25.7% at ss (L) (reports/kit.md, ``make kit-report`` at
@@ -223,15 +227,25 @@ and gate-tunnelling terms, and leaves the model release undecided (the cards ask
 ngspice evaluates release 111.0.0, and no 107 model is on this machine).
 
 
-The 150 C screen libraries
---------------------------
+The screen libraries
+--------------------
 
-A burn-in screen is set where leakage is highest, above the models' -40 to 125 C, where the spline
-fits refuse to answer. ``screen_points`` in config/asap7.toml holds 150 C at 1.1 times the nominal
-VDD (0.77 V), where ``make`` writes ``fathom_leak_asap7_{R,L,SL}_tt_150C_0p77V.lib`` from the stacks'
-mechanism terms, with pin capacitances from transients at that point. Each library's comment says
-that it is an extrapolation of the device models; its rows are judged against direct ngspice runs
-at the same point (signoff corner ``tt_150C_0p77V``).
+A high-temperature or burn-in IDDQ screen is set where leakage is highest: the fast process corner,
+the highest VDD, 125 to 150 C. ``screen_points`` names such points beside the grid: tt 150 C at 1.1
+times the nominal VDD (0.77 V), ff 125 C and 150 C at its nominal 0.77 V. Each lies inside its
+corner's fit box and is a training point, so the spline fits write its libraries as they write the
+grid's, with pin capacitances from transients at that point:
+``fathom_leak_asap7_{R,L,SL}_tt_150C_0p77V.lib``, ``..._ff_125C_0p77V.lib`` and
+``..._ff_150C_0p77V.lib``. signoff judges them at its corners of the same names with every row that
+names no corner. Past the device models' -40 to 125 C (``liberty.extrapolated``) every figure, the
+direct runs that judge the libraries included, extrapolates the models: each such library's comment
+says so, as do the benches' lines and the reports for each point and training point there.
+``make screens-report`` writes reports/screens.md, the screen budget: each cell's states of lowest
+and highest IDDQ at each screen point, the adder's vectors of lowest and highest predicted IDDQ
+beside their direct runs, and each against tt 25 C 0.70 V.
+
+The mechanism terms
+-------------------
 
 The mechanism terms are fitted on the same stack runs as the spline fits. Each stack run saves every
 device's operating point, and each boundary current is split by mechanism, summed over the stack's
@@ -243,9 +257,9 @@ as it is at every training point and weighted by its share of the current; a par
 reaches a millionth of its current, or that changes sign and never reaches a thousandth, is left
 out, and one that changes sign above that is an error.
 
-Inside the box the spline fits write the libraries: there the mechanism terms miss the stacks' own
-held-out runs where the spline fits do not, most on stacks whose off devices hang from a node that a
-conducting NMOS lifts towards VDD (reports/cells.md, ``make cells-report``, gives both per flavour).
-The same stacks carry their temperature law badly at 150 C, and the R cells that miss the state
-bound there stand in signoff/left-out with their errors; the adder of flavour R, which uses two of
-them, does not run at 150 C.
+The spline fits write every library. Inside the models' temperatures the mechanism terms miss the
+stacks' own held-out runs where the spline fits do not, most on stacks whose off devices hang from a
+node that a conducting NMOS lifts towards VDD (reports/cells.md, ``make cells-report``, gives both
+per flavour). The terms are fitted on the training points inside -40 to 125 C only, and judged at
+the screen points past it against direct runs of every state (reports/screens.md): a figure of how
+far the physics in them carries past the models' range, which gates nothing.

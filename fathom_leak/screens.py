@@ -179,9 +179,10 @@ def write(root: Path) -> Path:
     # the mechanism terms past the models
     lines += ["", "## The stacks' mechanism terms past the models", "",
               f"The mechanism terms of every stack, fitted on the training points inside {liberty.MODEL_TEMPS_C[0]:g}.."
-              f"{liberty.MODEL_TEMPS_C[1]:g} C only, give each state's leakage at the screen points past the models; each is",
-              "judged against a direct run of the whole cell there. The figure says how far the physics in the terms",
-              "carries past the models' range. It gates nothing, and no library is written from the terms.", "",
+              f"{liberty.MODEL_TEMPS_C[1]:g} C only, give",
+              "each state's leakage at the screen points past the models; each is judged against a direct run of the whole",
+              "cell there. The figure says how far the physics in the terms carries past the models' range. It gates",
+              "nothing, and no library is written from the terms.", "",
               "| corner | flavour | states | median error (%) | worst error (%) | worst state |", "|---|---|---|---|---|---|"]
     for project, corner, temp_c, vdd_v in points:
         if not liberty.extrapolated(temp_c):
