@@ -1,6 +1,6 @@
 # Screens: the IDDQ budget at the burn-in points
 
-Written by `make screens-report` (python -m fathom_leak.cli screens-report) at commit cfd01d7 (with uncommitted changes), from the
+Written by `make screens-report` (python -m fathom_leak.cli screens-report) at commit 26b9306, from the
 libraries that `make` wrote in build/lib and from ngspice runs that this command makes or finds in the build's
 caches (the adder's direct runs in build/adder/spice, the cells' in build/cache). IDDQ is `pg_current (VDD)`
 of the libraries' `leakage_current` groups, the current a part draws from VDD in a quiescent state. A point
@@ -168,9 +168,10 @@ is the highest vector's direct IDDQ over the same flavour's at tt_25C_0p70V.
 
 ## The stacks' mechanism terms past the models
 
-The mechanism terms of every stack, fitted on the training points inside -40..125 C only, give each state's leakage at the screen points past the models; each is
-judged against a direct run of the whole cell there. The figure says how far the physics in the terms
-carries past the models' range. It gates nothing, and no library is written from the terms.
+The mechanism terms of every stack, fitted on the training points inside -40..125 C only, give
+each state's leakage at the screen points past the models; each is judged against a direct run of the whole
+cell there. The figure says how far the physics in the terms carries past the models' range. It gates
+nothing, and no library is written from the terms.
 
 | corner | flavour | states | median error (%) | worst error (%) | worst state |
 |---|---|---|---|---|---|
