@@ -50,8 +50,9 @@ Budget
 CI's time is the project's ceiling: every cell, corner and flavour adds to it. .ci/cpu-lines.toml
 gives CI's CPU line, in CPU seconds (user and system, children included), for each stage and for
 each part of ``make`` and ``signoff``; its comment says how their sum follows from thirty minutes on
-eight cores. The stage table marks a stage or part that runs over its line. The project's figure of
-CI within 60 minutes on two cores stands in signoff/pending while it is unmet. Each bench also has a
+eight cores. The stage table marks a stage or part that runs over its line. A later machine may
+have two cores, and CI is to end within 60 minutes there too; a run that misses it stands in
+signoff/pending. Each bench also has a
 time-out in signoff/fathom-leak.toml (``minutes``; signoff's default where none is given). The
 means of staying within the budget are never fewer points or looser bounds.
 
@@ -129,6 +130,12 @@ run_direct_many keep their results whole (doc/measurement.rst, "The cache"), whi
 fault's rebuild of one configuration from 24 to 12 CPU seconds and a copy's state bench at one
 corner from 7.7 to 2.7, both measured on this machine against the commit before. After 27f3c2b the
 kit bench reads the kit's files in one pass, 15.5 to 2.4 CPU seconds a run.
+
+The same CI on a clean clone of 3bde318 under ``taskset -c 0,1`` (two cores, while other work used
+the other six) was green in 2,993 s and 5,704 CPU seconds, within sixty minutes on two cores: venv
+34 s, ``make test`` 150 s, ``make`` 690 s, signoff 2,118 s (its held-out benches 1,258 CPU seconds,
+the planted faults 609). The screen corners that followed add to both figures (doc/cells.rst, "The
+screen libraries").
 
 Besides the stage table, ``make`` prints each configuration's build time (``build CONFIG: N s``),
 and each long stage of the build prints on stderr how many of its points are done and its elapsed
