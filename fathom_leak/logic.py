@@ -13,28 +13,91 @@ import re
 from pathlib import Path
 from typing import Iterable, Mapping
 
-from fathom_leak.netlist import CellNetlist
+from fathom_leak.netlist import CellNetlist, cell_names, read_cell
 
 
 class LogicError(Exception):
     """The cell's logic cannot be evaluated or does not match its reference."""
 
 
-def evaluate(netlist: CellNetlist, inputs: Mapping[str, int]) -> dict[str, int | None]:
-    """The value of every collapsed net of the cell in one input state."""
+# the most nets on feedback loops whose values held_values tries in every combination
+MOST_HELD_NETS = 12
+
+
+def held_values(netlist: CellNetlist, inputs: Mapping[str, int]) -> list[dict[str, int | None]]:
+    """Every way the cell can settle in one input state: the values of all its nets, once for each
+    distinct settled solution. The gate nets on feedback loops start at each combination of values
+    and the rails then drive the rest; a start that leaves a gate floating is no solution. A cell
+    without feedback settles one way (evaluate); a tie cell's cross-coupled pair one way; a latch
+    whose loop is closed two ways."""
+    looped = set(feedback_nets(netlist))
+    gates = sorted({netlist.net_of(device.gate) for device in netlist.devices} & looped)
+    if len(gates) > MOST_HELD_NETS:
+        raise LogicError(f"{netlist.cell}: {len(gates)} gate nets lie on feedback loops, more than the "
+                         f"{MOST_HELD_NETS} whose values are tried")
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(gates)):
+        try:
+            values = evaluate(netlist, inputs, dict(zip(gates, bits)))
+        except LogicError:
+            continue
+        if values not in found:
+            found.append(values)
+    return found
+
+
+def has_storage(netlist: CellNetlist) -> bool:
+    """Whether some input state lets the cell settle two ways; a state in which it settles no way is
+    an error naming it."""
+    if not feedback_nets(netlist):
+        return False
+    for inputs in states(netlist):
+        found = held_values(netlist, inputs)
+        if not found:
+            raise LogicError(f"{netlist.cell}: no settled solution in state {state_when(inputs)}")
+        if len(found) > 1:
+            return True
+    return False
+
+
+def combinational_cells(path) -> list[str]:
+    """The cells of a netlist file that hold no value (has_storage), in the file's order. A cell that
+    can't be read or evaluated is an error naming it, never left out."""
+    found = []
+    for name in cell_names(path):
+        try:
+            if not has_storage(read_cell(path, name)):
+                found.append(name)
+        except LogicError:
+            raise
+        except Exception as error:
+            raise LogicError(f"{name}: {type(error).__name__}: {error}") from None
+    return found
+
+
+def evaluate(netlist: CellNetlist, inputs: Mapping[str, int], start: Mapping[str, int] | None = None) -> dict[str, int | None]:
+    """The value of every collapsed net of the cell in one input state; start: values some nets take
+    before the rails drive them (held_values)."""
     fixed = _fixed_nets(netlist, inputs)
     channels = [(netlist.net_of(d.drain), netlist.net_of(d.source), netlist.net_of(d.gate),
                  1 if d.polarity == "n" else 0) for d in netlist.devices]
-    values: dict[str, int | None] = {net: fixed.get(net) for net in netlist.nets()}
+    start = dict(start or {})
+    values: dict[str, int | None] = {net: fixed.get(net, start.get(net)) for net in netlist.nets()}
     # Each pass can only settle nets that the previous pass's gates decide; a combinational
     # cell settles within one pass per net. More passes than that is a loop that does not settle.
+    # A started net keeps its value until the rails drive it, and must then be driven to it.
     for _ in range(len(values) + 2):
         on = [(a, b) for a, b, gate, on_value in channels if values[gate] == on_value]
         settled = _propagate(fixed, on, values.keys(), netlist, inputs)
-        if settled == values:
+        held = {net: start[net] if value is None and net in start else value for net, value in settled.items()}
+        if held == values:
+            undriven = [net for net in start if settled[net] != start[net]]
+            if undriven:
+                raise LogicError(f"{netlist.cell}: {', '.join(undriven)} do not hold their start values in state "
+                                 f"{state_when(inputs)}")
             _check_gates_decided(netlist, channels, values, inputs)
             return values
-        values = settled
+        values = held
     raise LogicError(f"{netlist.cell}: switch-level values do not settle in state {state_when(inputs)}")
 
 
@@ -92,6 +155,48 @@ def _check_gates_decided(netlist, channels, values, inputs) -> None:
     for _, _, gate, _ in channels:
         if values[gate] is None:
             raise LogicError(f"{netlist.cell}: gate net {gate} floats in state {state_when(inputs)}")
+
+
+def feedback_nets(netlist: CellNetlist) -> list[str]:
+    """The nets of a cell that lie on a feedback loop, sorted; none in a cell without storage. Nets
+    joined through a device's channel form a group (the rails apart), and a group leads to each group
+    whose channels a net of it gates. A loop among the groups, or a group that gates its own
+    channels, holds a value: a cross-coupled pair, a latch's transmission gate with its inverters,
+    a keeper."""
+    rails = {netlist.net_of(rail) for rail in netlist.rail_nets()}
+    group = {net: net for net in netlist.nets()}
+
+    def find(net):
+        while group[net] != net:
+            group[net] = group[group[net]]
+            net = group[net]
+        return net
+    for device in netlist.devices:
+        drain, source = netlist.net_of(device.drain), netlist.net_of(device.source)
+        if drain not in rails and source not in rails:
+            group[find(drain)] = find(source)
+    leads: dict[str, set[str]] = {}
+    for device in netlist.devices:
+        gate = netlist.net_of(device.gate)
+        if gate in rails:
+            continue
+        for end in (netlist.net_of(device.drain), netlist.net_of(device.source)):
+            if end not in rails:
+                leads.setdefault(find(gate), set()).add(find(end))
+
+    # groups on a cycle: those from which a walk returns to themselves
+    looped = set()
+    for start in leads:
+        waiting, seen = list(leads[start]), set()
+        while waiting:
+            here = waiting.pop()
+            if here == start:
+                looped.add(start)
+                break
+            if here not in seen:
+                seen.add(here)
+                waiting += leads.get(here, ())
+    return sorted(net for net in netlist.nets() if net not in rails and find(net) in looped)
 
 
 def states(netlist: CellNetlist) -> list[dict[str, int]]:

@@ -409,6 +409,17 @@ def _span_text(index: _Index, span: _Span, devices: list[tuple[_Line, Device]]) 
     return out
 
 
+def cell_names(path: Path | str) -> list[str]:
+    """The cells of a netlist file: its subcircuits that no other instantiates, in the file's order."""
+    index = _index(Path(path))
+    used = set()
+    for span in index.spans.values():
+        for line in index.lines[span.first + 1:span.last]:
+            if line[:1].lower() in ("x", "+"):
+                used |= {word.lower() for word in line.split() if word.lower() in index.spans}
+    return [span.name for span in sorted(index.spans.values(), key=lambda span: span.first) if span.name.lower() not in used]
+
+
 def read_cell(path: Path | str, cell: str) -> CellNetlist:
     path = Path(path)
     index = _index(path)

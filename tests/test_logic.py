@@ -8,6 +8,7 @@ from fathom_leak.kit import FLAVOURS, load_kit
 from fathom_leak.logic import (LogicError, evaluate, evaluate_expression, liberty_function,
                                reference_module, state_when, states, sum_of_products, truth_table,
                                verilog_truth_table)
+from fathom_leak import logic, netlist
 from fathom_leak.netlist import read_cell
 
 CASES = Path(__file__).parent / "cases"
@@ -100,3 +101,25 @@ def test_reference_module_of_other_flavours():
     assert reference_module("BUFx8_ASAP7_75t_SL") == "BUFx8_ASAP7_75t_R"
     with pytest.raises(LogicError, match="nokit_cell"):
         reference_module("nokit_cell")
+
+
+STORAGE_CASES = CASES / "storage_cells.sp"
+
+
+def test_a_cross_coupled_pair_is_refused_as_storage_and_a_tie_cell_is_not():
+    cross = netlist.read_cell(STORAGE_CASES, "CROSS")
+    assert logic.feedback_nets(cross) == ["Q", "QB"]
+    assert len(logic.held_values(cross, {})) == 2 and logic.has_storage(cross)
+    tie = netlist.read_cell(STORAGE_CASES, "TIEH")
+    [settled] = logic.held_values(tie, {})
+    assert settled[tie.net_of("H")] == 1 and not logic.has_storage(tie)
+    assert logic.combinational_cells(STORAGE_CASES) == ["TIEH", "NAND2"]
+
+
+def test_the_kits_cells_without_storage_are_derived_from_its_netlist():
+    path = load_kit("asap7").netlist_path("R")
+    found = logic.combinational_cells(path)
+    bases = {name.removesuffix("_ASAP7_75t_R") for name in found}
+    assert len(netlist.cell_names(path)) == 208 and len(found) == 175
+    assert {"TIEHIx1", "TIELOx1", "DECAPx1", "DECAPx10", "AOI333xp33", "FAx1", "HAxp5", "CKINVDCx10"} <= bases
+    assert not any(base.startswith(("DFF", "DHL", "DLL", "ICG", "SDF")) for base in bases)
