@@ -28,6 +28,15 @@ joined to neither floats. The truth table of every output gives the Liberty ``fu
 sum of products), and it must equal the platform's Verilog model of the cell
 (``$FLOW_HOME/platforms/asap7/verilog/stdcell``); a difference stops the build.
 
+A cell with feedback is evaluated from every combination of values on the gate nets of its loops
+(``logic.held_values``): nets joined through a channel form a group, and a group that gates its own
+channels or those of a group that leads back to it lies on a loop. A state that settles two ways
+holds a value, and the cell has storage; one that settles one way is evaluated as that way. In the
+kit's R netlist (``logic.combinational_cells``) 175 of its 208 cells hold no value, the tie cells
+(whose output is held by a cross-coupled pair) and the DECAP cells among them; the 33 flip-flops,
+latches and clock gates hold one. A cell with no input has one state, written as one
+``leakage_power`` and one ``leakage_current`` group without a ``when``.
+
 
 Stacks
 ------

@@ -60,9 +60,9 @@ means of staying within the budget are never fewer points or looser bounds.
 Time
 ----
 
-``.ci/run`` on a clean clone of 27f3c2b, on this machine's eight cores (AMD EPYC, one thread a
-core) with nothing else running and an empty HOME, was green (``SIGNOFF OPEN``) in 1,101 s and 5,801
-CPU seconds:
+``.ci/run`` on a clean clone of 167a9af, with the screen corners ff_125C_0p77V and ff_150C_0p77V
+(fourteen corners), on this machine's eight cores (AMD EPYC, one thread a core) with nothing else
+running and an empty HOME, was green (``SIGNOFF OPEN``) in 1,023 s and 5,215 CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -73,55 +73,59 @@ CPU seconds:
      - of it ngspice
      - CPU line
    * - venv
-     - 32
      - 30
+     - 29
      -
      - 60
    * - make test
-     - 71
-     - 293
+     - 76
+     - 295
      -
      - 600
    * - make (tt, ff, ss at once)
-     - 220
-     - 1,272
-     - 1,126
+     - 197
+     - 1,102
+     - 908
      - 1,950
    * - signoff
-     - 777
-     - 4,206
+     - 720
+     - 3,789
      -
      - 6,990
    * - held-out benches (tt, ff, ss)
-     - 276, 323, 234
-     - 1,158
-     - 1,022
+     - 243, 205, 217
+     - 862
+     - 736
      - 2,000 of ngspice
-   * - adder bench, 12 corners
+   * - adder bench, 14 corners
      -
-     - 864
-     - 768
+     - 873
+     - 773
      - 1,450
-   * - state bench, 12 corners
+   * - state bench, 14 corners
      -
-     - 428
-     - 341
+     - 410
+     - 320
      - 620
    * - devices, kit and predictor benches
      -
-     - 133, 94, 7
-     - 117, 0, 0
+     - 124, 48, 9
+     - 111, 0, 0
      - 200, 160, 15
-   * - planted faults' copies (126 runs)
+   * - planted faults' copies (140 runs)
      -
-     - 715
-     - 56
+     - 628
+     - 38
      - 1,345
    * - signoff's own checks
      -
-     - 807
+     - 835
      -
      - 1,150
+
+The run before the screen corners, on a clean clone of 27f3c2b, took 1,101 s and 5,801 CPU seconds
+on the same machine; ff's hot training points converge at the first solver setting, so its build
+and held-out bench took less after the wider box than before it.
 
 Every stage kept within its line. The same CI on 45dd5d4 had taken 1,764 s and 9,645 CPU seconds
 on the eight cores of the machine then, 45 over the 9,600 line; the machine's host differed, so the

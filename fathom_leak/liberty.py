@@ -67,7 +67,7 @@ def cell_fragment(cell: Cell) -> str:
     for when, value in cell.leakage:
         if value < 0:
             raise LibertyError(f"{cell.name}: leakage {value} for {when} is below zero")
-        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};",
+        lines += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else []) + [f"      value : {number(value)};",
                   "      related_pg_pin : VDD;", "    }"]
     for current in cell.currents:
         lines += current_group(cell.name, current)
@@ -91,7 +91,7 @@ def current_group(cell: str, current: Current) -> list:
     (input_low_value, at most 0)."""
     if current.vdd < 0:
         raise LibertyError(f"{cell}: pg_current (VDD) {current.vdd} for {current.when} is below zero")
-    lines = ["    leakage_current () {", f'      when : "{current.when}";',
+    lines = ["    leakage_current () {"] + ([f'      when : "{current.when}";'] if current.when else []) + [
              "      pg_current (VDD) {", f"        value : {number(current.vdd)};", "      }",
              "      pg_current (VSS) {", f"        value : {number(current.vss)};", "      }"]
     for pin, level, value in current.pins:
@@ -214,14 +214,18 @@ def read(text: str, where: str = "library") -> ReadLibrary:
         here = f"{where}: cell {name}"
         entries = []
         for group in re.finditer(r"leakage_power \(\) \{(.*?)\}", body, re.S):
-            entries.append((_attribute(group[1], "when", here), _float(_attribute(group[1], "value", here), here)))
+            entries.append((_when(group[1]), _float(_attribute(group[1], "value", here), here)))
             if _attribute(group[1], "related_pg_pin", here) != "VDD":
                 raise LibertyError(f"{here}: a leakage_power group not related to VDD")
         if not entries:
             raise LibertyError(f"{here}: no leakage_power group")
         currents = [read_current(group, here) for group in _groups(body, "leakage_current", here)]
+        pins = read_pins(body, here)
+        if any(pin.direction == "input" for pin in pins.values()) and \
+                any(not when for when in [when for when, _ in entries] + [current.when for current in currents]):
+            raise LibertyError(f"{here}: a leakage group gives no when, where the cell has inputs")
         library.cells[name] = ReadCell(name, _float(_attribute(body, "cell_leakage_power", here), here), entries, currents,
-                                       read_pins(body, here))
+                                       pins)
     if not library.cells:
         raise LibertyError(f"{where}: no cell")
     groups = len(re.findall(r"\bcell\s*\(", text))
@@ -266,7 +270,7 @@ CURRENT_SUM_SHARE = 1e-5   # six written digits: a group sums to zero within thi
 def read_current(body: str, where: str) -> ReadCurrent:
     """One leakage_current group: its when, pg_current VDD and VSS, and gate_leakage per pin. A
     missing or garbled value, or a group whose currents do not sum to zero, is an error."""
-    when = _attribute(body, "when", where)
+    when = _when(body)
     here = f"{where}: leakage_current {when!r}"
     pg = {}
     for match in re.finditer(r"pg_current\s*\(\s*(\w+)\s*\)\s*\{([^{}]*)\}", body):
@@ -291,10 +295,19 @@ def read_current(body: str, where: str) -> ReadCurrent:
     return ReadCurrent(when, pg, gates)
 
 
+def _when(group: str) -> str:
+    """A group's `when`, or "" where it has none (a cell with no input)."""
+    found = re.findall(r'(?<![\w])when\s*:\s*"([^"]*)"\s*;', group)
+    if len(found) > 1:
+        raise LibertyError(f"a group gives `when` {len(found)} times")
+    return found[0] if found else ""
+
+
 def parse_when(when: str, pins: list) -> dict:
-    """'!A & B & C' -> {A: 0, B: 1, C: 1}; every pin exactly once, else an error."""
+    """'!A & B & C' -> {A: 0, B: 1, C: 1}; every pin exactly once, else an error. "" (no `when`) is
+    the one state of a cell with no input."""
     state = {}
-    for term in when.split("&"):
+    for term in (when.split("&") if when.strip() else []):
         term = term.strip()
         match = re.fullmatch(r"(!?)\s*([A-Za-z_]\w*)", term)
         if not match or match[2] in state:

@@ -38,7 +38,7 @@ def held_values(netlist: CellNetlist, inputs: Mapping[str, int]) -> list[dict[st
     found = []
     for bits in itertools.product((0, 1), repeat=len(gates)):
         try:
-            values = evaluate(netlist, inputs, dict(zip(gates, bits)))
+            values = evaluate(netlist, inputs, dict(zip(gates, bits)) or {})
         except LogicError:
             continue
         if values not in found:
@@ -54,7 +54,7 @@ def has_storage(netlist: CellNetlist) -> bool:
     for inputs in states(netlist):
         found = held_values(netlist, inputs)
         if not found:
-            raise LogicError(f"{netlist.cell}: no settled solution in state {state_when(inputs)}")
+            raise LogicError(f"{netlist.cell}: no settled solution in state {_state_text(inputs)}")
         if len(found) > 1:
             return True
     return False
@@ -75,9 +75,28 @@ def combinational_cells(path) -> list[str]:
     return found
 
 
+_FEEDBACK: dict = {}
+
+
+def _has_feedback(netlist: CellNetlist) -> bool:
+    # keyed by the object, which is kept alive with its answer
+    kept = _FEEDBACK.get(id(netlist))
+    if kept is None or kept[0] is not netlist:
+        kept = _FEEDBACK[id(netlist)] = (netlist, bool(feedback_nets(netlist)))
+    return kept[1]
+
+
 def evaluate(netlist: CellNetlist, inputs: Mapping[str, int], start: Mapping[str, int] | None = None) -> dict[str, int | None]:
-    """The value of every collapsed net of the cell in one input state; start: values some nets take
-    before the rails drive them (held_values)."""
+    """The value of every collapsed net of the cell in one input state. A cell with feedback (a tie
+    cell's cross-coupled pair) takes the one way it settles (held_values); one that settles two ways
+    holds a value, and one that settles no way can't be evaluated: both are errors. start: values
+    some nets take before the rails drive them."""
+    if start is None and _has_feedback(netlist):
+        found = held_values(netlist, inputs)
+        if len(found) != 1:
+            raise LogicError(f"{netlist.cell}: settles {len(found)} ways in state {_state_text(inputs)}; "
+                             f"a cell without storage settles one way")
+        return found[0]
     fixed = _fixed_nets(netlist, inputs)
     channels = [(netlist.net_of(d.drain), netlist.net_of(d.source), netlist.net_of(d.gate),
                  1 if d.polarity == "n" else 0) for d in netlist.devices]
@@ -94,11 +113,11 @@ def evaluate(netlist: CellNetlist, inputs: Mapping[str, int], start: Mapping[str
             undriven = [net for net in start if settled[net] != start[net]]
             if undriven:
                 raise LogicError(f"{netlist.cell}: {', '.join(undriven)} do not hold their start values in state "
-                                 f"{state_when(inputs)}")
+                                 f"{_state_text(inputs)}")
             _check_gates_decided(netlist, channels, values, inputs)
             return values
         values = held
-    raise LogicError(f"{netlist.cell}: switch-level values do not settle in state {state_when(inputs)}")
+    raise LogicError(f"{netlist.cell}: switch-level values do not settle in state {_state_text(inputs)}")
 
 
 def _fixed_nets(netlist: CellNetlist, inputs: Mapping[str, int]) -> dict[str, int]:
@@ -147,14 +166,14 @@ def _propagate(fixed: dict[str, int], on: list[tuple[str, str]], nets: Iterable[
 
 def _joined_to_both(netlist: CellNetlist, net: str, inputs: Mapping[str, int]) -> None:
     raise LogicError(f"{netlist.cell}: net {net} is joined to both VDD and VSS "
-                     f"in state {state_when(inputs)}")
+                     f"in state {_state_text(inputs)}")
 
 
 def _check_gates_decided(netlist, channels, values, inputs) -> None:
     # A floating gate leaves its device's state unknown: the state has no switch-level value.
     for _, _, gate, _ in channels:
         if values[gate] is None:
-            raise LogicError(f"{netlist.cell}: gate net {gate} floats in state {state_when(inputs)}")
+            raise LogicError(f"{netlist.cell}: gate net {gate} floats in state {_state_text(inputs)}")
 
 
 def feedback_nets(netlist: CellNetlist) -> list[str]:
@@ -224,10 +243,14 @@ def truth_table(netlist: CellNetlist) -> dict[tuple[int, ...], dict[str, int]]:
     return table
 
 
+def _state_text(inputs: Mapping[str, int]) -> str:
+    return state_when(inputs) or "(no inputs)"
+
+
 def state_when(inputs: Mapping[str, int]) -> str:
     """The Liberty `when` of a state: {A: 0, B: 1} -> "!A & B"."""
     if not inputs:
-        raise LogicError("a state with no inputs has no `when`")
+        return ""      # a cell with no input has one state, written with no `when`
     return " & ".join(pin if value else f"!{pin}" for pin, value in inputs.items())
 
 
@@ -448,7 +471,7 @@ def _parse_module(source: Path, module: str, text: str):
     """Inputs, outputs and the driver of each net: (kind, inputs) for gates, ("assign", expr)."""
     text = re.sub(r"\bspecify\b.*?\bendspecify\b", " ", text, flags=re.S)  # timing only
     statements = [s.strip() for s in text.split(";")]
-    if not statements or not re.fullmatch(r"\(\s*[\w\s,]*\)", statements[0]):
+    if not statements or not re.fullmatch(r"(\(\s*[\w\s,]*\))?", statements[0]):
         raise LogicError(f"{source}: module {module} port list {statements[0][:60]!r} is not handled")
     inputs: list[str] = []
     outputs: list[str] = []
@@ -484,7 +507,9 @@ def _parse_gate(source, module, kind, rest, drivers, statement) -> None:
     if not match:
         raise LogicError(f"{source}: module {module}: gate {statement!r} is not handled")
     terminals = [t.strip() for t in match.group(1).split(",")]
-    if not all(re.fullmatch(r"[A-Za-z_]\w*", t) for t in terminals) or len(terminals) < 2:
+    # a gate's inputs may be constants: a tie cell's buf (H, 1'b1)
+    if not all(re.fullmatch(r"[A-Za-z_]\w*", t) for t in terminals[:1]) or len(terminals) < 2 or \
+            not all(re.fullmatch(r"[A-Za-z_]\w*|1'b[01]", t) for t in terminals[1:]):
         raise LogicError(f"{source}: module {module}: gate {statement!r} is not handled")
     if kind in ("not", "buf"):  # outputs first, the one input last
         for target in terminals[:-1]:
@@ -505,6 +530,8 @@ def _simulate(source, module, drivers, state, outputs) -> dict[str, int]:
     def value_of(net: str, depth: int = 0) -> int:
         if net in values:
             return values[net]
+        if net in ("1'b0", "1'b1"):
+            return int(net[-1])
         if net not in drivers:
             raise LogicError(f"{source}: module {module}: net {net} is read but never driven")
         if depth > len(drivers):

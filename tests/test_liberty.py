@@ -150,3 +150,14 @@ def test_every_cell_of_a_library_is_read(header):
     library = liberty.read(text)
     assert list(library.cells) == [CELL, "NAND2xp5_ASAP7_75t_L"]
     assert library.cells["NAND2xp5_ASAP7_75t_L"].leakage == list(LEAKAGE[::-1])
+
+
+def test_a_cell_with_no_input_writes_its_one_state_without_a_when(header):
+    cell = liberty.Cell("TIEHIx1_ASAP7_75t_R", 0.04374, (liberty.Pin("H", "output", function="1"),), (("", 3.5),), 3.5,
+                        (liberty.Current("", 5e-6, ()),))
+    text = liberty.library("x", header, 25, 0.7, [liberty.cell_fragment(cell)], "c")
+    assert "when" not in text
+    read = liberty.read(text).cells["TIEHIx1_ASAP7_75t_R"]
+    assert read.leakage == [("", 3.5)] and read.currents[0].when == "" and liberty.parse_when("", []) == {}
+    with pytest.raises(LibertyError, match="does not name each of the pins"):
+        liberty.parse_when("", ["A"])
