@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import functools
 import json
 import tomllib
 from pathlib import Path
@@ -41,6 +42,21 @@ def grid(config: dict, nominal_v: float) -> list:
 def screen(config: dict, nominal_v: float) -> list:
     """[(temp_c, vdd_v)] of the screen points: library points besides the grid, inside the fit's box."""
     return [(float(temp), round(scale * nominal_v, 4)) for temp, scale in config.get("screen_points", [])]
+
+
+def cell_names(config: dict, kit, flavour: str) -> list:
+    """The configuration's cells in one flavour: its base names as the kit names them, or with
+    `cells = "kit"` every cell of the kit's netlist that holds no value (logic.combinational_cells)."""
+    if config["cells"] == "kit":
+        return _kit_cells(str(kit.netlist_path(flavour)))
+    if isinstance(config["cells"], str):
+        raise cells.CellError(f"cells = {config['cells']!r}: a list of base names, or \"kit\"")
+    return [kit.cell_name(base, flavour) for base in config["cells"]]
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_cells(path: str) -> list:
+    return logic.combinational_cells(path)
 
 
 def box_of(points: list) -> Box:
@@ -84,7 +100,7 @@ class Project:
         self.runs = {}          # the stacks' runs at the training points, by flavour and stacks
 
     def cell_names(self, flavour: str) -> list:
-        return [self.kit.cell_name(base, flavour) for base in self.config["cells"]]
+        return cell_names(self.config, self.kit, flavour)
 
     def copied_netlist(self, flavour: str, cell: str):
         """The kit's cell written to build/netlists/, and read back: stacks see the copy."""
@@ -94,10 +110,14 @@ class Project:
 
 
 def check_function(project: Project, net, flavour: str) -> dict:
-    """Liberty functions from the truth table, which must equal the platform's Verilog model."""
+    """Liberty functions from the truth table, which must equal the platform's Verilog model. A cell
+    with no output (a DECAP cell) has no function and nothing to compare; the platform gives some of
+    them no model."""
     table = logic.truth_table(net)
     base = net.cell.rsplit("_", 1)[0] + "_R"
     inputs, outputs = net.input_pins(), net.output_pins()
+    if not outputs:
+        return {}
     verilog = logic.verilog_truth_table(project.kit.verilog_paths(), base, inputs, outputs)
     if verilog != table:
         raise cells.CellError(f"{net.cell}: the switch-level truth table differs from the Verilog model {base}")

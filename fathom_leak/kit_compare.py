@@ -27,7 +27,7 @@ import statistics
 import tomllib
 from pathlib import Path
 
-from . import kit as kit_module, liberty, logic, provenance
+from . import build, kit as kit_module, liberty, logic, provenance
 
 KIT_GROUPS = ("SIMPLE", "INVBUF", "AO", "OA", "SEQ")
 MEDIAN_BOUND_PCT = 40.0          # the spec row kit.median_error_pct: at most 40 in every flavour
@@ -545,7 +545,7 @@ def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_hom
         if not path.is_file():
             raise KitCompareError(f"library not found: {path}")
         present |= set(liberty.read(path.read_text(), str(path)).cells)
-        names = [kit.cell_name(base, flavour) for base in config["cells"]]
+        names = build.cell_names(config, kit, flavour)
         expected |= set(names)
         fragments = [Path(fragment_folder) / flavour / liberty.corner_tag(temp_c, vdd_v) / f"{cell}.lib"
                      for cell in names if leftout.listed(entries, cell, corner)]

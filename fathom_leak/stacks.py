@@ -15,6 +15,7 @@ igcmod = 1), which the direct whole-cell runs include.
 from __future__ import annotations
 
 import dataclasses
+import functools
 import hashlib
 import itertools
 
@@ -167,19 +168,38 @@ def ccc_outputs(netlist, names) -> set:
 def canonical(devices: list) -> tuple:
     """(the stack, its node relabelling): internal nodes renamed n0.. by the permutation that gives the
     least sorted device list, so that equal stacks get equal keys whatever the netlist's names."""
+    form, positions, rename = _canonical(tuple(devices))
+    return form, list(positions), dict(rename)
+
+
+# the states of a cell share most of their stacks, and the search tries every permutation
+@functools.lru_cache(maxsize=65536)
+def _canonical(devices: tuple) -> tuple:
     internal = sorted({node for d in devices for node in (d.drain, d.source, d.bulk) if node not in ("vdd", "vss")})
     if len(internal) > 7:
         raise StackError(f"a stack with {len(internal)} internal nodes is beyond the canonical search")
+    # Each renamed device is compared by its repr, written here as the dataclass writes it
+    # (device_text), without building the device: the search tries up to 5040 renamings.
     best = None
     for order in itertools.permutations(range(len(internal))):
         rename = {node: f"n{index}" for node, index in zip(internal, order)}
         rename |= {"vdd": "vdd", "vss": "vss"}
-        form = sorted(((dataclasses.replace(d, drain=rename[d.drain], source=rename[d.source], bulk=rename[d.bulk]), position)
-                       for position, d in enumerate(devices)), key=lambda pair: repr(pair[0]))
-        candidate = tuple(pair[0] for pair in form)
-        if best is None or repr(candidate) < repr(best[0]):
-            best = (candidate, [pair[1] for pair in form], rename)
-    return best
+        texts = [device_text(d, rename[d.drain], rename[d.source], rename[d.bulk]) for d in devices]
+        positions = sorted(range(len(devices)), key=texts.__getitem__)
+        candidate = ", ".join(texts[position] for position in positions)
+        if best is None or candidate < best[0]:
+            best = (candidate, positions, rename)
+    _, positions, rename = best
+    form = tuple(dataclasses.replace(devices[position], drain=rename[devices[position].drain],
+                                     source=rename[devices[position].source], bulk=rename[devices[position].bulk])
+                 for position in positions)
+    return form, positions, rename
+
+
+def device_text(device: StackDevice, drain: str, source: str, bulk: str) -> str:
+    """repr() of the device with its nodes renamed."""
+    return (f"StackDevice(model={device.model!r}, l_m={device.l_m!r}, nfin={device.nfin!r}, drain={drain!r}, "
+            f"gate={device.gate!r}, source={source!r}, bulk={bulk!r})")
 
 
 def stacks_of_state(netlist, values: dict) -> list:

@@ -293,7 +293,7 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
     problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text())
     config = build.load_config(config_path)
     kit = kit_module.load_kit(config["kit"])
-    expected = {kit.cell_name(base, flavour) for base in config["cells"] for flavour in config["flavours"]}
+    expected = {cell for flavour in config["flavours"] for cell in build.cell_names(config, kit, flavour)}
     present = set()
     for path in libraries:
         present |= set(liberty.read(path.read_text(), str(path)).cells)

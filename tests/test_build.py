@@ -130,3 +130,13 @@ def test_each_process_corner_has_its_configuration():
     assert validate.config_path_for(build_module.ROOT, "tt").name == "asap7.toml"
     with pytest.raises(validate.ValidateError, match="no configuration"):
         validate.config_path_for(build_module.ROOT, "nokit")
+
+
+def test_the_kit_cell_list_is_derived_from_its_netlist_and_a_bad_word_fails(tmp_path):
+    old = next(line for line in (ROOT / "config" / "asap7.toml").read_text().splitlines() if line.startswith("cells = "))
+    project = build.Project(config_with(tmp_path, old, 'cells = "kit"'), tmp_path / "build")
+    names = project.cell_names("SL")
+    assert len(names) == 175 and "DECAPx1_ASAP7_75t_SL" in names and "DFFHQNx1_ASAP7_75t_SL" not in names
+    wrong = build.Project(config_with(tmp_path, old, 'cells = "all"'), tmp_path / "build")
+    with pytest.raises(build.cells.CellError, match="a list of base names"):
+        wrong.cell_names("R")

@@ -144,3 +144,17 @@ def test_output_at_no_rail_is_an_error(nand3):
     values[nand3.net_of("Y")] = None
     with pytest.raises(stacks.StackError, match="output net Y .* at no rail"):
         stacks.stacks_of_state(nand3, values)
+
+
+def test_the_canonical_search_writes_a_device_as_its_repr():
+    device = stacks.StackDevice("pmos_lvt", 2e-08, 2, "n3", "vss", "vdd", "n1")
+    assert stacks.device_text(device, "n0", "vdd", "n2") == repr(stacks.StackDevice("pmos_lvt", 2e-08, 2, "n0", "vss", "vdd", "n2"))
+
+
+def test_the_canonical_form_is_the_same_whatever_the_order_and_names_of_the_devices():
+    first = [stacks.StackDevice("nmos_rvt", 2e-08, 1, "x", "vss", "y", "vss"),
+             stacks.StackDevice("nmos_rvt", 2e-08, 1, "y", "vdd", "vss", "vss")]
+    second = [stacks.StackDevice("nmos_rvt", 2e-08, 1, "b", "vdd", "vss", "vss"),
+              stacks.StackDevice("nmos_rvt", 2e-08, 1, "a", "vss", "b", "vss")]
+    assert stacks.canonical(first)[0] == stacks.canonical(second)[0]
+    assert [first[index] for index in stacks.canonical(first)[1]][0].drain == "y"
