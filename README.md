@@ -46,7 +46,7 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `box_temps_c`, `box_vdd_scales` | the fit's box; absent: the grid's | `[-40, 150]`, `[0.9, 1.1]` (ff: `[-15, 150]`, ss: `[85, 115]`; both `[0.95, 1.05]`) |
 | `screen_points` | (temperature, VDD scale) of libraries besides the grid's, inside the box | `[[150, 1.1]]` (ff: `[[125, 1.0], [150, 1.0]]`; ss: `[]`) |
 | `sample_points` | (temperature, VDD scale) of the committed R samples | `[[25, 1.0]]` (ff: `[[150, 1.0]]`; ss: `[]`) |
-| `cells` | base names, each built in every flavour | the nine above (sky130: `[]`) |
+| `cells` | base names, each built in every flavour; `"kit"`: every cell of the kit's netlist that holds no value | the nine above (sky130: `[]`) |
 | `[devices]` `n`, `p` | model, length_um, width_um | sky130 only |
 | `[fit]` `train_points`, `train_seed` | training hypercube, besides the box's corners and the grid and screen points | 192, 20261219 (sky130: 64) |
 | `[fit]` `heldout_points`, `heldout_seed` | held-out hypercube | 96, 20261220 (sky130: 32) |
