@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import functools
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -149,9 +150,19 @@ def flavour_runs(project: Project, flavour: str, models: list, progress_name: st
     name = (flavour, tuple(sorted(wanted)))
     if name not in project.runs:
         run_total = sum(len(points) for stack, points in wanted.values() if not stack.unbiased())
-        project.runs[name] = cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols,
-                                              Progress(progress_name, run_total) if progress_name else None)
+        try:
+            project.runs[name] = cells.run_stacks(project.runner, wanted, project.header_text, project.settings,
+                                                  project.reltols, Progress(progress_name, run_total) if progress_name else None)
+        except spice.SpiceError as error:
+            raise spice.SpiceError(f"{users_of(error, models)}: {error}") from None
     return project.runs[name], {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
+
+
+def users_of(error: Exception, models: list) -> str:
+    """The cells whose stack a run's error names (its deck, stack-KEY), for the message."""
+    keys = set(re.findall(r"stack-([0-9a-f]{16})", str(error)))
+    found = [model.cell for model in models if keys & set(model.stacks())]
+    return "the stack of " + (", ".join(found) if found else "no cell of this flavour")
 
 
 def flavour_terms(project: Project, flavour: str, models: list) -> dict:

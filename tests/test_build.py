@@ -140,3 +140,21 @@ def test_the_kit_cell_list_is_derived_from_its_netlist_and_a_bad_word_fails(tmp_
     wrong = build.Project(config_with(tmp_path, old, 'cells = "all"'), tmp_path / "build")
     with pytest.raises(build.cells.CellError, match="a list of base names"):
         wrong.cell_names("R")
+
+
+def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, monkeypatch):
+    project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    models = [build.cells.cell_model(build.netlist_module.read_cell(project.kit.netlist_path("R"), cell), "R")
+              for cell in ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R")]
+    inverter, nand = (set(model.stacks()) for model in models)
+    only_nand = sorted(nand - inverter)[0]
+
+    def refuse(*args, **kwargs):
+        raise build.spice.SpiceError(f"{tmp_path}/runs/stack-{only_nand}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")
+    monkeypatch.setattr(build.cells, "run_stacks", refuse)
+    with pytest.raises(build.spice.SpiceError, match="^the stack of NAND2xp5_ASAP7_75t_R: .*point 3"):
+        build.flavour_runs(project, "R", models)
+    shared = sorted(nand & inverter)
+    named = build.users_of(Exception(f"stack-{shared[0]}-x") if shared else Exception("none"), models)
+    assert named == ("the stack of INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R" if shared else "the stack of no cell of this flavour")
+    assert build.users_of(Exception("a deck of no stack"), models) == "the stack of no cell of this flavour"
