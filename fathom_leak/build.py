@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import functools
 import json
-import re
 import tomllib
 from pathlib import Path
 
@@ -158,10 +157,10 @@ def flavour_runs(project: Project, flavour: str, models: list, progress_name: st
     return project.runs[name], {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
 
 
-def users_of(error: Exception, models: list) -> str:
-    """The cells whose stack a run's error names (its deck, stack-KEY), for the message."""
-    keys = set(re.findall(r"stack-([0-9a-f]{16})", str(error)))
-    found = [model.cell for model in models if keys & set(model.stacks())]
+def users_of(error: spice.SpiceError, models: list) -> str:
+    """The cells that use the stack whose deck (stack-KEY) a run's error names, for the message."""
+    key = (error.deck or "").removeprefix("stack-")
+    found = [model.cell for model in models if key in model.stacks()]
     return "the stack of " + (", ".join(found) if found else "no cell of this flavour")
 
 

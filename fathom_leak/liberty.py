@@ -119,7 +119,7 @@ def library(name: str, header, temp_c: float, vdd_v: float, fragments: list, com
     beyond = extrapolated(temp_c)
     text = [f"/* {comment} */"]
     if beyond:
-        text.append(f"/* {temp_c:g} C lies outside -40..125 C: an extrapolation of the device models. */")
+        text.append(f"/* {temp_c:g} C lies outside {MODEL_TEMPS_C[0]:g}..{MODEL_TEMPS_C[1]:g} C: an extrapolation of the device models. */")
     text += [f"library ({name}) {{",
              f'  comment : "{comment}{" Extrapolated temperature." if beyond else ""}";',
              "  delay_model : table_lookup;",

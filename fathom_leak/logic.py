@@ -38,7 +38,7 @@ def held_values(netlist: CellNetlist, inputs: Mapping[str, int]) -> list[dict[st
     found = []
     for bits in itertools.product((0, 1), repeat=len(gates)):
         try:
-            values = evaluate(netlist, inputs, dict(zip(gates, bits)) or {})
+            values = evaluate(netlist, inputs, dict(zip(gates, bits)))
         except LogicError:
             continue
         if values not in found:

@@ -43,6 +43,7 @@ class SpiceError(Exception):
     the first solution of the point that passed every check but was Unresolved, if any."""
 
     fallback = None
+    deck = None         # the name of the deck whose run failed, where the runner knows it
 
 
 class Unresolved(SpiceError):
@@ -235,7 +236,11 @@ class Runner:
         version = ngspice_version()
 
         def one(deck):
-            points = self._one(deck, version, check, adjust)
+            try:
+                points = self._one(deck, version, check, adjust)
+            except SpiceError as error:
+                error.deck = error.deck or deck.name
+                raise
             if progress is not None:
                 progress.advance(len(points))
             return points

@@ -149,12 +149,27 @@ def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, mon
     inverter, nand = (set(model.stacks()) for model in models)
     only_nand = sorted(nand - inverter)[0]
 
+    def failed(deck):
+        error = build.spice.SpiceError(f"{tmp_path}/runs/{deck}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")
+        error.deck = deck
+        return error
+
     def refuse(*args, **kwargs):
-        raise build.spice.SpiceError(f"{tmp_path}/runs/stack-{only_nand}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")
+        raise failed(f"stack-{only_nand}")
     monkeypatch.setattr(build.cells, "run_stacks", refuse)
     with pytest.raises(build.spice.SpiceError, match="^the stack of NAND2xp5_ASAP7_75t_R: .*point 3"):
         build.flavour_runs(project, "R", models)
     shared = sorted(nand & inverter)
-    named = build.users_of(Exception(f"stack-{shared[0]}-x") if shared else Exception("none"), models)
-    assert named == ("the stack of INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R" if shared else "the stack of no cell of this flavour")
-    assert build.users_of(Exception("a deck of no stack"), models) == "the stack of no cell of this flavour"
+    if shared:
+        assert build.users_of(failed(f"stack-{shared[0]}"), models) == "the stack of INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R"
+    assert build.users_of(failed("cell-x"), models) == "the stack of no cell of this flavour"
+    assert build.users_of(build.spice.SpiceError("no deck named"), models) == "the stack of no cell of this flavour"
+
+
+def test_the_runner_names_the_deck_whose_run_fails(tmp_path, monkeypatch):
+    def fail(self, deck, version, check, adjust):
+        raise build.spice.SpiceError("no attempt gives a usable solution")
+    monkeypatch.setattr(build.spice.Runner, "_one", fail)
+    with pytest.raises(build.spice.SpiceError) as raised:
+        build.spice.Runner(tmp_path, None, jobs=1).run_all([build.spice.Deck("stack-0123456789abcdef", "* a deck\n")])
+    assert raised.value.deck == "stack-0123456789abcdef"
