@@ -152,6 +152,8 @@ def flavour_runs(project: Project, flavour: str, models: list, progress_name: st
         try:
             project.runs[name] = cells.run_stacks(project.runner, wanted, project.header_text, project.settings,
                                                   project.reltols, Progress(progress_name, run_total) if progress_name else None)
+        except spice.DeckFailures as failures:
+            raise spice.SpiceError("; ".join(f"{users_of(error, models)}: {error}" for error in failures.errors.values())) from None
         except spice.SpiceError as error:
             raise spice.SpiceError(f"{users_of(error, models)}: {error}") from None
     return project.runs[name], {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}

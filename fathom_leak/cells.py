@@ -442,7 +442,8 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         if progress is not None:
             progress.advance(sum(len(vdds[deck.name]) for deck in decks))
         return found
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols), progress)
+    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols), progress,
+                             every=True)
     for key, deck, points in zip(order, decks, results):
         circuit, stack = circuits[deck.name], wanted[key][0]
         powers = [measure.device_power_w(circuit, point.values) for point in points]

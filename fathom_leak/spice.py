@@ -46,6 +46,17 @@ class SpiceError(Exception):
     deck = None         # the name of the deck whose run failed, where the runner knows it
 
 
+class DeckFailures(SpiceError):
+    """Every deck of a run that failed, raised once all the others have run: errors is
+    {deck name: SpiceError}."""
+
+    def __init__(self, errors: dict):
+        self.errors = errors
+        first = next(iter(errors.values()))
+        super().__init__(f"{len(errors)} deck(s) failed; the first, {first.deck}: {first}")
+        self.deck = first.deck
+
+
 class Unresolved(SpiceError):
     """A point's solution that passes every check but does not pin its value down: the runner goes
     on to the next solver setting, and keeps the first such solution only if no setting does better."""
@@ -229,28 +240,37 @@ class Runner:
         # the cores this process may run on, which taskset narrows, not the machine's
         return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
 
-    def run_all(self, decks: list[Deck], check=None, adjust=None, progress=None) -> list[list[Point]]:
+    def run_all(self, decks: list[Deck], check=None, adjust=None, progress=None, every=False) -> list[list[Point]]:
         """Each deck's points, in order. check(deck, point, folder) raises on a point that fails it;
         adjust(deck, point index, attempt, values) -> values turns an attempt's raw values into the
-        ones checked and used (e.g. node voltages back to the vss reference)."""
+        ones checked and used (e.g. node voltages back to the vss reference). every: run every deck
+        whatever fails, then raise DeckFailures naming each deck that failed."""
         version = ngspice_version()
+        errors = {}
 
         def one(deck):
             try:
                 points = self._one(deck, version, check, adjust)
             except SpiceError as error:
                 error.deck = error.deck or deck.name
-                raise
+                if not every:
+                    raise
+                errors[deck.name] = error
+                return None
             if progress is not None:
                 progress.advance(len(points))
             return points
         if self.workers() == 1 or len(decks) < 2:
-            return [one(deck) for deck in decks]
-        # the longest decks first, so that the last minutes are not one long deck alone
-        ranked = sorted(range(len(decks)), key=lambda number: (-len(decks[number].text), number))
-        with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
-            found = dict(zip(ranked, pool.map(one, [decks[number] for number in ranked])))
-        return [found[number] for number in range(len(decks))]
+            results = [one(deck) for deck in decks]
+        else:
+            # the longest decks first, so that the last minutes are not one long deck alone
+            ranked = sorted(range(len(decks)), key=lambda number: (-len(decks[number].text), number))
+            with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
+                found = dict(zip(ranked, pool.map(one, [decks[number] for number in ranked])))
+            results = [found[number] for number in range(len(decks))]
+        if errors:
+            raise DeckFailures({deck.name: errors[deck.name] for deck in decks if deck.name in errors})
+        return results
 
     def run_chains(self, chains: list, check=None, adjust=None, progress=None) -> list:
         """Chains side by side, each chain's decks one after another: a chain is a list of callables,
