@@ -2,9 +2,15 @@ PYTHON := .venv/bin/python
 CONFIG ?= config/asap7.toml
 # every process corner that `make` builds; the reports take CONFIG
 CONFIGS ?= config/asap7.toml config/asap7_ff.toml config/asap7_ss.toml
+# the cells built and judged: library (every cell of the configuration) or sample (CI's fixed sample)
+CELLS ?= library
+export FATHOM_CELLS := $(CELLS)
+# where decks run: this machine, or the workers of a dask.distributed scheduler (tcp://HOST:PORT)
+SCHEDULER ?= $(FATHOM_SCHEDULER)
+export FATHOM_SCHEDULER := $(SCHEDULER)
 VENV := .venv/installed
 
-.PHONY: all build lib adder sample report kit-report kit-bias-report cells-report heldout-report adder-report screens-report test signoff bench-runner clean
+.PHONY: all build lib adder sample report kit-report kit-bias-report cells-report heldout-report adder-report screens-report library-cells library-report test signoff library-signoff bench-runner clean
 all: lib adder
 
 # the project's venv, from the pinned pyproject.toml
@@ -28,8 +34,10 @@ lib: build
 adder: lib
 	$(PYTHON) -m fathom_leak.cli adder --config $(CONFIG)
 
-sample: lib
-	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli sample --config $$config || exit 1; done
+# the committed Liberty samples come from the fixed sample's libraries
+sample:
+	$(MAKE) lib CELLS=sample
+	for config in $(CONFIGS); do FATHOM_CELLS=sample $(PYTHON) -m fathom_leak.cli sample --config $$config || exit 1; done
 
 report: $(VENV)
 	$(PYTHON) -m fathom_leak.cli report --config $(CONFIG)
@@ -57,8 +65,24 @@ kit-bias-report: lib
 test: $(VENV)
 	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
-signoff: lib adder
+# the fixed sample's sign-off, as CI runs it
+signoff:
+	$(MAKE) lib adder CELLS=sample
 	signoff run signoff/fathom-leak.toml
+
+# the whole library and its sign-off, not part of CI: each one's wall and CPU time goes to
+# build/library/times.tsv for the library report
+library-signoff: $(VENV)
+	mkdir -p build/library
+	$(PYTHON) -m fathom_leak.cputime run make build/library/times.tsv -- $(MAKE) lib adder CELLS=library
+	$(PYTHON) -m fathom_leak.cputime run signoff build/library/times.tsv -- signoff run signoff/fathom-leak-library.toml
+
+# the whole library's cell list for its sign-off, from the kit's netlists
+library-cells: $(VENV)
+	$(PYTHON) -m fathom_leak.cli library-cells
+
+library-report: $(VENV)
+	$(PYTHON) -m fathom_leak.cli library-report --config $(CONFIG)
 
 bench-runner: $(VENV)
 	$(PYTHON) -m fathom_leak.cli bench-runner --config $(CONFIG)

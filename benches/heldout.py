@@ -10,6 +10,7 @@ and the hypercube spans that configuration's own fit box. `state_error_ratio` is
 
 from __future__ import annotations
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -27,7 +28,7 @@ def main(arguments: list) -> int:
     project = build.Project(config_path, ROOT / "build")
     corner = project.config["corner"]
     entries = leftout.read(ROOT / "signoff" / "left-out")
-    problems = leftout.check_pending(entries, (ROOT / "signoff" / "pending").read_text())
+    problems = leftout.check_pending(entries, (ROOT / "signoff" / "pending").read_text(), build.sample_cells(project.config, project.kit))
     problems += heldout.library_check(project, entries)
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "bench" / "heldout"
     work.mkdir(parents=True, exist_ok=True)
@@ -36,7 +37,10 @@ def main(arguments: list) -> int:
     heldout.write_table(rows, work / "heldout_states.csv")
     heldout.write_table(rows, ROOT / "build" / "heldout" / f"heldout_states_{corner}.csv")
     fresh = {cell: heldout.worst(cell_rows).ratio for cell, cell_rows in listed.items()}
-    problems += leftout.check_fresh(entries, fresh, "*")
+    # a cell with a stack that no setting solves has no fit: it still misses, whatever its bound
+    fresh.update({cell: math.inf for cell in project.unsolved})
+    built = {cell for flavour in project.config["flavours"] for cell in project.cell_names(flavour)}
+    problems += leftout.check_fresh(entries, fresh, "*", built, build.selection())
 
     worst = heldout.worst(rows)
     points = sorted({(row.flavour, row.temp_c, row.vdd_v) for row in rows})
@@ -46,6 +50,10 @@ def main(arguments: list) -> int:
         print(f"  {row.describe()}")
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at every corner: {cell}, fresh worst ratio {ratio:.4f} ({heldout.worst(listed[cell]).describe()})")
+    for cell, reason in sorted(project.unsolved.items()):
+        print(f"  left out at every corner: {cell}, a stack with no solution in this run's build: {reason}")
+    for line in leftout.not_evaluated(entries, "*", built):
+        print(f"  {line}")
     beyond = [row for row in rows if liberty.extrapolated(row.temp_c)]
     if beyond:
         print(f"past the device models' temperatures (extrapolated): {len({(r.flavour, r.temp_c, r.vdd_v) for r in beyond})} "

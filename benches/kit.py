@@ -19,8 +19,11 @@ from fathom_leak import cputime, kit_compare, leftout  # noqa: E402
 
 def main() -> int:
     paths = kit_compare.library_paths(ROOT / "build" / "lib")
-    entries = kit_compare.compare(paths)
+    without_table = []
+    entries = kit_compare.compare(paths, without_table=without_table)
     print(f"kit comparison at tt 25 C 0.7 V: {len(entries)} entries in {len(paths)} libraries")
+    if without_table:
+        print(f"  the kit ships no table for {len(without_table)} cells, compared with nothing: {', '.join(without_table)}")
     for flavour, (abs_pct, signed_pct) in kit_compare.flavour_medians_pct(entries).items():
         print(f"median_error_pct_{flavour} = {abs_pct:.4f}")
         print(f"signed_median_pct_{flavour} = {signed_pct:.4f}")
@@ -31,8 +34,11 @@ def main() -> int:
     print(f"kit_entries = {len(entries)}")
     for process in ("ff", "ss"):
         corner = kit_compare.CORNERS[process]
-        found = kit_compare.compare(kit_compare.library_paths(ROOT / "build" / "lib", corner))
+        without_table = []
+        found = kit_compare.compare(kit_compare.library_paths(ROOT / "build" / "lib", corner), without_table=without_table)
         print(f"kit comparison at {kit_compare.corner_label(corner)}: {len(found)} entries")
+        if without_table:
+            print(f"  the kit ships no table for {len(without_table)} cells, compared with nothing: {', '.join(without_table)}")
         for flavour, (abs_pct, signed_pct) in kit_compare.flavour_medians_pct(found).items():
             print(f"median_error_pct_{process}_{flavour} = {abs_pct:.4f}")
             print(f"signed_median_pct_{process}_{flavour} = {signed_pct:.4f}")

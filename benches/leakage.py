@@ -56,9 +56,11 @@ def main() -> int:
     print(f"current_entries = {len(currents)}")
     print(f"current_worst_error_pa = {abs(worst_current.predicted_a - worst_current.direct_a) * 1e12:.4f}")
     print(f"current_error_ratio = {worst_current.ratio:.6f}")
-    problems, fresh = validate.left_out_problems(ROOT, corner, libraries, work, cache=cache)
+    problems, fresh, skipped = validate.left_out_problems(ROOT, corner, libraries, work, cache=cache)
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at {corner.name}: {cell}, fresh worst ratio {ratio:.4f}")
+    for line in skipped:
+        print(f"  {line}")
     return leftout.exit_status(problems)
 
 

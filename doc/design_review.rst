@@ -2,7 +2,7 @@ Design review
 =============
 
 This table gives one row per finding of "Design review of the architecture": rows O1 to B4 are its
-first review, rows C1 to C5 its section "Review of the plan's changes", rows D3 and D4 its section
+first review, rows C1 to C5 its section "Review of the plan's changes", rows D3 to D5 its section
 "Review of the scale plan", and rows R1 to R4 are cases 1 to 4 of the project's own second review of
 the plan. The last column names tests of ``make test``
 (pytest) and items of ``signoff run signoff/fathom-leak.toml``, both run by ``.ci/run``, or says
@@ -271,6 +271,18 @@ medium where it stops a run or fails a gate on good data.
        ``tests/test_spice.py::test_a_hinted_point_tries_its_hint_first_then_the_list_and_keeps_the_lists_first_checked``;
        ``tests/test_fit.py::test_remembered_points_equal_their_single_predictions``; the stage table
        that ``.ci/run`` prints
+   * - D5
+     - One left-out list served two builds: a cell left out by the whole library's run (OAI333xp33
+       SL) is not built by CI's sample, so the sample's benches could not re-measure it and would
+       fail on good data.
+     - medium
+     - Each entry of signoff/left-out names the configuration whose run found it (sample, library
+       or sky130). A run's benches judge the entries of the cells the run builds, whichever run
+       found them, print the others as not evaluated in that run, and fail on an entry that their
+       own configuration found but no longer builds.
+     - ``tests/test_leftout.py::test_an_item_the_library_run_found_is_not_evaluated_by_the_sample_run``,
+       ``::test_an_item_of_a_cell_its_own_run_no_longer_builds_fails``,
+       ``::test_a_built_cell_that_another_run_found_is_judged_here``
 
 Found while building
 --------------------

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import functools
 import json
+import os
 import tomllib
 from pathlib import Path
 
@@ -44,14 +45,36 @@ def screen(config: dict, nominal_v: float) -> list:
     return [(float(temp), round(scale * nominal_v, 4)) for temp, scale in config.get("screen_points", [])]
 
 
-def cell_names(config: dict, kit, flavour: str) -> list:
-    """The configuration's cells in one flavour: its base names as the kit names them, or with
-    `cells = "kit"` every cell of the kit's netlist that holds no value (logic.combinational_cells)."""
-    if config["cells"] == "kit":
+SELECTIONS = ("library", "sample")
+
+
+def selection() -> str:
+    """Which cells a run builds and judges: the configuration's whole list (library, the default)
+    or its fixed sample (sample, CI's). Make passes CELLS through as FATHOM_CELLS."""
+    chosen = os.environ.get("FATHOM_CELLS") or "library"
+    if chosen not in SELECTIONS:
+        raise cells.CellError(f"FATHOM_CELLS={chosen!r}: one of {', '.join(SELECTIONS)}")
+    return chosen
+
+
+def cell_names(config: dict, kit, flavour: str, chosen: str | None = None) -> list:
+    """The cells of one flavour that a run builds: the configuration's `cells` (base names as the
+    kit names them, or "kit" for every cell of the kit's netlist that holds no value,
+    logic.combinational_cells), or under the sample selection its `sample_cells`."""
+    chosen = chosen or selection()
+    key = "sample_cells" if chosen == "sample" else "cells"
+    if key not in config:
+        raise cells.CellError(f"the configuration has no {key} for the {chosen} selection")
+    if config[key] == "kit":
         return _kit_cells(str(kit.netlist_path(flavour)))
-    if isinstance(config["cells"], str):
-        raise cells.CellError(f"cells = {config['cells']!r}: a list of base names, or \"kit\"")
-    return [kit.cell_name(base, flavour) for base in config["cells"]]
+    if isinstance(config[key], str):
+        raise cells.CellError(f"{key} = {config[key]!r}: a list of base names, or \"kit\"")
+    return [kit.cell_name(base, flavour) for base in config[key]]
+
+
+def sample_cells(config: dict, kit) -> set:
+    """Every flavour's cells of the fixed sample."""
+    return {cell for flavour in config["flavours"] for cell in cell_names(config, kit, flavour, "sample")}
 
 
 @functools.lru_cache(maxsize=None)
@@ -98,6 +121,8 @@ class Project:
         self.settings = cells.spice_settings(self.config)
         self.reltols = cells.attempts(self.config["spice"])
         self.runs = {}          # the stacks' runs at the training points, by flavour and stacks
+        self.unsolved = {}      # cells left out for a stack with no solution: {cell: the run's error}
+        self.left_out_path = ROOT / "signoff" / "left-out"
 
     def cell_names(self, flavour: str) -> list:
         return cell_names(self.config, self.kit, flavour)
@@ -124,9 +149,19 @@ def check_function(project: Project, net, flavour: str) -> dict:
     return {output: logic.liberty_function(net, output) for output in outputs}
 
 
+class UnsolvedStacks(spice.SpiceError):
+    """Stacks that no solver setting solves at some training point: errors is {stack key: SpiceError}."""
+
+    def __init__(self, message: str, errors: dict):
+        super().__init__(message)
+        self.errors = errors
+
+
 def flavour_models(project: Project, flavour: str) -> tuple:
-    """([CellModel], {cell: copied netlist path}) of every configured cell in one flavour, each
-    with its Liberty functions."""
+    """([CellModel], {cell: copied netlist path}) of every cell of the run in one flavour, each with
+    its Liberty functions and its stacks run at the training points. A cell with a stack that no
+    solver setting solves is dropped where the left-out list leaves it out at every corner
+    (project.unsolved keeps the reason); anywhere else it stops the run with its name."""
     models, files = [], {}
     for cell in project.cell_names(flavour):
         net, path = project.copied_netlist(flavour, cell)
@@ -134,12 +169,28 @@ def flavour_models(project: Project, flavour: str) -> tuple:
         model.functions = check_function(project, net, flavour)
         models.append(model)
         files[cell] = path
+    progress = f"stacks {project.config['corner']} {flavour}"
+    try:
+        flavour_runs(project, flavour, models, progress)
+    except UnsolvedStacks as unsolved:
+        entries = leftout.read(project.left_out_path)
+        failed = {model.cell: next(str(error) for key, error in unsolved.errors.items() if key in model.stacks())
+                  for model in models if set(unsolved.errors) & set(model.stacks())}
+        unlisted = [cell for cell in failed if not any(entry.cell == cell and entry.corner == "*" for entry in entries)]
+        if unlisted:
+            raise spice.SpiceError(f"{', '.join(unlisted)}: a stack has no solution, and the left-out list does not leave "
+                                   f"the cell out at every corner: {unsolved}") from None
+        project.unsolved.update(failed)
+        models = [model for model in models if model.cell not in failed]
+        files = {model.cell: files[model.cell] for model in models}
+        flavour_runs(project, flavour, models, progress)
     return models, files
 
 
 def flavour_runs(project: Project, flavour: str, models: list, progress_name: str | None = None) -> tuple:
     """(runs, points, stacks): every stack of the models at the flavour's training points. A project
-    keeps what it has read, since the spline fits and the mechanism terms both ask it."""
+    keeps what it has read, since the spline fits and the mechanism terms both ask it. A stack that
+    no setting solves raises UnsolvedStacks once every other stack has run."""
     wanted = {}
     for model in models:
         for key, stack in model.stacks().items():
@@ -153,9 +204,8 @@ def flavour_runs(project: Project, flavour: str, models: list, progress_name: st
             project.runs[name] = cells.run_stacks(project.runner, wanted, project.header_text, project.settings,
                                                   project.reltols, Progress(progress_name, run_total) if progress_name else None)
         except spice.DeckFailures as failures:
-            raise spice.SpiceError("; ".join(f"{users_of(error, models)}: {error}" for error in failures.errors.values())) from None
-        except spice.SpiceError as error:
-            raise spice.SpiceError(f"{users_of(error, models)}: {error}") from None
+            raise UnsolvedStacks("; ".join(f"{users_of(error, models)}: {error}" for error in failures.errors.values()),
+                                 {name.removeprefix("stack-"): error for name, error in failures.errors.items()}) from None
     return project.runs[name], {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
 
 

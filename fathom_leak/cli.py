@@ -11,7 +11,7 @@ from . import build, cputime
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="fathom-leak")
-    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report", "kit-bias-report", "screens-report"])
+    parser.add_argument("step", choices=["build", "lib", "sample", "report", "kit-report", "cells-report", "heldout-report", "bench-runner", "adder", "adder-report", "kit-bias-report", "screens-report", "library-cells", "library-report"])
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
@@ -65,6 +65,12 @@ def main(argv=None) -> int:
     elif args.step == "screens-report":
         from . import screens
         print(f"wrote {screens.write(Path.cwd())}")
+    elif args.step == "library-cells":
+        from . import library_config
+        print(f"wrote {library_config.write()}")
+    elif args.step == "library-report":
+        from . import library_report
+        print(f"wrote {library_report.write(project, Path.cwd())}")
     elif args.step == "bench-runner":
         from . import runner_bench
         return runner_bench.main(args.config, args.jobs)

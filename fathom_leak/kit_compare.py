@@ -202,9 +202,10 @@ def _open_text(path: Path):
     return opener(path, "rt", encoding="utf-8")
 
 
-def kit_cell_texts(paths: list, names: set) -> dict:
+def kit_cell_texts(paths: list, names: set, may_lack: set = frozenset()) -> dict:
     """name -> (path, header text, cell body) for each wanted cell; each must be in exactly one cell
-    group of the files. The header is the file's text before its first cell group."""
+    group of the files, or in none where may_lack names it. The header is the file's text before
+    its first cell group."""
     found = {name: [] for name in names}
     headers = {}
     for path in map(Path, paths):
@@ -228,6 +229,8 @@ def kit_cell_texts(paths: list, names: set) -> dict:
             found[match[1]].append((path, text[match.end():place - 1]))
     texts = {}
     for name, places in sorted(found.items()):
+        if not places and name in may_lack:
+            continue
         if len(places) != 1:
             where = ", ".join(str(path) for path, _ in places) or "none of " + ", ".join(map(str, paths))
             raise KitCompareError(f"cell {name} is in {len(places)} kit cell groups ({where}); exactly one is needed")
@@ -345,9 +348,12 @@ def _kit_value_pw(text: str, scale_pw: float, where: str) -> float:
 
 def read_kit_cells(kit_paths: list, ours: dict, temp_c: float, vdd_v: float) -> dict:
     """name -> KitCell for each of our cells, from whichever kit file holds it; the file's
-    nom_temperature and nom_voltage must be the given ones."""
+    nom_temperature and nom_voltage must be the given ones. A cell with no output (a DECAP cell)
+    has no timing, and the kit ships no table for it: such a cell may be absent, and is then left
+    out of the answer."""
     cells = {}
-    for name, (path, header_text, body) in kit_cell_texts(kit_paths, set(ours)).items():
+    no_output = {name for name, cell in ours.items() if not cell.functions}
+    for name, (path, header_text, body) in kit_cell_texts(kit_paths, set(ours), no_output).items():
         scale_pw, kit_temp_c, kit_vdd_v = kit_header(path, header_text)
         if abs(kit_temp_c - temp_c) > 1e-9 or abs(kit_vdd_v - vdd_v) > 1e-9:
             raise KitCompareError(f"{path}: nom_temperature/nom_voltage {kit_temp_c:g}/{kit_vdd_v:g} are not "
@@ -359,8 +365,10 @@ def read_kit_cells(kit_paths: list, ours: dict, temp_c: float, vdd_v: float) -> 
 _NAME_RE = re.compile(r"fathom_leak_[a-z0-9]+_([A-Z]+)_([a-z]+)_")
 
 
-def compare_library(path: Path, kit_paths: list) -> list:
-    """One Entry per written leakage entry of our library (each `when`, then cell_leakage_power)."""
+def compare_library(path: Path, kit_paths: list, without_table: list | None = None) -> list:
+    """One Entry per written leakage entry of our library (each `when`, then cell_leakage_power).
+    The cells the kit has no table for are added to without_table, where given, and compared with
+    nothing."""
     path = Path(path)
     if not path.is_file():
         raise KitCompareError(f"library not found: {path}")
@@ -380,6 +388,10 @@ def compare_library(path: Path, kit_paths: list) -> list:
     kit_cells = read_kit_cells(kit_paths, ours, library.nom_temperature, library.nom_voltage)
     entries = []
     for cell in library.cells.values():
+        if cell.name not in kit_cells:
+            if without_table is not None:
+                without_table.append(cell.name)
+            continue
         kit, seen = kit_cells[cell.name], set()
         for when, value in cell.leakage:
             try:
@@ -409,8 +421,9 @@ def library_paths(lib_folder: Path, corner: tuple = CORNER) -> list:
     return paths
 
 
-def compare(paths: list, flow_home: Path | None = None) -> list:
-    """Entries of every library, each against the kit files of its flavour and process."""
+def compare(paths: list, flow_home: Path | None = None, without_table: list | None = None) -> list:
+    """Entries of every library, each against the kit files of its flavour and process; the cells
+    the kit has no table for go to without_table, where given."""
     flow_home = Path(flow_home) if flow_home else kit_module.load_kit().flow_home
     entries = []
     for path in paths:
@@ -420,7 +433,7 @@ def compare(paths: list, flow_home: Path | None = None) -> list:
         match = _NAME_RE.match(head[1]) if head else None
         if not match:
             raise KitCompareError(f"{path}: the library's name names no flavour and process")
-        entries += compare_library(path, kit_library_paths(flow_home, match[1], match[2]))
+        entries += compare_library(path, kit_library_paths(flow_home, match[1], match[2]), without_table)
     if not entries:
         raise KitCompareError("no leakage entry was compared")
     return entries
@@ -536,9 +549,9 @@ def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_hom
     process, temp_c, vdd_v = CORNER
     corner = f"{process}_{liberty.corner_tag(temp_c, vdd_v)}"
     entries = leftout.read(root / "signoff" / "left-out")
-    problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text())
     kit = kit_module.load_kit()
     config = tomllib.loads((root / "config" / "asap7.toml").read_text())
+    problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text(), build.sample_cells(config, kit))
     expected, present, found = set(), set(), []
     for flavour in config["flavours"]:
         path = Path(lib_folder) / f"{liberty.library_name('asap7', flavour, process, temp_c, vdd_v)}.lib"

@@ -1,9 +1,11 @@
 """The left-out list: cells left out of the written libraries for missing their accuracy bound.
 
-Each line of signoff/left-out names one item, CELL/CORNER, then its measured error and the command
-that measured it. CORNER is a corner's name, decided by the state bench there, or * for a cell
-whose fits miss between the corners: it is left out at every corner and decided by the held-out
-bench.
+Each line of signoff/left-out names one item, CELL/CORNER, then the configuration whose run found it
+(sample, library or sky130), then its measured error and the command that measured it. CORNER is a
+corner's name, decided by the state bench there, or * for a cell whose fits miss between the
+corners: it is left out at every corner and decided by the held-out bench. A run judges only the
+items of the cells it builds; it prints the others as not evaluated, so an item that the whole
+library's run found never fails the sample's.
 Its pending row is `fathom-leak:liberty:CELL/CORNER/present`, signoff's own key for a cell left out.
 """
 
@@ -14,7 +16,9 @@ import re
 import sys
 from pathlib import Path
 
-_LINE = re.compile(r"^(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\*|[a-z]+_m?\d+C_\d+p\d+V)\s+(?P<reason>\S.*\S)\s*$")
+CONFIGURATIONS = ("sample", "library", "sky130")
+_LINE = re.compile(r"^(?P<cell>[A-Za-z0-9_]+)/(?P<corner>\*|[a-z]+_m?\d+C_\d+p\d+V)\s+(?P<configuration>[a-z0-9]+)\s+"
+                   r"(?P<reason>\S.*\S)\s*$")
 
 
 class LeftOutError(Exception):
@@ -26,6 +30,7 @@ class Entry:
     cell: str
     corner: str
     reason: str
+    configuration: str
 
     @property
     def name(self) -> str:
@@ -42,8 +47,12 @@ def parse(text: str, where: str) -> list:
             continue
         match = _LINE.match(line)
         if not match or len(match["reason"].split()) < 3:
-            raise LeftOutError(f"{where}:{number}: expected CELL/CORNER and a reason of three words or more: {line.strip()!r}")
-        entry = Entry(match["cell"], match["corner"], match["reason"])
+            raise LeftOutError(f"{where}:{number}: expected CELL/CORNER, the configuration that found it and a reason of "
+                               f"three words or more: {line.strip()!r}")
+        if match["configuration"] not in CONFIGURATIONS:
+            raise LeftOutError(f"{where}:{number}: {match['configuration']!r} is not a configuration "
+                               f"({', '.join(CONFIGURATIONS)})")
+        entry = Entry(match["cell"], match["corner"], match["reason"], match["configuration"])
         if any(old.name == entry.name for old in entries):
             raise LeftOutError(f"{where}:{number}: {entry.name} is listed twice")
         entries.append(entry)
@@ -61,15 +70,29 @@ def listed(entries: list, cell: str, corner: str) -> Entry | None:
     return next((entry for entry in entries if entry.covers(cell, corner)), None)
 
 
-def pending_key(entry: Entry, project: str = "fathom-leak") -> str:
-    return f"{project}:liberty:{entry.cell}/{entry.corner}/present"
+# the signoff configuration that judges each run's cells
+SIGNOFF_NAMES = {"sample": "fathom-leak", "library": "fathom-leak-library", "sky130": "fathom-leak-sky130"}
 
 
-def check_pending(entries: list, pending_text: str) -> list:
-    """Problems: a listed item without its row in signoff/pending."""
+def pending_keys(entry: Entry, sample: set) -> list:
+    """The rows signoff/pending needs for a listed item: one for each sign-off whose libraries lack
+    the cell, the whole library's always for an ASAP7 cell and the sample's too where the sample
+    builds the cell (sample: the sample's cells)."""
+    if entry.configuration == "sky130":
+        names = [SIGNOFF_NAMES["sky130"]]
+    else:
+        names = ([SIGNOFF_NAMES["sample"]] if entry.cell in sample else []) + [SIGNOFF_NAMES["library"]]
+    return [f"{name}:liberty:{entry.cell}/{entry.corner}/present" for name in names]
+
+
+def check_pending(entries: list, pending_text: str, sample: set) -> list:
+    """Problems: a listed item without each of its rows in signoff/pending, or one that the sample
+    run found for a cell the sample does not build."""
     keys = {line.split()[0] for line in pending_text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
-    return [f"{entry.name} is left out but signoff/pending has no row {pending_key(entry)}"
-            for entry in entries if pending_key(entry) not in keys]
+    problems = [f"{entry.name} was found by the sample run, which does not build {entry.cell}"
+                for entry in entries if entry.configuration == "sample" and entry.cell not in sample]
+    return problems + [f"{entry.name} is left out but signoff/pending has no row {key}"
+                       for entry in entries for key in pending_keys(entry, sample) if key not in keys]
 
 
 def check_written(expected: dict, written: dict, entries: list) -> list:
@@ -89,15 +112,21 @@ def check_written(expected: dict, written: dict, entries: list) -> list:
     return problems
 
 
-def check_fresh(entries: list, fresh_ratios: dict, scope: str) -> list:
+def check_fresh(entries: list, fresh_ratios: dict, scope: str, built: set, configuration: str) -> list:
     """Problems with the listed items that this bench decides: those whose corner is scope (a
     corner's name for the state bench, * for the held-out bench, which sees the points between the
-    corners). fresh_ratios: {cell: worst ratio to the bound, from its fits against direct runs in
-    this run}. An item with no fresh figure, or one that now meets its bound (ratio at most 1), is a
-    problem: the item is restored, not left out unseen."""
+    corners) and whose cell this run builds (built; configuration names the run). fresh_ratios:
+    {cell: worst ratio to the bound, from its fits against direct runs in this run}. An item with no
+    fresh figure, or one that now meets its bound (ratio at most 1), is a problem: the item is
+    restored, not left out unseen. So is an item that this run's configuration found but no longer
+    builds."""
     problems = []
     for entry in entries:
         if entry.corner != scope:
+            continue
+        if entry.cell not in built:
+            if entry.configuration == configuration:
+                problems.append(f"{entry.name} was found by the {configuration} run, which no longer builds {entry.cell}")
             continue
         ratio = fresh_ratios.get(entry.cell)
         if ratio is None:
@@ -105,6 +134,12 @@ def check_fresh(entries: list, fresh_ratios: dict, scope: str) -> list:
         elif ratio <= 1:
             problems.append(f"{entry.name} now meets its bound (ratio {ratio:.4f}): restore it")
     return problems
+
+
+def not_evaluated(entries: list, scope: str, built: set) -> list:
+    """Lines naming the items of scope whose cell this run does not build, and the run that found each."""
+    return [f"{entry.name}: not evaluated in this run, which does not build {entry.cell} (found by the "
+            f"{entry.configuration} run)" for entry in entries if entry.corner == scope and entry.cell not in built]
 
 
 def exit_status(problems: list) -> int:

@@ -217,6 +217,30 @@ def point_block(index: int, setup: list[str], analysis: str, vectors: list[str] 
     return "\n".join(lines)
 
 
+class LocalExecutor:
+    """Runs each deck on this machine, in its run folder under the build folder."""
+
+    def run(self, folder: Path, text: str, spiceinit: str, build: Path) -> list:
+        return run_in(folder, text, spiceinit)
+
+    def workers(self) -> int:
+        # the cores this process may run on, which taskset narrows, not the machine's
+        return len(os.sched_getaffinity(0)) or 1
+
+
+LOCAL = LocalExecutor()
+
+
+def executor():
+    """Where decks run: this machine, or the workers of the dask.distributed scheduler that
+    FATHOM_SCHEDULER names (make SCHEDULER=tcp://HOST:PORT)."""
+    address = os.environ.get("FATHOM_SCHEDULER")
+    if not address:
+        return LOCAL
+    from . import remote
+    return remote.connect(address)
+
+
 @dataclasses.dataclass(frozen=True)
 class Runner:
     """Runs decks in build/runs/, caching by hash in build/cache/ or the cache folder given. jobs: how
@@ -237,8 +261,9 @@ class Runner:
         return "\n".join(lines + list(self.init_lines)) + "\n"
 
     def workers(self) -> int:
-        # the cores this process may run on, which taskset narrows, not the machine's
-        return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
+        """Decks at once: jobs, or FATHOM_JOBS, or the executor's cores (this process's, or every
+        dask worker's threads)."""
+        return self.jobs or int(os.environ.get("FATHOM_JOBS", 0)) or executor().workers()
 
     def run_all(self, decks: list[Deck], check=None, adjust=None, progress=None, every=False) -> list[list[Point]]:
         """Each deck's points, in order. check(deck, point, folder) raises on a point that fails it;
@@ -389,7 +414,7 @@ class Runner:
             return [named(Point.from_cache(point), deck) for point in json.loads(cached.read_text())], cached, lambda: None
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
         folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
-        points = run_in(folder, text, init)
+        points = executor().run(folder, text, init, self.build.resolve())
         record = json.dumps([point.cached() for point in points])   # what ngspice wrote, before any choice
         points = [named(point, deck) for point in points]
 

@@ -284,15 +284,16 @@ def config_path_for(root: Path, process: str) -> Path:
 
 def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, config_path: Path | None = None,
                       cache: Path | None = None) -> tuple:
-    """(problems, {cell: fresh worst ratio}) of the left-out list at one corner: every configured
-    cell is written or listed and never both, each listed item has its pending row, and each item
-    listed at this corner is judged afresh from its fits against direct runs, as if it were written."""
+    """(problems, {cell: fresh worst ratio}, lines on the items not evaluated) of the left-out list at
+    one corner: every cell the run builds is written or listed and never both, each listed item has
+    its pending row, and each item listed at this corner whose cell the run builds is judged afresh
+    from its fits against direct runs, as if it were written."""
     from . import leftout
     config_path = config_path or config_path_for(root, corner.process)
     entries = leftout.read(root / "signoff" / "left-out")
-    problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text())
     config = build.load_config(config_path)
     kit = kit_module.load_kit(config["kit"])
+    problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text(), build.sample_cells(config, kit))
     expected = {cell for flavour in config["flavours"] for cell in build.cell_names(config, kit, flavour)}
     present = set()
     for path in libraries:
@@ -319,5 +320,5 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
             ratios = [error_ratio(p, d) for p, d in zip(predicted, measured)]
             ratios.append(error_ratio(cells.mean_w(predicted), cells.mean_w(measured)))
             fresh[cell] = max(ratios)
-    problems += leftout.check_fresh(entries, fresh, corner.name)
-    return problems, fresh
+    problems += leftout.check_fresh(entries, fresh, corner.name, expected, build.selection())
+    return problems, fresh, leftout.not_evaluated(entries, corner.name, expected)

@@ -224,7 +224,7 @@ def test_direct_run_of_a_chain_equals_its_cells_own_runs(tmp_path):
 def test_a_flavour_whose_cells_are_left_out_is_skipped_only_where_listed(tmp_path):
     from fathom_leak import leftout
     library = liberty.read(write_library(tmp_path / "chain.lib", inverter=False).read_text())
-    listed = leftout.parse("INVx1_ASAP7_75t_R/tt_150C_0p77V  worst state ratio 2.0 from a test", "left-out")
+    listed = leftout.parse("INVx1_ASAP7_75t_R/tt_150C_0p77V  sample  worst state ratio 2.0 from a test", "left-out")
     assert adder.absent_cells(chain(), library, listed, "tt_150C_0p77V", "chain.lib") == ["INVx1_ASAP7_75t_R"]
     with pytest.raises(adder.AdderError, match="lacks INVx1_ASAP7_75t_R, which the adder uses"):
         adder.absent_cells(chain(), library, listed, "tt_125C_0p77V", "chain.lib")

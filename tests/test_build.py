@@ -132,14 +132,29 @@ def test_each_process_corner_has_its_configuration():
         validate.config_path_for(build_module.ROOT, "nokit")
 
 
-def test_the_kit_cell_list_is_derived_from_its_netlist_and_a_bad_word_fails(tmp_path):
-    old = next(line for line in (ROOT / "config" / "asap7.toml").read_text().splitlines() if line.startswith("cells = "))
-    project = build.Project(config_with(tmp_path, old, 'cells = "kit"'), tmp_path / "build")
+def test_the_kit_cell_list_is_derived_from_its_netlist_and_a_bad_word_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FATHOM_CELLS", "library")
+    project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
     names = project.cell_names("SL")
     assert len(names) == 175 and "DECAPx1_ASAP7_75t_SL" in names and "DFFHQNx1_ASAP7_75t_SL" not in names
-    wrong = build.Project(config_with(tmp_path, old, 'cells = "all"'), tmp_path / "build")
+    wrong = build.Project(config_with(tmp_path, 'cells = "kit"', 'cells = "all"'), tmp_path / "build")
     with pytest.raises(build.cells.CellError, match="a list of base names"):
         wrong.cell_names("R")
+    monkeypatch.setenv("FATHOM_CELLS", "nokit")
+    with pytest.raises(build.cells.CellError, match="one of library, sample"):
+        project.cell_names("R")
+
+
+def test_the_sample_is_the_locked_cells_with_the_adders_basis():
+    import tomllib
+    project = build.Project(ROOT / "config" / "asap7.toml", ROOT / "build")
+    sample = {cell for flavour in project.config["flavours"] for cell in build.cell_names(project.config, project.kit, flavour, "sample")}
+    locked = tomllib.loads((ROOT / "signoff" / "fathom-leak.limits.toml").read_text())["library"]["cells"]
+    basis = [cell["name"] for cell in tomllib.loads((ROOT / "signoff" / "fathom-leak.toml").read_text())["cell"]]
+    assert sample == set(locked) | set(basis)
+    adder = project.config["adder"]
+    assert {adder["inverter"], *adder["two_input"], *adder["buffer"]} <= set(project.config["sample_cells"])
+    assert set(project.cell_names("R")) == {cell for cell in sample if cell.endswith("_R")}
 
 
 def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, monkeypatch):
@@ -155,9 +170,9 @@ def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, mon
         return error
 
     def refuse(*args, **kwargs):
-        raise failed(f"stack-{only_nand}")
+        raise build.spice.DeckFailures({f"stack-{only_nand}": failed(f"stack-{only_nand}")})
     monkeypatch.setattr(build.cells, "run_stacks", refuse)
-    with pytest.raises(build.spice.SpiceError, match="^the stack of NAND2xp5_ASAP7_75t_R: .*point 3"):
+    with pytest.raises(build.UnsolvedStacks, match="^the stack of NAND2xp5_ASAP7_75t_R: .*point 3"):
         build.flavour_runs(project, "R", models)
     shared = sorted(nand & inverter)
     if shared:
@@ -173,3 +188,47 @@ def test_the_runner_names_the_deck_whose_run_fails(tmp_path, monkeypatch):
     with pytest.raises(build.spice.SpiceError) as raised:
         build.spice.Runner(tmp_path, None, jobs=1).run_all([build.spice.Deck("stack-0123456789abcdef", "* a deck\n")])
     assert raised.value.deck == "stack-0123456789abcdef"
+
+
+def sample_with_a_stack_that_fails(tmp_path, monkeypatch, listed: str):
+    """The sample's R cells, with every stack that NAND2xp5 alone uses failing."""
+    project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    project.config["flavours"] = ["R"]
+    project.left_out_path = tmp_path / "left-out"
+    project.left_out_path.write_text(listed)
+    nets = {cell: build.netlist_module.read_cell(project.kit.netlist_path("R"), cell) for cell in project.cell_names("R")}
+    keys = {cell: set(build.cells.cell_model(net, "R").stacks()) for cell, net in nets.items()}
+    others = set().union(*(found for cell, found in keys.items() if cell != "NAND2xp5_ASAP7_75t_R"))
+    failing = sorted(keys["NAND2xp5_ASAP7_75t_R"] - others)
+    assert failing
+
+    def runs(runner, wanted, *args, **kwargs):
+        errors = {}
+        for key in failing:
+            if key in wanted:
+                errors[f"stack-{key}"] = build.spice.SpiceError(f"stack {key}: point 17: no attempt gives a usable solution")
+                errors[f"stack-{key}"].deck = f"stack-{key}"
+        if errors:
+            raise build.spice.DeckFailures(errors)
+        return {key: None for key in wanted}
+    monkeypatch.setattr(build.cells, "run_stacks", runs)
+    return project
+
+
+def test_a_cell_whose_stack_has_no_solution_stops_the_build_unless_left_out_everywhere(tmp_path, monkeypatch):
+    project = sample_with_a_stack_that_fails(tmp_path, monkeypatch, "")
+    with pytest.raises(build.spice.SpiceError, match="^NAND2xp5_ASAP7_75t_R: a stack has no solution"):
+        build.flavour_models(project, "R")
+    at_one_corner = "NAND2xp5_ASAP7_75t_R/tt_25C_0p70V  library  no operating point at one training point (make)\n"
+    project = sample_with_a_stack_that_fails(tmp_path, monkeypatch, at_one_corner)
+    with pytest.raises(build.spice.SpiceError, match="does not leave the cell out at every corner"):
+        build.flavour_models(project, "R")
+
+
+def test_a_cell_left_out_everywhere_for_a_stack_with_no_solution_is_dropped_and_named(tmp_path, monkeypatch):
+    everywhere = "NAND2xp5_ASAP7_75t_R/*  library  no operating point at one training point (make)\n"
+    project = sample_with_a_stack_that_fails(tmp_path, monkeypatch, everywhere)
+    models, files = build.flavour_models(project, "R")
+    assert "NAND2xp5_ASAP7_75t_R" not in {model.cell for model in models} | set(files)
+    assert len(models) == len(project.cell_names("R")) - 1
+    assert list(project.unsolved) == ["NAND2xp5_ASAP7_75t_R"] and "point 17" in project.unsolved["NAND2xp5_ASAP7_75t_R"]

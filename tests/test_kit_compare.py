@@ -69,6 +69,48 @@ def test_cell_in_no_kit_file_or_in_two_fails(tmp_path):
         kit_compare.compare_library(OURS, [other])
 
 
+DECAP = """  cell (DECAPx1_ASAP7_75t_R) {
+    area : 0.04374;
+    cell_leakage_power : 1.64;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 1.64;
+      related_pg_pin : VDD;
+    }
+  }
+"""
+
+
+def with_cell(tmp_path, cell_text: str) -> Path:
+    text = OURS.read_text()
+    place = text.rindex("}")
+    path = tmp_path / "ours.lib"
+    path.write_text(text[:place] + cell_text + text[place:])
+    return path
+
+
+def test_a_cell_with_no_output_and_no_kit_table_is_named_and_compared_with_nothing(tmp_path):
+    without_table = []
+    entries = kit_compare.compare_library(with_cell(tmp_path, DECAP), [CASES / "kit_like_nand2.lib"], without_table)
+    assert without_table == ["DECAPx1_ASAP7_75t_R"]
+    assert {entry.cell for entry in entries} == {"NAND2xp5_ASAP7_75t_R"} and len(entries) == 5
+
+
+def test_a_cell_with_an_output_and_no_kit_table_fails(tmp_path):
+    text = OURS.read_text()
+    body = text[text.index("  cell (NAND2xp5_ASAP7_75t_R)"):text.rindex("}")]
+    with pytest.raises(KitCompareError, match="NAND2xp67_ASAP7_75t_R is in 0 kit cell groups"):
+        kit_compare.compare_library(with_cell(tmp_path, body.replace("NAND2xp5_ASAP7_75t_R", "NAND2xp67_ASAP7_75t_R")),
+                                    [CASES / "kit_like_nand2.lib"], [])
+
+
 def test_worst_entries_in_both_orders_and_a_tie():
     unequal = entries_at([10.0, -50.0, 30.0, -5.0, 20.0, 1.0, -40.0])
     expected = [-50.0, -40.0, 30.0, 20.0, 10.0]
