@@ -199,16 +199,31 @@ The left-out list
 -----------------
 
 signoff/left-out lists the cells left out of the written libraries for missing their accuracy
-bound, one a line: ``CELL/CORNER``, the measured error and the command that measured it. CORNER is a
-corner's name, or ``*`` for a cell whose fits miss between the corners, left out everywhere. Each
-item has its row in signoff/pending, ``fathom-leak:liberty:CELL/CORNER/present``.
+bound, one a line: ``CELL/CORNER``, the run that found it (``sample``, ``library`` or ``sky130``), the
+measured error and the command that measured it. CORNER is a corner's name, or ``*`` for a cell left
+out everywhere: one whose fits miss between the corners, or one with a stack that no solver setting
+solves at some training point, so that it has no fit at all. Each item has its rows in
+signoff/pending, ``NAME:liberty:CELL/CORNER/present``, one for each sign-off that judges the cell:
+fathom-leak-library for every ASAP7 cell, fathom-leak as well for a cell of the fixed sample, and
+fathom-leak-sky130 for a sky130 cell.
 
-Every accuracy bench judges exactly what is written. It fails when a configured cell is absent and
-not listed, or listed and written as well, and it evaluates each listed item from its fits against
-direct runs as if it were written, prints that fresh error, and fails when the item now meets its
-bound, so that the item is restored rather than left out unseen. The state bench decides the items
-listed at its corner, the held-out bench those listed at ``*``; the kit bench prints the listed
-items' errors against the kit's tables and decides none, since its bound is a median over a flavour.
+Every accuracy bench judges exactly what its run builds (``FATHOM_CELLS``: the whole library or the
+sample). It fails when a cell of the run is absent and not listed, or listed and written as well,
+and it evaluates each listed item of a cell the run builds from its fits against direct runs as if it
+were written, prints that fresh error, and fails when the item now meets its bound, so that the item
+is restored rather than left out unseen. The items of cells the run does not build are printed as not
+evaluated in that run, so an item that the whole library's run found never fails the sample's; an
+item that the sample's run found for a cell the sample no longer builds fails. The state bench
+decides the items listed at its corner, the held-out bench those listed at ``*``; the kit bench
+prints the listed items' errors against the kit's tables and decides none, since its bound is a
+median over a flavour.
+
+A stack that no setting solves does not stop the build at once: every other stack runs first, and
+then the build names each cell that uses a failed stack. A cell that the list leaves out at ``*``
+is dropped from the run, and the held-out bench counts it as still missing; any other such cell
+stops the build with its name and the runs' errors. The build runs the failed stacks again each
+time, since a failed deck is never cached, so a cell whose stacks come to solve is built and judged
+again.
 
 
 The ff and ss corners

@@ -25,9 +25,10 @@ verdict is kept to the end:
 4. Stage ``venv``: ``make .venv/installed`` creates .venv from pyproject.toml.
 5. Stage ``make test``: the tests with pytest-xdist, a worker a core, each test file in one worker
    so that its fixtures run once.
-6. ``rm -rf build``, then stage ``make``: the build from an empty cache of config/asap7.toml,
-   config/asap7_ff.toml and config/asap7_ss.toml, the libraries of every corner, and the adder's
-   mapping and its choice of vectors.
+6. ``rm -rf build``, then stage ``make``: ``make CELLS=sample``, the fixed sample's build from an
+   empty cache of config/asap7.toml, config/asap7_ff.toml and config/asap7_ss.toml, the libraries of
+   every corner, and the adder's mapping and its choice of vectors. The whole library, which plain
+   ``make`` builds, is judged outside CI by ``make library-signoff``.
 7. Stage ``signoff``: ``signoff run signoff/fathom-leak.toml``, that is, signoff's own checks of
    every library at every corner (liberty, logic, arcs, and the committed Liberty sample against the
    one just built), the project's benches for the rows of the README's Sign-off table, and the

@@ -228,6 +228,65 @@ class LocalExecutor:
         return len(os.sched_getaffinity(0)) or 1
 
 
+@dataclasses.dataclass(frozen=True)
+class Job:
+    """A deck as another machine runs it. Its result is the deck's parsed points."""
+
+    name: str               # the run folder's name
+    text: str               # the deck, its build folder's paths written relative to the run folder
+    files: tuple            # (path inside the build folder, contents) of each included file there
+    outside: tuple          # (absolute path, sha256) of each other file the deck or start-up file reads
+    spiceinit: str
+    version: str            # the client's ngspice; a worker with another fails the job
+
+
+def make_job(folder: Path, text: str, spiceinit: str, build: Path) -> Job:
+    """The job of a deck that would run in folder (build/runs/NAME) with this text. The kit's files
+    (model cards, the OSDI model) go by path and hash: a worker must hold the same ones."""
+    build = Path(build).resolve()
+    files, outside = [], []
+    loaded = [Path(name) for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
+    for path in included_files(text, (), build / "runs" / folder.name) + loaded:
+        resolved = Path(path).resolve()
+        if resolved.is_relative_to(build):
+            files.append((str(resolved.relative_to(build)), resolved.read_text()))
+        else:
+            outside.append((str(resolved), file_hash(resolved)))
+    return Job(folder.name, text, tuple(files), tuple(outside), spiceinit, ngspice_version())
+
+
+def run_job(job: Job) -> list:
+    """On a worker: the deck's points, run in a folder of its own that is removed afterwards."""
+    import tempfile
+    version = ngspice_version()
+    if version != job.version:
+        raise SpiceError(f"{job.name}: this worker runs {version}, the client {job.version}")
+    for path, digest in job.outside:
+        if not Path(path).is_file():
+            raise SpiceError(f"{job.name}: this worker has no {path}; workers need the kit at the client's $PDK_ROOT")
+        if hashlib.sha256(Path(path).read_bytes()).hexdigest() != digest:
+            raise SpiceError(f"{job.name}: this worker's {path} differs from the client's")
+    with tempfile.TemporaryDirectory(prefix="fathom-leak-") as root:
+        for relative, contents in job.files:
+            target = Path(root) / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(contents)
+        return run_in(Path(root) / "runs" / job.name, job.text, job.spiceinit)
+
+
+class RemoteExecutor:
+    """Runs each deck as one job on the workers of a dask.distributed scheduler."""
+
+    def __init__(self, client):
+        self.client = client
+
+    def run(self, folder: Path, text: str, spiceinit: str, build: Path) -> list:
+        return self.client.submit(run_job, make_job(folder, text, spiceinit, build))
+
+    def workers(self) -> int:
+        return self.client.workers()
+
+
 LOCAL = LocalExecutor()
 
 
@@ -238,7 +297,10 @@ def executor():
     if not address:
         return LOCAL
     from . import remote
-    return remote.connect(address)
+    try:
+        return RemoteExecutor(remote.connect(address))
+    except remote.SchedulerError as error:
+        raise SpiceError(str(error)) from None
 
 
 @dataclasses.dataclass(frozen=True)

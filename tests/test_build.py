@@ -92,8 +92,8 @@ def test_second_build_runs_no_ngspice(tmp_path, monkeypatch):
     """A second build with nothing changed comes wholly from the cache: no ngspice process starts.
     One cell in one flavour keeps the test short."""
     text = (ROOT / "config" / "asap7.toml").read_text()
-    old_cells = next(line for line in text.splitlines() if line.startswith("cells = "))
-    config = config_with(tmp_path, old_cells, 'cells = ["NAND3xp33"]')
+    old_cells = next(line for line in text.splitlines() if line.startswith("sample_cells = "))
+    config = config_with(tmp_path, old_cells, 'sample_cells = ["NAND3xp33"]')
     config.write_text(config.read_text().replace('flavours = ["R", "L", "SL"]', 'flavours = ["R"]'))
     run_main_job(config, tmp_path / "build")
     first = (tmp_path / "build" / "lib" / "fathom_leak_asap7_R_tt_25C_0p70V.lib").read_text()

@@ -161,3 +161,25 @@ def test_a_cell_with_no_input_writes_its_one_state_without_a_when(header):
     assert read.leakage == [("", 3.5)] and read.currents[0].when == "" and liberty.parse_when("", []) == {}
     with pytest.raises(LibertyError, match="does not name each of the pins"):
         liberty.parse_when("", ["A"])
+
+
+def test_a_cell_with_nine_inputs_writes_512_states_each_when_once(header):
+    """AOI333xp33 R from the kit's netlist: its model's states, written with a distinct value each and
+    read back, give every input state exactly once in leakage_power and in leakage_current."""
+    from fathom_leak import cells, netlist
+    net = netlist.read_cell(load_kit().netlist_path("R"), "AOI333xp33_ASAP7_75t_R")
+    model = cells.cell_model(net, "R")
+    inputs = net.input_pins()
+    assert len(inputs) == 9 and len(model.states) == 512 and all(model.uses[index] for index in range(512))
+    whens = [logic.state_when(state) for state in model.states]
+    pins = tuple(liberty.Pin(pin, "input", capacitance=(0.5, 0.5, 0.5)) for pin in inputs) + \
+        (liberty.Pin("Y", "output", function=logic.liberty_function(net, "Y")),)
+    cell = liberty.Cell(net.cell, 0.2, pins, tuple((when, 1.0 + index) for index, when in enumerate(whens)), 256.5,
+                        tuple(liberty.Current(when, 1e-6 * (1 + index), tuple((pin, state[pin], 0.0) for pin in inputs))
+                              for index, (when, state) in enumerate(zip(whens, model.states))))
+    read = liberty.read(liberty.library("wide", header, 25, 0.7, [liberty.cell_fragment(cell)], "c")).cells[net.cell]
+    states = [tuple(sorted(liberty.parse_when(when, inputs).items())) for when, _ in read.leakage]
+    assert len(states) == len(set(states)) == 512
+    assert set(states) == {tuple(sorted(zip(inputs, bits))) for bits in itertools.product((0, 1), repeat=9)}
+    assert [value for _, value in read.leakage] == [1.0 + index for index in range(512)]
+    assert sorted(current.when for current in read.currents) == sorted(whens)

@@ -15,7 +15,8 @@ def decap_library(tmp_path_factory):
     folder = tmp_path_factory.mktemp("decap")
     text = (ROOT / "config" / "asap7.toml").read_text()
     text = text.replace('flavours = ["R", "L", "SL"]', 'flavours = ["R"]', 1)
-    text = re.sub(r'(?m)^cells = \[.*\]$', 'cells = ["DECAPx1", "TIEHIx1"]', text, count=1)
+    text, count = re.subn(r'(?m)^sample_cells = \[.*\]$', 'sample_cells = ["DECAPx1", "TIEHIx1"]', text, count=1)
+    assert count == 1
     (folder / "config.toml").write_text(text)
     project = build.Project(folder / "config.toml", folder / "build")
     build.characterise(project)

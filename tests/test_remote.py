@@ -52,23 +52,23 @@ def test_two_dask_workers_give_exactly_the_pools_numbers(tmp_path, monkeypatch, 
 def test_a_worker_with_another_kit_file_fails_the_job(tmp_path):
     project = build.Project(ROOT / "config" / "asap7.toml", tmp_path)
     text = f'.include "{project.model_card}"\n.end\n'
-    job = remote.make_job(tmp_path / "runs" / "deck", text, project.runner.spiceinit(), tmp_path)
+    job = spice.make_job(tmp_path / "runs" / "deck", text, project.runner.spiceinit(), tmp_path)
     assert [path for path, _ in job.outside] == [str(project.model_card.resolve()), str(project.kit.osdi_path().resolve())]
     changed = dataclasses.replace(job, outside=((job.outside[0][0], "0" * 64),))
     with pytest.raises(spice.SpiceError, match="differs from the client's"):
-        remote.run_job(changed)
+        spice.run_job(changed)
     elsewhere = dataclasses.replace(job, outside=(("/nokit/7nm_TT.pm", "0" * 64),))
     with pytest.raises(spice.SpiceError, match="no /nokit/7nm_TT.pm"):
-        remote.run_job(elsewhere)
+        spice.run_job(elsewhere)
     older = dataclasses.replace(job, version="ngspice-0")
     with pytest.raises(spice.SpiceError, match="the client ngspice-0"):
-        remote.run_job(older)
+        spice.run_job(older)
 
 
 def test_a_job_carries_the_build_folders_files_by_content(tmp_path):
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "cell.sp").write_text("* a cell\n")
-    job = remote.make_job(tmp_path / "runs" / "deck", '.include "../../netlists/cell.sp"\n.end\n', "set num_threads=1\n", tmp_path)
+    job = spice.make_job(tmp_path / "runs" / "deck", '.include "../../netlists/cell.sp"\n.end\n', "set num_threads=1\n", tmp_path)
     assert job.files == (("netlists/cell.sp", "* a cell\n"),) and job.outside == ()
 
 

@@ -8,12 +8,18 @@ cells, devices, adder, ci); doc/design_review.rst holds the design review.
 
 ## The two commands
 
-    make          # the libraries of every corner, and the adder's mapping
+    make          # the whole library at every corner, and the adder's mapping
     make test     # the tests, a worker a core
 
 Both create .venv from pyproject.toml (pinned versions) when it is missing or older. `make` reads
 the kit under $PDK_ROOT/asap7 and $FLOW_HOME/platforms/asap7 and needs ngspice, stdbuf and Yosys on
 PATH. Runs are cached in build/cache, so a second `make` with nothing changed runs no deck.
+
+`make` builds the whole library: every cell of the kit's netlist in which logic evaluation finds no
+storage, 175 in each of R, L and SL. On one machine of eight cores that takes hours (reports/library.md
+gives the measured time); `make SCHEDULER=tcp://HOST:PORT` spreads the decks over a dask cluster.
+`make CELLS=sample` builds the fixed sample instead, the nine cells in every flavour that CI builds and
+signoff/fathom-leak.toml judges, through the same code and configuration.
 
 ## What comes out
 
@@ -29,8 +35,10 @@ PATH. Runs are cached in build/cache, so a second `make` with nothing changed ru
 Each cell has `pg_pin` VDD and VSS; per state `leakage_power` (related to VDD: the power of all
 sources, equal to that dissipated in the devices) and a `leakage_current` group; `cell_leakage_power`
 (the mean over states); `function`, `capacitance`, `rise_capacitance`, `fall_capacitance`, `area`.
-A library's comment names its commit and tool versions. Cells: NAND3xp33, AOI22xp5, XOR2xp5,
-MAJIxp5, FAx1, BUFx8, INVx1, NAND2xp5, NOR2xp33, in R, L and SL, less those signoff/left-out names.
+A library's comment names its commit and tool versions. A cell with no input (TIEHI, TIELO, the
+DECAP cells) has one state, written with no `when`. The libraries hold every cell of the selection
+in R, L and SL, less those signoff/left-out names: the whole library (175 cells a flavour) or the
+sample (NAND3xp33, AOI22xp5, XOR2xp5, MAJIxp5, FAx1, BUFx8, INVx1, NAND2xp5, NOR2xp33).
 
 ## Configuration
 
@@ -46,7 +54,8 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `box_temps_c`, `box_vdd_scales` | the fit's box; absent: the grid's | `[-40, 150]`, `[0.9, 1.1]` (ff: `[-15, 150]`, ss: `[85, 115]`; both `[0.95, 1.05]`) |
 | `screen_points` | (temperature, VDD scale) of libraries besides the grid's, inside the box | `[[150, 1.1]]` (ff: `[[125, 1.0], [150, 1.0]]`; ss: `[]`) |
 | `sample_points` | (temperature, VDD scale) of the committed R samples | `[[25, 1.0]]` (ff: `[[150, 1.0]]`; ss: `[]`) |
-| `cells` | base names, each built in every flavour; `"kit"`: every cell of the kit's netlist that holds no value | the nine above (sky130: `[]`) |
+| `cells` | the whole library's cells, each built in every flavour: base names, or `"kit"` for every cell of the kit's netlist that holds no value | `"kit"` (sky130: `[]`) |
+| `sample_cells` | the fixed sample's base names (`CELLS=sample`) | the nine above (sky130: `[]`) |
 | `[devices]` `n`, `p` | model, length_um, width_um | sky130 only |
 | `[fit]` `train_points`, `train_seed` | training hypercube, besides the box's corners and the grid and screen points | 192, 20261219 (sky130: 64) |
 | `[fit]` `heldout_points`, `heldout_seed` | held-out hypercube | 96, 20261220 (sky130: 32) |
@@ -75,16 +84,36 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `make kit-bias-report` | reports/kit-bias.md: causes of the gap to the kit's tables |
 | `make adder`, `make adder-report` | build/adder/ (part of `make`); reports/adder.md |
 | `make screens-report` | reports/screens.md: the IDDQ budget at every screen point |
-| `make sample` | liberty/: the R libraries at tt 25 C 0.70 V and ff 150 C 0.77 V, which signoff checks against each build |
+| `make sample` | liberty/: the sample's R libraries at tt 25 C 0.70 V and ff 150 C 0.77 V, which signoff checks against each build |
 | `make bench-runner` | prints the runner's speed (doc/ci.rst) |
-| `make signoff` | `make`, then `signoff run signoff/fathom-leak.toml` |
+| `make signoff` | the sample (`make CELLS=sample`), then `signoff run signoff/fathom-leak.toml` |
+| `make library-signoff` | the whole library, then `signoff run signoff/fathom-leak-library.toml`, each timed into build/library/times.tsv |
+| `make library-cells` | signoff/fathom-leak-library.cells.toml: the whole library's cell list, from the kit's netlists |
+| `make library-report` | reports/library.md: the whole library by cell family, from its build and sign-off |
 | `make clean` | removes build/ |
 
-`FATHOM_JOBS=N`: ngspice processes at once (default: one a core).
+`CELLS=library` (the default) or `CELLS=sample` chooses the cells (`FATHOM_CELLS` in the environment).
+`FATHOM_JOBS=N`: ngspice processes at once (default: one a core, or every thread of the dask workers).
+
+## More machines
+
+With `SCHEDULER=tcp://HOST:PORT` (or `FATHOM_SCHEDULER` in the environment) every stack, cell and
+pin-capacitance deck goes to the workers of a dask.distributed scheduler. A job is the deck's text,
+the contents of the files it includes from build/, the path and hash of every other file it reads,
+and the ngspice version; its result is the parsed points. The client keeps the cache and checks
+every point itself. Each worker needs the same ngspice, the kit at the client's $PDK_ROOT (the
+model cards and bsimcmg.osdi are checked by hash) and this project's venv:
+
+    .venv/bin/dask scheduler --port 8786                               # on one machine
+    .venv/bin/dask worker tcp://HOST:8786 --nthreads 8 --nworkers 1    # on each machine, a thread a core
+    make SCHEDULER=tcp://HOST:8786
+
+A scheduler that does not answer within 20 s stops the run before anything is cached. The device
+sweeps (`make report`) always run on the client: they read ngspice's data files from their folder.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (kind models, kit asap7). After `make`:
+The project needs the machine's `signoff` command (kind models, kit asap7). After `make CELLS=sample`:
 
     signoff run signoff/fathom-leak.toml
 
@@ -111,8 +140,16 @@ direct| over max(5% of direct, 1 pW), or 1 pW / VDD for a current; direct is an 
 | `devices_mechanism` | `devices.mechanism_heldout_ratio` | six devices' Ioff as mechanism terms, held-out points | 1 |
 | `devices_sky130` | `devices.sky130_heldout_ratio` | the same on the sky130 high-VT PMOS and its NMOS | 1 |
 
-`.ci/run` is CI's only entry: it runs `make test`, builds afresh with `make`, runs signoff and prints
-signoff/pending (doc/ci.rst).
+`.ci/run` is CI's only entry: it runs `make test`, builds the sample afresh with `make CELLS=sample`,
+runs signoff and prints signoff/pending (doc/ci.rst).
+
+The whole library has its own sign-off, `make library-signoff`, outside CI:
+signoff/fathom-leak-library.toml includes the generated cell list, which includes the locked
+signoff/fathom-leak-library.limits.toml, and runs the same benches with `FATHOM_CELLS=library`.
+Each entry of signoff/left-out names the run that found it (sample, library or sky130). A bench judges
+the entries of the cells its run builds and prints the others as not evaluated. A cell with a stack
+that no solver setting solves at a training point is left out at every corner (CELL/*) and listed;
+the build stops on such a cell that the list does not name.
 
 ## Limits
 
