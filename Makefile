@@ -3,7 +3,7 @@ CONFIG ?= config/asap7.toml
 # every process corner that `make` builds; the reports take CONFIG
 CONFIGS ?= config/asap7.toml config/asap7_ff.toml config/asap7_ss.toml
 # the cells built and judged: library (every cell of the configuration) or sample (CI's fixed sample)
-CELLS ?= library
+CELLS ?= $(or $(FATHOM_CELLS),library)
 export FATHOM_CELLS := $(CELLS)
 # where decks run: this machine, or the workers of a dask.distributed scheduler (tcp://HOST:PORT)
 SCHEDULER ?= $(FATHOM_SCHEDULER)

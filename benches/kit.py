@@ -43,7 +43,9 @@ def main() -> int:
             print(f"median_error_pct_{process}_{flavour} = {abs_pct:.4f}")
             print(f"signed_median_pct_{process}_{flavour} = {signed_pct:.4f}")
         print(f"median_error_pct_{process} = {kit_compare.median_error_pct(found):.4f}")
-    problems, listed = kit_compare.listed_entries(ROOT, ROOT / "build" / "lib", ROOT / "build" / "fragments" / "tt")
+    problems, listed, unsolved = kit_compare.listed_entries(ROOT, ROOT / "build" / "lib", ROOT / "build" / "fragments" / "tt")
+    for cell in unsolved:
+        print(f"  left out at every corner: {cell}, a stack with no solution, so no fit to compare")
     for cell in dict.fromkeys(entry.cell for entry in listed):
         mine = [entry for entry in listed if entry.cell == cell]
         print(f"  left out at tt_25C_0p70V: {cell}, fresh median |error| against the kit "

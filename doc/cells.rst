@@ -13,8 +13,11 @@ measured and checked). The code is ``fathom_leak/build.py``, ``netlist.py``, ``l
 Cells and netlists
 ------------------
 
-The configuration's ``cells`` are base names, each built in every flavour as the kit names it
-(``NAND3xp33_ASAP7_75t_R``, ``_L``, ``_SL``). Each cell's subcircuit and the ``PM_`` parasitic
+A run builds one of two selections of the configuration's cells (``FATHOM_CELLS``, which ``make
+CELLS=...`` sets): the whole library, ``cells``, or the fixed sample, ``sample_cells``. ``cells =
+"kit"`` takes every subcircuit of each flavour's netlist in which logic evaluation finds no storage
+(``logic.combinational_cells``: 175 of the 208 in R); a list gives base names. Each cell is built in every
+flavour as the kit names it (``NAND3xp33_ASAP7_75t_R``, ``_L``, ``_SL``). Each cell's subcircuit and the ``PM_`` parasitic
 subcircuits it instantiates are read from the kit's extracted netlist,
 ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp``, and written to ``build/netlists/FLAVOUR/``:
 the copied netlist, with its resistors and capacitors, which the pin-capacitance decks include. For

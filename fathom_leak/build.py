@@ -277,7 +277,30 @@ def characterise(project: Project) -> dict:
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(
                 (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
     (project.build / f"characterised_{project.config['corner']}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    write_unsolved(project)
     return summary
+
+
+def unsolved_path(build: Path, corner: str) -> Path:
+    return Path(build) / f"unsolved_{corner}.json"
+
+
+def write_unsolved(project: Project) -> None:
+    """build/unsolved_CORNER.json: the cells left out for a stack with no solution, each with its
+    run's error; their fragments of an earlier build are removed, so that nothing reads them."""
+    for cell in project.unsolved:
+        for stale in fragment_folder(project).glob(f"*/*/{cell}.lib"):
+            stale.unlink()
+    unsolved_path(project.build, project.config["corner"]).write_text(json.dumps(project.unsolved, indent=1, sort_keys=True) + "\n")
+
+
+def read_unsolved(build: Path, corner: str) -> dict:
+    """{cell: error} of the build's cells left out for a stack with no solution; a build that has
+    not written the file is an error."""
+    path = unsolved_path(build, corner)
+    if not path.is_file():
+        raise cells.CellError(f"{path} does not exist: run make first")
+    return json.loads(path.read_text())
 
 
 def write_fragments(project: Project, model, fits: dict, pin_caps: dict, area: float, header, points: list | None = None) -> dict:

@@ -542,9 +542,11 @@ def write_report(paths: list, out_path: Path, flow_home: Path | None = None,
 
 
 def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_home: Path | None = None) -> tuple:
-    """(problems, entries of the listed cells) of the left-out list at tt 25 C 0.7 V. Each cell the
-    list leaves out there is compared as if it were written, from the fragment that `make` wrote from
-    its fits; the state bench, not this one, decides whether such a cell now meets its bound."""
+    """(problems, entries of the listed cells, listed cells with no fit) of the left-out list at tt
+    25 C 0.7 V. Each cell the list leaves out there is compared as if it were written, from the
+    fragment that `make` wrote from its fits; the state bench, not this one, decides whether such a
+    cell now meets its bound. A cell with a stack that no setting solves has no fit and no fragment,
+    and is compared with nothing."""
     from . import leftout
     process, temp_c, vdd_v = CORNER
     corner = f"{process}_{liberty.corner_tag(temp_c, vdd_v)}"
@@ -553,6 +555,7 @@ def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_hom
     config = tomllib.loads((root / "config" / "asap7.toml").read_text())
     problems = leftout.check_pending(entries, (root / "signoff" / "pending").read_text(), build.sample_cells(config, kit))
     expected, present, found = set(), set(), []
+    unsolved = build.read_unsolved(Path(root) / "build", process)
     for flavour in config["flavours"]:
         path = Path(lib_folder) / f"{liberty.library_name('asap7', flavour, process, temp_c, vdd_v)}.lib"
         if not path.is_file():
@@ -561,7 +564,7 @@ def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_hom
         names = build.cell_names(config, kit, flavour)
         expected |= set(names)
         fragments = [Path(fragment_folder) / flavour / liberty.corner_tag(temp_c, vdd_v) / f"{cell}.lib"
-                     for cell in names if leftout.listed(entries, cell, corner)]
+                     for cell in names if leftout.listed(entries, cell, corner) and cell not in unsolved]
         if not fragments:
             continue
         for fragment in fragments:
@@ -574,4 +577,4 @@ def listed_entries(root: Path, lib_folder: Path, fragment_folder: Path, flow_hom
                                                "listed cells, as if written"))
         found += compare([listed_path], flow_home)
     problems += leftout.check_written({corner: expected}, {corner: present}, entries)
-    return problems, found
+    return problems, found, sorted(set(unsolved) & expected)

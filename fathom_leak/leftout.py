@@ -2,11 +2,13 @@
 
 Each line of signoff/left-out names one item, CELL/CORNER, then the configuration whose run found it
 (sample, library or sky130), then its measured error and the command that measured it. CORNER is a
-corner's name, decided by the state bench there, or * for a cell whose fits miss between the
-corners: it is left out at every corner and decided by the held-out bench. A run judges only the
+corner's name, decided by the state bench there, or * for a cell left out at every corner: one whose
+fits miss between the corners, decided by the held-out bench, or one with a stack that no solver
+setting solves, which the build leaves out and runs again each time. A run judges only the
 items of the cells it builds; it prints the others as not evaluated, so an item that the whole
 library's run found never fails the sample's.
-Its pending row is `fathom-leak:liberty:CELL/CORNER/present`, signoff's own key for a cell left out.
+Its pending rows are signoff's own key for a cell left out, `NAME:liberty:CELL/CORNER/present`, one
+for each sign-off that judges the cell (pending_keys).
 """
 
 from __future__ import annotations
@@ -86,13 +88,10 @@ def pending_keys(entry: Entry, sample: set) -> list:
 
 
 def check_pending(entries: list, pending_text: str, sample: set) -> list:
-    """Problems: a listed item without each of its rows in signoff/pending, or one that the sample
-    run found for a cell the sample does not build."""
+    """Problems: a listed item without each of its rows in signoff/pending."""
     keys = {line.split()[0] for line in pending_text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
-    problems = [f"{entry.name} was found by the sample run, which does not build {entry.cell}"
-                for entry in entries if entry.configuration == "sample" and entry.cell not in sample]
-    return problems + [f"{entry.name} is left out but signoff/pending has no row {key}"
-                       for entry in entries for key in pending_keys(entry, sample) if key not in keys]
+    return [f"{entry.name} is left out but signoff/pending has no row {key}"
+            for entry in entries for key in pending_keys(entry, sample) if key not in keys]
 
 
 def check_written(expected: dict, written: dict, entries: list) -> list:

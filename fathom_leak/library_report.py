@@ -108,6 +108,12 @@ def write(project, root: Path) -> Path:
             path = root / "build" / "lib" / f"fathom_leak_{project.config['kit']}_{flavour}_{process}_{tag}.lib"
             sets.append(set(liberty.read(path.read_text(), str(path)).cells) if path.is_file() else set())
         present[flavour] = set.intersection(*sets) if sets else set()
+    for flavour in flavours:
+        whole = {cell for cell in cells[flavour] if not any(entry.cell == cell for entry in entries)}
+        if present[flavour] != whole:
+            lines[-2:-2] = [f"build/lib's {flavour} libraries do not hold the whole library: {len(present[flavour])} cells at every "
+                            f"corner where the build writes {len(whole)}. They come from another run (the sample's) or a build "
+                            f"that has not finished, and every table below reads them as they are.", ""]
     for name in FAMILIES:
         row = [name]
         for flavour in flavours:

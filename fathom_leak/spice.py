@@ -46,9 +46,13 @@ class SpiceError(Exception):
     deck = None         # the name of the deck whose run failed, where the runner knows it
 
 
+class NoSolution(SpiceError):
+    """A point that no solver setting solves: every attempt failed or failed its checks."""
+
+
 class DeckFailures(SpiceError):
-    """Every deck of a run that failed, raised once all the others have run: errors is
-    {deck name: SpiceError}."""
+    """Every deck of a run that found a point with no solution, raised once all the others have
+    run: errors is {deck name: NoSolution}."""
 
     def __init__(self, errors: dict):
         self.errors = errors
@@ -233,26 +237,43 @@ class Job:
     """A deck as another machine runs it. Its result is the deck's parsed points."""
 
     name: str               # the run folder's name
-    text: str               # the deck, its build folder's paths written relative to the run folder
-    files: tuple            # (path inside the build folder, contents) of each included file there
-    outside: tuple          # (absolute path, sha256) of each other file the deck or start-up file reads
+    text: str               # the deck, its includes renamed to the files below
+    files: tuple            # (path in the job's folder, contents) of each included file sent whole
+    outside: tuple          # (absolute path, sha256) of each kit file and of the OSDI model
     spiceinit: str
     version: str            # the client's ngspice; a worker with another fails the job
 
 
 def make_job(folder: Path, text: str, spiceinit: str, build: Path) -> Job:
-    """The job of a deck that would run in folder (build/runs/NAME) with this text. The kit's files
-    (model cards, the OSDI model) go by path and hash: a worker must hold the same ones."""
+    """The job of a deck that would run in folder (build/runs/NAME) with this text. The files under
+    $PDK_ROOT (the kit's model cards) and the OSDI model go by path and hash: a worker must hold the
+    same ones at the same path. Every other file the deck reaches goes whole, under mirror/ in the
+    job's folder at its own absolute path, and the include lines that name it, the deck's and those
+    of the other files sent, are renamed to match."""
     build = Path(build).resolve()
-    files, outside = [], []
-    loaded = [Path(name) for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
-    for path in included_files(text, (), build / "runs" / folder.name) + loaded:
-        resolved = Path(path).resolve()
-        if resolved.is_relative_to(build):
-            files.append((str(resolved.relative_to(build)), resolved.read_text()))
-        else:
-            outside.append((str(resolved), file_hash(resolved)))
-    return Job(folder.name, text, tuple(files), tuple(outside), spiceinit, ngspice_version())
+    kit_root = Path(os.environ["PDK_ROOT"]).resolve() if os.environ.get("PDK_ROOT") else None
+    run_folder = build / "runs" / folder.name
+    found = [Path(path).resolve() for path in included_files(text, (), run_folder)]
+    sent = {path for path in found if not (kit_root and path.is_relative_to(kit_root))}
+
+    def mirrored(path: Path) -> Path:
+        return Path("mirror") / path.relative_to(path.anchor)
+
+    def renamed(body: str, real_folder: Path, job_folder: Path) -> str:
+        def rename(match):
+            group = 1 if match[1] else 2
+            target = _included(match[group], real_folder).resolve()
+            if target not in sent:
+                return match[0]
+            start, end = (place - match.start() for place in match.span(group))
+            return match[0][:start] + os.path.relpath(mirrored(target), job_folder) + match[0][end:]
+        return _INCLUDE.sub(rename, body)
+
+    files = tuple((str(mirrored(path)), renamed(path.read_text(), path.parent, mirrored(path).parent)) for path in sorted(sent))
+    loaded = [Path(name).resolve() for name in re.findall(r"(?m)^osdi\s+'?([^'\s]+)", spiceinit)]
+    outside = tuple((str(path), file_hash(path)) for path in sorted(set(found) - sent) + loaded)
+    return Job(folder.name, renamed(text, run_folder, Path("runs") / folder.name), files, outside, spiceinit,
+               ngspice_version())
 
 
 def run_job(job: Job) -> list:
@@ -331,8 +352,10 @@ class Runner:
         """Each deck's points, in order. check(deck, point, folder) raises on a point that fails it;
         adjust(deck, point index, attempt, values) -> values turns an attempt's raw values into the
         ones checked and used (e.g. node voltages back to the vss reference). every: run every deck
-        whatever fails, then raise DeckFailures naming each deck that failed."""
+        whatever point finds no solution, then raise DeckFailures naming each such deck; any other
+        failure stops the run."""
         version = ngspice_version()
+        executor()      # a scheduler that does not answer stops the run here, before any deck
         errors = {}
 
         def one(deck):
@@ -340,7 +363,7 @@ class Runner:
                 points = self._one(deck, version, check, adjust)
             except SpiceError as error:
                 error.deck = error.deck or deck.name
-                if not every:
+                if not every or not isinstance(error, NoSolution):
                     raise
                 errors[deck.name] = error
                 return None
@@ -364,6 +387,7 @@ class Runner:
         each given the points of the chain's earlier decks ([[Point] per deck]) and returning its
         deck. Returns per chain [[Point] per deck]; the chains' order is the order they start in."""
         version = ngspice_version()
+        executor()
 
         def one(chain):
             done = []
@@ -451,7 +475,7 @@ class Runner:
         is an error giving every attempt's reason."""
         unsolved = [place for place in places if place not in fallbacks]
         if unsolved:
-            raise SpiceError(" | then ".join(history[unsolved[0]]))
+            raise NoSolution(" | then ".join(history[unsolved[0]]))
         for place in places:
             points[place] = dataclasses.replace(fallbacks[place], index=points[place].index, settled=False)
 
@@ -512,7 +536,7 @@ def choose(point: Point, deck: Deck, folder: Path, check, adjust=None, place: in
             fallback = fallback or dataclasses.replace(point, values=values, stepped=stepped, attempt=number)
         except SpiceError as error:
             reasons.append(f"attempt {number}{' (reached by stepping)' if stepped else ''}: {error}")
-    error = SpiceError(f"{folder / 'deck.sp'}: point {point.index}: no attempt gives a usable solution: " + "; ".join(reasons))
+    error = NoSolution(f"{folder / 'deck.sp'}: point {point.index}: no attempt gives a usable solution: " + "; ".join(reasons))
     error.fallback = fallback
     raise error
 

@@ -165,7 +165,7 @@ def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, mon
     only_nand = sorted(nand - inverter)[0]
 
     def failed(deck):
-        error = build.spice.SpiceError(f"{tmp_path}/runs/{deck}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")
+        error = build.spice.NoSolution(f"{tmp_path}/runs/{deck}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")
         error.deck = deck
         return error
 
@@ -190,6 +190,35 @@ def test_the_runner_names_the_deck_whose_run_fails(tmp_path, monkeypatch):
     assert raised.value.deck == "stack-0123456789abcdef"
 
 
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_every_deck_runs_before_the_points_with_no_solution_are_named(tmp_path, monkeypatch, jobs):
+    ran = []
+
+    def one(self, deck, version, check, adjust):
+        ran.append(deck.name)
+        if deck.name.endswith("bad"):
+            raise build.spice.NoSolution(f"{deck.name}: point 0: no attempt gives a usable solution")
+        return []
+    monkeypatch.setattr(build.spice.Runner, "_one", one)
+    decks = [build.spice.Deck(name, "* a deck\n") for name in ("stack-a-bad", "stack-b", "stack-c-bad", "stack-d")]
+    with pytest.raises(build.spice.DeckFailures) as raised:
+        build.spice.Runner(tmp_path, None, jobs=jobs).run_all(decks, every=True)
+    assert sorted(ran) == sorted(deck.name for deck in decks)
+    assert list(raised.value.errors) == ["stack-a-bad", "stack-c-bad"]
+
+
+def test_a_failure_other_than_no_solution_stops_a_run_of_every_deck(tmp_path, monkeypatch):
+    def one(self, deck, version, check, adjust):
+        if deck.name == "stack-crash":
+            raise build.spice.SpiceError(f"{deck.name}: ngspice exited with 139")
+        raise build.spice.NoSolution(f"{deck.name}: point 0: no attempt gives a usable solution")
+    monkeypatch.setattr(build.spice.Runner, "_one", one)
+    decks = [build.spice.Deck(name, "* a deck\n") for name in ("stack-bad", "stack-crash")]
+    with pytest.raises(build.spice.SpiceError, match="exited with 139") as raised:
+        build.spice.Runner(tmp_path, None, jobs=1).run_all(decks, every=True)
+    assert not isinstance(raised.value, build.spice.DeckFailures)
+
+
 def sample_with_a_stack_that_fails(tmp_path, monkeypatch, listed: str):
     """The sample's R cells, with every stack that NAND2xp5 alone uses failing."""
     project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
@@ -206,7 +235,7 @@ def sample_with_a_stack_that_fails(tmp_path, monkeypatch, listed: str):
         errors = {}
         for key in failing:
             if key in wanted:
-                errors[f"stack-{key}"] = build.spice.SpiceError(f"stack {key}: point 17: no attempt gives a usable solution")
+                errors[f"stack-{key}"] = build.spice.NoSolution(f"stack {key}: point 17: no attempt gives a usable solution")
                 errors[f"stack-{key}"].deck = f"stack-{key}"
         if errors:
             raise build.spice.DeckFailures(errors)
@@ -232,3 +261,18 @@ def test_a_cell_left_out_everywhere_for_a_stack_with_no_solution_is_dropped_and_
     assert "NAND2xp5_ASAP7_75t_R" not in {model.cell for model in models} | set(files)
     assert len(models) == len(project.cell_names("R")) - 1
     assert list(project.unsolved) == ["NAND2xp5_ASAP7_75t_R"] and "point 17" in project.unsolved["NAND2xp5_ASAP7_75t_R"]
+
+
+def test_the_unsolved_cells_are_written_with_their_errors_and_their_old_fragments_removed(tmp_path):
+    project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    with pytest.raises(build.cells.CellError, match="run make first"):
+        build.read_unsolved(project.build, "tt")
+    stale = build.fragment_folder(project) / "R" / "25C_0p70V" / "NOR4xp75_ASAP7_75t_R.lib"
+    kept = stale.with_name("NOR4xp25_ASAP7_75t_R.lib")
+    stale.parent.mkdir(parents=True)
+    stale.write_text("  cell (NOR4xp75_ASAP7_75t_R) {\n  }\n")
+    kept.write_text("  cell (NOR4xp25_ASAP7_75t_R) {\n  }\n")
+    project.unsolved["NOR4xp75_ASAP7_75t_R"] = "stack d7a6fbb0972242e4: point 17: no attempt gives a usable solution"
+    build.write_unsolved(project)
+    assert build.read_unsolved(project.build, "tt") == project.unsolved
+    assert not stale.exists() and kept.exists()

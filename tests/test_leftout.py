@@ -92,8 +92,6 @@ def test_an_item_outside_the_sample_needs_only_the_librarys_row():
     listed = entries(f"{OUTSIDE}/*  library  no operating point at one training point (make)\n")
     assert leftout.pending_keys(listed[0], BUILT) == [f"fathom-leak-library:liberty:{OUTSIDE}/*/present"]
     assert leftout.check_pending(listed, f"fathom-leak-library:liberty:{OUTSIDE}/*/present  no operating point\n", BUILT) == []
-    wrong = entries(f"{OUTSIDE}/*  sample  no operating point at one training point (make)\n")
-    assert any("does not build" in problem for problem in leftout.check_pending(wrong, "", BUILT))
 
 
 def test_the_committed_list_parses():

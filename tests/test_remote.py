@@ -65,11 +65,20 @@ def test_a_worker_with_another_kit_file_fails_the_job(tmp_path):
         spice.run_job(older)
 
 
-def test_a_job_carries_the_build_folders_files_by_content(tmp_path):
-    (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists" / "cell.sp").write_text("* a cell\n")
-    job = spice.make_job(tmp_path / "runs" / "deck", '.include "../../netlists/cell.sp"\n.end\n', "set num_threads=1\n", tmp_path)
-    assert job.files == (("netlists/cell.sp", "* a cell\n"),) and job.outside == ()
+def test_a_job_sends_every_file_outside_the_kit_whole_and_renames_its_includes(tmp_path):
+    (tmp_path / "build" / "netlists").mkdir(parents=True)
+    (tmp_path / "build" / "netlists" / "cell.sp").write_text('* a cell\n.include "../bench/header.sp"\n')
+    (tmp_path / "build" / "bench").mkdir()
+    (tmp_path / "build" / "bench" / "header.sp").write_text("* a header\n")
+    (tmp_path / "elsewhere.sp").write_text("* a bench's netlist\n")
+    text = f'.include "../../netlists/cell.sp"\n.include "{tmp_path / "elsewhere.sp"}"\n.end\n'
+    job = spice.make_job(tmp_path / "build" / "runs" / "deck", text, "set num_threads=1\n", tmp_path / "build")
+    mirror = f"mirror{tmp_path}"
+    assert dict(job.files) == {f"{mirror}/build/netlists/cell.sp": '* a cell\n.include "../bench/header.sp"\n',
+                               f"{mirror}/build/bench/header.sp": "* a header\n",
+                               f"{mirror}/elsewhere.sp": "* a bench's netlist\n"}
+    assert job.text == f'.include "../../{mirror}/build/netlists/cell.sp"\n.include "../../{mirror}/elsewhere.sp"\n.end\n'
+    assert job.outside == ()
 
 
 def test_a_scheduler_that_does_not_answer_fails_and_caches_nothing(tmp_path, monkeypatch):
