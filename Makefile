@@ -5,6 +5,8 @@ CONFIGS ?= config/asap7.toml config/asap7_ff.toml config/asap7_ss.toml
 # the cells built and judged: library (every cell of the configuration) or sample (CI's fixed sample)
 CELLS ?= $(or $(FATHOM_CELLS),library)
 export FATHOM_CELLS := $(CELLS)
+# the flavours that build and lib write (R,L: a comma list), every one of the configuration's if empty
+FLAVOURS ?=
 # where decks run: this machine, or the workers of a dask.distributed scheduler (tcp://HOST:PORT)
 SCHEDULER ?= $(FATHOM_SCHEDULER)
 export FATHOM_SCHEDULER := $(SCHEDULER)
@@ -23,12 +25,12 @@ $(VENV): pyproject.toml
 # the process corners build at once, each on every core: a build's Python steps run on one
 build: $(VENV)
 	@pids=""; for config in $(CONFIGS); do \
-	  ( start=$$(date +%s); $(PYTHON) -m fathom_leak.cli build --config $$config && \
+	  ( start=$$(date +%s); $(PYTHON) -m fathom_leak.cli build --config $$config --flavours "$(FLAVOURS)" && \
 	    echo "build $$config: $$(( $$(date +%s) - start )) s" ) & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 lib: build
-	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli lib --config $$config || exit 1; done
+	for config in $(CONFIGS); do $(PYTHON) -m fathom_leak.cli lib --config $$config --flavours "$(FLAVOURS)" || exit 1; done
 
 # the adder mapped by Yosys onto each flavour's libraries, under build/adder/
 adder: lib

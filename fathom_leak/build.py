@@ -90,7 +90,7 @@ def box_of(points: list) -> Box:
 class Project:
     """What every step needs: the configuration, the kit, the runner and the build folder."""
 
-    def __init__(self, config_path, build: Path):
+    def __init__(self, config_path, build: Path, only_flavours: list | None = None):
         self.config = load_config(config_path)
         self.kit = kit_module.load_kit(self.config["kit"], self.config.get("devices"))
         self.build = Path(build).resolve()  # decks run in their own folders, so their includes are absolute
@@ -122,6 +122,11 @@ class Project:
         self.reltols = cells.attempts(self.config["spice"])
         self.runs = {}          # the stacks' runs at the training points, by flavour and stacks
         self.unsolved = {}      # cells left out for a stack with no solution: {cell: the run's error}
+        # the flavours the build and the merge write; the training points are every flavour's still
+        unknown = sorted(set(only_flavours or ()) - set(self.config["flavours"]))
+        if unknown:
+            raise cells.CellError(f"flavours {unknown} are not the configuration's {self.config['flavours']}")
+        self.built_flavours = [flavour for flavour in self.config["flavours"] if not only_flavours or flavour in only_flavours]
         self.left_out_path = ROOT / "signoff" / "left-out"
 
     def cell_names(self, flavour: str) -> list:
@@ -255,7 +260,7 @@ def characterise(project: Project) -> dict:
     every grid point, as Liberty fragments under build/fragments/."""
     from . import caps
     summary = {"commit": provenance.commit_of(ROOT), "versions": provenance.versions(), "grid": project.grid, "cells": {}}
-    for flavour in project.config["flavours"]:
+    for flavour in project.built_flavours:
         models, files = flavour_models(project, flavour)
         fits = flavour_fits(project, flavour, models)
         cells.remember_fits(fits, project.grid + project.screen)
@@ -345,8 +350,8 @@ def merge(project: Project, left_out_path: Path | None = None) -> list:
     out.mkdir(parents=True, exist_ok=True)
     left_out = leftout.read(left_out_path or ROOT / "signoff" / "left-out")
     stamp = f"commit {provenance.commit_of(ROOT)}; {provenance.versions_text()}"
-    progress = Progress(f"libraries {project.config['corner']}", len(project.config["flavours"]) * len(project.grid + project.screen), "libraries")
-    for flavour in project.config["flavours"]:
+    progress = Progress(f"libraries {project.config['corner']}", len(project.built_flavours) * len(project.grid + project.screen), "libraries")
+    for flavour in project.built_flavours:
         for temp_c, vdd_v in project.grid + project.screen:
             tag = liberty.corner_tag(temp_c, vdd_v)
             fragments = []

@@ -15,9 +15,10 @@ def main(argv=None) -> int:
     parser.add_argument("--config", default="config/asap7.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=2, help="bench-runner: ngspice processes at once")
+    parser.add_argument("--flavours", default="", help="build, lib: only these of the configuration's flavours (R,L)")
     args = parser.parse_args(argv)
     cputime.record(args.step, Path.cwd(), Path(args.config).stem)
-    project = build.Project(args.config, Path(args.build))
+    project = build.Project(args.config, Path(args.build), [name for name in args.flavours.split(",") if name])
     if args.step == "build":
         summary = build.characterise(project)
         print(f"characterised {len(summary['cells'])} cell-flavours at {len(project.grid)} grid points")

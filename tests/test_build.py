@@ -276,3 +276,12 @@ def test_the_unsolved_cells_are_written_with_their_errors_and_their_old_fragment
     build.write_unsolved(project)
     assert build.read_unsolved(project.build, "tt") == project.unsolved
     assert not stale.exists() and kept.exists()
+
+
+def test_a_build_of_some_flavours_keeps_every_flavours_training_points(tmp_path):
+    whole = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    some = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build", ["SL", "R"])
+    assert whole.built_flavours == ["R", "L", "SL"] and some.built_flavours == ["R", "SL"]
+    assert some.training == whole.training
+    with pytest.raises(build.cells.CellError, match="nokit"):
+        build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build", ["R", "nokit"])

@@ -108,7 +108,7 @@ def test_the_writer_writes_nothing_the_list_names(tmp_path):
             (folder / f"{cell}.lib").write_text(f"  cell ({cell}) {{\n    area : 1;\n  }}\n")
     project = types.SimpleNamespace(
         build=tmp_path, grid=grid, screen=[], box=build.box_of(grid), headers={"R": header}, model_card=Path("7nm_TT.pm"),
-        config={"flavours": ["R"], "corner": "tt", "kit": "asap7"}, cell_names=lambda flavour: [NAND3, INV])
+        config={"flavours": ["R"], "corner": "tt", "kit": "asap7"}, built_flavours=["R"], cell_names=lambda flavour: [NAND3, INV])
     listed = tmp_path / "left-out"
     listed.write_text(f"{NAND3}/{CORNER}  sample  ratio 1.30 (+6.5%) measured by the state bench\n")
     cold, warm = build.merge(project, listed)

@@ -93,6 +93,8 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `make clean` | removes build/ |
 
 `CELLS=library` (the default) or `CELLS=sample` chooses the cells (`FATHOM_CELLS` in the environment).
+`FLAVOURS=R,L`: the build and the libraries of these flavours only; the training points, and so the
+fits, stay those of every flavour of the configuration.
 `FATHOM_JOBS=N`: ngspice processes at once (default: one a core, or every thread of the dask workers).
 
 ## More machines
