@@ -155,7 +155,7 @@ def check_function(project: Project, net, flavour: str) -> dict:
 
 
 class UnsolvedStacks(spice.SpiceError):
-    """Stacks that no solver setting solves at some training point: errors is {stack key: SpiceError}."""
+    """Stacks with no usable solution at some training point: errors is {stack key: error}."""
 
     def __init__(self, message: str, errors: dict):
         super().__init__(message)
@@ -194,8 +194,8 @@ def flavour_models(project: Project, flavour: str) -> tuple:
 
 def flavour_runs(project: Project, flavour: str, models: list, progress_name: str | None = None) -> tuple:
     """(runs, points, stacks): every stack of the models at the flavour's training points. A project
-    keeps what it has read, since the spline fits and the mechanism terms both ask it. A stack that
-    no setting solves raises UnsolvedStacks once every other stack has run."""
+    keeps what it has read, since the spline fits and the mechanism terms both ask it. A stack with
+    no usable solution at some point raises UnsolvedStacks once every other stack has run."""
     wanted = {}
     for model in models:
         for key, stack in model.stacks().items():
@@ -208,15 +208,14 @@ def flavour_runs(project: Project, flavour: str, models: list, progress_name: st
         try:
             project.runs[name] = cells.run_stacks(project.runner, wanted, project.header_text, project.settings,
                                                   project.reltols, Progress(progress_name, run_total) if progress_name else None)
-        except spice.DeckFailures as failures:
-            raise UnsolvedStacks("; ".join(f"{users_of(error, models)}: {error}" for error in failures.errors.values()),
-                                 {name.removeprefix("stack-"): error for name, error in failures.errors.items()}) from None
+        except cells.StackFailures as failures:
+            raise UnsolvedStacks("; ".join(f"{users_of(key, models)}: {error}" for key, error in failures.errors.items()),
+                                 failures.errors) from None
     return project.runs[name], {key: points for key, (_, points) in wanted.items()}, {key: stack for key, (stack, _) in wanted.items()}
 
 
-def users_of(error: spice.SpiceError, models: list) -> str:
-    """The cells that use the stack whose deck (stack-KEY) a run's error names, for the message."""
-    key = (error.deck or "").removeprefix("stack-")
+def users_of(key: str, models: list) -> str:
+    """The cells that use a stack, for a message."""
     found = [model.cell for model in models if key in model.stacks()]
     return "the stack of " + (", ".join(found) if found else "no cell of this flavour")
 

@@ -25,6 +25,17 @@ class CellError(Exception):
     pass
 
 
+class StackFailures(CellError):
+    """Every stack that has no usable solution at some point: no solver setting solves it, or its
+    solution breaks a rule of the currents. errors is {stack key: error}; raised once every other
+    stack has run."""
+
+    def __init__(self, errors: dict):
+        self.errors = errors
+        key, first = next(iter(errors.items()))
+        super().__init__(f"{len(errors)} stack(s) have no usable solution; the first, {key}: {first}")
+
+
 def model_header(model_card) -> str:
     return f'.include "{model_card}"'
 
@@ -442,25 +453,43 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         if progress is not None:
             progress.advance(sum(len(vdds[deck.name]) for deck in decks))
         return found
-    results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols), progress,
-                             every=True)
+    failed = {}
+    try:
+        results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols),
+                                 progress, every=True)
+    except spice.DeckFailures as failures:
+        results = failures.results
+        failed = {name.removeprefix("stack-"): error for name, error in failures.errors.items()}
     for key, deck, points in zip(order, decks, results):
-        circuit, stack = circuits[deck.name], wanted[key][0]
-        powers = [measure.device_power_w(circuit, point.values) for point in points]
-        for index, power in enumerate(powers):
-            if not power > 0:
-                raise CellError(f"{deck.name}: point {index} dissipates {power:.4g} W; a stack's power must be above zero")
-        node_v = [{node: measure.voltage_v(point.values, node) for node in stack.internal_nodes} for point in points]
-        currents, floors, parts = [], [], []
-        signs = boundary_currents(stack)
-        for point, power, (_, vdd_v) in zip(points, powers, vdds[deck.name]):
-            floors.append(measure.resolution_a(circuit, point.values, vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0))
-            currents.append(stack_currents_a(stack, point.values, power, vdd_v))
-            check_signs(currents[-1], signs, floors[-1], vdd_v, f"{deck.name}: point {point.index}")
-            parts.append(stack_mechanism_parts(stack, point.values, vdd_v, f"{deck.name}: point {point.index}"))
-        found[key] = StackRun(powers, node_v, currents, floors, [part for part, _ in parts], [watts for _, watts in parts])
+        if points is None:
+            continue
+        try:
+            found[key] = stack_run(wanted[key][0], circuits[deck.name], deck.name, points, vdds[deck.name], reltols)
+        except CellError as error:
+            failed[key] = error
+    if failed:
+        raise StackFailures({key: failed[key] for key in order if key in failed})
     _keep(memo, {key: found[key] for key in order})
     return found
+
+
+def stack_run(stack: stacks.Stack, circuit: measure.Circuit, name: str, points: list, conditions: list, reltols: list) -> StackRun:
+    """A stack's run from its deck's points: its power, node voltages, boundary currents and
+    mechanism parts at each point. A power not above zero or a current of the wrong sign beyond
+    what the run resolves is an error naming the point."""
+    powers = [measure.device_power_w(circuit, point.values) for point in points]
+    for index, power in enumerate(powers):
+        if not power > 0:
+            raise CellError(f"{name}: point {index} dissipates {power:.4g} W; a stack's power must be above zero")
+    node_v = [{node: measure.voltage_v(point.values, node) for node in stack.internal_nodes} for point in points]
+    currents, floors, parts = [], [], []
+    signs = boundary_currents(stack)
+    for point, power, (_, vdd_v) in zip(points, powers, conditions):
+        floors.append(measure.resolution_a(circuit, point.values, vdd_v if reltols[point.attempt]["reference"] == "vdd" else 0.0))
+        currents.append(stack_currents_a(stack, point.values, power, vdd_v))
+        check_signs(currents[-1], signs, floors[-1], vdd_v, f"{name}: point {point.index}")
+        parts.append(stack_mechanism_parts(stack, point.values, vdd_v, f"{name}: point {point.index}"))
+    return StackRun(powers, node_v, currents, floors, [part for part, _ in parts], [watts for _, watts in parts])
 
 
 def _memo(runner: spice.Runner, kind: str, arguments: list, decks: list) -> Path:

@@ -52,10 +52,10 @@ class NoSolution(SpiceError):
 
 class DeckFailures(SpiceError):
     """Every deck of a run that found a point with no solution, raised once all the others have
-    run: errors is {deck name: NoSolution}."""
+    run: errors is {deck name: NoSolution}, results each deck's points in order, None for those."""
 
-    def __init__(self, errors: dict):
-        self.errors = errors
+    def __init__(self, errors: dict, results: list | None = None):
+        self.errors, self.results = errors, results
         first = next(iter(errors.values()))
         super().__init__(f"{len(errors)} deck(s) failed; the first, {first.deck}: {first}")
         self.deck = first.deck
@@ -379,7 +379,7 @@ class Runner:
                 found = dict(zip(ranked, pool.map(one, [decks[number] for number in ranked])))
             results = [found[number] for number in range(len(decks))]
         if errors:
-            raise DeckFailures({deck.name: errors[deck.name] for deck in decks if deck.name in errors})
+            raise DeckFailures({deck.name: errors[deck.name] for deck in decks if deck.name in errors}, results)
         return results
 
     def run_chains(self, chains: list, check=None, adjust=None, progress=None) -> list:

@@ -164,21 +164,38 @@ def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, mon
     inverter, nand = (set(model.stacks()) for model in models)
     only_nand = sorted(nand - inverter)[0]
 
-    def failed(deck):
-        error = build.spice.NoSolution(f"{tmp_path}/runs/{deck}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")
-        error.deck = deck
-        return error
-
     def refuse(*args, **kwargs):
-        raise build.spice.DeckFailures({f"stack-{only_nand}": failed(f"stack-{only_nand}")})
+        raise build.cells.StackFailures({only_nand: build.spice.NoSolution(
+            f"{tmp_path}/runs/stack-{only_nand}-0123456789ab/deck.sp: point 3: no attempt gives a usable solution")})
     monkeypatch.setattr(build.cells, "run_stacks", refuse)
     with pytest.raises(build.UnsolvedStacks, match="^the stack of NAND2xp5_ASAP7_75t_R: .*point 3"):
         build.flavour_runs(project, "R", models)
     shared = sorted(nand & inverter)
     if shared:
-        assert build.users_of(failed(f"stack-{shared[0]}"), models) == "the stack of INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R"
-    assert build.users_of(failed("cell-x"), models) == "the stack of no cell of this flavour"
-    assert build.users_of(build.spice.SpiceError("no deck named"), models) == "the stack of no cell of this flavour"
+        assert build.users_of(shared[0], models) == "the stack of INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R"
+    assert build.users_of("0123456789abcdef", models) == "the stack of no cell of this flavour"
+
+
+def test_a_stack_whose_solution_breaks_the_sign_rule_is_named_after_every_other_has_run(tmp_path, monkeypatch):
+    project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    net = build.netlist_module.read_cell(project.kit.netlist_path("R"), "NAND2xp5_ASAP7_75t_R")
+    wanted = {key: (stack, [(25.0, 0.7)]) for key, stack in build.cells.cell_model(net, "R").stacks().items()
+              if not stack.unbiased()}
+    assert len(wanted) > 1
+    broken = sorted(wanted)[0]
+    real = build.cells.stack_run
+    seen = []
+
+    def judged(stack, *args):
+        seen.append(stack.key)
+        if stack.key == broken:
+            raise build.cells.CellError(f"stack-{broken}: point 0: the gate 1 current is 2.046e-15 A, of the wrong sign for its rail")
+        return real(stack, *args)
+    monkeypatch.setattr(build.cells, "stack_run", judged)
+    with pytest.raises(build.cells.StackFailures) as raised:
+        build.cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
+    assert list(raised.value.errors) == [broken] and sorted(seen) == sorted(wanted)
+    assert "wrong sign" in str(raised.value.errors[broken])
 
 
 def test_the_runner_names_the_deck_whose_run_fails(tmp_path, monkeypatch):
@@ -232,13 +249,10 @@ def sample_with_a_stack_that_fails(tmp_path, monkeypatch, listed: str):
     assert failing
 
     def runs(runner, wanted, *args, **kwargs):
-        errors = {}
-        for key in failing:
-            if key in wanted:
-                errors[f"stack-{key}"] = build.spice.NoSolution(f"stack {key}: point 17: no attempt gives a usable solution")
-                errors[f"stack-{key}"].deck = f"stack-{key}"
+        errors = {key: build.spice.NoSolution(f"stack {key}: point 17: no attempt gives a usable solution")
+                  for key in failing if key in wanted}
         if errors:
-            raise build.spice.DeckFailures(errors)
+            raise build.cells.StackFailures(errors)
         return {key: None for key in wanted}
     monkeypatch.setattr(build.cells, "run_stacks", runs)
     return project
