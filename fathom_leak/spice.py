@@ -499,7 +499,8 @@ class Runner:
         if cached.is_file():
             return [named(Point.from_cache(point), deck) for point in json.loads(cached.read_text())], cached, lambda: None
         safe_name = re.sub(r"[^\w.+-]", "_", deck.name)
-        folder = self.build / "runs" / f"{safe_name}-{key[:12]}"
+        # two processes that share a build folder (a build and a bench) may run one deck at once
+        folder = self.build / "runs" / f"{safe_name}-{key[:12]}-{os.getpid()}"
         points = executor().run(folder, text, init, self.build.resolve())
         record = json.dumps([point.cached() for point in points])   # what ngspice wrote, before any choice
         points = [named(point, deck) for point in points]
