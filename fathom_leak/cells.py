@@ -455,8 +455,8 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
         return found
     failed = {}
     try:
-        results = runner.run_all(decks, solution_check(circuits, vdds, reltols, pinned=pinned), to_vss_reference(vdds, reltols),
-                                 progress, every=True)
+        results = runner.run_all(decks, stack_check(wanted, order, decks, circuits, vdds, reltols, pinned),
+                                 to_vss_reference(vdds, reltols), progress, every=True)
     except spice.DeckFailures as failures:
         results = failures.results
         failed = {name.removeprefix("stack-"): error for name, error in failures.errors.items()}
@@ -473,14 +473,38 @@ def run_stacks(runner: spice.Runner, wanted: dict, header: str, settings: dict, 
     return found
 
 
+def stack_check(wanted: dict, order: list, decks: list, circuits: dict, conditions: dict, reltols: list, pinned: set):
+    """The runner's check on a stack's point: the solution checks, then the rules of the stack's
+    currents (stack_run), so that a solution breaking them sends the point on to the next setting
+    like any other failed check. A solution that is not pinned is kept as a fallback only when it
+    keeps the rules."""
+    solved = solution_check(circuits, conditions, reltols, pinned=pinned)
+    stacks_by_deck = {deck.name: wanted[key][0] for key, deck in zip(order, decks)}
+
+    def check(deck, point, folder):
+        unpinned = None
+        try:
+            solved(deck, point, folder)
+        except spice.Unresolved as error:
+            unpinned = error
+        try:
+            stack_run(stacks_by_deck[deck.name], circuits[deck.name], deck.name, [point], [conditions[deck.name][point.index]],
+                      reltols)
+        except CellError as error:
+            raise spice.SpiceError(str(error)) from None
+        if unpinned is not None:
+            raise unpinned
+    return check
+
+
 def stack_run(stack: stacks.Stack, circuit: measure.Circuit, name: str, points: list, conditions: list, reltols: list) -> StackRun:
     """A stack's run from its deck's points: its power, node voltages, boundary currents and
     mechanism parts at each point. A power not above zero or a current of the wrong sign beyond
     what the run resolves is an error naming the point."""
     powers = [measure.device_power_w(circuit, point.values) for point in points]
-    for index, power in enumerate(powers):
+    for point, power in zip(points, powers):
         if not power > 0:
-            raise CellError(f"{name}: point {index} dissipates {power:.4g} W; a stack's power must be above zero")
+            raise CellError(f"{name}: point {point.index} dissipates {power:.4g} W; a stack's power must be above zero")
     node_v = [{node: measure.voltage_v(point.values, node) for node in stack.internal_nodes} for point in points]
     currents, floors, parts = [], [], []
     signs = boundary_currents(stack)

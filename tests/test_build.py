@@ -176,7 +176,7 @@ def test_a_stack_run_that_fails_names_the_cells_that_use_the_stack(tmp_path, mon
     assert build.users_of("0123456789abcdef", models) == "the stack of no cell of this flavour"
 
 
-def test_a_stack_whose_solution_breaks_the_sign_rule_is_named_after_every_other_has_run(tmp_path, monkeypatch):
+def test_a_stack_whose_solutions_all_break_the_sign_rule_is_named_after_every_other_has_run(tmp_path, monkeypatch):
     project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
     net = build.netlist_module.read_cell(project.kit.netlist_path("R"), "NAND2xp5_ASAP7_75t_R")
     wanted = {key: (stack, [(25.0, 0.7)]) for key, stack in build.cells.cell_model(net, "R").stacks().items()
@@ -194,8 +194,11 @@ def test_a_stack_whose_solution_breaks_the_sign_rule_is_named_after_every_other_
     monkeypatch.setattr(build.cells, "stack_run", judged)
     with pytest.raises(build.cells.StackFailures) as raised:
         build.cells.run_stacks(project.runner, wanted, project.header_text, project.settings, project.reltols)
-    assert list(raised.value.errors) == [broken] and sorted(seen) == sorted(wanted)
-    assert "wrong sign" in str(raised.value.errors[broken])
+    assert list(raised.value.errors) == [broken] and set(seen) == set(wanted)
+    # the rule is a check of the runner's choice: the point tried every setting before it failed
+    message = str(raised.value.errors[broken])
+    assert isinstance(raised.value.errors[broken], build.spice.NoSolution) and "wrong sign" in message
+    assert f"attempt {len(project.reltols) - 1}" in message
 
 
 def test_the_runner_names_the_deck_whose_run_fails(tmp_path, monkeypatch):
