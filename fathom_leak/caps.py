@@ -234,15 +234,23 @@ def charge_check(vdds: dict):
     return check
 
 
-def run_charges(runner: spice.Runner, decks: list, points: list, progress=None) -> list:
-    """[[PinCharge per point] per deck]. A run that fails is a CapError naming its deck."""
+def run_charges(runner: spice.Runner, decks: list, points: list, progress=None, failures: dict | None = None) -> list:
+    """[[PinCharge per point] per deck]. A run that fails is a CapError naming its deck; where
+    failures is given, a deck with a point that no setting gives a usable charge goes there by name,
+    with its error, and its place in the answer is None, once every other deck has run."""
     vdds = {deck.name: [vdd_v for _, vdd_v in points] for deck in decks}
     try:
-        results = runner.run_all(decks, charge_check(vdds), progress=progress)
+        results = runner.run_all(decks, charge_check(vdds), progress=progress, every=failures is not None)
+    except spice.DeckFailures as error:
+        failures.update(error.errors)
+        results = error.results
     except spice.SpiceError as error:
         raise CapError(str(error)) from error
     found = []
     for deck, run_points in zip(decks, results):
+        if run_points is None:
+            found.append(None)
+            continue
         if len(run_points) != len(points):
             raise CapError(f"{deck.name}: {len(run_points)} points, expected {len(points)}")
         found.append([read_charge(f"{deck.name}: point {point.index}", point.values, vdd_v)
@@ -265,27 +273,44 @@ def settings_of(config: dict, solver: dict) -> dict:
     return settings | solver | {"attempts": list(first) + list(config["spice"]["attempts"])}
 
 
-def pin_decks(netlist_file, netlist, points: list, model_card, settings: dict) -> list:
-    """One deck per input pin; settings hold ramp_ps, settle_ps and step_ps (config [capacitance])
-    and may hold the solver settings of OP_OPTIONS."""
+def pin_decks(netlist_file, netlist, points: list, model_card, settings: dict, pins: list | None = None,
+              settle_ps: float | None = None) -> list:
+    """One deck per input pin (or per pin of pins); settings hold ramp_ps, settle_ps and step_ps
+    (config [capacitance]) and may hold the solver settings of OP_OPTIONS. settle_ps: a window
+    other than the settings' own."""
     timing = timing_of(settings)
     options = {key: settings.get(key, value) for key, value in OP_OPTIONS.items()}
     attempts = cells.attempts(settings) if "attempts" in settings else None
-    return [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, timing.settle_ps,
-                     timing.step_ps, options, attempts)[0] for pin in netlist.input_pins()]
+    return [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, settle_ps or timing.settle_ps,
+                     timing.step_ps, options, attempts)[0] for pin in (pins or netlist.input_pins())]
 
 
 def measure_many_pin_charges(runner: spice.Runner, cells_to_run: list, points: list, model_card,
                              settings: dict, progress=None) -> list:
     """Per (netlist_file, netlist) of cells_to_run: {pin: [PinCharge per point]}. The decks of all
-    the cells run in one pool, so that a cell with few pins does not leave cores idle."""
-    decks = [pin_decks(netlist_file, netlist, points, model_card, settings) for netlist_file, netlist in cells_to_run]
-    charges = run_charges(runner, [deck for cell_decks in decks for deck in cell_decks], points, progress)
-    found, start = [], 0
-    for (_, netlist), cell_decks in zip(cells_to_run, decks):
-        found.append(dict(zip(netlist.input_pins(), charges[start:start + len(cell_decks)])))
-        start += len(cell_decks)
-    return found
+    the cells run in one pool, so that a cell with few pins does not leave cores idle. A pin with a
+    point that no setting measures within settle_ps (its charge has not settled, or no operating
+    point) runs again, at every point, under each of the windows of longer_settle_ps in turn; a pin
+    that none of them measures is a CapError naming it."""
+    windows = [None] + [float(window) for window in settings.get("longer_settle_ps", [])]
+    pending = [(number, pin) for number, (_, netlist) in enumerate(cells_to_run) for pin in netlist.input_pins()]
+    found = [{} for _ in cells_to_run]
+    for step, window in enumerate(windows):
+        decks = [pin_decks(cells_to_run[number][0], cells_to_run[number][1], points, model_card, settings, [pin], window)[0]
+                 for number, pin in pending]
+        failures = {}
+        charges = run_charges(runner, decks, points, progress if step == 0 else None, failures)
+        for (number, pin), charge in zip(pending, charges):
+            if charge is not None:
+                found[number][pin] = charge
+        pending = [job for job, charge in zip(pending, charges) if charge is None]
+        if not pending:
+            break
+    if pending:
+        number, pin = pending[0]
+        raise CapError(f"{cells_to_run[number][1].cell} pin {pin}: no window measures its charge: "
+                       f"{next(iter(failures.values()))}")
+    return [{pin: cell_found[pin] for pin in netlist.input_pins()} for cell_found, (_, netlist) in zip(found, cells_to_run)]
 
 
 def measure_pin_charges(runner: spice.Runner, netlist_file, netlist, points: list, model_card,

@@ -96,3 +96,17 @@ def test_garbled_first_attempt_fails(kit, tmp_path):
               "spice": {"attempts": [{"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse"}]}}
     with pytest.raises(cells.CellError, match="attempts"):
         caps.pin_decks(path, nand3, POINT, kit.model_card("tt"), caps.settings_of(config, {}))
+
+
+def test_a_pin_that_has_not_settled_runs_again_under_the_longer_window(kit, runner, tmp_path):
+    """BUFx8 R's pin A has not settled 40 ps after its edge (the caps module's note); under
+    longer_settle_ps it runs again, every point, and gives exactly what the longer window gives."""
+    buffer, path = _copied(kit, "BUFx8_ASAP7_75t_R", tmp_path)
+    points = [(25.0, 0.7), (125.0, 0.77)]
+    short = dict(SETTINGS, settle_ps=40.0)
+    with pytest.raises(caps.CapError, match="BUFx8_ASAP7_75t_R pin A: no window measures its charge.*has not settled"):
+        caps.measure_many_pin_charges(runner, [(path, buffer)], points, kit.model_card("tt"), short)
+    [found] = caps.measure_many_pin_charges(runner, [(path, buffer)], points, kit.model_card("tt"),
+                                            dict(short, longer_settle_ps=[200.0]))
+    [direct] = caps.measure_many_pin_charges(runner, [(path, buffer)], points, kit.model_card("tt"), SETTINGS)
+    assert found == direct and len(found["A"]) == 2

@@ -65,6 +65,7 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `[spice]` `attempts` | solver settings, tried in order | 20 settings (sky130: 2) |
 | `[spice]` `newton_itl1`, `rescue_itl1` | Newton iterations of every setting but the last, which alone steps gmin and sources; and of their second try at a whole cell's point that no setting pins | 100, 1000 (sky130: neither, every setting in full) |
 | `[capacitance]` `ramp_ps`, `settle_ps`, `step_ps` | pin capacitance: edge, window, step | 10, 200, 0.5 |
+| `[capacitance]` `longer_settle_ps` | windows a pin that has not settled runs again under, in turn | 400, 800 |
 | `[capacitance]` `first_attempts` | settings tried first there | 1 setting |
 | `[adder]` `rtl`, `top` | the adder's RTL | `synth/adder4.v`, `adder4` |
 | `[adder]` `inverter`, `two_input`, `buffer` | the basis ABC needs | INVx1; NAND2xp5, NOR2xp33; BUFx8 |
