@@ -19,11 +19,13 @@ from fathom_leak import cputime, kit_compare, leftout  # noqa: E402
 
 def main() -> int:
     paths = kit_compare.library_paths(ROOT / "build" / "lib")
-    without_table = []
-    entries = kit_compare.compare(paths, without_table=without_table)
+    without_table, impossible = [], []
+    entries = kit_compare.compare(paths, without_table=without_table, impossible=impossible)
     print(f"kit comparison at tt 25 C 0.7 V: {len(entries)} entries in {len(paths)} libraries")
     if without_table:
         print(f"  the kit ships no table for {len(without_table)} cells, compared with nothing: {', '.join(without_table)}")
+    for cell, when in impossible:
+        print(f"  the kit's {cell} has an entry for {when!r}, a state the cell never reaches: not compared")
     for flavour, (abs_pct, signed_pct) in kit_compare.flavour_medians_pct(entries).items():
         print(f"median_error_pct_{flavour} = {abs_pct:.4f}")
         print(f"signed_median_pct_{flavour} = {signed_pct:.4f}")

@@ -41,6 +41,10 @@ class KitCompareError(Exception):
     pass
 
 
+class Impossible(KitCompareError):
+    """A kit `when` names an output level that our function never gives with its inputs."""
+
+
 @dataclasses.dataclass(frozen=True)
 class OurCell:
     """What the comparison needs of one of our cells: its input pins and its outputs' functions."""
@@ -55,6 +59,7 @@ class KitCell:
     source: Path
     leakage_pw: dict                 # state (sorted tuple of (pin, 0|1)) -> pW
     cell_leakage_pw: float
+    impossible: tuple = ()           # the `when` of entries for an output level the cell never gives
 
 
 @dataclasses.dataclass(frozen=True)
@@ -292,20 +297,22 @@ def kit_state(when: str, ours: OurCell, outputs: tuple, where: str) -> dict:
         except logic.LogicError as error:
             raise KitCompareError(f"{where}: our function of {pin}: {error}") from None
         if expected != value:
-            raise KitCompareError(f"{where}: when {when!r} has {pin}={value}, where our function "
-                                  f"{ours.functions[pin]!r} gives {expected}")
+            raise Impossible(f"{where}: when {when!r} has {pin}={value}, where our function "
+                             f"{ours.functions[pin]!r} gives {expected}")
     return state
 
 
 def kit_cell(name: str, source: Path, body: str, scale_pw: float, ours: OurCell) -> KitCell:
-    """The kit's leakage table of one cell, in pW, keyed by input state."""
+    """The kit's leakage table of one cell, in pW, keyed by input state. In a cell with no input, an
+    entry for an output level that its function never gives describes no state: it is kept out and
+    named (impossible); in any other cell it is an error."""
     where = f"{source}: cell {name}"
     body = _without_comments(body)
     inputs, outputs, _ = _pins(body, where)
     if sorted(inputs) != sorted(ours.inputs):
         raise KitCompareError(f"{where}: the kit's input pins {list(inputs)} are not ours {list(ours.inputs)}")
     groups, attributes = top_groups(body, where)
-    leakage_pw, cell_values_pw = {}, []
+    leakage_pw, cell_values_pw, impossible = {}, [], []
     attribute = _one(attributes, CELL_ENTRY, where, required=False)
     if attribute is not None:
         cell_values_pw.append(_kit_value_pw(attribute, scale_pw, f"{where}: {CELL_ENTRY}"))
@@ -325,7 +332,14 @@ def kit_cell(name: str, source: Path, body: str, scale_pw: float, ours: OurCell)
         if when is None:
             cell_values_pw.append(value_pw)
             continue
-        key = state_key(kit_state(when, ours, outputs, where))
+        try:
+            key = state_key(kit_state(when, ours, outputs, where))
+        except Impossible:
+            # the kit's TIEHIx1 writes an entry for !H beside one for H, one value each
+            if ours.inputs:
+                raise
+            impossible.append(when)
+            continue
         if key in leakage_pw:
             raise KitCompareError(f"{where}: two kit entries for the state of {when!r}")
         leakage_pw[key] = value_pw
@@ -336,7 +350,7 @@ def kit_cell(name: str, source: Path, body: str, scale_pw: float, ours: OurCell)
         raise KitCompareError(f"{where}: {len(cell_values_pw)} cell-level leakage figures (a {CELL_ENTRY} "
                               "attribute or a leakage_power group without when, related to VDD), "
                               f"{sorted(set(cell_values_pw))}; one value is needed")
-    return KitCell(name, source, leakage_pw, cell_values_pw[0])
+    return KitCell(name, source, leakage_pw, cell_values_pw[0], tuple(impossible))
 
 
 def _kit_value_pw(text: str, scale_pw: float, where: str) -> float:
@@ -365,10 +379,10 @@ def read_kit_cells(kit_paths: list, ours: dict, temp_c: float, vdd_v: float) -> 
 _NAME_RE = re.compile(r"fathom_leak_[a-z0-9]+_([A-Z]+)_([a-z]+)_")
 
 
-def compare_library(path: Path, kit_paths: list, without_table: list | None = None) -> list:
+def compare_library(path: Path, kit_paths: list, without_table: list | None = None, impossible: list | None = None) -> list:
     """One Entry per written leakage entry of our library (each `when`, then cell_leakage_power).
     The cells the kit has no table for are added to without_table, where given, and compared with
-    nothing."""
+    nothing; the kit's entries for states a cell never reaches go to impossible, as (cell, when)."""
     path = Path(path)
     if not path.is_file():
         raise KitCompareError(f"library not found: {path}")
@@ -393,6 +407,8 @@ def compare_library(path: Path, kit_paths: list, without_table: list | None = No
                 without_table.append(cell.name)
             continue
         kit, seen = kit_cells[cell.name], set()
+        if impossible is not None:
+            impossible += [(cell.name, when) for when in kit.impossible]
         for when, value in cell.leakage:
             try:
                 key = state_key(liberty.parse_when(when, list(ours[cell.name].inputs)))
@@ -421,9 +437,10 @@ def library_paths(lib_folder: Path, corner: tuple = CORNER) -> list:
     return paths
 
 
-def compare(paths: list, flow_home: Path | None = None, without_table: list | None = None) -> list:
+def compare(paths: list, flow_home: Path | None = None, without_table: list | None = None, impossible: list | None = None) -> list:
     """Entries of every library, each against the kit files of its flavour and process; the cells
-    the kit has no table for go to without_table, where given."""
+    the kit has no table for go to without_table, and the kit's entries for states a cell never
+    reaches to impossible, where given."""
     flow_home = Path(flow_home) if flow_home else kit_module.load_kit().flow_home
     entries = []
     for path in paths:
@@ -433,7 +450,7 @@ def compare(paths: list, flow_home: Path | None = None, without_table: list | No
         match = _NAME_RE.match(head[1]) if head else None
         if not match:
             raise KitCompareError(f"{path}: the library's name names no flavour and process")
-        entries += compare_library(path, kit_library_paths(flow_home, match[1], match[2]), without_table)
+        entries += compare_library(path, kit_library_paths(flow_home, match[1], match[2]), without_table, impossible)
     if not entries:
         raise KitCompareError("no leakage entry was compared")
     return entries

@@ -224,3 +224,23 @@ def test_kit_cell_texts_fails_on_an_open_group_a_missing_cell_or_one_found_twice
     again = _library(tmp_path, "again.lib.gz", KIT_TEXT)
     with pytest.raises(kit_compare.KitCompareError, match="2 kit cell groups"):
         kit_compare.kit_cell_texts([path, again], {"THIRD"})
+
+
+def test_a_tie_cells_kit_entry_for_an_output_level_it_never_gives_is_named_not_compared(tmp_path):
+    """The kit's TIEHIx1 writes leakage for !H and for H; our TIEHIx1 has one state, no when."""
+    ours = OurCell("TIEHIx1_ASAP7_75t_R", (), {"H": "1"})
+    body = """
+    pin (H) { direction : output; function : "1"; }
+    leakage_power () { value : 0.876833; when : "!H"; related_pg_pin : VDD; }
+    leakage_power () { value : 0.876833; when : "H"; related_pg_pin : VDD; }
+    leakage_power () { value : 0.876833; related_pg_pin : VDD; }
+    """
+    kit = kit_compare.kit_cell(ours.name, tmp_path / "kit.lib", body, 1.0, ours)
+    assert kit.leakage_pw == {(): 0.876833} and kit.cell_leakage_pw == 0.876833 and kit.impossible == ("!H",)
+    with pytest.raises(KitCompareError, match="Y=0, where our function"):
+        kit_compare.kit_cell("NAND2", tmp_path / "kit.lib", """
+    pin (A) { direction : input; } pin (B) { direction : input; }
+    pin (Y) { direction : output; function : "!(A B)"; }
+    leakage_power () { value : 1; when : "!A * !B * !Y"; related_pg_pin : VDD; }
+    leakage_power () { value : 1; related_pg_pin : VDD; }
+    """, 1.0, OurCell("NAND2", ("A", "B"), {"Y": "(!A) | (!B)"}))
