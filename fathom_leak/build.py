@@ -295,7 +295,13 @@ def write_unsolved(project: Project) -> None:
     for cell in project.unsolved:
         for stale in fragment_folder(project).glob(f"*/*/{cell}.lib"):
             stale.unlink()
-    unsolved_path(project.build, project.config["corner"]).write_text(json.dumps(project.unsolved, indent=1, sort_keys=True) + "\n")
+    path = unsolved_path(project.build, project.config["corner"])
+    # a build of some flavours keeps what an earlier build found in the others
+    earlier = json.loads(path.read_text()) if path.is_file() else {}
+    kept = {cell: error for cell, error in earlier.items()
+            if not any(cell.endswith(f"_{flavour}") for flavour in project.built_flavours)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(kept | project.unsolved, indent=1, sort_keys=True) + "\n")
 
 
 def read_unsolved(build: Path, corner: str) -> dict:

@@ -302,3 +302,13 @@ def test_a_build_of_some_flavours_keeps_every_flavours_training_points(tmp_path)
     assert some.training == whole.training
     with pytest.raises(build.cells.CellError, match="nokit"):
         build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build", ["R", "nokit"])
+
+
+def test_a_build_of_some_flavours_keeps_the_unsolved_cells_of_the_others(tmp_path):
+    whole = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    whole.unsolved = {"NOR4xp75_ASAP7_75t_R": "no solution", "NOR5xp2_ASAP7_75t_SL": "no solution"}
+    build.write_unsolved(whole)
+    some = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build", ["L", "SL"])
+    some.unsolved = {"NOR5xp2_ASAP7_75t_L": "no solution"}
+    build.write_unsolved(some)
+    assert sorted(build.read_unsolved(tmp_path / "build", "tt")) == ["NOR4xp75_ASAP7_75t_R", "NOR5xp2_ASAP7_75t_L"]
