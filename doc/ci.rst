@@ -125,7 +125,7 @@ running and an empty HOME, was green (``SIGNOFF OPEN``) in 1,023 s and 5,215 CPU
      - 1,150
 
 ``.ci/run`` on a clean clone of fad90c9, the first to build the sample by ``make CELLS=sample``, was
-green (``SIGNOFF OPEN``, the committed samples rebuilt to the byte) in 651 s and 3,406 CPU seconds on
+green (``SIGNOFF OPEN``; signoff's rebuilt check passed on both committed samples) in 651 s and 3,406 CPU seconds on
 the same eight cores: venv 25 s, ``make test`` 52 s (311 CPU s), ``make`` 113 s (641), signoff 460 s
 (2,431; its held-out benches 570 CPU s, 485 of them ngspice). The same CI on 97b19fb, the commit
 before, took 920 s and 3,196 CPU seconds with other work on the machine, so the two walls do not
