@@ -48,8 +48,8 @@ def main(arguments: list) -> int:
           f"at {len(points)} held-out points in {project.box.temp_c} C and {project.box.vdd_v} V")
     for row in sorted(rows, key=lambda row: -row.ratio)[:5]:
         print(f"  {row.describe()}")
-    for cell, ratio in sorted(fresh.items()):
-        print(f"  left out at every corner: {cell}, fresh worst ratio {ratio:.4f} ({heldout.worst(listed[cell]).describe()})")
+    for cell, cell_rows in sorted(listed.items()):
+        print(f"  left out at every corner: {cell}, fresh worst ratio {fresh[cell]:.4f} ({heldout.worst(cell_rows).describe()})")
     for cell, reason in sorted(project.unsolved.items()):
         print(f"  left out at every corner: {cell}, a stack with no solution in this run's build: {reason}")
     for line in leftout.not_evaluated(entries, "*", built):
