@@ -5,7 +5,9 @@ build/).
 No whole-cell state is ever fitted; the libraries come from the stack fits alone.
 `state_error_ratio` is the worst |predicted - direct| over max(5% of direct, 1 pW) over the
 leakage_power entries, `current_error_ratio` the same over the leakage_current entries with the
-floor 1 pW / VDD, and `state_gaps` counts the states a cell writes other than exactly once.
+floor 1 pW / VDD, and `state_gaps` counts the states a cell writes other than exactly once. A
+written cell whose direct run has a state that no solver setting solves fails the bench; every such
+cell is named once every other cell has run.
 """
 
 from __future__ import annotations
@@ -25,11 +27,12 @@ def main() -> int:
     corner = validate.corner_from_environment()
     libraries = validate.libraries_for(ROOT / "build" / "lib", corner)
     work = validate.work_folder(ROOT, corner)
-    gaps, currents = [], []
+    gaps, currents, unsolved = [], [], {}
     # the direct runs are cached with the build's, by content, so that a planted fault's copy of the
     # project replays them; a deck that the fault changes runs afresh
     cache = ROOT / "build" / "cache"
-    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps, current_rows=currents, cache=cache)
+    rows = validate.compare_libraries(libraries, corner, work, gaps=gaps, current_rows=currents, cache=cache,
+                                      unsolved=unsolved)
     worst = max(rows, key=lambda row: row.ratio)
     validate.write_table(rows, work / "leakage_states.csv")
     validate.write_current_table(currents, work / "leakage_currents.csv")
@@ -57,11 +60,15 @@ def main() -> int:
     print(f"current_worst_error_pa = {abs(worst_current.predicted_a - worst_current.direct_a) * 1e12:.4f}")
     print(f"current_error_ratio = {worst_current.ratio:.6f}")
     problems, fresh, skipped = validate.left_out_problems(ROOT, corner, libraries, work, cache=cache)
+    # a written cell that no direct run judges fails the bench, every one of them named
+    for (flavour, cell), reason in sorted(unsolved.items()):
+        print(f"no direct solution: {cell} is written at {corner.name}, but its direct run there has none: {reason}",
+              file=sys.stderr)
     for cell, ratio in sorted(fresh.items()):
         print(f"  left out at {corner.name}: {cell}, fresh worst ratio {ratio:.4f}")
     for line in skipped:
         print(f"  {line}")
-    return leftout.exit_status(problems)
+    return max(leftout.exit_status(problems), 1 if unsolved else 0)
 
 
 if __name__ == "__main__":

@@ -148,7 +148,9 @@ capacitance on that edge; ``capacitance`` is the mean of ``rise_capacitance`` an
 ``fall_capacitance``. A charge that is missing, not above zero, or still growing at the end of its
 window (its last 10% adds more than 0.2%) is an error naming the deck. The transient's largest step
 is ``step_ps``; its first operating point tries ``[capacitance] first_attempts`` before the
-``[spice]`` list. Pin capacitance is measured at every grid point and screen point of the cell's
+``[spice]`` list. A transient accepts at most ``timepoints_per_step`` timepoints per ``step_ps`` of its
+length (ngspice's ``stop after``); one that reaches the count ends short of its stop time, and its
+point fails under that setting and runs under the next, as a point with no operating point does. Pin capacitance is measured at every grid point and screen point of the cell's
 copied netlist.
 
 

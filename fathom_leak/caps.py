@@ -34,9 +34,13 @@ SETTLED_SHARE = 2e-3
 OP_OPTIONS = {"itl1": 1000, "gmin": 1e-15, "pivtol": 1e-20, "pivrel": 1e-6}
 # The deck's supply parameter: each point sets it and resets, so sources, ramp and nodesets follow.
 SUPPLY = "supply_v"
-# What each point prints: the integral of i(vpin) over each window and over the window's tail.
-VECTORS = ("q_rise", "q_fall", "q_rise_tail", "q_fall_tail")
+# What each point prints: the integral of i(vpin) over each window and over the window's tail, and
+# how far short of its stop time the transient ended. A transient that its timepoint count stops
+# early still measures: `meas integ` integrates what there is, and gives 0 for a window past the end.
+VECTORS = ("q_rise", "q_fall", "q_rise_tail", "q_fall_tail", "short_ps")
 PIN_SOURCE = "vpin"
+# A transient that ran to its stop time ends on it, to ngspice's rounding of the time axis.
+SHORT_PS = 1e-6
 
 
 class CapError(Exception):
@@ -68,12 +72,13 @@ class Timing:
     ramp_ps: float
     settle_ps: float
     step_ps: float
+    timepoints_per_step: float
 
     def __post_init__(self):
-        for name in ("ramp_ps", "settle_ps", "step_ps"):
+        for name in ("ramp_ps", "settle_ps", "step_ps", "timepoints_per_step"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
-                raise CapError(f"{name} = {value!r} is not a positive time")
+                raise CapError(f"{name} = {value!r} is not above zero")
         if self.step_ps > self.ramp_ps / 10:
             raise CapError(f"step_ps = {self.step_ps} resolves the {self.ramp_ps} ps ramp in fewer than 10 steps")
         if self.settle_ps < 2 * (self.ramp_ps + LEAD_PS):
@@ -87,6 +92,12 @@ class Timing:
     @property
     def stop_ps(self) -> float:
         return self.fall_start_ps + self.settle_ps
+
+    @property
+    def timepoints(self) -> int:
+        """The most timepoints the transient may accept: its length in steps of step_ps, times
+        timepoints_per_step."""
+        return math.ceil(self.timepoints_per_step * self.stop_ps / self.step_ps)
 
     def window_ps(self, edge: str) -> tuple[float, float]:
         start = {"rise": RISE_START_PS, "fall": self.fall_start_ps}[edge] - LEAD_PS
@@ -106,10 +117,12 @@ class Timing:
         return " ".join(f"{t_ps * 1e-12:.9g} {level}" for t_ps, level in corners)
 
     def analysis(self) -> str:
-        lines = [f"tran {self.step_ps:.9g}p {self.stop_ps:.9g}p"]
+        # ngspice counts the accepted timepoints of a run for `stop after`, from each tran anew
+        lines = [f"stop after {self.timepoints}", f"tran {self.step_ps:.9g}p {self.stop_ps:.9g}p"]
         for edge in ("rise", "fall"):
             for vector, (start, stop) in ((f"q_{edge}", self.window_ps(edge)), (f"q_{edge}_tail", self.tail_ps(edge))):
                 lines.append(f"meas tran {vector} integ i({PIN_SOURCE}) from={start:.9g}p to={stop:.9g}p")
+        lines.append(f"let short_ps = {self.stop_ps:.9g} - time[length(time)-1] * 1e12")
         return "\n".join(lines)
 
 
@@ -163,12 +176,12 @@ def _level(level: int) -> str:
     return f"{{{SUPPLY}-datum_v}}" if level else "{-datum_v}"
 
 
-def cap_deck(netlist_file, netlist, pin: str, points: list, model_card, ramp_ps: float, settle_ps: float,
-             step_ps: float, options: dict | None = None, attempts: list | None = None) -> tuple[spice.Deck, list]:
+def cap_deck(netlist_file, netlist, pin: str, points: list, model_card, timing: Timing,
+             options: dict | None = None, attempts: list | None = None) -> tuple[spice.Deck, list]:
     """The deck that measures one input pin of a cell over points [(temp_c, vdd_v)]."""
     side, _ = side_state(netlist, pin)
     return ramp_deck(netlist_file, netlist.cell, netlist.ports, pin, side, points, model_card,
-                     Timing(ramp_ps, settle_ps, step_ps), options or OP_OPTIONS, f"pincap-{netlist.cell}-{pin}",
+                     timing, options or OP_OPTIONS, f"pincap-{netlist.cell}-{pin}",
                      initial_levels(netlist, {**side, pin: 0}), attempts)
 
 
@@ -211,6 +224,9 @@ def read_charge(where: str, values: dict, vdd_v: float) -> PinCharge:
         if not math.isfinite(values[vector]):
             raise CapError(f"{where}: {vector} = {values[vector]} is not finite")
         found[vector] = values[vector]
+    if abs(found["short_ps"]) > SHORT_PS:
+        raise CapError(f"{where}: the transient ended {found['short_ps']:.6g} ps before its stop time: it reached "
+                       f"its count of timepoints (timepoints_per_step)")
     charge_c = {"rise": -found["q_rise"], "fall": found["q_fall"]}
     tails_c = {"rise": -found["q_rise_tail"], "fall": found["q_fall_tail"]}
     for edge, charge in charge_c.items():
@@ -260,7 +276,8 @@ def run_charges(runner: spice.Runner, decks: list, points: list, progress=None, 
 
 def timing_of(settings: dict) -> Timing:
     try:
-        return Timing(float(settings["ramp_ps"]), float(settings["settle_ps"]), float(settings["step_ps"]))
+        return Timing(float(settings["ramp_ps"]), float(settings["settle_ps"]), float(settings["step_ps"]),
+                      float(settings["timepoints_per_step"]))
     except KeyError as error:
         raise CapError(f"capacitance settings give no {error}") from None
 
@@ -281,8 +298,10 @@ def pin_decks(netlist_file, netlist, points: list, model_card, settings: dict, p
     timing = timing_of(settings)
     options = {key: settings.get(key, value) for key, value in OP_OPTIONS.items()}
     attempts = cells.attempts(settings) if "attempts" in settings else None
-    return [cap_deck(netlist_file, netlist, pin, points, model_card, timing.ramp_ps, settle_ps or timing.settle_ps,
-                     timing.step_ps, options, attempts)[0] for pin in (pins or netlist.input_pins())]
+    if settle_ps is not None:
+        timing = dataclasses.replace(timing, settle_ps=settle_ps)
+    return [cap_deck(netlist_file, netlist, pin, points, model_card, timing, options, attempts)[0]
+            for pin in (pins or netlist.input_pins())]
 
 
 def measure_many_pin_charges(runner: spice.Runner, cells_to_run: list, points: list, model_card,

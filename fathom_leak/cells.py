@@ -36,6 +36,17 @@ class StackFailures(CellError):
         super().__init__(f"{len(errors)} stack(s) have no usable solution; the first, {key}: {first}")
 
 
+class DirectFailures(CellError):
+    """Every state of a run of whole cells that has a point no solver setting solves, raised once
+    every other state has run: errors is {(job number, state index): NoSolution}, results the
+    run's answer with None in those states' places."""
+
+    def __init__(self, errors: dict, results: list):
+        self.errors, self.results = errors, results
+        (job, index), first = next(iter(errors.items()))
+        super().__init__(f"{len(errors)} state(s) have no solution; the first, state {index} of job {job}: {first}")
+
+
 def model_header(model_card) -> str:
     return f'.include "{model_card}"'
 
@@ -887,7 +898,7 @@ DECK_POINTS = 8
 
 
 def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str, settings: dict, reltols: list,
-                    progress=None) -> list:
+                    progress=None, every: bool = False) -> list:
     """run_direct for many cells in one pool: jobs [(netlist, netlist_file, states, floating_v)],
     where floating_v holds per state one {net: volts} or a list of them, one per point; a job may
     add its own points as a fifth item. Returns per job [[DirectPoint per point] per state].
@@ -895,7 +906,9 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
     A state's points run in decks of DECK_POINTS, one deck after another. A point of a later deck
     first tries the setting that solved the nearest point of the state's earlier decks (nearest in
     1000/T and VDD, each over its span), then the list in its order; only a point that a setting
-    pinned down hints. The states run side by side, the cells with most devices first."""
+    pinned down hints. The states run side by side, the cells with most devices first. every: run
+    every state whatever state finds a point with no solution, then raise DirectFailures naming
+    each such state."""
     chains, circuits, conditions, order = [], {}, {}, []
     for job_number, job in enumerate(jobs):
         netlist, netlist_file, states, floating_v = job[:4]
@@ -929,13 +942,23 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
 
     # longest first, so that the last minutes are not one cell's tail
     ranked = sorted(range(len(chains)), key=lambda number: (-order[number][2], number))
-    results = runner.run_chains([chains[number] for number in ranked],
-                                solution_check(circuits, conditions, reltols, second_measure=True, pinned=True),
-                                to_vss_reference(conditions, reltols), progress)
+    failed = {}
+    try:
+        results = runner.run_chains([chains[number] for number in ranked],
+                                    solution_check(circuits, conditions, reltols, second_measure=True, pinned=True),
+                                    to_vss_reference(conditions, reltols), progress, every)
+    except spice.DeckFailures as failures:
+        results = failures.results
+        for number, points in zip(ranked, results):
+            if points is None:
+                names = {maker.name for maker in chains[number]}
+                failed[number] = next(error for name, error in failures.errors.items() if name in names)
     by_chain = dict(zip(ranked, results))
 
     found = [[None] * len(job[2]) for job in jobs]
     for number, (job_number, index, _) in enumerate(order):
+        if number in failed:
+            continue
         state_points = []
         for maker, run_points in zip(chains[number], by_chain[number]):
             circuit, pins = circuits[maker.name], jobs[job_number][0].input_pins()
@@ -949,6 +972,8 @@ def run_direct_many(runner: spice.Runner, jobs: list, points: list, header: str,
         if len(state_points) != expected:
             raise CellError(f"a state's decks gave {len(state_points)} points for {expected}")
         found[job_number][index] = state_points
+    if failed:
+        raise DirectFailures({order[number][:2]: failed[number] for number in sorted(failed)}, found)
     _keep(memo, found)
     return found
 

@@ -382,24 +382,39 @@ class Runner:
             raise DeckFailures({deck.name: errors[deck.name] for deck in decks if deck.name in errors}, results)
         return results
 
-    def run_chains(self, chains: list, check=None, adjust=None, progress=None) -> list:
+    def run_chains(self, chains: list, check=None, adjust=None, progress=None, every=False) -> list:
         """Chains side by side, each chain's decks one after another: a chain is a list of callables,
         each given the points of the chain's earlier decks ([[Point] per deck]) and returning its
-        deck. Returns per chain [[Point] per deck]; the chains' order is the order they start in."""
+        deck. Returns per chain [[Point] per deck]; the chains' order is the order they start in.
+        every: a chain whose deck finds a point with no solution stops there and the others run on;
+        then DeckFailures names each such deck, its chain's place in results None."""
         version = ngspice_version()
         executor()
+        errors = {}
 
-        def one(chain):
+        def one(number):
             done = []
-            for make in chain:
-                done.append(self._one(make(done), version, check, adjust))
+            for make in chains[number]:
+                deck = make(done)
+                try:
+                    done.append(self._one(deck, version, check, adjust))
+                except SpiceError as error:
+                    error.deck = error.deck or deck.name
+                    if not every or not isinstance(error, NoSolution):
+                        raise
+                    errors[number] = error
+                    return None
                 if progress is not None:
                     progress.advance(len(done[-1]))
             return done
         if self.workers() == 1 or len(chains) < 2:
-            return [one(chain) for chain in chains]
-        with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
-            return list(pool.map(one, chains))
+            results = [one(number) for number in range(len(chains))]
+        else:
+            with concurrent.futures.ThreadPoolExecutor(self.workers()) as pool:
+                results = list(pool.map(one, range(len(chains))))
+        if errors:
+            raise DeckFailures({errors[number].deck: errors[number] for number in sorted(errors)}, results)
+        return results
 
     def run(self, deck: Deck, check=None, adjust=None) -> list[Point]:
         return self.run_all([deck], check, adjust)[0]

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import csv
 import dataclasses
+import math
 import os
 import re
 from pathlib import Path
@@ -167,29 +168,62 @@ def direct_cell(kit, flavour: str, cell: str, corner: Corner, runner, work: Path
     return direct_cells(kit, [(flavour, cell)], corner, runner, work, settings, reltols)[flavour, cell]
 
 
-def direct_cells(kit, wanted: list, corner: Corner, runner, work: Path, settings: dict, reltols: list) -> dict:
+def direct_cells(kit, wanted: list, corner: Corner, runner, work: Path, settings: dict, reltols: list,
+                 unsolved: dict | None = None) -> dict:
     """{(flavour, cell): (cell model, [DirectPoint per state])} at the corner for wanted [(flavour,
-    cell)], as direct_cell runs one: every cell's stacks in one pool, then every cell's states."""
+    cell)], as direct_cell runs one: every cell's stacks in one pool, then every cell's states.
+    unsolved: where given, a cell with a stack or a state that no solver setting solves goes there,
+    {(flavour, cell): reason}, once every other cell has run, and is left out of the answer; without
+    it the first such cell stops the run."""
     header = f'.include "{corner.header}"'
     point = [(corner.temp_c, corner.vdd_v)]
-    fresh, stacks_wanted = {}, {}
+    fresh = {}
     for flavour, cell in wanted:
         net, path = fresh_netlist(kit, flavour, cell, work)
         fresh[flavour, cell] = (cells.cell_model(net, flavour), path)
-        stacks_wanted.update(cells.stack_points_for(fresh[flavour, cell][0], point))
-    runs = cells.run_stacks(runner, stacks_wanted, header, settings, reltols)
-    jobs = [(model.netlist, path, model.states, cells.floating_guesses(model, runs, 0)) for model, path in fresh.values()]
-    direct = cells.run_direct_many(runner, jobs, point, header, settings, reltols)
-    return {key: (fresh[key][0], [points[0] for points in found]) for key, found in zip(fresh, direct)}
+
+    # stacks, for the states' first guesses
+    def stacks_of(keys):
+        found = {}
+        for key in keys:
+            found.update(cells.stack_points_for(fresh[key][0], point))
+        return found
+    try:
+        runs = cells.run_stacks(runner, stacks_of(fresh), header, settings, reltols)
+    except cells.StackFailures as failures:
+        if unsolved is None:
+            raise
+        for key, (model, _) in fresh.items():
+            failed = [stack for stack in model.stacks() if stack in failures.errors]
+            if failed:
+                unsolved[key] = f"stack {failed[0]} has no solution: {failures.errors[failed[0]]}"
+        runs = cells.run_stacks(runner, stacks_of([key for key in fresh if key not in unsolved]), header, settings, reltols)
+
+    # whole cells, state by state
+    keys = [key for key in fresh if key not in (unsolved or {})]
+    jobs = [(fresh[key][0].netlist, fresh[key][1], fresh[key][0].states, cells.floating_guesses(fresh[key][0], runs, 0))
+            for key in keys]
+    try:
+        direct = cells.run_direct_many(runner, jobs, point, header, settings, reltols, every=unsolved is not None)
+    except cells.DirectFailures as failures:
+        direct = failures.results
+        for (job, index), error in failures.errors.items():
+            state = logic.state_when(fresh[keys[job]][0].states[index])
+            unsolved.setdefault(keys[job], f"state {state} has no solution: {error}")
+    return {key: (fresh[key][0], [points[0] for points in found]) for key, found in zip(keys, direct)
+            if key not in (unsolved or {})}
 
 
 def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path | None = None,
-                      gaps: list | None = None, current_rows: list | None = None, cache: Path | None = None) -> list:
+                      gaps: list | None = None, current_rows: list | None = None, cache: Path | None = None,
+                      unsolved: dict | None = None) -> list:
     """Rows of every written leakage_power entry against its direct run; current_rows (if given)
     collects a CurrentRow for every leakage_current entry, pg_current (VDD) against the direct run's
     VDD-pin current and each gate_leakage against the current of that input's driver; gaps (if given)
     collects every state that a cell writes other than exactly once, in either group. The direct
-    runs are cached in `cache` if given, else under the work folder."""
+    runs are cached in `cache` if given, else under the work folder. unsolved: where given, each
+    written cell whose direct run has a state with no solution goes there ({(flavour, cell):
+    reason}, as direct_cells gives it) and has no rows; without it the first stops the run."""
     gaps = [] if gaps is None else gaps
     current_rows = [] if current_rows is None else current_rows
     config = build.load_config(config_path or Path(__file__).resolve().parent.parent / "config" / "asap7.toml")
@@ -205,12 +239,14 @@ def compare_libraries(paths: list, corner: Corner, work: Path, config_path: Path
                                 f"are not the corner's {corner.temp_c}/{corner.vdd_v}")
         libraries.append((path, library))
     runs = direct_cells(kit, [(flavour_of(library.name), cell) for _, library in libraries for cell in library.cells],
-                        corner, runner, work, settings, reltols)
+                        corner, runner, work, settings, reltols, unsolved)
     for path, library in libraries:
         scale_w = liberty.leakage_scale_w(library.leakage_power_unit)
         current_scale_a = liberty.current_scale_a(library.current_unit)
         flavour = flavour_of(library.name)
         for cell in library.cells.values():
+            if (flavour, cell.name) not in runs:
+                continue
             model, direct = runs[flavour, cell.name]
             pins = list(model.netlist.input_pins())
             counts = [0] * len(model.states)
@@ -316,8 +352,12 @@ def left_out_problems(root: Path, corner: Corner, libraries: list, work: Path, c
             for model in models:
                 if model.cell in wanted:
                     predictions[flavour, model.cell] = cells.state_leakage_w(model, fits, corner.temp_c, corner.vdd_v)
-        runs = direct_cells(kit, list(predictions), corner, runner, work, project.settings, project.reltols)
+        unsolved = {}
+        runs = direct_cells(kit, list(predictions), corner, runner, work, project.settings, project.reltols, unsolved)
         for (flavour, cell), predicted in predictions.items():
+            if (flavour, cell) in unsolved:
+                fresh[cell] = math.inf
+                continue
             measured = [point.device_power_w for point in runs[flavour, cell][1]]
             ratios = [error_ratio(p, d) for p, d in zip(predicted, measured)]
             ratios.append(error_ratio(cells.mean_w(predicted), cells.mean_w(measured)))

@@ -312,3 +312,51 @@ def test_a_build_of_some_flavours_keeps_the_unsolved_cells_of_the_others(tmp_pat
     some.unsolved = {"NOR5xp2_ASAP7_75t_L": "no solution"}
     build.write_unsolved(some)
     assert sorted(build.read_unsolved(tmp_path / "build", "tt")) == ["NOR4xp75_ASAP7_75t_R", "NOR5xp2_ASAP7_75t_L"]
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+@pytest.mark.parametrize("bad", ["a", "c"])
+def test_every_chain_runs_before_the_states_with_no_solution_are_named(tmp_path, monkeypatch, jobs, bad):
+    """A chain stops at its deck with no solution and runs no later deck; the other chains finish."""
+    ran = []
+
+    def one(self, deck, version, check, adjust):
+        ran.append(deck.name)
+        if deck.name == f"cell-{bad}-part1":
+            raise build.spice.NoSolution(f"{deck.name}: point 0: no attempt gives a usable solution")
+        return [deck.name]
+
+    def chain(name):
+        return [lambda done, part=part: build.spice.Deck(f"cell-{name}-part{part}", "* a deck\n") for part in range(3)]
+    monkeypatch.setattr(build.spice.Runner, "_one", one)
+    with pytest.raises(build.spice.DeckFailures) as raised:
+        build.spice.Runner(tmp_path, None, jobs=jobs).run_chains([chain(name) for name in "abc"], every=True)
+    assert list(raised.value.errors) == [f"cell-{bad}-part1"]
+    assert f"cell-{bad}-part2" not in ran and len(ran) == 8
+    good = [name for name in "abc" if name != bad]
+    assert [points is None for points in raised.value.results] == [name == bad for name in "abc"]
+    assert all(raised.value.results["abc".index(name)] == [[f"cell-{name}-part{part}"] for part in range(3)] for name in good)
+    with pytest.raises(build.spice.NoSolution):
+        build.spice.Runner(tmp_path, None, jobs=jobs).run_chains([chain(name) for name in "abc"])
+
+
+def test_run_direct_many_names_each_state_with_no_solution(tmp_path, monkeypatch):
+    project = build.Project(ROOT / "config" / "asap7.toml", tmp_path / "build")
+    jobs = []
+    for cell in ("INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"):
+        net, path = project.copied_netlist("R", cell)
+        model = build.cells.cell_model(net, "R")
+        jobs.append((model.netlist, path, model.states, [{} for _ in model.states]))
+
+    def one(self, deck, version, check, adjust):
+        raise build.spice.NoSolution(f"{deck.name}: point 0: no attempt gives a usable solution")
+    monkeypatch.setattr(build.spice.Runner, "_one", one)
+    with pytest.raises(build.cells.DirectFailures) as raised:
+        build.cells.run_direct_many(project.runner, jobs, [(-40.0, 0.63)], project.header_text, project.settings,
+                                    project.reltols, every=True)
+    assert sorted(raised.value.errors) == [(0, 0), (0, 1), (1, 0), (1, 1), (1, 2), (1, 3)]
+    assert "cell-NAND2xp5_ASAP7_75t_R-10" in str(raised.value.errors[1, 2])
+    assert raised.value.results == [[None, None], [None] * 4]
+    with pytest.raises(build.spice.NoSolution):
+        build.cells.run_direct_many(project.runner, jobs, [(-40.0, 0.63)], project.header_text, project.settings,
+                                    project.reltols)

@@ -11,7 +11,7 @@ from fathom_leak.netlist import read_cell, write_copy
 
 CASES = Path(__file__).parent / "cases"
 POINT = [(25.0, 0.7)]
-SETTINGS = {"ramp_ps": 10.0, "settle_ps": 200.0, "step_ps": 0.1}
+SETTINGS = {"ramp_ps": 10.0, "settle_ps": 200.0, "step_ps": 0.1, "timepoints_per_step": 10.0}
 
 
 @pytest.fixture(scope="module")
@@ -29,8 +29,8 @@ def _copied(kit, cell, folder):
     return read_cell(path, cell), path
 
 
-def _capacitor_deck(kit):
-    timing = caps.Timing(SETTINGS["ramp_ps"], SETTINGS["settle_ps"], SETTINGS["step_ps"])
+def _capacitor_deck(kit, settings=SETTINGS):
+    timing = caps.timing_of(settings)
     return caps.ramp_deck(CASES / "cap_1ff.sp", "CAP1F", ("VSS", "VDD", "A"), "A", {}, POINT,
                           kit.model_card("tt"), timing, caps.OP_OPTIONS, "pincap-cap1f")[0]
 
@@ -70,19 +70,37 @@ def test_missing_measure_fails_naming_the_deck(kit, runner):
 
 
 def test_unusable_charges_fail():
-    good = {"q_rise": -7e-16, "q_fall": 7e-16, "q_rise_tail": -1e-22, "q_fall_tail": 1e-22}
+    good = {"q_rise": -7e-16, "q_fall": 7e-16, "q_rise_tail": -1e-22, "q_fall_tail": 1e-22, "short_ps": 0.0}
     assert caps.read_charge("deck", good, 0.7).rise_f == pytest.approx(1e-15)
-    for vector, value in (("q_rise", 7e-16), ("q_fall", 0.0), ("q_fall", float("nan")), ("q_rise_tail", -1e-17)):
+    assert caps.read_charge("deck", {**good, "short_ps": 0.9 * caps.SHORT_PS}, 0.7).rise_f == pytest.approx(1e-15)
+    for vector, value in (("q_rise", 7e-16), ("q_fall", 0.0), ("q_fall", float("nan")), ("q_rise_tail", -1e-17),
+                          ("short_ps", 1.1 * caps.SHORT_PS), ("short_ps", -1.1 * caps.SHORT_PS)):
         with pytest.raises(caps.CapError, match="deck"):
             caps.read_charge("deck", {**good, vector: value}, 0.7)
-    with pytest.raises(caps.CapError, match="q_fall"):
-        caps.read_charge("deck", {k: v for k, v in good.items() if k != "q_fall"}, 0.7)
+    for vector in ("q_fall", "short_ps"):
+        with pytest.raises(caps.CapError, match=vector):
+            caps.read_charge("deck", {k: v for k, v in good.items() if k != vector}, 0.7)
+
+
+def test_a_transient_stops_at_its_count_of_timepoints(kit, runner):
+    """The capacitor's transient takes a step of step_ps nearly everywhere: with a count of half
+    its steps it ends early and fails, even though every window but the fall's has its charge."""
+    timing = caps.timing_of(SETTINGS)
+    assert timing.timepoints == 41000 and "stop after 41000\ntran 0.1p 410p" in _capacitor_deck(kit).text
+    [[charge]] = caps.run_charges(runner, [_capacitor_deck(kit, SETTINGS | {"timepoints_per_step": 1.1})], POINT)
+    assert charge.fall_f == pytest.approx(1e-15, rel=0.01)
+    with pytest.raises(caps.CapError, match="ended .* ps before its stop time"):
+        caps.run_charges(runner, [_capacitor_deck(kit, SETTINGS | {"timepoints_per_step": 0.9})], POINT)
+    with pytest.raises(caps.CapError, match="timepoints_per_step"):
+        caps.timing_of({k: v for k, v in SETTINGS.items() if k != "timepoints_per_step"})
+    with pytest.raises(caps.CapError, match="timepoints_per_step"):
+        caps.timing_of(SETTINGS | {"timepoints_per_step": 0.0})
 
 
 def test_first_attempts_go_before_the_spice_list():
     loose = {"reference": "vss", "reltol": 1e-3, "pivrel": 1e-3, "vntol": 1e-3, "solver": "sparse"}
     tight = {"reference": "vss", "reltol": 1e-6, "pivrel": 1e-3, "vntol": 1e-6, "solver": "sparse"}
-    timing = {"ramp_ps": 10.0, "settle_ps": 200.0, "step_ps": 0.5}
+    timing = {"ramp_ps": 10.0, "settle_ps": 200.0, "step_ps": 0.5, "timepoints_per_step": 10.0}
     config = {"capacitance": timing | {"first_attempts": [loose]}, "spice": {"attempts": [tight]}}
     settings = caps.settings_of(config, {"itl1": 1000})
     assert settings["attempts"] == [loose, tight]

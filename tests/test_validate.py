@@ -112,3 +112,41 @@ def test_the_current_table_holds_each_entry_in_picoamperes(tmp_path):
     validate.write_current_table(rows, tmp_path / "currents.csv")
     assert (tmp_path / "currents.csv").read_text().splitlines() == [
         "cell,flavour,entry,predicted_pa,direct_pa,ratio", f"INVx1_ASAP7_75t_R,R,A pg_current (VDD),2.5,2,{rows[0].ratio:.5f}"]
+
+
+def test_direct_cells_names_every_cell_with_no_solution(tmp_path, monkeypatch):
+    """NAND2xp5's own stack fails, and then INVx1's second state: both are named with their
+    reason, NOR2xp33 is measured, and without the unsolved map the first failure stops the run."""
+    from fathom_leak import cells, kit as kit_module, spice
+    kit = kit_module.load_kit("asap7")
+    wanted = [("R", "INVx1_ASAP7_75t_R"), ("R", "NAND2xp5_ASAP7_75t_R"), ("R", "NOR2xp33_ASAP7_75t_R")]
+    models = {cell: cells.cell_model(validate.fresh_netlist(kit, flavour, cell, tmp_path)[0], flavour) for flavour, cell in wanted}
+    others = set(models["INVx1_ASAP7_75t_R"].stacks()) | set(models["NOR2xp33_ASAP7_75t_R"].stacks())
+    failing = sorted(set(models["NAND2xp5_ASAP7_75t_R"].stacks()) - others)[0]
+    asked = []
+
+    def stacks(runner, wanted_stacks, *args):
+        asked.append(set(wanted_stacks))
+        if failing in wanted_stacks:
+            raise cells.StackFailures({failing: spice.NoSolution("point 0: no attempt gives a usable solution")})
+        return {}
+
+    def direct(runner, jobs, points, header, settings, reltols, progress=None, every=False):
+        found = [[[f"{job[0].cell} {index}"] for index in range(len(job[2]))] for job in jobs]
+        assert [job[0].cell for job in jobs] == ["INVx1_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"] and every
+        found[0][1] = None
+        raise cells.DirectFailures({(0, 1): spice.NoSolution("point 0: no attempt gives a usable solution")}, found)
+    monkeypatch.setattr(cells, "run_stacks", stacks)
+    monkeypatch.setattr(cells, "run_direct_many", direct)
+    monkeypatch.setattr(cells, "floating_guesses", lambda model, runs, index: [{} for _ in model.states])
+    unsolved = {}
+    corner = _corner(-40, 0.63)
+    runs = validate.direct_cells(kit, wanted, corner, None, tmp_path, {}, [], unsolved)
+    assert list(runs) == [("R", "NOR2xp33_ASAP7_75t_R")]
+    assert runs["R", "NOR2xp33_ASAP7_75t_R"][1] == [f"NOR2xp33_ASAP7_75t_R {index}" for index in range(4)]
+    assert sorted(unsolved) == [("R", "INVx1_ASAP7_75t_R"), ("R", "NAND2xp5_ASAP7_75t_R")]
+    assert unsolved["R", "NAND2xp5_ASAP7_75t_R"].startswith(f"stack {failing} has no solution")
+    assert unsolved["R", "INVx1_ASAP7_75t_R"].startswith("state A has no solution")
+    assert failing not in asked[1]
+    with pytest.raises(cells.StackFailures):
+        validate.direct_cells(kit, wanted, corner, None, tmp_path, {}, [])

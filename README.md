@@ -66,6 +66,7 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `[spice]` `newton_itl1`, `rescue_itl1` | Newton iterations of every setting but the last, which alone steps gmin and sources; and of their second try at a whole cell's point that no setting pins | 100, 1000 (sky130: neither, every setting in full) |
 | `[capacitance]` `ramp_ps`, `settle_ps`, `step_ps` | pin capacitance: edge, window, step | 10, 200, 0.5 |
 | `[capacitance]` `longer_settle_ps` | windows a pin that has not settled runs again under, in turn | 400, 800 |
+| `[capacitance]` `timepoints_per_step` | the most timepoints a transient accepts, per `step_ps` of its length | 10 |
 | `[capacitance]` `first_attempts` | settings tried first there | 1 setting |
 | `[adder]` `rtl`, `top` | the adder's RTL | `synth/adder4.v`, `adder4` |
 | `[adder]` `inverter`, `two_input`, `buffer` | the basis ABC needs | INVx1; NAND2xp5, NOR2xp33; BUFx8 |
@@ -152,7 +153,9 @@ signoff/fathom-leak-library.limits.toml, and runs the same benches with `FATHOM_
 Each entry of signoff/left-out names the run that found it (sample, library or sky130). A bench judges
 the entries of the cells its run builds and prints the others as not evaluated. A cell with a stack
 that no solver setting solves at a training point is left out at every corner (CELL/*) and listed;
-the build stops on such a cell that the list does not name.
+the build stops on such a cell that the list does not name. The state bench runs every written cell's
+states and fails naming each cell whose direct run has a state with no solution at its corner; such
+a cell is left out there (CELL/CORNER) and listed, and its fresh figure is infinite until it solves.
 
 ## Limits
 
