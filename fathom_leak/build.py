@@ -280,6 +280,8 @@ def characterise(project: Project) -> dict:
                                                                       project.screen)
             summary["cells"][model.cell]["stack_fit_worst_share"] = max(
                 (fits[use.stack.key].train_worst_share_ for uses in model.uses for use in uses if fits[use.stack.key]), default=0.0)
+        # a flavour's runs of the whole library take gigabytes, and nothing after its fragments reads them
+        project.runs = {name: runs for name, runs in project.runs.items() if name[0] != flavour}
     (project.build / f"characterised_{project.config['corner']}.json").write_text(json.dumps(summary, indent=1) + "\n")
     write_unsolved(project)
     return summary
