@@ -94,7 +94,15 @@ Each boundary current that some training point resolves is fitted with one model
 cubic SplineTransformer (``spline_knots`` per axis), pairwise interaction terms and Ridge
 (``ridge_alpha``). Each point weighs 1 / max(``weight_share``, floor / I)^2: relative to the current
 wherever the run resolves it (floor 0), and by the floor ``weight_floor_w`` / VDD (1 pW / VDD) below
-that. A current that no training point resolves is not fitted and adds 0. A fit refuses any point
+that. A point weighed down to the floor can still be missed by more than the floor where the spline
+bends freely in a corner of the box that only such points hold. The fit is therefore redone up to
+``bound_rounds`` times: each round gives every point missed by more than its allowance, max(``weight_share``
+× I, ``weight_floor_w`` / VDD), at least a resolved point's weight, times (2 × miss / allowance)^2. A fit
+that misses no training point by more than its allowance is the first one, unchanged. AOI222xp33 R's
+pull-up stack current at -40 C, 0.63 V is the case that needed it: one round brings the fit from
+4.09 pA to 0.388 pA, the run's value (tests/test_currents.py).
+
+A current that no training point resolves is not fitted and adds 0. A fit refuses any point
 outside the box it was fitted on. config/asap7.toml gives, beside ``ridge_alpha`` and the weights,
 what they were chosen against.
 

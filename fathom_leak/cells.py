@@ -638,7 +638,9 @@ def remember_fits(fits: dict, points: list) -> None:
 def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, progress=None, cache=None) -> dict:
     """{stack key: StackFits, or None for a stack that carries nothing}. Each boundary current is
     fitted on its size with weights relative to it wherever the run resolves it; below the run's
-    resolution the bound's floor (1 pW over VDD) weighs instead. fit_cfg: config [fit]."""
+    resolution the bound's floor (1 pW over VDD) weighs instead. A point that the fit misses by more
+    than the bound, max(share of the current, floor over VDD), is weighed up for at most
+    bound_rounds fits more. fit_cfg: config [fit]."""
     fits = {}
     for key, run in runs.items():
         stack = stacks_by_key[key]
@@ -656,7 +658,9 @@ def fit_stacks(runs: dict, points: dict, stacks_by_key: dict, fit_cfg: dict, pro
                     continue
                 floors = [0.0 if size > floor else fit_cfg["weight_floor_w"] / vdd_v
                           for size, floor, vdd_v in zip(sizes, least, vdds)]
-                found[name] = fit_module.fitted(new_fit(fit_cfg), temps, vdds, sizes, floors, cache)
+                allowances = [max(fit_cfg["weight_share"] * size, fit_cfg["weight_floor_w"] / vdd_v)
+                              for size, vdd_v in zip(sizes, vdds)]
+                found[name] = fit_module.fitted(new_fit(fit_cfg), temps, vdds, sizes, floors, cache, allowances)
             fits[key] = StackFits(signs, found)
         if progress is not None:
             progress.advance()
@@ -731,7 +735,8 @@ def fit_stack_terms(runs: dict, points: dict, stacks_by_key: dict, progress=None
 
 
 def new_fit(fit_cfg: dict) -> LeakageFit:
-    return LeakageFit(fit_cfg["spline_knots"], fit_cfg["ridge_alpha"], fit_cfg["weight_share"], fit_cfg["weight_floor_w"])
+    return LeakageFit(fit_cfg["spline_knots"], fit_cfg["ridge_alpha"], fit_cfg["weight_share"], fit_cfg["weight_floor_w"],
+                      fit_cfg["bound_rounds"])
 
 
 @dataclasses.dataclass

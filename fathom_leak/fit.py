@@ -90,6 +90,12 @@ class LeakageFit:
     # and the unweighted fit missed its own run by 39% at 25 C, 0.77 V). None: all points alike.
     weight_share: float | None = None
     weight_floor_w: float | None = None
+    # A point weighed down to the floor may still be missed by more than the floor: the spline
+    # bends freely in a corner of the box that only such a point holds (AOI222xp33 R's pull-up
+    # stack read 4.09 pA at -40 C, 0.63 V, where its run gives 0.388 pA). Each round gives every
+    # point missed by more than its allowance at least a resolved point's weight, times
+    # (2 x miss / allowance)^2, and fits again; a fit that misses no point is the first, unchanged.
+    bound_rounds: int = 0
 
     def weights(self, powers: np.ndarray, floors=None):
         """floors: each point's own floor in place of weight_floor_w (0 where the run resolves it)."""
@@ -98,7 +104,9 @@ class LeakageFit:
         floor = self.weight_floor_w if floors is None else np.asarray(floors, dtype=float)
         return 1.0 / np.maximum(self.weight_share, floor / powers) ** 2
 
-    def fit(self, temps_c, vdds_v, powers_w, floors=None) -> "LeakageFit":
+    def fit(self, temps_c, vdds_v, powers_w, floors=None, allowances=None) -> "LeakageFit":
+        """allowances: each point's largest miss, in the units of powers_w; with bound_rounds, the
+        points missed by more are weighed up."""
         powers = np.asarray(powers_w, dtype=float)
         if len(powers) < 8:
             raise FitError(f"{len(powers)} points are too few to fit")
@@ -120,6 +128,25 @@ class LeakageFit:
         self.model_.fit(self._scaled(x), np.log10(powers),
                         **({"ridge__sample_weight": weights} if weights is not None else {}))
         fitted = 10 ** self.model_.predict(self._scaled(x))
+
+        # weigh up the points missed by more than their allowance
+        self.rounds_ = 0
+        if allowances is not None:
+            allowances = np.asarray(allowances, dtype=float)
+            if len(allowances) != len(powers) or not np.all(allowances > 0):
+                raise FitError(f"allowances must be {len(powers)} positive values")
+            if weights is None:
+                weights = np.ones(len(powers))
+            while self.rounds_ < self.bound_rounds:
+                miss = np.abs(fitted - powers) / allowances
+                if np.max(miss) <= 1.0:
+                    break
+                resolved = 1.0 / self.weight_share ** 2 if self.weight_share else 1.0
+                weights = np.where(miss > 1.0, np.maximum(weights, resolved) * (2.0 * miss) ** 2, weights)
+                self.model_.fit(self._scaled(x), np.log10(powers), ridge__sample_weight=weights)
+                fitted = 10 ** self.model_.predict(self._scaled(x))
+                self.rounds_ += 1
+            self.train_worst_miss_ = float(np.max(np.abs(fitted - powers) / allowances))
         self.train_worst_share_ = float(np.max(np.abs(fitted - powers) / powers))
         self._known = {}
         return self
@@ -155,21 +182,23 @@ class LeakageFit:
         return 10 ** self.model_.predict(self._scaled(x))
 
 
-def fitted(fit: LeakageFit, temps_c, vdds_v, powers_w, floors=None, cache: Path | None = None) -> LeakageFit:
+def fitted(fit: LeakageFit, temps_c, vdds_v, powers_w, floors=None, cache: Path | None = None,
+           allowances=None) -> LeakageFit:
     """fit.fit(...), kept in the cache folder under the hash of everything the fit depends on: its
     settings, its points and the versions of the packages that fit it. A planted fault's copy of the
     project, or a bench, that fits the same runs again reads the fit back."""
     if cache is None:
-        return fit.fit(temps_c, vdds_v, powers_w, floors)
-    inputs = {"settings": [fit.knots, fit.alpha, fit.weight_share, fit.weight_floor_w],
+        return fit.fit(temps_c, vdds_v, powers_w, floors, allowances)
+    inputs = {"settings": [fit.knots, fit.alpha, fit.weight_share, fit.weight_floor_w, fit.bound_rounds],
               "points": [[float(value) for value in column] for column in (temps_c, vdds_v, powers_w)],
               "floors": None if floors is None else [float(value) for value in floors],
+              "allowances": None if allowances is None else [float(value) for value in allowances],
               "versions": _package_versions()}
     key = hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
     path = Path(cache) / f"{key}.pickle"
     if path.is_file():
         return pickle.loads(path.read_bytes())
-    fit.fit(temps_c, vdds_v, powers_w, floors)
+    fit.fit(temps_c, vdds_v, powers_w, floors, allowances)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f"{key}.{os.getpid()}.tmp")
     temporary.write_bytes(pickle.dumps(fit))

@@ -233,12 +233,11 @@ def test_a_stack_with_free_nodes_near_both_rails_is_not_one_sided():
 
 
 def test_a_pmos_stacks_vdd_current_fit_at_its_coldest_training_point(project):
-    """A listed miss (signoff/pending): AOI222xp33 R with A1 = A2 = B2 = C1 = C2 = 1 and B1 = 0
-    leaks through its pull-up stack of six PMOS, where B1's on device joins two off pairs. At tt's
-    training point -40 C, 0.63 V the stack's run gives a VDD current of 0.388 pA, and its fit,
-    trained on that very point, gives 4.09 pA: the fit weighs each point by the bound's floor
-    there, and misses by 2.3 times it (the whole library's state bench: predicted 3.79 pW against
-    a direct 1.45 pW)."""
+    """AOI222xp33 R with A1 = A2 = B2 = C1 = C2 = 1 and B1 = 0 leaks through its pull-up stack of six
+    PMOS, where B1's on device joins two off pairs. At tt's training point -40 C, 0.63 V the stack's
+    run gives a VDD current of 0.388 pA, below the run's resolution, so the point weighs by the
+    bound's floor; a fit of those weights alone gives 4.09 pA there, 2.3 times the bound, and the
+    rounds that weigh up a missed point bring it within the bound."""
     net, path = project.copied_netlist("R", "AOI222xp33_ASAP7_75t_R")
     model = cells.cell_model(net, "R")
     index = [dict(state) for state in model.states].index({"A1": 1, "A2": 1, "B1": 0, "B2": 1, "C1": 1, "C2": 1})
@@ -246,12 +245,11 @@ def test_a_pmos_stacks_vdd_current_fit_at_its_coldest_training_point(project):
     points = project.training["R"]
     runs = cells.run_stacks(project.runner, {stack.key: (stack, points)}, project.header_text, project.settings,
                             project.reltols)
-    fits = cells.fit_stacks(runs, {stack.key: points}, {stack.key: stack}, project.config["fit"])
     coldest = points.index((-40.0, 0.63))
     run_a = runs[stack.key].currents_a[coldest][cells.VDD_CURRENT]
-    fit_a = fits[stack.key].current_a(cells.VDD_CURRENT, -40.0, 0.63)
     bound_a = max(0.05 * abs(run_a), 1e-12 / 0.63)
-    if abs(fit_a - run_a) > bound_a:
-        pytest.xfail(f"listed miss: the fitted VDD current {fit_a * 1e12:.3f} pA against the run's {run_a * 1e12:.3f} pA, "
-                     f"{abs(fit_a - run_a) / bound_a:.2f} times the bound (signoff/pending)")
-    assert abs(fit_a - run_a) <= bound_a
+    for rounds, within in ((0, False), (project.config["fit"]["bound_rounds"], True)):
+        fit_config = dict(project.config["fit"], bound_rounds=rounds)
+        fits = cells.fit_stacks(runs, {stack.key: points}, {stack.key: stack}, fit_config)
+        fit_a = fits[stack.key].current_a(cells.VDD_CURRENT, -40.0, 0.63)
+        assert (abs(fit_a - run_a) <= bound_a) == within, (rounds, fit_a, run_a)

@@ -157,7 +157,9 @@ def test_another_point_or_setting_fits_afresh(tmp_path):
     fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
     fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers[:-1] + [powers[-1] * 1.01], None, tmp_path)
     fit.fitted(LeakageFit(4, 1e-2, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
-    assert len(list(tmp_path.glob("*.pickle"))) == 3
+    fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path, [1e-12] * len(powers))
+    fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12, 4), temps, vdds, powers, None, tmp_path, [1e-12] * len(powers))
+    assert len(list(tmp_path.glob("*.pickle"))) == 5
 
 
 def test_a_garbled_kept_fit_fails(tmp_path):
@@ -167,3 +169,55 @@ def test_a_garbled_kept_fit_fails(tmp_path):
     kept.write_bytes(b"not a fit")
     with pytest.raises(Exception):
         fit.fitted(LeakageFit(4, 1e-3, 0.05, 1e-12), temps, vdds, powers, None, tmp_path)
+
+
+def _bent(place: int):
+    """The surface at tt's training points with one point five times lower and weighed down to a
+    floor far above it, as a cold stack's unresolved current is."""
+    temps, vdds = map(np.array, zip(*fit.training_points(192, SEED, BOX, FLAVOURS)["R"]))
+    powers = surface_w(temps, vdds)
+    powers[place] /= 5.0
+    floors = np.zeros(len(powers))
+    floors[place] = 100.0 * powers[place]
+    return temps, vdds, powers, floors
+
+
+def _miss(fitted_fit, temps, vdds, powers):
+    return np.abs(fitted_fit.predict_w(temps, vdds) - powers)
+
+
+@pytest.mark.parametrize("place", [0, -1])
+def test_a_point_missed_just_past_its_allowance_is_weighed_up(place):
+    temps, vdds, powers, floors = _bent(place)
+    first = LeakageFit(4, 1e-3, 0.05, 1e-12).fit(temps, vdds, powers, floors)
+    missed = _miss(first, temps, vdds, powers)[place]
+    assert missed > 0.5 * powers[place]
+
+    # just inside: no round, the first fit
+    allowances = 1e3 * powers
+    allowances[place] = 1.01 * missed
+    inside = LeakageFit(4, 1e-3, 0.05, 1e-12, 4).fit(temps, vdds, powers, floors, allowances)
+    assert inside.rounds_ == 0
+    assert inside.predict_w(temps, vdds).tolist() == first.predict_w(temps, vdds).tolist()
+
+    # just past: weighed up until it is inside
+    allowances[place] = 0.99 * missed
+    past = LeakageFit(4, 1e-3, 0.05, 1e-12, 4).fit(temps, vdds, powers, floors, allowances)
+    assert past.rounds_ >= 1
+    assert _miss(past, temps, vdds, powers)[place] <= allowances[place]
+    assert past.train_worst_miss_ <= 1.0
+
+
+def test_without_rounds_a_missed_point_stays_missed():
+    temps, vdds, powers, floors = _bent(0)
+    allowances = 1e3 * powers
+    allowances[0] = 0.05 * powers[0]
+    kept = LeakageFit(4, 1e-3, 0.05, 1e-12, 0).fit(temps, vdds, powers, floors, allowances)
+    assert kept.rounds_ == 0 and kept.train_worst_miss_ > 1.0
+
+
+@pytest.mark.parametrize("allowances", [[1e-12] * 74, [1e-12] * 74 + [0.0], [1e-12] * 74 + [float("nan")]])
+def test_allowances_of_the_wrong_length_or_not_positive_fail(allowances):
+    temps, vdds, powers, floors = _bent(0)
+    with pytest.raises(FitError, match="allowances"):
+        LeakageFit(4, 1e-3, 0.05, 1e-12, 4).fit(temps, vdds, powers, floors, allowances)

@@ -61,6 +61,7 @@ config/sky130.toml runs the device level on sky130A. Defaults are asap7.toml's.
 | `[fit]` `heldout_points`, `heldout_seed` | held-out hypercube | 96, 20261220 (sky130: 32) |
 | `[fit]` `spline_knots`, `ridge_alpha` | spline knots per axis; Ridge alpha | 4, 1e-3 |
 | `[fit]` `weight_share`, `weight_floor_w` | weight 1 / max(share, floor / P)^2 | 0.05, 1e-12 |
+| `[fit]` `bound_rounds` | fits more, each weighing up the points missed by more than max(share × P, floor / VDD) | 4 |
 | `[spice]` `itl1`, `gmin`, `pivtol` | options of every deck | 1000, 1e-15, 1e-20 |
 | `[spice]` `attempts` | solver settings, tried in order | 20 settings (sky130: 2) |
 | `[spice]` `newton_itl1`, `rescue_itl1` | Newton iterations of every setting but the last, which alone steps gmin and sources; and of their second try at a whole cell's point that no setting pins | 100, 1000 (sky130: neither, every setting in full) |
